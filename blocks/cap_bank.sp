@@ -1,0 +1,36 @@
+.subckt cap_bank tankp tankn vss band3 band2 band1 band0
+* fixed part of the tank
+* 112 ff across the tank centres the bands on 6.47 ghz, 1 % above the required cover to leave room for extraction
+xcf tankp tankn cap_cmim w=8.569u l=8.569u
+
+* bit 0
+* unit of 29 ff a side gives a 17 ff step a side, about 45 mhz at 6.4 ghz
+* the series switch sets q 43-46, and the pull-downs at half its width hold the bottom plates at vss
+xc0p tankp b0p cap_cmim w=4.377u l=4.377u
+xc0n tankn b0n cap_cmim w=4.377u l=4.377u
+xs0 b0p band0 b0n vss sg13_lv_nmos w=21.5u l=0.13u ng=4
+xs0p b0p band0 vss vss sg13_lv_nmos w=10.75u l=0.13u ng=2
+xs0n b0n band0 vss vss sg13_lv_nmos w=10.75u l=0.13u ng=2
+
+* bit 1
+* bits 1-3 are 1-2 % under binary area, because their shared diffusions leave less off capacitance per width
+xc1p tankp b1p cap_cmim w=6.171u l=6.171u
+xc1n tankn b1n cap_cmim w=6.171u l=6.171u
+xs1 b1p band1 b1n vss sg13_lv_nmos w=43u l=0.13u ng=8
+xs1p b1p band1 vss vss sg13_lv_nmos w=21.5u l=0.13u ng=4
+xs1n b1n band1 vss vss sg13_lv_nmos w=21.5u l=0.13u ng=4
+
+* bit 2
+xc2p tankp b2p cap_cmim w=8.719u l=8.719u
+xc2n tankn b2n cap_cmim w=8.719u l=8.719u
+xs2 b2p band2 b2n vss sg13_lv_nmos w=86u l=0.13u ng=16
+xs2p b2p band2 vss vss sg13_lv_nmos w=43u l=0.13u ng=8
+xs2n b2n band2 vss vss sg13_lv_nmos w=43u l=0.13u ng=8
+
+* bit 3
+xc3p tankp b3p cap_cmim w=12.331u l=12.331u
+xc3n tankn b3n cap_cmim w=12.331u l=12.331u
+xs3 b3p band3 b3n vss sg13_lv_nmos w=172u l=0.13u ng=32
+xs3p b3p band3 vss vss sg13_lv_nmos w=86u l=0.13u ng=16
+xs3n b3n band3 vss vss sg13_lv_nmos w=86u l=0.13u ng=16
+.ends cap_bank

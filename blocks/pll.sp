@@ -1,0 +1,73 @@
+* fabric-clock pll level
+.subckt pll vdd vss ref_in clk3g2 clk1g6 vpreset
++ band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en hold pump_en
++ phase_ok trim_high vtune_high vtune_low tap100m clk_logic
+
+* logic inputs
+xbb3 band3_a band3 vdd vss sg13g2_buf_1
+xbb2 band2_a band2 vdd vss sg13g2_buf_1
+xbb1 band1_a band1 vdd vss sg13g2_buf_1
+xbb0 band0_a band0 vdd vss sg13g2_buf_1
+xbt4 trim4_a trim4 vdd vss sg13g2_buf_1
+xbt3 trim3_a trim3 vdd vss sg13g2_buf_1
+xbt2 trim2_a trim2 vdd vss sg13g2_buf_1
+xbt1 trim1_a trim1 vdd vss sg13g2_buf_1
+xbt0 trim0_a trim0 vdd vss sg13g2_buf_1
+xben en_a en vdd vss sg13g2_buf_1
+xbhold hold_a hold vdd vss sg13g2_buf_1
+xbpump pump_en_a pump_en vdd vss sg13g2_buf_1
+
+* logic outputs
+xbok phase_ok phase_ok_a vdd vss sg13g2_buf_1
+xbtrim trim_high trim_high_a vdd vss sg13g2_buf_1
+xbhigh vtune_high vtune_high_a vdd vss sg13g2_buf_1
+xblow vtune_low vtune_low_a vdd vss sg13g2_buf_1
+xbtap tap100m tap_a vdd vss sg13g2_buf_1
+xbclk clk_logic clk_logic_a vdd vss sg13g2_buf_1
+
+* bias and oscillator
+xbias vdd vss en_a ib_vco ib_cp ib_cml ib_cmp bias
+xvco vdd vss vtune ib_vco trim4_a trim3_a trim2_a trim1_a trim0_a
++ band3_a band2_a band1_a band0_a en_a tankp tankn tail vcm vhalf vco
+
+* dividers
+xcml vdd vss tankp tankn half_p half_n ib_cml div_cml2
+xc2c vdd vss half_p half_n clk3g2_a cml2cmos
+xdiv vdd vss clk3g2_a fb fbb div16
+xtap vdd vss fb tap_a tapb tspc_div2
+xout vdd vss clk3g2_a clk3g2 clk1g6 outbuf
+
+* reference side
+xref vdd vss ref_in ref refbuf
+xlogic vdd vss ref clk_logic_a clk_logicb tspc_div2
+xpfd vdd vss ref fb up upb dn dnb pfd
+xlock vdd vss ref fb up dn phase_ok_a lock_sense
+
+* the varactor gain is negative, so a leading reference must pull vtune down
+xcp vdd vss dn dnb up upb vctrl ib_cp pump_en_a cp
+xlpf vdd vss vctrl vtune vpreset hold_a vlow vhigh lpf
+
+* comparators
+* the window pair watches vctrl, which equals vtune at dc, so its kickback and
+* input capacitance stay off the varactor
+xctrim vdd vss vcm vhalf clk_logic_a trim_high_a ib_cmp comparator
+xchigh vdd vss vctrl vhigh clk_logic_a vtune_high_a ib_cmp comparator
+xclow vdd vss vctrl vlow clk_logic_a vtune_low_a ib_cmp comparator
+
+* wire loads
+xwref ref vss cparasitic c=20f
+xwfb fb vss cparasitic c=20f
+xwclk clk3g2_a vss cparasitic c=15f
+xwtune vtune vss cparasitic c=30f
+xwctrl vctrl vss cparasitic c=20f
+xwup up vss cparasitic c=5f
+xwdn dn vss cparasitic c=5f
+xwupb upb vss cparasitic c=5f
+xwdnb dnb vss cparasitic c=5f
+xwlogic clk_logic_a vss cparasitic c=30f
+
+* decoupling
+xdecap vdd vss cap_cmim w=100u l=100u
+xdecap2 vdd vss cap_cmim w=100u l=100u
+xdecap3 vdd vss cap_cmim w=100u l=100u
+.ends pll

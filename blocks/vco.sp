@@ -1,0 +1,11 @@
+.subckt vco vdd vss vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf
+xcore vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en vco_core
+xbank tankp tankn vss band3 band2 band1 band0 cap_bank
+xcoil tankp tankn vss coil
+xsense tankp tankn tail vss vcm vhalf trim_sense
+
+* wire loads
+xwp tankp vss cparasitic c=8f
+xwn tankn vss cparasitic c=8f
+xwt tail vss cparasitic c=5f
+.ends vco

@@ -1,0 +1,49 @@
+.subckt vco_core vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en
+* tail mirror
+* 2 ua/um at 100 ua, one fifteenth of the tail
+xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=50u l=0.26u ng=5
+* 15:1 for 1.5 ma, 2 ua/um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
+xmt tail ib_vco vdd vdd sg13_lv_pmos w=750u l=0.26u ng=75
+* en low pulls the mirror gate to vdd
+xmen ib_vco en vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* pmos pair
+* l 0.13u, the pmos is strongest at minimum length; width sets vcm = tail/2 while oscillating
+xmp1 tankp tankn tail tail sg13_lv_pmos w=112u l=0.13u ng=28
+xmp2 tankn tankp tail tail sg13_lv_pmos w=112u l=0.13u ng=28
+
+* main nmos pair
+* l 0.26u for vth 0.31 v; with segment 4 balanced at typical
+xmn1 tankp tankn vss vss sg13_lv_nmos w=26u l=0.26u ng=7
+xmn2 tankn tankp vss vss sg13_lv_nmos w=26u l=0.26u ng=7
+
+* trim segments
+* binary from 1.05u fingers, steps under 2 mv and range over the measured spread plus 50 %
+* switches 1.5x the segment width to keep their drop small
+xms41 tankp tankn s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
+xms42 tankn tankp s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
+xsw4 s4 trim4 vss vss sg13_lv_nmos w=25.2u l=0.13u ng=4
+xms31 tankp tankn s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
+xms32 tankn tankp s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
+xsw3 s3 trim3 vss vss sg13_lv_nmos w=12.6u l=0.13u ng=2
+xms21 tankp tankn s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
+xms22 tankn tankp s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
+xsw2 s2 trim2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
+xms11 tankp tankn s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
+xms12 tankn tankp s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
+xsw1 s1 trim1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+xms01 tankp tankn s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
+xms02 tankn tankp s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
+xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+
+* varactor
+* kvco about 220 mhz/v at 6.4 ghz and 0.55-0.6 v
+xv1 vtune tankp vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
+xv2 vtune tankn vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
+
+* decoupling
+* about 4 pf against the 0.5 nh supply lead
+xcd1 vdd vss cap_cmim w=30u l=30u
+xcd2 vdd vss cap_cmim w=30u l=30u
+xcd3 vdd vss cap_cmim w=30u l=30u
+.ends vco_core

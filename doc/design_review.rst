@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reviewers who read only the
+requirements and the plan, and fixed where they showed a fault. A second reading of
+the plan added four cases about lock detection, the vtune window and the register
+block. This table keeps every finding with the test or run that covers it. A run
+that is not built yet is named here and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 4 MHz crossover with a zero at fc/5 and poles at 5fc and 16fc gives a
+       closed-loop bandwidth of 1.55 fc, about 6 MHz, outside the 3-5 MHz row.
+     - high
+     - Crossover of 2.6 MHz (Icp 200 uA, R 12.5 kohm, C1 24 pF, C2 1 pF, third pole
+       42 MHz) for 4.1 MHz closed-loop bandwidth and 64 degrees of margin. The
+       filter block uses these values.
+     - row bandwidth at every corner and a model unit test with a known
+       closed-loop bandwidth (model not built yet)
+   * - 2
+     - With beta-multiplier currents, Icp times R moves by 1.7 or more between the
+       fast and slow corners, which alone breaks the bandwidth window. The
+       oscillator tail grows by up to 57 % at slow.
+     - high
+     - The bias forces an npn13G2 bandgap voltage across an rppd of the filter
+       resistor's width, and that current feeds the pump and the oscillator tail.
+     - bias testbench printing Icp times R at every corner (benches/blocks/bias_tb.sp);
+       row bandwidth at slow and fast (model not built yet)
+   * - 3
+     - One tap100m count in 1 us is 64 MHz, more than a band step, so the search can
+       end one band off and a count-based lock watch can pass a slipping loop.
+     - high
+     - Quarter-step last decisions, the nearer straddling band kept, vtune window
+       comparators after closing, lock from phase (lock_sense, 64 cycles), band_fail
+       at codes 0 and 15.
+     - logic bench cases one band off at each end, stuck at a rail and target
+       outside the bank (logic not built yet); row lock_corners
+   * - 4
+     - The top band sat about 12 MHz under 6.55 GHz at slow once extraction and the
+       trim capacitance are counted, and the worst overlap fell to 29 %.
+     - high
+     - Typical band plan of 5.95-6.95 GHz in 62 MHz steps with spans of at least
+       120 MHz, with the trim capacitance and a 2 % extraction allowance in the
+       budget.
+     - rows band_cover_low, band_cover_high and band_overlap at every corner; the
+       bands bench also prints coverage at the preset trim code (bench not built yet);
+       tuning curves at typical from scripts/tuning_curves.py
+   * - 5
+     - Kit flip-flops give 0.5-0.8 ns of UP and DN overlap, so 5 % pump mismatch
+       gives about 40 ps of static phase error at slow against the 30 ps row.
+     - high
+     - Transistor-level fast-reset flip-flops with a NAND and a delay, about 150 ps
+       of overlap at slow and no dead zone; cascoded pump with at most 3 % mismatch;
+       the model takes the pump bench's static offset as its final value.
+     - pfd testbench printing overlap and dead-zone gain at every corner
+       (benches/blocks/pfd_tb.sp); row static_phase_error (pump bench not built yet);
+       row model_agreement
+   * - 6
+     - Binary width segments give uneven Vgs steps, and a one-step residual plus
+       comparator offset and ripple reaches 20-25 mV against the 20 mV row.
+     - medium
+     - A main NMOS pair balanced at typical and five binary segments sized from the
+       measured untrimmed spread plus 50 %, largest step at most 8 mV, vhalf offset
+       by half a step.
+     - the trim spread run (make trim-spread, recorded in doc/trim_spread.md); row
+       trim_common_mode (trim bench not built yet)
+   * - 7
+     - The CPU budget counted only the settling run, and the other benches add about
+       29 settling runs of CPU, past the CI limit.
+     - high
+     - Every bench budgeted as steps times devices times runs, and the settling run's
+       cost measured on the first landing.
+     - CPU table in the README; wall time printed by .ci/run
+   * - 8
+     - Reading deterministic jitter over cycles 6 to 10 leaves any start error in the
+       figure, so a start state fitted from a behavioural model gives about 10 ps.
+     - high
+     - The lockstep start state is built on transistors at the same corner, and the
+       bench fails when its initial phase or slope is beyond 0.5 ps or 20 ppm.
+     - rows deterministic_jitter and lock_count_sign (lockstep bench not built yet)
+   * - 9
+     - The oscillator was kept current-limited with a beta-multiplier tail, which
+       grows by up to 57 % at slow and asks for more swing than the tail node leaves.
+     - medium
+     - The tail current comes from the V/R reference, and the swing is budgeted at
+       slow.
+     - oscillator testbench printing swing and tail voltage (benches/blocks/vco_tb.sp);
+       swing, headroom and start-up gain at every corner and crossing (not built yet)
+   * - 2.1
+     - lock_sense sampled UP or DN only 300 ps after the reference edge. A feedback
+       edge that leads by 1 ns has DN and UP both reset by then, so a leading
+       feedback clock always reads as phase-ok.
+     - high
+     - lock_sense also takes the feedback clock and samples a second time 300 ps
+       after the feedback edge; phase_ok needs both samples low.
+     - lock_sense testbench with the feedback edge lagging by 1 ns, leading by 1 ns
+       and aligned (benches/blocks/lock_sense_tb.sp)
+   * - 2.2
+     - A 0.45-0.75 V window covers 53 MHz at the lowest permitted Kvco, less than the
+       62 MHz band step, so a die midway between two bands steps up and down for ever.
+     - high
+     - The filter's window taps sit at 0.35 and 0.80 V. The bands bench must check
+       adjacent-band overlap inside the actual window with tap and comparator error.
+     - lpf testbench printing the tap voltages at every corner
+       (benches/blocks/lpf_tb.sp); the bands bench check (not built yet)
+   * - 2.3
+     - LOCKED counted vtune outside the window as a miss, so a small temperature
+       drift that the loop tracks correctly would drop the fabric clock and search
+       the bands again.
+     - medium
+     - LOCKED counts only phase misses as loss of lock; vtune outside the window is a
+       status warning.
+     - logic bench case with vtune drifting out of the window while locked (logic not
+       built yet)
+   * - 2.4
+     - The mode bit and preset code act only in TRIM, 0.5 us after reset, and a reset
+       clears them again, so fallback mode cannot be chosen after start-up.
+     - medium
+     - A restart bit returns the sequencer to BIAS, with hold high and the pump off,
+       and keeps the registers; mode and preset changes take effect on restart.
+     - logic bench case writing fallback mode after lock and restarting (logic not
+       built yet)

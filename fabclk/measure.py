@@ -1,0 +1,84 @@
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def load_columns(path, names):
+    """Read an ngspice wrdata file whose vectors are NAMES, on one time axis."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise WaveformError(f"{path}: expected {2 * len(names)} columns of data, got {data.shape}")
+    time = data[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(time, data[:, 2 * index]):
+            raise WaveformError(f"{path}: the vectors do not share one time axis")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite samples")
+    step = np.diff(time)
+    if np.any(step < 0) or time[-1] <= time[0]:
+        raise WaveformError(f"{path}: time does not increase")
+    # wrdata prints nine digits, so steps of a femtosecond or less show as repeats
+    keep = np.append(step > 0, True)
+    return time[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def rising_edges(time, voltage, level):
+    """Times at which VOLTAGE rises through LEVEL, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise WaveformError("time and voltage must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise WaveformError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+    below = voltage[:-1] < level
+    above = voltage[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback edge minus reference edge, one value per reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, which must lie
+    within half a period; a positive value means the feedback edge lags.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise WaveformError("no edges")
+    nearest = np.searchsorted(feedback, reference)
+    errors = []
+    for edge, position in zip(reference, nearest):
+        candidates = feedback[max(position - 1, 0):position + 1]
+        offset = candidates - edge
+        best = offset[np.argmin(np.abs(offset))]
+        if abs(best) >= period / 2:
+            raise WaveformError(f"no feedback edge within half a period of the reference edge at {edge:.4e} s")
+        errors.append(best)
+    return np.array(errors)
+
+
+def settled_error(reference, feedback, period, cycles=20):
+    """Largest phase-error magnitude over the last CYCLES reference edges."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < cycles:
+        raise WaveformError(f"{reference.size} reference edges, fewer than the {cycles} needed")
+    errors = phase_errors(reference[-cycles:], feedback, period)
+    return float(np.max(np.abs(errors)))
+
+
+def frequency(edges):
+    """Mean frequency from a run of rising edges, by a straight-line fit."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise WaveformError("fewer than three edges")
+    slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return 1.0 / slope

@@ -1,0 +1,36 @@
+"""Lock transient plot from a loop bench run folder: python3 -m scripts.plot_lock RUN_DIR PNG."""
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from fabclk import measure  # noqa: E402
+
+
+def main(run_dir, png, title="typical, schematic"):
+    run_dir = Path(run_dir)
+    errors = np.loadtxt(run_dir / "phase_error.txt")
+    time, waves = measure.load_columns(run_dir / "settle.txt", ["ref", "fb", "vtune"])
+    keep = slice(None, None, max(1, time.size // 4000))
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    upper.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
+    upper.axhline(30, color="grey", linestyle=":")
+    upper.axhline(-30, color="grey", linestyle=":")
+    upper.set_ylabel("fb - ref (ps)")
+    upper.set_title(f"Settling from a 100 ps phase step ({title})")
+    upper.grid(alpha=0.3)
+    lower.plot(time[keep] * 1e9, waves["vtune"][keep] * 1e3)
+    lower.set_ylabel("vtune (mV)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

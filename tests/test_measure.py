@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from fabclk import measure
+
+PERIOD = 5e-9
+
+
+def square(time, period, delay, high=1.2, edge=50e-12):
+    phase = np.mod(time - delay, period)
+    ramp_up = np.clip(phase / edge, 0, 1)
+    ramp_down = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (ramp_up - ramp_down)
+
+
+def test_rising_edges_finds_the_crossing():
+    time = np.linspace(0, 20e-9, 20001)
+    edges = measure.rising_edges(time, square(time, PERIOD, 1e-9), 0.6)
+    # the ramp crosses half height 25 ps after its start
+    assert edges == pytest.approx(1e-9 + 25e-12 + PERIOD * np.arange(4), abs=0.2e-12)
+
+
+def test_rising_edges_ignores_falling_edges():
+    time = np.linspace(0, 20e-9, 20001)
+    edges = measure.rising_edges(time, 1.2 - square(time, PERIOD, 1e-9), 0.6)
+    assert edges == pytest.approx(1e-9 + PERIOD / 2 + 25e-12 + PERIOD * np.arange(4), abs=0.2e-12)
+
+
+def test_phase_error_sign_and_size():
+    reference = 1e-9 + PERIOD * np.arange(30)
+    lagging = measure.phase_errors(reference, reference + 37e-12, PERIOD)
+    leading = measure.phase_errors(reference, reference - 37e-12, PERIOD)
+    assert lagging == pytest.approx(np.full(30, 37e-12))
+    assert leading == pytest.approx(np.full(30, -37e-12))
+
+
+def test_settled_error_reads_only_the_last_cycles():
+    reference = 1e-9 + PERIOD * np.arange(40)
+    error = np.concatenate([np.full(20, 100e-12), np.linspace(-12e-12, 8e-12, 20)])
+    assert measure.settled_error(reference, reference + error, PERIOD) == pytest.approx(12e-12)
+    assert measure.settled_error(reference, reference - error, PERIOD) == pytest.approx(12e-12)
+
+
+def test_settled_error_picks_the_worst_in_either_order():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    rising = np.linspace(1e-12, 9e-12, 20)
+    assert measure.settled_error(reference, reference + rising, PERIOD) == pytest.approx(9e-12)
+    assert measure.settled_error(reference, reference + rising[::-1], PERIOD) == pytest.approx(9e-12)
+
+
+def test_whole_waveform_to_error():
+    time = np.linspace(0, 110e-9, 220001)
+    reference = measure.rising_edges(time, square(time, PERIOD, 1e-9), 0.6)
+    feedback = measure.rising_edges(time, square(time, PERIOD, 1e-9 + 21e-12), 0.6)
+    assert measure.settled_error(reference, feedback, PERIOD) == pytest.approx(21e-12, abs=0.3e-12)
+
+
+def test_frequency_of_edges():
+    edges = 3e-9 + np.arange(10) / 6.4e9
+    assert measure.frequency(edges) == pytest.approx(6.4e9)
+
+
+def test_too_few_cycles_fail():
+    reference = PERIOD * np.arange(10)
+    with pytest.raises(measure.WaveformError):
+        measure.settled_error(reference, reference, PERIOD)
+
+
+def test_missing_feedback_edge_fails():
+    reference = PERIOD * np.arange(25)
+    feedback = np.delete(reference, 22) + 10e-12
+    with pytest.raises(measure.WaveformError):
+        measure.settled_error(reference, feedback, PERIOD)
+
+
+def test_no_feedback_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.phase_errors(PERIOD * np.arange(25), np.array([]), PERIOD)
+
+
+def test_garbled_waveform_fails():
+    time = np.linspace(0, 1e-9, 11)
+    voltage = np.zeros(11)
+    voltage[4] = np.nan
+    with pytest.raises(measure.WaveformError):
+        measure.rising_edges(time, voltage, 0.6)
+    with pytest.raises(measure.WaveformError):
+        measure.rising_edges(time[::-1], np.zeros(11), 0.6)
+
+
+def test_wrdata_file_must_match_its_vectors(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n")
+    time, columns = measure.load_columns(good, ["ref", "fb"])
+    assert columns["fb"] == pytest.approx([0.2, 0.4])
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1\n1e-12 0.3\n")
+    with pytest.raises(measure.WaveformError):
+        measure.load_columns(short, ["ref", "fb"])
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n1e-12 0.5 1e-12 0.6\n2e-12 0.7 2e-12 0.8\n")
+    time, columns = measure.load_columns(repeated, ["ref", "fb"])
+    assert time == pytest.approx([0, 1e-12, 2e-12])
+    assert columns["ref"] == pytest.approx([0.1, 0.5, 0.7])
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("0 0.1 0 0.2\n2e-12 0.3 2e-12 0.4\n1e-12 0.5 1e-12 0.6\n")
+    with pytest.raises(measure.WaveformError):
+        measure.load_columns(backwards, ["ref", "fb"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 0.2\n1e-12 x 1e-12 0.4\n")
+    with pytest.raises(measure.WaveformError):
+        measure.load_columns(garbled, ["ref", "fb"])
+    with pytest.raises(measure.WaveformError):
+        measure.load_columns(tmp_path / "absent.txt", ["ref", "fb"])
