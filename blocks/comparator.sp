@@ -58,4 +58,7 @@ xresetinv clear decidedn vdd vss sg13g2_inv_1
 xnorheld held clear held_n vdd vss sg13g2_nor2_1
 xnorheldn held_n set held vdd vss sg13g2_nor2_1
 xout out held_n vdd vss sg13g2_inv_1
+
+* decoupling for the latch current
+xcdec vdd vss cap_cmim w=12u l=12u
 .ends comparator

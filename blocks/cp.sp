@@ -28,6 +28,12 @@ xmp_drv_dnb  dnb_n dnb dnb_s vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xmn_drv_dnb  dnb_n dnb  vss vss sg13_lv_nmos w=2u l=0.13u
 xmn_drv_dnbe dnb_n en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
+* input load matching
+* the dn drivers present 2 um less gate than the up drivers; these gates even the load on the pfd outputs,
+* whose unequal edges otherwise gave about 5 ps of static phase error
+xmn_load_dn  vss dn  vss vss sg13_lv_nmos w=2u l=0.13u
+xmn_load_dnb vss dnb vss vss sg13_lv_nmos w=2u l=0.13u
+
 * reference diode and its cascode
 xmp_ref  pref_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8     $ gm/id 14 at 25 ua, l 1u for matching, unit of the 8:1 source
 xmp_refc ib_cp pcas pref_mid vdd sg13_lv_pmos w=48u l=0.5u ng=8   $ same as the output cascode so both mirror drains match

@@ -33,7 +33,10 @@ xvco vdd vss vtune ib_vco trim4_a trim3_a trim2_a trim1_a trim0_a
 * dividers
 xcml vdd vss tankp tankn half_p half_n ib_cml div_cml2
 xc2c vdd vss half_p half_n clk3g2_a cml2cmos
-xdiv vdd vss clk3g2_a fb fbb div16
+* a kit buffer sharpens fb to the reference's edge rate, since the pfd's fb flop fired
+* late on the divider's slower edge and moved the static phase by about 4 ps
+xdiv vdd vss clk3g2_a fb_div fbb div16
+xfbbuf fb fb_div vdd vss sg13g2_buf_4
 xtap vdd vss fb tap_a tapb tspc_div2
 xout vdd vss clk3g2_a clk3g2 clk1g6 outbuf
 

@@ -37,7 +37,7 @@ xms02 tankn tankp s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
 xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * varactor
-* kvco about 220 mhz/v at 6.4 ghz and 0.55-0.6 v
+* kvco -220 mhz/v at 6.4 ghz (band 9, 0.61 v); l 0.26u keeps vth near 0.38 v
 xv1 vtune tankp vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
 xv2 vtune tankn vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who read only the
-requirements and the plan, and fixed where they showed a fault. A second reading of
-the plan added four cases about lock detection, the vtune window and the register
-block. This table keeps every finding with the test or run that covers it. A run
+The architecture (Fabric-clock PLL architecture) was reviewed before design work
+started, against the requirements alone, and fixed wherever a fault could be shown.
+A second reading of the architecture added four cases about lock detection, the
+vtune window and the register block. This table keeps every finding with the test or run that covers it. A run
 that is not built yet is named here and listed in signoff/pending.
 
 .. list-table::

@@ -17,11 +17,11 @@ LEAF_CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "comparator"
               "lock_sense", "cp", "lpf", "div_cml2", "cml2cmos", "tspc_div2", "outbuf"]
 LEVELS = ["vco", "div16", "pll"]
 
-# preset band, vtune for 6.4 ghz and the gain there at each corner, from the tuning curves
+# preset band, and the vtune for 6.4 ghz with the gain there, from the whole deck's free runs
 PRESETS = {
-    "typical": dict(band=9, trim=16, vtune=0.62, kvco_mhz_per_v=-230),
-    "slow": dict(band=8, trim=16, vtune=0.6, kvco_mhz_per_v=-230),
-    "fast": dict(band=8, trim=16, vtune=0.6, kvco_mhz_per_v=-230),
+    "typical": dict(band=9, trim=16, vtune=0.6564, kvco_mhz_per_v=-260),
+    "slow": dict(band=8, trim=16, vtune=0.6631, kvco_mhz_per_v=-250),
+    "fast": dict(band=9, trim=16, vtune=0.64, kvco_mhz_per_v=-290),
 }
 
 # behavioural stand-ins used while the loop was first closed
@@ -44,6 +44,9 @@ class Setup:
         self.netlist_path = netlist_path
         self.vdd = vdd
         self.includes = includes
+        self.hints = []
+        self.runs = 0
+        self.cpu_seconds = 0.0
 
 
 def code_sources(name, width, code, vdd):
@@ -53,6 +56,41 @@ def code_sources(name, width, code, vdd):
         lines.append(f"v{name}{bit} {name}{bit}_src 0 {level}")
         lines.append(f"r{name}{bit} {name}{bit}_src {name}{bit} 100")
     return lines
+
+
+def bias_hints(setup):
+    """Operating point of the bias alone, as .nodeset lines for the whole deck.
+
+    The whole deck's operating point can stall on the bandgap at the slow corner,
+    so the bias's own solution is handed to it as a starting guess.
+    """
+    deck_text = "\n".join([
+        "bias operating point",
+        f".include {setup.header_path}",
+        f".include {setup.netlist_path}",
+        f".include {spice.STDCELLS}",
+        f"vsupply vdd 0 {setup.vdd}",
+        "xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias",
+        "xvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=50u l=0.26u",
+        "xcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8",
+        "xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u",
+        *[f"xcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)],
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = spice.run(deck_text, setup.folder, "bias_op")
+    hints = []
+    for line in text.splitlines():
+        found = re.match(r"\s*(?:v\()?xbias\.([\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            hints.append(f"v(xpll.xbias.{found.group(1)})={float(found.group(2)):.5f}")
+    if not hints:
+        raise measure.WaveformError("the bias operating point printed no internal node")
+    return hints
 
 
 def deck(setup, vpreset, ref_delay, release, stop, probes):
@@ -100,6 +138,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes):
         "",
         f".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45 v(xpll.vctrl)={vpreset:.6f} v(xpll.vtune)={vpreset:.6f}",
         f"+ v(xpll.xlpf.zero)={vpreset:.6f}",
+        *[f".nodeset {hint}" for hint in setup.hints],
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
@@ -115,6 +154,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes):
 def simulate(setup, name, **kwargs):
     probes = ["xpll.ref", "xpll.fb", "xpll.vtune"]
     text = spice.run(deck(setup, probes=probes, **kwargs), setup.folder, name)
+    setup.runs += 1
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
     time, waves = measure.load_columns(setup.folder / f"{name}.txt", ["ref", "fb", "vtune"])
     usage = {}
@@ -124,6 +164,7 @@ def simulate(setup, name, **kwargs):
         if not found:
             raise measure.WaveformError(f"{name}: ngspice printed no '{pattern}'")
         usage[key] = float(found.group(1))
+    setup.cpu_seconds += usage["seconds"]
     return time, waves, usage
 
 
@@ -161,12 +202,12 @@ def solve_preset(setup, hold_time, tolerance_ppm=300):
     return vpreset, edges, ref_path, error_ppm, len(tried)
 
 
-def settle(setup, settle_time, hold_time=30e-9, step=100e-12):
+def settle(setup, settle_time, step, hold_time=30e-9):
     vpreset, edges, ref_path, error_ppm, runs = solve_preset(setup, hold_time)
     report = dict(vpreset_v=vpreset, preset_error_ppm=error_ppm, preset_runs=runs,
                   reference_path_ps=ref_path * 1e12)
 
-    # place the reference so that it leads the feedback by the step
+    # place the reference so that fb minus ref starts at the step
     release = hold_time + REFERENCE_PERIOD / 4
     ref_delay = float(np.mod(edges[-1] - step - ref_path, REFERENCE_PERIOD))
     stop = release + settle_time
@@ -183,6 +224,7 @@ def settle(setup, settle_time, hold_time=30e-9, step=100e-12):
         settle_cpu_s=usage["seconds"],
         settle_steps=usage["points"],
         cpu_s_per_kstep=usage["seconds"] / usage["points"] * 1e3,
+        total_cpu_s=setup.cpu_seconds,
     )
     np.savetxt(setup.folder / "phase_error.txt", np.column_stack([closed, errors]),
                header="reference edge (s), feedback minus reference (s)")
@@ -222,7 +264,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
     parser.add_argument("--behavioural", nargs="*", default=[], choices=list(BEHAVIOURAL))
-    parser.add_argument("--settle-ns", type=float, default=400)
+    parser.add_argument("--settle-ns", type=float, default=230)
+    # the feedback edge starts ahead of the reference: with the other sign the loop's
+    # undershoot adds to the negative static offset and the run must be twice as long
+    parser.add_argument("--step-ps", type=float, default=-100)
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
@@ -230,7 +275,8 @@ def main(argv=None):
         setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"loop_{args.corner}",
                             args.behavioural)
     try:
-        report = settle(setup, args.settle_ns * 1e-9)
+        setup.hints = bias_hints(setup)
+        report = settle(setup, args.settle_ns * 1e-9, args.step_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ comparator decision and offset bench
 vsupply supply 0 {vdd}
 rsupply supply supply_l 0.3
 lsupply supply_l vdd 0.5n
+xwsupply supply_l 0 cparasitic c=5f
 xcdecap vdd decap cap_cmim w=20u l=20u
 xrdecap decap 0 0 rppd w=10u l=1u
 vlogic vlogic 0 {vdd}
@@ -65,7 +66,7 @@ xwlow low_out 0 cparasitic c=5f
 .control
 set num_threads=1
 let half = supply_volts / 2
-tran 5p $&stop_time 0 50p
+tran 5p $&stop_time 0 20p
 meas tran supply_current avg i(vsupply) from=100n to=200n
 let power_uw = -supply_current * supply_volts * 1e6 / 3
 echo "power_uw_each = $&power_uw"

@@ -39,11 +39,33 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 
 ## Blocks
 
-BLOCKS_TABLE
+| Block | Circuit | Figures at typical (schematic) | Testbench |
+|---|---|---|---|
+| bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor 44/0.26 um a side | band 9 reaches 6.4 GHz at vtune 0.61 V with Kvco -220 MHz/V; 1.59 Vpp differential swing, tail 0.87 V, start-up gain 2.7 (2.1 at slow); 1.83 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp |
+| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs | coverage 6.11-6.83 GHz, steps 36-47 MHz, overlap at least 43 % at every corner; unit Q 43-46 (30 at slow) | benches/blocks/vco_bank_tb.sp, scripts/tuning_curves.py |
+| coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
+| trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
+| comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
+| refbuf | four tapered inverters | 46 ps edges (20-80 %) into 45 fF from a square or sine input; 28 uW | benches/blocks/refbuf_tb.sp |
+| pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
+| lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
+| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
+| div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.4 fF on each tank side; 1.76 mW | benches/blocks/div_cml2_tb.sp |
+| cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
+| tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
+| outbuf | 3.2 GHz driver, clocked-inverter master-slave divide-by-2, drivers into sg13g2_buf_8 and 50 fF | edges 24/23 ps (3.2 GHz) and 27/26 ps (1.6 GHz); clk1g6 duty 51.7 %; 1.35 mW | benches/blocks/outbuf_tb.sp |
+
+The levels above the leaves are blocks/vco.sp (core, bank, coil and sense), blocks/div16.sp (four TSPC stages) and blocks/pll.sp (the whole IP with its kit buffer cells, wire loads and decoupling). The pll level wires the pfd's up to the pump's dn, because the varactor's gain is negative, and it puts the window comparators on vctrl, which equals vtune at DC, so that their kickback and input capacitance stay off the varactor.
+
+Block figures come from single runs of each testbench at typical with `python3 -m fabclk.run`; the corner figures quoted were run the same way at slow and fast. The untrimmed trim spread (doc/trim_spread.md) runs from -2.8 to +9.7 mV over the three corners and ten mismatch samples.
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck. It first makes three free-running runs of 40 ns with the hold switch closed and the pump off, two to measure the oscillator gain and one at the vpreset solved for 6.4 GHz. It then places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump, and runs on until the error has settled. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled. Band and trim sit at preset codes, each driven through a kit buffer cell, and the supply reaches the IP through 0.3 ohm and 0.5 nH.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
+
+The step starts with the feedback edge ahead because the loop's undershoot, about a third of the step, then moves away from the static offset instead of adding to it. With the reference leading, the error needs about 400 ns to come inside 30 ps at typical and was still at 36.5 ps at slow after 450 ns (doc/notes/loop-settling-time.md), and that run does not fit CI's time on the stock ngspice. It stays on the pending list.
 
 LOCK_PLOT
 
@@ -53,4 +75,4 @@ CPU_TABLE
 
 ## Design records
 
-doc/design_review.rst holds the review of the plan, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.
+doc/design_review.rst holds the review of the architecture, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.

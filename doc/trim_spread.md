@@ -16,23 +16,23 @@ Balance error at the preset code 16, in mV:
 
 | Corner | Nominal | Lowest sample | Highest sample | Mean of samples |
 |---|---|---|---|---|
-| typical | -0.14 | -1.82 (seed 10) | 1.17 (seed 8) | 0.18 |
-| slow | 8.44 | 6.92 (seed 10) | 9.65 (seed 8) | 8.69 |
-| fast | -1.04 | -2.74 (seed 10) | 0.25 (seed 8) | -0.71 |
+| typical | -0.20 | -1.79 (seed 10) | 1.12 (seed 8) | 0.15 |
+| slow | 8.45 | 6.96 (seed 10) | 9.66 (seed 8) | 8.71 |
+| fast | -1.09 | -2.80 (seed 10) | 0.20 (seed 8) | -0.76 |
 
-The untrimmed spread over the 30 samples runs from -2.74 to 9.65 mV, which is 12.4 mV. The corners set most of it, because the NMOS and PMOS pairs move nearly together over process and the devices are wide enough that the mismatch of one sample moves the balance by about 1 mV.
+The untrimmed spread over the 30 samples runs from -2.80 to 9.66 mV, which is 12.5 mV. The corners set most of it, because the NMOS and PMOS pairs move nearly together over process and the devices are wide enough that the mismatch of one sample moves the balance by about 1 mV.
 
 ## Segment sizing
 
-The trim range must cover the spread plus 50 %, so the error at code 16 must be correctable from -5.8 to 12.8 mV. The table gives the error at the end codes and the largest step between adjacent codes at each corner.
+The trim range must cover the spread plus 50 %, so the error at code 16 must be correctable from -5.9 to 12.8 mV. The table gives the error at the end codes and the largest step between adjacent codes at each corner.
 
 | Corner | Code 0 (mV) | Code 16 (mV) | Code 31 (mV) | Reduction by codes 17-31 (mV) | Increase by codes 0-15 (mV) | Largest step (mV) |
 |---|---|---|---|---|---|---|
-| typical | 20.00 | -0.14 | -10.52 | 10.38 | 20.14 | 1.70 |
-| slow | 35.55 | 8.44 | -6.06 | 14.50 | 27.11 | 2.21 |
-| fast | 15.01 | -1.04 | -9.26 | 8.22 | 16.05 | 1.36 |
+| typical | 19.86 | -0.20 | -10.42 | 10.22 | 20.06 | 1.69 |
+| slow | 35.40 | 8.45 | -5.82 | 14.27 | 26.95 | 2.23 |
+| fast | 14.85 | -1.09 | -9.26 | 8.17 | 15.94 | 1.35 |
 
-Every sample can therefore be nulled with the 50 % margin. The tightest case is the highest slow sample (9.65 mV) against the 14.5 mV that codes 17 to 31 give at slow. The largest step is at the 0 to 1 transition, as expected for binary width segments, and stays under the 8 mV limit at every corner. Near the preset code a step is about 0.9 mV.
+Every sample can therefore be nulled with the 50 % margin. The tightest case is the highest slow sample (9.66 mV, 12.8 mV with the margin) against the 14.3 mV that codes 17 to 31 give at slow. The largest step is at the 0 to 1 transition, as expected for binary width segments, and stays under the 8 mV limit at every corner. Near the preset code a step is about 0.9 mV.
 
 ## Sense offset
 
@@ -40,4 +40,4 @@ The trim search is taken to keep a bit while the comparator reports vcm above vh
 
 ## Caveats
 
-The mismatch runs draw MOS mismatch only, so the rppd mismatch of the sense resistors is not in these runs. If the kit's 1.5 % sheet mismatch (smm_rsh) is taken for 1 um² and scaled with the square root of the area, each 0.5 um by 192 um divider leg varies by about 0.15 %, which moves vhalf by about 0.5 mV (one sigma). The balance also depends on the band (about +0.6 mV at band 0 and -0.8 mV at band 15 at typical), and the trim search runs at the preset band. Trimming also moves the frequency, by 19 MHz from code 0 to code 31 at typical and 41 MHz at slow.
+The mismatch runs draw MOS mismatch only, so the rppd mismatch of the sense resistors is not in these runs. If the kit's 1.5 % sheet mismatch (smm_rsh) is taken for 1 um² and scaled with the square root of the area, each 0.5 um by 192 um divider leg varies by about 0.15 %, which moves vhalf by about 0.5 mV (one sigma). The balance also depends on the band (+0.2 mV at band 0 and -0.6 mV at band 15 at typical), and the trim search runs at the preset band. Trimming also moves the frequency, by 18 MHz from code 0 to code 31 at typical and 39 MHz at slow, which is up to one band step.
