@@ -101,15 +101,16 @@ that is not built yet is named here and listed in signoff/pending.
      - high
      - lock_sense also takes the feedback clock and samples a second time 300 ps
        after the feedback edge; phase_ok needs both samples low.
-     - lock_sense testbench with the feedback edge lagging by 1 ns, leading by 1 ns
-       and aligned (benches/blocks/lock_sense_tb.sp)
+     - rows lock_sense_lag, lock_sense_lead and lock_sense_aligned at every corner
+       (benches/blocks/lock_sense_tb.sp, with the real pfd); the logic's miss count
+       (not built yet)
    * - 2.2
      - A 0.45-0.75 V window covers 53 MHz at the lowest permitted Kvco, less than the
        62 MHz band step, so a die midway between two bands steps up and down for ever.
      - high
      - The filter's window taps sit at 0.35 and 0.80 V. The bands bench must check
        adjacent-band overlap inside the actual window with tap and comparator error.
-     - lpf testbench printing the tap voltages at every corner
+     - row vtune_window, at least 0.4 V between the taps at every corner
        (benches/blocks/lpf_tb.sp); the bands bench check (not built yet)
    * - 2.3
      - LOCKED counted vtune outside the window as a miss, so a small temperature

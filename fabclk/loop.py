@@ -45,7 +45,6 @@ class Setup:
         self.vdd = vdd
         self.includes = includes
         self.hints = []
-        self.runs = 0
         self.cpu_seconds = 0.0
 
 
@@ -154,7 +153,6 @@ def deck(setup, vpreset, ref_delay, release, stop, probes):
 def simulate(setup, name, **kwargs):
     probes = ["xpll.ref", "xpll.fb", "xpll.vtune"]
     text = spice.run(deck(setup, probes=probes, **kwargs), setup.folder, name)
-    setup.runs += 1
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
     time, waves = measure.load_columns(setup.folder / f"{name}.txt", ["ref", "fb", "vtune"])
     usage = {}
@@ -275,7 +273,8 @@ def main(argv=None):
         setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"loop_{args.corner}",
                             args.behavioural)
     try:
-        setup.hints = bias_hints(setup)
+        if "bias" not in args.behavioural:
+            setup.hints = bias_hints(setup)
         report = settle(setup, args.settle_ns * 1e-9, args.step_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -94,7 +94,18 @@ while case lt 3
   let phase_ps = (fb_rise - ref_rise) * 1e12
   let bit = ok gt half
   let power_uw = -supply_current * supply_volts * 1e6
-  echo "phase_ps = $&phase_ps phase_ok = $&bit"
+  if case eq 0
+    echo "phase_ok_lag = $&bit"
+    echo "phase_lag_ps = $&phase_ps"
+  end
+  if case eq 1
+    echo "phase_ok_lead = $&bit"
+    echo "phase_lead_ps = $&phase_ps"
+  end
+  if case eq 2
+    echo "phase_ok_aligned = $&bit"
+    echo "phase_aligned_ps = $&phase_ps"
+  end
   let case = case + 1
 end
 echo "power_uw = $&power_uw"

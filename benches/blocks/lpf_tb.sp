@@ -61,6 +61,8 @@ let divider_ua = -1e6*i(vsup)/4
 let power_uw = -1e6*i(vsup)*v(vsup)/4
 echo "vlow_v = $&vlow_v"
 echo "vhigh_v = $&vhigh_v"
+let window_v = vhigh_v - vlow_v
+echo "window_v = $&window_v"
 echo "hold_leak_out_pa = $&leak_out_pa"
 echo "hold_leak_in_pa = $&leak_in_pa"
 echo "divider_ua = $&divider_ua"

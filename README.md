@@ -13,7 +13,24 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 Every figure below is from a schematic simulation (no layout exists yet). The sign-off figures come from `signoff run signoff/pll.toml`; the block figures come from the block testbenches in benches/blocks/, run with `python3 -m fabclk.run DECK --corner CORNER`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Made by |
+|---|---|---|---|---|
+| lock_typical | at most 30 ps | 5.0 ps | typical | signoff run, loop bench, schematic |
+| lock_corners | at most 30 ps | 5.0 ps, 15.3 ps, 13.9 ps | typical, slow, fast | signoff run, loop bench, schematic |
+| every other row | | not built yet | | listed in signoff/pending |
+
+| Loop bench figure | typical | slow | fast |
+|---|---|---|---|
+| preset band | 9 | 8 | 9 |
+| vpreset for 6.4 GHz (V) | 0.6564 | 0.6631 | 0.6400 |
+| frequency error of the free run at vpreset (ppm) | -8.9 | +9.5 | -172.9 |
+| first error after release (ps) | -99.7 | -100.1 | -97.0 |
+| phase_error_ps, last 20 reference cycles | 5.0 | 15.3 | 13.9 |
+| vtune at the end (V) | 0.639 | 0.662 | 0.614 |
+
+These figures come from one `signoff run signoff/pll.toml` in a clean clone (.ci/run), on the schematic. The oscillator frequency at a given vtune in the whole deck differs from the oscillator testbench by 15 to 45 MHz, because the bias, the supply network and the divider load are real there, so the presets come from the deck's own free runs.
+
+The analog blocks draw about 7.3 mW at typical when the powers printed by their own testbenches are added (oscillator 1.83, CML divider 1.76, converter 0.95, div16 0.32, output buffer 1.35, pump 0.45, bias 0.24, pfd, lock sense, comparators, reference buffer and filter 0.37). That sum is a schematic estimate; the power_analog row waits for the lockstep bench, which measures the whole IP in lock.
 
 Rows of the specification that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -67,7 +84,11 @@ The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs t
 
 The step starts with the feedback edge ahead because the loop's undershoot, about a third of the step, then moves away from the static offset instead of adding to it. With the reference leading, the error needs about 400 ns to come inside 30 ps at typical and was still at 36.5 ps at slow after 450 ns (doc/notes/loop-settling-time.md), and that run does not fit CI's time on the stock ngspice. It stays on the pending list.
 
-LOCK_PLOT
+![Loop settling at typical](doc/plots/lock_typical.png)
+
+![Tuning curves at typical](doc/plots/tuning_typical.png)
+
+The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG` from the typical run folder of the sign-off run above; the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py), both schematic.
 
 ## CPU time
 
