@@ -17,7 +17,13 @@ Every figure below is from a schematic simulation (no layout exists yet). The si
 |---|---|---|---|---|
 | lock_typical | at most 30 ps | 5.0 ps | typical | signoff run, loop bench, schematic |
 | lock_corners | at most 30 ps | 5.0 ps, 15.3 ps, 13.9 ps | typical, slow, fast | signoff run, loop bench, schematic |
+| lock_sense_lag | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
+| lock_sense_lead | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
+| lock_sense_aligned | phase_ok 1 | 1 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
+| vtune_window | at least 0.4 V | 0.427 V (0.472 V at fast) | slow | signoff run, lpf bench, schematic |
 | every other row | | not built yet | | listed in signoff/pending |
+
+The last four rows are the project's own. They keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain.
 
 | Loop bench figure | typical | slow | fast |
 |---|---|---|---|
@@ -92,7 +98,21 @@ The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG` from the ty
 
 ## CPU time
 
-CPU_TABLE
+The settling run is the longest run of the project. The figures below are ngspice's own transient analysis times, one ngspice thread a run, with the corners running side by side.
+
+| Run | Time steps | ngspice | CPU (s) | ms a step |
+|---|---|---|---|---|
+| settling run at typical, 230 ns after release (signoff run in a clean clone) | 84,234 | session build | 880 | 10.4 |
+| settling run at slow, the same run | 84,240 | session build | 772 | 9.2 |
+| settling run at fast, the same run | 84,234 | session build | 730 | 8.7 |
+| one 30 ns free run at typical (`python3 -m fabclk.loop`) | 9,682 | session build | 89 | 9.2 |
+| the same free run | 9,682 | stock build, as in CI | 406 | 42 |
+| settling run at typical, 230 ns after release (`FARM_NGSPICE=0 python3 -m fabclk.loop --corner typical`), free run included in the total | 84,234 | stock build, as in CI | 3,262 (3,653 in all) | 38.7 |
+| settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
+
+The IP holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count.
+
+On the stock ngspice that CI runs, one corner's settling run takes more than 30 minutes: 3,653 s (61 minutes) at typical, with the same phase_error_ps of 5.0 ps as the session build. The three corners run side by side, so CI spends a little over an hour in the sign-off, against the 30 minutes it aims at. The sign-off's own wall time in a clean clone was 1,067 s with the session build; .ci/run prints its wall time on every run.
 
 ## Design records
 
