@@ -18,7 +18,7 @@ tuning:
 	$(PYTHON) -m scripts.tuning_curves $(CORNER)
 
 trim-spread:
-	$(PYTHON) -m scripts.trim_spread
+	$(PYTHON) -m scripts.trim_spread --codes
 
 signoff:
 	signoff run signoff/pll.toml
