@@ -4,13 +4,13 @@ The logic is not built yet. The rules below come from the design review and from
 
 ## Lock detection
 
-lock_sense gives one phase_ok bit a reference cycle. It samples (UP or DN) after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and -135 ps (feedback early), and about +37 and -53 ps at fast. The testbench must show a miss for a feedback edge that leads by 1 ns as well as one that lags by 1 ns.
+lock_sense gives one phase_ok bit a reference cycle. It samples (UP or DN) after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and -135 ps (feedback early), and about +37 and -53 ps at fast (schematic, benches/blocks/lock_sense_tb.sp). The testbench must show a miss for a feedback edge that leads by 1 ns as well as one that lags by 1 ns.
 
 In LOCKED, only phase misses count towards loss of lock (4 in 16 cycles). vtune outside the window while locked is reported as a status warning and changes neither the band nor the loop, because a locked loop that tracks a temperature drift may move vtune out of the window while its phase stays right.
 
 ## vtune window
 
-The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and vhigh = 0.80 V at 1.2 V. The taps are ratiometric, so they sit at 0.33 and 0.76 V at 1.14 V. LOCKWAIT steps the band when vctrl stays outside the window for 2 us. The measured band steps are 36-53 MHz (not the 62 MHz first planned), and the bands testbench must check that adjacent bands overlap inside this window at every corner, with tap and comparator error counted.
+The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and vhigh = 0.80 V at 1.2 V. The taps are ratiometric, so they sit at 0.33 and 0.76 V at 1.14 V. LOCKWAIT steps the band when vctrl stays outside the window for 2 us. The measured band steps are 36-53 MHz (schematic, scripts/tuning_curves.py, not the 62 MHz first planned), and the bands testbench must check that adjacent bands overlap inside this window at every corner, with tap and comparator error counted.
 
 ## Start-up order
 

@@ -5,3 +5,5 @@ The first bandgap start-up pulled the amplifier output (bandgap_gate) low until 
 A kick that injected current into diode_a did not start the core at all. The amplifier tail comes from the bandgap output, so the amplifier is unbiased in the zero state and cannot act on the imbalance. The kick must pull bandgap_gate down directly.
 
 With the kick device at 0.5/1 um, a 100 us ramp at fast and -40 C relaxed between kick and release while vdd passed 0.8 to 0.85 V, where the core has no headroom yet, and ngspice stopped with a time step too small in xqbandgapsense. The kick is now 0.5/4 um, and the same ramps at 0.3, 1, 3, 10, 30 and 100 us start cleanly at all five corners.
+
+The figures here are schematic, from runs of benches/blocks/bias_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.

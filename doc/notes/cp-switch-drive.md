@@ -5,3 +5,5 @@ With the pump's steering switches driven straight from the complementary inputs 
 The inputs now go through skewed gates inside cp. Those driving the PMOS pair have a strong pull-down and those driving the NMOS pair a strong pull-up, so each steering pair makes before it breaks. The pfd sees about the same small load on all four inputs.
 
 The enable was first added as a full NAND or NOR stage with equal series devices. That moved the up pulse width by 20 ps between the slow and fast corners, and the net charge at slow grew to -3.5 fC. The enable devices are now four times the width of the signal devices they are stacked with, so the signal path keeps the timing of the plain skewed inverters.
+
+The figures here are schematic, from runs of benches/blocks/cp_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.

@@ -5,3 +5,5 @@ The first cut stacked a 20:1 tail mirror, a clock pair of 8 um and 4 um devices 
 The divider now keeps an 8:1 tail per latch, uses 12 um data and cross-coupled pairs so that their gate-source voltage stays low, and biases the ac-coupled clock gates from a replica at about 1.0 V. The stack still limits the current to about 1.3 mA of the 1.6 mA that the mirrors ask for, so the supply current follows the devices more than the bias.
 
 Small clock devices are needed because every gate width loads the tank. The input capacitance per side is 12.4 fF at typical, above the 10 fF aim. A smaller coupling capacitor lowers it but leaves too little clock amplitude at slow.
+
+The figures here are schematic, from runs of benches/blocks/div_cml2_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.

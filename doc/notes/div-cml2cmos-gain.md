@@ -5,3 +5,5 @@ A chain of self-biased inverters converted the 0.29 V divider swing at typical, 
 The converter now starts with an NMOS pair and a PMOS mirror load, which gains about 3 at slow because its output node carries no resistor. That node is ac-coupled into one self-biased inverter, which sets the duty cycle, and two more inverters drive the output.
 
 The first output driver (3 um and 6.6 um) was sized for a bare tspc_div2 load. With the outbuf input added it left the output between 0.23 V and 1.08 V at slow with 57 % duty, and the chain stopped converting at 7.5 GHz. The last two stages are now twice as wide.
+
+The figures here are schematic, from runs of benches/blocks/div_cml2_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.

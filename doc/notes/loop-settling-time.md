@@ -5,3 +5,5 @@ With the reference leading by 100 ps, the loop undershoots by about a third of t
 That run costs about 165,000 time steps a corner. The stock ngspice that CI runs took 28 to 46 ms a step on this deck with two or three runs side by side, so a corner would need 80 to 125 minutes, past what CI allows.
 
 The bench therefore starts with the feedback edge 100 ps ahead of the reference, so that the overshoot moves away from the static offset instead of adding to it, and runs 230 ns after the hold opens. The other sign stays an open item in signoff/pending until the run is cheap enough to hold it in CI.
+
+Every run named here simulates the schematic.

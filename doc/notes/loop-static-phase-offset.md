@@ -7,3 +7,5 @@ The open-loop pump testbench (benches/blocks/pump_offset_tb.sp, refbuf, pfd, loc
 A kit buffer (sg13g2_buf_4) now drives fb at the pll level, and two dummy gates in the pump even its input load. The open-loop zero-charge skew moved from about -19 ps to -8 ps at typical. What remains is the pump's own dynamic mismatch with the pfd's 185 ps overlap, which the pump bench under mismatch must bound (row static_phase_error).
 
 The first open-loop runs read the charge over 20-60 ns and gave results that moved with the initial state, because the pump's cascode and dummy nodes need about 100 ns to reach their pulsed averages. The testbench now reads 120-160 ns.
+
+Every run named here simulates the schematic.

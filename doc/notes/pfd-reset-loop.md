@@ -9,3 +9,5 @@ The kept design takes the NAND from the first inverter of each side (upactive, d
 ## Stopped clock
 
 Node x of each flop floats low while its clock input stays high after a reset. With fb held high for 2 us at the slow corner (125 C), leakage lifted x of the DN flop to 0.22 V, still below the threshold, and UP stayed high as it should. A clock held high for several microseconds at high temperature can therefore set the flop falsely. This only matters with the loop open (oscillator stopped), when the pump is disabled.
+
+The figures here are schematic, from runs of benches/blocks/pfd_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.
