@@ -3,7 +3,22 @@ CORNER ?= typical
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
+# the tools in /usr/bin are older builds, so these are called by full path
+VERILATOR ?= /usr/local/bin/verilator
+IVERILOG ?= /usr/local/bin/iverilog
+VVP ?= /usr/local/bin/vvp
+YOSYS ?= /usr/local/bin/yosys
+NGSPICE ?= /usr/local/bin/ngspice
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+RTL_PACKAGE = rtl/pll_logic_pkg.sv
+RTL_MODULES = $(filter-out $(RTL_PACKAGE) rtl/pll_logic_cosim.sv,$(wildcard rtl/*.sv))
+RTL = $(RTL_PACKAGE) $(RTL_MODULES)
+COSIM_DIR ?= build/cosim
+LOGIC_DIR ?= build/logic
+
 .PHONY: test tables loop tuning trim-spread signoff signoff-loop clean
+.PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -25,6 +40,44 @@ signoff:
 
 signoff-loop:
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module pll_logic $(RTL)
+	$(VERILATOR) --lint-only -Wall --top-module pll_logic_cosim $(RTL) rtl/pll_logic_cosim.sv
+
+rtl-read:
+	$(YOSYS) -q -p "read_slang $(RTL) rtl/pll_logic_cosim.sv --top pll_logic_cosim; hierarchy -check -top pll_logic_cosim"
+
+# vlnggen names its library after the first .v file it is given and finds none
+# among .sv files, so the library comes out as .so and is renamed
+cosim: $(COSIM_DIR)/pll_logic.so
+
+$(COSIM_DIR)/pll_logic.so: $(RTL) rtl/pll_logic_cosim.sv
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && PATH=/usr/local/bin:$$PATH $(NGSPICE) -b $(VLNGGEN) -- --top-module pll_logic_cosim \
+		$(addprefix $(CURDIR)/,$(RTL) rtl/pll_logic_cosim.sv) > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+cosim-test: cosim
+	$(PYTHON) -m fabclk.cosim_check --out build/runs/cosim_check
+
+logic-harness: $(LOGIC_DIR)/Vpll_logic
+
+$(LOGIC_DIR)/Vpll_logic: $(RTL) tests/logic/harness.cpp
+	$(VERILATOR) --cc --exe --build -j 1 -Wall --top-module pll_logic --Mdir $(LOGIC_DIR)/obj \
+		-o $(CURDIR)/$@ $(RTL) tests/logic/harness.cpp > $(LOGIC_DIR).log 2>&1 || { tail -20 $(LOGIC_DIR).log; exit 1; }
+
+logic-bench:
+	$(PYTHON) -m fabclk.logic_bench --out build/runs/logic_bench
+
+reset-test:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/reset_test.vvp -s pll_logic_reset_test $(RTL) tests/logic/reset_test.sv
+	$(VVP) -n $(LOGIC_DIR)/reset_test.vvp
+
+trim:
+	$(PYTHON) -m fabclk.trim --corner $(CORNER)
 
 clean:
 	rm -rf build
