@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+from scipy import integrate
+
+from fabclk import model
+
+# second-order loop (C2, R3 and C3 absent): natural frequency 1 MHz, damping 0.5
+ICP, KVCO, DIVIDE = 200e-6, 200e6, 32
+OMEGA_N = 2 * np.pi * 1e6
+ZETA = 0.5
+C1 = ICP * KVCO / DIVIDE / OMEGA_N ** 2
+R1 = 2 * ZETA / OMEGA_N / C1
+
+# the fabric-clock filter with a 42 MHz third pole
+BUDGET = dict(icp=200e-6, r1=12.5e3, c1=24e-12, c2=1e-12, r3=10e3, c3=1 / (2 * np.pi * 42e6 * 10e3),
+              kvco=260e6)
+
+
+def second_order(offset=0.0):
+    return model.Loop(ICP, R1, C1, 0.0, 0.0, 0.0, KVCO, divide=DIVIDE, offset=offset)
+
+
+def test_bandwidth_of_a_second_order_loop():
+    # closed-loop -3 dB point of a type-2 second-order loop
+    a = 1 + 2 * ZETA ** 2
+    expected = OMEGA_N * np.sqrt(a + np.sqrt(a ** 2 + 1)) / (2 * np.pi)
+    assert expected == pytest.approx(1.817e6, rel=1e-3)
+    assert second_order().bandwidth() == pytest.approx(expected, rel=1e-6)
+
+
+def test_crossover_and_phase_margin_of_a_second_order_loop():
+    tau = R1 * C1
+    square = (OMEGA_N ** 4 * tau ** 2 + np.sqrt(OMEGA_N ** 8 * tau ** 4 + 4 * OMEGA_N ** 4)) / 2
+    omega_c = np.sqrt(square)
+    loop = second_order()
+    assert loop.crossover() == pytest.approx(omega_c / (2 * np.pi), rel=1e-6)
+    assert loop.phase_margin() == pytest.approx(np.degrees(np.arctan(omega_c * tau)), abs=1e-4)
+    assert abs(loop.open_loop(loop.crossover())) == pytest.approx(1.0)
+
+
+def test_phase_step_of_a_second_order_loop():
+    time = np.linspace(0, 3e-6, 301)
+    omega_d = OMEGA_N * np.sqrt(1 - ZETA ** 2)
+    expected = np.exp(-ZETA * OMEGA_N * time) * (np.cos(omega_d * time)
+                                                 - ZETA * OMEGA_N / omega_d * np.sin(omega_d * time))
+    response = second_order().phase_step(time, 100e-12)
+    assert response == pytest.approx(100e-12 * expected, abs=1e-15)
+
+
+def test_frequency_step_of_a_second_order_loop():
+    time = np.linspace(0, 3e-6, 301)
+    omega_d = OMEGA_N * np.sqrt(1 - ZETA ** 2)
+    expected = -1e6 / (DIVIDE * 200e6) * np.exp(-ZETA * OMEGA_N * time) * np.sin(omega_d * time) / omega_d
+    assert second_order().frequency_step(time, 1e6) == pytest.approx(expected, abs=1e-16)
+
+
+def test_phase_step_starts_at_the_step_and_ends_at_the_offset():
+    loop = model.Loop(**BUDGET, offset=-8e-12)
+    response = loop.phase_step(np.array([-1e-9, 0.0, 30e-6]), -92e-12)
+    assert response == pytest.approx([-8e-12, -100e-12, -8e-12], abs=1e-15)
+    # a lagging feedback edge is pulled in: the error falls first
+    early = loop.phase_step(np.array([5e-9, 20e-9]), 100e-12)
+    assert early[0] < 92e-12 + 1e-15 and early[1] < early[0]
+
+
+def test_frequency_step_pulls_the_feedback_edge_early_and_returns():
+    loop = model.Loop(**BUDGET, offset=3e-12)
+    response = loop.frequency_step(np.array([0.0, 50e-9, 100e-6]), 1e6)
+    assert response[0] == pytest.approx(3e-12, abs=1e-16)
+    assert response[1] < 3e-12 - 1e-12
+    assert response[2] == pytest.approx(3e-12, abs=1e-15)
+    assert loop.frequency_step(np.array([50e-9]), -1e6)[0] == pytest.approx(6e-12 - response[1])
+
+
+def circuit(loop, phase, frequency_hz, stop):
+    """The pump, filter and oscillator as nodal equations, integrated numerically."""
+    fvco = loop.divide * loop.fref
+
+    def slope(_, state):
+        zero, vctrl, vtune, error = state
+        pump = loop.icp * loop.fref * error
+        return [(vctrl - zero) / (loop.r1 * loop.c1),
+                (pump - (vctrl - zero) / loop.r1 - (vctrl - vtune) / loop.r3) / loop.c2,
+                (vctrl - vtune) / (loop.r3 * loop.c3),
+                -(loop.kvco * vtune + frequency_hz) / fvco]
+
+    time = np.linspace(0, stop, 201)
+    solution = integrate.solve_ivp(slope, (0, stop), [0, 0, 0, phase], t_eval=time, method="Radau",
+                                   rtol=1e-9, atol=1e-18)
+    return time, solution.y[3]
+
+
+def test_third_order_responses_match_the_circuit_equations():
+    loop = model.Loop(**BUDGET)
+    time, error = circuit(loop, 100e-12, 0.0, 1e-6)
+    assert loop.phase_step(time, 100e-12) == pytest.approx(error, abs=0.05e-12)
+    time, error = circuit(loop, 0.0, 2e6, 1e-6)
+    assert loop.frequency_step(time, 2e6) == pytest.approx(error, abs=0.05e-12)
+
+
+def test_transimpedance_against_nodal_analysis():
+    loop = model.Loop(**BUDGET)
+    frequency = 3.7e6
+    s = 2j * np.pi * frequency
+    y_zero = 1 / (loop.r1 + 1 / (s * loop.c1))
+    y_pole = 1 / (loop.r3 + 1 / (s * loop.c3))
+    vctrl = 1 / (s * loop.c2 + y_zero + y_pole)
+    vtune = vctrl / (1 + s * loop.r3 * loop.c3)
+    assert loop.transimpedance(frequency) == pytest.approx(vtune, rel=1e-12)
+    assert loop.open_loop(frequency) == pytest.approx(loop.icp * loop.kvco * vtune / (s * loop.divide))
+
+
+def test_budget_loop_bandwidth():
+    # 200 uA, 12.5 kohm, 24 pF, 1 pF, 42 MHz and 220 MHz/V give about 4.1 MHz
+    loop = model.Loop(**dict(BUDGET, kvco=220e6))
+    assert loop.bandwidth() == pytest.approx(4.1e6, rel=0.01)
+    assert 55 < loop.phase_margin() < 65
+
+
+@pytest.mark.parametrize("name, value", [("icp", -200e-6), ("r1", 0.0), ("kvco", float("nan")),
+                                         ("c2", -1e-12), ("offset", float("inf"))])
+def test_bad_parameters_fail(name, value):
+    with pytest.raises(ValueError):
+        model.Loop(**dict(BUDGET, **{name: value}))
+
+
+def test_time_with_a_nan_fails():
+    with pytest.raises(ValueError):
+        model.Loop(**BUDGET).phase_step(np.array([0.0, np.nan]), 1e-12)

@@ -51,7 +51,7 @@ bash .ci/run                       # installs the Debian packages, runs the test
 or step by step:
 
 ```
-apt-get install -y make python3 python3-numpy python3-pytest python3-matplotlib
+apt-get install -y make python3 python3-numpy python3-scipy python3-pytest python3-matplotlib
 make test                          # unit tests of the measurement code
 signoff run signoff/pll.toml       # every check, at every corner
 ```
