@@ -2,6 +2,8 @@ import numpy as np
 from scipy import linalg, optimize, signal
 
 SCAN = np.logspace(2, 11, 1801)
+BOLTZMANN = 1.380649e-23
+LOGIC_PERIOD = 10e-9
 
 
 class Loop:
@@ -96,8 +98,14 @@ class Loop:
         numerator, denominator = numerator / denominator[0], denominator / denominator[0]
         a, b, c, _ = signal.tf2ss(numerator, denominator)
         normal = np.clip(time, 0, None).ravel() * scale
-        states = linalg.expm(a[None, :, :] * normal[:, None, None]) @ b
-        values = scale * (c @ states)[:, 0, 0]
+        poles, vectors = linalg.eig(a)
+        if np.linalg.cond(vectors) < 1e6:
+            residues = (c @ vectors)[0] * np.linalg.solve(vectors, b)[:, 0]
+            values = scale * np.real(np.exp(np.outer(normal, poles)) @ residues)
+        else:
+            # repeated poles: fall back to the matrix exponential
+            states = linalg.expm(a[None, :, :] * normal[:, None, None]) @ b
+            values = scale * (c @ states)[:, 0, 0]
         return np.where(time.ravel() < 0, 0.0, values).reshape(time.shape)
 
     def phase_step(self, time, step):
@@ -112,6 +120,139 @@ class Loop:
         """fb - ref (s) after the oscillator's free-running frequency steps by step_hz at time 0."""
         scale = -step_hz / (self.divide * self.fref)
         return self.offset + scale * self._response(self._filter_polynomial(), time)
+
+
+def leeson(offset, carrier, quality, power, noise_factor=1.0, flicker_corner=0.0, temperature=300.0):
+    """Single-sideband phase noise in dBc/Hz at OFFSET from CARRIER (Hz), POWER in W."""
+    offset = np.asarray(offset, dtype=float)
+    if np.any(offset <= 0) or quality <= 0 or power <= 0 or noise_factor < 1:
+        raise ValueError("offset, quality and power must be positive and the noise factor at least 1")
+    floor = 2 * noise_factor * BOLTZMANN * temperature / power
+    resonator = 1 + (carrier / (2 * quality * offset)) ** 2
+    return 10 * np.log10(floor * resonator * (1 + flicker_corner / offset))
+
+
+def figure_of_merit(phase_noise_dbc, offset, carrier, power):
+    """Oscillator figure of merit in dB from its phase noise at OFFSET, POWER in W."""
+    if offset <= 0 or carrier <= 0 or power <= 0:
+        raise ValueError("offset, carrier and power must be positive")
+    return -phase_noise_dbc + 20 * np.log10(carrier / offset) - 10 * np.log10(power / 1e-3)
+
+
+def psd_from_dbc(phase_noise_dbc):
+    """One-sided phase PSD in rad^2/Hz from single-sideband phase noise."""
+    return 2 * 10 ** (np.asarray(phase_noise_dbc, dtype=float) / 10)
+
+
+def dbc_from_psd(psd):
+    return 10 * np.log10(np.asarray(psd, dtype=float) / 2)
+
+
+def reference_noise(frequency, floor_dbc=-150.0, at_10khz_dbc=-135.0):
+    """Assumed reference phase noise in dBc/Hz: a 1/f slope through the 10 kHz figure onto the floor."""
+    frequency = np.asarray(frequency, dtype=float)
+    floor = 10 ** (floor_dbc / 10)
+    slope = 10 ** (at_10khz_dbc / 10) - floor
+    if slope <= 0:
+        raise ValueError("the 10 kHz figure must lie above the floor")
+    return 10 * np.log10(floor + slope * 1e4 / frequency)
+
+
+def integrate_psd(frequency, psd, low, high):
+    """Integral of PSD from LOW to HIGH, exact for a power law between samples."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.size < 2:
+        raise ValueError("frequency and psd must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0) and np.all(np.diff(frequency) > 0)
+            and frequency[0] > 0):
+        raise ValueError("psd must be positive and finite on rising positive frequencies")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ValueError(f"{low:.3g}-{high:.3g} Hz lies outside the samples")
+    points = np.unique(np.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
+    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(psd)))
+    ratio = points[1:] / points[:-1]
+    exponent = np.log(values[1:] / values[:-1]) / np.log(ratio)
+    plus = exponent + 1
+    safe = np.where(np.abs(plus) < 1e-9, 1.0, plus)
+    pieces = np.where(np.abs(plus) < 1e-9, values[:-1] * points[:-1] * np.log(ratio),
+                      values[:-1] * points[:-1] * (ratio ** plus - 1) / safe)
+    return float(np.sum(pieces))
+
+
+def rms_jitter(frequency, psd, carrier, low=10e3, high=100e6):
+    """rms jitter in s of a one-sided phase PSD (rad^2/Hz) at CARRIER, over LOW to HIGH."""
+    return np.sqrt(integrate_psd(frequency, psd, low, high)) / (2 * np.pi * carrier)
+
+
+def noise_transfers(loop, frequency):
+    """Transfer of each loop noise source to the oscillator's output phase (rad).
+
+    Units of the sources: reference and divider phase in rad at the PFD, pump current in A,
+    R1 and R3 voltages in V, oscillator phase in rad.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * np.pi * frequency
+    gain = loop.open_loop(frequency)
+    closed = gain / (1 + gain)
+    oscillator = 2 * np.pi * loop.kvco / s / (1 + gain)
+    branch = loop.r1 + 1 / (s * loop.c1)
+    if loop.c3 > 0:
+        rest = 1 / (s * loop.c2 + 1 / branch)
+        r3 = (1 / (s * loop.c3)) / (rest + loop.r3 + 1 / (s * loop.c3))
+    else:
+        r3 = np.zeros_like(s)
+    return dict(
+        reference=loop.divide * closed,
+        divider=loop.divide * closed,
+        pump=loop.divide * closed * 2 * np.pi / loop.icp,
+        r1=oscillator * loop.transimpedance(frequency) / branch,
+        r3=oscillator * r3,
+        oscillator=1 / (1 + gain),
+    )
+
+
+def output_noise(loop, frequency, sources):
+    """Each source's one-sided phase PSD at the oscillator (rad^2/Hz), from the source PSDs."""
+    transfers = noise_transfers(loop, frequency)
+    unknown = set(sources) - set(transfers)
+    if unknown:
+        raise ValueError(f"unknown noise sources: {sorted(unknown)}")
+    return {name: np.abs(transfers[name]) ** 2 * np.asarray(psd, dtype=float)
+            for name, psd in sources.items()}
+
+
+def settling_time(loop, phase_error, frequency_error=0.0, tolerance=30e-12, horizon=40e-6, resolution=1e-9):
+    """Time after which |fb - ref| stays within TOLERANCE, from a start PHASE_ERROR (s) and
+    an oscillator FREQUENCY_ERROR (Hz) when the loop closes."""
+    if abs(loop.offset) >= tolerance:
+        raise ValueError("the static offset alone exceeds the tolerance")
+    time = np.arange(0, horizon + resolution / 2, resolution)
+    error = (loop.phase_step(time, phase_error - loop.offset) + loop.frequency_step(time, frequency_error)
+             - loop.offset)
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise ValueError(f"still outside {tolerance * 1e12:.0f} ps after {horizon * 1e6:.0f} us")
+    return float(time[outside[-1] + 1])
+
+
+def sequencer_time(trimmed, band_search, bias_wait_cycles=50, trim_bits=5, trim_settle_cycles=16,
+                   close_cycles=1, period=LOGIC_PERIOD):
+    """Time from reset to CLOSE. Each trim bit takes its settling cycles and one decision cycle,
+    and fallback mode loads the preset code in one cycle."""
+    trim = trim_bits * (trim_settle_cycles + 1) if trimmed else 1
+    return (bias_wait_cycles + trim + close_cycles) * period + band_search
+
+
+def lock_time(loop, trimmed, band_search, frequency_error, tolerance=30e-12, **timing):
+    """Time from reset until the phase error stays within TOLERANCE, for the worse sign of a
+    half-period phase error at CLOSE."""
+    half = 0.5 / loop.fref
+    settle = max(settling_time(loop, sign * half * (1 - 1e-6), frequency_error, tolerance)
+                 for sign in (1, -1))
+    return sequencer_time(trimmed, band_search, **timing) + settle
 
 
 def _scaled(coefficients, scale):

@@ -47,6 +47,14 @@ def test_phase_step_of_a_second_order_loop():
     assert response == pytest.approx(100e-12 * expected, abs=1e-15)
 
 
+def test_phase_step_with_a_double_pole():
+    # critical damping: (1 - wn t) exp(-wn t)
+    loop = model.Loop(ICP, 2 / OMEGA_N / C1, C1, 0.0, 0.0, 0.0, KVCO, divide=DIVIDE)
+    time = np.linspace(0, 3e-6, 301)
+    expected = (1 - OMEGA_N * time) * np.exp(-OMEGA_N * time)
+    assert loop.phase_step(time, 1e-10) == pytest.approx(1e-10 * expected, abs=1e-16)
+
+
 def test_frequency_step_of_a_second_order_loop():
     time = np.linspace(0, 3e-6, 301)
     omega_d = OMEGA_N * np.sqrt(1 - ZETA ** 2)
@@ -127,3 +135,124 @@ def test_bad_parameters_fail(name, value):
 def test_time_with_a_nan_fails():
     with pytest.raises(ValueError):
         model.Loop(**BUDGET).phase_step(np.array([0.0, np.nan]), 1e-12)
+
+
+def test_figure_of_merit_of_a_published_oscillator():
+    # 3.33 GHz, -139.6 dBc/Hz at 3 MHz, 6.8 mW
+    assert model.figure_of_merit(-139.6, 3e6, 3.33e9, 6.8e-3) == pytest.approx(192.2, abs=0.05)
+
+
+def test_leeson_by_hand():
+    # 2 F k T / P with F = 2 at 300 K and 1 mW is -167.81 dB; f0 / 2 Q df = 320 adds 50.10 dB
+    floor = 10 * np.log10(2 * 2 * 1.380649e-23 * 300 / 1e-3)
+    assert floor == pytest.approx(-167.81, abs=0.01)
+    assert model.leeson(1e6, 6.4e9, 10, 1e-3, noise_factor=2) == pytest.approx(
+        floor + 10 * np.log10(1 + 320 ** 2), abs=1e-9)
+    # 20 dB a decade, 3 dB more at the flicker corner, the floor far out
+    slope = model.leeson(np.array([1e6, 1e7]), 6.4e9, 10, 1e-3)
+    assert slope[0] - slope[1] == pytest.approx(20, abs=0.05)
+    corner = model.leeson(1e5, 6.4e9, 10, 1e-3, flicker_corner=1e5) - model.leeson(1e5, 6.4e9, 10, 1e-3)
+    assert corner == pytest.approx(10 * np.log10(2))
+    assert model.leeson(1e12, 6.4e9, 10, 1e-3) == pytest.approx(10 * np.log10(2 * 1.380649e-23 * 300 / 1e-3),
+                                                                 abs=1e-3)
+
+
+def test_leeson_rejects_a_zero_offset():
+    with pytest.raises(ValueError):
+        model.leeson(0.0, 6.4e9, 10, 1e-3)
+
+
+def test_white_noise_jitter_has_its_closed_form():
+    # -150 dBc/Hz flat from 10 kHz to 100 MHz at 1.6 GHz
+    frequency = np.logspace(3, 9, 61)
+    psd = model.psd_from_dbc(np.full(frequency.size, -150.0))
+    expected = np.sqrt(2e-15 * (100e6 - 10e3)) / (2 * np.pi * 1.6e9)
+    assert model.rms_jitter(frequency, psd, 1.6e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(44.5e-15, rel=1e-3)
+
+
+def test_power_law_integral_is_exact():
+    frequency = np.logspace(3, 9, 13)
+    psd = 1e-2 / frequency ** 2
+    assert model.integrate_psd(frequency, psd, 1e4, 1e8) == pytest.approx(1e-2 * (1e-4 - 1e-8), rel=1e-9)
+    psd = 1e-9 / frequency
+    assert model.integrate_psd(frequency, psd, 1e4, 1e8) == pytest.approx(1e-9 * np.log(1e4), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    (np.array([1e3, 1e9]), np.array([1e-12, np.nan])),
+    (np.array([1e3, 1e9]), np.array([1e-12, -1e-12])),
+    (np.array([1e9, 1e3]), np.array([1e-12, 1e-12])),
+    (np.array([1e5, 1e9]), np.array([1e-12, 1e-12])),
+])
+def test_garbled_spectra_fail(frequency, psd):
+    with pytest.raises(ValueError):
+        model.integrate_psd(frequency, psd, 1e4, 1e8)
+
+
+def test_reference_assumption():
+    assert model.reference_noise(1e4) == pytest.approx(-135.0)
+    assert model.reference_noise(1e9) == pytest.approx(-150.0, abs=0.01)
+
+
+def test_noise_transfers_in_band_and_out_of_band():
+    loop = model.Loop(**BUDGET)
+    low, high = 1e3, 1e9
+    transfers = model.noise_transfers(loop, np.array([low, high]))
+    assert abs(transfers["reference"][0]) == pytest.approx(32, rel=1e-3)
+    assert abs(transfers["pump"][0]) == pytest.approx(32 * 2 * np.pi / 200e-6, rel=1e-3)
+    assert abs(transfers["reference"][1]) < 0.01
+    assert abs(transfers["oscillator"][0]) < 1e-3
+    assert abs(transfers["oscillator"][1]) == pytest.approx(1, rel=1e-3)
+    # far above the loop the resistors reach the phase as Kvco / f
+    for name in ("r1", "r3"):
+        assert abs(transfers[name][0]) < abs(transfers[name][1]) * 1e6
+
+
+def test_resistor_transfers_against_nodal_analysis():
+    loop = model.Loop(**BUDGET)
+    frequency = 2.9e6
+    s = 2j * np.pi * frequency
+    gain = loop.open_loop(frequency)
+    # unit noise voltage in series with R1, then with R3, solved on the two filter nodes
+    matrix = np.array([[s * loop.c2 + 1 / (loop.r1 + 1 / (s * loop.c1)) + 1 / loop.r3, -1 / loop.r3],
+                       [-1 / loop.r3, 1 / loop.r3 + s * loop.c3]])
+    for name, drive in (("r1", [1 / (loop.r1 + 1 / (s * loop.c1)), 0]), ("r3", [-1 / loop.r3, 1 / loop.r3])):
+        vtune = np.linalg.solve(matrix, drive)[1]
+        expected = 2 * np.pi * loop.kvco / s * vtune / (1 + gain)
+        assert abs(model.noise_transfers(loop, frequency)[name]) == pytest.approx(abs(expected), rel=1e-9)
+
+
+def test_output_noise_rejects_an_unknown_source():
+    with pytest.raises(ValueError):
+        model.output_noise(model.Loop(**BUDGET), np.array([1e5]), dict(crystal=np.array([1e-15])))
+
+
+def test_settling_time_of_a_second_order_loop():
+    loop = second_order()
+    time = np.arange(0, 40e-6, 0.1e-9)
+    omega_d = OMEGA_N * np.sqrt(1 - ZETA ** 2)
+    error = 1e-9 * np.exp(-ZETA * OMEGA_N * time) * (np.cos(omega_d * time)
+                                                      - ZETA * OMEGA_N / omega_d * np.sin(omega_d * time))
+    expected = time[np.nonzero(np.abs(error) > 30e-12)[0][-1]]
+    assert model.settling_time(loop, 1e-9) == pytest.approx(expected, abs=1.1e-9)
+    assert model.settling_time(loop, -1e-9) == pytest.approx(expected, abs=1.1e-9)
+    assert model.settling_time(loop, 20e-12) == 0.0
+
+
+def test_settling_time_fails_with_a_large_offset():
+    with pytest.raises(ValueError):
+        model.settling_time(second_order(offset=40e-12), 1e-9)
+
+
+def test_sequencer_time_from_the_state_table():
+    # bias 50 cycles, five trim bits of 16 + 1 cycles, close 1 cycle, 4 us of band search
+    assert model.sequencer_time(True, 4e-6) == pytest.approx(5.36e-6)
+    assert model.sequencer_time(False, 4e-6) == pytest.approx(4.52e-6)
+
+
+def test_lock_time_adds_the_worse_sign():
+    loop = model.Loop(**BUDGET, offset=-5e-12)
+    settle = [model.settling_time(loop, sign * 2.5e-9 * (1 - 1e-6), 5e6) for sign in (1, -1)]
+    assert settle[0] != settle[1]
+    assert model.lock_time(loop, True, 4e-6, 5e6) == pytest.approx(5.36e-6 + max(settle))
