@@ -65,8 +65,9 @@ cosim-test: cosim
 logic-harness: $(LOGIC_DIR)/Vpll_logic
 
 $(LOGIC_DIR)/Vpll_logic: $(RTL) tests/logic/harness.cpp
-	$(VERILATOR) --cc --exe --build -j 1 -Wall --top-module pll_logic --Mdir $(LOGIC_DIR)/obj \
-		-o $(CURDIR)/$@ $(RTL) tests/logic/harness.cpp > $(LOGIC_DIR).log 2>&1 || { tail -20 $(LOGIC_DIR).log; exit 1; }
+	mkdir -p $(LOGIC_DIR)
+	$(VERILATOR) --cc --exe --build -j 1 -Wall --top-module pll_logic --public-flat-rw --Mdir $(LOGIC_DIR)/obj \
+		-o $(abspath $@) $(RTL) tests/logic/harness.cpp > $(LOGIC_DIR)/harness.log 2>&1 || { tail -20 $(LOGIC_DIR)/harness.log; exit 1; }
 
 logic-bench:
 	$(PYTHON) -m fabclk.logic_bench --out build/runs/logic_bench
