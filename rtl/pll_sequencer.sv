@@ -25,7 +25,10 @@ module pll_sequencer
   logic [7:0] count;
   logic [7:0] count_next;
 
+  logic closed_next;
+
   assign abort = restart && state != STATE_RESET;
+  assign closed_next = state_next == STATE_CLOSE || state_next == STATE_LOCKWAIT || state_next == STATE_LOCKED;
 
   always_comb begin
     state_next = state;
@@ -35,7 +38,10 @@ module pll_sequencer
       STATE_RESET: state_next = STATE_BIAS;
 
       // the wait is compared live, so a shorter wait written during BIAS ends it at once
-      STATE_BIAS: if (count_next >= bias_wait) state_next = bypass ? STATE_CLOSE : STATE_TRIM;
+      STATE_BIAS: begin
+        if (count_next >= bias_wait && bypass) state_next = STATE_CLOSE;
+        else if (count_next >= bias_wait) state_next = STATE_TRIM;
+      end
 
       STATE_TRIM: if (trim_done) state_next = STATE_BAND;
 
@@ -71,8 +77,8 @@ module pll_sequencer
 
       // hold opens and the pump starts on the same edge
       en <= state_next != STATE_RESET;
-      hold <= !(state_next inside {STATE_CLOSE, STATE_LOCKWAIT, STATE_LOCKED});
-      pump_en <= state_next inside {STATE_CLOSE, STATE_LOCKWAIT, STATE_LOCKED};
+      hold <= !closed_next;
+      pump_en <= closed_next;
       locked <= state_next == STATE_LOCKED;
 
       trim_start <= state_next == STATE_TRIM && state != STATE_TRIM;
