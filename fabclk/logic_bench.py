@@ -438,7 +438,7 @@ def case_cold_start_trim(run):
     band = check_band(run, trim)
     check_status(run, locked=1, trim_fail=0, band_fail=0, vtune_warning=0)
     run.expect(run.read("loss_count") == 0, "a loss of lock was counted")
-    return f"locked after {cycles} cycles at trim {trim}, band {band}"
+    return f"lock after {cycles} cycles, trim {trim}, band {band}"
 
 
 def case_cold_start_fallback(run):
@@ -447,7 +447,7 @@ def case_cold_start_fallback(run):
     trim = check_trim(run, fallback=True)
     band = check_band(run, trim)
     check_status(run, locked=1, trim_fail=0, band_fail=0)
-    return f"locked after {cycles} cycles at trim {trim}, band {band}"
+    return f"lock after {cycles} cycles, trim {trim}, band {band}"
 
 
 def case_trim_range_high(run):
@@ -455,7 +455,7 @@ def case_trim_range_high(run):
     cycles = cold_start(run)
     trim = check_trim(run, fallback=True)
     check_status(run, locked=1, trim_fail=1)
-    return f"trim_fail with trim {trim} kept, locked after {cycles} cycles"
+    return f"trim {trim}, lock after {cycles} cycles"
 
 
 def case_trim_range_low(run):
@@ -463,7 +463,7 @@ def case_trim_range_low(run):
     cycles = cold_start(run)
     trim = check_trim(run, fallback=True)
     check_status(run, locked=1, trim_fail=1)
-    return f"trim_fail with trim {trim} kept, locked after {cycles} cycles"
+    return f"trim {trim}, lock after {cycles} cycles"
 
 
 def case_target_above_bank(run):
@@ -474,7 +474,7 @@ def case_target_above_bank(run):
     band = run.read("band_result")
     run.expect(band == 0, f"band {band}, expected 0")
     check_status(run, locked=0, band_fail=1)
-    return f"band_fail at band {band}"
+    return f"band {band}"
 
 
 def case_target_below_bank(run):
@@ -485,7 +485,7 @@ def case_target_below_bank(run):
     band = run.read("band_result")
     run.expect(band == 15, f"band {band}, expected 15")
     check_status(run, locked=0, band_fail=1)
-    return f"band_fail at band {band}"
+    return f"band {band}"
 
 
 def one_band_off(run, sign):
@@ -500,7 +500,7 @@ def one_band_off(run, sign):
     run.expect(band == wanted, f"band {band}, expected {wanted} after a search that ended on {searched}")
     check_status(run, locked=1, band_fail=0)
     run.expect(run.read("loss_count") == 0, "a loss of lock was counted")
-    return f"searched {searched}, stepped to {band} and locked"
+    return f"search ended on {searched}, band {band} at the end"
 
 
 def case_one_band_off_high(run):
@@ -520,7 +520,7 @@ def case_vtune_stuck_high(run):
     band = run.read("band_result")
     run.expect(band == 15, f"band {band}, expected 15")
     check_status(run, locked=0, band_fail=1)
-    return f"stepped from {searched} to {band}, band_fail"
+    return f"search ended on {searched}, band {band} at the end"
 
 
 def phase_kick(run, step):
@@ -533,7 +533,7 @@ def phase_kick(run, step):
     relock = run.until(locked, LOCK_LIMIT, "relock")
     run.expect(run.read("loss_count") == 1, "loss of lock not counted once")
     run.expect(run.read("band_result") == band, "band changed by the phase kick")
-    return f"lost lock {lost} cycles after the kick, relocked {relock} cycles later"
+    return f"lock lost {lost} cycles after the kick, regained {relock} cycles later"
 
 
 def case_feedback_lags_1ns(run):
@@ -563,7 +563,7 @@ def case_vtune_drift_keeps_lock(run):
     run.expect(run.read("loss_count") == 0, "a loss of lock was counted")
     run.expect(run.read("band_result") == band, "band changed in LOCKED")
     run.expect(all(entry[1]["locked"] for entry in run.trace[-1400:-3]), "lock dropped during the drift")
-    return f"vtune {before:.3f} to {after:.3f} V, still locked, warning set"
+    return f"vtune {before:.3f} V before the drift, {after:.3f} V after"
 
 
 def case_fallback_after_lock_restart(run):
@@ -586,7 +586,7 @@ def case_fallback_after_lock_restart(run):
     trim = check_trim(run, fallback=True)
     run.expect(run.read("bias_wait") == 40, "restart cleared the bias wait")
     run.expect(run.read("control") == cosim.CONTROL_FALLBACK, "restart cleared the mode bit")
-    return f"trimmed {trimmed}, relocked {relock} cycles after restart at the preset {trim}"
+    return f"trim {trimmed} before the restart, {trim} after, relock {relock} cycles after the restart"
 
 
 def case_loss_and_relock(run):
@@ -601,7 +601,7 @@ def case_loss_and_relock(run):
     run.expect(new_band < band, f"band {new_band} after the drop, expected below {band}")
     run.expect(run.read("loss_count") == 1, "loss of lock not counted once")
     check_status(run, locked=1, band_fail=0)
-    return f"band {band} lost lock after {lost} cycles, relocked {relock} cycles later at band {new_band}"
+    return f"band {band} before the drop, {new_band} after; lock lost {lost} cycles after it, regained {relock} cycles later"
 
 
 def case_reset_mid_search(run):
@@ -621,7 +621,7 @@ def case_reset_mid_search(run):
     run.run(RESET_SYNC_CYCLES)
     run.expect(run.read("bias_wait") == TIMING["BIAS_WAIT_CYCLES"], "reset left a written register")
     cycles = run.until(locked, LOCK_LIMIT, "lock after reset")
-    return f"relocked {cycles} cycles after the reset"
+    return f"lock {cycles} cycles after the reset"
 
 
 def case_calibration_bypass(run):
@@ -635,7 +635,7 @@ def case_calibration_bypass(run):
     visited = {state for _, state in run.states}
     run.expect(not visited & {"TRIM", "BAND"}, "bypass ran a search")
     cycles = run.until(locked, LOCK_LIMIT, "lock")
-    return f"CLOSE {close} cycles after the last write, locked {cycles} cycles later"
+    return f"CLOSE {close} cycles after the last write, lock {cycles} cycles later"
 
 
 CASES = {
