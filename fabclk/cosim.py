@@ -121,8 +121,9 @@ def bench_sources(writes, reset_release, vdd, prefix):
     waves.update({f"reg_addr{bit}": [] for bit in range(4)})
     waves.update({f"reg_wdata{bit}": [] for bit in range(8)})
     for write in writes:
-        if write.time < reset_release:
-            raise CosimError(f"write at {write.time:.3e} s comes before the reset is released")
+        # the register block stays in reset for two edges after rst_n rises
+        if write.time < reset_release + 3 * CLOCK_PERIOD:
+            raise CosimError(f"write at {write.time:.3e} s comes within three cycles of the reset release")
         waves["reg_write"] += [(write.time, 1), (write.time + STROBE, 0)]
         for bit in range(4):
             waves[f"reg_addr{bit}"].append((write.time - SETUP, (write.address >> bit) & 1))

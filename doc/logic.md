@@ -1,25 +1,176 @@
-# Logic: rules for the sequencer
+# Logic
 
-The logic is not built yet. The rules below come from the design review and from the first transistor runs, and the logic and its self-checking testbench must hold them.
+The logic in rtl/ is synthesisable SystemVerilog, one module a file, clocked at 100 MHz by clk_logic (the reference divided by 2 in a TSPC flop). It starts the PLL from reset, trims the oscillator's symmetry, searches the band, and watches lock. Its top module is pll_logic. The timings are in rtl/pll_logic_pkg.sv, and every register that a part needs in the field is reached through a synchronous write and read port on clk_logic.
 
-## Lock detection
+| File | Module |
+|---|---|
+| pll_logic_pkg.sv | default timings, reset codes, states and register addresses |
+| pll_logic.sv | top level |
+| pll_sequencer.sv | state machine and the analog enables |
+| pll_trim_search.sv | symmetry trim, successive approximation on the trim comparator |
+| pll_band_search.sv | band search, and the band steps asked for by the lock detector |
+| pll_lock_detect.sv | lock, loss of lock and the vtune window watch |
+| pll_registers.sv | register block |
+| pll_tap_counter.sv | Gray counter in the tap100m domain |
+| pll_gray_sync.sv | two-flop synchroniser of the Gray count into clk_logic |
+| pll_reset_sync.sv | reset synchroniser, one for each clock |
+| pll_logic_cosim.sv | d_cosim wrapper with one input vector and one output vector |
 
-lock_sense gives one phase_ok bit a reference cycle. It samples (UP or DN) after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and -135 ps (feedback early), and about +37 and -53 ps at fast (schematic, benches/blocks/lock_sense_tb.sp). The testbench must show a miss for a feedback edge that leads by 1 ns as well as one that lags by 1 ns.
+## Ports
 
-In LOCKED, only phase misses count towards loss of lock (4 in 16 cycles). vtune outside the window while locked is reported as a status warning and changes neither the band nor the loop, because a locked loop that tracks a temperature drift may move vtune out of the window while its phase stays right.
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_logic | in | 1 | 100 MHz clock, the reference divided by 2 |
+| rst_n | in | 1 | active-low reset, asserted asynchronously and released through two flops in each clock domain |
+| tap100m | in | 1 | oscillator divided by 64, 100 MHz at 6.4 GHz |
+| phase_ok | in | 1 | lock_sense result, retimed on the falling reference edge |
+| trim_high | in | 1 | trim comparator, high while vcm is above vhalf |
+| vtune_high | in | 1 | window comparator, high while vctrl is above the 0.80 V tap |
+| vtune_low | in | 1 | window comparator, high while vctrl is below the 0.35 V tap |
+| reg_write | in | 1 | write strobe, sampled on the rising edge of clk_logic |
+| reg_addr | in | 4 | register address for writes and reads |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data, registered, one cycle after reg_addr |
+| band | out | 4 | cap_bank code; a higher code lowers the frequency |
+| trim | out | 5 | trim segments; a higher code lowers the tank common mode |
+| en | out | 1 | bias and oscillator enable |
+| hold | out | 1 | holds vtune at vpreset through the filter's hold switch |
+| pump_en | out | 1 | charge-pump enable |
+| locked | out | 1 | high in LOCKED |
 
-## vtune window
+Every output is a flop. The comparators are strobed by clk_logic (they evaluate while it is high and hold between strobes) and phase_ok changes on the falling reference edge, half a logic cycle away from the rising edge of clk_logic. These four inputs are therefore synchronous to clk_logic and enter the logic without synchronisers. A comparator result read on a rising edge comes from the strobe one cycle earlier. tap100m is the only foreign clock. Writes in the first two cycles after rst_n rises are lost, because the register block is still held by the reset synchroniser.
 
-The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and vhigh = 0.80 V at 1.2 V. The taps are ratiometric, so they sit at 0.33 and 0.76 V at 1.14 V. LOCKWAIT steps the band when vctrl stays outside the window for 2 us. The measured band steps are 36-53 MHz (schematic, scripts/tuning_curves.py, not the 62 MHz first planned), and the bands testbench must check that adjacent bands overlap inside this window at every corner, with tap and comparator error counted.
+## Sequencer
 
-## Start-up order
+| State | Outputs | Leaves when |
+|---|---|---|
+| RESET | en low, hold high, pump off, preset codes | one cycle after the reset synchroniser releases |
+| BIAS | en high, preset codes loaded every cycle | BIAS_WAIT cycles, then CLOSE under the calibration bypass, else TRIM |
+| TRIM | trim search, or the preset trim code in fallback mode | code found, or range exhausted (trim_fail, preset kept) |
+| BAND | band search with vtune held at vpreset | code found, or target outside the bank (band_fail, end code kept) |
+| CLOSE | hold released and pump enabled on the same edge | CLOSE_CYCLES cycles |
+| LOCKWAIT | phase_ok and the window comparators watched | LOCK_CYCLES consecutive cycles of phase_ok with vtune inside the window |
+| LOCKED | locked high, phase_ok watched | LOSS_MISSES phase misses within LOSS_WINDOW_CYCLES cycles: loss of lock, counted, back to BAND |
 
-CLOSE enables the pump and releases the hold on the same edge, as the loop testbench does. This is safe only because the pump keeps its mirrors running while en is low and steers both currents into its dummy branch; an earlier pump that cut its mirrors put a wrong-way step on vtune at that edge (doc/notes/loop-pump-enable-transient.md). The pump must not be enabled while the hold is closed, because the PFD then drives its average current through the hold switch and moves vtune away from vpreset.
+A write of the restart bit returns the sequencer to BIAS from any state, with hold high and the pump off, and leaves every register as written. The mode bit and the preset codes act only in BIAS and TRIM, so changes to them take effect on restart.
+
+The bias wait is compared with the BIAS_WAIT register on every cycle, so a shorter wait written during BIAS ends the state on the next edge. Under the calibration bypass the sequencer goes from BIAS straight to CLOSE with the preset codes, for parts calibrated once in production. A loss of lock under the bypass loads the preset band again.
+
+CLOSE enables the pump and releases the hold on the same edge. This is safe only because the pump keeps its mirrors running while pump_en is low and steers both currents into its dummy branch. An earlier pump that cut its mirrors put a wrong-way step on vtune at that edge (doc/notes/loop-pump-enable-transient.md). The pump must not be enabled while the hold is closed, because the PFD then drives its average current through the hold switch and moves vtune away from vpreset.
 
 ## Trim search
 
-vhalf sits half a trim step below half the tail voltage. This assumes a search that keeps a bit while the trim comparator reports vcm above vhalf, so that it ends on the highest code whose error is still positive. A search that ends on the lowest code with a negative error needs the offset of the other sign.
+The search is a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports vcm above vhalf, so that the search ends on the highest code whose error is still positive. vhalf sits half a trim step below half the tail voltage (doc/trim_spread.md, Sense offset), which centres the residual on zero for this search. A search that ends on the lowest code with a negative error would need the offset of the other sign.
 
-## Mode and restart
+Each bit takes TRIM_SETTLE cycles from the code change to the decision. Because the comparator result read at the decision comes from the strobe one cycle earlier, the sense filter gets TRIM_SETTLE − 1 cycles to settle. The default of 16 cycles allows for the comparator's kickback on vcm (about 10 mV peak to peak, averaging out between strobes). The trim bench writes 2, which gives the 5 ns sense filter two time constants and costs 100 ns for the whole search.
 
-The mode bit (trim or fallback) and the preset trim code act only in TRIM. The register block therefore has a restart bit that returns the sequencer to BIAS, with hold high and the pump off, without clearing the registers. Changes of mode and preset take effect on restart, and the testbench must write fallback mode after lock, restart, and see the preset code kept.
+The search fails (trim_fail, preset code kept) when it ends on code 31 with the error still positive, or when every trial reads low and code 0 also reads low. Code 0 is checked with one more decision, since the successive approximation never tries it. In fallback mode TRIM loads the preset trim code in one cycle and sets no flag.
+
+## Band search
+
+The band search counts tap100m in its own domain with a 12-bit Gray counter, which is read into clk_logic through a two-flop synchroniser and converted to binary. A count over a window is the difference of two such readings, so the counter never has to be cleared across the domains. At 6.4 GHz one tap count arrives in each clk_logic cycle, so a window of W cycles expects exactly W counts, and one count is 6.4 GHz / W of oscillator frequency.
+
+The search first makes BAND_COARSE_DECISIONS successive-approximation decisions over windows of BAND_WINDOW cycles. A bit is kept while the count still reaches the target, since a higher code lowers the frequency. It then measures the result code, and the code above it, over windows of BAND_FINE_WINDOW cycles, which resolve 8.9 MHz, a quarter of the smallest measured band step (36 MHz). When both lie on the same side of the target it walks one code at a time until two adjacent codes straddle it, and then keeps the nearer of the two. The walk corrects a coarse decision that ended one code off, because a coarse count near the target can be wrong by one count (100 MHz). band_fail is set, and the end code kept, when code 0 counts more than one count below the target or code 15 more than one count above it. Every window starts BAND_SETTLE cycles after a band change.
+
+In LOCKWAIT, vtune held outside the window for VTUNE_OUT_CYCLES cycles (2 µs) steps the band one code that way (vtune_high raises the code), and a step beyond code 0 or 15 sets band_fail. The band override register replaces both the search and the steps with its own code.
+
+## Lock detection
+
+lock_sense gives one phase_ok bit a reference cycle. It samples UP or DN after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and −135 ps (feedback early), and about +37 and −53 ps at fast (schematic, benches/blocks/lock_sense_tb.sp).
+
+LOCKWAIT declares lock after LOCK_CYCLES consecutive cycles with phase_ok high and both window comparators low. In LOCKED only phase misses count towards loss of lock, in a sliding window of LOSS_WINDOW_CYCLES cycles. vtune outside the window while locked sets the vtune warning in the status register and changes neither the band nor the loop, because a locked loop that tracks a temperature drift may move vtune out of the window while its phase stays right.
+
+The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and vhigh = 0.80 V at 1.2 V. The taps are ratiometric, so they sit at 0.33 and 0.76 V at 1.14 V. The measured band steps are 36–53 MHz (schematic, scripts/tuning_curves.py), and the bands testbench must check that adjacent bands overlap inside this window at every corner, with tap and comparator error counted.
+
+## Registers
+
+| Address | Name | Access | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | read, write | 0 fallback, 1 bypass, 2 band override, 3 restart | 0 | mode bit (0 trim, 1 fallback), calibration bypass, band override enable; restart acts on the write and reads as 0 |
+| 0x1 | TRIM_PRESET | read, write | 4:0 | 16 | preset trim code |
+| 0x2 | BAND_PRESET | read, write | 3:0 | 9 | preset band code, used in BIAS and TRIM and under the bypass |
+| 0x3 | BAND_FORCE | read, write | 3:0 | 9 | band override code |
+| 0x4 | BIAS_WAIT | read, write | 7:0 | 50 | bias settling, cycles |
+| 0x5 | TRIM_SETTLE | read, write | 7:0 | 16 | cycles from a trim code change to its decision |
+| 0x6 | BAND_WINDOW | read, write | 7:0 | 8 | coarse band-count window, units of 8 cycles |
+| 0x7 | FINE_WINDOW | read, write | 7:0 | 90 | fine band-count window, units of 8 cycles |
+| 0x8 | STATUS | read | 0 locked, 1 trim_fail, 2 band_fail, 3 vtune warning, 4 vtune_high, 5 vtune_low | 0 | status |
+| 0x9 | TRIM_RESULT | read | 4:0 | 16 | trim code in use |
+| 0xA | BAND_RESULT | read | 3:0 | 9 | band code in use |
+| 0xB | LOSS_COUNT | read | 7:0 | 0 | losses of lock since reset, saturating at 255 |
+| 0xC | STATE | read | 2:0 | 0 | sequencer state (RESET 0, BIAS 1, TRIM 2, BAND 3, CLOSE 4, LOCKWAIT 5, LOCKED 6) |
+
+The vtune warning is live, not sticky. trim_fail and band_fail are cleared when the state that sets them starts again, and the loss count is cleared only by reset.
+
+## Timings
+
+The package holds the default timings as `localparam int NAME = value;`, one a line, so that the model can read them.
+
+| Name | Default | Meaning |
+|---|---|---|
+| BIAS_WAIT_CYCLES | 50 | BIAS, reset value of BIAS_WAIT |
+| TRIM_BITS | 5 | trim decisions |
+| TRIM_SETTLE_CYCLES | 16 | reset value of TRIM_SETTLE |
+| BAND_SETTLE_CYCLES | 8 | wait after a band change before a window |
+| BAND_COARSE_DECISIONS | 4 | coarse band decisions |
+| BAND_WINDOW_CYCLES | 64 | coarse window, reset value of BAND_WINDOW times 8 |
+| BAND_FINE_WINDOW_CYCLES | 720 | fine window, reset value of FINE_WINDOW times 8 |
+| CLOSE_CYCLES | 1 | CLOSE |
+| LOCK_CYCLES | 64 | consecutive good cycles for lock |
+| LOSS_WINDOW_CYCLES | 16 | loss-of-lock window |
+| LOSS_MISSES | 4 | misses in that window for loss of lock |
+| VTUNE_OUT_CYCLES | 200 | vtune outside the window before a band step |
+| WINDOW_UNIT_CYCLES | 8 | unit of the window registers |
+| TRIM_PRESET | 16 | reset value of TRIM_PRESET |
+| BAND_PRESET | 9 | reset value of BAND_PRESET and BAND_FORCE |
+| TAP_COUNT_BITS | 12 | width of the tap counter |
+
+From the release of rst_n the sequence takes, in clk_logic cycles:
+
+| Step | Cycles | At the defaults |
+|---|---|---|
+| reset synchroniser and RESET | 3 | 3 |
+| BIAS | BIAS_WAIT_CYCLES | 50 |
+| TRIM, trim mode | 2 + TRIM_BITS × TRIM_SETTLE_CYCLES, and TRIM_SETTLE_CYCLES more when the search reads low down to code 0 | 82 |
+| TRIM, fallback mode | 2 | 2 |
+| BAND | 2 + BAND_COARSE_DECISIONS × (BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES + 1) + F × (BAND_SETTLE_CYCLES + BAND_FINE_WINDOW_CYCLES + 1), with F = 2 fine windows, or 3 when the coarse search ends one code off | 1752 or 2481 |
+| CLOSE | CLOSE_CYCLES | 1 |
+| LOCKWAIT | at least LOCK_CYCLES + 1, plus the loop's settling | 88 to 103 in the logic bench |
+
+The logic bench (model, `python3 -m fabclk.logic_bench`) measured 1896 cycles from the release of the reset to lock in fallback mode (case cold_start_fallback) and 2720 in trim mode (case cold_start_trim), where the coarse search ended one code off. The band search therefore takes 17.5 to 24.8 µs, longer than the 4 to 10 µs that the plan gave it, because a resolution of 9 MHz needs fine windows of 7.2 µs.
+
+## Co-simulation
+
+Every whole-deck run and the trim bench run the logic in ngspice through d_cosim with Verilator. `make cosim` builds build/cosim/pll_logic.so from rtl/ with ngspice's vlnggen script, and fabclk/cosim.py writes the deck lines:
+
+- adc bridges (threshold vdd/2, 20 ps) from the pll's logic outputs clk_logic, tap100m, phase_ok, trim_high, vtune_high and vtune_low,
+- the d_cosim instance, with 100 ps from a clock edge to its outputs,
+- dac bridges (100 ps edges) through 200 ohm into the pll's band, trim, en, hold and pump_en inputs, which each meet a kit buffer inside pll,
+- PWL sources with 100 ps edges, through 1 kohm and adc bridges, for rst_n and the register write port.
+
+`cosim.build(folder)` builds the library into a run's own folder, `cosim.calibration_bypass(start, trim, band, release)` gives the writes of a whole-deck run (preset codes, the bypass, then a bias wait of one cycle at `release`), and `cosim.logic_lines(library, vdd, writes, reset_release)` returns the lines. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises, and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start three logic cycles after the reset is released.
+
+vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
+
+## Verification
+
+The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.toml) builds the RTL with Verilator into its run folder and closes it around a plant in Python. The plant takes the oscillator's band table at typical (6.11 to 6.83 GHz in steps of 36 to 53 MHz, the steps between codes set by hand within that range), the trim law from doc/trim_spread.md, a trim comparator offset drawn from a normal distribution with 8 mV at 3 sigma and 0.3 mV of noise a strobe from a fixed seed, a 5 ns sense filter, the lock_sense thresholds above, and the loop of fabclk/model.py (200 µA, 12.5 kohm, 24 pF, 1 pF, third pole at 42 MHz, 220 MHz/V) for the phase error and vtune after CLOSE. vtune that would settle beyond 0.30 or 0.85 V stays on that rail and the phase slips.
+
+| Case | Expected outcome |
+|---|---|
+| cold_start_trim | lock from reset, the trim code that the plant's comparator allows, the nearer straddling band, no flag |
+| cold_start_fallback | lock from reset with the preset trim code |
+| trim_range_high, trim_range_low | the error keeps one sign over the whole range: trim_fail, preset kept, lock |
+| target_above_bank, target_below_bank | band_fail at band 0 or 15, no lock |
+| one_band_off_high, one_band_off_low | the oscillator moves 1.3 band steps after the search: vtune rails, the band steps once that way, lock, no loss counted |
+| vtune_stuck_high | band stepped every 2 µs up to 15, band_fail, no lock |
+| feedback_lags_1ns, feedback_leads_1ns | a 1 ns phase kick in LOCKED: loss of lock within 16 cycles, counted once, relock on the same band |
+| vtune_drift_keeps_lock | a bypassed part locked at 0.786 V drifts 29 mV past the upper tap: still locked, vtune warning set, band unchanged, no loss |
+| fallback_after_lock_restart | fallback written after lock acts only on restart; restart closes the hold and stops the pump at once, the preset code is used, written registers are kept |
+| loss_and_relock | the oscillator drops 2.5 bands in LOCKED: loss of lock, a new search on a lower band, relock |
+| reset_mid_search | reset in BAND: outputs at their reset values at once, registers at their defaults, lock afterwards |
+| calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, no search, lock |
+
+It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
+
+The fault tests/faults/logic_vtune_counts_as_miss.patch makes LOCKED count vtune outside the window as a phase miss, and case vtune_drift_keeps_lock must then fail.
