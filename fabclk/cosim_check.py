@@ -18,7 +18,7 @@ PROBES = ["hold", "pump_en", "en", "locked", "band3", "band2", "band1", "band0",
 
 
 def deck(library):
-    writes = cosim.calibration_bypass(30e-9, trim=21, band=6, release=RELEASE_WRITE)
+    writes = cosim.calibration_bypass(40e-9, trim=21, band=6, release=RELEASE_WRITE)
     lines = [
         "logic alone through d_cosim",
         "",
