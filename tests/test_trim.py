@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from fabclk import cosim, measure, trim
+
+
+def tank(common=0.45, tail=0.88, frequency=6.4e9, stop=30e-9, points=60001):
+    time = np.linspace(0, stop, points)
+    swing = 0.4 * np.sin(2 * np.pi * frequency * time)
+    return time, common + swing, common - swing, np.full_like(time, tail)
+
+
+def test_balance_of_a_known_tank():
+    time, tankp, tankn, tail = tank(common=0.4437, tail=0.88)
+    first, last = trim.whole_cycles(time, tankp, tankn, 10e-9, 25e-9)
+    balance = trim.mean_over(time, (tankp + tankn) / 2 - tail / 2, first, last)
+    assert balance == pytest.approx(0.4437 - 0.44, abs=2e-6)
+
+
+def test_whole_cycles_ignore_the_swing():
+    time = np.linspace(0, 30e-9, 60001)
+    swing = 0.4 * np.sin(2 * np.pi * 6.4e9 * time)
+    # a lopsided tank: the mean over whole cycles stays at the common mode
+    tankp = 0.45 + swing + 0.05 * swing ** 2
+    first, last = trim.whole_cycles(time, tankp, 0.9 - tankp, 10e-9, 25e-9)
+    mean = trim.mean_over(time, swing, first, last)
+    assert abs(mean) < 1e-5
+    assert (last - first) * 6.4e9 == pytest.approx(round((last - first) * 6.4e9), abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_balance_sign_follows_the_common_mode(order):
+    time, tankp, tankn, tail = tank(common=0.44 + order * 3e-3, tail=0.88)
+    first, last = trim.whole_cycles(time, tankp, tankn, 10e-9, 25e-9)
+    balance = trim.mean_over(time, (tankp + tankn) / 2 - tail / 2, first, last)
+    assert balance == pytest.approx(order * 3e-3, abs=2e-6)
+
+
+def test_a_window_without_oscillation_fails():
+    time = np.linspace(0, 30e-9, 3001)
+    flat = np.full_like(time, 0.45)
+    with pytest.raises(measure.WaveformError):
+        trim.whole_cycles(time, flat, flat, 10e-9, 25e-9)
+
+
+def test_settle_cycles_from_the_time_constant():
+    # two time constants of settling, plus the cycle that the comparator's strobe leads the decision
+    assert trim.settle_cycles(2e-9) == 2
+    assert trim.settle_cycles(5e-9) == 2
+    assert trim.settle_cycles(5.1e-9) == 3
+    assert trim.settle_cycles(14.7e-9) == 4
+
+
+def test_code_read_from_the_buffer_outputs():
+    time = np.linspace(0, 10e-9, 11)
+    high, low = np.full(11, 1.2), np.zeros(11)
+    waves = dict(trim4=high, trim3=low, trim2=high, trim1=high, trim0=low)
+    assert trim.code_at(time, waves, ["trim4", "trim3", "trim2", "trim1", "trim0"], 5e-9, 1.2) == 0b10110
+    with pytest.raises(measure.WaveformError):
+        trim.code_at(time, waves, ["trim4"], 20e-9, 1.2)
+
+
+@pytest.mark.parametrize("corner, writes", [("typical", 3), ("slow", 5)])
+def test_schedule_writes_once_a_cycle_after_the_reset(corner, writes):
+    setup = trim.Setup(corner, "/tmp", "header", "netlist", 1.2, 1)
+    schedule, start, end = trim.schedule(setup, 4)
+    assert len(schedule) == writes
+    assert schedule[0].time >= trim.RESET_RELEASE + 2 * cosim.CLOCK_PERIOD
+    assert schedule[-1].address == cosim.ADDRESS["bias_wait"]
+    # the first trial comes two edges after the edge that takes the bias-wait write
+    last_edge = schedule[-1].time + 3e-9
+    assert start == pytest.approx(last_edge + 2 * cosim.CLOCK_PERIOD)
+    assert end - start == pytest.approx(5 * 4 * cosim.CLOCK_PERIOD)

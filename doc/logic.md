@@ -148,7 +148,7 @@ Every whole-deck run and the trim bench run the logic in ngspice through d_cosim
 - dac bridges (100 ps edges) through 200 ohm into the pll's band, trim, en, hold and pump_en inputs, which each meet a kit buffer inside pll,
 - PWL sources with 100 ps edges, through 1 kohm and adc bridges, for rst_n and the register write port.
 
-`cosim.build(folder)` builds the library into a run's own folder, `cosim.calibration_bypass(start, trim, band, release)` gives the writes of a whole-deck run (preset codes, the bypass, then a bias wait of one cycle at `release`), and `cosim.logic_lines(library, vdd, writes, reset_release)` returns the lines. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises, and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start three logic cycles after the reset is released.
+`cosim.build(folder)` builds the library into a run's own folder, `cosim.calibration_bypass(start, trim, band, release)` gives the writes of a whole-deck run (preset codes, the bypass, then a bias wait of one cycle at `release`), and `cosim.logic_lines(library, vdd, writes, reset_release)` returns the lines. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises, and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
 
 vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
 
