@@ -70,7 +70,7 @@ The search fails (trim_fail, preset code kept) when it ends on code 31 with the 
 
 The band search counts tap100m in its own domain with a 12-bit Gray counter, which is read into clk_logic through a two-flop synchroniser and converted to binary. A count over a window is the difference of two such readings, so the counter never has to be cleared across the domains. At 6.4 GHz one tap count arrives in each clk_logic cycle, so a window of W cycles expects exactly W counts, and one count is 6.4 GHz / W of oscillator frequency.
 
-The search first makes BAND_COARSE_DECISIONS successive-approximation decisions over windows of BAND_WINDOW cycles. A bit is kept while the count still reaches the target, since a higher code lowers the frequency. It then measures the result code, and the code above it, over windows of BAND_FINE_WINDOW cycles, which resolve 8.9 MHz, a quarter of the smallest measured band step (36 MHz). When both lie on the same side of the target it walks one code at a time until two adjacent codes straddle it, and then keeps the nearer of the two. The walk corrects a coarse search that ended a code or two off, because a coarse count near the target can be wrong by one count (100 MHz). band_fail is set, and the end code kept, when code 0 counts more than one count below the target or code 15 more than one count above it. Every window starts BAND_SETTLE cycles after a band change.
+The search first makes BAND_COARSE_DECISIONS successive-approximation decisions over windows of BAND_WINDOW cycles. A bit is kept while the count still reaches the target, since a higher code lowers the frequency. It then measures the result code, and the code above it, over windows of BAND_FINE_WINDOW cycles, which resolve 8.9 MHz, a quarter of the smallest measured band step (36 MHz). When both lie on the same side of the target it walks one code at a time until two adjacent codes straddle it, and then keeps the nearer of the two. The walk corrects a coarse search that ended a code off, because a coarse count near the target can be wrong by one count (50 MHz). band_fail is set, and the end code kept, when code 0 counts more than one count below the target or code 15 more than one count above it. Every window starts BAND_SETTLE cycles after a band change.
 
 In LOCKWAIT, vtune held outside the window for VTUNE_OUT_CYCLES cycles (2 µs) steps the band one code that way (vtune_high raises the code), and a step beyond code 0 or 15 sets band_fail. The band override register replaces both the search and the steps with its own code.
 
@@ -92,7 +92,7 @@ The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and 
 | 0x3 | BAND_FORCE | read, write | 3:0 | 9 | band override code |
 | 0x4 | BIAS_WAIT | read, write | 7:0 | 50 | bias settling, cycles |
 | 0x5 | TRIM_SETTLE | read, write | 7:0 | 16 | cycles from a trim code change to its decision |
-| 0x6 | BAND_WINDOW | read, write | 7:0 | 8 | coarse band-count window, units of 8 cycles |
+| 0x6 | BAND_WINDOW | read, write | 7:0 | 16 | coarse band-count window, units of 8 cycles |
 | 0x7 | FINE_WINDOW | read, write | 7:0 | 90 | fine band-count window, units of 8 cycles |
 | 0x8 | STATUS | read | 0 locked, 1 trim_fail, 2 band_fail, 3 vtune warning, 4 vtune_high, 5 vtune_low | 0 | status |
 | 0x9 | TRIM_RESULT | read | 4:0 | 16 | trim code in use |
@@ -113,7 +113,7 @@ The package holds the default timings as `localparam int NAME = value;`, one a l
 | TRIM_SETTLE_CYCLES | 16 | reset value of TRIM_SETTLE |
 | BAND_SETTLE_CYCLES | 8 | wait after a band change before a window |
 | BAND_COARSE_DECISIONS | 4 | coarse band decisions |
-| BAND_WINDOW_CYCLES | 64 | coarse window, reset value of BAND_WINDOW times 8 |
+| BAND_WINDOW_CYCLES | 128 | coarse window, reset value of BAND_WINDOW times 8 |
 | BAND_FINE_WINDOW_CYCLES | 720 | fine window, reset value of FINE_WINDOW times 8 |
 | CLOSE_CYCLES | 1 | CLOSE |
 | LOCK_CYCLES | 64 | consecutive good cycles for lock |
@@ -133,11 +133,11 @@ From the release of rst_n the sequence takes, in clk_logic cycles:
 | BIAS | BIAS_WAIT_CYCLES | 50 |
 | TRIM, trim mode | 2 + TRIM_BITS × TRIM_SETTLE_CYCLES, and TRIM_SETTLE_CYCLES more when the search reads low down to code 0 | 82 |
 | TRIM, fallback mode | 2 | 2 |
-| BAND | 2 + BAND_COARSE_DECISIONS × (BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES + 1) + F × (BAND_SETTLE_CYCLES + BAND_FINE_WINDOW_CYCLES + 1), with F = 2 fine windows, one more for each code by which the coarse search ends off | 1752 or 2481 |
+| BAND | 2 + BAND_COARSE_DECISIONS × (BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES + 1) + F × (BAND_SETTLE_CYCLES + BAND_FINE_WINDOW_CYCLES + 1), with F = 2 fine windows, one more for each code by which the coarse search ends off | 2008 |
 | CLOSE | CLOSE_CYCLES | 1 |
-| LOCKWAIT | at least LOCK_CYCLES + 1, plus the loop's settling | 88 to 103 in the logic bench |
+| LOCKWAIT | at least LOCK_CYCLES + 1, plus the loop's settling | 73 to 103 in the logic bench |
 
-The logic bench (model, `python3 -m fabclk.logic_bench`) measured 1896 cycles from the release of the reset to lock in fallback mode (case cold_start_fallback) and 2720 in trim mode (case cold_start_trim), where the coarse search ended two codes off. The band search therefore takes 17.5 to 24.8 µs, longer than the 4 to 10 µs that the plan gave it, because a resolution of 9 MHz needs fine windows of 7.2 µs.
+The logic bench (model, `python3 -m fabclk.logic_bench`) measured 2138 cycles (21.4 µs) from the release of the reset to lock in fallback mode (case cold_start_fallback) and 2247 cycles (22.5 µs) in trim mode (case cold_start_trim). The band search takes 20.1 µs, longer than the 4 to 10 µs that the plan gave it, because a resolution of 9 MHz needs fine windows of 7.2 µs.
 
 ## Co-simulation
 
