@@ -164,12 +164,12 @@ def schedule(setup, settle):
     return writes, search_start, search_end
 
 
-def deck(setup, library, hints, settle):
+def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
     vdd = setup.vdd
     preset = PRESETS[setup.corner]
     writes, search_start, search_end = schedule(setup, settle)
     stop = search_end + MEASURE_AFTER + MEASURE_LENGTH
-    step = 1 / OSCILLATOR / STEPS_PER_CYCLE
+    step = 1 / OSCILLATOR / steps_per_cycle
     probes = ["tankp", "tankn", "tail", "vcm", "vhalf", "trim_high",
               "trim4", "trim3", "trim2", "trim1", "trim0", "clk_logic"]
     pins = dict(en="logic_en", hold="logic_hold", pump_en="logic_pump_en", tap100m="tap100m",
@@ -256,13 +256,13 @@ def code_at(time, waves, names, when, vdd):
                for bit, name in zip(range(len(names) - 1, -1, -1), names))
 
 
-def trim_run(setup):
+def trim_run(setup, steps_per_cycle=STEPS_PER_CYCLE):
     folder = setup.folder
     tau = sense_time_constant(setup)
     settle = settle_cycles(tau)
     library = cosim.build(folder / "cosim")
     hints = bias_hints(setup)
-    text, probes, search_start, stop = deck(setup, library, hints, settle)
+    text, probes, search_start, stop = deck(setup, library, hints, settle, steps_per_cycle)
     log = spice.run(text, folder, "trim")
     time, waves = measure.load_columns(folder / "waves.txt", probes)
     if time[-1] < stop * 0.999:
@@ -322,6 +322,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out")
+    parser.add_argument("--steps-per-cycle", type=int, default=STEPS_PER_CYCLE)
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
@@ -329,7 +330,7 @@ def main(argv=None):
         setup = local_setup(args.corner, args.seed,
                             args.out or ROOT / "build" / "runs" / f"trim_{args.corner}_seed{args.seed}")
     try:
-        figures = trim_run(setup)
+        figures = trim_run(setup, args.steps_per_cycle)
     except (spice.SimulationError, measure.WaveformError, cosim.CosimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -111,3 +111,15 @@ def test_logic_lines_bridge_every_pin_with_set_delays(tmp_path):
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
     assert inputs.split() == [f"logic_d_{name}" for name in cosim.INPUTS]
     assert outputs.split() == [f"logic_d_{name}" for name in cosim.OUTPUTS]
+
+
+def test_logic_alone_in_ngspice(tmp_path):
+    from fabclk import cosim_check
+
+    figures = cosim_check.check(tmp_path)
+    # the hold opens on the edge after the one that takes the bias-wait write
+    assert 10 < figures["close_after_strobe_ns"] < 21
+    assert figures["close_after_taking_edge_ns"] == pytest.approx(10 + 0.2, abs=0.1)
+    assert figures["pump_minus_hold_ps"] == pytest.approx(0, abs=1)
+    assert (figures["band"], figures["trim"], figures["trim_at_reset"]) == (6, 21, 16)
+    assert 65 <= figures["lock_after_close_cycles"] <= 67
