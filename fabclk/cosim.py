@@ -73,26 +73,43 @@ def build(folder):
     return library
 
 
-def write_schedule(start, values, spacing=25e-9):
+def write_schedule(start, values, spacing=20e-9):
     """One write every SPACING from START, for VALUES given as (register name, data) pairs."""
     return [Write(start + index * spacing, ADDRESS[name], data) for index, (name, data) in enumerate(values)]
 
 
 def calibration_bypass(start, trim=16, band=9, release=None):
-    """Writes for a whole-deck run: preset codes and the calibration bypass, then the shortest bias wait.
+    """Writes for a whole-deck run: preset codes where they differ from the reset values,
+    the calibration bypass, then the shortest bias wait.
 
     The bias wait is written last, at RELEASE if given. The sequencer leaves BIAS on the
     clk_logic edge after the one that takes that write, so the hold opens and the pump
     starts between one and two clk_logic periods after the strobe rises.
     """
-    writes = write_schedule(start, [("trim_preset", trim), ("band_preset", band),
-                                    ("control", CONTROL_BYPASS)])
-    last = writes[-1].time + 25e-9
+    reset = timings()
+    values = []
+    if trim != reset["TRIM_PRESET"]:
+        values.append(("trim_preset", trim))
+    if band != reset["BAND_PRESET"]:
+        values.append(("band_preset", band))
+    values.append(("control", CONTROL_BYPASS))
+    writes = write_schedule(start, values)
+    last = writes[-1].time + 20e-9
     if release is not None:
         if release < last:
             raise CosimError(f"release at {release:.3e} s comes before the preset writes end at {last:.3e} s")
         last = release
     return writes + [Write(last, ADDRESS["bias_wait"], 1)]
+
+
+def whole_deck_lines(library, vdd, release=None, trim=16, band=9, reset_release=1e-9, pins=None):
+    """The logic for a whole-deck run, under the calibration bypass with the given presets.
+
+    With the reset values of the presets (trim 16, band 9) the hold opens between 51 and
+    61 ns when RELEASE is left out, or 10 to 20 ns after RELEASE.
+    """
+    writes = calibration_bypass(reset_release + 2 * CLOCK_PERIOD, trim, band, release)
+    return logic_lines(library, vdd, writes, reset_release, pins=pins)
 
 
 def _pwl(points, name, node, vdd):

@@ -95,6 +95,21 @@ def test_calibration_bypass_writes_the_wait_last():
         cosim.calibration_bypass(40e-9, release=60e-9)
 
 
+def test_calibration_bypass_skips_presets_at_their_reset_values():
+    writes = cosim.calibration_bypass(21e-9)
+    assert [(write.address, write.data) for write in writes] == [(0x0, cosim.CONTROL_BYPASS), (0x4, 1)]
+    assert writes[-1].time == pytest.approx(41e-9)
+
+
+def test_whole_deck_lines_release_the_reset_first():
+    lines = cosim.whole_deck_lines("pll_logic.so", 1.2)
+    reset = pwl_points(lines, "rst_n")
+    strobe = pwl_points(lines, "reg_write")
+    assert level_at(reset, 0.9e-9) == 0 and level_at(reset, 1.2e-9) == pytest.approx(1.2)
+    rises = [time for (time, level), (_, before) in zip(strobe[1:], strobe) if level > before]
+    assert rises == pytest.approx([21e-9 + cosim.EDGE, 41e-9 + cosim.EDGE])
+
+
 def test_logic_lines_bridge_every_pin_with_set_delays(tmp_path):
     library = tmp_path / "pll_logic.so"
     lines = cosim.logic_lines(library, 1.14, cosim.calibration_bypass(40e-9), pins={"hold": "deck_hold"})

@@ -62,7 +62,7 @@ CLOSE enables the pump and releases the hold on the same edge. This is safe only
 
 The search is a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports vcm above vhalf, so that the search ends on the highest code whose error is still positive. vhalf sits half a trim step below half the tail voltage (doc/trim_spread.md, Sense offset), which centres the residual on zero for this search. A search that ends on the lowest code with a negative error would need the offset of the other sign.
 
-Each bit takes TRIM_SETTLE cycles from the code change to the decision. Because the comparator result read at the decision comes from the strobe one cycle earlier, the sense filter gets TRIM_SETTLE − 1 cycles to settle. The default of 16 cycles allows for the comparator's kickback on vcm (about 10 mV peak to peak, averaging out between strobes). The trim bench writes 2, which gives the 5 ns sense filter two time constants and costs 100 ns for the whole search.
+Each bit takes TRIM_SETTLE cycles from the code change to the decision. Because the comparator result read at the decision comes from the strobe one cycle earlier, the sense filter gets TRIM_SETTLE − 1 cycles to settle. The default of 16 cycles allows for the comparator's kickback on vcm (about 10 mV peak to peak, averaging out between strobes). The trim bench writes the setting from the sense filter's measured time constant (below).
 
 The search fails (trim_fail, preset code kept) when it ends on code 31 with the error still positive, or when every trial reads low and code 0 also reads low. Code 0 is checked with one more decision, since the successive approximation never tries it. In fallback mode TRIM loads the preset trim code in one cycle and sets no flag.
 
@@ -148,7 +148,7 @@ Every whole-deck run and the trim bench run the logic in ngspice through d_cosim
 - dac bridges (100 ps edges) through 200 ohm into the pll's band, trim, en, hold and pump_en inputs, which each meet a kit buffer inside pll,
 - PWL sources with 100 ps edges, through 1 kohm and adc bridges, for rst_n and the register write port.
 
-`cosim.build(folder)` builds the library into a run's own folder, `cosim.calibration_bypass(start, trim, band, release)` gives the writes of a whole-deck run (preset codes, the bypass, then a bias wait of one cycle at `release`), and `cosim.logic_lines(library, vdd, writes, reset_release)` returns the lines. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises, and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
+`cosim.build(folder)` builds the library into a run's own folder, and `cosim.whole_deck_lines(library, vdd, release, trim, band)` returns the lines of a whole-deck run. It releases the reset at 1 ns and writes the preset codes where they differ from their reset values, the calibration bypass, and then a bias wait of one cycle at `release`. `cosim.calibration_bypass` and `cosim.logic_lines` give the same writes and lines separately. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises (between 51 and 61 ns with the reset presets and no `release`), and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
 
 vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
 
