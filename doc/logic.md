@@ -152,6 +152,25 @@ Every whole-deck run and the trim bench run the logic in ngspice through d_cosim
 
 vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
 
+## Trim bench
+
+The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the preset band where it is not band 9, the band override, and a bias wait of one cycle. The override keeps the band fixed once the search hands over to BAND.
+
+Before the search the bench measures the sense filter's time constant in a short run of trim_sense with the trim comparator's inputs on it: the time for vcm to cover 63 % of a 10 mV step of the tank common mode. The settling written is two time constants plus one cycle, rounded up to whole cycles. cm_error_mv is the magnitude of the tank common mode less half the tail node, averaged over whole oscillation cycles from 3 ns after the last code change to the end of the run, since the tank's common mode follows a code change within a nanosecond. The bench also prints the code found, the time constant, the settling and its own steps and transient CPU time, and fails when the last code change comes too late to measure.
+
+| Run | Corner | Mismatch | Time constant (ns) | Settling (cycles) | Code | cm_error_mv | Time steps | Transient CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/pll.toml trim --corner typical --samples 0` | typical | none | 14.83 | 4 | 16 | 0.38 | 88,097 | 276 |
+| `signoff sim signoff/pll.toml trim --corner typical --samples 2` | typical | samples 1 and 2 | 14.7 to 14.9 | 4 | 14 to 16 | 0.05 to 1.25 | 88,097 | 330 to 332 |
+| `signoff sim signoff/pll.toml trim --corner fast --samples 0` | fast | none | 13.77 | 4 | 16 | 0.21 | 92,997 | 289 |
+| `python3 -m fabclk.trim --corner typical --seed 1` | typical | seed 1 | 14.74 | 4 | 19 | 2.52 | 88,094 | 285 |
+| `python3 -m fabclk.trim --corner slow --seed 1` | slow | seed 1 | 16.05 | 5 | 25 | 2.59 | 110,615 | 337 |
+| `python3 -m fabclk.trim --corner slow --seed 2` | slow | seed 2 | 16.14 | 5 | 24 | 1.81 | 110,618 | 333 |
+
+Every figure is schematic, with one ngspice thread at 50 steps an oscillator cycle. Mismatch under signoff comes from its header (the kit's MOS, resistor, capacitor and bipolar mismatch libraries), and the local runs use the MOS, resistor and capacitor mismatch libraries with `.option seed`. The same typical seed-1 run at 25 steps a cycle (`--steps-per-cycle 25`) gave 2.54 mV, the same code and 56,665 steps in 205 s.
+
+The time constant is about three times that of trim_sense alone (5.5 ns), because the comparator's inputs load vcm (doc/notes/trim-sense-time-constant.md), so a run costs about three times the 32,000 steps that the CPU plan gives a sample.
+
 ## Verification
 
 The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.toml) builds the RTL with Verilator into its run folder and closes it around a plant in Python. The plant takes the oscillator's band table at typical (6.11 to 6.83 GHz in steps of 36 to 53 MHz, the steps between codes set by hand within that range), the trim law from doc/trim_spread.md, a trim comparator offset drawn from a normal distribution with 8 mV at 3 sigma and 0.3 mV of noise a strobe from a fixed seed, a 5 ns sense filter, the lock_sense thresholds above, and the loop of fabclk/model.py (200 µA, 12.5 kohm, 24 pF, 1 pF, third pole at 42 MHz, 220 MHz/V) for the phase error and vtune after CLOSE. vtune that would settle beyond 0.30 or 0.85 V stays on that rail and the phase slips.
