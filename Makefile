@@ -17,8 +17,10 @@ RTL = $(RTL_PACKAGE) $(RTL_MODULES)
 COSIM_DIR ?= build/cosim
 LOGIC_DIR ?= build/logic
 
-.PHONY: test tables loop tuning trim-spread signoff signoff-loop clean
+.PHONY: build test tables loop tuning trim-spread signoff signoff-loop clean
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
+
+build: cosim logic-harness
 
 test:
 	$(PYTHON) -m pytest -q tests
