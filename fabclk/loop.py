@@ -1,4 +1,4 @@
-"""Closed-loop settling bench: python3 -m fabclk.loop [--corner C] [--out DIR] [--behavioural B ...]."""
+"""Closed-loop settling bench: python3 -m fabclk.loop [--corner C] [--out DIR] [--behavioural B ...] [--stage model]."""
 import argparse
 import os
 import re
@@ -266,12 +266,16 @@ def main(argv=None):
     # the feedback edge starts ahead of the reference: with the other sign the loop's
     # undershoot adds to the negative static offset and the run must be twice as long
     parser.add_argument("--step-ps", type=float, default=-100)
+    parser.add_argument("--stage", choices=("loop", "model"), default="loop")
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
     else:
-        setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"loop_{args.corner}",
+        setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"{args.stage}_{args.corner}",
                             args.behavioural)
+    if args.stage == "model":
+        from fabclk import characterise
+        return characterise.model_stage(setup)
     try:
         if "bias" not in args.behavioural:
             setup.hints = bias_hints(setup)
@@ -281,6 +285,10 @@ def main(argv=None):
         return 1
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
+    if not args.behavioural:
+        from fabclk import characterise
+        # settle() releases the loop a quarter period after its 30 ns hold
+        return characterise.agreement_stage(setup, args.step_ps * 1e-12, 30e-9 + REFERENCE_PERIOD / 4)
     return 0
 
 

@@ -82,3 +82,54 @@ def frequency(edges):
         raise WaveformError("fewer than three edges")
     slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
     return 1.0 / slope
+
+
+def read_raw(path):
+    """Plots of an ASCII ngspice rawfile, each as (plot name, {vector: values})."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: {error}") from error
+    plots = []
+    index = 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            if lines[index].strip():
+                raise WaveformError(f"{path}: line {index + 1} is not a plot header")
+            index += 1
+            continue
+        header = {}
+        while index < len(lines) and not lines[index].startswith("Variables:"):
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+            index += 1
+        try:
+            count = int(header["No. Variables"])
+            points = int(header["No. Points"])
+        except (KeyError, ValueError) as error:
+            raise WaveformError(f"{path}: plot header without its sizes") from error
+        if "complex" in header.get("Flags", ""):
+            raise WaveformError(f"{path}: complex plots are not read")
+        names = [lines[index + 1 + row].split()[1] for row in range(count)]
+        index += count + 1
+        if index >= len(lines) or not lines[index].startswith("Values:"):
+            raise WaveformError(f"{path}: no Values section")
+        index += 1
+        numbers = []
+        while index < len(lines) and len(numbers) < count * points:
+            fields = lines[index].split()
+            if fields:
+                try:
+                    numbers.append(float(fields[-1]))
+                except ValueError as error:
+                    raise WaveformError(f"{path}: unreadable value on line {index + 1}") from error
+            index += 1
+        if len(numbers) != count * points:
+            raise WaveformError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+        data = np.array(numbers).reshape(points, count)
+        if not np.all(np.isfinite(data)):
+            raise WaveformError(f"{path}: non-finite values")
+        plots.append((header.get("Plotname", ""), {name: data[:, column] for column, name in enumerate(names)}))
+    if not plots:
+        raise WaveformError(f"{path}: no plots")
+    return plots

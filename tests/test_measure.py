@@ -112,3 +112,46 @@ def test_wrdata_file_must_match_its_vectors(tmp_path):
         measure.load_columns(garbled, ["ref", "fb"])
     with pytest.raises(measure.WaveformError):
         measure.load_columns(tmp_path / "absent.txt", ["ref", "fb"])
+
+
+RAW = """Title: noise check
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_r1\tvoltage^2-density
+\t2\tonoise_spectrum\tvoltage^2-density
+Values:
+ 0\t1.0e+04
+\t7.0e-18
+\t1.1e-17
+
+ 1\t1.0e+05
+\t6.0e-18
+\t1.0e-17
+
+"""
+
+
+def test_raw_file_reads_every_plot(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW + RAW.replace("7.0e-18", "3.0e-18"))
+    plots = measure.read_raw(path)
+    assert len(plots) == 2
+    name, vectors = plots[1]
+    assert name.startswith("Noise Spectral")
+    assert vectors["frequency"] == pytest.approx([1e4, 1e5])
+    assert vectors["onoise_r1"] == pytest.approx([3e-18, 6e-18])
+    assert plots[0][1]["onoise_r1"] == pytest.approx([7e-18, 6e-18])
+
+
+@pytest.mark.parametrize("text", [RAW.replace("\t1.0e-17\n", ""), RAW.replace("6.0e-18", "six"),
+                                  RAW.replace("No. Points: 2", "No. Points: two"), "", "garbage\n"])
+def test_garbled_raw_file_fails(tmp_path, text):
+    path = tmp_path / "noise.raw"
+    path.write_text(text)
+    with pytest.raises(measure.WaveformError):
+        measure.read_raw(path)

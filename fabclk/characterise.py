@@ -1,0 +1,863 @@
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from fabclk import measure, spice
+
+TARGET = 6.4e9
+WINDOW = (0.35, 0.80)
+WINDOW_CENTRE = 0.575
+PRESET_TRIM = 16
+PRESET_BAND = {"typical": 9, "slow": 8, "fast": 9}
+PUMP_POINTS = (0.35, 0.45, 0.575, 0.70, 0.80)
+SENSE_OHMS = 1.0
+KICK_CHARGE = 20e-15
+KICKS_TANK = 14
+KICKS_TAIL = 6
+KICK_SPACING = 8
+BIAS_POINTS = 16
+BOLTZMANN = 1.380649e-23
+ROOT = Path(__file__).resolve().parent.parent
+VCO_LEVEL = ROOT / "blocks" / "vco.sp"
+
+
+@dataclass
+class Usage:
+    seconds: float = 0.0
+    points: int = 0
+    runs: int = 0
+
+    def add(self, text):
+        for pattern in (r"Transient analysis time\s*=\s*([0-9.eE+-]+)", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"):
+            found = re.search(pattern, text)
+            if found:
+                self.seconds += float(found.group(1))
+                break
+        found = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+        if found:
+            self.points += int(found.group(1))
+        self.runs += 1
+
+
+def preamble(setup, title, includes=()):
+    return [title, f".include {setup.header_path}", f".include {setup.netlist_path}",
+            *[f".include {path}" for path in includes], f".include {spice.STDCELLS}", ""]
+
+
+def supply(name, vdd):
+    return [f"vsup_{name} sup_{name} 0 {vdd}", f"rsup_{name} sup_{name} supr_{name} 0.3",
+            f"lsup_{name} supr_{name} vdd_{name} 0.5n"]
+
+
+def run(setup, text, name, usage):
+    log = spice.run(text, setup.folder, name)
+    usage.add(log)
+    return log
+
+
+def echoed(log, names):
+    """Figures printed as 'name = value' by the deck; every one must be there exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise measure.WaveformError(f"ngspice printed {name} {len(found)} times")
+        try:
+            figures[name] = float(found[0])
+        except ValueError as error:
+            raise measure.WaveformError(f"{name} = {found[0]} is not a number") from error
+        if not np.isfinite(figures[name]):
+            raise measure.WaveformError(f"{name} is not finite")
+    return figures
+
+
+# small-signal blocks
+
+def small_signal_deck(setup, vlock):
+    vdd = setup.vdd
+    lines = preamble(setup, "bias, pump and filter small-signal runs")
+    lines += ["* bias currents into copies of their receivers", *supply("b", vdd),
+              "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
+              "vmvco vco_rx ib_vco 0", "xrxvco vco_rx vco_rx vdd_b vdd_b sg13_lv_pmos w=50u l=0.26u ng=5",
+              "vmcml ib_cml cml_rx 0", "xrxcml cml_rx cml_rx 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+              "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
+              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], ""]
+
+    # source, sink and both-on pumps, each with its own bias block and supply
+    states = dict(up=("hi", "lo", "lo", "hi"), dn=("lo", "hi", "hi", "lo"), both=("hi", "lo", "hi", "lo"))
+    for name, (up, upb, dn, dnb) in states.items():
+        lines += [f"* pump, {name}", *supply(name, vdd),
+                  f"vhi_{name} hi_{name}_src 0 {vdd}", f"rhi_{name} hi_{name}_src hi_{name} 50",
+                  f"vlo_{name} lo_{name}_src 0 0", f"rlo_{name} lo_{name}_src lo_{name} 50",
+                  f"xbias_{name} vdd_{name} 0 vdd_{name} bvco_{name} bcp_{name} bcml_{name} bcmp_{name} bias",
+                  f"xl_vco_{name} bvco_{name} bvco_{name} vdd_{name} vdd_{name} sg13_lv_pmos w=50u l=0.26u ng=5",
+                  f"xl_cml_{name} bcml_{name} bcml_{name} 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+                  f"xl_cmp_{name} bcmp_{name} bcmp_{name} 0 0 sg13_lv_nmos w=6u l=2u",
+                  f"xcp_{name} vdd_{name} 0 {up}_{name} {upb}_{name} {dn}_{name} {dnb}_{name} out_{name} "
+                  f"bcp_{name} hi_{name} cp",
+                  *[f"xw_{pin}_{name} {level}_{name} 0 cparasitic c=5f" for pin, level in
+                    (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb))],
+                  f"vforce_{name} force_{name} 0 {vlock:.4f}"]
+        if name == "both":
+            lines.append(f"rsense_both force_both out_both {SENSE_OHMS} noisy=0")
+        else:
+            lines.append(f"vm_{name} force_{name} out_{name} 0")
+        lines.append("")
+
+    # filter with its loads, pump current injected at vctrl
+    lines += ["* filter", *supply("f", vdd), "vlo_f lo_f_src 0 0", "rlo_f lo_f_src lo_f 50",
+              f"vpre_f pre_f 0 {vlock:.4f}", "iin 0 vctrl dc 0 ac 1",
+              f"vdc_f dc_f 0 {vlock:.4f}", "rdc_f dc_f vctrl 1g",
+              "xlpf vdd_f 0 vctrl vtune pre_f lo_f vlow vhigh lpf",
+              "xw_vctrl vctrl 0 cparasitic c=20f", "xw_vtune vtune 0 cparasitic c=30f",
+              "vtank tank 0 0.44",
+              "xvar1 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11",
+              "xvar2 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11",
+              f"icmp vdd_f ib_cmp_f 20u",
+              "xchigh vdd_f 0 vctrl vhigh lo_f high_out ib_cmp_f comparator",
+              "xclow vdd_f 0 vctrl vlow lo_f low_out ib_cmp_f comparator",
+              "xw_vlow vlow 0 cparasitic c=5f", "xw_vhigh vhigh 0 cparasitic c=5f",
+              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", "", ".option rshunt=1e12", ""]
+
+    control = [".control", "set num_threads=1", "set filetype=ascii", "set sqrnoise", "set appendwrite",
+               "op", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
+               "echo ib_vco_a = $&ib_vco_a", "echo ib_cml_a = $&ib_cml_a"]
+    for index, vctrl in enumerate(PUMP_POINTS):
+        control += [f"alter vforce_up dc = {vctrl}", f"alter vforce_dn dc = {vctrl}",
+                    f"alter vforce_both dc = {vctrl}", "op",
+                    f"let up_a = -i(vm_up)", f"let dn_a = i(vm_dn)",
+                    f"echo pump_up_{index} = $&up_a", f"echo pump_dn_{index} = $&dn_a",
+                    "noise v(force_both,out_both) vnin dec 2 1e3 1e8",
+                    "setplot previous", "write pump_noise.raw frequency onoise_spectrum"]
+    control += ["ac dec 20 1e3 1e9", "let zr = real(v(vtune))", "let zi = imag(v(vtune))",
+                "let yr = real(v(vctrl))", "let yi = imag(v(vctrl))",
+                "wrdata filter.txt zr zi yr yi", "rusage all", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def small_signal(setup, vlock, usage):
+    for stale in ("pump_noise.raw", "filter.txt"):
+        (setup.folder / stale).unlink(missing_ok=True)
+    log = run(setup, small_signal_deck(setup, vlock), "small_signal", usage)
+    names = ["ib_vco_a", "ib_cml_a"] + [f"pump_{side}_{index}" for index in range(len(PUMP_POINTS))
+                                        for side in ("up", "dn")]
+    figures = echoed(log, names)
+    plots = measure.read_raw(setup.folder / "pump_noise.raw")
+    if len(plots) != len(PUMP_POINTS):
+        raise measure.WaveformError(f"{len(plots)} pump noise plots for {len(PUMP_POINTS)} points")
+    frequency = plots[0][1]["frequency"]
+    noise = np.array([vectors["onoise_spectrum"] for _, vectors in plots]) / SENSE_OHMS ** 2
+    columns = np.loadtxt(setup.folder / "filter.txt", ndmin=2)
+    if columns.shape[1] != 8 or not all(np.array_equal(columns[:, 0], columns[:, 2 * k]) for k in range(1, 4)):
+        raise measure.WaveformError("filter.txt does not hold four vectors on one frequency axis")
+    return dict(
+        ib_vco=abs(figures["ib_vco_a"]), ib_cml=abs(figures["ib_cml_a"]),
+        pump_up=np.array([figures[f"pump_up_{index}"] for index in range(len(PUMP_POINTS))]),
+        pump_dn=np.array([figures[f"pump_dn_{index}"] for index in range(len(PUMP_POINTS))]),
+        pump_noise_frequency=frequency, pump_noise=noise,
+        filter_frequency=columns[:, 0], filter_impedance=columns[:, 1] + 1j * columns[:, 3],
+        filter_node=columns[:, 5] + 1j * columns[:, 7])
+
+
+def at_lock(points, values, vlock):
+    """Pump figures at the lock point, linearly between the measured vctrl points."""
+    return np.array([np.interp(vlock, points, column) for column in np.atleast_2d(values).T]).squeeze()
+
+
+def fit_filter(frequency, impedance, node):
+    """R1, C1, C2, R3 and C3 of the third-order filter that best match the measured transimpedance
+    to vtune and impedance at vctrl. The transimpedance alone leaves one of the five undetermined."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    node = np.asarray(node, dtype=complex)
+    if (frequency.size < 10 or frequency.shape != impedance.shape or frequency.shape != node.shape
+            or not np.all(np.isfinite(impedance)) or not np.all(np.isfinite(node))):
+        raise measure.WaveformError("the filter's impedances are missing or garbled")
+    s = 2j * np.pi * frequency
+
+    def model_of(values):
+        r1, c1, c2, r3, c3 = np.exp(values)
+        vctrl = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
+        return vctrl / (1 + s * r3 * c3), vctrl
+
+    def residual(values):
+        tune, vctrl = model_of(values)
+        ratio = np.concatenate([np.log(tune / impedance), np.log(vctrl / node)])
+        return np.concatenate([ratio.real, ratio.imag])
+
+    # start from the low-frequency capacitance and the plan's values
+    total = np.abs(1 / (s[0] * impedance[0]))
+    start = np.log([12.5e3, 0.95 * total, 0.04 * total, 10e3, 0.4e-12])
+    with np.errstate(all="ignore"):
+        fit = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    error = np.max(np.abs(np.exp(residual(fit.x)) - 1))
+    r1, c1, c2, r3, c3 = np.exp(fit.x)
+    return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, fit_error=float(error))
+
+
+# oscillator transients
+
+def code_waveforms(name, width, steps, vdd, edge=50e-12):
+    """PWL sources for a code that changes at the given (time, code) steps, each through 100 ohm."""
+    lines = []
+    for bit in reversed(range(width)):
+        points = []
+        level = None
+        for time, code in steps:
+            new = vdd if (int(code) >> bit) & 1 else 0.0
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(time, level), (time + edge, new)]
+            level = new
+        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+        lines += [f"v{name}{bit} {name}{bit}_src 0 pwl({text})", f"r{name}{bit} {name}{bit}_src {name}{bit}_in 100",
+                  f"xb{name}{bit} {name}{bit} {name}{bit}_in vdd_d 0 sg13g2_buf_1"]
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def oscillator_deck(setup, currents, band_steps, trim_steps, vtune_points, stop, steps_per_cycle,
+                    probes, kicks=()):
+    vdd = setup.vdd
+    period = 1 / TARGET
+    lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
+    lines += [*supply("a", vdd), *supply("d", vdd), "",
+              "* bias currents at this corner's bias-block values",
+              f"iib ib_vco 0 {currents['ib_vco']:.6e}", f"iibc vdd_d ib_cml {currents['ib_cml']:.6e}", "",
+              "* codes and vtune", *code_waveforms("band", 4, band_steps, vdd),
+              *code_waveforms("trim", 5, trim_steps, vdd), f"ven en_src 0 {vdd}", "ren en_src en_in 100",
+              "xben en en_in vdd_d 0 sg13g2_buf_1",
+              f"vtn vtn 0 {pwl(vtune_points)}", "rtn vtn vtune 1k", "xctn vtune 0 cap_cmim w=25.8u l=25.8u", "",
+              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
+              "+ tankp tankn tail vcm vhalf vco", "",
+              "* divider and converter as the tank's load",
+              "xwlp tankp 0 cparasitic c=5f", "xwln tankn 0 cparasitic c=5f",
+              "xdiv vdd_d 0 tankp tankn divp divn ib_cml div_cml2",
+              "xwdp divp 0 cparasitic c=5f", "xwdn divn 0 cparasitic c=5f",
+              "xconv vdd_d 0 divp divn clk3g2 cml2cmos", "xwclk clk3g2 0 cparasitic c=10f",
+              "xload clk3g2_out clk3g2 vdd_d 0 sg13g2_buf_1", ""]
+    for node in ("tankp", "tail"):
+        times = [time for where, time in kicks if where == node]
+        if times:
+            # 4 ps trapezoids of 5 ma, 20 fc each
+            points = [(0.0, 0.0)]
+            for time in sorted(times):
+                points += [(time, 0.0), (time + 1e-12, 5e-3), (time + 4e-12, 5e-3), (time + 5e-12, 0.0)]
+            lines.append(f"ikick_{node} 0 {node} {pwl(points)}")
+    lines += [".ic v(tankp)=0.55 v(tankn)=0.45", ".options klu", ".option rshunt=1e12", "",
+              ".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in probes),
+              f"tran 1p {stop:.6e} 0 {period / steps_per_cycle:.6e}",
+              "wrdata oscillator.txt " + " ".join(f"v({probe})" for probe in probes), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_oscillator(setup, name, usage, probes, **kwargs):
+    path = setup.folder / "oscillator.txt"
+    path.unlink(missing_ok=True)
+    run(setup, oscillator_deck(setup, probes=probes, **kwargs), name, usage)
+    target = setup.folder / f"{name}.txt"
+    path.rename(target)
+    return measure.load_columns(target, [probe.replace(".", "_") for probe in probes])
+
+
+def crossings(time, waves):
+    difference = waves["tankp"] - waves["tankn"]
+    edges = measure.rising_edges(time, difference, 0.0)
+    if edges.size < 10:
+        raise measure.WaveformError("the oscillator did not start")
+    return edges
+
+
+def cycle_average(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.WaveformError(f"too few samples between {start:.3e} and {stop:.3e} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+TRIM_CODES = (0, 8, 16, 24, 31)
+
+
+def trim_balance(setup, currents, band, usage, settle=8e-9, dwell=6e-9):
+    """Tank common mode less half the tail at several trim codes, and the code that nulls it."""
+    steps = [(settle + (index - 1) * dwell if index else 0.0, code) for index, code in enumerate(TRIM_CODES)]
+    stop = settle + (len(TRIM_CODES) - 1) * dwell
+    time, waves = simulate_oscillator(
+        setup, "trim_balance", usage, ["tankp", "tankn", "tail"], currents=currents,
+        band_steps=[(0.0, band)], trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
+        steps_per_cycle=50)
+    errors = []
+    for index in range(len(TRIM_CODES)):
+        end = settle + index * dwell
+        balance = (waves["tankp"] + waves["tankn"]) / 2 - waves["tail"] / 2
+        errors.append(cycle_average(time, balance, end - 1e-9, end))
+    return np.array(errors), balance_code(TRIM_CODES, errors)
+
+
+def balance_code(codes, errors):
+    """Code whose common-mode error is nearest zero, interpolating between measured codes."""
+    codes = np.asarray(codes, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if codes.size < 2 or codes.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise measure.WaveformError("trim errors are missing or garbled")
+    fine = np.arange(codes[0], codes[-1] + 1)
+    return int(fine[np.argmin(np.abs(np.interp(fine, codes, errors)))])
+
+
+def tuning_ramps(setup, currents, bands, trim, usage, settle=8e-9, hold=3e-9, ramp=24e-9, low=0.30, high=0.85):
+    band_steps = []
+    vtune_points = [(0.0, low)]
+    segments = []
+    start = 0.0
+    for index, band in enumerate(bands):
+        wait = settle if index == 0 else hold
+        band_steps.append((start, band))
+        ramp_start = start + wait
+        vtune_points += [(ramp_start, low), (ramp_start + ramp, high), (ramp_start + ramp + 50e-12, low)]
+        segments.append((band, ramp_start, ramp_start + ramp))
+        start = ramp_start + ramp + 50e-12
+    time, waves = simulate_oscillator(
+        setup, "tuning", usage, ["tankp", "tankn", "vtune"], currents=currents, band_steps=band_steps,
+        trim_steps=[(0.0, trim)], vtune_points=vtune_points, stop=start, steps_per_cycle=50)
+    edges = crossings(time, waves)
+    curves = {}
+    for band, begin, end in segments:
+        # the first half nanosecond of each ramp is left out while vtune's rc catches up
+        inside = edges[(edges > begin + 0.5e-9) & (edges < end)]
+        if inside.size < 40:
+            raise measure.WaveformError(f"band {band}: {inside.size} cycles on the ramp")
+        middles = (inside[1:] + inside[:-1]) / 2
+        frequency = 1 / np.diff(inside)
+        vtune = np.interp(middles, time, waves["vtune"])
+        curves[band] = (vtune, frequency)
+    return curves
+
+
+def tuning_fit(vtune, frequency, degree=5):
+    if vtune.size < 4 * degree:
+        raise measure.WaveformError("too few cycles for the tuning fit")
+    return np.polynomial.Polynomial.fit(vtune, frequency, degree)
+
+
+def lock_point(curves, target=TARGET, centre=WINDOW_CENTRE, window=(0.30, 0.85)):
+    """Band whose tuning curve reaches TARGET nearest the window centre, its vtune and its fit."""
+    found = []
+    for band, (vtune, frequency) in curves.items():
+        fit = tuning_fit(vtune, frequency)
+        grid = np.linspace(max(window[0], vtune.min()), min(window[1], vtune.max()), 2001)
+        values = fit(grid) - target
+        change = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+        for index in change:
+            point = optimize.brentq(lambda v: fit(v) - target, grid[index], grid[index + 1])
+            found.append((abs(point - centre), band, point, fit))
+    if not found:
+        raise measure.WaveformError(f"no measured band reaches {target / 1e9:.2f} GHz in the window")
+    _, band, vtune, fit = min(found, key=lambda item: item[0])
+    return band, vtune, fit
+
+
+# impulse sensitivity
+
+def kick_plan(start, period, tank=KICKS_TANK, tail=KICKS_TAIL, spacing=KICK_SPACING):
+    """Kick times: tank kicks step through the cycle by 1/tank of a period, then the tail kicks."""
+    kicks = []
+    time = start
+    for count, node in ((tank, "tankp"), (tail, "tail")):
+        for _ in range(count):
+            kicks.append((node, time))
+            time += spacing * period + period / count
+    return kicks, time
+
+
+def kick_responses(edges, kicks, record_start, fast=0.2e-9, slow=2.0e-9):
+    """Final shift of the edge times for each kick, from one record of rising tank crossings.
+
+    The record is fitted by a smooth trend, an alternate-cycle term (the divider loads the two
+    tank sides in turn) and, for each kick, a step with a fast and a slow recovery. The time
+    constants are refined by least squares, because the slow one is set by the tail mirror.
+    """
+    edges = np.asarray(edges, dtype=float)
+    use = edges > record_start
+    if np.count_nonzero(use) < 4 * len(kicks) + 20:
+        raise measure.WaveformError("too few cycles in the kick record")
+    edges = edges[use]
+    index = np.arange(edges.size, dtype=float)
+    scaled = index / index[-1]
+    times = np.array([time for _, time in kicks])
+
+    def columns(taus):
+        trend = [scaled ** power for power in range(4)] + [(-1.0) ** index]
+        trend += [np.exp(-(edges - edges[0]) / tau) for tau in (taus[1], taus[1] / 2)]
+        steps = []
+        for time in times:
+            on = (edges > time).astype(float)
+            delay = np.clip(edges - time, 0, None)
+            steps += [on, on * (1 - np.exp(-delay / taus[0])), on * (1 - np.exp(-delay / taus[1]))]
+        return np.array(trend + steps).T, len(trend)
+
+    def solve(taus):
+        matrix, offset = columns(taus)
+        solution, *_ = np.linalg.lstsq(matrix, edges, rcond=None)
+        residual = edges - matrix @ solution
+        return solution[offset:].reshape(len(times), 3).sum(axis=1), float(np.sqrt(np.mean(residual ** 2)))
+
+    best = optimize.minimize(lambda logs: solve(np.exp(logs))[1], np.log([fast, slow]), method="Nelder-Mead",
+                             options=dict(xatol=1e-3, fatol=1e-18, maxiter=200))
+    shifts, rms = solve(np.exp(best.x))
+    return shifts, rms, np.exp(best.x)
+
+
+def kick_phases(edges, kicks, period):
+    """Phase of each kick in the cycle (rad), 0 at the rising crossing of tankp - tankn."""
+    phases = []
+    for _, time in kicks:
+        before = edges[edges <= time]
+        if before.size == 0:
+            raise measure.WaveformError("a kick comes before the first crossing")
+        phases.append(2 * np.pi * ((time + 2.5e-12 - before[-1]) / period % 1.0))
+    return np.array(phases)
+
+
+class FourierSeries:
+    """A real Fourier series in the phase of the cycle, fitted through samples."""
+
+    def __init__(self, phases, values, order):
+        phases = np.asarray(phases, dtype=float)
+        if phases.size < 2 * order + 1:
+            raise measure.WaveformError(f"{phases.size} samples for a Fourier fit of order {order}")
+        self.order = order
+        self.coefficients, *_ = np.linalg.lstsq(self._columns(phases), np.asarray(values, dtype=float), rcond=None)
+
+    def _columns(self, phases):
+        columns = [np.ones_like(phases)]
+        for harmonic in range(1, self.order + 1):
+            columns += [np.cos(harmonic * phases), np.sin(harmonic * phases)]
+        return np.array(columns).T
+
+    def __call__(self, phases):
+        phases = np.asarray(phases, dtype=float)
+        return self._columns(phases.ravel()) @ self.coefficients
+
+
+@dataclass
+class Sensitivity:
+    tank: object
+    tail: object
+    period: float
+    samples: dict
+    fit_rms: float
+    taus: tuple
+
+
+def isf_run(setup, currents, band, vtune, codes, usage, settle=9e-9, after=6e-9):
+    """One transient with the charge kicks at each trim code in turn, and the bias points of the cycle."""
+    plans, start = isf_plans(codes, settle, after)
+    trim_steps = [(begin, code) for code, begin, _ in plans]
+    all_kicks = [kick for _, _, kicks in plans for kick in kicks]
+    time, waves = simulate_oscillator(
+        setup, "isf", usage, ["tankp", "tankn", "tail"], currents=currents, band_steps=[(0.0, band)],
+        trim_steps=trim_steps, vtune_points=[(0.0, vtune)], stop=start, steps_per_cycle=200, kicks=all_kicks)
+    return analyse_isf(time, waves, plans, start)
+
+
+def isf_plans(codes, settle=9e-9, after=6e-9):
+    """Kick plan of each trim code in one transient, and the transient's end."""
+    period = 1 / TARGET
+    plans = []
+    start = 0.0
+    for code in codes:
+        kicks, end = kick_plan(start + settle, period)
+        plans.append((code, start, kicks))
+        start = end + after
+    return plans, start
+
+
+def analyse_isf(time, waves, plans, stop):
+    edges = crossings(time, waves)
+    result = {}
+    for (code, begin, kicks), end in zip(plans, [plan[1] for plan in plans[1:]] + [stop]):
+        record = edges[edges < end]
+        first_kick = kicks[0][1]
+        quiet = record[(record > first_kick - 1.5e-9) & (record < first_kick)]
+        if quiet.size < 4:
+            raise measure.WaveformError(f"trim code {code}: no quiet cycles before the kicks")
+        local_period = float(np.mean(np.diff(quiet)))
+        shifts, rms, taus = kick_responses(record, kicks, first_kick - 1.5e-9)
+        phases = kick_phases(record, kicks, local_period)
+        sensitivity = -2 * np.pi * shifts / local_period / KICK_CHARGE
+        tank = np.array([node == "tankp" for node, _ in kicks])
+
+        # bias points over the last quiet cycle
+        cycle_start = quiet[-2]
+        samples = {}
+        for node in ("tankp", "tankn", "tail"):
+            points = cycle_start + local_period * np.arange(BIAS_POINTS) / BIAS_POINTS
+            samples[node] = np.interp(points, time, waves[node])
+        result[code] = Sensitivity(
+            tank=FourierSeries(phases[tank], sensitivity[tank], 4),
+            tail=FourierSeries(phases[~tank], sensitivity[~tank], 2),
+            period=local_period, samples=samples, fit_rms=rms, taus=tuple(taus))
+    return result
+
+
+def bias_point_deck(setup, currents, band, vtune, code, samples, frequency):
+    vdd = setup.vdd
+    lines = preamble(setup, "oscillator device noise at the cycle's bias points", [VCO_LEVEL])
+    lines += [*supply("a", vdd), f"vdig vdd_d 0 {vdd}", "",
+              "* the bias block feeds the tail mirror, so its noise is counted",
+              *supply("b", vdd), "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
+              "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
+              "xrxcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)],
+              *[f"v{name}{bit} {name}{bit}_in 0 {vdd if (value >> bit) & 1 else 0}" for name, value, width in
+                (("band", band, 4), ("trim", code, 5)) for bit in range(width)],
+              *[f"xb{name}{bit} {name}{bit} {name}{bit}_in vdd_d 0 sg13g2_buf_1" for name, width in
+                (("band", 4), ("trim", 5)) for bit in range(width)],
+              "ven en_in 0 {}".format(vdd), "xben en en_in vdd_d 0 sg13g2_buf_1",
+              f"vtn vtune 0 {vtune:.4f}",
+              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
+              "+ tankp tankn tail vcm vhalf vco", "",
+              "* each swinging node held through a noiseless sense resistor",
+              *[f"vhold_{node} held_{node} 0 {samples[node][0]:.5f}" for node in ("tankp", "tankn", "tail")],
+              *[f"rsense_{node} held_{node} {node} {SENSE_OHMS} noisy=0" for node in ("tankp", "tankn", "tail")],
+              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", ".option rshunt=1e12", "",
+              ".control", "set num_threads=1", "set filetype=ascii", "set sqrnoise", "set appendwrite"]
+    plot = 0
+    for point in range(BIAS_POINTS):
+        lines += [f"alter vhold_{node} dc = {samples[node][point]:.5f}" for node in ("tankp", "tankn", "tail")]
+        lines.append("op")
+        for node in ("tankp", "tankn", "tail"):
+            # two points even at the carrier, so that every analysis leaves an integrated plot last
+            for sweep in ("dec 1 1e4 1e5", f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
+                plot += 1
+                lines += [f"noise v(held_{node},{node}) vnin {sweep} 1", "setplot previous",
+                          f"write bias_points_{code}.raw"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_noise(setup, currents, band, vtune, code, samples, frequency, usage):
+    """White (A^2/Hz) and flicker (A^2) noise of every device seen at each held node and bias point."""
+    path = setup.folder / f"bias_points_{code}.raw"
+    path.unlink(missing_ok=True)
+    run(setup, bias_point_deck(setup, currents, band, vtune, code, samples, frequency), f"bias_points_{code}", usage)
+    plots = measure.read_raw(path)
+    expected = BIAS_POINTS * 3 * 2
+    if len(plots) != expected:
+        raise measure.WaveformError(f"{len(plots)} noise plots, {expected} expected")
+    devices = device_totals({name for _, vectors in plots for name in vectors})
+    white = {device: np.zeros((BIAS_POINTS, 3)) for device in devices}
+    flicker = {device: np.zeros((BIAS_POINTS, 3)) for device in devices}
+    position = 0
+    for point in range(BIAS_POINTS):
+        for column in range(3):
+            low = plots[position][1]
+            high = plots[position + 1][1]
+            position += 2
+            if "frequency" not in low or "frequency" not in high or low["frequency"].size != 2 \
+                    or high["frequency"].size != 2:
+                raise measure.WaveformError("a bias-point noise plot has the wrong frequencies")
+            for device in devices:
+                key = f"onoise_{device}"
+                if key not in low or key not in high:
+                    continue
+                spectrum = low[key] / SENSE_OHMS ** 2
+                white[device][point, column] = high[key][0] / SENSE_OHMS ** 2
+                frequencies = low["frequency"]
+                flicker[device][point, column] = max(
+                    (spectrum[0] - spectrum[1]) / (1 / frequencies[0] - 1 / frequencies[1]), 0.0)
+    return white, flicker
+
+
+def device_totals(names):
+    """Devices of the per-device noise totals: an onoise vector whose name extends another's by
+    an underscore is one contribution of that device, not a device."""
+    names = sorted(name[len("onoise_"):] for name in names
+                   if name.startswith("onoise_") and name != "onoise_spectrum")
+    if not names:
+        raise measure.WaveformError("no per-device noise in the noise plots")
+    totals = []
+    for name in names:
+        if not any(name.startswith(other + "_") for other in totals):
+            totals.append(name)
+    return totals
+
+
+def oscillator_phase_noise(sensitivity, white, flicker, offsets):
+    """Single-sideband phase noise (dBc/Hz) of the free-running oscillator, an estimate from the
+    measured impulse sensitivity and the device noise at the cycle's bias points."""
+    phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    gamma = np.array([sensitivity.tank(phases), sensitivity.tank(phases + np.pi), sensitivity.tail(phases)]).T
+    white_total = 0.0
+    flicker_total = 0.0
+    for device in white:
+        seen = np.max(white[device] + flicker[device] * 1e-5, axis=0)
+        order = np.argsort(seen)[::-1]
+        if seen[order[0]] <= 0:
+            continue
+        # a device between two held nodes shows its current at both, with opposite signs
+        if seen[order[1]] > 0.5 * seen[order[0]]:
+            first, second = order[0], order[1]
+            weight = gamma[:, first] - gamma[:, second]
+            w = (white[device][:, first] + white[device][:, second]) / 2
+            f = (flicker[device][:, first] + flicker[device][:, second]) / 2
+            white_total += np.mean(weight ** 2 * w)
+            flicker_total += np.mean(weight * np.sqrt(f)) ** 2
+        else:
+            for column in range(3):
+                white_total += np.mean(gamma[:, column] ** 2 * white[device][:, column])
+                flicker_total += np.mean(gamma[:, column] * np.sqrt(flicker[device][:, column])) ** 2
+    offsets = np.asarray(offsets, dtype=float)
+    psd = (white_total + flicker_total / offsets) / (2 * np.pi * offsets) ** 2
+    return 10 * np.log10(psd / 2), dict(white=white_total, flicker=flicker_total)
+
+
+# pfd and pump
+
+def pump_pulse_deck(setup, vlock, skew, stop):
+    vdd = setup.vdd
+    period = 5e-9
+    window = 40e-9 if stop >= 100e-9 else 10e-9
+    lines = preamble(setup, "pfd and pump at a fixed skew, open loop")
+    lines += [*supply("a", vdd), "xdecap vdd_a 0 cap_cmim w=100u l=100u",
+              "* reference through its source impedance and the reference buffer",
+              f"vref ref_src 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+              "rref ref_src ref_in 50", "xref vdd_a 0 ref_in ref refbuf",
+              "* feedback from a tspc stage and the fb buffer, as in the pll level",
+              f"vclk clk_src 0 pulse(0 {vdd} {3.4384e-9 + skew:.6e} 30p 30p 1.22n 2.5n)",
+              "rclk clk_src clk_in 50", "xclkbuf clk clk_in vdd_a 0 sg13g2_buf_4",
+              "xdiv vdd_a 0 clk fb_div fbb tspc_div2", "xfbbuf fb fb_div vdd_a 0 sg13g2_buf_4",
+              "xtap vdd_a 0 fb tap tapb tspc_div2", "xlogic vdd_a 0 ref lclk lclkb tspc_div2",
+              "xpfd vdd_a 0 ref fb up upb dn dnb pfd", "xlock vdd_a 0 ref fb up dn ok lock_sense",
+              "xbias vdd_a 0 vdd_a ib_vco ib_cp ib_cml ib_cmp bias",
+              "xpv ib_vco ib_vco vdd_a vdd_a sg13_lv_pmos w=10u l=0.5u",
+              "xnl ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u", "xnc ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",
+              "* pfd up drives the pump's dn, as in the pll level",
+              "xcp vdd_a 0 dn dnb up upb vctrl ib_cp vdd_a cp",
+              f"vctrl vctrl 0 {vlock:.4f}",
+              *[f"xw{net} {net} 0 cparasitic c={cap}" for net, cap in
+                (("ref", "20f"), ("fb", "20f"), ("up", "5f"), ("dn", "5f"), ("upb", "5f"), ("dnb", "5f"))],
+              ".options klu", "", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 3p",
+              f"meas tran charge integ i(vctrl) from={stop - window:.4e} to={stop:.4e}",
+              f"meas tran tref when v(ref)={vdd / 2} rise=1 td={stop - window:.4e}",
+              f"meas tran tfb when v(fb)={vdd / 2} rise=1 td={stop - window - 1e-9:.4e}",
+              *[f"meas tran {net}_avg avg v({net}) from={stop - window:.4e} to={stop:.4e}" for net in ("up", "dn", "vdd_a")],
+              "let skew_s = tfb - tref", "let up_width = up_avg / vdd_a_avg * 5n", "let dn_width = dn_avg / vdd_a_avg * 5n",
+              f"let charge_c = charge / {round(window / period)}",
+              "echo skew_s = $&skew_s", "echo up_width = $&up_width", "echo dn_width = $&dn_width",
+              "echo charge_c = $&charge_c", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_pulses(setup, vlock, usage, skew=-60e-12, stop=160e-9):
+    """UP and DN widths, and the net charge a reference cycle, at a fixed feedback skew.
+
+    The pump's cascode and dummy nodes need about 100 ns to reach their pulsed averages, so the
+    charge is read only over the last 40 ns of a 160 ns run.
+    """
+    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop), "pump_pulses", usage)
+    figures = echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
+    if stop < 150e-9:
+        figures.pop("charge_c")
+    return figures
+
+
+def static_offset(skew, charge, current):
+    """fb - ref at which the net charge is zero, from one skew. The pump's dn takes the pfd's up, so
+    a lagging feedback edge (positive skew) pulls charge out of vctrl."""
+    if current <= 0:
+        raise measure.WaveformError("pump current must be positive")
+    skew = (skew + 2.5e-9) % 5e-9 - 2.5e-9
+    return skew + charge / current
+
+
+# the model stage
+
+MODEL_FIGURES = ("bandwidth_mhz", "phase_margin_deg", "jitter_trimmed_ps", "jitter_fallback_ps",
+                 "lock_time_trimmed_us", "lock_time_fallback_us", "bandwidth_at_taps_min_mhz",
+                 "bandwidth_at_taps_max_mhz", "phase_margin_at_taps_deg")
+# the output buffer and dividers are not measured yet; their lines of the jitter budget are added
+DIVIDER_ALLOWANCE = 0.2e-12
+BUFFER_ALLOWANCE = 0.15e-12
+# band search time from the state table's upper end, until the logic's timings are read
+BAND_SEARCH = 10e-6
+
+
+def measure_blocks(setup, usage, offset_run=False):
+    corner = setup.corner
+    preset_band = PRESET_BAND[corner]
+    blocks = dict(corner=corner)
+
+    small = small_signal(setup, WINDOW_CENTRE, usage)
+    currents = dict(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
+    blocks.update(currents)
+
+    errors, trimmed = trim_balance(setup, currents, preset_band, usage)
+    blocks.update(trim_errors=errors, trimmed_code=trimmed)
+
+    bands = [band for band in (preset_band - 1, preset_band, preset_band + 1) if 0 <= band <= 15]
+    curves = tuning_ramps(setup, currents, bands, trimmed, usage)
+    band, vlock, fit = lock_point(curves)
+    slope = fit.deriv()
+    blocks.update(band=band, vlock=vlock, kvco=abs(slope(vlock)),
+                  kvco_taps=np.abs([slope(WINDOW[0]), slope(WINDOW[1])]),
+                  kvco_bands={b: abs(tuning_fit(*curves[b]).deriv()(WINDOW_CENTRE)) for b in curves},
+                  preset_error=float(fit(WINDOW_CENTRE) - TARGET))
+
+    blocks["icp_up"] = float(np.interp(vlock, PUMP_POINTS, small["pump_up"]))
+    blocks["icp_dn"] = float(np.interp(vlock, PUMP_POINTS, small["pump_dn"]))
+    noise = np.array([np.interp(vlock, PUMP_POINTS, small["pump_noise"][:, column])
+                      for column in range(small["pump_noise"].shape[1])])
+    blocks.update(pump_noise_frequency=small["pump_noise_frequency"], pump_noise=noise)
+    blocks["filter"] = fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"])
+
+    pulses = pump_pulses(setup, vlock, usage, stop=160e-9 if offset_run else 20e-9)
+    blocks["overlap"] = min(pulses["up_width"], pulses["dn_width"])
+    if offset_run:
+        blocks["offset"] = static_offset(pulses["skew_s"], pulses["charge_c"], (blocks["icp_up"] + blocks["icp_dn"]) / 2)
+
+    codes = [trimmed] if trimmed == PRESET_TRIM else [trimmed, PRESET_TRIM]
+    sensitivities = isf_run(setup, currents, band, vlock, codes, usage)
+    blocks["oscillator"] = {}
+    for code, sensitivity in sensitivities.items():
+        white, flicker = device_noise(setup, currents, band, vlock, code, sensitivity.samples,
+                                      1 / sensitivity.period, usage)
+        blocks["oscillator"][code] = (sensitivity, white, flicker)
+    return blocks
+
+
+def loop_of(blocks, kvco=None, offset=0.0):
+    from fabclk import model
+    element = blocks["filter"]
+    return model.Loop((blocks["icp_up"] + blocks["icp_dn"]) / 2, element["r1"], element["c1"], element["c2"],
+                      element["r3"], element["c3"], kvco if kvco is not None else blocks["kvco"], offset=offset)
+
+
+def jitter(blocks, loop, code, frequency=np.logspace(3, 9, 601)):
+    """rms jitter (s) at 1.6 GHz over 10 kHz to 100 MHz, an estimate from simulated sensitivities and
+    device noise, and each source's share."""
+    from fabclk import model
+    temperature = spice.CORNER_CONDITIONS[blocks["corner"]][1] + 273.15
+    duty = blocks["overlap"] * loop.fref
+    pump = np.exp(np.interp(np.log(frequency), np.log(blocks["pump_noise_frequency"]), np.log(blocks["pump_noise"])))
+    sensitivity, white, flicker = blocks["oscillator"][code]
+    oscillator = model.psd_from_dbc(oscillator_phase_noise(sensitivity, white, flicker, frequency)[0])
+    sources = dict(reference=model.psd_from_dbc(model.reference_noise(frequency)), pump=pump * duty,
+                   r1=np.full(frequency.size, 4 * BOLTZMANN * temperature * loop.r1),
+                   r3=np.full(frequency.size, 4 * BOLTZMANN * temperature * loop.r3), oscillator=oscillator)
+    shares = {name: model.rms_jitter(frequency, psd, TARGET)
+              for name, psd in model.output_noise(loop, frequency, sources).items()}
+    shares.update(dividers=DIVIDER_ALLOWANCE, buffer=BUFFER_ALLOWANCE)
+    return float(np.sqrt(sum(value ** 2 for value in shares.values()))), shares
+
+
+def model_figures(blocks):
+    from fabclk import model
+    loop = loop_of(blocks, offset=blocks.get("offset", 0.0))
+    trimmed = blocks["trimmed_code"]
+    figures = dict(bandwidth_mhz=loop.bandwidth() / 1e6, phase_margin_deg=loop.phase_margin())
+    figures["jitter_trimmed_ps"], trimmed_shares = jitter(blocks, loop, trimmed)
+    figures["jitter_fallback_ps"], _ = jitter(blocks, loop, PRESET_TRIM)
+    figures["jitter_trimmed_ps"] *= 1e12
+    figures["jitter_fallback_ps"] *= 1e12
+    for mode, flag in (("trimmed", True), ("fallback", False)):
+        figures[f"lock_time_{mode}_us"] = model.lock_time(loop, flag, BAND_SEARCH, blocks["preset_error"]) * 1e6
+    taps = [loop_of(blocks, kvco=gain, offset=loop.offset) for gain in blocks["kvco_taps"]]
+    bandwidths = [tap.bandwidth() / 1e6 for tap in taps]
+    figures.update(bandwidth_at_taps_min_mhz=min(bandwidths), bandwidth_at_taps_max_mhz=max(bandwidths),
+                   phase_margin_at_taps_deg=min(tap.phase_margin() for tap in taps))
+    details = dict(lock_band=blocks["band"], vlock_v=blocks["vlock"], kvco_mhz_per_v=blocks["kvco"] / 1e6,
+                   kvco_tap_low_mhz_per_v=blocks["kvco_taps"][0] / 1e6,
+                   kvco_tap_high_mhz_per_v=blocks["kvco_taps"][1] / 1e6,
+                   icp_up_ua=blocks["icp_up"] * 1e6, icp_dn_ua=blocks["icp_dn"] * 1e6,
+                   r1_kohm=loop.r1 / 1e3, c1_pf=loop.c1 * 1e12, c2_pf=loop.c2 * 1e12, r3_kohm=loop.r3 / 1e3,
+                   c3_pf=loop.c3 * 1e12, filter_fit_error_pct=blocks["filter"]["fit_error"] * 100,
+                   overlap_ps=blocks["overlap"] * 1e12, trimmed_code=trimmed,
+                   preset_error_mhz=blocks["preset_error"] / 1e6, offset_ps=loop.offset * 1e12)
+    for band, gain in blocks["kvco_bands"].items():
+        details[f"kvco_band{band}_mhz_per_v"] = gain / 1e6
+    for name, value in trimmed_shares.items():
+        details[f"jitter_trimmed_{name}_ps"] = value * 1e12
+    return figures, details
+
+
+def measure_loop(setup, usage):
+    """The loop's parameters alone (pump, filter, gain at the lock point and the static offset)."""
+    corner = setup.corner
+    small = small_signal(setup, WINDOW_CENTRE, usage)
+    currents = dict(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
+    _, trimmed = trim_balance(setup, currents, PRESET_BAND[corner], usage)
+    band = PRESET_BAND[corner]
+    curves = tuning_ramps(setup, currents, [b for b in (band - 1, band, band + 1) if 0 <= b <= 15], trimmed, usage)
+    _, vlock, fit = lock_point(curves)
+    icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
+    pulses = pump_pulses(setup, vlock, usage, stop=160e-9)
+    blocks = dict(icp_up=icp, icp_dn=icp, kvco=abs(fit.deriv()(vlock)),
+                  filter=fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"]))
+    return loop_of(blocks, offset=static_offset(pulses["skew_s"], pulses["charge_c"], icp))
+
+
+def step_error(reference, errors, step, release, loop):
+    """Largest gap between the measured fb - ref after release and the model's phase-step response,
+    as a percentage of the step. The model starts at STEP and settles to its static offset."""
+    reference = np.asarray(reference, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if reference.size < 10 or reference.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise measure.WaveformError("the settling run's phase errors are missing or garbled")
+    if step == 0:
+        raise ValueError("the step must not be zero")
+    after = reference >= release
+    if np.count_nonzero(after) < 10:
+        raise measure.WaveformError("fewer than ten reference edges after release")
+    predicted = loop.phase_step(reference[after] - release, step - loop.offset)
+    return float(np.max(np.abs(errors[after] - predicted)) / abs(step) * 100)
+
+
+ESTIMATE_NOTE = ("note: jitter and phase noise are estimates from simulated impulse sensitivities and device "
+                 ".noise at the cycle's bias points, with the reference assumed at -150 dBc/Hz floor and "
+                 "-135 dBc/Hz at 10 kHz")
+
+
+def model_stage(setup):
+    usage = Usage()
+    try:
+        blocks = measure_blocks(setup, usage)
+        figures, details = model_figures(blocks)
+    except (spice.SimulationError, measure.WaveformError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print(ESTIMATE_NOTE)
+    print(f"note: divider and output buffer noise not measured; {DIVIDER_ALLOWANCE * 1e12:.2f} and "
+          f"{BUFFER_ALLOWANCE * 1e12:.2f} ps of the jitter budget are added for them")
+    print(f"note: lock time takes {BAND_SEARCH * 1e6:.0f} us of band search and the static offset as 0")
+    for name, value in {**details, **figures}.items():
+        print(f"{name} = {value:.6g}")
+    print(f"ngspice_cpu_s = {usage.seconds:.4g}")
+    print(f"ngspice_time_points = {usage.points}")
+    return 0
+
+
+def agreement_stage(setup, step, release):
+    usage = Usage()
+    try:
+        data = np.loadtxt(setup.folder / "phase_error.txt", ndmin=2)
+        if data.shape[1] != 2:
+            raise measure.WaveformError("phase_error.txt must hold two columns")
+        loop = measure_loop(setup, usage)
+        error = step_error(data[:, 0], data[:, 1], step, release, loop)
+    except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as failure:
+        print(f"model comparison failed: {failure}", file=sys.stderr)
+        return 1
+    print(f"model_bandwidth_mhz = {loop.bandwidth() / 1e6:.6g}")
+    print(f"model_offset_ps = {loop.offset * 1e12:.6g}")
+    print(f"step_error_pct = {error:.6g}")
+    print(f"model_cpu_s = {usage.seconds:.4g}")
+    return 0

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from fabclk import characterise, measure, model, phase_noise
+
+PERIOD = 1 / 6.4e9
+FILTER = dict(r1=12.5e3, c1=24e-12, c2=1.1e-12, r3=9.7e3, c3=0.36e-12)
+
+
+def impedances(frequency, r1, c1, c2, r3, c3):
+    s = 2j * np.pi * frequency
+    node = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
+    return node / (1 + s * r3 * c3), node
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_balance_code_in_either_direction(sign):
+    codes = [0, 8, 16, 24, 31]
+    # zero crossing at code 12.3
+    errors = sign * (12.3 - np.array(codes, dtype=float)) * 1e-3
+    assert characterise.balance_code(codes, errors) == 12
+
+
+def test_balance_code_at_the_end_of_the_range():
+    assert characterise.balance_code([0, 8, 16, 24, 31], [9e-3, 8e-3, 7e-3, 6e-3, 5e-3]) == 31
+
+
+def test_balance_code_rejects_garbled_errors():
+    with pytest.raises(measure.WaveformError):
+        characterise.balance_code([0, 8, 16], [1e-3, np.nan, -1e-3])
+
+
+def test_filter_fit_recovers_the_elements():
+    frequency = np.logspace(3, 9, 121)
+    fit = characterise.fit_filter(frequency, *impedances(frequency, **FILTER))
+    for name, value in FILTER.items():
+        assert fit[name] == pytest.approx(value, rel=1e-3)
+    assert fit["fit_error"] < 1e-6
+
+
+def test_filter_fit_sees_a_wrong_resistor():
+    frequency = np.logspace(3, 9, 121)
+    fit = characterise.fit_filter(frequency, *impedances(frequency, **dict(FILTER, r1=25e3)))
+    assert fit["r1"] == pytest.approx(25e3, rel=1e-3)
+
+
+def test_filter_fit_rejects_garbled_data():
+    frequency = np.logspace(3, 9, 121)
+    impedance, node = impedances(frequency, **FILTER)
+    impedance[5] = np.nan
+    with pytest.raises(measure.WaveformError):
+        characterise.fit_filter(frequency, impedance, node)
+    with pytest.raises(measure.WaveformError):
+        characterise.fit_filter(frequency[:-1], node[:-1], node)
+
+
+def synthetic_record(kicks, shifts, slow=0.6e-9, fast=0.1e-9, cycles=700):
+    """Rising crossings of a drifting oscillator whose kicks shift it, part at once and part slowly."""
+    index = np.arange(cycles)
+    edges = 1e-9 + index * PERIOD * (1 + 2e-5 * index / cycles) + 3e-15 * (-1.0) ** index
+    edges = edges + 80e-15 * np.exp(-edges / 2e-9)
+    for (_, time), shift in zip(kicks, shifts):
+        delay = np.clip(edges - time, 0, None)
+        on = edges > time
+        edges = edges + on * (0.6 * shift + 0.25 * shift * (1 - np.exp(-delay / fast))
+                              + 0.15 * shift * (1 - np.exp(-delay / slow)))
+    return edges
+
+
+def test_kick_responses_recover_the_final_shifts():
+    kicks, _ = characterise.kick_plan(10e-9, PERIOD)
+    rng = np.random.default_rng(7)
+    shifts = rng.uniform(-600e-15, 600e-15, len(kicks))
+    edges = synthetic_record(kicks, shifts)
+    found, rms, _ = characterise.kick_responses(edges, kicks, 8.5e-9)
+    assert found == pytest.approx(shifts, abs=10e-15)
+    assert rms < 2e-15
+
+
+def test_kick_responses_need_a_long_enough_record():
+    kicks, _ = characterise.kick_plan(10e-9, PERIOD)
+    edges = synthetic_record(kicks, np.zeros(len(kicks)), cycles=80)
+    with pytest.raises(measure.WaveformError):
+        characterise.kick_responses(edges, kicks, 8.5e-9)
+
+
+def test_kick_plan_steps_through_the_cycle():
+    kicks, end = characterise.kick_plan(0.0, PERIOD)
+    tank = [time for node, time in kicks if node == "tankp"]
+    tail = [time for node, time in kicks if node == "tail"]
+    assert len(tank) == characterise.KICKS_TANK and len(tail) == characterise.KICKS_TAIL
+    assert np.diff(tank) / PERIOD == pytest.approx(np.full(len(tank) - 1, 8 + 1 / len(tank)))
+    assert end > tail[-1]
+
+
+def test_kick_phases_from_the_crossings():
+    edges = 1e-9 + PERIOD * np.arange(50)
+    kicks = [("tankp", edges[3] + 0.25 * PERIOD - 2.5e-12), ("tail", edges[10] + 0.75 * PERIOD - 2.5e-12)]
+    assert characterise.kick_phases(edges, kicks, PERIOD) == pytest.approx([np.pi / 2, 3 * np.pi / 2])
+
+
+def test_fourier_series_through_a_sinusoid():
+    phases = 2 * np.pi * np.arange(14) / 14 + 0.1
+    series = characterise.FourierSeries(phases, 0.3 - 2 * np.sin(phases) + 0.5 * np.cos(2 * phases), 4)
+    check = np.linspace(0, 2 * np.pi, 9)
+    assert series(check) == pytest.approx(0.3 - 2 * np.sin(check) + 0.5 * np.cos(2 * check), abs=1e-9)
+
+
+def line(top, gain):
+    vtune = np.linspace(0.31, 0.85, 200)
+    return vtune, top + gain * (vtune - 0.3)
+
+
+@pytest.mark.parametrize("order", [(8, 9), (9, 8)])
+def test_lock_point_takes_the_band_nearest_the_centre(order):
+    # band 8 reaches 6.4 GHz at 0.75 V, band 9 at 0.55 V
+    shapes = {8: line(6.49e9, -200e6), 9: line(6.45e9, -200e6)}
+    band, vtune, fit = characterise.lock_point({band: shapes[band] for band in order})
+    assert band == 9
+    assert vtune == pytest.approx(0.55, abs=1e-6)
+    assert fit.deriv()(vtune) == pytest.approx(-200e6, rel=1e-6)
+
+
+def test_lock_point_fails_without_a_crossing():
+    with pytest.raises(measure.WaveformError):
+        characterise.lock_point({9: line(6.2e9, -200e6)})
+
+
+def test_device_totals_leave_out_contributions():
+    names = {"onoise_spectrum", "onoise_n.xm1.nsg13_lv_nmos", "onoise_n.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xm1.nsg13_lv_nmos_idid", "onoise_r1", "onoise_r1_thermal", "frequency"}
+    assert characterise.device_totals(names) == ["n.xm1.nsg13_lv_nmos", "r1"]
+    with pytest.raises(measure.WaveformError):
+        characterise.device_totals({"frequency", "onoise_spectrum"})
+
+
+def test_static_offset_from_one_skew():
+    current = 200e-6
+    for offset in (-8e-12, 5e-12):
+        skew = -60e-12
+        # a lagging feedback edge drives the pump's dn, so charge falls as the skew grows
+        charge = -current * (skew - offset)
+        assert characterise.static_offset(skew, charge, current) == pytest.approx(offset)
+    # a skew read a period late is the same skew
+    assert characterise.static_offset(5e-9 - 60e-12, 0.0, current) == pytest.approx(-60e-12)
+
+
+def budget_loop(offset=-8e-12):
+    return model.Loop(200e-6, 12.5e3, 24e-12, 1e-12, 10e3, 0.38e-12, 260e6, offset=offset)
+
+
+@pytest.mark.parametrize("step", [-100e-12, 100e-12])
+def test_step_error_of_a_response_with_a_known_gap(step):
+    loop = budget_loop()
+    release = 31.25e-9
+    reference = release + 1e-9 + 5e-9 * np.arange(46)
+    errors = loop.phase_step(reference - release, step - loop.offset)
+    assert characterise.step_error(reference, errors, step, release, loop) == pytest.approx(0, abs=1e-9)
+    errors[20] += 0.07 * abs(step)
+    assert characterise.step_error(reference, errors, step, release, loop) == pytest.approx(7.0)
+
+
+def test_step_error_picks_the_worst_in_either_order():
+    loop = budget_loop()
+    reference = 1e-9 + 5e-9 * np.arange(40)
+    errors = loop.phase_step(reference, -100e-12 - loop.offset)
+    first, second = errors.copy(), errors.copy()
+    first[5] += 4e-12
+    first[30] -= 9e-12
+    second[5] -= 9e-12
+    second[30] += 4e-12
+    assert characterise.step_error(reference, first, -100e-12, 0.0, loop) == pytest.approx(9.0)
+    assert characterise.step_error(reference, second, -100e-12, 0.0, loop) == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("errors", [np.full(40, np.nan), np.zeros(5)])
+def test_step_error_rejects_garbled_runs(errors):
+    reference = 1e-9 + 5e-9 * np.arange(errors.size)
+    with pytest.raises(measure.WaveformError):
+        characterise.step_error(reference, errors, -100e-12, 0.0, budget_loop())
+
+
+def ideal_tank(dc=0.0):
+    phases = 2 * np.pi * np.arange(16) / 16
+    charge = 0.5e-12
+    tank = characterise.FourierSeries(phases, (dc - np.sin(phases)) / charge, 4)
+    tail = characterise.FourierSeries(phases, np.zeros(16), 2)
+    return characterise.Sensitivity(tank=tank, tail=tail, period=1 / 6.4e9, samples={}, fit_rms=0.0,
+                                    taus=(0.0, 0.0)), charge
+
+
+def test_phase_noise_of_white_noise_across_the_tank():
+    sensitivity, charge = ideal_tank()
+    # a current between tankp and tankn: h = (sin(x + pi) - sin(x)) / q, mean square 2 / q^2
+    current = 3.7e-23
+    white = {"coil": np.tile([current, current, 0.0], (16, 1))}
+    flicker = {"coil": np.zeros((16, 3))}
+    level, parts = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e6])
+    expected = 10 * np.log10(2 / charge ** 2 * current / (2 * np.pi * 1e6) ** 2 / 2)
+    assert level[0] == pytest.approx(expected, abs=1e-6)
+
+
+def test_phase_noise_of_flicker_through_the_dc_sensitivity():
+    sensitivity, charge = ideal_tank(dc=0.2)
+    # flicker of a device on tankp alone reaches the phase through the mean of its sensitivity
+    flicker = {"nmos": np.tile([1e-15, 0.0, 0.0], (16, 1))}
+    white = {"nmos": np.zeros((16, 3))}
+    level, _ = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e5])
+    expected = 10 * np.log10((0.2 / charge) ** 2 * 1e-15 / 1e5 / (2 * np.pi * 1e5) ** 2 / 2)
+    assert level[0] == pytest.approx(expected, abs=1e-6)
+
+
+def test_trim_gain_sign():
+    assert phase_noise.trim_gain(-102.0, -99.5) == pytest.approx(2.5)
+    assert phase_noise.trim_gain(-99.5, -102.0) == pytest.approx(-2.5)
+    with pytest.raises(ValueError):
+        phase_noise.trim_gain(float("nan"), -100.0)
+
+
+def test_code_waveforms_follow_the_code():
+    lines = characterise.code_waveforms("trim", 5, [(0.0, 5), (10e-9, 3)], 1.2)
+    sources = {line.split()[0]: line for line in lines if line.startswith("vtrim")}
+    # 5 = 00101 then 3 = 00011: bit 2 falls, bit 1 rises, bit 0 stays high
+    assert "pwl(0.000000e+00 1.2 1.000000e-08 1.2 1.005000e-08 0)" in sources["vtrim2"]
+    assert "pwl(0.000000e+00 0 1.000000e-08 0 1.005000e-08 1.2)" in sources["vtrim1"]
+    assert sources["vtrim0"].endswith("pwl(0.000000e+00 1.2)")
+    assert sources["vtrim4"].endswith("pwl(0.000000e+00 0)")
