@@ -77,15 +77,33 @@ def echoed(log, names):
 
 # small-signal blocks
 
+def bias_deck(setup):
+    lines = preamble(setup, "bias currents")
+    lines += bias_lines(setup.vdd)
+    lines += [".control", "set num_threads=1", "op", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
+              "echo ib_vco_a = $&ib_vco_a", "echo ib_cml_a = $&ib_cml_a", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_currents(setup, usage):
+    """Oscillator tail and divider bias currents from the bias block at this corner."""
+    figures = echoed(run(setup, bias_deck(setup), "bias_currents", usage), ["ib_vco_a", "ib_cml_a"])
+    return dict(ib_vco=abs(figures["ib_vco_a"]), ib_cml=abs(figures["ib_cml_a"]))
+
+
+def bias_lines(vdd):
+    return ["* bias currents into copies of their receivers", *supply("b", vdd),
+            "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
+            "vmvco vco_rx ib_vco 0", "xrxvco vco_rx vco_rx vdd_b vdd_b sg13_lv_pmos w=50u l=0.26u ng=5",
+            "vmcml ib_cml cml_rx 0", "xrxcml cml_rx cml_rx 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
+            "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
+            *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], ""]
+
+
 def small_signal_deck(setup, vlock):
     vdd = setup.vdd
     lines = preamble(setup, "bias, pump and filter small-signal runs")
-    lines += ["* bias currents into copies of their receivers", *supply("b", vdd),
-              "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
-              "vmvco vco_rx ib_vco 0", "xrxvco vco_rx vco_rx vdd_b vdd_b sg13_lv_pmos w=50u l=0.26u ng=5",
-              "vmcml ib_cml cml_rx 0", "xrxcml cml_rx cml_rx 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
-              "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
-              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], ""]
+    lines += bias_lines(vdd)
 
     # source, sink and both-on pumps, each with its own bias block and supply
     states = dict(up=("hi", "lo", "lo", "hi"), dn=("lo", "hi", "hi", "lo"), both=("hi", "lo", "hi", "lo"))

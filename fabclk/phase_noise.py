@@ -23,8 +23,7 @@ def trim_gain(trimmed_dbc, fallback_dbc):
 def bench(setup, usage):
     corner = setup.corner
     band = characterise.PRESET_BAND[corner]
-    small = characterise.small_signal(setup, characterise.WINDOW_CENTRE, usage)
-    currents = dict(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
+    currents = characterise.bias_currents(setup, usage)
     errors, trimmed = characterise.trim_balance(setup, currents, band, usage)
 
     # the oscillator runs at the window centre of the preset band, near 6.4 GHz
