@@ -45,9 +45,8 @@ def code_lines(name, width, parameter):
     return lines
 
 
-def deck(header, netlist, points, stop, window, ibias):
+def deck(header, netlist, points, stop, window, ibias, initial=None):
     band, trim, vpreset = points[0]
-    step = 1 / TARGET_HZ / STEPS_PER_CYCLE
     lines = [
         "oscillator free runs through the loop filter",
         f".include {header}",
@@ -98,14 +97,20 @@ def deck(header, netlist, points, stop, window, ibias):
         "",
         "* start-up kick, and the filter preloaded to vpreset",
         ".ic v(tankp)=0.55 v(tankn)=0.45 v(vctrl)={vset} v(vtune)={vset} v(xlpf.zero)={vset}",
+        *[f".ic v({node})={volts:.4f}" for node, volts in (initial or {}).items()],
         "",
         ".option rshunt=1e12",
         ".options klu",
         "",
-        ".control",
-        "set num_threads=1",
     ]
-    saved = " ".join(f"v({probe})" for probe in PROBES)
+    return "\n".join(lines + control(points, PROBES, stop, window)) + "\n"
+
+
+def control(points, probes, stop, window):
+    """The .control block: one transient a (band, trim, vset) point, each written to pointN.txt."""
+    step = 1 / TARGET_HZ / STEPS_PER_CYCLE
+    saved = " ".join(f"v({probe})" for probe in probes)
+    lines = [".control", "set num_threads=1"]
     for index, (band, trim, vpreset) in enumerate(points):
         if index:
             lines += [f"alterparam band={band}", f"alterparam trim={trim}",
@@ -113,13 +118,11 @@ def deck(header, netlist, points, stop, window, ibias):
         lines += [
             f"save {saved}",
             f"tran {step:.6e} {stop:.6e} {stop - window:.6e} {step:.6e}",
-            f"echo point {index} done",
             "rusage trantime traniter tranpoints",
             f"wrdata point{index}.txt {saved}",
             "destroy all",
         ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines + [".endc", ".end"]
 
 
 def cycle_mean(time, values, start, stop):
@@ -143,7 +146,7 @@ def cycle_ripple(time, values, edges):
 
 def figures(time, waves):
     """Figures of one point from its waveforms (a dict of PROBES on one time axis)."""
-    missing = [probe for probe in PROBES if probe not in waves]
+    missing = [probe for probe in ("tankp", "tankn", "vtune", "tail") if probe not in waves]
     if missing:
         raise measure.WaveformError(f"no waveform for {', '.join(missing)}")
     vdiff = waves["tankp"] - waves["tankn"]
@@ -157,15 +160,18 @@ def figures(time, waves):
         return cycle_mean(time, values, first, last)
 
     common = (waves["tankp"] + waves["tankn"]) / 2
-    return dict(
+    result = dict(
         freq_ghz=float(measure.frequency(edges)) / 1e9,
         vtune_v=mean(waves["vtune"]),
         ripple_mv=1e3 * cycle_ripple(time, waves["vtune"], edges),
         swing_vpp=float(np.ptp(vdiff[whole])),
         tail_v=mean(waves["tail"]),
-        sense_mv=1e3 * mean(waves["vcm"] - waves["vhalf"]),
         balance_mv=1e3 * mean(common - waves["tail"] / 2),
     )
+    if "vcm" in waves and "vhalf" in waves:
+        result.update(vcm_v=mean(waves["vcm"]), vhalf_v=mean(waves["vhalf"]),
+                      sense_mv=1e3 * mean(waves["vcm"] - waves["vhalf"]))
+    return result
 
 
 def usage(log, count):
@@ -177,14 +183,17 @@ def usage(log, count):
     return list(zip(seconds, steps))
 
 
-def run_points(folder, header, netlist, points, stop=STOP, window=WINDOW, ibias=100e-6, name="oscillator"):
+def run_points(folder, header, netlist, points, stop=STOP, window=WINDOW, ibias=100e-6, initial=None,
+               name="oscillator"):
     """Free-run the oscillator at each (band, trim, vpreset) of POINTS in one ngspice process.
 
     HEADER and NETLIST are model lines and cells as signoff gives them in $SIGNOFF_HEADER
     and $SIGNOFF_NETLIST; the netlist must hold every cell of CELLS. Each point is its own
     transient of STOP seconds from a start-up kick, with the hold switch of the lpf closed
     to vpreset through 1 kohm, and is read over its last WINDOW seconds. Loading the kit's
-    libraries is the costly part of a process, so pass every point in one call.
+    libraries is the costly part of a process, so pass every point in one call. INITIAL maps
+    nodes (tail, vcm, vhalf) to start voltages, which should come from a settled run of the
+    same corner (settled(point)); a 5 ns run then lands within about 6 MHz of its final frequency.
 
     Returns one dict a point, in order, with:
       band, trim, vpreset_v   the point as asked
@@ -193,6 +202,7 @@ def run_points(folder, header, netlist, points, stop=STOP, window=WINDOW, ibias=
       ripple_mv               largest peak-to-peak of vtune within one cycle (the 2f ripple)
       swing_vpp               peak-to-peak of tankp - tankn
       tail_v                  tail node, averaged over whole cycles
+      vcm_v, vhalf_v          trim sense outputs, averaged over whole cycles
       sense_mv                vcm - vhalf, averaged over whole cycles (needs STOP of SENSE_STOP)
       balance_mv              (tankp + tankn)/2 - tail/2, averaged over whole cycles
       cpu_s, steps            ngspice's transient analysis time and time points
@@ -205,20 +215,30 @@ def run_points(folder, header, netlist, points, stop=STOP, window=WINDOW, ibias=
     for band, trim, _ in points:
         if not (0 <= band < 16 and 0 <= trim < 32):
             raise ValueError(f"band {band} or trim {trim} out of range")
+    return execute(folder, deck(header, netlist, points, stop, window, ibias, initial), points, PROBES, name)
+
+
+def execute(folder, text, points, probes, name):
+    """Run a deck whose control block came from control(), and read its points."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("point*.txt"):
         old.unlink()
-    log = spice.run(deck(header, netlist, points, stop, window, ibias), folder, name)
+    log = spice.run(text, folder, name)
     costs = usage(log, len(points))
     results = []
     for index, (band, trim, vpreset) in enumerate(points):
-        time, waves = measure.load_columns(folder / f"point{index}.txt", PROBES)
+        time, waves = measure.load_columns(folder / f"point{index}.txt", probes)
         result = dict(band=band, trim=trim, vpreset_v=vpreset)
         result.update(figures(time, waves))
         result.update(cpu_s=costs[index][0], steps=costs[index][1])
         results.append(result)
     return results
+
+
+def settled(point):
+    """Start voltages for run_points(initial=...) from a settled point."""
+    return dict(tail=point["tail_v"], vcm=point["vcm_v"], vhalf=point["vhalf_v"])
 
 
 def sweep(folder, header, netlist, band, trim, vtunes, **options):
