@@ -1,7 +1,7 @@
 .subckt cap_bank tankp tankn vss band3 band2 band1 band0
 * fixed part of the tank
 * 112 ff across the tank centres the bands on 6.47 ghz, 1 % above the required cover to leave room for extraction
-xcf tankp tankn cap_cmim w=8.569u l=8.569u
+xcf tankp tankn cap_cmim w=7.63u l=7.63u
 
 * bit 0
 * unit of 29 ff a side gives a 17 ff step a side, about 45 mhz at 6.4 ghz

@@ -1,8 +1,8 @@
 .subckt lpf vdd vss vctrl vtune vpreset hold vlow vhigh
 
-* third pole at 42 mhz with 0.17 pf on vtune (varactor pair and 30 ff of wire at 0.6 v)
-* for another load, scale r3_length by 0.37 pf / (0.21 pf + load)
-.param r3_length=39u c3_side=11.5u
+* the third pole's capacitor is the rf bypass at the varactor, inside vco_core, so vtune
+* must see that core; r3 sets the pole at 42 mhz with the bypass, the wells and 30 ff of wire
+.param r3_length=7u
 
 * zero and second pole
 xr1 vctrl zero vss rppd w=1u l=48.4u                      $ 12.5 kohm, same width as the bias v/r resistor
@@ -13,8 +13,7 @@ xc1d zero vss cap_cmim w=63.2u l=63.2u
 xc2 vctrl vss cap_cmim w=25.7u l=25.7u
 
 * third pole
-xr3 vctrl vtune vss rppd w=1u l={r3_length}
-xc3 vtune vss cap_cmim w={c3_side} l={c3_side}
+xr3 vctrl vtune vss rppd w=2u l={r3_length}
 
 * hold switch
 xbuf_hold hold_i hold vdd vss sg13g2_buf_1

@@ -37,9 +37,35 @@ xms02 tankn tankp s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
 xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * varactor
-* kvco -220 mhz/v at 6.4 ghz (band 9, 0.61 v); l 0.26u keeps vth near 0.38 v
-xv1 vtune tankp vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
-xv2 vtune tankn vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
+* two sections with staggered gate bias keep kvco within 11 % of its mid-window value between the taps;
+* a single section peaks at vtune = vgate + 0.38 v and falls by 30 % at 0.23 v from its peak
+* gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through 10 kohm
+* section a inverts from vtune about 0.38 v with its gates at vss and carries the low end of the window
+xcca1 tankp gate_a1 cap_cmim w=17.7u l=17.7u
+xcca2 tankn gate_a2 cap_cmim w=17.7u l=17.7u
+xrba1 gate_a1 vss vss rppd w=0.5u l=19u
+xrba2 gate_a2 vss vss rppd w=0.5u l=19u
+xva1 vtune gate_a1 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
+xva2 vtune gate_a2 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
+
+* section b, gates at 0.49 vdd, carries the top of the window and tracks the taps with the supply
+xccb1 tankp gate_b1 cap_cmim w=17.7u l=17.7u
+xccb2 tankn gate_b2 cap_cmim w=17.7u l=17.7u
+xrbb1 vbias_b gate_b1 vss rppd w=0.5u l=19u
+xrbb2 vbias_b gate_b2 vss rppd w=0.5u l=19u
+xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
+xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
+
+* section b gate bias
+* 24 kohm divider, 50 ua, so the charge that the gates return at start-up moves vbias_b by only a few mv
+xrdt vdd vbias_b vss rppd w=1u l=46u
+xrdb vbias_b vss vss rppd w=1u l=46u
+xcdb vbias_b vss cap_cmim w=20u l=20u
+
+* rf bypass
+* 3.75 pf on the varactor wells returns the 2f current locally, under 5 mv peak to peak on vtune;
+* it is also the capacitor of the filter's third pole
+xcbyp vtune vss cap_cmim w=50u l=50u
 
 * decoupling
 * about 4 pf against the 0.5 nh supply lead

@@ -1,6 +1,7 @@
 * lpf testbench: transimpedance from vctrl to vtune, window taps, hold settling and leakage
 .include sg13g2_stdcell.spice
 .include blocks/lpf.sp
+.include blocks/vco_core.sp
 .include blocks/comparator.sp
 
 * supply
@@ -19,11 +20,9 @@ xlpf vdd 0 vctrl vtune vpre lo vlow vhigh lpf
 xw_vctrl vctrl 0 cparasitic c=20f
 xw_vtune vtune 0 cparasitic c=30f
 
-* vtune loads, the oscillator's varactor pair with its gates on a tank held at the 0.44 v common mode
+* vtune loads, the oscillator core switched off (its rf bypass and varactor sections),
 * and the two window comparators, idle between strobes, on vctrl as in the pll level
-vtank tank 0 dc 0.44
-xvar1 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
-xvar2 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
+xcore vdd 0 tankp tankn tail vtune ib_core 0 0 0 0 0 lo vco_core
 vsup_cmp vdd_cmp 0 dc {vdd}
 icmp vdd_cmp ib_cmp dc 20u
 xchigh vdd_cmp 0 vctrl vhigh lo high_out ib_cmp comparator

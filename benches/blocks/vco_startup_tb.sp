@@ -10,6 +10,7 @@ vco small-signal start-up gain at the operating point
 .include blocks/vco.sp
 .include blocks/div_cml2.sp
 .include blocks/cml2cmos.sp
+.include blocks/lpf.sp
 
 * supplies
 vsup vsup 0 dc {vdd}
@@ -24,10 +25,14 @@ vdig vdig 0 dc {vdd}
 iib ib_vco 0 dc {ibias}
 iibc vddd ib_cml dc 100u
 
-* vtune from the filter output
-vtn vtn 0 dc {vtune}
-rtn vtn vtune 1k
-xctn vtune 0 cap_cmim w=25.8u l=25.8u
+* vtune through the filter, its hold switch closed to vpreset
+vpre preset_src 0 dc {vtune}
+rpre preset_src vpreset 1k
+vhold hold_src 0 dc {vdd}
+rhold hold_src hold 100
+xlpf vsup1 0 vctrl vtune vpreset hold vlow vhigh lpf
+xwctrl vctrl 0 cparasitic c=20f
+xwtune vtune 0 cparasitic c=30f
 
 * control bits through kit buffers
 ven en_in 0 dc {vdd}

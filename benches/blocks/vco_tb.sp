@@ -13,6 +13,7 @@ vco level, free running at one band, trim code and vtune
 .include blocks/vco.sp
 .include blocks/div_cml2.sp
 .include blocks/cml2cmos.sp
+.include blocks/lpf.sp
 
 * supplies
 vsup vsup 0 dc {vdd}
@@ -28,10 +29,14 @@ vib ib_vco ib_sense dc 0
 iib ib_sense 0 dc {ibias}
 iibc vddd ib_cml dc 100u
 
-* vtune from the filter output
-vtn vtn 0 dc {vtune}
-rtn vtn vtune 1k
-xctn vtune 0 cap_cmim w=25.8u l=25.8u
+* vtune through the filter, its hold switch closed to vpreset
+vpre preset_src 0 dc {vtune}
+rpre preset_src vpreset 1k
+vhold hold_src 0 dc {vdd}
+rhold hold_src hold 100
+xlpf vsup1 0 vctrl vtune vpreset hold vlow vhigh lpf
+xwctrl vctrl 0 cparasitic c=20f
+xwtune vtune 0 cparasitic c=30f
 
 * control bits through kit buffers
 ven en_in 0 dc {vdd}
@@ -69,7 +74,7 @@ xwclk clk3g2 0 cparasitic c=10f
 xload clk3g2_out clk3g2 vdig 0 sg13g2_buf_1
 
 * start-up kick, released after the operating point
-.ic v(tankp)=0.55 v(tankn)=0.45
+.ic v(tankp)=0.55 v(tankn)=0.45 v(vctrl)={vtune} v(vtune)={vtune} v(xlpf.zero)={vtune}
 
 * some mismatch seeds leave an rppd internal node singular at the first
 * operating-point step, so every node gets a 1 tohm shunt
@@ -84,16 +89,20 @@ let vbalance = (v(tankp) + v(tankn))/2 - v(tail)/2
 let tend = $&tstop
 let tfrom = tend - $&tmeas
 
-* figures over the last tmeas
+* figures over ten whole cycles at the end
 meas tran tcross1 when vdiff=0 rise=1 td=$&tfrom
 meas tran tcross11 when vdiff=0 rise=11 td=$&tfrom
-meas tran swing_pp pp vdiff from=$&tfrom to=$&tend
-meas tran tail_avg avg v(tail) from=$&tfrom to=$&tend
-meas tran sense_avg avg vsense from=$&tfrom to=$&tend
-meas tran balance_avg avg vbalance from=$&tfrom to=$&tend
-meas tran ibias_avg avg i(vib) from=$&tfrom to=$&tend
-meas tran vcm_ripple pp v(vcm) from=$&tfrom to=$&tend
-meas tran isup_avg avg i(vsup) from=$&tfrom to=$&tend
+let cycles_from = tcross1
+let cycles_to = tcross11
+meas tran swing_pp pp vdiff from=$&cycles_from to=$&cycles_to
+meas tran tail_avg avg v(tail) from=$&cycles_from to=$&cycles_to
+meas tran vtune_avg avg v(vtune) from=$&cycles_from to=$&cycles_to
+meas tran vtune_ripple pp v(vtune) from=$&cycles_from to=$&cycles_to
+meas tran sense_avg avg vsense from=$&cycles_from to=$&cycles_to
+meas tran balance_avg avg vbalance from=$&cycles_from to=$&cycles_to
+meas tran ibias_avg avg i(vib) from=$&cycles_from to=$&cycles_to
+meas tran vcm_ripple pp v(vcm) from=$&cycles_from to=$&cycles_to
+meas tran isup_avg avg i(vsup) from=$&cycles_from to=$&cycles_to
 let freq_ghz = 10/(tcross11-tcross1)/1e9
 let swing_vpp = swing_pp
 let tail_v = tail_avg
@@ -106,6 +115,10 @@ let idd_ma = -isup_avg*1000
 echo freq_ghz = $&freq_ghz
 echo swing_vpp = $&swing_vpp
 echo tail_v = $&tail_v
+let vtune_v = vtune_avg
+let vtune_ripple_mv = vtune_ripple*1000
+echo vtune_v = $&vtune_v
+echo vtune_ripple_mv = $&vtune_ripple_mv
 echo headroom_v = $&headroom_v
 echo vcm_minus_vhalf_mv = $&vcm_minus_vhalf_mv
 echo cm_error_mv = $&cm_error_mv
