@@ -3,7 +3,7 @@ CORNER ?= typical
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: test tables loop tuning trim-spread signoff signoff-loop clean
+.PHONY: test tables loop tuning trim-spread bands core crossings-vco signoff signoff-loop clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,15 @@ tuning:
 
 trim-spread:
 	$(PYTHON) -m scripts.trim_spread --codes
+
+bands:
+	$(PYTHON) -m fabclk.bands --corner $(CORNER)
+
+core:
+	$(PYTHON) -m fabclk.core --corner $(CORNER)
+
+crossings-vco:
+	$(PYTHON) -m scripts.crossings_vco --bands
 
 signoff:
 	signoff run signoff/pll.toml

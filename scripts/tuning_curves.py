@@ -3,23 +3,13 @@ import argparse
 import csv
 from pathlib import Path
 
-from scripts import vco_runs
+from fabclk import bands, oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 VTUNES = (0.3, 0.45, 0.6, 0.75, 0.85)
 BANDS = range(16)
 TARGET_GHZ = 6.4
 PRESET_TRIM = 16
-# frequency settles within 10 ns, the common mode needs longer but is not read here
-RUN = dict(trim=PRESET_TRIM, tstop="10n", tmeas="2n")
-
-
-def crossing(points, target):
-    """vtune at which a falling curve of (vtune, freq) points passes TARGET, or None."""
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if f1 <= target <= f0 and f0 != f1:
-            return v0 + (f0 - target) * (v1 - v0) / (f0 - f1)
-    return None
 
 
 def slope(points, vtune):
@@ -34,42 +24,6 @@ def slope(points, vtune):
     return derivative * 1000
 
 
-def lock_point(curves, target=TARGET_GHZ, centre=0.6):
-    """Band whose curve passes TARGET nearest the centre of the window, its vtune and gain."""
-    found = []
-    for band, points in curves.items():
-        vtune = crossing(points, target)
-        if vtune is not None:
-            found.append((abs(vtune - centre), band, vtune))
-    if not found:
-        raise ValueError(f"no band reaches {target} GHz")
-    _, band, vtune = min(found)
-    return band, vtune, slope(curves[band], vtune)
-
-
-def band_figures(curves):
-    """Coverage, smallest span, largest step and smallest overlap of adjacent bands.
-
-    CURVES maps each band code to its (vtune, GHz) points in rising vtune, and a higher
-    code is a lower band. The overlap of two neighbours is the part of the upper band's
-    span that the lower band also reaches.
-    """
-    bands = sorted(curves)
-    if len(bands) < 2:
-        raise ValueError("need two bands or more")
-    tops = {band: max(f for _, f in curves[band]) for band in bands}
-    bottoms = {band: min(f for _, f in curves[band]) for band in bands}
-    spans = [tops[band] - bottoms[band] for band in bands]
-    if min(spans) <= 0:
-        raise ValueError("a band has no span")
-    steps = [tops[upper] - tops[lower] for upper, lower in zip(bands, bands[1:])]
-    overlaps = [100 * (tops[lower] - bottoms[upper]) / (tops[upper] - bottoms[upper])
-                for upper, lower in zip(bands, bands[1:])]
-    return dict(cover_low_ghz=min(bottoms.values()), cover_high_ghz=max(tops.values()),
-                span_min_mhz=1000 * min(spans), step_max_mhz=1000 * max(steps),
-                overlap_min_pct=min(overlaps))
-
-
 def plot(curves, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -80,7 +34,7 @@ def plot(curves, path):
     axes.axhline(TARGET_GHZ, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("oscillator bands, typical, trim code 16 (schematic)")
+    axes.set_title("oscillator bands, typical, trim code 16 (schematic, fabclk.oscillator)")
     axes.legend(title="band", fontsize=6, ncol=1, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -92,15 +46,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", choices=("typical", "slow", "fast"))
     args = parser.parse_args(argv)
-    folder = ROOT / "build" / "runs" / f"vco_tuning_{args.corner}"
-    rows = []
+    folder = (ROOT / "build" / "runs" / f"vco_tuning_{args.corner}").resolve()
+    header, netlist = oscillator.local_files(args.corner, folder)
+    first, = oscillator.run_points(folder / "settle", header, netlist, [(bands.PRESET_BAND, PRESET_TRIM, 0.575)],
+                                   stop=oscillator.SENSE_STOP, window=oscillator.SENSE_WINDOW)
+    points = oscillator.run_points(folder / "curves", header, netlist,
+                                   [(band, PRESET_TRIM, vtune) for band in BANDS for vtune in VTUNES],
+                                   initial=oscillator.settled(first))
+    rows = [dict(corner=args.corner, **point) for point in points]
     curves = {}
-    for band in BANDS:
-        for vtune in VTUNES:
-            figures = vco_runs.measure(args.corner, folder, band=band, vtune=vtune, **RUN)
-            rows.append(dict(corner=args.corner, band=band, vtune=vtune, **figures))
-            curves.setdefault(band, []).append((vtune, figures["freq_ghz"]))
-            print(f"band {band} vtune {vtune}: freq_ghz = {figures['freq_ghz']:.4f}", flush=True)
+    for point in points:
+        curves.setdefault(point["band"], []).append((point["vtune_v"], point["freq_ghz"]))
+        print(f"band {point['band']} vtune {point['vtune_v']:.3f}: freq_ghz = {point['freq_ghz']:.4f}", flush=True)
 
     out = ROOT / "build" / "tuning" / f"{args.corner}.csv"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -111,12 +68,13 @@ def main(argv=None):
     if args.corner == "typical":
         plot(curves, ROOT / "doc" / "plots" / "tuning_typical.png")
 
-    for name, value in band_figures(curves).items():
+    for name, value in bands.band_figures(curves).items():
         print(f"{name} = {value:.4g}")
     try:
-        band, vtune, gain = lock_point(curves)
+        band, vtune = bands.lock_point(curves)
     except ValueError as error:
         raise SystemExit(str(error))
+    gain = slope(curves[band], vtune)
     print(f"band_6g4 = {band}")
     print(f"vtune_6g4_v = {vtune:.3f}")
     print(f"kvco_6g4_mhz_per_v = {gain:.0f}")

@@ -4,19 +4,7 @@ from fabclk import spice
 from scripts import trim_spread, tuning_curves, vco_runs
 
 
-def line(vtune_points, top, gain_mhz_per_v):
-    return [(v, top + gain_mhz_per_v / 1000 * (v - 0.3)) for v in vtune_points]
-
-
 VTUNES = (0.3, 0.45, 0.6, 0.75, 0.85)
-
-
-def test_crossing_on_a_falling_line():
-    points = line(VTUNES, 6.5, -400)
-    # 6.5 - 0.4 * (v - 0.3) = 6.4 at v = 0.55
-    assert tuning_curves.crossing(points, 6.4) == pytest.approx(0.55)
-    assert tuning_curves.crossing(points, 6.6) is None
-    assert tuning_curves.crossing(points, 6.2) is None
 
 
 def test_slope_of_a_parabola_has_its_sign_and_size():
@@ -25,39 +13,6 @@ def test_slope_of_a_parabola_has_its_sign_and_size():
     assert tuning_curves.slope(points, 0.6) == pytest.approx(-500)
     rising = [(v, 6.4 + 0.25 * v) for v in VTUNES]
     assert tuning_curves.slope(rising, 0.5) == pytest.approx(250)
-
-
-def test_lock_point_takes_the_band_nearest_the_window_centre():
-    curves = {3: line(VTUNES, 6.48, -200), 4: line(VTUNES, 6.44, -200), 5: line(VTUNES, 6.41, -200)}
-    # 6.4 GHz at 0.70 V in band 3, 0.50 V in band 4 and 0.35 V in band 5
-    band, vtune, gain = tuning_curves.lock_point(curves, 6.4, 0.6)
-    assert (band, vtune, gain) == (4, pytest.approx(0.5), pytest.approx(-200))
-    band, _, _ = tuning_curves.lock_point(curves, 6.4, 0.68)
-    assert band == 3
-
-
-def test_lock_point_fails_when_no_band_reaches():
-    with pytest.raises(ValueError):
-        tuning_curves.lock_point({0: line(VTUNES, 7.0, -200)}, 6.4)
-
-
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_band_figures_pick_the_worst_in_either_order(order):
-    spans = {0: -300, 1: -200, 2: -250}
-    tops = {0: 6.60, 1: 6.52, 2: 6.47}
-    curves = {band: line(VTUNES, tops[band], spans[band]) for band in order}
-    figures = tuning_curves.band_figures(curves)
-    assert figures["cover_high_ghz"] == pytest.approx(6.60)
-    assert figures["cover_low_ghz"] == pytest.approx(6.47 - 0.25 * 0.55)
-    assert figures["span_min_mhz"] == pytest.approx(200 * 0.55)
-    assert figures["step_max_mhz"] == pytest.approx(80)
-    # band 0 spans 6.435-6.60 GHz and band 1 reaches 6.52 GHz: 85 of 165 MHz
-    assert figures["overlap_min_pct"] == pytest.approx(100 * (6.52 - 6.435) / 0.165)
-
-
-def test_band_figures_refuse_a_flat_band():
-    with pytest.raises(ValueError):
-        tuning_curves.band_figures({0: line(VTUNES, 6.6, -300), 1: [(v, 6.5) for v in VTUNES]})
 
 
 def test_parse_reads_the_bench_figures():
