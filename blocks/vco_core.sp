@@ -14,27 +14,28 @@ xmp2 tankn tankp tail tail sg13_lv_pmos w=112u l=0.13u ng=28
 
 * main nmos pair
 * l 0.26u for vth 0.31 v; with segment 4 balanced at typical
-xmn1 tankp tankn vss vss sg13_lv_nmos w=26u l=0.26u ng=7
-xmn2 tankn tankp vss vss sg13_lv_nmos w=26u l=0.26u ng=7
+xmn1 tankp tankn vss vss sg13_lv_nmos w=23u l=0.26u ng=7
+xmn2 tankn tankp vss vss sg13_lv_nmos w=23u l=0.26u ng=7
 
 * trim segments
-* binary from 1.05u fingers, steps under 2 mv and range over the measured spread plus 50 %
+* binary from 1.25u fingers; the range covers the crossings (slow and cold, -11 mv untrimmed)
+* with the comparator offset on either side, and the largest step stays under 8 mv
 * switches 1.5x the segment width to keep their drop small
-xms41 tankp tankn s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
-xms42 tankn tankp s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
-xsw4 s4 trim4 vss vss sg13_lv_nmos w=25.2u l=0.13u ng=4
-xms31 tankp tankn s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
-xms32 tankn tankp s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
-xsw3 s3 trim3 vss vss sg13_lv_nmos w=12.6u l=0.13u ng=2
-xms21 tankp tankn s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
-xms22 tankn tankp s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
-xsw2 s2 trim2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
-xms11 tankp tankn s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
-xms12 tankn tankp s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
-xsw1 s1 trim1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-xms01 tankp tankn s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
-xms02 tankn tankp s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
-xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xms41 tankp tankn s4 vss sg13_lv_nmos w=20u l=0.26u ng=16
+xms42 tankn tankp s4 vss sg13_lv_nmos w=20u l=0.26u ng=16
+xsw4 s4 trim4 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
+xms31 tankp tankn s3 vss sg13_lv_nmos w=10u l=0.26u ng=8
+xms32 tankn tankp s3 vss sg13_lv_nmos w=10u l=0.26u ng=8
+xsw3 s3 trim3 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
+xms21 tankp tankn s2 vss sg13_lv_nmos w=5u l=0.26u ng=4
+xms22 tankn tankp s2 vss sg13_lv_nmos w=5u l=0.26u ng=4
+xsw2 s2 trim2 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+xms11 tankp tankn s1 vss sg13_lv_nmos w=2.5u l=0.26u ng=2
+xms12 tankn tankp s1 vss sg13_lv_nmos w=2.5u l=0.26u ng=2
+xsw1 s1 trim1 vss vss sg13_lv_nmos w=3.8u l=0.13u ng=1
+xms01 tankp tankn s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xms02 tankn tankp s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * varactor
 * two sections with staggered gate bias keep kvco within 11 % of its mid-window value between the taps;

@@ -13,11 +13,16 @@ CORNER_LIBS = {
     "typical": dict(mos="tt", res="typ", cap="typ", hbt="typ", dio="tt"),
     "slow": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss"),
     "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff"),
+    # crossings, run outside CI: passives at the other extreme from the transistors
+    "slow_cold": dict(mos="ss", res="bcs", cap="bcs", hbt="wcs", dio="ss"),
+    "fast_hot": dict(mos="ff", res="wcs", cap="wcs", hbt="bcs", dio="ff"),
 }
 CORNER_CONDITIONS = {
     "typical": (1.2, 27),
     "slow": (1.14, 125),
     "fast": (1.26, -40),
+    "slow_cold": (1.14, -40),
+    "fast_hot": (1.14, 125),
 }
 
 
