@@ -18,8 +18,8 @@ xmn1 tankp tankn vss vss sg13_lv_nmos w=23u l=0.26u ng=7
 xmn2 tankn tankp vss vss sg13_lv_nmos w=23u l=0.26u ng=7
 
 * trim segments
-* binary from 1.25u fingers; the range covers the crossings (slow and cold, -11 mv untrimmed)
-* with the comparator offset on either side, and the largest step stays under 8 mv
+* binary from 1.25u fingers, sized for -11 mv untrimmed at the slow and cold crossing plus the
+* comparator offset; the largest step stays under 8 mv
 * switches 1.5x the segment width to keep their drop small
 xms41 tankp tankn s4 vss sg13_lv_nmos w=20u l=0.26u ng=16
 xms42 tankn tankp s4 vss sg13_lv_nmos w=20u l=0.26u ng=16

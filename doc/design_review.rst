@@ -111,7 +111,8 @@ that is not built yet is named here and listed in signoff/pending.
      - The filter's window taps sit at 0.35 and 0.80 V. The bands bench must check
        adjacent-band overlap inside the actual window with tap and comparator error.
      - row vtune_window, at least 0.4 V between the taps at every corner
-       (benches/blocks/lpf_tb.sp); the bands bench check (not built yet)
+       (benches/blocks/lpf_tb.sp); row band_overlap_window (bands bench, the
+       window narrowed by 10 mV at each end for the comparator offset)
    * - 2.3
      - LOCKED counted vtune outside the window as a miss, so a small temperature
        drift that the loop tracks correctly would drop the fabric clock and search
@@ -129,3 +130,27 @@ that is not built yet is named here and listed in signoff/pending.
        and keeps the registers; mode and preset changes take effect on restart.
      - logic bench case writing fallback mode after lock and restarting (logic not
        built yet)
+   * - 3.2
+     - The first varactor's C-V transition sat near the top of the window, so Kvco
+       ran from about -30 to -300 MHz/V between the taps and the closed-loop
+       bandwidth from 0.8 to 5.5 MHz with the loop's lock point.
+     - high
+     - The varactor gates are AC-coupled and biased in two staggered sections (at vss
+       and at 0.49 vdd), which centres the gain in the window.
+     - row kvco_tap_spread (bands bench, at most 15 %); rows bandwidth_at_taps_min,
+       bandwidth_at_taps_max and phase_margin_at_taps (model bench)
+   * - 3.3
+     - vtune had no RF bypass, so the varactors' 2f current left about 46 mV peak to
+       peak at 12.8 GHz on vtune, and the whole deck's gain differed from the
+       oscillator bench's.
+     - high
+     - A 3.75 pF cap_cmim beside the varactors, which is also the third pole's
+       capacitor; R3 rescaled for 42 MHz; the oscillator benches drive vtune through
+       the real filter and average vtune over whole cycles.
+     - row vtune_ripple_2f (bands bench, at most 5 mV); Kvco of the bands and loop
+       benches compared
+   * - 3.5
+     - The trim range was sized at the three corners only.
+     - medium
+     - The oscillator was run at the crossings and the trim segments resized.
+     - crossings run (`make crossings-vco`), recorded in doc/crossings.md

@@ -65,8 +65,8 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | Block | Circuit | Figures at typical (schematic) | Testbench |
 |---|---|---|---|
 | bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
-| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor 44/0.26 um a side | band 9 reaches 6.4 GHz at vtune 0.61 V with Kvco -220 MHz/V; 1.59 Vpp differential swing, tail 0.87 V, start-up gain 2.7 (2.1 at slow); 1.83 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp |
-| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs | coverage 6.11-6.83 GHz, steps 36-47 MHz, overlap at least 43 % at every corner; unit Q 43-46 (30 at slow) | benches/blocks/vco_bank_tb.sp, scripts/tuning_curves.py |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.49 vdd), 3.75 pF RF bypass on vtune | band 9 reaches 6.4 GHz at vtune 0.53 V; Kvco -202 MHz/V at mid-window, within 8.5 % of it at the taps (15.4 % at slow, 16.3 % at fast); 2f ripple on vtune 2.3 mV peak to peak; 1.56 Vpp differential swing, tail 0.87 V, start-up gain 2.6 (2.0 at slow); 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
+| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 89 fF fixed | coverage 6.12-6.85 GHz, steps up to 48 MHz (54 MHz at slow), overlap at least 53 % over 0.3-0.85 V and 38 % inside the window at every corner; unit Q 43-46 (30 at slow) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
 | trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
@@ -74,7 +74,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
 | cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
+| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 0.95 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 41.9 MHz with the switched-off core as load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.4 fF on each tank side; 1.76 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |

@@ -41,3 +41,7 @@ The trim search is taken to keep a bit while the comparator reports vcm above vh
 ## Caveats
 
 The mismatch runs draw MOS mismatch only, so the rppd mismatch of the sense resistors is not in these runs. If the kit's 1.5 % sheet mismatch (smm_rsh) is taken for 1 um² and scaled with the square root of the area, each 0.5 um by 192 um divider leg varies by about 0.15 %, which moves vhalf by about 0.5 mV (one sigma). The balance also depends on the band (+0.2 mV at band 0 and -0.6 mV at band 15 at typical), and the trim search runs at the preset band. Trimming also moves the frequency, by 18 MHz from code 0 to code 31 at typical and 39 MHz at slow, which is up to one band step.
+
+## Resize for the crossings
+
+The segments above were sized at the three corners. At the slow and cold crossing the range fell short, so the main pair is now 23 um and the segments 1.25, 2.5, 5, 10 and 20 um, with the same width at code 16. The tables above keep the earlier sizes. doc/crossings.md gives the crossing runs and the new range at typical.

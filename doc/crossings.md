@@ -1,0 +1,34 @@
+# Oscillator at the crossings
+
+The symmetry trim must null the untrimmed tank common-mode error at every corner that the specification's ranges allow, with room left for the comparator. The oscillator was therefore run outside CI at the two crossings below, besides the three sign-off corners, by `make crossings-vco` (scripts/crossings_vco.py). Each point is a 25 ns free run of the vco level with the div_cml2 and cml2cmos load, vtune held at mid-window through the lpf, at band 8, read over its last 3 ns of whole cycles. The balance error is (tankp + tankn)/2 less half the tail node. Every figure is schematic, without mismatch.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | bcs |
+| fast_hot | ff | 1.14 V | 125 C | wcs |
+
+## Rule
+
+The search ends within one step of the comparator's null, and the comparator offset is up to 8 mV either way. The range therefore passes when code 0 leaves the balance error at least 8 mV above zero and code 31 at least 8 mV below it. The margin is the lesser of the two overshoots, and a negative margin is a failure. The remaining budget of the ±20 mV row is the 4 mV residual and the 3 mV sense ripple.
+
+## Results
+
+The first run used the segments sized at the three corners (main pair 26 um, segments from 1.05 um). At slow_cold code 0 reached only +5.15 mV against the untrimmed -11.36 mV, a margin of -2.85 mV. The main pair was reduced to 23 um and the segments scaled to 1.25, 2.5, 5, 10 and 20 um, so that code 16 keeps the same width. The table gives the resized trim, run by `python3 -m scripts.crossings_vco --corners slow_cold fast_hot typical slow fast`.
+
+| Corner | Code 0 (mV) | Code 16, untrimmed (mV) | Code 31 (mV) | Margin (mV) | Largest step (mV) | Result |
+|---|---|---|---|---|---|---|
+| slow_cold | 12.83 | -10.75 | -21.00 | 4.83 | 2.20 | passes |
+| fast_hot | 56.39 | 20.73 | 4.41 | -12.41 | 3.24 | fails |
+| typical | 28.58 | 0.60 | -11.71 | 3.71 | 2.61 | passes |
+| slow | 46.13 | 9.41 | -7.67 | -0.33 | 3.26 | fails |
+| fast | 22.22 | -0.15 | -10.06 | 2.06 | 2.10 | passes |
+
+The slow sign-off corner also misses the rule, by 0.33 mV at code 31. At fast_hot the untrimmed error is +20.7 mV and code 31 brings it only to +4.4 mV, so the range falls 12.4 mV short. The tail node sits at 0.78 V there, against 0.87 V at typical. Widening the segments further cannot fix this while code 16 stays balanced at typical. Binary width segments add their range in proportion to the logarithm of the width, so codes 17 to 31 give less range than codes 0 to 15, and slow and fast_hot need the larger range above code 16. The fix needs the balanced code moved below 16 (with the logic's preset code) or segments that switch width out of the pair. Until then fast_hot and slow are open items.
+
+With code 31 at +4.4 mV and an 8 mV offset, the trimmed error at fast_hot would still lie within about 12 mV, plus 3 mV of ripple, which is inside the ±20 mV row. That is not the rule above, and it leaves no room for mismatch.
+
+The frequency at band 8 and mid-window is 6.67 GHz at slow_cold and 6.17 GHz at fast_hot. The bands bench was not run at the crossings, so coverage and gain there are not measured yet.
+
+## CPU
+
+Each point costs 13 to 15 s of ngspice transient analysis time (about 8,000 time points at 50 a cycle, one thread), and one corner's seven points run in one ngspice process.
