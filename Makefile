@@ -17,7 +17,7 @@ RTL = $(RTL_PACKAGE) $(RTL_MODULES)
 COSIM_DIR ?= build/cosim
 LOGIC_DIR ?= build/logic
 
-.PHONY: build test tables loop tuning trim-spread signoff signoff-loop clean
+.PHONY: build test tables loop tuning trim-spread bands core crossings-vco signoff signoff-loop clean
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness
@@ -36,6 +36,15 @@ tuning:
 
 trim-spread:
 	$(PYTHON) -m scripts.trim_spread --codes
+
+bands:
+	$(PYTHON) -m fabclk.bands --corner $(CORNER)
+
+core:
+	$(PYTHON) -m fabclk.core --corner $(CORNER)
+
+crossings-vco:
+	$(PYTHON) -m scripts.crossings_vco --bands
 
 signoff:
 	signoff run signoff/pll.toml

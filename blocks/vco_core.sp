@@ -14,32 +14,59 @@ xmp2 tankn tankp tail tail sg13_lv_pmos w=112u l=0.13u ng=28
 
 * main nmos pair
 * l 0.26u for vth 0.31 v; with segment 4 balanced at typical
-xmn1 tankp tankn vss vss sg13_lv_nmos w=26u l=0.26u ng=7
-xmn2 tankn tankp vss vss sg13_lv_nmos w=26u l=0.26u ng=7
+xmn1 tankp tankn vss vss sg13_lv_nmos w=23u l=0.26u ng=7
+xmn2 tankn tankp vss vss sg13_lv_nmos w=23u l=0.26u ng=7
 
 * trim segments
-* binary from 1.05u fingers, steps under 2 mv and range over the measured spread plus 50 %
+* binary from 1.25u fingers, sized for -11 mv untrimmed at the slow and cold crossing plus the
+* comparator offset; the largest step stays under 8 mv
 * switches 1.5x the segment width to keep their drop small
-xms41 tankp tankn s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
-xms42 tankn tankp s4 vss sg13_lv_nmos w=16.8u l=0.26u ng=16
-xsw4 s4 trim4 vss vss sg13_lv_nmos w=25.2u l=0.13u ng=4
-xms31 tankp tankn s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
-xms32 tankn tankp s3 vss sg13_lv_nmos w=8.4u l=0.26u ng=8
-xsw3 s3 trim3 vss vss sg13_lv_nmos w=12.6u l=0.13u ng=2
-xms21 tankp tankn s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
-xms22 tankn tankp s2 vss sg13_lv_nmos w=4.2u l=0.26u ng=4
-xsw2 s2 trim2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=1
-xms11 tankp tankn s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
-xms12 tankn tankp s1 vss sg13_lv_nmos w=2.1u l=0.26u ng=2
-xsw1 s1 trim1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-xms01 tankp tankn s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
-xms02 tankn tankp s0 vss sg13_lv_nmos w=1.05u l=0.26u ng=1
-xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xms41 tankp tankn s4 vss sg13_lv_nmos w=20u l=0.26u ng=16
+xms42 tankn tankp s4 vss sg13_lv_nmos w=20u l=0.26u ng=16
+xsw4 s4 trim4 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
+xms31 tankp tankn s3 vss sg13_lv_nmos w=10u l=0.26u ng=8
+xms32 tankn tankp s3 vss sg13_lv_nmos w=10u l=0.26u ng=8
+xsw3 s3 trim3 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
+xms21 tankp tankn s2 vss sg13_lv_nmos w=5u l=0.26u ng=4
+xms22 tankn tankp s2 vss sg13_lv_nmos w=5u l=0.26u ng=4
+xsw2 s2 trim2 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+xms11 tankp tankn s1 vss sg13_lv_nmos w=2.5u l=0.26u ng=2
+xms12 tankn tankp s1 vss sg13_lv_nmos w=2.5u l=0.26u ng=2
+xsw1 s1 trim1 vss vss sg13_lv_nmos w=3.8u l=0.13u ng=1
+xms01 tankp tankn s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xms02 tankn tankp s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
+xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * varactor
-* kvco -220 mhz/v at 6.4 ghz (band 9, 0.61 v); l 0.26u keeps vth near 0.38 v
-xv1 vtune tankp vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
-xv2 vtune tankn vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11
+* two sections with staggered gate bias keep kvco within 11 % of its mid-window value between the taps;
+* a single section peaks at vtune = vgate + 0.38 v and falls by 30 % at 0.23 v from its peak
+* gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through 10 kohm
+* section a inverts from vtune about 0.38 v with its gates at vss and carries the low end of the window
+xcca1 tankp gate_a1 cap_cmim w=17.7u l=17.7u
+xcca2 tankn gate_a2 cap_cmim w=17.7u l=17.7u
+xrba1 gate_a1 vss vss rppd w=0.5u l=19u
+xrba2 gate_a2 vss vss rppd w=0.5u l=19u
+xva1 vtune gate_a1 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
+xva2 vtune gate_a2 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
+
+* section b, gates at 0.49 vdd, carries the top of the window and tracks the taps with the supply
+xccb1 tankp gate_b1 cap_cmim w=17.7u l=17.7u
+xccb2 tankn gate_b2 cap_cmim w=17.7u l=17.7u
+xrbb1 vbias_b gate_b1 vss rppd w=0.5u l=19u
+xrbb2 vbias_b gate_b2 vss rppd w=0.5u l=19u
+xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
+xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
+
+* section b gate bias
+* 24 kohm divider, 50 ua, so the charge that the gates return at start-up moves vbias_b by only a few mv
+xrdt vdd vbias_b vss rppd w=1u l=46u
+xrdb vbias_b vss vss rppd w=1u l=46u
+xcdb vbias_b vss cap_cmim w=20u l=20u
+
+* rf bypass
+* 3.75 pf on the varactor wells returns the 2f current locally, under 5 mv peak to peak on vtune;
+* it is also the capacitor of the filter's third pole
+xcbyp vtune vss cap_cmim w=50u l=50u
 
 * decoupling
 * about 4 pf against the 0.5 nh supply lead
