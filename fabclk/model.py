@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 from scipy import linalg, optimize, signal
 
@@ -238,21 +240,46 @@ def settling_time(loop, phase_error, frequency_error=0.0, tolerance=30e-12, hori
     return float(time[outside[-1] + 1])
 
 
-def sequencer_time(trimmed, band_search, bias_wait_cycles=50, trim_bits=5, trim_settle_cycles=16,
-                   close_cycles=1, period=LOGIC_PERIOD):
-    """Time from reset to CLOSE. Each trim bit takes its settling cycles and one decision cycle,
-    and fallback mode loads the preset code in one cycle."""
-    trim = trim_bits * (trim_settle_cycles + 1) if trimmed else 1
-    return (bias_wait_cycles + trim + close_cycles) * period + band_search
+TIMING_NAMES = ("BIAS_WAIT_CYCLES", "TRIM_BITS", "TRIM_SETTLE_CYCLES", "BAND_SETTLE_CYCLES",
+                "BAND_COARSE_DECISIONS", "BAND_WINDOW_CYCLES", "BAND_FINE_WINDOW_CYCLES", "CLOSE_CYCLES",
+                "LOCK_CYCLES")
+RESET_CYCLES = 3
+TRIM_ENTRY_CYCLES = 2
+BAND_ENTRY_CYCLES = 2
+FINE_WINDOWS = 2
 
 
-def lock_time(loop, trimmed, band_search, frequency_error, tolerance=30e-12, **timing):
-    """Time from reset until the phase error stays within TOLERANCE, for the worse sign of a
-    half-period phase error at CLOSE."""
+def logic_timings(text):
+    """The sequencer's timings from the logic package's 'localparam int NAME = value;' lines."""
+    found = {}
+    for name, value in re.findall(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]*);", text, flags=re.MULTILINE):
+        if not re.fullmatch(r"\s*\d+\s*", value):
+            raise ValueError(f"localparam {name} = {value.strip()} is not a plain count")
+        found[name] = int(value)
+    missing = [name for name in TIMING_NAMES if name not in found]
+    if missing:
+        raise ValueError(f"the logic package defines no {', '.join(missing)}")
+    return {name: found[name] for name in TIMING_NAMES}
+
+
+def sequencer_cycles(timings, trimmed):
+    """clk_logic cycles from the release of the reset to the end of CLOSE."""
+    t = timings
+    trim = TRIM_ENTRY_CYCLES + (t["TRIM_BITS"] * t["TRIM_SETTLE_CYCLES"] if trimmed else 0)
+    band = (BAND_ENTRY_CYCLES
+            + t["BAND_COARSE_DECISIONS"] * (t["BAND_SETTLE_CYCLES"] + t["BAND_WINDOW_CYCLES"] + 1)
+            + FINE_WINDOWS * (t["BAND_SETTLE_CYCLES"] + t["BAND_FINE_WINDOW_CYCLES"] + 1))
+    return RESET_CYCLES + t["BIAS_WAIT_CYCLES"] + trim + band + t["CLOSE_CYCLES"]
+
+
+def lock_time(loop, timings, trimmed, frequency_error, tolerance=30e-12, period=LOGIC_PERIOD):
+    """Time from the release of the reset until LOCKED: the sequence to CLOSE, the loop's settling
+    within TOLERANCE for the worse sign of a half-period phase error at CLOSE, then LOCK_CYCLES
+    of phase_ok."""
     half = 0.5 / loop.fref
     settle = max(settling_time(loop, sign * half * (1 - 1e-6), frequency_error, tolerance)
                  for sign in (1, -1))
-    return sequencer_time(trimmed, band_search, **timing) + settle
+    return (sequencer_cycles(timings, trimmed) + timings["LOCK_CYCLES"]) * period + settle
 
 
 def _scaled(coefficients, scale):

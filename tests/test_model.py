@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import integrate
@@ -245,14 +247,40 @@ def test_settling_time_fails_with_a_large_offset():
         model.settling_time(second_order(offset=40e-12), 1e-9)
 
 
-def test_sequencer_time_from_the_state_table():
-    # bias 50 cycles, five trim bits of 16 + 1 cycles, close 1 cycle, 4 us of band search
-    assert model.sequencer_time(True, 4e-6) == pytest.approx(5.36e-6)
-    assert model.sequencer_time(False, 4e-6) == pytest.approx(4.52e-6)
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_lock_time_adds_the_worse_sign():
+def test_logic_timings_of_the_logic_package():
+    timings = model.logic_timings((ROOT / "rtl" / "pll_logic_pkg.sv").read_text())
+    # the sequence table of the logic reference: 3 + 50 + 82 + 2008 + 1, and 2 for the trim in fallback
+    assert model.sequencer_cycles(timings, True) == 2144
+    assert model.sequencer_cycles(timings, False) == 2064
+
+
+def test_sequencer_cycles_count_each_term():
+    timings = model.logic_timings((CASES / "logic_pkg_short_waits.sv").read_text())
+    band = 2 + 5 * (2 + 20 + 1) + 2 * (2 + 100 + 1)
+    assert model.sequencer_cycles(timings, True) == 3 + 10 + 2 + 3 * 4 + band + 7
+    assert model.sequencer_cycles(timings, False) == 3 + 10 + 2 + band + 7
+
+
+def test_logic_timings_fail_on_a_missing_name():
+    with pytest.raises(ValueError, match="LOCK_CYCLES"):
+        model.logic_timings((CASES / "logic_pkg_no_lock_cycles.sv").read_text())
+
+
+def test_logic_timings_fail_on_a_garbled_value():
+    text = (CASES / "logic_pkg_short_waits.sv").read_text().replace("= 100;", "= 100 * UNIT;")
+    with pytest.raises(ValueError, match="BAND_FINE_WINDOW_CYCLES"):
+        model.logic_timings(text)
+
+
+def test_lock_time_adds_the_worse_sign_and_the_lock_count():
     loop = model.Loop(**BUDGET, offset=-5e-12)
+    timings = model.logic_timings((CASES / "logic_pkg_short_waits.sv").read_text())
     settle = [model.settling_time(loop, sign * 2.5e-9 * (1 - 1e-6), 5e6) for sign in (1, -1)]
     assert settle[0] != settle[1]
-    assert model.lock_time(loop, True, 4e-6, 5e6) == pytest.approx(5.36e-6 + max(settle))
+    cycles = model.sequencer_cycles(timings, True) + 30
+    assert model.lock_time(loop, timings, True, 5e6) == pytest.approx(cycles * 10e-9 + max(settle))
+    assert model.lock_time(loop, timings, False, 5e6) == pytest.approx((cycles - 12) * 10e-9 + max(settle))
