@@ -1,6 +1,7 @@
 import re
+import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ from scipy import optimize
 from fabclk import measure, spice
 
 TARGET = 6.4e9
+REFERENCE_PERIOD = 5e-9
 WINDOW = (0.35, 0.80)
 WINDOW_CENTRE = 0.575
 PRESET_TRIM = 16
@@ -19,7 +21,13 @@ KICK_CHARGE = 20e-15
 KICKS_TANK = 14
 KICKS_TAIL = 6
 KICK_SPACING = 8
-BIAS_POINTS = 16
+# a 36 mv band step at the 300 mhz/v gain near the upper tap moves the lock point 0.12 v, so a
+# neighbour can only come nearer the window centre once the preset band's point is 0.06 v off
+NEIGHBOUR_DISTANCE = 0.05
+# the kick record at 100 steps a cycle gives the phase noise at 100 khz within 0.12 db of 200 steps,
+# well inside the fit's own spread, at half the cpu
+ISF_STEPS_PER_CYCLE = 100
+BIAS_POINTS = 8
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parent.parent
 VCO_LEVEL = ROOT / "blocks" / "vco.sp"
@@ -27,20 +35,36 @@ VCO_LEVEL = ROOT / "blocks" / "vco.sp"
 
 @dataclass
 class Usage:
-    seconds: float = 0.0
-    points: int = 0
-    runs: int = 0
+    """ngspice time of every run: the process's own CPU, the analyses' time and the transient's time
+    and time points as ngspice prints them."""
+    runs: list = field(default_factory=list)
 
-    def add(self, text):
-        for pattern in (r"Transient analysis time\s*=\s*([0-9.eE+-]+)", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"):
-            found = re.search(pattern, text)
-            if found:
-                self.seconds += float(found.group(1))
-                break
-        found = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-        if found:
-            self.points += int(found.group(1))
-        self.runs += 1
+    def add(self, name, text, process_seconds):
+        figures = {}
+        for key, pattern in (("analysis", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
+                             ("transient", r"Transient analysis time\s*=\s*([0-9.eE+-]+)"),
+                             ("points", r"Transient timepoints\s*=\s*(\d+)")):
+            found = re.findall(pattern, text)
+            if not found:
+                raise measure.WaveformError(f"{name}: ngspice printed no usage line '{pattern}'")
+            figures[key] = float(found[-1])
+        self.runs.append(dict(name=name, cpu=process_seconds, **figures))
+
+    @property
+    def seconds(self):
+        return sum(entry["cpu"] for entry in self.runs)
+
+    @property
+    def points(self):
+        return int(sum(entry["points"] for entry in self.runs))
+
+    def lines(self):
+        lines = []
+        for entry in self.runs:
+            lines += [f"cpu_{entry['name']}_s = {entry['cpu']:.4g}",
+                      f"transient_{entry['name']}_s = {entry['transient']:.4g}",
+                      f"time_points_{entry['name']} = {int(entry['points'])}"]
+        return lines + [f"ngspice_cpu_s = {self.seconds:.4g}", f"ngspice_time_points = {self.points}"]
 
 
 def preamble(setup, title, includes=()):
@@ -54,8 +78,10 @@ def supply(name, vdd):
 
 
 def run(setup, text, name, usage):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(text, setup.folder, name)
-    usage.add(log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage.add(name, log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
     return log
 
 
@@ -76,20 +102,6 @@ def echoed(log, names):
 
 
 # small-signal blocks
-
-def bias_deck(setup):
-    lines = preamble(setup, "bias currents")
-    lines += bias_lines(setup.vdd)
-    lines += [".control", "set num_threads=1", "op", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
-              "echo ib_vco_a = $&ib_vco_a", "echo ib_cml_a = $&ib_cml_a", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bias_currents(setup, usage):
-    """Oscillator tail and divider bias currents from the bias block at this corner."""
-    figures = echoed(run(setup, bias_deck(setup), "bias_currents", usage), ["ib_vco_a", "ib_cml_a"])
-    return dict(ib_vco=abs(figures["ib_vco_a"]), ib_cml=abs(figures["ib_cml_a"]))
-
 
 def bias_lines(vdd):
     return ["* bias currents into copies of their receivers", *supply("b", vdd),
@@ -242,17 +254,18 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def oscillator_deck(setup, currents, band_steps, trim_steps, vtune_points, stop, steps_per_cycle,
-                    probes, kicks=()):
+def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=()):
     vdd = setup.vdd
     period = 1 / TARGET
     lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
     lines += [*supply("a", vdd), *supply("d", vdd), "",
-              "* bias currents at this corner's bias-block values",
-              f"iib ib_vco 0 {currents['ib_vco']:.6e}", f"iibc vdd_d ib_cml {currents['ib_cml']:.6e}", "",
+              "* bias block, enabled through a kit buffer",
+              f"ven en_src 0 {vdd}", "ren en_src en_in 100", "xben en en_in vdd_d 0 sg13g2_buf_1",
+              "xbias vdd_a 0 en ib_vco ib_cp ib_cml ib_cmp bias",
+              "xrxcp ib_cp ib_cp vdd_a vdd_a sg13_lv_pmos w=48u l=1u ng=8",
+              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], "",
               "* codes and vtune", *code_waveforms("band", 4, band_steps, vdd),
-              *code_waveforms("trim", 5, trim_steps, vdd), f"ven en_src 0 {vdd}", "ren en_src en_in 100",
-              "xben en en_in vdd_d 0 sg13g2_buf_1",
+              *code_waveforms("trim", 5, trim_steps, vdd),
               f"vtn vtn 0 {pwl(vtune_points)}", "rtn vtn vtune 1k", "xctn vtune 0 cap_cmim w=25.8u l=25.8u", "",
               "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
               "+ tankp tankn tail vcm vhalf vco", "",
@@ -304,13 +317,13 @@ def cycle_average(time, values, start, stop):
 TRIM_CODES = (0, 8, 16, 24, 31)
 
 
-def trim_balance(setup, currents, band, usage, settle=8e-9, dwell=6e-9):
+def trim_balance(setup, band, usage, settle=8e-9, dwell=6e-9):
     """Tank common mode less half the tail at several trim codes, and the code that nulls it."""
     steps = [(settle + (index - 1) * dwell if index else 0.0, code) for index, code in enumerate(TRIM_CODES)]
     stop = settle + (len(TRIM_CODES) - 1) * dwell
     time, waves = simulate_oscillator(
-        setup, "trim_balance", usage, ["tankp", "tankn", "tail"], currents=currents,
-        band_steps=[(0.0, band)], trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
+        setup, "trim_balance", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)],
+        trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
         steps_per_cycle=50)
     errors = []
     for index in range(len(TRIM_CODES)):
@@ -330,7 +343,8 @@ def balance_code(codes, errors):
     return int(fine[np.argmin(np.abs(np.interp(fine, codes, errors)))])
 
 
-def tuning_ramps(setup, currents, bands, trim, usage, settle=8e-9, hold=3e-9, ramp=24e-9, low=0.30, high=0.85):
+def tuning_ramps(setup, bands, trim, usage, settle=8e-9, hold=3e-9, ramp=24e-9, low=0.30, high=0.85,
+                 name="tuning"):
     band_steps = []
     vtune_points = [(0.0, low)]
     segments = []
@@ -343,7 +357,7 @@ def tuning_ramps(setup, currents, bands, trim, usage, settle=8e-9, hold=3e-9, ra
         segments.append((band, ramp_start, ramp_start + ramp))
         start = ramp_start + ramp + 50e-12
     time, waves = simulate_oscillator(
-        setup, "tuning", usage, ["tankp", "tankn", "vtune"], currents=currents, band_steps=band_steps,
+        setup, name, usage, ["tankp", "tankn", "vtune"], band_steps=band_steps,
         trim_steps=[(0.0, trim)], vtune_points=vtune_points, stop=start, steps_per_cycle=50)
     edges = crossings(time, waves)
     curves = {}
@@ -357,6 +371,24 @@ def tuning_ramps(setup, currents, bands, trim, usage, settle=8e-9, hold=3e-9, ra
         vtune = np.interp(middles, time, waves["vtune"])
         curves[band] = (vtune, frequency)
     return curves
+
+
+def lock_search(setup, preset_band, trim, usage):
+    """Tuning curves and lock point, starting from the preset band.
+
+    A neighbouring band can reach the target nearer the window centre only when the preset
+    band's lock point lies more than a band step times the smallest gain away from it, so the
+    neighbour on that side is ramped only then.
+    """
+    curves = tuning_ramps(setup, [preset_band], trim, usage)
+    band, vlock, fit = lock_point(curves)
+    if abs(vlock - WINDOW_CENTRE) > NEIGHBOUR_DISTANCE:
+        # a higher code lowers the frequency, and the gain is negative
+        neighbour = preset_band + (1 if vlock > WINDOW_CENTRE else -1)
+        if 0 <= neighbour <= 15:
+            curves.update(tuning_ramps(setup, [neighbour], trim, usage, name="tuning_neighbour"))
+            band, vlock, fit = lock_point(curves)
+    return curves, band, vlock, fit
 
 
 def tuning_fit(vtune, frequency, degree=5):
@@ -475,24 +507,25 @@ class Sensitivity:
     taus: tuple
 
 
-def isf_run(setup, currents, band, vtune, codes, usage, settle=9e-9, after=6e-9):
+def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
+            steps_per_cycle=ISF_STEPS_PER_CYCLE):
     """One transient with the charge kicks at each trim code in turn, and the bias points of the cycle."""
-    plans, start = isf_plans(codes, settle, after)
+    plans, stop = isf_plans(codes, settle, after, spacing)
     trim_steps = [(begin, code) for code, begin, _ in plans]
     all_kicks = [kick for _, _, kicks in plans for kick in kicks]
     time, waves = simulate_oscillator(
-        setup, "isf", usage, ["tankp", "tankn", "tail"], currents=currents, band_steps=[(0.0, band)],
-        trim_steps=trim_steps, vtune_points=[(0.0, vtune)], stop=start, steps_per_cycle=200, kicks=all_kicks)
-    return analyse_isf(time, waves, plans, start)
+        setup, "isf", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)], trim_steps=trim_steps,
+        vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, kicks=all_kicks)
+    return analyse_isf(time, waves, plans, stop)
 
 
-def isf_plans(codes, settle=9e-9, after=6e-9):
+def isf_plans(codes, settle=9e-9, after=6e-9, spacing=KICK_SPACING):
     """Kick plan of each trim code in one transient, and the transient's end."""
     period = 1 / TARGET
     plans = []
     start = 0.0
     for code in codes:
-        kicks, end = kick_plan(start + settle, period)
+        kicks, end = kick_plan(start + settle, period, spacing=spacing)
         plans.append((code, start, kicks))
         start = end + after
     return plans, start
@@ -526,7 +559,7 @@ def analyse_isf(time, waves, plans, stop):
     return result
 
 
-def bias_point_deck(setup, currents, band, vtune, code, samples, frequency):
+def bias_point_deck(setup, band, vtune, code, samples, frequency):
     vdd = setup.vdd
     lines = preamble(setup, "oscillator device noise at the cycle's bias points", [VCO_LEVEL])
     lines += [*supply("a", vdd), f"vdig vdd_d 0 {vdd}", "",
@@ -562,11 +595,11 @@ def bias_point_deck(setup, currents, band, vtune, code, samples, frequency):
     return "\n".join(lines) + "\n"
 
 
-def device_noise(setup, currents, band, vtune, code, samples, frequency, usage):
+def device_noise(setup, band, vtune, code, samples, frequency, usage):
     """White (A^2/Hz) and flicker (A^2) noise of every device seen at each held node and bias point."""
     path = setup.folder / f"bias_points_{code}.raw"
     path.unlink(missing_ok=True)
-    run(setup, bias_point_deck(setup, currents, band, vtune, code, samples, frequency), f"bias_points_{code}", usage)
+    run(setup, bias_point_deck(setup, band, vtune, code, samples, frequency), f"bias_points_{code}", usage)
     plots = measure.read_raw(path)
     expected = BIAS_POINTS * 3 * 2
     if len(plots) != expected:
@@ -640,14 +673,15 @@ def oscillator_phase_noise(sensitivity, white, flicker, offsets):
 
 # pfd and pump
 
-def pump_pulse_deck(setup, vlock, skew, stop):
+def pump_pulse_deck(setup, vlock, skew, stop, window):
     vdd = setup.vdd
-    period = 5e-9
-    window = 40e-9 if stop >= 100e-9 else 10e-9
+    period = REFERENCE_PERIOD
+    measure_from = stop - window
     lines = preamble(setup, "pfd and pump at a fixed skew, open loop")
     lines += [*supply("a", vdd), "xdecap vdd_a 0 cap_cmim w=100u l=100u",
               "* reference through its source impedance and the reference buffer",
-              f"vref ref_src 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+              "* its first edge meets the first feedback edge, so that the pfd never starts a cycle behind",
+              f"vref ref_src 0 pulse(0 {vdd} {1e-9 + period:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
               "rref ref_src ref_in 50", "xref vdd_a 0 ref_in ref refbuf",
               "* feedback from a tspc stage and the fb buffer, as in the pll level",
               f"vclk clk_src 0 pulse(0 {vdd} {3.4384e-9 + skew:.6e} 30p 30p 1.22n 2.5n)",
@@ -664,28 +698,32 @@ def pump_pulse_deck(setup, vlock, skew, stop):
               *[f"xw{net} {net} 0 cparasitic c={cap}" for net, cap in
                 (("ref", "20f"), ("fb", "20f"), ("up", "5f"), ("dn", "5f"), ("upb", "5f"), ("dnb", "5f"))],
               ".options klu", "", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 3p",
-              f"meas tran charge integ i(vctrl) from={stop - window:.4e} to={stop:.4e}",
-              f"meas tran tref when v(ref)={vdd / 2} rise=1 td={stop - window:.4e}",
-              f"meas tran tfb when v(fb)={vdd / 2} rise=1 td={stop - window - 1e-9:.4e}",
-              *[f"meas tran {net}_avg avg v({net}) from={stop - window:.4e} to={stop:.4e}" for net in ("up", "dn", "vdd_a")],
-              "let skew_s = tfb - tref", "let up_width = up_avg / vdd_a_avg * 5n", "let dn_width = dn_avg / vdd_a_avg * 5n",
-              f"let charge_c = charge / {round(window / period)}",
+              f"meas tran charge integ i(vctrl) from={measure_from:.4e} to={stop:.4e}",
+              *[f"meas tran {net}_avg avg v({net}) from={measure_from:.4e} to={stop:.4e}" for net in ("up", "dn", "vdd_a")]]
+
+    # the dividers load alternate reference edges differently, so every figure covers whole pairs of cycles
+    for index in range(round(window / period)):
+        lines += [f"meas tran tref{index} when v(ref)={vdd / 2} rise={index + 1} td={measure_from - 0.5e-9:.4e}",
+                  f"meas tran tfb{index} when v(fb)={vdd / 2} rise={index + 1} td={measure_from - 1e-9:.4e}"]
+    count = round(window / period)
+    lines += ["let skew_s = (" + " + ".join(f"tfb{index} - tref{index}" for index in range(count)) + f") / {count}",
+              f"let up_width = up_avg / vdd_a_avg * {period:.4e}", f"let dn_width = dn_avg / vdd_a_avg * {period:.4e}",
+              f"let charge_c = charge / {count}",
               "echo skew_s = $&skew_s", "echo up_width = $&up_width", "echo dn_width = $&dn_width",
               "echo charge_c = $&charge_c", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_pulses(setup, vlock, usage, skew=-60e-12, stop=160e-9):
-    """UP and DN widths, and the net charge a reference cycle, at a fixed feedback skew.
+def pump_pulses(setup, vlock, usage, skew=-60e-12, stop=20e-9, window=10e-9):
+    """UP and DN widths, the mean skew and the net charge a reference cycle, at a fixed feedback skew.
 
-    The pump's cascode and dummy nodes need about 100 ns to reach their pulsed averages, so the
-    charge is read only over the last 40 ns of a 160 ns run.
+    With the first reference edge on the first feedback edge, the per-cycle charge settles within
+    two cycles, so two cycles after 10 ns are read.
     """
-    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop), "pump_pulses", usage)
-    figures = echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
-    if stop < 150e-9:
-        figures.pop("charge_c")
-    return figures
+    if round(window / REFERENCE_PERIOD) % 2 or window > stop - 2 * REFERENCE_PERIOD:
+        raise ValueError("the pump window must be an even number of cycles after the first two")
+    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window), "pump_pulses", usage)
+    return echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
 
 
 def static_offset(skew, charge, current):
@@ -702,28 +740,24 @@ def static_offset(skew, charge, current):
 MODEL_FIGURES = ("bandwidth_mhz", "phase_margin_deg", "jitter_trimmed_ps", "jitter_fallback_ps",
                  "lock_time_trimmed_us", "lock_time_fallback_us", "bandwidth_at_taps_min_mhz",
                  "bandwidth_at_taps_max_mhz", "phase_margin_at_taps_deg")
-# the output buffer and dividers are not measured yet; their lines of the jitter budget are added
+# the output buffer and dividers are not measured; their lines of the jitter budget are added
 DIVIDER_ALLOWANCE = 0.2e-12
 BUFFER_ALLOWANCE = 0.15e-12
-# band search time from the state table's upper end, until the logic's timings are read
-BAND_SEARCH = 10e-6
+LOGIC_PACKAGE = ROOT / "rtl" / "pll_logic_pkg.sv"
 
 
-def measure_blocks(setup, usage, offset_run=False):
+def measure_blocks(setup, usage):
     corner = setup.corner
     preset_band = PRESET_BAND[corner]
     blocks = dict(corner=corner)
 
     small = small_signal(setup, WINDOW_CENTRE, usage)
-    currents = dict(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
-    blocks.update(currents)
+    blocks.update(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
 
-    errors, trimmed = trim_balance(setup, currents, preset_band, usage)
+    errors, trimmed = trim_balance(setup, preset_band, usage)
     blocks.update(trim_errors=errors, trimmed_code=trimmed)
 
-    bands = [band for band in (preset_band - 1, preset_band, preset_band + 1) if 0 <= band <= 15]
-    curves = tuning_ramps(setup, currents, bands, trimmed, usage)
-    band, vlock, fit = lock_point(curves)
+    curves, band, vlock, fit = lock_search(setup, preset_band, trimmed, usage)
     slope = fit.deriv()
     blocks.update(band=band, vlock=vlock, kvco=abs(slope(vlock)),
                   kvco_taps=np.abs([slope(WINDOW[0]), slope(WINDOW[1])]),
@@ -737,16 +771,15 @@ def measure_blocks(setup, usage, offset_run=False):
     blocks.update(pump_noise_frequency=small["pump_noise_frequency"], pump_noise=noise)
     blocks["filter"] = fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"])
 
-    pulses = pump_pulses(setup, vlock, usage, stop=160e-9 if offset_run else 20e-9)
+    pulses = pump_pulses(setup, vlock, usage)
     blocks["overlap"] = min(pulses["up_width"], pulses["dn_width"])
-    if offset_run:
-        blocks["offset"] = static_offset(pulses["skew_s"], pulses["charge_c"], (blocks["icp_up"] + blocks["icp_dn"]) / 2)
+    blocks["offset"] = static_offset(pulses["skew_s"], pulses["charge_c"], (blocks["icp_up"] + blocks["icp_dn"]) / 2)
 
     codes = [trimmed] if trimmed == PRESET_TRIM else [trimmed, PRESET_TRIM]
-    sensitivities = isf_run(setup, currents, band, vlock, codes, usage)
+    sensitivities = isf_run(setup, band, vlock, codes, usage)
     blocks["oscillator"] = {}
     for code, sensitivity in sensitivities.items():
-        white, flicker = device_noise(setup, currents, band, vlock, code, sensitivity.samples,
+        white, flicker = device_noise(setup, band, vlock, code, sensitivity.samples,
                                       1 / sensitivity.period, usage)
         blocks["oscillator"][code] = (sensitivity, white, flicker)
     return blocks
@@ -777,9 +810,9 @@ def jitter(blocks, loop, code, frequency=np.logspace(3, 9, 601)):
     return float(np.sqrt(sum(value ** 2 for value in shares.values()))), shares
 
 
-def model_figures(blocks):
+def model_figures(blocks, timings):
     from fabclk import model
-    loop = loop_of(blocks, offset=blocks.get("offset", 0.0))
+    loop = loop_of(blocks, offset=blocks["offset"])
     trimmed = blocks["trimmed_code"]
     figures = dict(bandwidth_mhz=loop.bandwidth() / 1e6, phase_margin_deg=loop.phase_margin())
     figures["jitter_trimmed_ps"], trimmed_shares = jitter(blocks, loop, trimmed)
@@ -787,7 +820,7 @@ def model_figures(blocks):
     figures["jitter_trimmed_ps"] *= 1e12
     figures["jitter_fallback_ps"] *= 1e12
     for mode, flag in (("trimmed", True), ("fallback", False)):
-        figures[f"lock_time_{mode}_us"] = model.lock_time(loop, flag, BAND_SEARCH, blocks["preset_error"]) * 1e6
+        figures[f"lock_time_{mode}_us"] = model.lock_time(loop, timings, flag, blocks["preset_error"]) * 1e6
     taps = [loop_of(blocks, kvco=gain, offset=loop.offset) for gain in blocks["kvco_taps"]]
     bandwidths = [tap.bandwidth() / 1e6 for tap in taps]
     figures.update(bandwidth_at_taps_min_mhz=min(bandwidths), bandwidth_at_taps_max_mhz=max(bandwidths),
@@ -799,7 +832,11 @@ def model_figures(blocks):
                    r1_kohm=loop.r1 / 1e3, c1_pf=loop.c1 * 1e12, c2_pf=loop.c2 * 1e12, r3_kohm=loop.r3 / 1e3,
                    c3_pf=loop.c3 * 1e12, filter_fit_error_pct=blocks["filter"]["fit_error"] * 100,
                    overlap_ps=blocks["overlap"] * 1e12, trimmed_code=trimmed,
-                   preset_error_mhz=blocks["preset_error"] / 1e6, offset_ps=loop.offset * 1e12)
+                   preset_error_mhz=blocks["preset_error"] / 1e6, offset_ps=loop.offset * 1e12,
+                   close_trimmed_cycles=model.sequencer_cycles(timings, True),
+                   close_fallback_cycles=model.sequencer_cycles(timings, False),
+                   settling_us=max(model.settling_time(loop, sign * 0.5 / loop.fref * (1 - 1e-6),
+                                                       blocks["preset_error"]) for sign in (1, -1)) * 1e6)
     for band, gain in blocks["kvco_bands"].items():
         details[f"kvco_band{band}_mhz_per_v"] = gain / 1e6
     for name, value in trimmed_shares.items():
@@ -811,13 +848,10 @@ def measure_loop(setup, usage):
     """The loop's parameters alone (pump, filter, gain at the lock point and the static offset)."""
     corner = setup.corner
     small = small_signal(setup, WINDOW_CENTRE, usage)
-    currents = dict(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
-    _, trimmed = trim_balance(setup, currents, PRESET_BAND[corner], usage)
-    band = PRESET_BAND[corner]
-    curves = tuning_ramps(setup, currents, [b for b in (band - 1, band, band + 1) if 0 <= b <= 15], trimmed, usage)
-    _, vlock, fit = lock_point(curves)
+    _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
+    _, _, vlock, fit = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
     icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
-    pulses = pump_pulses(setup, vlock, usage, stop=160e-9)
+    pulses = pump_pulses(setup, vlock, usage)
     blocks = dict(icp_up=icp, icp_dn=icp, kvco=abs(fit.deriv()(vlock)),
                   filter=fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"]))
     return loop_of(blocks, offset=static_offset(pulses["skew_s"], pulses["charge_c"], icp))
@@ -839,27 +873,32 @@ def step_error(reference, errors, step, release, loop):
     return float(np.max(np.abs(errors[after] - predicted)) / abs(step) * 100)
 
 
+DIVIDER_NOTE = (f"note: divider and output buffer noise are not measured; the plan's budget lines of "
+                f"{DIVIDER_ALLOWANCE * 1e12:.2f} ps (reference and dividers) and {BUFFER_ALLOWANCE * 1e12:.2f} ps "
+                f"(output buffer) are added in quadrature as assumptions")
 ESTIMATE_NOTE = ("note: jitter and phase noise are estimates from simulated impulse sensitivities and device "
                  ".noise at the cycle's bias points, with the reference assumed at -150 dBc/Hz floor and "
                  "-135 dBc/Hz at 10 kHz")
 
 
 def model_stage(setup):
+    from fabclk import model
     usage = Usage()
     try:
+        timings = model.logic_timings(LOGIC_PACKAGE.read_text())
         blocks = measure_blocks(setup, usage)
-        figures, details = model_figures(blocks)
-    except (spice.SimulationError, measure.WaveformError, ValueError) as error:
+        figures, details = model_figures(blocks, timings)
+    except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(ESTIMATE_NOTE)
-    print(f"note: divider and output buffer noise not measured; {DIVIDER_ALLOWANCE * 1e12:.2f} and "
-          f"{BUFFER_ALLOWANCE * 1e12:.2f} ps of the jitter budget are added for them")
-    print(f"note: lock time takes {BAND_SEARCH * 1e6:.0f} us of band search and the static offset as 0")
+    print(DIVIDER_NOTE)
+    print("note: lock time is the logic's sequence to CLOSE from its package's timings, the model's settling "
+          "within 30 ps from a half-period error at CLOSE, and LOCK_CYCLES of phase_ok")
     for name, value in {**details, **figures}.items():
         print(f"{name} = {value:.6g}")
-    print(f"ngspice_cpu_s = {usage.seconds:.4g}")
-    print(f"ngspice_time_points = {usage.points}")
+    for line in usage.lines():
+        print(line)
     return 0
 
 
@@ -878,4 +917,5 @@ def agreement_stage(setup, step, release):
     print(f"model_offset_ps = {loop.offset * 1e12:.6g}")
     print(f"step_error_pct = {error:.6g}")
     print(f"model_cpu_s = {usage.seconds:.4g}")
+    print(f"model_time_points = {usage.points}")
     return 0

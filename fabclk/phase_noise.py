@@ -23,15 +23,14 @@ def trim_gain(trimmed_dbc, fallback_dbc):
 def bench(setup, usage):
     corner = setup.corner
     band = characterise.PRESET_BAND[corner]
-    currents = characterise.bias_currents(setup, usage)
-    errors, trimmed = characterise.trim_balance(setup, currents, band, usage)
+    errors, trimmed = characterise.trim_balance(setup, band, usage)
 
     # the oscillator runs at the window centre of the preset band, near 6.4 GHz
     codes = [trimmed] if trimmed == characterise.PRESET_TRIM else [trimmed, characterise.PRESET_TRIM]
-    sensitivities = characterise.isf_run(setup, currents, band, characterise.WINDOW_CENTRE, codes, usage)
+    sensitivities = characterise.isf_run(setup, band, characterise.WINDOW_CENTRE, codes, usage)
     noise = {}
     for code, sensitivity in sensitivities.items():
-        white, flicker = characterise.device_noise(setup, currents, band, characterise.WINDOW_CENTRE, code,
+        white, flicker = characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code,
                                                    sensitivity.samples, 1 / sensitivity.period, usage)
         level, _ = characterise.oscillator_phase_noise(sensitivity, white, flicker, [OFFSET])
         noise[code] = float(level[0])
@@ -63,8 +62,8 @@ def main(argv=None):
           ".noise at the cycle's bias points")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"ngspice_cpu_s = {usage.seconds:.4g}")
-    print(f"ngspice_time_points = {usage.points}")
+    for line in usage.lines():
+        print(line)
     return 0
 
 

@@ -193,8 +193,8 @@ def test_phase_noise_of_white_noise_across_the_tank():
     sensitivity, charge = ideal_tank()
     # a current between tankp and tankn: h = (sin(x + pi) - sin(x)) / q, mean square 2 / q^2
     current = 3.7e-23
-    white = {"coil": np.tile([current, current, 0.0], (16, 1))}
-    flicker = {"coil": np.zeros((16, 3))}
+    white = {"coil": np.tile([current, current, 0.0], (characterise.BIAS_POINTS, 1))}
+    flicker = {"coil": np.zeros((characterise.BIAS_POINTS, 3))}
     level, parts = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e6])
     expected = 10 * np.log10(2 / charge ** 2 * current / (2 * np.pi * 1e6) ** 2 / 2)
     assert level[0] == pytest.approx(expected, abs=1e-6)
@@ -203,8 +203,8 @@ def test_phase_noise_of_white_noise_across_the_tank():
 def test_phase_noise_of_flicker_through_the_dc_sensitivity():
     sensitivity, charge = ideal_tank(dc=0.2)
     # flicker of a device on tankp alone reaches the phase through the mean of its sensitivity
-    flicker = {"nmos": np.tile([1e-15, 0.0, 0.0], (16, 1))}
-    white = {"nmos": np.zeros((16, 3))}
+    flicker = {"nmos": np.tile([1e-15, 0.0, 0.0], (characterise.BIAS_POINTS, 1))}
+    white = {"nmos": np.zeros((characterise.BIAS_POINTS, 3))}
     level, _ = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e5])
     expected = 10 * np.log10((0.2 / charge) ** 2 * 1e-15 / 1e5 / (2 * np.pi * 1e5) ** 2 / 2)
     assert level[0] == pytest.approx(expected, abs=1e-6)
@@ -225,3 +225,53 @@ def test_code_waveforms_follow_the_code():
     assert "pwl(0.000000e+00 0 1.000000e-08 0 1.005000e-08 1.2)" in sources["vtrim1"]
     assert sources["vtrim0"].endswith("pwl(0.000000e+00 1.2)")
     assert sources["vtrim4"].endswith("pwl(0.000000e+00 0)")
+
+
+USAGE_LOG = """Total analysis time (seconds) = 21.9191
+Transient analysis time = 21.8100
+Transient timepoints = 10274
+"""
+
+
+def test_usage_reads_each_run():
+    usage = characterise.Usage()
+    usage.add("tuning", USAGE_LOG, 22.5)
+    usage.add("noise", USAGE_LOG.replace("21.8100", "0").replace("10274", "0"), 9.5)
+    assert usage.seconds == pytest.approx(32.0)
+    assert usage.points == 10274
+    assert "transient_tuning_s = 21.81" in usage.lines()
+
+
+def test_usage_fails_without_its_lines():
+    with pytest.raises(measure.WaveformError):
+        characterise.Usage().add("tuning", "Transient timepoints = 10274\n", 1.0)
+
+
+@pytest.mark.parametrize("window, stop", [(5e-9, 20e-9), (10e-9, 15e-9)])
+def test_pump_window_of_whole_pairs_after_the_start(window, stop):
+    with pytest.raises(ValueError):
+        characterise.pump_pulses(None, 0.6, characterise.Usage(), stop=stop, window=window)
+
+
+def ramps_of(lock_points):
+    """A stand-in for the tuning runs: band b reaches 6.4 GHz at lock_points[b] with -200 MHz/V."""
+    ramped = []
+
+    def ramps(setup, bands, trim, usage, name="tuning"):
+        ramped.extend(bands)
+        return {band: line(6.4e9 + 200e6 * (lock_points[band] - 0.3), -200e6) for band in bands}
+    return ramps, ramped
+
+
+# a higher code lowers the frequency, so with a negative gain it reaches the target at a lower vtune
+@pytest.mark.parametrize("points, expected, ramps", [
+    ({8: 0.80, 9: 0.60, 10: 0.40}, (9, 0.60), [9]),
+    ({8: 0.90, 9: 0.70, 10: 0.50}, (10, 0.50), [9, 10]),
+    ({8: 0.62, 9: 0.45, 10: 0.28}, (8, 0.62), [9, 8]),
+])
+def test_lock_search_ramps_the_neighbour_only_when_it_can_be_nearer(monkeypatch, points, expected, ramps):
+    stand_in, ramped = ramps_of(points)
+    monkeypatch.setattr(characterise, "tuning_ramps", stand_in)
+    _, band, vlock, _ = characterise.lock_search(None, 9, 16, None)
+    assert (band, vlock) == (expected[0], pytest.approx(expected[1], abs=1e-6))
+    assert ramped == ramps
