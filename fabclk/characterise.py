@@ -154,7 +154,7 @@ def small_signal_deck(setup, vlock):
               "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", "", ".option rshunt=1e12", ""]
 
     control = [".control", "set num_threads=1", "set filetype=ascii", "set sqrnoise", "set appendwrite",
-               "op", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
+               "op", "print all", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
                "echo ib_vco_a = $&ib_vco_a", "echo ib_cml_a = $&ib_cml_a"]
     for index, vctrl in enumerate(PUMP_POINTS):
         control += [f"alter vforce_up dc = {vctrl}", f"alter vforce_dn dc = {vctrl}",
@@ -181,6 +181,13 @@ def small_signal(setup, vlock, usage):
         raise measure.WaveformError(f"{len(plots)} pump noise plots for {len(PUMP_POINTS)} points")
     frequency = plots[0][1]["frequency"]
     noise = np.array([vectors["onoise_spectrum"] for _, vectors in plots]) / SENSE_OHMS ** 2
+    hints = []
+    for line in log.splitlines():
+        found = re.match(r"\s*(?:v\()?xbias\.([\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            hints.append(f"v(xbias.{found.group(1)})={float(found.group(2)):.5f}")
+    if not hints:
+        raise measure.WaveformError("the bias operating point printed no internal node")
     columns = np.loadtxt(setup.folder / "filter.txt", ndmin=2)
     if columns.shape[1] != 8 or not all(np.array_equal(columns[:, 0], columns[:, 2 * k]) for k in range(1, 4)):
         raise measure.WaveformError("filter.txt does not hold four vectors on one frequency axis")
@@ -190,7 +197,7 @@ def small_signal(setup, vlock, usage):
         pump_dn=np.array([figures[f"pump_dn_{index}"] for index in range(len(PUMP_POINTS))]),
         pump_noise_frequency=frequency, pump_noise=noise,
         filter_frequency=columns[:, 0], filter_impedance=columns[:, 1] + 1j * columns[:, 3],
-        filter_node=columns[:, 5] + 1j * columns[:, 7])
+        filter_node=columns[:, 5] + 1j * columns[:, 7], bias_hints=hints)
 
 
 def at_lock(points, values, vlock):
@@ -673,14 +680,14 @@ def oscillator_phase_noise(sensitivity, white, flicker, offsets):
 
 # pfd and pump
 
-def pump_pulse_deck(setup, vlock, skew, stop, window):
+def pump_pulse_deck(setup, vlock, skew, stop, window, hints=()):
     vdd = setup.vdd
     period = REFERENCE_PERIOD
     measure_from = stop - window
+    enable = 1e-9 + 1.5 * period
     lines = preamble(setup, "pfd and pump at a fixed skew, open loop")
     lines += [*supply("a", vdd), "xdecap vdd_a 0 cap_cmim w=100u l=100u",
               "* reference through its source impedance and the reference buffer",
-              "* its first edge meets the first feedback edge, so that the pfd never starts a cycle behind",
               f"vref ref_src 0 pulse(0 {vdd} {1e-9 + period:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
               "rref ref_src ref_in 50", "xref vdd_a 0 ref_in ref refbuf",
               "* feedback from a tspc stage and the fb buffer, as in the pll level",
@@ -692,11 +699,17 @@ def pump_pulse_deck(setup, vlock, skew, stop, window):
               "xbias vdd_a 0 vdd_a ib_vco ib_cp ib_cml ib_cmp bias",
               "xpv ib_vco ib_vco vdd_a vdd_a sg13_lv_pmos w=10u l=0.5u",
               "xnl ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u", "xnc ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",
+              "* the divider's first edge falls in either half of the clock by corner, so the pump is",
+              "* enabled only after the first pair of edges, to keep the pfd's first long pulse off vctrl",
+              f"ven en_src 0 pwl(0 0 {enable:.4e} 0 {enable + 50e-12:.4e} {vdd})",
+              "ren en_src en_in 100", "xben pump_en en_in vdd_a 0 sg13g2_buf_1",
               "* pfd up drives the pump's dn, as in the pll level",
-              "xcp vdd_a 0 dn dnb up upb vctrl ib_cp vdd_a cp",
+              "xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en cp",
               f"vctrl vctrl 0 {vlock:.4f}",
               *[f"xw{net} {net} 0 cparasitic c={cap}" for net, cap in
                 (("ref", "20f"), ("fb", "20f"), ("up", "5f"), ("dn", "5f"), ("upb", "5f"), ("dnb", "5f"))],
+              "* the bandgap's operating point can stall at slow, so the bias alone gives the start",
+              *[f".nodeset {hint}" for hint in hints],
               ".options klu", "", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 3p",
               f"meas tran charge integ i(vctrl) from={measure_from:.4e} to={stop:.4e}",
               *[f"meas tran {net}_avg avg v({net}) from={measure_from:.4e} to={stop:.4e}" for net in ("up", "dn", "vdd_a")]]
@@ -714,15 +727,15 @@ def pump_pulse_deck(setup, vlock, skew, stop, window):
     return "\n".join(lines) + "\n"
 
 
-def pump_pulses(setup, vlock, usage, skew=-60e-12, stop=20e-9, window=10e-9):
+def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=10e-9):
     """UP and DN widths, the mean skew and the net charge a reference cycle, at a fixed feedback skew.
 
-    With the first reference edge on the first feedback edge, the per-cycle charge settles within
-    two cycles, so two cycles after 10 ns are read.
+    With the pump enabled after the first pair of edges, the per-cycle charge settles within
+    two cycles of the enable, so the last two of five cycles are read.
     """
-    if round(window / REFERENCE_PERIOD) % 2 or window > stop - 2 * REFERENCE_PERIOD:
+    if round(window / REFERENCE_PERIOD) % 2 or window > stop - 3 * REFERENCE_PERIOD:
         raise ValueError("the pump window must be an even number of cycles after the first two")
-    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window), "pump_pulses", usage)
+    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window, hints), "pump_pulses", usage)
     return echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
 
 
@@ -771,7 +784,7 @@ def measure_blocks(setup, usage):
     blocks.update(pump_noise_frequency=small["pump_noise_frequency"], pump_noise=noise)
     blocks["filter"] = fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"])
 
-    pulses = pump_pulses(setup, vlock, usage)
+    pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
     blocks["overlap"] = min(pulses["up_width"], pulses["dn_width"])
     blocks["offset"] = static_offset(pulses["skew_s"], pulses["charge_c"], (blocks["icp_up"] + blocks["icp_dn"]) / 2)
 
@@ -851,7 +864,7 @@ def measure_loop(setup, usage):
     _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
     _, _, vlock, fit = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
     icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
-    pulses = pump_pulses(setup, vlock, usage)
+    pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
     blocks = dict(icp_up=icp, icp_dn=icp, kvco=abs(fit.deriv()(vlock)),
                   filter=fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"]))
     return loop_of(blocks, offset=static_offset(pulses["skew_s"], pulses["charge_c"], icp))

@@ -247,8 +247,8 @@ def test_usage_fails_without_its_lines():
         characterise.Usage().add("tuning", "Transient timepoints = 10274\n", 1.0)
 
 
-@pytest.mark.parametrize("window, stop", [(5e-9, 20e-9), (10e-9, 15e-9)])
-def test_pump_window_of_whole_pairs_after_the_start(window, stop):
+@pytest.mark.parametrize("window, stop", [(5e-9, 25e-9), (10e-9, 20e-9)])
+def test_pump_window_of_whole_pairs_after_the_enable(window, stop):
     with pytest.raises(ValueError):
         characterise.pump_pulses(None, 0.6, characterise.Usage(), stop=stop, window=window)
 
