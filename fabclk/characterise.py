@@ -733,7 +733,8 @@ def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=
     With the pump enabled after the first pair of edges, the per-cycle charge settles within
     two cycles of the enable, so the last two of five cycles are read.
     """
-    if round(window / REFERENCE_PERIOD) % 2 or window > stop - 3 * REFERENCE_PERIOD:
+    count = round(window / REFERENCE_PERIOD)
+    if count % 2 or count > round(stop / REFERENCE_PERIOD) - 3:
         raise ValueError("the pump window must be an even number of cycles after the first two")
     log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window, hints), "pump_pulses", usage)
     return echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])

@@ -275,3 +275,12 @@ def test_lock_search_ramps_the_neighbour_only_when_it_can_be_nearer(monkeypatch,
     _, band, vlock, _ = characterise.lock_search(None, 9, 16, None)
     assert (band, vlock) == (expected[0], pytest.approx(expected[1], abs=1e-6))
     assert ramped == ramps
+
+
+def test_pump_default_window_is_accepted(monkeypatch):
+    decks = []
+    monkeypatch.setattr(characterise, "run", lambda setup, text, name, usage: decks.append(text) or "")
+    with pytest.raises(measure.WaveformError):
+        characterise.pump_pulses(type("Setup", (), dict(vdd=1.2, header_path="h", netlist_path="n"))(), 0.6,
+                                 characterise.Usage())
+    assert "from=1.5000e-08 to=2.5000e-08" in decks[0]
