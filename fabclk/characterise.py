@@ -887,9 +887,9 @@ def step_error(reference, errors, step, release, loop):
     return float(np.max(np.abs(errors[after] - predicted)) / abs(step) * 100)
 
 
-DIVIDER_NOTE = (f"note: divider and output buffer noise are not measured; the plan's budget lines of "
+DIVIDER_NOTE = (f"note: divider and output buffer jitter are not measured; the architecture's budget lines of "
                 f"{DIVIDER_ALLOWANCE * 1e12:.2f} ps (reference and dividers) and {BUFFER_ALLOWANCE * 1e12:.2f} ps "
-                f"(output buffer) are added in quadrature as assumptions")
+                f"(output buffer) are assumed and added in quadrature")
 ESTIMATE_NOTE = ("note: jitter and phase noise are estimates from simulated impulse sensitivities and device "
                  ".noise at the cycle's bias points, with the reference assumed at -150 dBc/Hz floor and "
                  "-135 dBc/Hz at 10 kHz")
