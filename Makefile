@@ -17,7 +17,7 @@ RTL = $(RTL_PACKAGE) $(RTL_MODULES)
 COSIM_DIR ?= build/cosim
 LOGIC_DIR ?= build/logic
 
-.PHONY: build test tables loop tuning trim-spread bands core crossings-vco signoff signoff-loop clean
+.PHONY: build test tables loop tuning trim-spread bands core crossings crossings-vco signoff signoff-loop clean
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness
@@ -33,6 +33,9 @@ loop:
 
 tuning:
 	$(PYTHON) -m scripts.tuning_curves $(CORNER)
+
+crossings:
+	$(PYTHON) -m scripts.crossings
 
 trim-spread:
 	$(PYTHON) -m scripts.trim_spread --codes

@@ -1,21 +1,26 @@
 import pytest
 
-from scripts import crossings_vco
+from scripts import crossings
 
 
-def test_margin_takes_the_shorter_end():
-    # code 0 reaches 8 mV past the offset, code 31 only 3 mV
-    assert crossings_vco.trim_margin({0: 16.0, 16: 2.0, 31: -11.0}) == pytest.approx(3.0)
-    assert crossings_vco.trim_margin({0: 11.0, 16: -2.0, 31: -16.0}) == pytest.approx(3.0)
+def test_figures_reads_name_number_lines():
+    log = "noise\nfmax_ghz = 4.5e+00\nsweep fin 3e9 ratio 2\nfmax_ghz = 4.25\nbad = nan\n"
+    assert crossings.figures(log) == {"fmax_ghz": 4.25}
 
 
-def test_a_range_that_misses_the_error_is_negative():
-    # an untrimmed error of +25 mV that code 31 brings only to +2 mV
-    assert crossings_vco.trim_margin({0: 50.0, 16: 25.0, 31: 2.0}) == pytest.approx(-10.0)
+def test_judge_marks_each_side():
+    assert crossings.judge("tspc_tb", {"fmax_ghz": 3.9}) == [("fmax_ghz", 3.9, "met")]
+    assert crossings.judge("tspc_tb", {"fmax_ghz": 1.9}) == [("fmax_ghz", 1.9, "missed")]
+    low, high = crossings.judge("outbuf_tb", {"clk3g2_duty_pct": 56, "clk1g6_duty_pct": 44})
+    assert low[2] == "missed" and high[2] == "missed"
 
 
-def test_missing_or_disordered_codes_fail():
-    with pytest.raises(ValueError):
-        crossings_vco.trim_margin({0: 16.0, 31: -11.0})
-    with pytest.raises(ValueError):
-        crossings_vco.trim_margin({0: -11.0, 16: 2.0, 31: 16.0})
+def test_judge_fails_a_missing_figure():
+    assert crossings.judge("lpf_tb", {"vlow_v": 0.35}) == [("window_v", None, "missing")]
+
+
+def test_every_budget_names_a_testbench():
+    for bench in crossings.BUDGETS:
+        assert (crossings.ROOT / "benches" / "blocks" / f"{bench}.sp").exists()
+    with pytest.raises(KeyError):
+        crossings.judge("unknown_tb", {})
