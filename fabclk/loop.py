@@ -45,6 +45,7 @@ class Setup:
         self.vdd = vdd
         self.includes = includes
         self.hints = []
+        self.klu = True
         self.cpu_seconds = 0.0
 
 
@@ -89,6 +90,32 @@ def bias_hints(setup):
             hints.append(f"v(xpll.xbias.{found.group(1)})={float(found.group(2)):.5f}")
     if not hints:
         raise measure.WaveformError("the bias operating point printed no internal node")
+    return hints
+
+
+def deck_hints(setup, vpreset):
+    """Operating point of the whole deck with the default solver, as .nodeset lines.
+
+    KLU fails the whole deck's operating point at typical (gmin and source stepping
+    both stall on the bandgap), while the default solver finds it. Handing every
+    node of that solution to the KLU deck as a starting guess leaves the solution
+    itself unchanged.
+    """
+    text = deck(setup, vpreset=vpreset, ref_delay=1e-9, release=1e-6, stop=1e-9, probes=["xpll.fb"])
+    head, _, _ = text.partition(".control")
+    head = head.replace(".options klu\n", "")
+    forced = {"xpll.tankp", "xpll.tankn", "xpll.vctrl", "xpll.vtune", "xpll.xlpf.zero"}
+    op_text = head + "\n".join([".control", "set num_threads=1", "op", "print all", ".endc", ".end"]) + "\n"
+    log = spice.run(op_text, setup.folder, "deck_op")
+    hints = []
+    for line in log.splitlines():
+        found = re.match(r"\s*([a-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        # KLU refuses a nodeset on a node that only rppd segments touch (the window ladder)
+        if found and found.group(1) not in forced and not found.group(1).startswith("n.") \
+                and not re.fullmatch(r"xpll\.xlpf\.t\d+", found.group(1)):
+            hints.append(f"v({found.group(1)})={float(found.group(2)):.6f}")
+    if len(hints) < 100:
+        raise measure.WaveformError(f"the whole deck's operating point printed only {len(hints)} nodes")
     return hints
 
 
@@ -138,6 +165,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes):
         f".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45 v(xpll.vctrl)={vpreset:.6f} v(xpll.vtune)={vpreset:.6f}",
         f"+ v(xpll.xlpf.zero)={vpreset:.6f}",
         *[f".nodeset {hint}" for hint in setup.hints],
+        *([".options klu"] if setup.klu else []),
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
@@ -179,17 +207,21 @@ def free_running(setup, vpreset, stop, ref_delay=1e-9):
     return settled, measure.frequency(settled) * DIVIDE, ref_path
 
 
-def solve_preset(setup, hold_time, tolerance_ppm=300):
-    """Free-running runs until vpreset gives 6.4 ghz within the tolerance, at most three."""
+def solve_preset(setup, hold_time, tolerance_ppm=30, runs=4):
+    """Free-running runs until vpreset gives 6.4 ghz within the tolerance.
+
+    A frequency error left at release sets a tail of its own, about 0.2 ps of
+    drift per 30 ppm at 300 ns in the linear model, so the tolerance is tight.
+    """
     target = DIVIDE / REFERENCE_PERIOD
     preset = PRESETS[setup.corner]
     tried = []
     vpreset = preset["vtune"]
-    for attempt in range(3):
+    for attempt in range(runs):
         edges, measured, ref_path = free_running(setup, vpreset, hold_time)
         tried.append((vpreset, measured))
         error_ppm = (measured / target - 1) * 1e6
-        if abs(error_ppm) <= tolerance_ppm or attempt == 2:
+        if abs(error_ppm) <= tolerance_ppm or attempt == runs - 1:
             break
         if len(tried) == 1:
             gain = preset["kvco_mhz_per_v"] * 1e6
@@ -215,9 +247,13 @@ def settle(setup, settle_time, step, hold_time=30e-9):
     feedback = measure.rising_edges(time, waves["fb"], setup.vdd / 2)
     closed = reference[reference > release]
     errors = measure.phase_errors(closed, feedback, REFERENCE_PERIOD)
+    worst, mean, drift = measure.settled_statistics(closed, feedback, REFERENCE_PERIOD)
     report.update(
         initial_error_ps=errors[0] * 1e12,
-        phase_error_ps=measure.settled_error(closed, feedback, REFERENCE_PERIOD) * 1e12,
+        phase_error_ps=worst * 1e12,
+        error_mean_ps=mean * 1e12,
+        drift_ps=drift * 1e12,
+        lock_drift_ps=abs(drift) * 1e12,
         final_vtune_v=float(waves["vtune"][-1]),
         settle_cpu_s=usage["seconds"],
         settle_steps=usage["points"],
@@ -262,19 +298,21 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
     parser.add_argument("--behavioural", nargs="*", default=[], choices=list(BEHAVIOURAL))
-    parser.add_argument("--settle-ns", type=float, default=230)
-    # the feedback edge starts ahead of the reference: with the other sign the loop's
-    # undershoot adds to the negative static offset and the run must be twice as long
-    parser.add_argument("--step-ps", type=float, default=-100)
+    parser.add_argument("--settle-ns", type=float, default=300)
+    parser.add_argument("--step-ps", type=float, default=100)
+    parser.add_argument("--solver", choices=["klu", "default"], default="klu")
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
     else:
         setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"loop_{args.corner}",
                             args.behavioural)
+    setup.klu = args.solver == "klu"
     try:
         if "bias" not in args.behavioural:
             setup.hints = bias_hints(setup)
+        if setup.klu:
+            setup.hints = deck_hints(setup, PRESETS[setup.corner]["vtune"])
         report = settle(setup, args.settle_ns * 1e-9, args.step_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -75,6 +75,23 @@ def settled_error(reference, feedback, period, cycles=20):
     return float(np.max(np.abs(errors)))
 
 
+def settled_statistics(reference, feedback, period, cycles=20):
+    """Largest magnitude, mean and drift of the phase error over the last CYCLES reference edges.
+
+    The drift is the mean over the last half of those cycles less the mean over the
+    first half, so a positive drift means the feedback edge is moving later.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if cycles < 2 or cycles % 2:
+        raise ValueError("cycles must be an even count of two or more")
+    if reference.size < cycles:
+        raise WaveformError(f"{reference.size} reference edges, fewer than the {cycles} needed")
+    errors = phase_errors(reference[-cycles:], feedback, period)
+    half = cycles // 2
+    drift = np.mean(errors[half:]) - np.mean(errors[:half])
+    return float(np.max(np.abs(errors))), float(np.mean(errors)), float(drift)
+
+
 def frequency(edges):
     """Mean frequency from a run of rising edges, by a straight-line fit."""
     edges = np.asarray(edges, dtype=float)

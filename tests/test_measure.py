@@ -112,3 +112,45 @@ def test_wrdata_file_must_match_its_vectors(tmp_path):
         measure.load_columns(garbled, ["ref", "fb"])
     with pytest.raises(measure.WaveformError):
         measure.load_columns(tmp_path / "absent.txt", ["ref", "fb"])
+
+
+def test_settled_statistics_mean_and_drift():
+    reference = 1e-9 + PERIOD * np.arange(30)
+    # ten cycles of 100 ps, then ten at -4 ps and ten at -10 ps
+    error = np.concatenate([np.full(10, 100e-12), np.full(10, -4e-12), np.full(10, -10e-12)])
+    worst, mean, drift = measure.settled_statistics(reference, reference + error, PERIOD)
+    assert worst == pytest.approx(10e-12)
+    assert mean == pytest.approx(-7e-12)
+    assert drift == pytest.approx(-6e-12)
+
+
+def test_settled_statistics_drift_sign_follows_the_feedback_edge():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    later = np.linspace(-5e-12, 5e-12, 20)
+    _, mean, drift = measure.settled_statistics(reference, reference + later, PERIOD)
+    assert drift > 0 and mean == pytest.approx(0, abs=1e-15)
+    _, _, drift = measure.settled_statistics(reference, reference + later[::-1], PERIOD)
+    assert drift < 0
+    # ten cycles a half: 5.263 ps between the means of a 10/19 ps a cycle ramp
+    assert abs(drift) == pytest.approx(10 * 10e-12 / 19, rel=1e-6)
+
+
+def test_settled_statistics_picks_the_worst_in_either_order():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    error = np.concatenate([np.full(19, 2e-12), [-7e-12]])
+    assert measure.settled_statistics(reference, reference + error, PERIOD)[0] == pytest.approx(7e-12)
+    assert measure.settled_statistics(reference, reference + error[::-1], PERIOD)[0] == pytest.approx(7e-12)
+
+
+def test_settled_statistics_needs_enough_cycles():
+    reference = 1e-9 + PERIOD * np.arange(19)
+    with pytest.raises(measure.WaveformError):
+        measure.settled_statistics(reference, reference, PERIOD)
+    with pytest.raises(ValueError):
+        measure.settled_statistics(reference, reference, PERIOD, cycles=9)
+
+
+def test_settled_statistics_rejects_a_missing_feedback_edge():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    with pytest.raises(measure.WaveformError):
+        measure.settled_statistics(reference, reference[:5], PERIOD)
