@@ -8,6 +8,7 @@ xinv_en en_n en_i vdd vss sg13g2_inv_1
 * en low steers both currents into the dummy and leaves the mirrors running, to avoid a wake-up step on vctrl.
 * the gates are skewed (fast fall into the pmos pair, fast rise into the nmos pair) so that each steering pair makes
 * before it breaks. the enable devices are four times wider than the signal devices, so they stay out of the timing.
+* the up and dn drivers are mirror images with 10 um of gate on every input, so the pfd sees one load on all four.
 xmp_drv_up   up_n  up   vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmp_drv_upe  up_n  en_i vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn_drv_up   up_n  up   up_s vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -20,19 +21,13 @@ xmn_drv_upbe upb_n en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 xmp_drv_dn   dn_n  dn   vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xmp_drv_dne  dn_n  en_i vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn_drv_dn   dn_n  dn   dn_s vss sg13_lv_nmos w=2u l=0.13u
-xmn_drv_dne  dn_s  en_i vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmn_drv_dn   dn_n  dn   dn_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmn_drv_dne  dn_s  en_i vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 xmp_drv_dnbe dnb_s en_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
 xmp_drv_dnb  dnb_n dnb dnb_s vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xmn_drv_dnb  dnb_n dnb  vss vss sg13_lv_nmos w=2u l=0.13u
+xmn_drv_dnb  dnb_n dnb  vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmn_drv_dnbe dnb_n en_n vss vss sg13_lv_nmos w=1u l=0.13u
-
-* input load matching
-* the dn drivers present 2 um less gate than the up drivers; these gates even the load on the pfd outputs,
-* whose unequal edges otherwise gave about 5 ps of static phase error
-xmn_load_dn  vss dn  vss vss sg13_lv_nmos w=2u l=0.13u
-xmn_load_dnb vss dnb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * reference diode and its cascode
 xmp_ref  pref_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8     $ gm/id 14 at 25 ua, l 1u for matching, unit of the 8:1 source
