@@ -5,11 +5,16 @@
 .param r3_length=39u c3_side=11.5u
 
 * zero and second pole
-xr1 vctrl zero vss rppd w=1u l=48.4u                      $ 12.5 kohm, same width as the bias v/r resistor
+* c1 is twice the first cut's 24 pf, so the slow tail of a phase step is about a quarter as large at 300 ns
+xr1 vctrl zero vss rppd w=1u l=42.6u                      $ 11 kohm for 3.9 mhz at -255 mhz/v, same width as the bias v/r resistor
 xc1a zero vss cap_cmim w=63.2u l=63.2u
 xc1b zero vss cap_cmim w=63.2u l=63.2u
 xc1c zero vss cap_cmim w=63.2u l=63.2u
 xc1d zero vss cap_cmim w=63.2u l=63.2u
+xc1e zero vss cap_cmim w=63.2u l=63.2u
+xc1f zero vss cap_cmim w=63.2u l=63.2u
+xc1g zero vss cap_cmim w=63.2u l=63.2u
+xc1h zero vss cap_cmim w=63.2u l=63.2u
 xc2 vctrl vss cap_cmim w=25.7u l=25.7u
 
 * third pole
