@@ -26,6 +26,9 @@ xlogic vdd 0 ref lclk lclkb tspc_div2
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xlock vdd 0 ref fb up dn ok lock_sense
 xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias
+* the bandgap's operating point stalls in gmin stepping without a starting guess
+.nodeset v(xbias.bandgap_gate)=0.69 v(xbias.diode_a)=0.70 v(xbias.diode_b)=0.70 v(xbias.ptat)=0.65
++ v(xbias.amp_mirror)=0.69 v(xbias.nbias)=0.38 v(xbias.pbias)=0.63 v(xbias.sink_gate)=0.39
 xpv ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=0.5u
 * pfd up drives the pump's dn, as in the pll level
 xpc vdd 0 dn dnb up upb vctrl ib_cp vdd cp

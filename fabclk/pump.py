@@ -1,0 +1,410 @@
+"""Pump bench: python3 -m fabclk.pump [--corner C] [--out DIR] [--open-loop]."""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fabclk import loop, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_PERIOD = 5e-9
+DIVIDE = 32
+TARGET = DIVIDE / REFERENCE_PERIOD
+CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", "cp", "lpf", "div_cml2"]
+
+# the oscillator alone locks about 45 mV below the whole deck's preset, which carries more tank load
+OSCILLATOR_OFFSET = -0.045
+OSCILLATOR_STEP = 0.05
+SETTLE_CYCLES = 160
+CLOSED_LOOP_LEAD = -127e-12
+CLOSED_LOOP_STEP = 50e-12
+OPEN_LOOP_TIME = 125e-9
+OPEN_LOOP_WINDOW = (65e-9, 125e-9)
+SKEW_STEP = 3e-12
+OPEN_LOOP_LEAD = -64e-12
+
+
+class Setup:
+    def __init__(self, corner, folder, header_path, netlist_path, vdd):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.header_path = header_path
+        self.netlist_path = netlist_path
+        self.vdd = vdd
+        self.cpu_seconds = 0.0
+        self.steps = 0
+
+
+def spur_dbc(time, vtune, kvco, first_edge, cycles=20):
+    """Reference sideband from the fref component of vtune over whole reference cycles.
+
+    The window is the CYCLES reference periods that end at the last whole period after
+    FIRST_EDGE; the sideband is 20 log10(|kvco| A1 / (2 fref)), with kvco in Hz/V.
+    """
+    time = np.asarray(time, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if time.shape != vtune.shape or time.size < 2:
+        raise measure.WaveformError("time and vtune must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vtune))):
+        raise measure.WaveformError("non-finite samples in vtune")
+    if np.any(np.diff(time) <= 0):
+        raise measure.WaveformError("time does not increase")
+    if not np.isfinite(kvco) or kvco == 0:
+        raise measure.WaveformError("the oscillator gain must be finite and non-zero")
+    whole = int(np.floor((time[-1] - first_edge) / REFERENCE_PERIOD))
+    if whole < cycles or first_edge < time[0]:
+        raise measure.WaveformError(f"{max(whole, 0)} whole reference cycles, fewer than the {cycles} needed")
+    start = first_edge + (whole - cycles) * REFERENCE_PERIOD
+    points = cycles * 200
+    grid = start + np.arange(points) * (cycles * REFERENCE_PERIOD / points)
+    samples = np.interp(grid, time, vtune)
+    phasor = np.exp(-2j * np.pi * (grid - start) / REFERENCE_PERIOD)
+    amplitude = 2 * abs(np.mean(samples * phasor))
+    if amplitude == 0:
+        raise measure.WaveformError("vtune has no component at the reference frequency")
+    return 20 * np.log10(abs(kvco) * amplitude / (2 / REFERENCE_PERIOD)), amplitude
+
+
+def fit_oscillator(vtunes, frequencies, target=TARGET):
+    """Lock point and gain from frequencies at three or more vtune values, by a quadratic fit."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.size < 3 or vtunes.shape != frequencies.shape:
+        raise measure.WaveformError("the fit needs three or more vtune values with a frequency each")
+    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
+        raise measure.WaveformError("non-finite oscillator frequencies")
+    centre = float(np.mean(vtunes))
+    curve = np.polyfit(vtunes - centre, frequencies, 2)
+    slope = np.polyder(curve)
+    roots = np.roots(curve - np.array([0, 0, target]))
+    low, high = vtunes.min() - 0.1, vtunes.max() + 0.1
+    real = [root.real + centre for root in roots if abs(root.imag) < 1e-12 and low <= root.real + centre <= high]
+    if real:
+        lock = min(real, key=lambda value: abs(value - centre))
+        gain = float(np.polyval(slope, lock - centre))
+    else:
+        # three points a few ppm apart can bend the parabola away from the target; a line does not
+        line = np.polyfit(vtunes, frequencies, 1)
+        lock, gain = (target - line[1]) / line[0], float(line[0])
+        if not low <= lock <= high:
+            raise measure.WaveformError(f"the oscillator does not reach {target / 1e9:.3f} GHz near the vtune values run")
+    # coefficients of f(v) about v = 0, for the behavioural oscillator
+    expanded = np.polyfit(vtunes, frequencies, 2)
+    return float(lock), gain, expanded
+
+
+def code_sources(name, width, code, vdd):
+    lines = []
+    for bit in reversed(range(width)):
+        lines.append(f"v{name}{bit} {name}{bit} 0 {vdd if (code >> bit) & 1 else 0}")
+    return lines
+
+
+def common_lines(setup, title):
+    return [
+        title,
+        f".include {setup.header_path}",
+        f".include {setup.netlist_path}",
+        f".include {ROOT / 'blocks' / 'vco.sp'}",
+        f".include {spice.STDCELLS}",
+        "",
+        "* supply through the package",
+        f"vsupply supply 0 {setup.vdd}",
+        "rsupply supply supply_r 0.3",
+        "lsupply supply_r vdd 0.5n",
+    ]
+
+
+def usage(setup, text, name):
+    found = {}
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
+        match = re.search(pattern, text)
+        if not match:
+            raise measure.WaveformError(f"{name}: ngspice printed no '{pattern}'")
+        found[key] = float(match.group(1))
+    setup.cpu_seconds += found["seconds"]
+    setup.steps += int(found["points"])
+    return found
+
+
+def oscillator(setup):
+    """Frequency of the transistor oscillator at three vtune values about the preset."""
+    preset = loop.PRESETS[setup.corner]
+    vtunes = [preset["vtune"] + OSCILLATOR_OFFSET + OSCILLATOR_STEP * offset for offset in (-1, 0, 1)]
+    lines = common_lines(setup, "oscillator gain at the lock point")
+    lines += ["", "* preset codes", *code_sources("band", 4, preset["band"], setup.vdd),
+              *code_sources("trim", 5, preset["trim"], setup.vdd)]
+    probes = []
+    for index, vtune in enumerate(vtunes):
+        lines += [
+            "",
+            f"* oscillator {index}, with its divider load",
+            f"vtune{index} vtune{index} 0 {vtune:.6f}",
+            f"xbias{index} vdd 0 vdd ib_vco{index} ib_cp{index} ib_cml{index} ib_cmp{index} bias",
+            *bias_hints(f"xbias{index}"),
+            f"xcp{index} ib_cp{index} ib_cp{index} vdd vdd sg13_lv_pmos w=48u l=1u ng=8",
+            f"xcmp{index} ib_cmp{index} ib_cmp{index} 0 0 sg13_lv_nmos w=6u l=2u",
+            f"xvco{index} vdd 0 vtune{index} ib_vco{index} trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 vdd",
+            f"+ tankp{index} tankn{index} tail{index} vcm{index} vhalf{index} vco",
+            f"xdiv{index} vdd 0 tankp{index} tankn{index} half_p{index} half_n{index} ib_cml{index} div_cml2",
+            f"xwp{index} half_p{index} 0 cparasitic c=10f",
+            f"xwn{index} half_n{index} 0 cparasitic c=10f",
+            f".ic v(tankp{index})=0.55 v(tankn{index})=0.45",
+        ]
+        probes += [f"v(tankp{index},tankn{index})", f"v(tankp{index})", f"v(tankn{index})"]
+    stop = 6e-9
+    lines += [
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:.3e} 0 {1 / TARGET / 50:.6e}",
+        "wrdata oscillator.txt " + " ".join(probes),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    text = spice.run("\n".join(lines) + "\n", setup.folder, "oscillator")
+    usage(setup, text, "oscillator")
+    names = [f"{kind}{index}" for index in range(3) for kind in ("diff", "p", "n")]
+    time, waves = measure.load_columns(setup.folder / "oscillator.txt", names)
+    frequencies = []
+    commons = []
+    for index in range(3):
+        edges = measure.rising_edges(time, waves[f"diff{index}"], 0.0)
+        edges = edges[edges > stop / 2]
+        if edges.size < 10:
+            raise measure.WaveformError(f"oscillator {index} gave {edges.size} edges in the second half of the run")
+        frequencies.append(measure.frequency(edges))
+        window = time > edges[0]
+        commons.append(float(np.mean((waves[f"p{index}"][window] + waves[f"n{index}"][window]) / 2)))
+    lock, gain, curve = fit_oscillator(vtunes, frequencies)
+    return dict(vtunes=vtunes, frequencies=frequencies, lock=lock, gain=gain, curve=curve,
+                tank_common=commons[1])
+
+
+def bias_hints(instance):
+    """Starting guesses for the bandgap, whose operating point can stall in gmin stepping."""
+    guesses = dict(bandgap_gate=0.69, diode_a=0.70, diode_b=0.70, ptat=0.65, amp_mirror=0.69,
+                   nbias=0.38, pbias=0.63, sink_gate=0.39)
+    return [".nodeset " + " ".join(f"v({instance}.{node})={value}" for node, value in guesses.items())]
+
+
+def pump_lines(setup, vctrl_net):
+    """Reference path, pfd, pump and their loads as at the pll level."""
+    return [
+        "",
+        "* bias",
+        "xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias",
+        *bias_hints("xbias"),
+        "xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u",
+        "xcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",
+        "",
+        "* reference through its source impedance",
+        f"vref ref_src 0 pulse(0 {setup.vdd} {{tref}} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})",
+        "rref ref_src ref_in 50",
+        "xref vdd 0 ref_in ref refbuf",
+        "",
+        "* pfd and pump, pfd up into the pump's dn as at the pll level",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        f"xcp vdd 0 dn dnb up upb {vctrl_net} ib_cp vdd cp",
+        "",
+        "* loads of the lock detector and the logic clock divider",
+        "xquiet quiet up dn vdd 0 sg13g2_nor2_1",
+        "xrefload ref_late ref vdd 0 sg13g2_inv_1",
+        "xfbload fb_late fb vdd 0 sg13g2_inv_1",
+        "xlogic vdd 0 ref clk_logic clk_logicb tspc_div2",
+        "xtap vdd 0 fb tap tapb tspc_div2",
+        "",
+        "* wire loads",
+        "xwref ref 0 cparasitic c=20f",
+        "xwfb fb 0 cparasitic c=20f",
+        "xwup up 0 cparasitic c=5f",
+        "xwdn dn 0 cparasitic c=5f",
+        "xwupb upb 0 cparasitic c=5f",
+        "xwdnb dnb 0 cparasitic c=5f",
+    ]
+
+
+def filter_lines(setup, osc):
+    """Filter with the hold released, loaded by the oscillator core's varactor."""
+    return [
+        "",
+        "* filter, hold released",
+        f"vpreset vpreset 0 {osc['lock']:.6f}",
+        "vhold hold 0 0",
+        "xlpf vdd 0 vctrl vtune vpreset hold vlow vhigh lpf",
+        "xwtune vtune 0 cparasitic c=30f",
+        "xwctrl vctrl 0 cparasitic c=20f",
+        "",
+        "* oscillator core as the varactor load, tank held at its oscillating common mode",
+        *code_sources("trim", 5, loop.PRESETS[setup.corner]["trim"], setup.vdd),
+        f"vtankp tankp 0 {osc['tank_common']:.4f}",
+        f"vtankn tankn 0 {osc['tank_common']:.4f}",
+        "xcore vdd 0 tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 0 vco_core",
+    ]
+
+
+def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
+    """Pfd, pump, filter and varactor around a behavioural oscillator of the measured curve."""
+    lock = osc["lock"]
+    quadratic, linear, constant = osc["curve"]
+    stop = cycles * REFERENCE_PERIOD
+    lines = common_lines(setup, "pump bench, closed loop")
+    lines += pump_lines(setup, "vctrl")
+    lines += filter_lines(setup, osc)
+    lines += [
+        "",
+        "* behavioural oscillator and divider, phase in feedback cycles",
+        f"bfrequency 0 phase i = ({constant:.9e} + {linear:.9e} * v(vtune) + {quadratic:.9e} * v(vtune) * v(vtune)) / {DIVIDE}",
+        "cphase phase 0 1",
+        f"bfeedback fb_src 0 v = {setup.vdd / 2} * (1 + tanh(40 * sin(2 * pi * v(phase))))",
+        "rfb fb_src fb_in 50",
+        "xfbbuf fb fb_in vdd 0 sg13g2_buf_4",
+        "",
+        # the first feedback edge leaves the divider a quarter period in, and the reference
+        # edge is placed to meet it at the pfd pins
+        f".ic v(phase)=-0.25 v(vctrl)={lock:.6f} v(xlpf.zero)={lock:.6f} v(vtune)={lock:.6f}",
+        f".param tref={REFERENCE_PERIOD / 4 + CLOSED_LOOP_LEAD:.4e}",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:.4e} 0 {CLOSED_LOOP_STEP:.3e}",
+        "wrdata closed.txt v(ref) v(fb) v(vtune)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    text = spice.run("\n".join(lines) + "\n", setup.folder, "closed")
+    usage(setup, text, "closed")
+    time, waves = measure.load_columns(setup.folder / "closed.txt", ["ref", "fb", "vtune"])
+    reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
+    feedback = measure.rising_edges(time, waves["fb"], setup.vdd / 2)
+    worst, mean, drift = measure.settled_statistics(reference[1:], feedback, REFERENCE_PERIOD)
+    spur, amplitude = spur_dbc(time, waves["vtune"], osc["gain"], reference[0])
+    return dict(static_phase_error_ps=abs(mean) * 1e12, offset_ps=mean * 1e12, offset_drift_ps=drift * 1e12,
+                spur_dbc=spur, ripple_uv=amplitude * 1e6, final_vtune_v=float(waves["vtune"][-1]))
+
+
+def open_loop(setup, osc):
+    """Zero-charge skew of pfd and pump with vctrl held at the lock point.
+
+    The feedback period is SKEW_STEP longer than the reference's, so the skew moves
+    through a few picoseconds over the window, and a straight line through the
+    charge of each cycle against its skew gives the zero and the pump current.
+    """
+    lines = common_lines(setup, "pump bench, open loop")
+    lines += pump_lines(setup, "vctrl")
+    period = REFERENCE_PERIOD + SKEW_STEP
+    lines += [
+        "",
+        "* vctrl held at the lock point, so its current is the pump's net charge",
+        f"vctrl vctrl 0 {osc['lock']:.6f}",
+        "xwctrl vctrl 0 cparasitic c=20f",
+        "",
+        "* feedback from a kit buffer as at the pll level",
+        f"vfb fb_src 0 pulse(0 {setup.vdd} {REFERENCE_PERIOD:.4e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
+        "rfb fb_src fb_in 50",
+        "xfbbuf fb fb_in vdd 0 sg13g2_buf_4",
+        f".param tref={REFERENCE_PERIOD + OPEN_LOOP_LEAD:.4e}",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {OPEN_LOOP_TIME:.4e} 0 10p",
+        "wrdata open.txt v(ref) v(fb) i(vctrl)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    text = spice.run("\n".join(lines) + "\n", setup.folder, "open")
+    usage(setup, text, "open")
+    time, waves = measure.load_columns(setup.folder / "open.txt", ["ref", "fb", "current"])
+    reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
+    feedback = measure.rising_edges(time, waves["fb"], setup.vdd / 2)
+    zero, current, skews = charge_fit(time, waves["current"], reference, feedback, OPEN_LOOP_WINDOW)
+    return dict(zero_charge_skew_ps=zero * 1e12, pump_current_ua=current * 1e6,
+                skew_low_ps=skews.min() * 1e12, skew_high_ps=skews.max() * 1e12)
+
+
+def charge_fit(time, current, reference, feedback, window, period=REFERENCE_PERIOD):
+    """Zero-charge skew and pump current from the net charge of each reference cycle.
+
+    CURRENT is the current into the filter (positive: sourced). Each cycle runs from
+    half a period before its reference edge to half a period after it. A later
+    feedback edge widens the pfd's up pulse, which drives the pump's sink, so the
+    charge falls by the pump current for each second of skew.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.WaveformError("the pump current is missing or garbled")
+    reference = np.asarray(reference, dtype=float)
+    start, stop = window
+    inside = (reference - period / 2 >= max(start, time[0])) & (reference + period / 2 <= min(stop, time[-1]))
+    edges = reference[inside]
+    if edges.size < 4:
+        raise measure.WaveformError(f"{edges.size} whole reference cycles in the window, fewer than four")
+    skews = measure.phase_errors(edges, feedback, period)
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    charges = np.diff(np.interp(np.append(edges - period / 2, edges[-1] + period / 2), time, cumulative))
+    if np.ptp(skews) < 1e-12:
+        raise measure.WaveformError("the skew did not move across the window")
+    slope, offset = np.polyfit(skews, charges, 1)
+    if slope >= 0:
+        raise measure.WaveformError("the charge does not fall as the feedback edge comes later")
+    return -offset / slope, -slope, skews
+
+
+def local_setup(corner, folder):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "blocks" / f"{cell}.sp").read_text() + "\n"
+                               for cell in CELLS + ["tspc_div2"]))
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    return Setup(corner, folder, header, netlist, spice.CORNER_CONDITIONS[corner][0])
+
+
+def signoff_setup():
+    return Setup(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                 os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
+    parser.add_argument("--out")
+    parser.add_argument("--open-loop", action="store_true", help="measure the static offset open loop only")
+    args = parser.parse_args(argv)
+    if "SIGNOFF_DIR" in os.environ and not args.out:
+        setup = signoff_setup()
+    else:
+        setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"pump_{args.corner}")
+    # a mismatch sample needs only the static offset, which the open-loop skew gives at a third of the cost;
+    # signoff sets a seed for every run, so a sample is told by the mismatch models in its header
+    sample = args.open_loop or "mismatch" in Path(setup.header_path).read_text().lower()
+    try:
+        osc = oscillator(setup)
+        report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,
+                      tank_common_v=osc["tank_common"])
+        skew = open_loop(setup, osc)
+        report.update(skew)
+        if sample:
+            report["static_phase_error_ps"] = abs(skew["zero_charge_skew_ps"])
+        else:
+            report.update(closed_loop(setup, osc))
+        report.update(cpu_s=setup.cpu_seconds, steps=setup.steps)
+    except (spice.SimulationError, measure.WaveformError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
