@@ -254,7 +254,7 @@ def settle(setup, settle_time, step, hold_time=30e-9):
         error_mean_ps=mean * 1e12,
         drift_ps=drift * 1e12,
         lock_drift_ps=abs(drift) * 1e12,
-        final_vtune_v=float(waves["vtune"][-1]),
+        final_vtune_v=cycle_mean(time, waves["vtune"], closed[-1]),
         settle_cpu_s=usage["seconds"],
         settle_steps=usage["points"],
         cpu_s_per_kstep=usage["seconds"] / usage["points"] * 1e3,
@@ -263,6 +263,18 @@ def settle(setup, settle_time, step, hold_time=30e-9):
     np.savetxt(setup.folder / "phase_error.txt", np.column_stack([closed, errors]),
                header="reference edge (s), feedback minus reference (s)")
     return report
+
+
+def cycle_mean(time, voltage, edge):
+    """Time average of VOLTAGE over the reference period that ends at EDGE.
+
+    vtune carries the tank's common mode at twice the oscillator frequency, so its
+    last sample says little about where the loop sits.
+    """
+    inside = (time >= edge - REFERENCE_PERIOD) & (time <= edge)
+    if np.count_nonzero(inside) < 2:
+        raise measure.WaveformError("too few samples in the last reference period")
+    return float(np.trapezoid(voltage[inside], time[inside]) / np.ptp(time[inside]))
 
 
 def local_setup(corner, folder, behavioural):

@@ -154,3 +154,13 @@ def test_settled_statistics_rejects_a_missing_feedback_edge():
     reference = 1e-9 + PERIOD * np.arange(20)
     with pytest.raises(measure.WaveformError):
         measure.settled_statistics(reference, reference[:5], PERIOD)
+
+
+def test_cycle_mean_ignores_whole_cycles_of_ripple():
+    from fabclk import loop
+    time = np.linspace(0, 20e-9, 40001)
+    vtune = 0.65 + 0.02 * np.sin(2 * np.pi * 12.8e9 * time) + 1e-3 * (time > 15e-9)
+    assert loop.cycle_mean(time, vtune, 20e-9) == pytest.approx(0.651, abs=2e-5)
+    assert loop.cycle_mean(time, vtune, 10e-9) == pytest.approx(0.650, abs=2e-5)
+    with pytest.raises(measure.WaveformError):
+        loop.cycle_mean(time[:1], vtune[:1], 20e-9)

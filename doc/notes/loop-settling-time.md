@@ -6,4 +6,6 @@ That run costs about 165,000 time steps a corner. The stock ngspice that CI runs
 
 The bench therefore starts with the feedback edge 100 ps ahead of the reference, so that the overshoot moves away from the static offset instead of adding to it, and runs 230 ns after the hold opens. The other sign stays an open item in signoff/pending until the run is cheap enough to hold it in CI.
 
+With KLU the settling run costs about 11 ms a step, so the bench has gone back to the reference-leading step and 300 ns after release (loop-settling-tail.md).
+
 Every run named here simulates the schematic.
