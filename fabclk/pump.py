@@ -19,8 +19,12 @@ CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", 
 OSCILLATOR_OFFSET = -0.045
 OSCILLATOR_STEP = 0.05
 SETTLE_CYCLES = 160
-CLOSED_LOOP_LEAD = -127e-12
+SAMPLE_CYCLES = 100
 CLOSED_LOOP_STEP = 50e-12
+# reference placement that starts the closed loop within about 10 ps of its settled offset
+CLOSED_LOOP_LEAD = {"typical": -111e-12, "slow": -140e-12, "fast": -102e-12}
+# tank common mode of the oscillator run at each corner, for samples that skip that run
+TANK_COMMON = {"typical": 0.441, "slow": 0.454, "fast": 0.438}
 OPEN_LOOP_TIME = 125e-9
 OPEN_LOOP_WINDOW = (65e-9, 125e-9)
 SKEW_STEP = 3e-12
@@ -118,6 +122,21 @@ def common_lines(setup, title):
     ]
 
 
+def run_deck(setup, lines, name):
+    """Run a KLU deck, and once more on the default solver if KLU misses the operating point.
+
+    Under some mismatch samples KLU stalls on the bandgap's operating point, which the
+    default solver finds; the transient is the same on either solver.
+    """
+    text = "\n".join(lines) + "\n"
+    try:
+        return spice.run(text, setup.folder, name)
+    except spice.SimulationError as error:
+        if "operating point" not in str(error) or ".options klu" not in text:
+            raise
+    return spice.run(text.replace(".options klu\n", ""), setup.folder, name)
+
+
 def usage(setup, text, name):
     found = {}
     for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
@@ -167,7 +186,7 @@ def oscillator(setup):
         ".endc",
         ".end",
     ]
-    text = spice.run("\n".join(lines) + "\n", setup.folder, "oscillator")
+    text = run_deck(setup, lines, "oscillator")
     usage(setup, text, "oscillator")
     names = [f"{kind}{index}" for index in range(3) for kind in ("diff", "p", "n")]
     time, waves = measure.load_columns(setup.folder / "oscillator.txt", names)
@@ -268,7 +287,7 @@ def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
         # the first feedback edge leaves the divider a quarter period in, and the reference
         # edge is placed to meet it at the pfd pins
         f".ic v(phase)=-0.25 v(vctrl)={lock:.6f} v(xlpf.zero)={lock:.6f} v(vtune)={lock:.6f}",
-        f".param tref={REFERENCE_PERIOD / 4 + CLOSED_LOOP_LEAD:.4e}",
+        f".param tref={REFERENCE_PERIOD / 4 + CLOSED_LOOP_LEAD[setup.corner]:.4e}",
         ".options klu",
         ".control",
         "set num_threads=1",
@@ -278,7 +297,7 @@ def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
         ".endc",
         ".end",
     ]
-    text = spice.run("\n".join(lines) + "\n", setup.folder, "closed")
+    text = run_deck(setup, lines, "closed")
     usage(setup, text, "closed")
     time, waves = measure.load_columns(setup.folder / "closed.txt", ["ref", "fb", "vtune"])
     reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
@@ -286,7 +305,21 @@ def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
     worst, mean, drift = measure.settled_statistics(reference[1:], feedback, REFERENCE_PERIOD)
     spur, amplitude = spur_dbc(time, waves["vtune"], osc["gain"], reference[0])
     return dict(static_phase_error_ps=abs(mean) * 1e12, offset_ps=mean * 1e12, offset_drift_ps=drift * 1e12,
-                spur_dbc=spur, ripple_uv=amplitude * 1e6, final_vtune_v=float(waves["vtune"][-1]))
+                spur_dbc=spur, ripple_uv=amplitude * 1e6,
+                final_vtune_v=loop.cycle_mean(time, waves["vtune"], reference[-1]))
+
+
+def preset_oscillator(corner):
+    """The corner's nominal oscillator as a straight line, for a mismatch sample.
+
+    The static offset does not depend on the oscillator's gain, and the lock point
+    moves by about 20 mV under mismatch, so a sample skips the oscillator run.
+    """
+    preset = loop.PRESETS[corner]
+    lock = preset["vtune"] + OSCILLATOR_OFFSET
+    gain = preset["kvco_mhz_per_v"] * 1e6
+    return dict(lock=lock, gain=gain, curve=np.array([0.0, gain, TARGET - gain * lock]),
+                tank_common=TANK_COMMON[corner])
 
 
 def open_loop(setup, osc):
@@ -319,7 +352,7 @@ def open_loop(setup, osc):
         ".endc",
         ".end",
     ]
-    text = spice.run("\n".join(lines) + "\n", setup.folder, "open")
+    text = run_deck(setup, lines, "open")
     usage(setup, text, "open")
     time, waves = measure.load_columns(setup.folder / "open.txt", ["ref", "fb", "current"])
     reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
@@ -378,25 +411,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
-    parser.add_argument("--open-loop", action="store_true", help="measure the static offset open loop only")
+    parser.add_argument("--open-loop", action="store_true", help="the open-loop zero-charge skew in place of the closed loop")
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
     else:
         setup = local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"pump_{args.corner}")
-    # a mismatch sample needs only the static offset, which the open-loop skew gives at a third of the cost;
-    # signoff sets a seed for every run, so a sample is told by the mismatch models in its header
-    sample = args.open_loop or "mismatch" in Path(setup.header_path).read_text().lower()
+    # signoff sets a seed for every run, so a mismatch sample is told by the models in its header
+    sample = "mismatch" in Path(setup.header_path).read_text().lower()
     try:
-        osc = oscillator(setup)
-        report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,
-                      tank_common_v=osc["tank_common"])
-        skew = open_loop(setup, osc)
-        report.update(skew)
         if sample:
-            report["static_phase_error_ps"] = abs(skew["zero_charge_skew_ps"])
+            result = closed_loop(setup, preset_oscillator(setup.corner), SAMPLE_CYCLES)
+            report = {key: result[key] for key in ("static_phase_error_ps", "offset_ps", "offset_drift_ps")}
         else:
-            report.update(closed_loop(setup, osc))
+            osc = oscillator(setup)
+            report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,
+                          tank_common_v=osc["tank_common"])
+            report.update(open_loop(setup, osc) if args.open_loop else closed_loop(setup, osc))
         report.update(cpu_s=setup.cpu_seconds, steps=setup.steps)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)

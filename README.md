@@ -11,30 +11,35 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet). The sign-off figures come from `signoff run signoff/pll.toml`; the block figures come from the block testbenches in benches/blocks/, run with `python3 -m fabclk.run DECK --corner CORNER`.
+Every figure below is from a schematic simulation (no layout exists yet). The lock figures come from the loop bench run at each corner with `python3 -m fabclk.loop --corner C`, the pump figures from `signoff sim signoff/pll.toml pump --corner C -j 1` (nominal run and ten mismatch samples), the lock_sense and vtune_window figures from `signoff run signoff/pll.toml` in a clean clone, and the block figures from the block testbenches in benches/blocks/, run with `python3 -m fabclk.run DECK --corner CORNER`.
 
 | Row | Limit | Figure | Corner | Made by |
 |---|---|---|---|---|
-| lock_typical | at most 30 ps | 5.0 ps | typical | signoff run, loop bench, schematic |
-| lock_corners | at most 30 ps | 5.0 ps, 15.3 ps, 13.9 ps | typical, slow, fast | signoff run, loop bench, schematic |
+| lock_typical | at most 30 ps | 27.1 ps | typical | loop bench (`python3 -m fabclk.loop`), schematic |
+| lock_corners | at most 30 ps | 27.1 ps, 44.0 ps, 22.8 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
+| lock_drift | at most 2 ps | 1.55 ps, 2.10 ps, 1.40 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
+| reference_spur | at most -45 dBc | -84.4 dBc, -85.3 dBc, -84.5 dBc | typical, slow, fast | pump bench, schematic |
+| static_phase_error | at most 30 ps, every sample | worst of ten samples 29.1 ps, 22.3 ps, 12.3 ps (nominal 5.0, 9.9, 0.5 ps) | typical, slow, fast | pump bench, schematic |
 | lock_sense_lag | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | lock_sense_lead | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | lock_sense_aligned | phase_ok 1 | 1 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | vtune_window | at least 0.4 V | 0.427 V (0.472 V at fast) | slow | signoff run, lpf bench, schematic |
 | every other row | | not built yet | | listed in signoff/pending |
 
-The last four rows are the project's own. They keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain.
+Rows lock_drift and the last four are the project's own. Row lock_drift holds the settling run to a settled error rather than a crossing of its tail. The other four keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain.
 
 | Loop bench figure | typical | slow | fast |
 |---|---|---|---|
 | preset band | 9 | 8 | 9 |
-| vpreset for 6.4 GHz (V) | 0.6564 | 0.6631 | 0.6400 |
-| frequency error of the free run at vpreset (ppm) | -8.9 | +9.5 | -172.9 |
-| first error after release (ps) | -99.7 | -100.1 | -97.0 |
-| phase_error_ps, last 20 reference cycles | 5.0 | 15.3 | 13.9 |
-| vtune at the end (V) | 0.639 | 0.662 | 0.614 |
+| vpreset for 6.4 GHz (V) | 0.6564 | 0.6631 | 0.6362 |
+| frequency error of the last free run (ppm) | -10.7 | +7.6 | -19.2 |
+| first error after release (ps) | +101.1 | +98.8 | +102.2 |
+| phase_error_ps, largest over the last 20 reference cycles | 27.1 | 44.0 | 22.8 |
+| error_mean_ps, mean over the last 20 cycles | -25.0 | -42.4 | -21.0 |
+| drift_ps, mean of the last 10 less the 10 before | +1.55 | +2.10 | +1.40 |
+| vtune over the last reference cycle (V) | 0.6623 | 0.6750 | 0.6409 |
 
-These figures come from one `signoff run signoff/pll.toml` in a clean clone (.ci/run), on the schematic. The oscillator frequency at a given vtune in the whole deck differs from the oscillator testbench by 15 to 45 MHz, because the bias, the supply network and the divider load are real there, so the presets come from the deck's own free runs.
+These figures come from `python3 -m fabclk.loop --corner C` on the schematic, with KLU, one run a corner. The oscillator frequency at a given vtune in the whole deck differs from the oscillator testbench by 15 to 45 MHz, because the bias, the supply network and the divider load are real there, so the presets come from the deck's own free runs.
 
 The analog blocks draw about 7.3 mW at typical when the powers printed by their own testbenches are added (oscillator 1.83, CML divider 1.76, converter 0.95, div16 0.32, output buffer 1.35, pump 0.45, bias 0.24, pfd, lock sense, comparators, reference buffer and filter 0.37). That sum is a schematic estimate; the power_analog row waits for the lockstep bench, which measures the whole IP in lock.
 
@@ -71,10 +76,10 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
 | refbuf | four tapered inverters | 46 ps edges (20-80 %) into 45 fF from a square or sine input; 28 uW | benches/blocks/refbuf_tb.sp |
-| pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
+| pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 186 ps (258 ps slow, 134 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero at every corner; 89 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
-| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
+| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V, random 3 sigma 2.0 % over 0.3-0.85 V (1.6 % slow, 2.5 % fast, 30 fixed seeds); static offset with the pfd -5.2 ps (pump bench); 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| lpf | R1 11 kohm rppd, C1 48 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 301 kHz, second pole 9.9 MHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.4 fF on each tank side; 1.76 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
@@ -86,33 +91,72 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). Every transient runs on KLU. The bench first solves the bias alone, then the whole deck's operating point with ngspice's default solver, and hands that solution to the KLU decks as .nodeset hints (doc/notes/loop-klu-operating-point.md). It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most three more times, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more.
 
-The step starts with the feedback edge ahead because the loop's undershoot, about a third of the step, then moves away from the static offset instead of adding to it. With the reference leading, the error needs about 400 ns to come inside 30 ps at typical and was still at 36.5 ps at slow after 450 ns (doc/notes/loop-settling-time.md), and that run does not fit CI's time on the stock ngspice. It stays on the pending list.
+| Figure | Meaning |
+|---|---|
+| phase_error_ps | largest magnitude of the feedback-minus-reference edge time at the pfd inputs over the last 20 reference cycles |
+| error_mean_ps | mean of that error over the same 20 cycles, negative when the feedback edge is early |
+| drift_ps | mean over the last 10 cycles less the mean over the 10 before |
+| lock_drift_ps | magnitude of drift_ps, held by row lock_drift |
+
+The bench exits non-zero when a simulation fails or a waveform is missing or garbled. `--step-ps` and `--settle-ns` change the step and the run, and `--solver default` runs the transients on the default solver.
+
+The transistor loop settles more slowly than its linear model (scripts/settling_tail.py). At slow the mean error over the last 20 cycles is -42 ps, against a static offset of -8 ps in the pump bench. Most of the gap comes from the oscillator: the bottom plates of the switched-off bank units have no DC path, and as they charge the free-running frequency creeps up by about 100 ppm in 40 ns (doc/notes/loop-settling-tail.md).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
-The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG` from the typical run folder of the sign-off run above; the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py), both schematic.
+The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG` from the run folder of `python3 -m fabclk.loop --corner typical`; the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py), both schematic.
+
+## Pump bench
+
+The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes the pfd, the pump and the filter around a behavioural oscillator and divider. It first runs three copies of the transistor oscillator (bias, core, bank, coil and sense, with the CML divider as load) for 6 ns at the corner's preset band and trim, at vtune 50 mV apart about a point 45 mV below the loop bench's preset, and fits a quadratic through their frequencies. The behavioural oscillator follows that curve, so the loop locks where the transistor oscillator gives 6.4 GHz, with the gain it has there. The oscillator run also gives the tank common mode, at which the filter's varactor load (the oscillator core with its tail off) has its tank held.
+
+The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. The closed loop starts within about 10 ps of its settled offset and runs 160 reference cycles. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop for 100 cycles around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
+
+| Figure | Meaning |
+|---|---|
+| spur_dbc | reference sideband at 6.4 GHz, 20 log10(abs(Kvco) A1 / 2 fref), with A1 the fref component of vtune over the last 20 whole reference cycles |
+| static_phase_error_ps | magnitude of the mean feedback-minus-reference error over the last 20 reference cycles |
+| offset_ps, offset_drift_ps | that mean with its sign, and its drift as in the loop bench |
+| kvco_mhz_per_v, lock_vtune_v, tank_common_v | the oscillator's gain and lock point from the transistor run, and its tank common mode |
+| zero_charge_skew_ps | with `--open-loop`, the skew at which the pump's net charge a cycle is zero |
+
+| Pump bench figure | typical | slow | fast |
+|---|---|---|---|
+| lock_vtune_v | 0.611 | 0.621 | 0.593 |
+| kvco_mhz_per_v | -234 | -224 | -246 |
+| spur_dbc | -84.4 | -85.3 | -84.5 |
+| ripple at fref on vtune (uV) | 103 | 97 | 96 |
+| offset_ps, nominal | -5.0 | -9.9 | -0.5 |
+| offset_ps over ten mismatch samples | -29.1 to +0.4 | -22.3 to +8.0 | -12.3 to +5.0 |
+| sigma of the offset over the samples (ps) | 7.9 | 11.6 | 4.7 |
+| time steps, nominal and a sample | 23,226 and about 13,400 | 21,869 and about 12,600 | 23,807 and about 13,800 |
+
+The open loop (`--open-loop`) reads an offset 1 ps more negative than the closed loop at typical and 6 ps more negative at slow (doc/notes/pfd-static-offset.md). The same typical run on ngspice's default solver gave the same figures (offset -5.00442 against -5.00441 ps, spur -84.3947 dBc on both). The worst sample at typical, 29.1 ps, leaves little room under the row. The random current mismatch of the pump (2 % at 3 sigma) over the 186 ps overlap is worth only about 4 ps, so most of the spread must come from elsewhere, most likely timing mismatch in the pfd and the pump's switches.
 
 ## CPU time
 
-The settling run is the longest run of the project. The figures below are ngspice's own transient analysis times, one ngspice thread a run, with the corners running side by side.
+The settling run is the longest run of the project. The figures below are ngspice's own transient analysis times from the ngspice 45 on PATH (/usr/local/bin, with KLU), one thread a run, with other runs sharing the machine.
 
-| Run | Time steps | ngspice | CPU (s) | ms a step |
+| Run | Time steps | Solver | Transient analysis (s) | ms a step |
 |---|---|---|---|---|
-| settling run at typical, 230 ns after release (signoff run in a clean clone) | 84,234 | session build | 880 | 10.4 |
-| settling run at slow, the same run | 84,240 | session build | 772 | 9.2 |
-| settling run at fast, the same run | 84,234 | session build | 730 | 8.7 |
-| one 30 ns free run at typical (`python3 -m fabclk.loop`) | 9,682 | session build | 89 | 9.2 |
-| the same free run | 9,682 | stock build, as in CI | 406 | 42 |
-| settling run at typical, 230 ns after release (`FARM_NGSPICE=0 python3 -m fabclk.loop --corner typical`), free run included in the total | 84,234 | stock build, as in CI | 3,262 (3,653 in all) | 38.7 |
-| settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
+| one 30 ns free run at typical, first filter | 9,682 | default | 194.8 | 20.1 |
+| the same free run | 9,682 | KLU | 107.2 | 11.1 |
+| settling run at typical, 300 ns after release, first filter | 106,802 | KLU | 1,197 (1,308 with its free run) | 11.2 |
+| settling run at typical, 300 ns after release | 106,802 | KLU | 1,309 (1,441 in all) | 12.3 |
+| settling run at slow, the same run | 106,808 | KLU | 1,084 (1,194 in all) | 10.2 |
+| settling run at fast, the same run, two free runs | 106,802 | KLU | 1,256 (1,482 in all) | 11.8 |
+| settling run at typical, default solver | 106,802 | default | 2,830 (3,082 in all) | 26.5 |
+| pump bench, nominal (oscillator, closed loop of 160 cycles) | 21,869-23,807 | KLU | 74-84 | 3.4 |
+| pump bench, one mismatch sample (closed loop of 100 cycles) | 12,279-14,111 | KLU | 40-47 | 3.3 |
+| the typical pump bench on the default solver | 23,226 | default | 76.8 (74.9 on KLU) | 3.3 |
 
-The IP holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count.
+The whole deck holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count. The whole deck's operating point on the default solver, which the KLU runs take as their starting guess, adds about 35 s a corner.
 
-On the stock ngspice that CI runs, one corner's settling run takes more than 30 minutes: 3,653 s (61 minutes) at typical, with the same phase_error_ps of 5.0 ps as the session build. The three corners run side by side, so CI spends a little over an hour in the sign-off, against the 30 minutes it aims at. The sign-off's own wall time in a clean clone was 1,067 s with the session build; .ci/run prints its wall time on every run.
+KLU leaves the settling run's figures unchanged at typical (phase_error_ps 27.1445 against 27.1428, error_mean_ps -25.0484 against -25.0472, drift_ps +1.545 against +1.544, vtune over the last cycle 0.66227 V on both) and halves its cost. With KLU a corner's settling run takes 20 to 25 minutes of CPU, so the three corners fit CI's 30 minutes when they run side by side. The pump bench's 33 runs (three nominal, 30 samples) took 1,553 s of transient analysis, 26 CPU-minutes.
 
 ## Design records
 

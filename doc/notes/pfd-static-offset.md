@@ -4,10 +4,11 @@ The plan gives the pfd and the pump 5 ps of static offset together. The pump ben
 
 | Corner | closed loop (ps) | open-loop zero-charge skew (ps) |
 |---|---|---|
-| typical | -5.1 | -6.2 |
-| slow | -8.0 | -14.4 |
+| typical | -5.0 | -6.2 |
+| slow | -9.9 | -14.4 |
+| fast | -0.5 | +1.9 |
 
-The feedback edge settles early at both corners, so the offset misses the 5 ps budget at slow. The open-loop figure is 1 ps more negative than the closed loop at typical and 6 ps at slow. Mismatch samples use it because it costs a third of the closed loop, and it errs towards a larger offset.
+The feedback edge settles early, and the offset misses the 5 ps budget at slow. The open-loop figure is 1 ps more negative than the closed loop at typical and 4 to 6 ps more negative at slow. The two runs differ in vctrl, which carries the pump's own steps on C2 in the closed loop and is held by a source in the open loop. The cause of the gap was not isolated further. Over ten mismatch samples at slow the open loop read 8.8 to 34.4 ps, one sample past the 30 ps row, so the samples now run a closed loop of 100 cycles instead. With it the ten samples gave -29.1 to +0.4 ps at typical, -22.3 to +8.0 ps at slow and -12.3 to +5.0 ps at fast, every one inside the 30 ps row. The pump's random current mismatch accounts for only about 4 ps of that spread at 3 sigma.
 
 ## What was found
 
@@ -32,4 +33,4 @@ Each attempt was judged on the open-loop zero-charge skew at typical and slow.
 
 The overlap stays at 186 ps at typical, 258 ps at slow and 134 ps at fast (pfd_tb), against about 150 ps at slow in the plan. The stronger reset shortened it to 235 ps at slow with the same dead-zone gain (1.04 over the sweep, 1.10 near zero). It was not kept, since the offset did not move and 23 ps is far from the aim. With 3 % of pump mismatch over 258 ps, random offset adds up to 8 ps, which row static_phase_error holds under mismatch.
 
-The figures come from `python3 -m fabclk.pump --corner C`, its open-loop part with the variant blocks swapped into the netlist, and `python3 -m fabclk.run benches/blocks/pfd_tb.sp --corner C`. Every figure is schematic.
+The figures come from `signoff sim signoff/pll.toml pump --corner C -j 1`, from `python3 -m fabclk.pump --open-loop --corner C` with the variant blocks swapped into the netlist, and `python3 -m fabclk.run benches/blocks/pfd_tb.sp --corner C`. Every figure is schematic.
