@@ -17,7 +17,8 @@ RTL = $(RTL_PACKAGE) $(RTL_MODULES)
 COSIM_DIR ?= build/cosim
 LOGIC_DIR ?= build/logic
 
-.PHONY: build test tables loop tuning trim-spread bands core crossings crossings-vco signoff signoff-loop clean
+.PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
+.PHONY: signoff signoff-loop signoff-lockstep clean
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness
@@ -30,6 +31,12 @@ tables:
 
 loop:
 	$(PYTHON) -m fabclk.loop --corner $(CORNER)
+
+lockstep:
+	$(PYTHON) -m fabclk.lockstep --corner $(CORNER)
+
+supply-ring:
+	$(PYTHON) -m scripts.supply_ring --corner $(CORNER)
 
 tuning:
 	$(PYTHON) -m scripts.tuning_curves $(CORNER)
@@ -93,6 +100,9 @@ reset-test:
 
 trim:
 	$(PYTHON) -m fabclk.trim --corner $(CORNER)
+
+signoff-lockstep:
+	signoff sim signoff/pll.toml lockstep --corner $(CORNER)
 
 clean:
 	rm -rf build

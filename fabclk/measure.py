@@ -150,3 +150,99 @@ def read_raw(path):
     if not plots:
         raise WaveformError(f"{path}: no plots")
     return plots
+def _edge_vector(edges, least=2):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise WaveformError(f"{edges.size} edges, fewer than the {least} needed")
+    if not np.all(np.isfinite(edges)):
+        raise WaveformError("non-finite edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("edge times do not increase")
+    return edges
+
+
+def clock_deviation(edges):
+    """Edge times less an ideal clock of the same mean period, started at the first edge."""
+    edges = _edge_vector(edges, 3)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return edges - edges[0] - period * np.arange(edges.size)
+
+
+def peak_to_peak_jitter(edges):
+    """Peak-to-peak deviation of the edges from an ideal clock of their mean period."""
+    return float(np.ptp(clock_deviation(edges)))
+
+
+def count_failures(reference, feedback, fast, period, ratio):
+    """Cycles that count wrongly: a reference cycle without exactly one feedback edge,
+    or a feedback period without exactly RATIO edges of the FAST clock.
+
+    Each reference cycle runs from half a period before its edge to half a period
+    before the next, so that a feedback edge on either side of it is counted once.
+    """
+    reference = _edge_vector(reference, 2)
+    feedback = np.asarray(feedback, dtype=float)
+    fast = np.asarray(fast, dtype=float)
+    if not (np.all(np.isfinite(feedback)) and np.all(np.isfinite(fast))):
+        raise WaveformError("non-finite edge times")
+    failures = 0
+    for start, stop in zip(reference[:-1] - period / 2, reference[1:] - period / 2):
+        if np.count_nonzero((feedback >= start) & (feedback < stop)) != 1:
+            failures += 1
+    inside = feedback[(feedback >= reference[0] - period / 2) & (feedback < reference[-1] - period / 2)]
+    for start, stop in zip(inside[:-1], inside[1:]):
+        if np.count_nonzero((fast >= start) & (fast < stop)) != ratio:
+            failures += 1
+    return failures
+
+
+def zero_charge_phase(phase_a, charge_a, phase_b, charge_b):
+    """Phase error at which the pump's net charge vanishes, by a straight line through two runs."""
+    values = np.array([phase_a, charge_a, phase_b, charge_b], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("non-finite phase or charge")
+    if phase_a == phase_b or np.sign(charge_a) == np.sign(charge_b):
+        raise WaveformError("the two runs do not bracket zero charge")
+    return float(phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a))
+
+
+def correction_failures(late_errors, late_charge, early_errors, early_charge):
+    """Wrong-sign results of two runs started with the feedback edge late and early.
+
+    The varactor gain is negative, so a late feedback edge must take charge off the
+    filter and an early one must add it; and the gap between the two runs' phase
+    errors must shrink from their first to their last reference edge.
+    """
+    late_errors = np.asarray(late_errors, dtype=float)
+    early_errors = np.asarray(early_errors, dtype=float)
+    if late_errors.size < 2 or late_errors.size != early_errors.size:
+        raise WaveformError("the two runs need the same number of phase errors, two or more")
+    values = np.concatenate([late_errors, early_errors, [late_charge, early_charge]])
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("non-finite phase error or charge")
+    if late_errors[0] <= early_errors[0]:
+        raise WaveformError("the late run does not start behind the early run")
+    gap = late_errors - early_errors
+    return int(late_charge >= 0) + int(early_charge <= 0) + int(gap[-1] >= gap[0])
+
+
+def cycle_means(time, signal, edges):
+    """Mean of SIGNAL over each interval between consecutive EDGES, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = _edge_vector(edges, 2)
+    if time.shape != signal.shape or time.size < 2:
+        raise WaveformError("time and signal must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise WaveformError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveformError("edges lie outside the signal")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(grid, time, signal)
+        means.append(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    return np.array(means)

@@ -1,30 +1,46 @@
 outbuf testbench, fabric loads
 .include sg13g2_stdcell.spice
 .include blocks/outbuf.sp
+.include blocks/decoupling.sp
 
 .param fin=3.2g supply_step=0
 
-* supplies
+* quiet domain through its supply and ground leads, with the pll level's decoupling
+* and that of the quiet neighbours (oscillator core, bias and cml divider)
 vsupply supply 0 {vdd + supply_step}
-vmeter supply meter 0
-rsupply meter supply_r 0.3
-lsupply supply_r vdd_dut 0.5n
-vdrive drive 0 {vdd}
-rdrive drive drive_r 0.3
-ldrive drive_r vdd_drive 0.5n
+rsupply supply supply_r 0.3
+lsupply supply_r vdd_quiet 0.5n
+rground 0 ground_r 0.3
+lground ground_r vss_quiet 0.5n
+xdquiet1 vdd_quiet vss_quiet decoupling
+xdquiet2 vdd_quiet vss_quiet decoupling
+xdcore1 vdd_quiet vss_quiet cap_cmim w=30u l=30u
+xdcore2 vdd_quiet vss_quiet cap_cmim w=30u l=30u
+xdcore3 vdd_quiet vss_quiet cap_cmim w=30u l=30u
+xdbias vdd_quiet vss_quiet cap_cmim w=20u l=20u
+xddiv vdd_quiet vss_quiet cap_cmim w=25u l=25u
+vmeter vdd_quiet vdd_dut 0
 
-* 3.2 ghz cmos clock through 50 ohm and a kit inverter
+* fabric loads on their own supply
+vloads loads 0 {vdd}
+rloads loads loads_r 0.3
+lloads loads_r vdd_loads 0.5n
+rloads_ground 0 loads_ground_r 0.3
+lloads_ground loads_ground_r vss_loads 0.5n
+
+* 3.2 ghz cmos clock through 50 ohm and a kit inverter, which stands for the
+* converter's output stage on the same domain
 vclock source 0 pulse(0 {vdd} 0 25p 25p {0.5 / fin - 25p} {1 / fin})
 rclock source clock_in 50
-xdrive in clock_in vdd_drive 0 sg13g2_inv_4
-xwin in 0 cparasitic c=10f
+xdrive in clock_in vdd_quiet vss_quiet sg13g2_inv_4
+xwin in vss_quiet cparasitic c=10f
 
 * device under test and the fabric loads
-xdut vdd_dut 0 in clk3g2 clk1g6 outbuf
-xw3g2 clk3g2 0 cparasitic c=50f
-xload3g2 fabric3g2 clk3g2 vdd_drive 0 sg13g2_buf_8
-xw1g6 clk1g6 0 cparasitic c=50f
-xload1g6 fabric1g6 clk1g6 vdd_drive 0 sg13g2_buf_8
+xdut vdd_dut vss_quiet in clk3g2 clk1g6 outbuf
+xw3g2 clk3g2 vss_loads cparasitic c=50f
+xload3g2 fabric3g2 clk3g2 vdd_loads vss_loads sg13g2_buf_8
+xw1g6 clk1g6 vss_loads cparasitic c=50f
+xload1g6 fabric1g6 clk1g6 vdd_loads vss_loads sg13g2_buf_8
 
 .control
 set num_threads=1

@@ -1,29 +1,50 @@
 tspc_div2 testbench, frequency sweep
 .include sg13g2_stdcell.spice
 .include blocks/tspc_div2.sp
+.include blocks/decoupling.sp
 
 .param fin=3.2g
 
-* supplies
+* switching domain through its supply and ground leads, with the pll level's decoupling
+* and that of the switching neighbours (pfd, pump, reference buffer, comparators)
 vsupply supply 0 {vdd}
-vmeter supply meter 0
-rsupply meter supply_r 0.3
-lsupply supply_r vdd_dut 0.5n
-vdrive supply drive_r 0
-ldrive drive_r vdd_drive 0.5n
-xcdecap vdd_dut 0 cap_cmim w=20u l=20u
+rsupply supply supply_r 0.3
+lsupply supply_r vdd 0.5n
+rground 0 ground_r 0.3
+lground ground_r vss 0.5n
+xdswitch1 vdd vss decoupling
+xdswitch2 vdd vss decoupling
+xdpfd vdd dpfd cap_cmim w=30u l=30u
+xrpfd dpfd vss vss rppd w=20u l=1.5u
+xdcp vdd dcp cap_cmim w=50u l=50u
+xrcp dcp vss vss rppd w=20u l=0.5u
+xdref vdd vss cap_cmim w=10u l=10u
+xdcmp1 vdd vss cap_cmim w=12u l=12u
+xdcmp2 vdd vss cap_cmim w=12u l=12u
+xdcmp3 vdd vss cap_cmim w=12u l=12u
+xddiv16 vdd vss cap_cmim w=20u l=20u
+vmeter vdd vdd_dut 0
 
-* clock through 50 ohm and a kit inverter
+* the clock comes from the quiet domain, through its own leads
+vquiet quiet 0 {vdd}
+rquiet quiet quiet_r 0.3
+lquiet quiet_r vdd_quiet 0.5n
+rquiet_ground 0 quiet_ground_r 0.3
+lquiet_ground quiet_ground_r vss_quiet 0.5n
+xdquiet1 vdd_quiet vss_quiet decoupling
+xdquiet2 vdd_quiet vss_quiet decoupling
+
+* clock through 50 ohm and a kit inverter on the quiet domain, as from the converter
 vclock source 0 pulse(0 {vdd} 0 20p 20p {0.5 / fin - 20p} {1 / fin})
 rclock source clock_in 50
-xdrive clk clock_in vdd_drive 0 sg13g2_inv_4
-xwclk clk 0 cparasitic c=5f
+xdrive clk clock_in vdd_quiet vss_quiet sg13g2_inv_4
+xwclk clk vss_quiet cparasitic c=5f
 
 * device under test, loaded by the next stage
-xdut vdd_dut 0 clk out outb tspc_div2
-xwout out 0 cparasitic c=5f
-xwoutb outb 0 cparasitic c=2f
-xnext vdd_dut 0 out next_out next_outb tspc_div2
+xdut vdd_dut vss clk out outb tspc_div2
+xwout out vss cparasitic c=5f
+xwoutb outb vss cparasitic c=2f
+xnext vdd vss out next_out next_outb tspc_div2
 
 .control
 set num_threads=1
@@ -59,7 +80,7 @@ foreach f $fins
   echo "sweep fin $f ratio $&ratio high $&top low $&bottom ok $&ok"
   if $f eq 3.2e9
     let idd = mean(i(vmeter)) * 1e3
-    let power = mean(i(vmeter) * v(supply)) * 1e3
+    let power = mean(i(vmeter)) * v(supply)[0] * 1e3
     let duty = mean(high) * 100
     echo "duty_3g2_pct = $&duty"
     echo "ratio_3g2 = $&ratio"

@@ -1,0 +1,251 @@
+"""Whole-deck netlist of the pll level, shared by the loop and lockstep benches."""
+import os
+import re
+from pathlib import Path
+
+from fabclk import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_PERIOD = 5e-9
+DIVIDE = 32
+LEAF_CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "comparator", "refbuf", "pfd",
+              "lock_sense", "cp", "lpf", "div_cml2", "cml2cmos", "tspc_div2", "outbuf", "decoupling"]
+LEVELS = ["vco", "div16", "pll"]
+
+# package lead of every supply and ground pin
+LEAD_OHMS = 0.3
+LEAD_HENRIES = 0.5e-9
+
+# supply pins of the pll level, then the pins of the fabric and logic loads outside it
+SUPPLIES = ["vdd", "vdd_quiet"]
+GROUNDS = ["vss", "vss_quiet"]
+LOAD_SUPPLY = "vdd_loads"
+LOAD_GROUND = "vss_loads"
+
+PLL_PORTS = ["vdd", "vss", "ref_in", "clk3g2", "clk1g6", "vpreset",
+             "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0",
+             "en", "hold", "pump_en", "phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m",
+             "clk_logic", "vdd_quiet", "vss_quiet"]
+LOGIC_INPUTS = ["phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m", "clk_logic"]
+
+
+class Setup:
+    def __init__(self, corner, folder, header_path, netlist_path, vdd, includes):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.header_path = header_path
+        self.netlist_path = netlist_path
+        self.vdd = vdd
+        self.includes = includes
+        self.hints = []
+        self.klu = True
+        self.cpu_seconds = 0.0
+        self.steps = 0
+
+
+def transistor_setup(corner, folder):
+    """Header and every leaf cell as transistors, for a run outside signoff."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "blocks" / f"{cell}.sp").read_text() + "\n" for cell in LEAF_CELLS))
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    includes = [str(ROOT / "blocks" / f"{level}.sp") for level in LEVELS]
+    return Setup(corner, folder, header, netlist, spice.CORNER_CONDITIONS[corner][0], includes)
+
+
+def signoff_setup():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    includes = [str(ROOT / "blocks" / f"{level}.sp") for level in LEVELS]
+    return Setup(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
+                 os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), includes)
+
+
+def bias_hints(setup):
+    """Operating point of the bias alone, as .nodeset lines for the whole deck.
+
+    The whole deck's operating point can stall on the bandgap at the slow corner,
+    so the bias's own solution is handed to it as a starting guess.
+    """
+    deck_text = "\n".join([
+        "bias operating point",
+        f".include {setup.header_path}",
+        f".include {setup.netlist_path}",
+        f".include {spice.STDCELLS}",
+        f"vsupply vdd 0 {setup.vdd}",
+        "xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias",
+        "xvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=50u l=0.26u",
+        "xcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8",
+        "xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u",
+        *[f"xcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)],
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = spice.run(deck_text, setup.folder, "bias_op")
+    hints = []
+    for line in text.splitlines():
+        found = re.match(r"\s*(?:v\()?xbias\.([\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            hints.append(f"v(xpll.xbias.{found.group(1)})={float(found.group(2)):.5f}")
+    if not hints:
+        raise measure.WaveformError("the bias operating point printed no internal node")
+    return hints
+
+
+def operating_point_hints(setup, vpreset, band, trim):
+    """The pll level's own nodes at the whole deck's operating point, as .nodeset lines.
+
+    The transient operating point, with the tank's .ic, often needs gmin or source
+    stepping and then fails with KLU, while the plain operating point converges, so
+    the plain one is solved first and handed over as a starting guess. Nodes inside
+    the blocks are left out, because KLU refuses a .nodeset on some of them.
+    """
+    text = spice.run(deck(setup, vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[],
+                          band=band, trim=trim, title="pll operating point", analysis="op"),
+                     setup.folder, "operating_point")
+    hints = []
+    for line in text.splitlines():
+        found = re.match(r"\s*(?:v\()?([a-z_][\w.]*)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found and re.fullmatch(r"(xpll\.)?\w+", found.group(1)):
+            hints.append(f"v({found.group(1)})={float(found.group(2)):.5f}")
+    if len(hints) < 50:
+        raise measure.WaveformError(f"the whole deck's operating point printed {len(hints)} nodes")
+    return hints
+
+
+def supply_lines(vdd):
+    lines = []
+    for net in SUPPLIES + [LOAD_SUPPLY]:
+        lines += [f"v{net} {net}_pin 0 {vdd}",
+                  f"r{net} {net}_pin {net}_lead {LEAD_OHMS}",
+                  f"l{net} {net}_lead {net} {LEAD_HENRIES:g}"]
+    for net in GROUNDS + [LOAD_GROUND]:
+        lines += [f"r{net} 0 {net}_lead {LEAD_OHMS}",
+                  f"l{net} {net}_lead {net} {LEAD_HENRIES:g}"]
+    return lines
+
+
+def code_sources(name, width, code, vdd):
+    lines = []
+    for bit in reversed(range(width)):
+        level = vdd if (code >> bit) & 1 else 0
+        lines.append(f"v{name}{bit} {name}{bit}_src 0 {level}")
+        lines.append(f"r{name}{bit} {name}{bit}_src {name}{bit} 100")
+    return lines
+
+
+def logic_lines(vdd, band, trim, release, ramp=50e-12):
+    """What the logic drives and loads: sources through 100 ohm now, d_cosim later."""
+    return [
+        *code_sources("band", 4, band, vdd),
+        *code_sources("trim", 5, trim, vdd),
+        f"ven en_src 0 {vdd}",
+        "ren en_src en 100",
+        f"vhold hold_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + ramp:.6e} 0)",
+        "rhold hold_src hold 100",
+        f"vpump pump_src 0 pwl(0 0 {release:.6e} 0 {release + ramp:.6e} {vdd})",
+        "rpump pump_src pump_en 100",
+        *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
+          for index, net in enumerate(LOGIC_INPUTS)],
+    ]
+
+
+def vector(probe):
+    """An ngspice vector for a probe: a node name, or a current such as i(vvdd)."""
+    return probe if "(" in probe else f"v({probe})"
+
+
+def probe_name(probe):
+    """Column name of a probe: the node's last name, or i_SOURCE for a current."""
+    if probe.startswith("i("):
+        return "i_" + probe[2:-1]
+    return probe.split(".")[-1]
+
+
+def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
+         steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran"):
+    vdd = setup.vdd
+    step = REFERENCE_PERIOD / DIVIDE / steps_per_cycle
+    lines = [
+        title,
+        f".include {setup.header_path}",
+        f".include {setup.netlist_path}",
+        *[f".include {path}" for path in setup.includes],
+        f".include {spice.STDCELLS}",
+        "",
+        "* supplies and grounds through the package",
+        *supply_lines(vdd),
+        "",
+        "* reference through its source impedance",
+        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e})",
+        "rref ref_src ref_in 50",
+        f"vpreset preset_src 0 {vpreset:.6f}",
+        "rpreset preset_src vpreset 1k",
+        "",
+        "* logic",
+        *logic_lines(vdd, band, trim, release),
+        "",
+        "xpll " + " ".join(PLL_PORTS[:15]),
+        "+ " + " ".join(PLL_PORTS[15:]) + " pll",
+        "",
+        "* fabric loads",
+        f"xfabric3 fabric3 clk3g2 {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_8",
+        f"xfabric1 fabric1 clk1g6 {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_8",
+        f"xwire3 clk3g2 {LOAD_GROUND} cparasitic c=50f",
+        f"xwire1 clk1g6 {LOAD_GROUND} cparasitic c=50f",
+        "",
+        "* the hold switch sets the filter to vpreset at the operating point, and an .ic on the",
+        "* filter as well made the operating point fail with klu",
+        ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45",
+        *[f".nodeset {hint}" for hint in setup.hints],
+        *([".options klu"] if klu else []),
+        ".control",
+        "set num_threads=1",
+        *(["save " + " ".join(vector(probe) for probe in probes),
+           f"tran 1p {stop:.6e} 0 {step:.6e}",
+           "wrdata waves.txt " + " ".join(vector(probe) for probe in probes),
+           "rusage all"] if analysis == "tran" else ["op", "print all"]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def usage(text, name):
+    """Transient time points and CPU seconds that ngspice printed."""
+    figures = {}
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
+        found = re.search(pattern, text)
+        if not found:
+            raise measure.WaveformError(f"{name}: ngspice printed no '{pattern}'")
+        figures[key] = float(found.group(1))
+    return figures
+
+
+def simulate(setup, name, probes, **kwargs):
+    """Run one whole deck; return its time axis, the probed waves by name, and its usage.
+
+    KLU's transient operating point fails now and then on the bandgap although the
+    default solver converges, and both give the same waveforms, so a deck whose
+    operating point fails with KLU is run once more without it.
+    """
+    try:
+        text = spice.run(deck(setup, probes=probes, **kwargs), setup.folder, name)
+    except spice.SimulationError as error:
+        if not kwargs.get("klu", True) or "Transient op failed" not in str(error):
+            raise
+        text = spice.run(deck(setup, probes=probes, **dict(kwargs, klu=False)), setup.folder, name)
+    path = setup.folder / f"{name}.txt"
+    (setup.folder / "waves.txt").replace(path)
+    names = [probe_name(probe) for probe in probes]
+    time, waves = measure.load_columns(path, names)
+    cost = usage(text, name)
+    setup.cpu_seconds += cost["seconds"]
+    setup.steps += int(cost["points"])
+    return time, waves, cost

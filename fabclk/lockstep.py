@@ -1,0 +1,276 @@
+"""Lockstep bench: python3 -m fabclk.lockstep [--corner C] [--out DIR]."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fabclk import deck, measure, spice
+from fabclk.loop import PRESETS
+from fabclk.loop import STEPS_PER_CYCLE as STEPS_PER_CYCLE_OF_PRESETS
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = deck.REFERENCE_PERIOD
+TARGET = deck.DIVIDE / PERIOD
+OUTPUT_PERIOD = PERIOD / 8
+
+# run plan
+# the bank and the tank's operating point settle to a few ppm only after about 20 ns
+HOLD = 30e-9
+CYCLES = 10
+MEASURED_CYCLES = 5
+JITTER_STEPS = 200
+OFFSET_STEPS = 50
+OFFSET_CYCLES = 3
+OFFSET = 20e-12
+PRESET_RUNS = 3
+PRESET_TOLERANCE_PPM = 10
+PLACEMENT_TOLERANCE = 0.25e-12
+PLACEMENT_RUNS = 2
+
+# start-state bounds
+START_PHASE_LIMIT = 0.5e-12
+START_SLOPE_LIMIT_PPM = 20
+
+# nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node
+FILTER_CHARGE_WEIGHTS = {"zero": 24e-12, "vctrl": 1e-12, "vtune": 0.4e-12}
+
+PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "clk1g6", "xpll.vctrl", "xpll.vtune",
+          "xpll.xlpf.zero", "phase_ok", "vdd", "vss", "vdd_quiet", "vss_quiet", "i(vvdd)", "i(vvdd_quiet)"]
+FREE_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn"]
+
+
+class Run:
+    """Edges and waves of one whole-deck run."""
+
+    def __init__(self, setup, time, waves):
+        self.time = time
+        self.waves = waves
+        level = setup.vdd / 2
+        self.reference = measure.rising_edges(time, waves["ref"], level)
+        self.feedback = measure.rising_edges(time, waves["fb"], level)
+        self.tank = measure.rising_edges(time, waves["tankp"] - waves["tankn"], 0.0)
+        if "clk1g6" in waves:
+            self.output = measure.rising_edges(time, waves["clk1g6"], level)
+
+    def tank_frequency(self, start, stop):
+        edges = self.tank[(self.tank >= start) & (self.tank <= stop)]
+        return measure.frequency(edges)
+
+    def filter_charge(self, at):
+        """Charge on the filter at AT, averaged over one clk1g6 period and taken from the quiet ground.
+
+        The quiet ground bounces by tens of millivolts at harmonics of 1.6 GHz, which the
+        average removes.
+        """
+        charge = sum(weight * (self.waves[node] - self.waves["vss_quiet"])
+                     for node, weight in FILTER_CHARGE_WEIGHTS.items())
+        return float(measure.cycle_means(self.time, charge, [at - OUTPUT_PERIOD / 2, at + OUTPUT_PERIOD / 2])[0])
+
+
+def free_run(setup, name, vpreset, steps, ref_delay=1e-9):
+    """A run with the hold closed and the pump off, a little over one reference period past HOLD.
+
+    Its first feedback edge after HOLD is the first closed-loop edge of a run released
+    half a period before it, since both runs are the same circuit until the release.
+    """
+    stop = HOLD + PERIOD + 0.2e-9
+    time, waves, _ = deck.simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
+                                   release=2 * stop, stop=stop, band=PRESETS[setup.corner]["band"],
+                                   trim=PRESETS[setup.corner]["trim"], steps_per_cycle=steps,
+                                   title="pll lockstep free run")
+    run = Run(setup, time, waves)
+    # two reference periods, one period of the logic clock's ripple
+    frequency = run.tank_frequency(HOLD - 2 * PERIOD, HOLD)
+    after = run.feedback[run.feedback > HOLD]
+    if after.size == 0 or run.reference.size == 0:
+        raise measure.WaveformError(f"{name}: no feedback or reference edge after the hold")
+    feedback = float(after[0])
+    nearest = run.reference[np.argmin(np.abs(run.reference - feedback))]
+    placed = float(np.mod(feedback - nearest + PERIOD / 2, PERIOD) - PERIOD / 2)
+    return dict(vpreset=vpreset, frequency=frequency, error_ppm=(frequency / TARGET - 1) * 1e6,
+                feedback=feedback, release=feedback - PERIOD / 2,
+                reference_path=float(np.mod(nearest - ref_delay, PERIOD)), ref_delay=ref_delay, placed=placed)
+
+
+def warping(steps):
+    """Relative frequency error of trap integration at STEPS a cycle of a resonator."""
+    half_step = np.pi / steps
+    return np.arctan(half_step) / half_step - 1
+
+
+def first_guess(corner, steps):
+    """The loop's preset, solved at its own step, moved for the frequency warping at STEPS."""
+    preset = PRESETS[corner]
+    shift = (warping(steps) - warping(STEPS_PER_CYCLE_OF_PRESETS)) * TARGET
+    return preset["vtune"] - shift / (preset["kvco_mhz_per_v"] * 1e6)
+
+
+def solve_preset(setup, phase, path_slope):
+    """Free runs at the jitter step until vpreset gives 6.4 GHz within the tolerance
+    and the reference reaches the pfd within the tolerance of PHASE before the feedback edge.
+
+    The reference path's delay moves by PATH_SLOPE for each picosecond that the edge
+    comes closer to the switching around the feedback edge, so the reference is moved
+    by that much less than it missed by; two runs at one vpreset give the slope itself.
+    """
+    preset = PRESETS[setup.corner]
+    vpreset = first_guess(setup.corner, JITTER_STEPS)
+    ref_delay = 1e-9
+    runs = []
+    for attempt in range(PRESET_RUNS + PLACEMENT_RUNS):
+        runs.append(free_run(setup, f"free_{attempt}", vpreset, JITTER_STEPS, ref_delay))
+        last = runs[-1]
+        miss = last["placed"] - phase
+        tuned = abs(last["error_ppm"]) <= PRESET_TOLERANCE_PPM
+        if tuned and abs(miss) <= PLACEMENT_TOLERANCE:
+            break
+        settings = sorted({run["vpreset"] for run in runs})
+        if not tuned and len(settings) < PRESET_RUNS:
+            earlier = [run for run in runs if run["vpreset"] != vpreset]
+            if earlier:
+                gain = (last["frequency"] - earlier[-1]["frequency"]) / (vpreset - earlier[-1]["vpreset"])
+            else:
+                gain = preset["kvco_mhz_per_v"] * 1e6
+            vpreset = float(np.clip(vpreset + (TARGET - last["frequency"]) / gain, 0.2, 1.0))
+            ref_delay = reference_delay(last, phase)
+            continue
+        same = [run for run in runs if run["vpreset"] == vpreset]
+        if len(same) >= 2:
+            moved = np.mod(same[-1]["ref_delay"] - same[-2]["ref_delay"] + PERIOD / 2, PERIOD) - PERIOD / 2
+            change = same[-1]["placed"] - same[-2]["placed"]
+            step = -miss * moved / change if change != 0 else miss * (1 + path_slope)
+        else:
+            step = miss * (1 + path_slope)
+        ref_delay = float(np.mod(last["ref_delay"] + step, PERIOD))
+    return runs[-1], len(runs)
+
+
+def reference_delay(free, phase):
+    """Source delay that puts the first closed-loop reference edge PHASE before the feedback edge."""
+    return float(np.mod(free["feedback"] - phase - free["reference_path"], PERIOD))
+
+
+def closed_run(setup, name, free, phase, steps, cycles, probes):
+    release = free["release"]
+    stop = release + cycles * PERIOD
+    time, waves, cost = deck.simulate(setup, name, probes, vpreset=free["vpreset"],
+                                      ref_delay=reference_delay(free, phase), release=release, stop=stop,
+                                      band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
+                                      steps_per_cycle=steps, title="pll lockstep")
+    run = Run(setup, time, waves)
+    run.closed = run.reference[run.reference > release]
+    if run.closed.size < cycles:
+        raise measure.WaveformError(f"{name}: {run.closed.size} reference edges after release")
+    run.errors = measure.phase_errors(run.closed, run.feedback, PERIOD)
+    run.cost = cost
+    return run
+
+
+def offset_runs(setup, free, phase):
+    """Runs started late and early by OFFSET; the zero-charge phase and the sign checks."""
+    runs = {}
+    for name, sign in (("late", 1), ("early", -1)):
+        run = closed_run(setup, f"offset_{name}", free, phase + sign * OFFSET, OFFSET_STEPS, OFFSET_CYCLES,
+                         ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl", "xpll.vtune",
+                          "xpll.xlpf.zero", "vss_quiet"])
+        # net charge over the first two closed-loop cycles, so that one comparator strobe is inside
+        start, stop = run.closed[0] - PERIOD / 4, run.closed[2] - PERIOD / 4
+        run.charge = run.filter_charge(stop) - run.filter_charge(start)
+        run.mean_error = float(np.mean(run.errors[:2]))
+        runs[name] = run
+    late, early = runs["late"], runs["early"]
+    zero = measure.zero_charge_phase(late.mean_error, late.charge, early.mean_error, early.charge)
+    # how far each first edge landed from where the coarse free run's path put it
+    late_landing = phase + OFFSET - late.errors[0]
+    early_landing = phase - OFFSET - early.errors[0]
+    path_slope = float(np.clip((late_landing - early_landing) / (late.errors[0] - early.errors[0]), -0.5, 0.5))
+    failures = measure.correction_failures(late.errors, late.charge, early.errors, early.charge)
+    for run in runs.values():
+        failures += measure.count_failures(run.closed, run.feedback, run.tank, PERIOD, deck.DIVIDE)
+    return zero, path_slope, failures
+
+
+def lockstep(setup, phase_guess):
+    report = {}
+    coarse = free_run(setup, "free_coarse", first_guess(setup.corner, OFFSET_STEPS), OFFSET_STEPS)
+    static_phase, path_slope, sign_failures = offset_runs(setup, coarse, phase_guess)
+    report.update(static_phase_ps=static_phase * 1e12, coarse_error_ppm=coarse["error_ppm"],
+                  reference_path_slope=path_slope)
+
+    free, preset_runs = solve_preset(setup, static_phase, path_slope)
+    report.update(vpreset_v=free["vpreset"], preset_error_ppm=free["error_ppm"], preset_runs=preset_runs,
+                  placement_ps=(free["placed"] - static_phase) * 1e12)
+
+    run = closed_run(setup, "lockstep", free, static_phase, JITTER_STEPS, CYCLES, PROBES)
+    start_phase = run.errors[0] - static_phase
+    start_slope = (run.tank_frequency(run.closed[0], run.closed[2]) / TARGET - 1) * 1e6
+
+    start = run.time[-1] - MEASURED_CYCLES * PERIOD
+    output = run.output[run.output >= start]
+    quiet = run.waves["vdd_quiet"] - run.waves["vss_quiet"]
+    inside = run.time >= start
+    quiet_means = measure.cycle_means(run.time, quiet, output)
+    power = -np.mean((run.waves["i_vvdd"] + run.waves["i_vvdd_quiet"])[inside]) * setup.vdd
+
+    counts = measure.count_failures(run.closed, run.feedback, run.tank, PERIOD, deck.DIVIDE)
+    counts += measure.count_failures(run.closed, run.feedback, run.output, PERIOD, deck.DIVIDE // 4)
+    late_errors = np.abs(run.errors[2:] - static_phase)
+    lost = int(np.count_nonzero(late_errors > 30e-12))
+    phase_ok = np.interp(run.closed[2:], run.time, run.waves["phase_ok"])
+    lost += int(np.count_nonzero(phase_ok < setup.vdd / 2))
+
+    report.update(
+        dj_pp_ps=measure.peak_to_peak_jitter(output) * 1e12,
+        power_mw=power * 1e3,
+        lock_failures=sign_failures + counts + lost,
+        start_phase_ps=start_phase * 1e12,
+        start_slope_ppm=start_slope,
+        quiet_ripple_mv=float(np.ptp(quiet_means)) * 1e3,
+        quiet_ripple_raw_mv=float(np.ptp(quiet[inside])) * 1e3,
+        phase_error_first_ps=run.errors[0] * 1e12,
+        phase_error_last_ps=run.errors[-1] * 1e12,
+        lockstep_steps=run.cost["points"],
+        lockstep_cpu_s=run.cost["seconds"],
+        total_steps=setup.steps,
+        total_cpu_s=setup.cpu_seconds,
+    )
+    np.savetxt(setup.folder / "phase_error.txt", np.column_stack([run.closed, run.errors]),
+               header="reference edge (s), feedback minus reference (s)")
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
+    parser.add_argument("--out")
+    # first guess of the static phase, refined by the offset runs
+    parser.add_argument("--phase-guess-ps", type=float, default=-5)
+    args = parser.parse_args(argv)
+    if "SIGNOFF_DIR" in os.environ and not args.out:
+        setup = deck.signoff_setup()
+    else:
+        setup = deck.transistor_setup(args.corner, args.out or ROOT / "build" / "runs" / f"lockstep_{args.corner}")
+    try:
+        setup.hints = deck.bias_hints(setup)
+        preset = PRESETS[setup.corner]
+        try:
+            setup.hints = setup.hints + deck.operating_point_hints(setup, first_guess(setup.corner, OFFSET_STEPS),
+                                                                   preset["band"], preset["trim"])
+        except (spice.SimulationError, measure.WaveformError) as error:
+            print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
+        report = lockstep(setup, args.phase_guess_ps * 1e-12)
+    except (spice.SimulationError, measure.WaveformError) as error:
+        print(f"lockstep bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    if abs(report["start_phase_ps"]) > START_PHASE_LIMIT * 1e12 or abs(report["start_slope_ppm"]) > START_SLOPE_LIMIT_PPM:
+        print("lockstep bench failed: the start state is outside 0.5 ps and 20 ppm", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

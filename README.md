@@ -87,14 +87,42 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
 | outbuf | 3.2 GHz driver, clocked-inverter master-slave divide-by-2, drivers into sg13g2_buf_8 and 50 fF | edges 24/23 ps (3.2 GHz) and 27/26 ps (1.6 GHz); clk1g6 duty 51.7 %; 1.35 mW | benches/blocks/outbuf_tb.sp |
+| refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
+| pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
+| lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
+| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
+| div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
+| cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
+| tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.5 GHz (4.5 GHz at slow, and at fast to 8 GHz, the top of the sweep); 0.17 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
+| outbuf | 3.2 GHz driver, clocked-inverter master-slave divide-by-2, drivers into sg13g2_buf_8 and 50 fF | rise and fall 26/23 ps (3.2 GHz) and 28/28 ps (1.6 GHz), 38/36 and 46/42 ps at slow; clk1g6 duty 51.5 % (47.2 % at slow, 51.2 % at fast); 1.36 mW | benches/blocks/outbuf_tb.sp |
+| decoupling | 15 pF cap_cmim behind a 10 ohm rppd | two on each supply domain of the pll level damp its resonance with the leads | benches/blocks/clock_path_tb.sp |
 
 The levels above the leaves are blocks/vco.sp (core, bank, coil and sense), blocks/div16.sp (four TSPC stages) and blocks/pll.sp (the whole IP with its kit buffer cells, wire loads and decoupling). The pll level wires the pfd's up to the pump's dn, because the varactor's gain is negative, and it puts the window comparators on vctrl, which equals vtune at DC, so that their kickback and input capacitance stay off the varactor.
+
+### Supply domains
+
+The pll level draws on two supply domains, each with its own supply and ground pins, and every pin comes through 0.3 ohm and 0.5 nH in the whole-deck benches. The quiet domain (vdd_quiet, vss_quiet) holds the oscillator, the bias, the loop filter, the CML divider, the converter, the output buffer and the kit buffers that drive band, trim, en and hold. Once the loop is locked, all of its currents repeat with clk1g6, so its ripple moves every clk1g6 edge alike. The switching domain (vdd, vss) holds div16, the fb buffer, the tap and logic-clock flops, the reference buffer, the pfd, the lock sense, the pump, the comparators and the kit buffers of pump_en and the logic outputs. The path from the tank to clk1g6 moves by -0.65 ps/mV of its supply (benches/blocks/clock_path_tb.sp), which is why the 100 and 200 MHz switching must stay off it. Each domain carries two decoupling cells (30 pF behind about 5 ohm), which damp its resonance with the leads to an impedance peak of about 9 ohm. The logic-clock flop takes the reference through its own kit buffer, so the pfd's reference edge sees the same load on every cycle (0.1 ps between consecutive edges in benches/blocks/refbuf_tb.sp).
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdd, vss | supply | switching | supply and ground of the dividers, reference side, pump and comparators |
+| ref_in | input | switching | 200 MHz reference |
+| clk3g2, clk1g6 | output | quiet | fabric clocks, each into an sg13g2_buf_8 and 50 fF |
+| vpreset | input | quiet | voltage that the hold switch puts on the filter |
+| band3-band0, trim4-trim0, en, hold | input | quiet, through kit buffers | bank and trim codes, enable, filter hold |
+| pump_en | input | switching, through a kit buffer | pump enable |
+| phase_ok, trim_high, vtune_high, vtune_low, tap100m, clk_logic | output | switching, through kit buffers | to the logic |
+| vdd_quiet, vss_quiet | supply | quiet | supply and ground of the oscillator and the clock path |
+
+The ports keep the first loop's order, with the quiet pins added at the end.
 
 Block figures come from single runs of each testbench at typical with `python3 -m fabclk.run`; the corner figures quoted were run the same way at slow and fast. The untrimmed trim spread (doc/trim_spread.md) runs from -2.8 to +9.7 mV over the three corners and ten mismatch samples.
 
 ## Loop bench
 
 The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). Every transient runs on KLU. The bench first solves the bias alone, then the whole deck's operating point with ngspice's default solver, and hands that solution to the KLU decks as .nodeset hints (doc/notes/loop-klu-operating-point.md). It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most three more times, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Its netlist comes from fabclk/deck.py, which the lockstep bench shares, and runs with KLU, which left a 12 ns free run unchanged (tank edges within 0.002 ps, vtune within 3 uV) at 1.6 times the speed. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
 
 | Figure | Meaning |
 |---|---|
@@ -140,6 +168,39 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 
 The open loop (`--open-loop`) reads an offset 1 ps more negative than the closed loop at typical and 6 ps more negative at slow (doc/notes/pfd-static-offset.md). The same typical run on ngspice's default solver gave the same figures (offset -5.00442 against -5.00441 ps, spur -84.3947 dBc on both). The worst sample at typical, 29.1 ps, leaves little room under the row. The random current mismatch of the pump (2 % at 3 sigma) over the 186 ps overlap is worth only about 4 ps, so most of the spread must come from elsewhere, most likely timing mismatch in the pfd and the pump's switches.
 
+## Lockstep bench
+
+The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in three steps.
+
+1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) and two short runs released with the feedback edge 20 ps late and 20 ps early. Their net charge on the filter over the first two closed-loop cycles gives the static phase (the phase of zero net charge), their first edges give the slope of the reference path's delay against its spacing from the feedback edge, and their frequency before and after the release gives the move that opening the hold and enabling the pump cause.
+2. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of the frequency that becomes 6.4 GHz after that move, with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is the loop bench's preset moved for the frequency warping of trap integration between 50 and 200 steps a cycle.
+3. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
+
+| Figure | Meaning |
+|---|---|
+| dj_pp_ps | peak to peak of the clk1g6 rising edges against an ideal clock of their mean period, last five reference cycles |
+| power_mw | power from vdd and vdd_quiet over the last five reference cycles |
+| lock_failures | wrong results of the count checks (one feedback edge each reference cycle, 32 tank and 8 clk1g6 cycles each feedback period, in every run), of the sign checks (charge off the filter when the feedback edge is late, onto it when early, and a shrinking gap between the two offset runs), and lost lock (an error more than 30 ps from the static phase, or phase_ok low) |
+| start_phase_ps | first closed-loop phase error less the static phase |
+| start_slope_ppm | oscillator frequency error over the first two closed-loop cycles |
+| quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
+| quiet_ripple_raw_mv | the same without the averaging |
+
+The bench exits non-zero when a simulation fails, a waveform is missing or garbled, or the start state lies beyond 0.5 ps or 20 ppm.
+
+| Lockstep figure | typical | slow | fast |
+|---|---|---|---|
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | not run to the end |
+| power_mw (row power_analog, at most 33 mW) | 7.31 | 6.18 | |
+| lock_failures (row lock_count_sign, at most 0) | 0 | 0 | |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.020 | 0.030 | |
+| quiet_ripple_raw_mv | 6.36 | 7.00 | |
+| static phase from the offset runs (ps) | -12.4 | -5.6 | not bracketed by the runs at -25 and +15 ps |
+| start_phase_ps | -0.12 | 0.08 | |
+| start_slope_ppm | -55.9 (outside 20 ppm) | 1.5 | |
+
+The typical column comes from `signoff sim signoff/pll.toml lockstep --corner typical`, which exited non-zero on its start slope, and the slow column from `python3 -m fabclk.lockstep --corner slow`. That typical run aimed its preset at a release shift estimated from the 50-step offset runs (+42.7 ppm), which had the wrong sign, and the correction has since been removed. The bench as committed has not yet been run at typical, and at fast the offset runs did not bracket zero charge, so the fast corner has no figures. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+
 ## CPU time
 
 The settling run is the longest run of the project. The figures below are ngspice's own transient analysis times from the ngspice 45 on PATH (/usr/local/bin, with KLU), one thread a run, with other runs sharing the machine.
@@ -156,6 +217,16 @@ The settling run is the longest run of the project. The figures below are ngspic
 | pump bench, nominal (oscillator, closed loop of 160 cycles) | 21,869-23,807 | KLU | 74-84 | 3.4 |
 | pump bench, one mismatch sample (closed loop of 100 cycles) | 12,279-14,111 | KLU | 40-47 | 3.3 |
 | the typical pump bench on the default solver | 23,226 | default | 76.8 (74.9 on KLU) | 3.3 |
+| settling run at typical, 230 ns after release (signoff run in a clean clone) | 84,234 | session build | 880 | 10.4 |
+| settling run at slow, the same run | 84,240 | session build | 772 | 9.2 |
+| settling run at fast, the same run | 84,234 | session build | 730 | 8.7 |
+| one 30 ns free run at typical (`python3 -m fabclk.loop`) | 9,682 | session build | 89 | 9.2 |
+| the same free run | 9,682 | stock build, as in CI | 406 | 42 |
+| settling run at typical, 230 ns after release (`FARM_NGSPICE=0 python3 -m fabclk.loop --corner typical`), free run included in the total | 84,234 | stock build, as in CI | 3,262 (3,653 in all) | 38.7 |
+| settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
+| lockstep bench at typical, all runs (`signoff sim`, closed-loop run 105,502 steps and 1,024 s) | 327,981 | /usr/local/bin/ngspice, KLU | 3,274 | 10.0 |
+| lockstep bench at slow, all runs (`python3 -m fabclk.lockstep --corner slow`, closed-loop run 101,580 steps and 1,078 s) | 367,258 | /usr/local/bin/ngspice, KLU | 3,772 | 10.3 |
+| 22 ns free run at typical, 200 steps a cycle (`python3 -m scripts.supply_ring`) | 28,222 | /usr/local/bin/ngspice, KLU | 299 | 10.6 |
 
 The whole deck holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count. The whole deck's operating point on the default solver, which the KLU runs take as their starting guess, adds about 35 s a corner.
 
