@@ -4,7 +4,8 @@ Design review
 The architecture (Fabric-clock PLL architecture) was reviewed before design work
 started, against the requirements alone, and fixed wherever a fault could be shown.
 A second reading of the architecture added four cases about lock detection, the
-vtune window and the register block. This table keeps every finding with the test or run that covers it. A run
+vtune window and the register block. A review of the first loop on transistors
+added six repairs (3.1 to 3.6), each found in the landed netlists and waveforms. This table keeps every finding with the test or run that covers it. A run
 that is not built yet is named here and listed in signoff/pending.
 
 .. list-table::
@@ -24,7 +25,7 @@ that is not built yet is named here and listed in signoff/pending.
        42 MHz) for 4.1 MHz closed-loop bandwidth and 64 degrees of margin. The
        filter block uses these values.
      - row bandwidth at every corner and a model unit test with a known
-       closed-loop bandwidth (model not built yet)
+       closed-loop bandwidth (tests/test_model.py)
    * - 2
      - With beta-multiplier currents, Icp times R moves by 1.7 or more between the
        fast and slow corners, which alone breaks the bandwidth window. The
@@ -33,7 +34,7 @@ that is not built yet is named here and listed in signoff/pending.
      - The bias forces an npn13G2 bandgap voltage across an rppd of the filter
        resistor's width, and that current feeds the pump and the oscillator tail.
      - bias testbench printing Icp times R at every corner (benches/blocks/bias_tb.sp);
-       row bandwidth at slow and fast (model not built yet)
+       row bandwidth at slow and fast (model bench)
    * - 3
      - One tap100m count in 1 us is 64 MHz, more than a band step, so the search can
        end one band off and a count-based lock watch can pass a slipping loop.
@@ -42,7 +43,7 @@ that is not built yet is named here and listed in signoff/pending.
        comparators after closing, lock from phase (lock_sense, 64 cycles), band_fail
        at codes 0 and 15.
      - logic bench cases one band off at each end, stuck at a rail and target
-       outside the bank (logic not built yet); row lock_corners
+       outside the bank (row logic_bench); row lock_corners
    * - 4
      - The top band sat about 12 MHz under 6.55 GHz at slow once extraction and the
        trim capacitance are counted, and the worst overlap fell to 29 %.
@@ -51,7 +52,7 @@ that is not built yet is named here and listed in signoff/pending.
        120 MHz, with the trim capacitance and a 2 % extraction allowance in the
        budget.
      - rows band_cover_low, band_cover_high and band_overlap at every corner; the
-       bands bench also prints coverage at the preset trim code (bench not built yet);
+       bands bench also prints coverage at the preset trim code;
        tuning curves at typical from scripts/tuning_curves.py
    * - 5
      - Kit flip-flops give 0.5-0.8 ns of UP and DN overlap, so 5 % pump mismatch
@@ -61,7 +62,7 @@ that is not built yet is named here and listed in signoff/pending.
        of overlap at slow and no dead zone; cascoded pump with at most 3 % mismatch;
        the model takes the pump bench's static offset as its final value.
      - pfd testbench printing overlap and dead-zone gain at every corner
-       (benches/blocks/pfd_tb.sp); row static_phase_error (pump bench not built yet);
+       (benches/blocks/pfd_tb.sp); row static_phase_error (pump bench);
        row model_agreement
    * - 6
      - Binary width segments give uneven Vgs steps, and a one-step residual plus
@@ -71,7 +72,7 @@ that is not built yet is named here and listed in signoff/pending.
        measured untrimmed spread plus 50 %, largest step at most 8 mV, vhalf offset
        by half a step.
      - the trim spread run (make trim-spread, recorded in doc/trim_spread.md); row
-       trim_common_mode (trim bench not built yet)
+       trim_common_mode (trim bench)
    * - 7
      - The CPU budget counted only the settling run, and the other benches add about
        29 settling runs of CPU, past the CI limit.
@@ -85,7 +86,7 @@ that is not built yet is named here and listed in signoff/pending.
      - high
      - The lockstep start state is built on transistors at the same corner, and the
        bench fails when its initial phase or slope is beyond 0.5 ps or 20 ppm.
-     - rows deterministic_jitter and lock_count_sign (lockstep bench not built yet)
+     - rows deterministic_jitter and lock_count_sign (lockstep bench)
    * - 9
      - The oscillator was kept current-limited with a beta-multiplier tail, which
        grows by up to 57 % at slow and asks for more swing than the tail node leaves.
@@ -103,7 +104,7 @@ that is not built yet is named here and listed in signoff/pending.
        after the feedback edge; phase_ok needs both samples low.
      - rows lock_sense_lag, lock_sense_lead and lock_sense_aligned at every corner
        (benches/blocks/lock_sense_tb.sp, with the real pfd); the logic's miss count
-       (not built yet)
+       (row logic_bench)
    * - 2.2
      - A 0.45-0.75 V window covers 53 MHz at the lowest permitted Kvco, less than the
        62 MHz band step, so a die midway between two bands steps up and down for ever.
@@ -120,16 +121,34 @@ that is not built yet is named here and listed in signoff/pending.
      - medium
      - LOCKED counts only phase misses as loss of lock; vtune outside the window is a
        status warning.
-     - logic bench case with vtune drifting out of the window while locked (logic not
-       built yet)
+     - logic bench case with a 29 mV vtune drift out of the window while locked (row
+       logic_bench)
    * - 2.4
      - The mode bit and preset code act only in TRIM, 0.5 us after reset, and a reset
        clears them again, so fallback mode cannot be chosen after start-up.
      - medium
      - A restart bit returns the sequencer to BIAS, with hold high and the pump off,
        and keeps the registers; mode and preset changes take effect on restart.
-     - logic bench case writing fallback mode after lock and restarting (logic not
-       built yet)
+     - logic bench case writing fallback mode after lock and restarting (row
+       logic_bench)
+   * - 3.1
+     - Every block sat on one vdd with about 55 pF of undamped decoupling behind the
+       0.5 nH lead, and the 100 and 200 MHz switching kept it ringing near 0.9 GHz.
+       The clk1g6 edges wandered 3.8 ps peak to peak at typical, and the reference
+       edge alternated by 1.4 ps because the divide-by-2 flop loaded it every other
+       cycle. vss was an ideal ground in every whole-deck bench.
+     - high
+     - Two supply domains with their own pins: the quiet one holds the bias,
+       oscillator, filter, CML divider, converter, output buffer and the buffers that
+       drive the codes; the switching one holds the PFD, pump, dividers, lock sense
+       and comparators. Each has 30 pF of decoupling behind about 5 ohm, near the
+       characteristic impedance against its two leads. The reference is buffered
+       before the divide-by-2 flop, every supply and ground pin has 0.3 ohm and
+       0.5 nH in the whole-deck benches, and the block benches of the clock path run
+       on the quiet domain's arrangement.
+     - rows deterministic_jitter and quiet_supply_ripple (lockstep bench, limit
+       0.3 ps over the measured -0.646 ps/mV of benches/blocks/clock_path_tb.sp);
+       doc/notes/pll-supply-ring.md
    * - 3.2
      - The first varactor's C-V transition sat near the top of the window, so Kvco
        ran from about -30 to -300 MHz/V between the taps and the closed-loop
@@ -149,8 +168,33 @@ that is not built yet is named here and listed in signoff/pending.
        the real filter and average vtune over whole cycles.
      - row vtune_ripple_2f (bands bench, at most 5 mV); Kvco of the bands and loop
        benches compared
+   * - 3.4
+     - The settling run started with the feedback leading and ended on a crossing of
+       its tail. With the reference leading, the undershoot added to a static offset
+       of -8 to -15 ps and read 22.9 ps at typical and 36.5 ps at slow, and the last
+       20 cycles still drifted by 5 to 10 ps.
+     - high
+     - The pump's switch drivers are mirror images with equal input load, which
+       moves the open-loop offset to -5.0, -9.9 and -0.5 ps at typical, slow and
+       fast. C1 and R1 were rescaled for a smaller tail. The settling run starts
+       with the reference leading by 100 ps, runs 300 ns from a preset solved
+       within 30 ppm, and reports the mean and drift of its last 20 cycles.
+     - rows lock_typical, lock_corners and lock_drift (loop bench, reference
+       leading at every corner); row static_phase_error (pump bench, ten mismatch
+       samples)
    * - 3.5
      - The trim range was sized at the three corners only.
      - medium
      - The oscillator was run at the crossings and the trim segments resized.
      - crossings run (`make crossings-vco`), recorded in doc/crossings.md
+   * - 3.6
+     - CI took 47 minutes on a clean clone, the typical settling run alone 2,428 s
+       of CPU, and the README's CPU table mixed two ngspice builds.
+     - high
+     - Every whole-deck transient runs with KLU from the deck's own plain
+       operating point as .nodeset hints, the oscillator benches run fewer and
+       shorter points, and every CPU figure comes from the ngspice on PATH that
+       .ci/run checks. The loop bench at typical read 27.1445 ps on KLU and
+       27.1428 ps on the default solver, at 12.3 and 26.5 ms a step.
+     - wall time and sign-off CPU printed by .ci/run; the README's CPU table from
+       the clean-clone run; doc/notes/loop-klu-operating-point.md
