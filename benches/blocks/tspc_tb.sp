@@ -98,6 +98,7 @@ foreach f $fins
   end
   destroy all
 end
-echo "fmax_ghz = $&fmax"
+let fmax_ghz = fmax / 1e9
+echo "fmax_ghz = $&fmax_ghz"
 .endc
 .end

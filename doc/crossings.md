@@ -29,6 +29,51 @@ With code 31 at +4.4 mV and an 8 mV offset, the trimmed error at fast_hot would 
 
 The frequency at band 8 and mid-window is 6.67 GHz at slow_cold and 6.17 GHz at fast_hot. The bands bench was not run at the crossings, so coverage and gain there are not measured yet.
 
+## Block testbenches at the crossings
+
+`make crossings` (scripts/crossings.py) runs each block's own testbench from benches/blocks/ at the two crossings and holds its figures to the block's budget. The testbenches of the clock path and the reference side now feed their blocks through the pll level's supply arrangement, a lead of 0.3 ohm and 0.5 nH on the supply. The table is the run's output, with tspc_tb's fmax_ghz given in GHz (the testbench printed it in Hz at the time and has since been corrected).
+
+| Testbench | Corner | Figure | Value | Budget |
+|---|---|---|---|---|
+| bias_tb | slow_cold | icp_r_v | 2.529 | met |
+| bias_tb | fast_hot | icp_r_v | 2.482 | met |
+| comparator_tb | slow_cold | decision_plus2mv_trim | 1 | met |
+| comparator_tb | slow_cold | decision_plus2mv_high | 1 | met |
+| comparator_tb | slow_cold | decision_plus2mv_low | 1 | met |
+| comparator_tb | slow_cold | decision_minus2mv_trim | 0 | met |
+| comparator_tb | slow_cold | decision_minus2mv_high | 0 | met |
+| comparator_tb | slow_cold | decision_minus2mv_low | 0 | met |
+| comparator_tb | fast_hot | decision_plus2mv_trim | 1 | met |
+| comparator_tb | fast_hot | decision_plus2mv_high | 1 | met |
+| comparator_tb | fast_hot | decision_plus2mv_low | 1 | met |
+| comparator_tb | fast_hot | decision_minus2mv_trim | 0 | met |
+| comparator_tb | fast_hot | decision_minus2mv_high | 0 | met |
+| comparator_tb | fast_hot | decision_minus2mv_low | 0 | met |
+| pfd_tb | slow_cold | run | failed | |
+| pfd_tb | fast_hot | local_gain_min | 0.9629 | met |
+| cp_tb | slow_cold | equivalent_offset_ps | -5.95 | missed |
+| cp_tb | fast_hot | equivalent_offset_ps | -4.784 | met |
+| lock_sense_tb | slow_cold | run | failed | |
+| lock_sense_tb | fast_hot | phase_ok_lag | 0 | met |
+| lock_sense_tb | fast_hot | phase_ok_lead | 0 | met |
+| lock_sense_tb | fast_hot | phase_ok_aligned | 1 | met |
+| lpf_tb | slow_cold | run | failed | |
+| lpf_tb | fast_hot | window_v | 0.4275 | met |
+| div_cml2_tb | slow_cold | run | failed | |
+| div_cml2_tb | fast_hot | fmax_chain_ghz | 9.5 | met |
+| div_cml2_tb | fast_hot | conv_duty_pct | 52.48 | met |
+| tspc_tb | slow_cold | fmax_ghz | 4.5 | met |
+| tspc_tb | fast_hot | fmax_ghz | 6.5 | met |
+| div16_tb | slow_cold | division_ratio | 16 | met |
+| div16_tb | fast_hot | division_ratio | 16 | met |
+| outbuf_tb | slow_cold | clk3g2_duty_pct | 56.01 | missed |
+| outbuf_tb | slow_cold | clk1g6_duty_pct | 46.99 | met |
+| outbuf_tb | fast_hot | clk3g2_duty_pct | 50.01 | met |
+| outbuf_tb | fast_hot | clk1g6_duty_pct | 50.99 | met |
+| refbuf_tb | slow_cold | run | failed | |
+
+Five runs failed at slow_cold. pfd_tb, lock_sense_tb, div_cml2_tb and refbuf_tb stopped at their transient operating point ("timestep too small" at the supply lead's inner node), and lpf_tb ran but its hold-settling measurement found no crossing of the 1 mV band inside the run. None of these were repeated with a changed deck, so those blocks have no crossing figures at slow_cold. Two figures missed their budget at slow_cold: the pump's equivalent offset (-5.95 ps against 5 ps) and the 3.2 GHz duty of the output buffer (56.0 % against 45-55 %). The open items are listed in signoff/pending under crossings.
+
 ## CPU
 
 Each point costs 13 to 15 s of ngspice transient analysis time (about 8,000 time points at 50 a cycle, one thread), and one corner's seven points run in one ngspice process.
