@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from fabclk import measure, spice
+from fabclk import bands, measure, oscillator, spice
 
 TARGET = 6.4e9
 REFERENCE_PERIOD = 5e-9
-WINDOW = (0.35, 0.80)
 WINDOW_CENTRE = 0.575
 PRESET_TRIM = 16
 PRESET_BAND = {"typical": 9, "slow": 8, "fast": 9}
@@ -398,6 +397,71 @@ def lock_search(setup, preset_band, trim, usage):
     return curves, band, vlock, fit
 
 
+def gain_vtunes(taps, centre, vlock, step=bands.SLOPE_STEP_V):
+    """vtune of the static points, a pair about each tap, the window centre and the lock point."""
+    return [vtune + sign * step for vtune in (*taps, centre, vlock) for sign in (-1, 1)]
+
+
+def pair_gain(first, second):
+    """Gain in Hz/V between two static points (oscillator.run_points results)."""
+    values = [first["vtune_v"], first["freq_ghz"], second["vtune_v"], second["freq_ghz"]]
+    if not np.all(np.isfinite(values)):
+        raise measure.WaveformError("a static oscillator point is not finite")
+    if abs(second["vtune_v"] - first["vtune_v"]) < 5e-3:
+        raise measure.WaveformError("a pair of static points sits at one vtune")
+    return 1e9 * (second["freq_ghz"] - first["freq_ghz"]) / (second["vtune_v"] - first["vtune_v"])
+
+
+def static_gains(points, centre, target=TARGET):
+    """Gain magnitudes at the taps, the window centre and the lock point, the lock point itself and
+    the frequency error at the centre, from the four pairs of points that gain_vtunes lists."""
+    if len(points) != 8:
+        raise measure.WaveformError(f"{len(points)} static oscillator points, 8 expected")
+    gains = np.array([pair_gain(points[index], points[index + 1]) for index in range(0, 8, 2)])
+    if np.any(gains == 0) or np.any(np.sign(gains) != np.sign(gains[0])):
+        raise measure.WaveformError("the oscillator gain changes sign inside the window")
+    first = points[6]
+    vlock = first["vtune_v"] + (target - 1e9 * first["freq_ghz"]) / gains[3]
+    middle = points[4]
+    preset = 1e9 * middle["freq_ghz"] + gains[2] * (centre - middle["vtune_v"]) - target
+    return dict(kvco_taps=np.abs(gains[:2]), kvco_mid=abs(gains[2]), kvco=abs(gains[3]), vlock=float(vlock),
+                preset_error=float(preset))
+
+
+def oscillator_gains(setup, band, trim, vlock, ib_vco, usage):
+    """Static oscillator points at the band holding 6.4 GHz, as the bands bench runs them.
+
+    The tuning ramps stop about 0.11 V short of their source at the varactor, because the 1 kohm
+    feed and the 3.75 pF bypass lag the 23 mV/ns ramp, so their fit is extrapolated at the upper tap
+    and its slope is poor near both ends. Each point here is its own settled free run instead. The
+    bias block's measured ib_vco feeds the tail mirror, and a lock point that leaves its pair is run
+    once more about the new point.
+    """
+    taps = bands.taps(setup.vdd)
+    points = []
+    for attempt in range(2):
+        vtunes = gain_vtunes(taps, WINDOW_CENTRE, vlock)
+        if attempt:
+            vtunes = vtunes[6:]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        results = oscillator.run_points(setup.folder / f"gain_{attempt}", setup.header_path, setup.netlist_path,
+                                        [(band, trim, vtune) for vtune in vtunes], ibias=ib_vco,
+                                        name=f"gain_{attempt}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        usage.runs.append(dict(name=f"gain_{attempt}", cpu=after.ru_utime + after.ru_stime - before.ru_utime
+                               - before.ru_stime, transient=sum(point["cpu_s"] for point in results),
+                               points=sum(point["steps"] for point in results)))
+        points = results if not attempt else points[:6] + results
+        found = static_gains(points, WINDOW_CENTRE)
+        if abs(found["vlock"] - vlock) <= bands.SLOPE_STEP_V:
+            break
+        vlock = found["vlock"]
+    else:
+        raise measure.WaveformError(f"the static lock point moved again, to {found['vlock']:.3f} V")
+    found["taps"] = taps
+    return found
+
+
 def tuning_fit(vtune, frequency, degree=5):
     if vtune.size < 4 * degree:
         raise measure.WaveformError("too few cycles for the tuning fit")
@@ -771,12 +835,11 @@ def measure_blocks(setup, usage):
     errors, trimmed = trim_balance(setup, preset_band, usage)
     blocks.update(trim_errors=errors, trimmed_code=trimmed)
 
-    curves, band, vlock, fit = lock_search(setup, preset_band, trimmed, usage)
-    slope = fit.deriv()
-    blocks.update(band=band, vlock=vlock, kvco=abs(slope(vlock)),
-                  kvco_taps=np.abs([slope(WINDOW[0]), slope(WINDOW[1])]),
-                  kvco_bands={b: abs(tuning_fit(*curves[b]).deriv()(WINDOW_CENTRE)) for b in curves},
-                  preset_error=float(fit(WINDOW_CENTRE) - TARGET))
+    curves, band, ramp_vlock, _ = lock_search(setup, preset_band, trimmed, usage)
+    gains = oscillator_gains(setup, band, trimmed, ramp_vlock, small["ib_vco"], usage)
+    vlock = gains["vlock"]
+    blocks.update(band=band, vlock=vlock, ramp_vlock=ramp_vlock, kvco=gains["kvco"], kvco_taps=gains["kvco_taps"],
+                  kvco_mid=gains["kvco_mid"], taps=gains["taps"], preset_error=gains["preset_error"])
 
     blocks["icp_up"] = float(np.interp(vlock, PUMP_POINTS, small["pump_up"]))
     blocks["icp_dn"] = float(np.interp(vlock, PUMP_POINTS, small["pump_dn"]))
@@ -839,9 +902,12 @@ def model_figures(blocks, timings):
     bandwidths = [tap.bandwidth() / 1e6 for tap in taps]
     figures.update(bandwidth_at_taps_min_mhz=min(bandwidths), bandwidth_at_taps_max_mhz=max(bandwidths),
                    phase_margin_at_taps_deg=min(tap.phase_margin() for tap in taps))
-    details = dict(lock_band=blocks["band"], vlock_v=blocks["vlock"], kvco_mhz_per_v=blocks["kvco"] / 1e6,
+    details = dict(lock_band=blocks["band"], vlock_v=blocks["vlock"], ramp_vlock_v=blocks["ramp_vlock"],
+                   kvco_mhz_per_v=blocks["kvco"] / 1e6, kvco_mid_mhz_per_v=blocks["kvco_mid"] / 1e6,
+                   tap_low_v=blocks["taps"][0], tap_high_v=blocks["taps"][1],
                    kvco_tap_low_mhz_per_v=blocks["kvco_taps"][0] / 1e6,
                    kvco_tap_high_mhz_per_v=blocks["kvco_taps"][1] / 1e6,
+                   bandwidth_tap_low_mhz=bandwidths[0], bandwidth_tap_high_mhz=bandwidths[1],
                    icp_up_ua=blocks["icp_up"] * 1e6, icp_dn_ua=blocks["icp_dn"] * 1e6,
                    r1_kohm=loop.r1 / 1e3, c1_pf=loop.c1 * 1e12, c2_pf=loop.c2 * 1e12, r3_kohm=loop.r3 / 1e3,
                    c3_pf=loop.c3 * 1e12, filter_fit_error_pct=blocks["filter"]["fit_error"] * 100,
@@ -851,8 +917,6 @@ def model_figures(blocks, timings):
                    close_fallback_cycles=model.sequencer_cycles(timings, False),
                    settling_us=max(model.settling_time(loop, sign * 0.5 / loop.fref * (1 - 1e-6),
                                                        blocks["preset_error"]) for sign in (1, -1)) * 1e6)
-    for band, gain in blocks["kvco_bands"].items():
-        details[f"kvco_band{band}_mhz_per_v"] = gain / 1e6
     for name, value in trimmed_shares.items():
         details[f"jitter_trimmed_{name}_ps"] = value * 1e12
     return figures, details
@@ -863,10 +927,12 @@ def measure_loop(setup, usage):
     corner = setup.corner
     small = small_signal(setup, WINDOW_CENTRE, usage)
     _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
-    _, _, vlock, fit = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
+    _, band, ramp_vlock, _ = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
+    gains = oscillator_gains(setup, band, trimmed, ramp_vlock, small["ib_vco"], usage)
+    vlock = gains["vlock"]
     icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
     pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
-    blocks = dict(icp_up=icp, icp_dn=icp, kvco=abs(fit.deriv()(vlock)),
+    blocks = dict(icp_up=icp, icp_dn=icp, kvco=gains["kvco"],
                   filter=fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"]))
     return loop_of(blocks, offset=static_offset(pulses["skew_s"], pulses["charge_c"], icp))
 

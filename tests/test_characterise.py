@@ -284,3 +284,50 @@ def test_pump_default_window_is_accepted(monkeypatch):
         characterise.pump_pulses(type("Setup", (), dict(vdd=1.2, header_path="h", netlist_path="n"))(), 0.6,
                                  characterise.Usage())
     assert "from=1.5000e-08 to=2.5000e-08" in decks[0]
+
+
+def static_points(vtunes, gain=-200e6, curve=0.0, at_target=0.55):
+    """Oscillator points on f = 6.4 GHz + gain (v - at_target) + curve (v - at_target)^2."""
+    return [dict(vtune_v=v, freq_ghz=(6.4e9 + gain * (v - at_target) + curve * (v - at_target) ** 2) / 1e9)
+            for v in vtunes]
+
+
+def test_static_gains_of_a_known_curve():
+    vtunes = characterise.gain_vtunes((0.35, 0.80), 0.575, 0.56)
+    curve = 100e6
+    found = characterise.static_gains(static_points(vtunes, curve=curve), 0.575)
+    # a centred difference of a parabola is its exact slope at the middle of the pair
+    assert found["kvco_taps"] == pytest.approx([abs(-200e6 + 2 * curve * (tap - 0.55)) for tap in (0.35, 0.80)])
+    assert found["kvco_mid"] == pytest.approx(abs(-200e6 + 2 * curve * 0.025))
+    assert found["kvco"] == pytest.approx(abs(-200e6 + 2 * curve * 0.01))
+    assert found["vlock"] == pytest.approx(0.55, abs=1e-3)
+    assert found["preset_error"] == pytest.approx(-200e6 * 0.025 + curve * 0.025 ** 2, rel=2e-2)
+
+
+def test_static_gains_scale_with_the_gain_and_ignore_its_sign():
+    vtunes = characterise.gain_vtunes((0.35, 0.80), 0.575, 0.55)
+    single = characterise.static_gains(static_points(vtunes, gain=-200e6), 0.575)
+    double = characterise.static_gains(static_points(vtunes, gain=-400e6), 0.575)
+    rising = characterise.static_gains(static_points(vtunes, gain=200e6), 0.575)
+    assert double["kvco_taps"] == pytest.approx(2 * single["kvco_taps"])
+    assert rising["kvco_taps"] == pytest.approx(single["kvco_taps"])
+    assert single["kvco"] == pytest.approx(200e6)
+
+
+def test_static_gains_reject_garbled_points():
+    vtunes = characterise.gain_vtunes((0.35, 0.80), 0.575, 0.55)
+    points = static_points(vtunes)
+    with pytest.raises(measure.WaveformError):
+        characterise.static_gains(points[:-1], 0.575)
+    broken = [dict(point) for point in points]
+    broken[3]["freq_ghz"] = np.nan
+    with pytest.raises(measure.WaveformError):
+        characterise.static_gains(broken, 0.575)
+    stuck = [dict(point) for point in points]
+    stuck[1]["vtune_v"] = stuck[0]["vtune_v"]
+    with pytest.raises(measure.WaveformError):
+        characterise.static_gains(stuck, 0.575)
+    folded = [dict(point) for point in points]
+    folded[2]["freq_ghz"], folded[3]["freq_ghz"] = folded[3]["freq_ghz"], folded[2]["freq_ghz"]
+    with pytest.raises(measure.WaveformError):
+        characterise.static_gains(folded, 0.575)
