@@ -143,9 +143,8 @@ def small_signal_deck(setup, vlock):
               f"vdc_f dc_f 0 {vlock:.4f}", "rdc_f dc_f vctrl 1g",
               "xlpf vdd_f 0 vctrl vtune pre_f lo_f vlow vhigh lpf",
               "xw_vctrl vctrl 0 cparasitic c=20f", "xw_vtune vtune 0 cparasitic c=30f",
-              "vtank tank 0 0.44",
-              "xvar1 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11",
-              "xvar2 vtune tank vtune vtune sg13_lv_pmos w=44u l=0.26u ng=11",
+              "* the third pole's capacitor is the rf bypass inside the core, so vtune sees the core switched off",
+              "xcore vdd_f 0 tankp tankn tail vtune ib_core 0 0 0 0 0 lo_f vco_core",
               f"icmp vdd_f ib_cmp_f 20u",
               "xchigh vdd_f 0 vctrl vhigh lo_f high_out ib_cmp_f comparator",
               "xclow vdd_f 0 vctrl vlow lo_f low_out ib_cmp_f comparator",
@@ -227,7 +226,7 @@ def fit_filter(frequency, impedance, node):
 
     # start from the low-frequency capacitance and the plan's values
     total = np.abs(1 / (s[0] * impedance[0]))
-    start = np.log([12.5e3, 0.95 * total, 0.04 * total, 10e3, 0.4e-12])
+    start = np.log([12.5e3, 0.9 * total, 0.02 * total, 1e3, 0.07 * total])
     with np.errstate(all="ignore"):
         fit = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
     error = np.max(np.abs(np.exp(residual(fit.x)) - 1))

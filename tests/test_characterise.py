@@ -38,6 +38,15 @@ def test_filter_fit_recovers_the_elements():
     assert fit["fit_error"] < 1e-6
 
 
+def test_filter_fit_recovers_a_large_third_pole_capacitor():
+    # c3 is the oscillator's rf bypass, three times c2, behind a short r3
+    elements = dict(r1=14e3, c1=48e-12, c2=1.17e-12, r3=0.93e3, c3=4.0e-12)
+    frequency = np.logspace(3, 9, 121)
+    fit = characterise.fit_filter(frequency, *impedances(frequency, **elements))
+    for name, value in elements.items():
+        assert fit[name] == pytest.approx(value, rel=1e-3)
+
+
 def test_filter_fit_sees_a_wrong_resistor():
     frequency = np.logspace(3, 9, 121)
     fit = characterise.fit_filter(frequency, *impedances(frequency, **dict(FILTER, r1=25e3)))
