@@ -6,7 +6,7 @@
 
 * zero and second pole
 * c1 is twice the first cut's 24 pf, so the slow tail of a phase step is about a quarter as large at 300 ns
-xr1 vctrl zero vss rppd w=1u l=42.6u                      $ 11 kohm for 3.9 mhz at -255 mhz/v, same width as the bias v/r resistor
+xr1 vctrl zero vss rppd w=1u l=42.6u                      $ 11 kohm, same width as the bias v/r resistor
 xc1a zero vss cap_cmim w=63.2u l=63.2u
 xc1b zero vss cap_cmim w=63.2u l=63.2u
 xc1c zero vss cap_cmim w=63.2u l=63.2u
