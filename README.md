@@ -24,14 +24,16 @@ Every figure below is from a schematic simulation (no layout exists yet). The lo
 | lock_sense_lead | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | lock_sense_aligned | phase_ok 1 | 1 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | vtune_window | at least 0.4 V | 0.427 V (0.472 V at fast) | slow | signoff run, lpf bench, schematic |
-| bandwidth | 3 to 5 MHz | 3.89, 3.68, 3.68 MHz | typical, slow, fast | model bench, schematic |
-| phase_margin | at least 55 deg | 68.4, 66.3, 70.2 deg | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_min | at least 3 MHz | 3.54, 3.71, 3.34 MHz | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_max | at most 5 MHz | 3.74, 3.79, 3.73 MHz | typical, slow, fast | model bench, schematic |
-| phase_margin_at_taps | at least 55 deg | 68.7, 66.0, 70.2 deg | typical, slow, fast | model bench, schematic |
+| bandwidth | 3 to 5 MHz | 2.91, 2.63, 2.96 MHz (unmet) | typical, slow, fast | model bench, schematic |
+| phase_margin | at least 55 deg | 49.0, 46.9, 51.6 deg (unmet) | typical, slow, fast | model bench, schematic |
+| bandwidth_at_taps_min | at least 3 MHz | 2.72, 2.64, 2.75 MHz (unmet) | typical, slow, fast | model bench, schematic |
+| bandwidth_at_taps_max | at most 5 MHz | 2.83, 2.68, 2.99 MHz | typical, slow, fast | model bench, schematic |
+| phase_margin_at_taps | at least 55 deg | 49.5, 46.4, 51.5 deg (unmet) | typical, slow, fast | model bench, schematic |
+| jitter_trimmed | at most 1.5 ps | 0.84, 0.78, 0.80 ps (estimate) | typical, slow, fast | model bench, schematic |
+| jitter_fallback | at most 2 ps | 0.92, 0.75, 0.85 ps (estimate) | typical, slow, fast | model bench, schematic |
 | every other row | | not built yet | | listed in signoff/pending |
 
-The model bench figures come from `signoff sim signoff/pll.toml model --corner C`, one run a corner. They are small-signal figures of the phase-domain model on the measured pump current, filter and oscillator gain, where the gain at the lock point and at each window tap is the slope between two settled free runs 50 mV apart.
+The model bench figures come from `signoff sim signoff/pll.toml model --corner C`, one run a corner. They are small-signal figures of the phase-domain model on the measured pump current, filter and oscillator gain, where the gain at the lock point and at each window tap is the slope between two settled free runs 50 mV apart and the filter's elements are fitted to an AC run of the lpf loaded with the switched-off oscillator core. The oscillator's 3.75 pF RF bypass adds to C2 below the third pole, which holds the phase margin under 55 deg at a 200 uA pump (doc/notes/model-filter-bypass.md).
 
 Rows lock_drift, vtune_window, the three lock_sense rows and the three rows at the taps are the project's own. Row lock_drift holds the settling run to a settled error rather than a crossing of its tail. The lock_sense and vtune_window rows keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain. The rows at the taps hold the bandwidth and phase margin wherever in the vtune window the loop locks.
 
