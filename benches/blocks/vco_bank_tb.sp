@@ -51,6 +51,11 @@ dowhile k < 4
   echo dc_diff_ff_bit_$&k = $&dc_unit
   let k = k + 1
 end
+* whole-bank q with every bit off and every bit on
+let q_off = yim[0]/yre[0]
+let q_on = yim[15]/yre[15]
+echo q_code_0 = $&q_off
+echo q_code_15 = $&q_on
 let cstep = (yim[15]-yim[0])/omega*1e15/15
 echo c_step_diff_ff = $&cstep
 .endc
