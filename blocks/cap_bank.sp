@@ -13,8 +13,8 @@ xs0 b0p band0 b0n vss sg13_lv_nmos w=21.5u l=0.13u ng=4
 xs0p b0p band0 vss vss sg13_lv_nmos w=10.75u l=0.13u ng=2
 xs0n b0n band0 vss vss sg13_lv_nmos w=10.75u l=0.13u ng=2
 * an off bit's plates would otherwise float, and the tank swing pumps them up through the switch
-* junctions for hundreds of ns; 38-44 kohm of rhigh holds them within about 10 mv of vss and settles
-* them well inside the 30 ns free run, at a bank q with every bit off of 345-385 instead of about 1950
+* junctions for hundreds of ns; 38-44 kohm of rhigh holds them within 20 mv of vss and settles them
+* in tens of ns, at a bank q with every bit off of 345-385 instead of about 1950
 xr0p b0p vss vss rhigh w=0.5u l=13.4u
 xr0n b0n vss vss rhigh w=0.5u l=13.4u
 
