@@ -38,8 +38,9 @@ xms02 tankn tankp s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
 xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * varactor
-* two sections with staggered gate bias keep kvco within 11 % of its mid-window value between the taps;
-* a single section peaks at vtune = vgate + 0.38 v and falls by 30 % at 0.23 v from its peak
+* two sections with staggered gate bias keep kvco within 8.4 % of its mid-window value between the taps
+* at typical, 15.1 % at slow and 15.4 % at fast; a single section peaks at vtune = vgate + 0.38 v and
+* falls by 30 % at 0.23 v from its peak
 * gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through 10 kohm
 * section a inverts from vtune about 0.38 v with its gates at vss and carries the low end of the window
 xcca1 tankp gate_a1 cap_cmim w=17.7u l=17.7u
@@ -49,7 +50,7 @@ xrba2 gate_a2 vss vss rppd w=0.5u l=19u
 xva1 vtune gate_a1 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 xva2 vtune gate_a2 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 
-* section b, gates at 0.49 vdd, carries the top of the window and tracks the taps with the supply
+* section b, gates at 0.4965 vdd, carries the top of the window and tracks the taps with the supply
 xccb1 tankp gate_b1 cap_cmim w=17.7u l=17.7u
 xccb2 tankn gate_b2 cap_cmim w=17.7u l=17.7u
 xrbb1 vbias_b gate_b1 vss rppd w=0.5u l=19u
@@ -58,9 +59,11 @@ xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 
 * section b gate bias
-* 24 kohm divider, 50 ua, so the charge that the gates return at start-up moves vbias_b by only a few mv
-xrdt vdd vbias_b vss rppd w=1u l=46u
-xrdb vbias_b vss vss rppd w=1u l=46u
+* 24 kohm divider, 50 ua, so the charge that the gates return at start-up moves vbias_b by only a few mv;
+* the top leg is 1.4 % longer for 0.4965 vdd, where the lower tap's gain error at slow (low) and at fast
+* (high) are equal; a lower bias helps fast and hurts slow, a higher one the reverse
+xrdt vdd vbias_b vss rppd w=1u l=46.32u
+xrdb vbias_b vss vss rppd w=1u l=45.68u
 xcdb vbias_b vss cap_cmim w=20u l=20u
 
 * rf bypass

@@ -70,8 +70,8 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | Block | Circuit | Figures at typical (schematic) | Testbench |
 |---|---|---|---|
 | bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
-| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.49 vdd), 3.75 pF RF bypass on vtune | band 9 reaches 6.4 GHz at vtune 0.53 V; Kvco -202 MHz/V at mid-window, within 8.5 % of it at the taps (15.4 % at slow, 16.3 % at fast); 2f ripple on vtune 2.3 mV peak to peak; 1.56 Vpp differential swing, tail 0.87 V, start-up gain 2.6 (2.0 at slow); 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
-| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 89 fF fixed | coverage 6.12-6.85 GHz, steps up to 48 MHz (54 MHz at slow), overlap at least 53 % over 0.3-0.85 V and 38 % inside the window at every corner; unit Q 43-46 (30 at slow) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.4965 vdd), 3.75 pF RF bypass on vtune | band 8 reaches 6.4 GHz at vtune 0.59 V; Kvco -204 MHz/V at mid-window, within 8.4 % of it at the taps (15.1 % at slow, 15.4 % at fast, bands bench); 2f ripple on vtune 2.0 mV peak to peak; 1.56 Vpp differential swing, tail 0.87 V, start-up gain 2.6 (2.0 at slow); 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
+| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 89 fF fixed | coverage 6.09-6.81 GHz, steps up to 47 MHz (53 MHz at slow), overlap at least 53 % over 0.3-0.85 V and 38 % inside the window at every corner; Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
 | trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
@@ -121,8 +121,8 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). Every transient runs on KLU. The bench first solves the bias alone, then the whole deck's operating point with ngspice's default solver, and hands that solution to the KLU decks as .nodeset hints (doc/notes/loop-klu-operating-point.md). It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most three more times, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more.
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Its netlist comes from fabclk/deck.py, which the lockstep bench shares, and runs with KLU, which left a 12 ns free run unchanged (tank edges within 0.002 ps, vtune within 3 uV) at 1.6 times the speed. Band and trim sit at the corner's preset codes (band 9 at typical and fast, band 8 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16). Every transient runs on KLU. The bench first solves the bias alone, then the whole deck's operating point with ngspice's default solver, and hands that solution to the KLU decks as .nodeset hints (doc/notes/loop-klu-operating-point.md). It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most three more times, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Its netlist comes from fabclk/deck.py, which the lockstep bench shares, and runs with KLU, which left a 12 ns free run unchanged (tank edges within 0.002 ps, vtune within 3 uV) at 1.6 times the speed. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
 
 | Figure | Meaning |
 |---|---|
