@@ -16,11 +16,14 @@ STEPS_PER_CYCLE = 50
 LEAF_CELLS = deck.LEAF_CELLS
 LEVELS = deck.LEVELS
 
-# preset band, and the vtune for 6.4 ghz with the gain there, from the whole deck's free runs
+# preset band, and the vtune for 6.4 ghz with the gain there, from the bands bench at the corner
+# (signoff sim signoff/pll.toml bands, varactor b at 0.4965 vdd, bank plates on rhigh, schematic);
+# vtune is the bench's 6.4 ghz point moved by the frequency error of its 10 ns run there, and the
+# free runs correct it for the whole deck
 PRESETS = {
-    "typical": dict(band=9, trim=16, vtune=0.6564, kvco_mhz_per_v=-260),
-    "slow": dict(band=8, trim=16, vtune=0.6631, kvco_mhz_per_v=-250),
-    "fast": dict(band=9, trim=16, vtune=0.64, kvco_mhz_per_v=-290),
+    "typical": dict(band=8, trim=16, vtune=0.5867, kvco_mhz_per_v=-203),
+    "slow": dict(band=7, trim=16, vtune=0.5310, kvco_mhz_per_v=-204),
+    "fast": dict(band=8, trim=16, vtune=0.6945, kvco_mhz_per_v=-186),
 }
 
 # behavioural stand-ins used while the loop was first closed
