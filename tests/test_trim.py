@@ -60,9 +60,10 @@ def test_code_read_from_the_buffer_outputs():
         trim.code_at(time, waves, ["trim4"], 20e-9, 1.2)
 
 
-@pytest.mark.parametrize("corner, writes", [("typical", 3), ("slow", 5)])
-def test_schedule_writes_once_a_cycle_after_the_reset(corner, writes):
-    setup = trim.Setup(corner, "/tmp", "header", "netlist", 1.2, 1)
+@pytest.mark.parametrize("band, writes", [(trim.RESET_BAND, 3), (trim.RESET_BAND - 1, 5)])
+def test_schedule_writes_once_a_cycle_after_the_reset(band, writes, monkeypatch):
+    monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=band))
+    setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
     schedule, start, end = trim.schedule(setup, 4)
     assert len(schedule) == writes
     assert schedule[0].time >= trim.RESET_RELEASE + 2 * cosim.CLOCK_PERIOD
