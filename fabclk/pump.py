@@ -18,6 +18,7 @@ CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", 
 # the oscillator alone locks about 45 mV below the whole deck's preset, which carries more tank load
 OSCILLATOR_OFFSET = -0.045
 OSCILLATOR_STEP = 0.05
+OSCILLATOR_ROUNDS = 3
 SETTLE_CYCLES = 160
 SAMPLE_CYCLES = 100
 CLOSED_LOOP_STEP = 50e-12
@@ -150,10 +151,35 @@ def usage(setup, text, name):
     return found
 
 
-def oscillator(setup):
-    """Frequency of the transistor oscillator at three vtune values about the preset."""
+def oscillator(setup, rounds=OSCILLATOR_ROUNDS):
+    """Lock point and gain of the transistor oscillator, from three vtune values about the preset.
+
+    The oscillator on the bias block can sit tens of MHz away from the bands bench's
+    preset, so when the three points do not reach 6.4 GHz they move by the line
+    through them and run again, at most ROUNDS times in all.
+    """
     preset = loop.PRESETS[setup.corner]
-    vtunes = [preset["vtune"] + OSCILLATOR_OFFSET + OSCILLATOR_STEP * offset for offset in (-1, 0, 1)]
+    centre = preset["vtune"] + OSCILLATOR_OFFSET
+    for attempt in range(rounds):
+        vtunes = [centre + OSCILLATOR_STEP * offset for offset in (-1, 0, 1)]
+        frequencies, commons = oscillator_points(setup, vtunes, f"oscillator{attempt}" if attempt else "oscillator")
+        try:
+            lock, gain, curve = fit_oscillator(vtunes, frequencies)
+        except measure.WaveformError:
+            if attempt == rounds - 1:
+                raise
+            slope, intercept = np.polyfit(vtunes, frequencies, 1)
+            if slope == 0:
+                raise
+            centre = float(np.clip((TARGET - intercept) / slope, 0.2, 1.0))
+            continue
+        return dict(vtunes=vtunes, frequencies=frequencies, lock=lock, gain=gain, curve=curve,
+                    tank_common=commons[1], oscillator_rounds=attempt + 1)
+
+
+def oscillator_points(setup, vtunes, name):
+    """Frequency and tank common mode of the transistor oscillator at each of VTUNES."""
+    preset = loop.PRESETS[setup.corner]
     lines = common_lines(setup, "oscillator gain at the lock point")
     lines += ["", "* preset codes", *code_sources("band", 4, preset["band"], setup.vdd),
               *code_sources("trim", 5, preset["trim"], setup.vdd)]
@@ -186,10 +212,11 @@ def oscillator(setup):
         ".endc",
         ".end",
     ]
-    text = run_deck(setup, lines, "oscillator")
-    usage(setup, text, "oscillator")
+    text = run_deck(setup, lines, name)
+    usage(setup, text, name)
     names = [f"{kind}{index}" for index in range(3) for kind in ("diff", "p", "n")]
-    time, waves = measure.load_columns(setup.folder / "oscillator.txt", names)
+    (setup.folder / "oscillator.txt").replace(setup.folder / f"{name}.txt")
+    time, waves = measure.load_columns(setup.folder / f"{name}.txt", names)
     frequencies = []
     commons = []
     for index in range(3):
@@ -200,9 +227,7 @@ def oscillator(setup):
         frequencies.append(measure.frequency(edges))
         window = time > edges[0]
         commons.append(float(np.mean((waves[f"p{index}"][window] + waves[f"n{index}"][window]) / 2)))
-    lock, gain, curve = fit_oscillator(vtunes, frequencies)
-    return dict(vtunes=vtunes, frequencies=frequencies, lock=lock, gain=gain, curve=curve,
-                tank_common=commons[1])
+    return frequencies, commons
 
 
 def bias_hints(instance):
@@ -426,7 +451,7 @@ def main(argv=None):
         else:
             osc = oscillator(setup)
             report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,
-                          tank_common_v=osc["tank_common"])
+                          tank_common_v=osc["tank_common"], oscillator_rounds=osc["oscillator_rounds"])
             report.update(open_loop(setup, osc) if args.open_loop else closed_loop(setup, osc))
         report.update(cpu_s=setup.cpu_seconds, steps=setup.steps)
     except (spice.SimulationError, measure.WaveformError) as error:
