@@ -70,12 +70,13 @@ rtl-read:
 	$(YOSYS) -q -p "read_slang $(RTL) rtl/pll_logic_cosim.sv --top pll_logic_cosim; hierarchy -check -top pll_logic_cosim"
 
 # vlnggen names its library after the first .v file it is given and finds none
-# among .sv files, so the library comes out as .so and is renamed
+# among .sv files, so the library comes out as .so and is renamed; --x-initial-edge
+# lets the asynchronous reset act on an rst_n that is low from the start
 cosim: $(COSIM_DIR)/pll_logic.so
 
-$(COSIM_DIR)/pll_logic.so: $(RTL) rtl/pll_logic_cosim.sv
+$(COSIM_DIR)/pll_logic.so: $(RTL) rtl/pll_logic_cosim.sv Makefile
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && PATH=/usr/local/bin:$$PATH $(NGSPICE) -b $(VLNGGEN) -- --top-module pll_logic_cosim \
+	cd $(COSIM_DIR) && PATH=/usr/local/bin:$$PATH $(NGSPICE) -b $(VLNGGEN) -- --top-module pll_logic_cosim --x-initial-edge \
 		$(addprefix $(CURDIR)/,$(RTL) rtl/pll_logic_cosim.sv) > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@

@@ -3,7 +3,9 @@ import os
 import re
 from pathlib import Path
 
-from fabclk import measure, spice
+import numpy as np
+
+from fabclk import cosim, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 5e-9
@@ -28,6 +30,21 @@ PLL_PORTS = ["vdd", "vss", "ref_in", "clk3g2", "clk1g6", "vpreset",
              "clk_logic", "vdd_quiet", "vss_quiet"]
 LOGIC_INPUTS = ["phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m", "clk_logic"]
 
+# the logic's clock is the reference divided by 2, so its outputs change on the reference's
+# edges; the reference keeps one phase until RETIME, after the band preset has been loaded
+# whatever the run, and moves to the run's own phase after it
+REFERENCE_START = 1e-9
+RETIME = 45e-9
+LOGIC_RESET = 1e-9
+# the bridges hold every pin low for the first 0.1 ns, before the logic's reset values arrive,
+# so the pins are read from this time on
+PINS_VALID = 1e-9
+RESET_BAND = cosim.timings()["BAND_PRESET"]
+RESET_TRIM = cosim.timings()["TRIM_PRESET"]
+
+# the reset value of the bias wait ends BIAS this long after the reset, under the bypass
+DEFAULT_CLOSE = cosim.timings()["BIAS_WAIT_CYCLES"] * cosim.CLOCK_PERIOD
+
 
 class Setup:
     def __init__(self, corner, folder, header_path, netlist_path, vdd, includes):
@@ -41,6 +58,14 @@ class Setup:
         self.klu = True
         self.cpu_seconds = 0.0
         self.steps = 0
+        self.library = None
+
+
+def logic_library(setup):
+    """The d_cosim library of the logic, built from rtl/ into the run folder once."""
+    if setup.library is None:
+        setup.library = cosim.build(setup.folder / "cosim")
+    return setup.library
 
 
 def transistor_setup(corner, folder):
@@ -97,16 +122,17 @@ def bias_hints(setup):
     return hints
 
 
-def operating_point_hints(setup, vpreset, band, trim):
+def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
     """The pll level's own nodes at the whole deck's operating point, as .nodeset lines.
 
     The transient operating point, with the tank's .ic, often needs gmin or source
     stepping and then fails with KLU, while the plain operating point converges, so
     the plain one is solved first and handed over as a starting guess. Nodes inside
-    the blocks are left out, because KLU refuses a .nodeset on some of them.
+    the blocks are left out, because KLU refuses a .nodeset on some of them. The logic's
+    pins sit on sources, for the logic at their reset values, where the transient's .ic puts them.
     """
     text = spice.run(deck(setup, vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[],
-                          band=band, trim=trim, title="pll operating point", analysis="op"),
+                          band=band, trim=trim, title="pll operating point", analysis="op", logic="held"),
                      setup.folder, "operating_point")
     hints = []
     for line in text.splitlines():
@@ -139,17 +165,86 @@ def code_sources(name, width, code, vdd):
     return lines
 
 
-def logic_lines(vdd, band, trim, release, ramp=50e-12):
-    """What the logic drives and loads: sources through 100 ohm now, d_cosim later."""
+def held_lines(vdd, band=RESET_BAND, trim=RESET_TRIM):
+    """The logic's pins held by sources through 100 ohm at their reset values, for the operating point alone."""
     return [
         *code_sources("band", 4, band, vdd),
         *code_sources("trim", 5, trim, vdd),
         f"ven en_src 0 {vdd}",
         "ren en_src en 100",
-        f"vhold hold_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + ramp:.6e} 0)",
+        f"vhold hold_src 0 {vdd}",
         "rhold hold_src hold 100",
-        f"vpump pump_src 0 pwl(0 0 {release:.6e} 0 {release + ramp:.6e} {vdd})",
+        "vpump pump_src 0 0",
         "rpump pump_src pump_en 100",
+        *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
+          for index, net in enumerate(LOGIC_INPUTS)],
+    ]
+
+
+def source_lines(vdd, band, trim, release, ramp=50e-12):
+    """The logic's pins on sources through 100 ohm, the hold opening and the pump starting at RELEASE."""
+    if release is None:
+        return held_lines(vdd, band, trim)
+    lines = held_lines(vdd, band, trim)
+    lines[lines.index(f"vhold hold_src 0 {vdd}")] = \
+        f"vhold hold_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + ramp:.6e} 0)"
+    lines[lines.index("vpump pump_src 0 0")] = f"vpump pump_src 0 pwl(0 0 {release:.6e} 0 {release + ramp:.6e} {vdd})"
+    return lines
+
+
+def reset_levels(vdd):
+    """The logic's driven pins at their reset values, en aside."""
+    levels = {f"band{bit}": vdd * ((RESET_BAND >> bit) & 1) for bit in range(4)}
+    levels.update({f"trim{bit}": vdd * ((RESET_TRIM >> bit) & 1) for bit in range(5)})
+    levels.update(hold=vdd, pump_en=0.0)
+    return levels
+
+
+def reference_lines(vdd, ref_delay, stop):
+    """The reference through 50 ohm, its edges at REFERENCE_START until RETIME, at REF_DELAY after it.
+
+    Where the two phases differ, one period is stretched by less than a period.
+    """
+    edges = list(np.arange(REFERENCE_START, RETIME, REFERENCE_PERIOD))
+    later = float(np.mod(ref_delay - REFERENCE_START, REFERENCE_PERIOD))
+    if later > 0:
+        edges.append(edges[-1] + REFERENCE_PERIOD + later)
+    while edges[-1] < stop:
+        edges.append(edges[-1] + REFERENCE_PERIOD)
+    ramp = 100e-12
+    high = REFERENCE_PERIOD / 2 - ramp
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + ramp:.6e} {vdd}", f"{edge + ramp + high:.6e} {vdd}",
+                   f"{edge + 2 * ramp + high:.6e} 0"]
+    return [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 50"]
+
+
+def pulse_reference(vdd, ref_delay):
+    """The reference through 50 ohm, its first edge at REF_DELAY."""
+    return [f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e})",
+            "rref ref_src ref_in 50"]
+
+
+def logic_lines(library, vdd, band, trim, release, stop):
+    """The logic through d_cosim, with its inputs loaded by kit buffers.
+
+    RELEASE is the time of the bias-wait write, after which the hold opens on the
+    second clk_logic edge; a run without a release leaves the write out.
+    """
+    if release is None and stop >= DEFAULT_CLOSE:
+        raise cosim.CosimError(f"a run of {stop:.3e} s without a release would close on the default bias wait")
+    writes = cosim.calibration_bypass(LOGIC_RESET + 2 * cosim.CLOCK_PERIOD, trim, band, release)
+    if release is None:
+        writes = writes[:-1]
+    # the logic holds en low until about 26 ns, and the oscillator, noiseless in a transient,
+    # does not start from a dead tank, so en comes from a source and the logic's own en
+    # drives a kit-buffer load, checked high at the release
+    return [
+        *cosim.logic_lines(library, vdd, writes, reset_release=LOGIC_RESET, pins={"en": "logic_en"}),
+        f"ven en_src 0 {vdd}",
+        "ren en_src en 100",
+        f"xlogicen logic_en_load logic_en {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1",
         *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
           for index, net in enumerate(LOGIC_INPUTS)],
     ]
@@ -168,7 +263,9 @@ def probe_name(probe):
 
 
 def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
-         steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran"):
+         steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources"):
+    if logic not in ("sources", "cosim", "held"):
+        raise ValueError(f"unknown logic drive {logic!r}")
     vdd = setup.vdd
     step = REFERENCE_PERIOD / DIVIDE / steps_per_cycle
     lines = [
@@ -182,13 +279,13 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
         *supply_lines(vdd),
         "",
         "* reference through its source impedance",
-        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6e} {REFERENCE_PERIOD:.6e})",
-        "rref ref_src ref_in 50",
+        *(reference_lines(vdd, ref_delay, stop) if logic == "cosim" else pulse_reference(vdd, ref_delay)),
         f"vpreset preset_src 0 {vpreset:.6f}",
         "rpreset preset_src vpreset 1k",
         "",
         "* logic",
-        *logic_lines(vdd, band, trim, release),
+        *(logic_lines(logic_library(setup), vdd, band, trim, release, stop) if logic == "cosim"
+          else source_lines(vdd, band, trim, release) if logic == "sources" else held_lines(vdd, band, trim)),
         "",
         "xpll " + " ".join(PLL_PORTS[:15]),
         "+ " + " ".join(PLL_PORTS[15:]) + " pll",
@@ -202,6 +299,10 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
         "* the hold switch sets the filter to vpreset at the operating point, and an .ic on the",
         "* filter as well made the operating point fail with klu",
         ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45",
+        *(["* the bridges stay low at the operating point and take the logic's reset values 0.1 ns in,",
+           "* so the pins are set to those values for the operating point",
+           ".ic " + " ".join(f"v({pin})={level:.4g}" for pin, level in reset_levels(vdd).items())]
+          if logic == "cosim" else []),
         *[f".nodeset {hint}" for hint in setup.hints],
         *([".options klu"] if klu else []),
         ".control",

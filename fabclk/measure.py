@@ -92,6 +92,42 @@ def settled_statistics(reference, feedback, period, cycles=20):
     return float(np.max(np.abs(errors))), float(np.mean(errors)), float(drift)
 
 
+def release_time(time, hold, pump_en, vdd, start=0.0, skew=1e-9):
+    """Time at which hold falls through half the supply, with pump_en rising within SKEW of it.
+
+    Exactly one edge of each is allowed after START, since the logic opens the hold and
+    starts the pump on one clock edge and a run closes the loop once.
+    """
+    opened = rising_edges(time, vdd - np.asarray(hold, dtype=float), vdd / 2)
+    started = rising_edges(time, pump_en, vdd / 2)
+    opened, started = opened[opened > start], started[started > start]
+    if opened.size != 1 or started.size != 1:
+        raise WaveformError(f"expected one hold release and one pump start, got {opened.size} and {started.size}")
+    if abs(started[0] - opened[0]) > skew:
+        raise WaveformError(f"pump_en rose {(started[0] - opened[0]) * 1e9:.3f} ns from the hold release")
+    return float(opened[0])
+
+
+def check_high(time, voltage, at, vdd, name):
+    """Raise unless VOLTAGE is above half the supply from AT to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    after = time >= at
+    if not np.any(after):
+        raise WaveformError(f"{name} is read at {at:.4e} s, after the end of the run")
+    if np.min(voltage[after]) < vdd / 2:
+        raise WaveformError(f"{name} is low after {at:.4e} s")
+
+
+def check_held(time, hold, pump_en, vdd, start=0.0):
+    """Raise unless hold stays high and pump_en low from START to the end of a free run."""
+    opened = rising_edges(time, vdd - np.asarray(hold, dtype=float), vdd / 2)
+    started = rising_edges(time, pump_en, vdd / 2)
+    opened, started = opened[opened > start], started[started > start]
+    if opened.size or started.size or hold[-1] < vdd / 2 or pump_en[-1] > vdd / 2:
+        raise WaveformError("the hold opened or the pump started in a free run")
+
+
 def frequency(edges):
     """Mean frequency from a run of rising edges, by a straight-line fit."""
     edges = np.asarray(edges, dtype=float)

@@ -206,3 +206,78 @@ def test_cycle_mean_ignores_whole_cycles_of_ripple():
     assert loop.cycle_mean(time, vtune, 10e-9) == pytest.approx(0.650, abs=2e-5)
     with pytest.raises(measure.WaveformError):
         loop.cycle_mean(time[:1], vtune[:1], 20e-9)
+
+
+def logic_step(time, at, rising, high=1.2, edge=100e-12):
+    ramp = np.clip((time - at) / edge, 0, 1)
+    return high * (ramp if rising else 1 - ramp)
+
+
+def test_release_time_reads_the_hold_edge():
+    time = np.linspace(0, 120e-9, 12001)
+    hold = logic_step(time, 57.3e-9, rising=False)
+    pump = logic_step(time, 57.3e-9, rising=True)
+    # the ramp crosses half height halfway through its 100 ps
+    assert measure.release_time(time, hold, pump, 1.2) == pytest.approx(57.35e-9, abs=1e-12)
+
+
+def test_release_time_is_not_read_from_the_pump():
+    time = np.linspace(0, 120e-9, 12001)
+    hold = logic_step(time, 57.3e-9, rising=False)
+    pump = logic_step(time, 57.8e-9, rising=True)
+    assert measure.release_time(time, hold, pump, 1.2) == pytest.approx(57.35e-9, abs=1e-12)
+
+
+def test_release_time_ignores_the_hold_rising_at_reset():
+    time = np.linspace(0, 120e-9, 12001)
+    hold = logic_step(time, 0.1e-9, rising=True) - 1.2 + logic_step(time, 57.3e-9, rising=False)
+    pump = logic_step(time, 57.3e-9, rising=True)
+    assert measure.release_time(time, hold, pump, 1.2) == pytest.approx(57.35e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("hold_at, pump_at", [(None, 57.3e-9), (57.3e-9, None), (57.3e-9, 67.3e-9)])
+def test_release_time_without_a_matching_edge_fails(hold_at, pump_at):
+    time = np.linspace(0, 120e-9, 12001)
+    hold = np.full_like(time, 1.2) if hold_at is None else logic_step(time, hold_at, rising=False)
+    pump = np.zeros_like(time) if pump_at is None else logic_step(time, pump_at, rising=True)
+    with pytest.raises(measure.WaveformError):
+        measure.release_time(time, hold, pump, 1.2)
+
+
+def test_release_time_of_a_second_release_fails():
+    time = np.linspace(0, 120e-9, 12001)
+    hold = logic_step(time, 40e-9, rising=False) + logic_step(time, 60e-9, rising=True) - logic_step(time, 80e-9, rising=True)
+    pump = logic_step(time, 40e-9, rising=True)
+    with pytest.raises(measure.WaveformError):
+        measure.release_time(time, hold, pump, 1.2)
+
+
+def test_check_held_passes_a_closed_hold_and_fails_an_open_one():
+    time = np.linspace(0, 60e-9, 6001)
+    hold = logic_step(time, 0.1e-9, rising=True)
+    measure.check_held(time, hold, np.zeros_like(time), 1.2)
+    with pytest.raises(measure.WaveformError):
+        measure.check_held(time, hold * logic_step(time, 50e-9, rising=False) / 1.2, np.zeros_like(time), 1.2)
+    with pytest.raises(measure.WaveformError):
+        measure.check_held(time, hold, logic_step(time, 50e-9, rising=True), 1.2)
+
+
+def test_check_high_reads_from_the_given_time():
+    time = np.linspace(0, 60e-9, 6001)
+    enable = logic_step(time, 26.7e-9, rising=True)
+    measure.check_high(time, enable, 50e-9, 1.2, "en")
+    with pytest.raises(measure.WaveformError):
+        measure.check_high(time, enable, 20e-9, 1.2, "en")
+    with pytest.raises(measure.WaveformError):
+        measure.check_high(time, enable, 70e-9, 1.2, "en")
+
+
+def test_release_time_skips_a_start_glitch():
+    time = np.linspace(0, 120e-9, 120001)
+    glitch = 1.2 - logic_step(time, 0.0, rising=True) + logic_step(time, 0.1e-9, rising=True)
+    hold = glitch - 1.2 + logic_step(time, 57.3e-9, rising=False)
+    pump = logic_step(time, 57.3e-9, rising=True)
+    with pytest.raises(measure.WaveformError):
+        measure.release_time(time, hold, pump, 1.2)
+    assert measure.release_time(time, hold, pump, 1.2, start=1e-9) == pytest.approx(57.35e-9, abs=1e-12)
+    measure.check_held(time[time < 50e-9], glitch[time < 50e-9], np.zeros(np.count_nonzero(time < 50e-9)), 1.2, 1e-9)

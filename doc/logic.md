@@ -141,7 +141,7 @@ The logic bench (model, `python3 -m fabclk.logic_bench`) measured 2138 cycles (2
 
 ## Co-simulation
 
-Every whole-deck run and the trim bench run the logic in ngspice through d_cosim with Verilator. `make cosim` builds build/cosim/pll_logic.so from rtl/ with ngspice's vlnggen script, and fabclk/cosim.py writes the deck lines:
+The trim bench runs the logic in ngspice through d_cosim with Verilator, and the whole deck can run it the same way (below), although its benches do not yet. `make cosim` builds build/cosim/pll_logic.so from rtl/ with ngspice's vlnggen script, and fabclk/cosim.py writes the deck lines:
 
 - adc bridges (threshold vdd/2, 20 ps) from the pll's logic outputs clk_logic, tap100m, phase_ok, trim_high, vtune_high and vtune_low,
 - the d_cosim instance, with 100 ps from a clock edge to its outputs,
@@ -149,6 +149,10 @@ Every whole-deck run and the trim bench run the logic in ngspice through d_cosim
 - PWL sources with 100 ps edges, through 1 kohm and adc bridges, for rst_n and the register write port.
 
 `cosim.build(folder)` builds the library into a run's own folder, and `cosim.whole_deck_lines(library, vdd, release, trim, band)` returns the lines of a whole-deck run. It releases the reset at 1 ns and writes the preset codes where they differ from their reset values, the calibration bypass, and then a bias wait of one cycle at `release`. `cosim.calibration_bypass` and `cosim.logic_lines` give the same writes and lines separately. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises (between 51 and 61 ns with the reset presets and no `release`), and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
+
+In the whole deck (fabclk/deck.py, shared by the loop and lockstep benches) with `logic="cosim"` the logic drives band, trim, hold and pump_en, and en comes from a source through 100 ohm from the start. The logic holds en low until the third clk_logic edge after the reset release, and the noiseless simulated oscillator does not start from a dead tank after it (doc/notes/cosim-whole-deck-enable.md), so the logic's en drives a kit-buffer load and must be high from the release on. The deck writes the band preset where it differs from band 9, the calibration bypass, and the bias wait of one cycle at the run's release time, or no bias wait in a free run. A free run must stop before the reset bias wait of 50 cycles would end BIAS. The loop and lockstep benches still use the deck's default, `logic="sources"`, which drives every pin from a source through 100 ohm (doc/notes/cosim-whole-deck-enable.md). With the logic, a run reads the release from the hold falling through vdd/2 and require pump_en to rise within 1 ns of it. The reference keeps a fixed phase (first edge at 1 ns) up to 45 ns, so that clk_logic and the loading of the band preset are the same in every run, and moves to the run's own phase after that by stretching one period.
+
+The library is built with Verilator's `--x-initial-edge`, because otherwise the asynchronous reset does not act on a reset that starts low and the outputs stay at zero until the first clock edge. The bridges still do not change at the operating point, where every logic output is low, so the deck sets band, trim, hold and pump_en to their reset values with an .ic for the operating point alone.
 
 vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
 
