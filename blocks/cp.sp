@@ -30,15 +30,15 @@ xmn_drv_dnb  dnb_n dnb  vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmn_drv_dnbe dnb_n en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * reference diode and its cascode
-xmp_ref  pref_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8     $ gm/id 14 at 25 ua, l 1u for matching, unit of the 8:1 source
+xmp_ref  pref_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8     $ gm/id 14 at 25 ua, l 1u for matching, unit of the 24:1 source
 xmp_refc ib_cp pcas pref_mid vdd sg13_lv_pmos w=48u l=0.5u ng=8   $ same as the output cascode so both mirror drains match
 xcref ib_cp vdd cap_cmim w=15u l=15u
 
 * up source
-xmp_src  psrc_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=8
-xmp_srcc psrc pcas psrc_mid vdd sg13_lv_pmos w=48u l=0.5u ng=8 m=8       $ gm/id 18, wide so the stack still fits at 0.85 v and 1.14 v
-xmp_up   vctrl up_n psrc vdd sg13_lv_pmos w=24u l=0.13u ng=4              $ 0.1 v drop at 0.6 v
-xmp_upd  dummy upb_n psrc vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xmp_src  psrc_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=24      $ 600 ua, the bias's 25 ua stays as the v/r reference
+xmp_srcc psrc pcas psrc_mid vdd sg13_lv_pmos w=48u l=0.5u ng=8 m=24      $ gm/id 18, wide so the stack still fits at 0.85 v and 1.14 v
+xmp_up   vctrl up_n psrc vdd sg13_lv_pmos w=72u l=0.13u ng=12             $ three times wider for three times the current
+xmp_upd  dummy upb_n psrc vdd sg13_lv_pmos w=72u l=0.13u ng=12
 
 * sink reference
 xmp_nref  pnref_mid ib_cp vdd vdd sg13_lv_pmos w=48u l=1u ng=8
@@ -48,10 +48,10 @@ xmn_refc  nbias ncas nref_mid vss sg13_lv_nmos w=20u l=0.5u ng=4
 xcnb nbias vss cap_cmim w=15u l=15u
 
 * down sink
-xmn_snk  nsnk_mid nbias vss vss sg13_lv_nmos w=16u l=3u ng=2 m=8
-xmn_snkc nsrc ncas nsnk_mid vss sg13_lv_nmos w=20u l=0.5u ng=4 m=8      $ gm/id 20
-xmn_dn   vctrl dnb_n nsrc vss sg13_lv_nmos w=16u l=0.13u ng=4              $ 70 mv drop at 0.6 v
-xmn_dnd  dummy dn_n nsrc vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmn_snk  nsnk_mid nbias vss vss sg13_lv_nmos w=16u l=3u ng=2 m=24
+xmn_snkc nsrc ncas nsnk_mid vss sg13_lv_nmos w=20u l=0.5u ng=4 m=24     $ gm/id 20
+xmn_dn   vctrl dnb_n nsrc vss sg13_lv_nmos w=48u l=0.13u ng=12
+xmn_dnd  dummy dn_n nsrc vss sg13_lv_nmos w=48u l=0.13u ng=12
 
 * bias for the buffer and the cascode cells
 xmp_bias  pbuf_mid ib_cp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
@@ -84,9 +84,9 @@ xmn_nc  nc nc vss vss sg13_lv_nmos w=4u l=1u
 xmn_nd  nd nd vss vss sg13_lv_nmos w=4u l=1u
 xmn_nda na nd vss vss sg13_lv_nmos w=4u l=1u
 
-xmp_out dummy na vdd vdd sg13_lv_pmos w=16u l=1u ng=4                 $ 2:1, 23 ua each way
-xmn_out dummy nc vss vss sg13_lv_nmos w=8u l=1u ng=2
-xcdum dummy vss cap_cmim w=26u l=26u                                     $ 1 pf, also the buffer's compensation
+xmp_out dummy na vdd vdd sg13_lv_pmos w=48u l=1u ng=12                $ 6:1, 70 ua each way to absorb the larger mismatch current
+xmn_out dummy nc vss vss sg13_lv_nmos w=24u l=1u ng=6
+xcdum dummy vss cap_cmim w=45u l=45u                                     $ 3 pf, also the buffer's compensation
 
 * decoupling
 * the 10 ohm rppd in series damps the ring of this 3.7 pf with the 0.5 nh supply lead
