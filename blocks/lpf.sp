@@ -5,9 +5,10 @@
 .param r3_length=7u
 
 * zero and second pole
-* c1 is twice the first cut's 24 pf, so the slow tail of a phase step is about a quarter as large at 300 ns
-xr1 vctrl zero vss rppd w=1u l=42.6u                      $ 11 kohm, same width as the bias v/r resistor
-xc1a zero vss cap_cmim w=63.2u l=63.2u
+* c1 is sixteen times the 5.2 pf that c2 and the oscillator's bypass put at vctrl, which holds the
+* margin near 59 deg with the 600 ua pump
+xr1 vctrl zero vss rppd w=1u l=17.4u                      $ 4.5 kohm, same width as the bias v/r resistor
+xc1a zero vss cap_cmim w=63.2u l=63.2u                   $ 6 pf a unit, 84 pf in all
 xc1b zero vss cap_cmim w=63.2u l=63.2u
 xc1c zero vss cap_cmim w=63.2u l=63.2u
 xc1d zero vss cap_cmim w=63.2u l=63.2u
@@ -15,6 +16,12 @@ xc1e zero vss cap_cmim w=63.2u l=63.2u
 xc1f zero vss cap_cmim w=63.2u l=63.2u
 xc1g zero vss cap_cmim w=63.2u l=63.2u
 xc1h zero vss cap_cmim w=63.2u l=63.2u
+xc1i zero vss cap_cmim w=63.2u l=63.2u
+xc1j zero vss cap_cmim w=63.2u l=63.2u
+xc1k zero vss cap_cmim w=63.2u l=63.2u
+xc1l zero vss cap_cmim w=63.2u l=63.2u
+xc1m zero vss cap_cmim w=63.2u l=63.2u
+xc1n zero vss cap_cmim w=63.2u l=63.2u
 xc2 vctrl vss cap_cmim w=25.7u l=25.7u
 
 * third pole
