@@ -18,22 +18,22 @@ Every figure below is from a schematic simulation (no layout exists yet). The lo
 | lock_typical | at most 30 ps | 27.1 ps | typical | loop bench (`python3 -m fabclk.loop`), schematic |
 | lock_corners | at most 30 ps | 27.1 ps, 44.0 ps, 22.8 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
 | lock_drift | at most 2 ps | 1.55 ps, 2.10 ps, 1.40 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
-| reference_spur | at most -45 dBc | -84.4 dBc, -85.3 dBc, -84.5 dBc | typical, slow, fast | pump bench, schematic |
-| static_phase_error | at most 30 ps, every sample | worst of ten samples 29.1 ps, 22.3 ps, 12.3 ps (nominal 5.0, 9.9, 0.5 ps) | typical, slow, fast | pump bench, schematic |
+| reference_spur | at most -45 dBc | -78.3 dBc, -77.3 dBc, -79.5 dBc | typical, slow, fast | pump bench, schematic |
+| static_phase_error | at most 30 ps, every sample | worst of ten samples 13.5 ps, 25.0 ps, 15.0 ps (nominal 2.0, 0.7, 2.3 ps) | typical, slow, fast | pump bench, schematic |
 | lock_sense_lag | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | lock_sense_lead | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | lock_sense_aligned | phase_ok 1 | 1 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
 | vtune_window | at least 0.4 V | 0.427 V (0.472 V at fast) | slow | signoff run, lpf bench, schematic |
-| bandwidth | 3 to 5 MHz | 2.91, 2.63, 2.96 MHz (unmet) | typical, slow, fast | model bench, schematic |
-| phase_margin | at least 55 deg | 49.0, 46.9, 51.6 deg (unmet) | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_min | at least 3 MHz | 2.72, 2.64, 2.75 MHz (unmet) | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_max | at most 5 MHz | 2.83, 2.68, 2.99 MHz | typical, slow, fast | model bench, schematic |
-| phase_margin_at_taps | at least 55 deg | 49.5, 46.4, 51.5 deg (unmet) | typical, slow, fast | model bench, schematic |
-| jitter_trimmed | at most 1.5 ps | 0.84, 0.78, 0.80 ps (estimate) | typical, slow, fast | model bench, schematic |
-| jitter_fallback | at most 2 ps | 0.92, 0.75, 0.85 ps (estimate) | typical, slow, fast | model bench, schematic |
+| bandwidth | 3 to 5 MHz | 3.97, 3.68, 3.87 MHz | typical, slow, fast | model bench, schematic |
+| phase_margin | at least 55 deg | 58.7, 57.1, 60.2 deg | typical, slow, fast | model bench, schematic |
+| bandwidth_at_taps_min | at least 3 MHz | 3.65, 3.71, 3.55 MHz | typical, slow, fast | model bench, schematic |
+| bandwidth_at_taps_max | at most 5 MHz | 3.83, 3.78, 3.92 MHz | typical, slow, fast | model bench, schematic |
+| phase_margin_at_taps | at least 55 deg | 59.0, 56.7, 60.1 deg | typical, slow, fast | model bench, schematic |
+| jitter_trimmed | at most 1.5 ps | 0.71, 0.75, 0.64 ps (estimate) | typical, slow, fast | model bench, schematic |
+| jitter_fallback | at most 2 ps | 0.75, 0.73, 0.67 ps (estimate) | typical, slow, fast | model bench, schematic |
 | every other row | | not built yet | | listed in signoff/pending |
 
-The model bench figures come from `signoff sim signoff/pll.toml model --corner C`, one run a corner. They are small-signal figures of the phase-domain model on the measured pump current, filter and oscillator gain, where the gain at the lock point and at each window tap is the slope between two settled free runs 50 mV apart and the filter's elements are fitted to an AC run of the lpf loaded with the switched-off oscillator core. The oscillator's 3.75 pF RF bypass adds to C2 below the third pole, which holds the phase margin under 55 deg at a 200 uA pump (doc/notes/model-filter-bypass.md).
+The model bench figures come from `signoff sim signoff/pll.toml model --corner C`, one run a corner. They are small-signal figures of the phase-domain model on the measured pump current, filter and oscillator gain, where the gain at the lock point and at each window tap is the slope between two settled free runs 50 mV apart and the filter's elements are fitted to an AC run of the lpf loaded with the switched-off oscillator core. The oscillator's 3.75 pF RF bypass adds to C2 below the third pole, so the pump runs at 600 uA and C1 is 84 pF to hold the phase margin above 55 deg (note "Model: the oscillator's RF bypass was missing from the filter measurement", section Outcome). The lock rows and the loop and lockstep figures below were made with the former 200 uA pump and the 11 kohm and 48 pF filter.
 
 Rows lock_drift, vtune_window, the three lock_sense rows and the three rows at the taps are the project's own. Row lock_drift holds the settling run to a settled error rather than a crossing of its tail. The lock_sense and vtune_window rows keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain. The rows at the taps hold the bandwidth and phase margin wherever in the vtune window the loop locks.
 
@@ -50,7 +50,7 @@ Rows lock_drift, vtune_window, the three lock_sense rows and the three rows at t
 
 These figures come from `python3 -m fabclk.loop --corner C` on the schematic, with KLU, one run a corner. The oscillator frequency at a given vtune in the whole deck differs from the oscillator testbench by 15 to 45 MHz, because the bias, the supply network and the divider load are real there, so the presets come from the deck's own free runs.
 
-The analog blocks draw about 7.3 mW at typical when the powers printed by their own testbenches are added (oscillator 1.83, CML divider 1.76, converter 0.95, div16 0.32, output buffer 1.35, pump 0.45, bias 0.24, pfd, lock sense, comparators, reference buffer and filter 0.37). That sum is a schematic estimate; the power_analog row waits for the lockstep bench, which measures the whole IP in lock.
+The analog blocks draw about 7.9 mW at typical when the powers printed by their own testbenches are added (oscillator 1.83, CML divider 1.76, converter 0.95, div16 0.32, output buffer 1.35, pump 1.02, bias 0.24, pfd, lock sense, comparators, reference buffer and filter 0.37). That sum is a schematic estimate; the power_analog row waits for the lockstep bench, which measures the whole IP in lock.
 
 Rows of the specification that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -87,11 +87,8 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | refbuf | four tapered inverters | 46 ps edges (20-80 %) into 45 fF from a square or sine input; 28 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 186 ps (258 ps slow, 134 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero at every corner; 89 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
-| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 0.95 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 41.9 MHz with the switched-off core as load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
-
-| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V, random 3 sigma 2.0 % over 0.3-0.85 V (1.6 % slow, 2.5 % fast, 30 fixed seeds); static offset with the pfd -5.2 ps (pump bench); 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 11 kohm rppd, C1 48 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 301 kHz, second pole 9.9 MHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
+| cp | cascoded current-steering pump, 600 uA from 24:1 mirrors of the bias's 25 uA, dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.0 % at 0.3 V and -1.0 % at 0.85 V at slow), random 3 sigma 2.05 % over 0.3-0.85 V (1.59 % slow, 2.52 % fast, 30 fixed seeds); open-loop zero-charge skew with the pfd -4.6 ps; 1.02 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.4 fF on each tank side; 1.76 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
@@ -99,8 +96,6 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
-| cp | cascoded current-steering pump, 200 uA, dummy branch held at vctrl by a complementary unity-gain buffer; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (random 0.75 % sigma); zero-charge skew -8 ps with the real pfd; 0.45 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 12.5 kohm rppd, C1 24 pF and C2 1 pF cap_cmim, R3 and C3 for the third pole, transmission-gate hold switch, rppd window taps | zero 530 kHz, third pole 46 MHz with the small-signal varactor load; taps 0.350 and 0.800 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.5 GHz (4.5 GHz at slow, and at fast to 8 GHz, the top of the sweep); 0.17 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
@@ -166,16 +161,17 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 
 | Pump bench figure | typical | slow | fast |
 |---|---|---|---|
-| lock_vtune_v | 0.611 | 0.621 | 0.593 |
-| kvco_mhz_per_v | -234 | -224 | -246 |
-| spur_dbc | -84.4 | -85.3 | -84.5 |
-| ripple at fref on vtune (uV) | 103 | 97 | 96 |
-| offset_ps, nominal | -5.0 | -9.9 | -0.5 |
-| offset_ps over ten mismatch samples | -29.1 to +0.4 | -22.3 to +8.0 | -12.3 to +5.0 |
-| sigma of the offset over the samples (ps) | 7.9 | 11.6 | 4.7 |
-| time steps, nominal and a sample | 23,226 and about 13,400 | 21,869 and about 12,600 | 23,807 and about 13,800 |
+| preset band | 8 | 7 | 8 |
+| lock_vtune_v | 0.591 | 0.691 | 0.514 |
+| kvco_mhz_per_v | -206 | -189 | -215 |
+| spur_dbc | -78.3 | -77.3 | -79.5 |
+| ripple at fref on vtune (uV) | 237 | 289 | 197 |
+| offset_ps, nominal | +2.0 | +0.7 | -2.3 |
+| offset_ps over ten mismatch samples | -13.5 to +6.7 | -25.0 to +3.5 | -9.9 to +15.0 |
+| sigma of the offset over the samples (ps) | 5.9 | 9.0 | 7.0 |
+| time steps, nominal and a sample | 23,738 and about 14,100 | 22,225 and about 13,100 | 24,687 and about 13,900 |
 
-The open loop (`--open-loop`) reads an offset 1 ps more negative than the closed loop at typical and 6 ps more negative at slow (doc/notes/pfd-static-offset.md). The same typical run on ngspice's default solver gave the same figures (offset -5.00442 against -5.00441 ps, spur -84.3947 dBc on both). The worst sample at typical, 29.1 ps, leaves little room under the row. The random current mismatch of the pump (2 % at 3 sigma) over the 186 ps overlap is worth only about 4 ps, so most of the spread must come from elsewhere, most likely timing mismatch in the pfd and the pump's switches.
+These figures come from `signoff sim signoff/pll.toml pump --corner C -j 1` on the schematic with the 600 uA pump and the 4.5 kohm and 84 pF filter, one run a corner. The oscillator as drawn no longer reaches 6.4 GHz near the presets in fabclk/loop.py, so these runs used band 8 at typical (vtune 0.5867 V) and fast (0.6945 V) and band 7 at slow. At slow band 7 with vtune 0.557 V placed 6.4 GHz 0.12 V above the highest point that the bench runs, and that run used 0.70 V. The ripple on vtune is two to three times that of the 200 uA pump, which costs 5 to 8 dB of spur, well inside the row. The worst sample is 25.0 ps at slow, where the pfd overlap is longest.
 
 ## Lockstep bench
 

@@ -18,7 +18,19 @@ Below the third pole (about 42 MHz) the bypass adds to C2, so about 5.2 pF sits 
 
 At 200 uA no choice of R1 and C1 meets rows bandwidth_at_taps_min and phase_margin together. The best margin found on a grid of R1 from 8 to 20 kohm and C1 from 36 to 72 pF is 60.7 deg, at 2.3 MHz closed-loop bandwidth at typical (8 kohm, 72 pF, no C2), and 58.5 deg at 2.6 MHz (9 kohm). R1 was briefly set to 14 kohm on the fit without the bypass, where the model gave 3.89 MHz and 68.4 deg at typical. With the bypass that value gives about 43 deg at typical, so R1 is back at 11 kohm.
 
-The fix is a loop with about three times the pump current, R1 near 4.5 kohm and C1 near 72 pF, or a smaller bypass, which row vtune_ripple_2f bounds. A pump of 600 uA needs its mirrors, switches and dummy buffer resized and the pump, loop and lockstep benches run again. Removing C2 gives 4 deg more margin but leaves the window comparators on vctrl with only R3 and the bypass behind them.
+The fix is a loop with about three times the pump current, R1 near 4.5 kohm and C1 near 72 pF, or a smaller bypass, which row vtune_ripple_2f bounds. Removing C2 gives 4 deg more margin but leaves the window comparators on vctrl with only R3 and the bypass behind them.
+
+## Outcome
+
+The pump now delivers 600 uA. Its source and sink mirrors copy the bias's 25 uA at 24:1 instead of 8:1, so Icp times R1 still tracks the bias's V/R reference. The steering switches are three times wider, and the dummy buffer's output stage and its 1 pF capacitor are three times larger. R1 is 4.5 kohm (rppd 17.4 um long) and C1 is 84 pF, fourteen of the 6 pF units. C1 was taken above the 72 pF of the table to give the slow corner about 2 deg more margin. C2, R3, the hold switch and the window taps are unchanged.
+
+| Corner | bandwidth (MHz) | at the taps (MHz) | phase margin (deg) | at the taps (deg) | pump current (uA) | R1 fit (kohm) | C1 fit (pF) |
+|---|---|---|---|---|---|---|---|
+| typical | 3.97 | 3.65 to 3.83 | 58.7 | 59.0 | 602 | 4.53 | 84.0 |
+| slow | 3.68 | 3.71 to 3.78 | 57.1 | 56.7 | 535 | 5.07 | 92.5 |
+| fast | 3.87 | 3.55 to 3.92 | 60.2 | 60.1 | 678 | 4.04 | 75.6 |
+
+Every bandwidth and margin row is met at every corner. The jitter estimates fell to 0.71, 0.75 and 0.64 ps trimmed and 0.75, 0.73 and 0.67 ps in fallback at typical, slow and fast. The figures come from `signoff sim signoff/pll.toml model --corner C` on the schematic, one run a corner. The pump bench (`signoff sim signoff/pll.toml pump --corner C -j 1`, schematic) gives a reference spur of -78.3, -77.3 and -79.5 dBc and a worst static phase error over ten mismatch samples of 13.5, 25.0 and 15.0 ps at typical, slow and fast. The random pump mismatch is 2.05 % at 3 sigma at typical (1.59 % slow, 2.52 % fast). The loop and lockstep benches have not yet been run on the new pump and filter.
 
 ## Gate bias of varactor section b
 
