@@ -120,7 +120,7 @@ let wake_swing_mv = 1e3*(wake_max-wake_min)
 echo "wake_charge_fc = $&wake_fc"
 echo "wake_swing_mv = $&wake_swing_mv"
 let charge_fc = 1e15*charge/16
-let offset_ps = 1e12*charge/16/200u
+let offset_ps = 1e12*charge/16/600u
 let drift_mv = 1e3*(vctrl_end-vctrl_start)
 let power_uw = -1e6*isup*vsupply
 let dummy_mv = 1e3*(dummy_error-vctrl_avg)
