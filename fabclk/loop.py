@@ -16,15 +16,13 @@ STEPS_PER_CYCLE = 50
 LEAF_CELLS = deck.LEAF_CELLS
 LEVELS = deck.LEVELS
 
-# preset band, and the vtune for 6.4 ghz with the gain there, from the bands bench at the corner
-# (signoff sim signoff/pll.toml bands, varactor b at 0.4965 vdd, bank plates on rhigh, schematic);
-# vtune is the bench's 6.4 ghz point moved by the frequency error of its 10 ns run there, and the
-# free runs correct it for the whole deck; the bench trims slow to code 24, which runs 5 mhz below
-# code 16, so slow's vtune comes from 12 ns runs of band 7 at code 16 (fabclk.oscillator, 0.50 and 0.70 v)
+# preset band from the bands bench at the corner (band nearest mid-window at 6.4 ghz, trim 16); the
+# vtune and gain are the pump bench's transistor oscillator on the bias block at that band, which the
+# free runs then correct for the whole deck (schematic, 600 ua pump)
 PRESETS = {
-    "typical": dict(band=8, trim=16, vtune=0.5867, kvco_mhz_per_v=-203),
-    "slow": dict(band=7, trim=16, vtune=0.5572, kvco_mhz_per_v=-206),
-    "fast": dict(band=8, trim=16, vtune=0.6945, kvco_mhz_per_v=-186),
+    "typical": dict(band=8, trim=16, vtune=0.588, kvco_mhz_per_v=-208),
+    "slow": dict(band=7, trim=16, vtune=0.687, kvco_mhz_per_v=-191),
+    "fast": dict(band=8, trim=16, vtune=0.514, kvco_mhz_per_v=-186),
 }
 
 # behavioural stand-ins used while the loop was first closed
