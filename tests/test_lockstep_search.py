@@ -1,0 +1,82 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from fabclk import lockstep, measure
+
+ZERO = -31e-12
+CHARGE_PER_PS = -0.2e-15
+
+
+def offset(requested, landing=0.0):
+    mean_error = requested + landing
+    return SimpleNamespace(requested=requested, mean_error=mean_error,
+                           charge=CHARGE_PER_PS * (mean_error - ZERO) / 1e-12)
+
+
+def test_bracket_is_the_adjacent_pair_around_zero_charge():
+    runs = [offset(-5e-12), offset(-45e-12), offset(-25e-12)]
+    late, early = lockstep.bracket(runs)
+    assert late.mean_error == pytest.approx(-25e-12)
+    assert early.mean_error == pytest.approx(-45e-12)
+    zero = measure.zero_charge_phase(late.mean_error, late.charge, early.mean_error, early.charge)
+    assert zero == pytest.approx(ZERO)
+
+
+def test_no_bracket_when_every_charge_has_one_sign():
+    assert lockstep.bracket([offset(15e-12), offset(-25e-12)]) is None
+
+
+def test_next_run_lands_beyond_the_zero_on_the_right_side():
+    # both runs late: the zero lies below them, and the third run half an offset past it
+    runs = [offset(15e-12), offset(-25e-12)]
+    placed = lockstep.next_offset(runs)
+    assert placed == pytest.approx(ZERO - lockstep.OFFSET / 2)
+    assert lockstep.bracket(runs + [offset(placed)]) is not None
+
+    # both runs early: the zero lies above them
+    early_zero = [SimpleNamespace(requested=phase, mean_error=phase, charge=CHARGE_PER_PS * (phase - 40e-12) / 1e-12)
+                  for phase in (15e-12, -25e-12)]
+    assert lockstep.next_offset(early_zero) == pytest.approx(40e-12 + lockstep.OFFSET / 2)
+
+
+def test_a_charge_line_of_the_wrong_sign_steps_outward():
+    runs = [SimpleNamespace(requested=15e-12, mean_error=15e-12, charge=-1e-15),
+            SimpleNamespace(requested=-25e-12, mean_error=-25e-12, charge=-3e-15)]
+    assert lockstep.next_offset(runs) == pytest.approx(-25e-12 - 2 * lockstep.OFFSET)
+
+
+def test_search_rejects_garbled_charges():
+    runs = [offset(15e-12), SimpleNamespace(requested=-25e-12, mean_error=-25e-12, charge=np.nan)]
+    with pytest.raises(measure.WaveformError):
+        lockstep.bracket(runs)
+    with pytest.raises(measure.WaveformError):
+        lockstep.next_offset(runs)
+
+
+def test_tuning_gain_from_two_settings_keeps_its_sign():
+    runs = [dict(vpreset=0.65, frequency=6.4e9), dict(vpreset=0.66, frequency=6.4e9 - 2.6e6),
+            dict(vpreset=0.66, frequency=6.4e9 - 2.6e6)]
+    assert lockstep.tuning_gain(runs, "typical") == pytest.approx(-260e6)
+    assert lockstep.tuning_gain(runs[:1], "typical") == pytest.approx(-260e6)
+
+
+def clock_run(ppm):
+    run = lockstep.Run.__new__(lockstep.Run)
+    period = 1 / (lockstep.TARGET * (1 + ppm * 1e-6))
+    run.tank = 1e-9 + period * np.arange(400)
+    run.closed = 2e-9 + lockstep.PERIOD * np.arange(3)
+    return run
+
+
+def test_start_slope_of_a_known_clock():
+    assert lockstep.start_slope(clock_run(-40)) == pytest.approx(-40, abs=0.01)
+    assert lockstep.start_slope(clock_run(12)) == pytest.approx(12, abs=0.01)
+
+
+def test_start_slope_rejects_a_run_without_tank_edges():
+    run = clock_run(0)
+    run.tank = np.array([1e-9])
+    with pytest.raises(measure.WaveformError):
+        lockstep.start_slope(run)
