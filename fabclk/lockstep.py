@@ -25,11 +25,13 @@ OFFSET_STEPS = 50
 OFFSET_CYCLES = 3
 OFFSET = 20e-12
 OFFSET_RUNS = 4
+COARSE_RUNS = 3
+COARSE_TOLERANCE_PPM = 100
 PRESET_RUNS = 3
 PRESET_TOLERANCE_PPM = 10
 PLACEMENT_TOLERANCE = 0.25e-12
 PLACEMENT_RUNS = 2
-RELEASE_TOLERANCE_PPM = 5
+RELEASE_TOLERANCE_PPM = 10
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node
 FILTER_CHARGE_WEIGHTS = {"zero": 24e-12, "vctrl": 1e-12, "vtune": 0.4e-12}
@@ -98,15 +100,37 @@ def warping(steps):
     return np.arctan(half_step) / half_step - 1
 
 
-def first_guess(corner, steps):
-    """The loop's preset, solved at its own step, moved for the frequency warping at STEPS."""
+def first_guess(corner, steps, vpreset=None, from_steps=STEPS_PER_CYCLE_OF_PRESETS, gain=None):
+    """A vpreset solved at FROM_STEPS (the loop's preset by default), moved for the frequency warping at STEPS."""
     preset = PRESETS[corner]
-    shift = (warping(steps) - warping(STEPS_PER_CYCLE_OF_PRESETS)) * TARGET
-    return preset["vtune"] - shift / (preset["kvco_mhz_per_v"] * 1e6)
+    if vpreset is None:
+        vpreset = preset["vtune"]
+    if gain is None:
+        gain = preset["kvco_mhz_per_v"] * 1e6
+    shift = (warping(steps) - warping(from_steps)) * TARGET
+    return vpreset - shift / gain
 
 
-def solve_preset(setup, phase, path_slope, target=TARGET, vpreset=None, ref_delay=1e-9, gain=None,
-                 prefix="free"):
+def coarse_preset(setup):
+    """Free runs at the offset step until the oscillator is within COARSE_TOLERANCE_PPM of 6.4 GHz.
+
+    The offset runs read the static phase from the mean of their first two phase errors,
+    and a feedback edge that drifts by tens of picoseconds a cycle puts that mean well
+    after the phase at which the run was released.
+    """
+    vpreset = first_guess(setup.corner, OFFSET_STEPS)
+    runs = []
+    for attempt in range(COARSE_RUNS):
+        runs.append(free_run(setup, f"free_coarse_{attempt}", vpreset, OFFSET_STEPS))
+        if abs(runs[-1]["error_ppm"]) <= COARSE_TOLERANCE_PPM:
+            break
+        gain = tuning_gain(runs, setup.corner)
+        vpreset = float(np.clip(vpreset + (TARGET - runs[-1]["frequency"]) / gain, 0.2, 1.0))
+    return runs[-1], runs
+
+
+def solve_preset(setup, phase, path_slope, vpreset, target=TARGET, ref_delay=1e-9, gain=None,
+                 prefix="free", limit=PRESET_RUNS + PLACEMENT_RUNS):
     """Free runs at the jitter step until vpreset gives TARGET within the tolerance
     and the reference reaches the pfd within the tolerance of PHASE before the feedback edge.
 
@@ -115,10 +139,8 @@ def solve_preset(setup, phase, path_slope, target=TARGET, vpreset=None, ref_dela
     by that much less than it missed by; two runs at one vpreset give the slope itself.
     """
     preset = PRESETS[setup.corner]
-    if vpreset is None:
-        vpreset = first_guess(setup.corner, JITTER_STEPS)
     runs = []
-    for attempt in range(PRESET_RUNS + PLACEMENT_RUNS):
+    for attempt in range(limit):
         runs.append(free_run(setup, f"{prefix}_{attempt}", vpreset, JITTER_STEPS, ref_delay))
         last = runs[-1]
         miss = last["placed"] - phase
@@ -244,38 +266,44 @@ def start_slope(run):
     return (run.tank_frequency(run.closed[0], run.closed[2]) / TARGET - 1) * 1e6
 
 
-def tuning_gain(runs, corner):
-    """Oscillator gain in Hz/V from the free runs at two vpreset settings, else the loop's preset."""
+def tuning_gain(runs, corner, fallback=None):
+    """Oscillator gain in Hz/V from the free runs at two vpreset settings, else FALLBACK or the loop's preset."""
     settings = {run["vpreset"]: run["frequency"] for run in runs}
     if len(settings) < 2:
-        return PRESETS[corner]["kvco_mhz_per_v"] * 1e6
+        return fallback if fallback is not None else PRESETS[corner]["kvco_mhz_per_v"] * 1e6
     (low, f_low), (high, f_high) = sorted(settings.items())[:2]
     return (f_high - f_low) / (high - low)
 
 
 def lockstep(setup, phase_guess):
     report = {}
-    coarse = free_run(setup, "free_coarse", first_guess(setup.corner, OFFSET_STEPS), OFFSET_STEPS)
+    coarse, coarse_runs = coarse_preset(setup)
     static_phase, path_slope, sign_failures, offset_count = offset_runs(setup, coarse, phase_guess)
     report.update(static_phase_ps=static_phase * 1e12, coarse_error_ppm=coarse["error_ppm"],
-                  reference_path_slope=path_slope, offset_runs=offset_count)
+                  coarse_runs=len(coarse_runs), reference_path_slope=path_slope, offset_runs=offset_count)
 
-    free, runs = solve_preset(setup, static_phase, path_slope)
+    gain = tuning_gain(coarse_runs, setup.corner)
+    vpreset = first_guess(setup.corner, JITTER_STEPS, coarse["vpreset"], OFFSET_STEPS, gain)
+    free, runs = solve_preset(setup, static_phase, path_slope, vpreset, gain=gain)
     preset_runs = len(runs)
 
     # The oscillator moves when the hold opens and the pump starts, and a free run with the
     # hold closed cannot see it, so a short closed-loop run at the jitter step measures the
     # move once and the preset is solved again for the frequency that the move brings to 6.4 GHz.
     pilot = closed_run(setup, "release_move", free, static_phase, JITTER_STEPS, 3,
-                       ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn"])
+                       ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl", "xpll.vtune",
+                        "xpll.xlpf.zero", "xpll.vcm", "clk_logic", "vss_quiet"])
     move_ppm = start_slope(pilot) - free["error_ppm"]
-    report.update(release_move_ppm=move_ppm)
+    before = (pilot.tank_frequency(free["release"] - 2 * PERIOD, free["release"]) / TARGET - 1) * 1e6
+    report.update(release_move_ppm=move_ppm, settling_before_release_ppm=before - free["error_ppm"],
+                  release_step_ppm=start_slope(pilot) - before)
     if abs(start_slope(pilot)) > RELEASE_TOLERANCE_PPM:
-        gain = tuning_gain(runs, setup.corner)
+        gain = tuning_gain(runs, setup.corner, gain)
         target = TARGET * (1 - move_ppm * 1e-6)
         vpreset = float(np.clip(free["vpreset"] + (target - free["frequency"]) / gain, 0.2, 1.0))
-        free, moved = solve_preset(setup, static_phase, path_slope, target=target, vpreset=vpreset,
-                                   ref_delay=free["ref_delay"], gain=gain, prefix="free_moved")
+        free, moved = solve_preset(setup, static_phase, path_slope, vpreset, target=target,
+                                   ref_delay=free["ref_delay"], gain=gain, prefix="free_moved",
+                                   limit=PLACEMENT_RUNS + 1)
         preset_runs += len(moved)
     report.update(vpreset_v=free["vpreset"], preset_error_ppm=free["error_ppm"], preset_runs=preset_runs,
                   placement_ps=(free["placed"] - static_phase) * 1e12)

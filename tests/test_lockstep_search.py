@@ -80,3 +80,18 @@ def test_start_slope_rejects_a_run_without_tank_edges():
     run.tank = np.array([1e-9])
     with pytest.raises(measure.WaveformError):
         lockstep.start_slope(run)
+
+
+def test_tuning_gain_falls_back_to_a_given_gain():
+    runs = [dict(vpreset=0.65, frequency=6.4e9)]
+    assert lockstep.tuning_gain(runs, "typical", -300e6) == pytest.approx(-300e6)
+
+
+def test_warping_moves_vpreset_the_right_way():
+    # the 50-step run rings slower than the 200-step run, so its vpreset must move up the
+    # negative gain to reach the same frequency at 200 steps
+    fine = lockstep.first_guess("typical", 200, 0.60, 50, -260e6)
+    shift = (lockstep.warping(200) - lockstep.warping(50)) * lockstep.TARGET
+    assert shift > 0
+    assert fine == pytest.approx(0.60 + shift / 260e6)
+    assert lockstep.first_guess("typical", 50, 0.60, 50, -260e6) == pytest.approx(0.60)
