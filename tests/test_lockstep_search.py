@@ -95,3 +95,22 @@ def test_warping_moves_vpreset_the_right_way():
     assert shift > 0
     assert fine == pytest.approx(0.60 + shift / 260e6)
     assert lockstep.first_guess("typical", 50, 0.60, 50, -260e6) == pytest.approx(0.60)
+
+
+def test_bench_exits_non_zero_on_a_garbled_waveform(tmp_path, monkeypatch):
+    def garbled(setup):
+        raise measure.WaveformError("no edges")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.deck, "bias_hints", garbled)
+    assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 1
+
+
+def test_bench_prints_its_figures_whatever_the_start_state(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
+    monkeypatch.setattr(lockstep, "lockstep", lambda setup, guess: dict(dj_pp_ps=0.3, start_slope_error_ppm=55.9))
+    assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "start_slope_error_ppm = 55.9" in printed
+    assert "dj_pp_ps = 0.3" in printed

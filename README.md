@@ -170,23 +170,28 @@ The open loop (`--open-loop`) reads an offset 1 ps more negative than the closed
 
 ## Lockstep bench
 
-The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in three steps.
+The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) and two short runs released with the feedback edge 20 ps late and 20 ps early. Their net charge on the filter over the first two closed-loop cycles gives the static phase (the phase of zero net charge), their first edges give the slope of the reference path's delay against its spacing from the feedback edge, and their frequency before and after the release gives the move that opening the hold and enabling the pump cause.
-2. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of the frequency that becomes 6.4 GHz after that move, with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is the loop bench's preset moved for the frequency warping of trap integration between 50 and 200 steps a cycle.
-3. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
+1. Free runs at 50 steps a cycle (hold closed, pump off, 30 ns), at most three, until the oscillator is within 100 ppm of 6.4 GHz. The loop bench's preset alone leaves the whole deck about 0.6 % slow at this step, and the feedback edge then drifts by about 30 ps each reference cycle.
+2. Offset runs released from the last of those free runs, first with the feedback edge 20 ps late and 20 ps early about the guessed static phase. When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
+3. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of 6.4 GHz with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is that of step 1, moved for the frequency warping of trap integration between 50 and 200 steps a cycle. A release run then repeats the last free run, opens the hold and enables the pump, and runs three reference cycles. Its frequency over the first two closed-loop cycles, less that of the free run, is the release move. When the release run starts more than 10 ppm away from 6.4 GHz, the preset is solved again, in at most three free runs, for 6.4 GHz less the move.
+4. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
 
 | Figure | Meaning |
 |---|---|
 | dj_pp_ps | peak to peak of the clk1g6 rising edges against an ideal clock of their mean period, last five reference cycles |
 | power_mw | power from vdd and vdd_quiet over the last five reference cycles |
 | lock_failures | wrong results of the count checks (one feedback edge each reference cycle, 32 tank and 8 clk1g6 cycles each feedback period, in every run), of the sign checks (charge off the filter when the feedback edge is late, onto it when early, and a shrinking gap between the two offset runs), and lost lock (an error more than 30 ps from the static phase, or phase_ok low) |
-| start_phase_ps | first closed-loop phase error less the static phase |
-| start_slope_ppm | oscillator frequency error over the first two closed-loop cycles |
+| start_phase_error_ps | magnitude of the first closed-loop phase error less the static phase |
+| start_slope_error_ppm | magnitude of the oscillator's frequency error over the first two closed-loop cycles |
+| start_phase_ps, start_slope_ppm | the same with their signs |
+| release_move_ppm | frequency of the release run over its first two closed-loop cycles less that of its free run |
+| settling_before_release_ppm | part of the move that the oscillator makes with the hold still closed, over the two reference periods before the release |
+| release_step_ppm | the rest, across the release |
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The bench exits non-zero when a simulation fails, a waveform is missing or garbled, or the start state lies beyond 0.5 ps or 20 ppm.
+The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, or the offset runs find no bracket of zero charge.
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
