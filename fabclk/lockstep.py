@@ -27,6 +27,7 @@ OFFSET = 20e-12
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
+HINT_SPAN = 0.02
 PRESET_RUNS = 3
 PRESET_TOLERANCE_PPM = 10
 PLACEMENT_TOLERANCE = 0.25e-12
@@ -75,6 +76,8 @@ def free_run(setup, name, vpreset, steps, ref_delay=1e-9):
     Its first feedback edge after HOLD is the first closed-loop edge of a run released
     half a period before it, since both runs are the same circuit until the release.
     """
+    if abs(vpreset - getattr(setup, "hints_vpreset", vpreset)) > HINT_SPAN:
+        refresh_hints(setup, vpreset)
     stop = HOLD + PERIOD + 0.2e-9
     time, waves, _ = deck.simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
                                    release=2 * stop, stop=stop, band=PRESETS[setup.corner]["band"],
@@ -109,6 +112,22 @@ def first_guess(corner, steps, vpreset=None, from_steps=STEPS_PER_CYCLE_OF_PRESE
         gain = preset["kvco_mhz_per_v"] * 1e6
     shift = (warping(steps) - warping(from_steps)) * TARGET
     return vpreset - shift / gain
+
+
+def refresh_hints(setup, vpreset):
+    """Bias hints and the whole deck's operating point at VPRESET as .nodeset lines.
+
+    Hints solved at a vpreset a few hundred millivolts away make KLU's transient
+    operating point fail, and the default solver that simulate then falls back to
+    takes about three times as long.
+    """
+    preset = PRESETS[setup.corner]
+    setup.hints = list(setup.bias_hints)
+    setup.hints_vpreset = vpreset
+    try:
+        setup.hints += deck.operating_point_hints(setup, vpreset, preset["band"], preset["trim"])
+    except (spice.SimulationError, measure.WaveformError) as error:
+        print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
 
 
 def coarse_preset(setup):
@@ -360,13 +379,8 @@ def main(argv=None):
     else:
         setup = deck.transistor_setup(args.corner, args.out or ROOT / "build" / "runs" / f"lockstep_{args.corner}")
     try:
-        setup.hints = deck.bias_hints(setup)
-        preset = PRESETS[setup.corner]
-        try:
-            setup.hints = setup.hints + deck.operating_point_hints(setup, first_guess(setup.corner, OFFSET_STEPS),
-                                                                   preset["band"], preset["trim"])
-        except (spice.SimulationError, measure.WaveformError) as error:
-            print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
+        setup.bias_hints = deck.bias_hints(setup)
+        refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
         report = lockstep(setup, args.phase_guess_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)
