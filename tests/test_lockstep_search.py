@@ -114,3 +114,39 @@ def test_bench_prints_its_figures_whatever_the_start_state(tmp_path, monkeypatch
     printed = capsys.readouterr().out
     assert "start_slope_error_ppm = 55.9" in printed
     assert "dj_pp_ps = 0.3" in printed
+
+
+def filter_run(zero, vctrl, vtune, quiet):
+    time = np.linspace(0, 10e-9, 10001)
+    waves = {"zero": zero(time), "vctrl": vctrl(time), "vtune": vtune(time), "vss_quiet": quiet(time)}
+    run = lockstep.Run.__new__(lockstep.Run)
+    run.time, run.waves = time, waves
+    return run
+
+
+def flat(level):
+    return lambda time: np.full_like(time, level)
+
+
+def test_filter_charge_of_a_step_on_vtune():
+    run = filter_run(flat(0.5), flat(0.5), lambda time: 0.5 + 1e-3 * (time > 5e-9), flat(0.0))
+    moved = run.filter_charge(8e-9) - run.filter_charge(2e-9)
+    assert moved == pytest.approx(3.75e-15, rel=1e-3)
+
+
+def test_filter_charge_is_kept_when_it_moves_between_nodes_or_the_ground_bounces():
+    # 4.8 fc leaves vctrl for c1, and then the quiet ground lifts every node alike
+    def step(time):
+        return time > 5e-9
+    run = filter_run(lambda time: 0.5 + 0.1e-3 * step(time), lambda time: 0.5 - 4.8e-3 * step(time),
+                     flat(0.5), flat(0.0))
+    assert run.filter_charge(8e-9) - run.filter_charge(2e-9) == pytest.approx(0.0, abs=1e-19)
+    lifted = filter_run(lambda time: 0.5 + 2e-3 * step(time), lambda time: 0.5 + 2e-3 * step(time),
+                        lambda time: 0.5 + 2e-3 * step(time), lambda time: 2e-3 * step(time))
+    assert lifted.filter_charge(8e-9) - lifted.filter_charge(2e-9) == pytest.approx(0.0, abs=1e-19)
+
+
+def test_filter_charge_rejects_a_garbled_wave():
+    run = filter_run(flat(np.nan), flat(0.5), flat(0.5), flat(0.0))
+    with pytest.raises(measure.WaveformError):
+        run.filter_charge(5e-9)
