@@ -116,19 +116,22 @@ def first_guess(corner, steps, vpreset=None, from_steps=STEPS_PER_CYCLE_OF_PRESE
 
 
 def refresh_hints(setup, vpreset):
-    """Bias hints and the whole deck's operating point at VPRESET as .nodeset lines.
+    """The whole deck's operating point at VPRESET, solved from the hints there are, as .nodeset lines.
 
-    Hints solved at a vpreset a few hundred millivolts away make KLU's transient
-    operating point fail, and the default solver that simulate then falls back to
-    takes about three times as long.
+    Hints solved a few hundred millivolts of vpreset away make KLU's transient operating
+    point fail, and the default solver that simulate then falls back to takes about three
+    times as long. The operating point itself can fail on the bandgap from the bias hints
+    alone, so it starts from the last whole-deck solution, which is kept when it fails.
     """
     preset = PRESETS[setup.corner]
-    setup.hints = list(setup.bias_hints)
-    setup.hints_vpreset = vpreset
     try:
-        setup.hints += deck.operating_point_hints(setup, vpreset, preset["band"], preset["trim"])
+        found = deck.operating_point_hints(setup, vpreset, preset["band"], preset["trim"])
     except (spice.SimulationError, measure.WaveformError) as error:
-        print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
+        print(f"whole-deck operating point at vpreset {vpreset:.4f} V not solved, hints kept: {error}",
+              file=sys.stderr)
+        return
+    setup.hints = list(setup.bias_hints) + found
+    setup.hints_vpreset = vpreset
 
 
 def coarse_preset(setup):
@@ -381,6 +384,7 @@ def main(argv=None):
         setup = deck.transistor_setup(args.corner, args.out or ROOT / "build" / "runs" / f"lockstep_{args.corner}")
     try:
         setup.bias_hints = deck.bias_hints(setup)
+        setup.hints = list(setup.bias_hints)
         refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
         report = lockstep(setup, args.phase_guess_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
