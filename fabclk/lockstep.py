@@ -77,10 +77,10 @@ def free_run(setup, name, vpreset, steps, ref_delay=1e-9):
     Its first feedback edge after HOLD is the first closed-loop edge of a run released
     half a period before it, since both runs are the same circuit until the release.
     """
-    if abs(vpreset - getattr(setup, "hints_vpreset", vpreset)) > HINT_SPAN:
+    if setup.hints_vpreset is not None and abs(vpreset - setup.hints_vpreset) > HINT_SPAN:
         refresh_hints(setup, vpreset)
     stop = HOLD + PERIOD + 0.2e-9
-    time, waves, _ = deck.simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
+    time, waves, _ = simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
                                    release=2 * stop, stop=stop, band=PRESETS[setup.corner]["band"],
                                    trim=PRESETS[setup.corner]["trim"], steps_per_cycle=steps,
                                    title="pll lockstep free run")
@@ -132,6 +132,22 @@ def refresh_hints(setup, vpreset):
         return
     setup.hints = list(setup.bias_hints) + found
     setup.hints_vpreset = vpreset
+
+
+def simulate(setup, name, probes, **kwargs):
+    """deck.simulate, run once more from the first hints when the refreshed ones fail.
+
+    At typical the hints solved at vpreset 0.463 V left the bandgap without an operating
+    point at 0.5025 V on both solvers, while the hints from the loop's preset converge.
+    """
+    try:
+        return deck.simulate(setup, name, probes, **kwargs)
+    except spice.SimulationError:
+        if setup.hints == setup.first_hints:
+            raise
+    setup.hints = list(setup.first_hints)
+    setup.hints_vpreset = setup.first_vpreset
+    return deck.simulate(setup, name, probes, **kwargs)
 
 
 def coarse_preset(setup):
@@ -199,7 +215,7 @@ def reference_delay(free, phase):
 def closed_run(setup, name, free, phase, steps, cycles, probes):
     release = free["release"]
     stop = release + cycles * PERIOD
-    time, waves, cost = deck.simulate(setup, name, probes, vpreset=free["vpreset"],
+    time, waves, cost = simulate(setup, name, probes, vpreset=free["vpreset"],
                                       ref_delay=reference_delay(free, phase), release=release, stop=stop,
                                       band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
                                       steps_per_cycle=steps, title="pll lockstep")
@@ -385,7 +401,10 @@ def main(argv=None):
     try:
         setup.bias_hints = deck.bias_hints(setup)
         setup.hints = list(setup.bias_hints)
+        setup.hints_vpreset = None
         refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
+        setup.first_hints = list(setup.hints)
+        setup.first_vpreset = setup.hints_vpreset
         report = lockstep(setup, args.phase_guess_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)

@@ -150,3 +150,24 @@ def test_filter_charge_rejects_a_garbled_wave():
     run = filter_run(flat(np.nan), flat(0.5), flat(0.5), flat(0.0))
     with pytest.raises(measure.WaveformError):
         run.filter_charge(5e-9)
+
+
+def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
+    from fabclk import spice
+    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66)
+    used = []
+
+    def run(setup, name, probes, **kwargs):
+        used.append(list(setup.hints))
+        if len(used) == 1:
+            raise spice.SimulationError("Transient op failed")
+        return "waves"
+    monkeypatch.setattr(lockstep.deck, "simulate", run)
+    assert lockstep.simulate(setup, "free_0", []) == "waves"
+    assert used == [["v(a)=0.4"], ["v(a)=0.6"]]
+    assert setup.hints_vpreset == 0.66
+
+    used.clear()
+    with pytest.raises(spice.SimulationError):
+        lockstep.simulate(setup, "free_1", [])
+    assert len(used) == 1

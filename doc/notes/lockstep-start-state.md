@@ -10,4 +10,12 @@ The static phase came from the net charge on the filter in the two offset runs, 
 
 A run with a 25 ns hold and the charge fixed put the first closed-loop edge 0.53 ps from the static phase and ran 39 ppm slow over the first two closed-loop cycles, although its last free run had read the frequency within 1 ppm. Its 5 ns frequency window held half a period of the logic clock's 100 MHz ripple, and opening the hold and enabling the pump moved the oscillator by tens of ppm (the tank's common mode rose by 0.3 mV over the next 40 ns). The hold is now 30 ns and the window two reference periods. A correction for the release move, estimated in the 50-step offset runs, gave +42.7 ppm at typical where the 200-step run showed about -40 ppm, and the typical run then started 55.9 ppm slow, so the correction was removed again. At slow the same bench met both bounds (0.08 ps and 1.5 ppm).
 
-The start slope at typical therefore stays unmet after three recorded attempts (72, -39 and -55.9 ppm). The runs are `python3 -m fabclk.lockstep --corner typical` with a 15 ns and a 25 ns hold, and `signoff sim signoff/pll.toml lockstep --corner typical`. Every run named here simulates the schematic.
+After three recorded attempts (72, -39 and -55.9 ppm) the start slope at typical was still unmet. The runs are `python3 -m fabclk.lockstep --corner typical` with a 15 ns and a 25 ns hold, and `signoff sim signoff/pll.toml lockstep --corner typical`. Every run named here simulates the schematic.
+
+## The release move
+
+The filter is not at one voltage when the hold opens. The hold switch ties vctrl to vpreset, whose source returns to the package ground, while C1 (48 pF) and the bypass on vtune return to vss_quiet. The operating point sets zero to vpreset less the quiet ground's offset at that instant (1.09 mV at typical). Once the oscillator runs, the quiet domain draws more current and vss_quiet rises to 1.55 mV. Zero follows the quiet ground, because C1 behind r1 holds its charge for hundreds of nanoseconds, but vctrl and vtune stay with vpreset, and the comparators' kickback lowers their cycle means by another 0.1 to 0.2 mV. At the end of the hold vtune therefore sits 0.5 to 0.65 mV below zero, both taken from the quiet ground (typical, 50 steps a cycle, vpreset 0.4633 V). After the release vtune relaxes toward zero through r1 with C2 and the bypass (about 15 ns), which at -260 MHz/V slows the oscillator by 20 to 26 ppm. A 50-step run at vpreset 0.6564 V with the pump held off through the release, where the gap was 0.37 mV, showed vtune rising by 0.2 to 0.3 mV over the next 12 ns and no other step.
+
+The oscillator also keeps settling after the 30 ns hold. In the 200-step free runs at fast it still rose by about 4 ppm/ns between 25 and 32 ns, so the first two closed-loop cycles run faster than the free run's window (20 to 30 ns) by a few tens of ppm. The two effects have opposite signs and different sizes at each corner and step, which is why the earlier corrections, estimated at 50 steps, missed.
+
+The bench now measures the move at the jitter step. A release run repeats the last 200-step free run, opens the hold and runs three reference cycles, and when its start lies more than 10 ppm from 6.4 GHz the preset is solved again for 6.4 GHz less the move. The release run prints the move split into the part before the release (settling) and the step across it. A circuit fix would refer vpreset to the quiet ground, so that the hold leaves vctrl at the voltage of zero.
