@@ -186,8 +186,8 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | start_slope_error_ppm | magnitude of the oscillator's frequency error over the first two closed-loop cycles |
 | start_phase_ps, start_slope_ppm | the same with their signs |
 | release_move_ppm | frequency of the release run over its first two closed-loop cycles less that of its free run |
-| settling_before_release_ppm | part of the move that the oscillator makes with the hold still closed, over the two reference periods before the release |
-| release_step_ppm | the rest, across the release |
+| settling_before_release_ppm | frequency over the two reference periods before the release less that of the free run |
+| release_step_ppm | frequency over the first two closed-loop cycles less that over the two periods before the release, which includes any settling that goes on through the release |
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
@@ -195,16 +195,22 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | not run to the end |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | closed-loop run not finished |
 | power_mw (row power_analog, at most 33 mW) | 7.31 | 6.18 | |
 | lock_failures (row lock_count_sign, at most 0) | 0 | 0 | |
 | quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.020 | 0.030 | |
 | quiet_ripple_raw_mv | 6.36 | 7.00 | |
-| static phase from the offset runs (ps) | -12.4 | -5.6 | not bracketed by the runs at -25 and +15 ps |
-| start_phase_ps | -0.12 | 0.08 | |
-| start_slope_ppm | -55.9 (outside 20 ppm) | 1.5 | |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.12 | 0.08 | |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 55.9 | 1.5 | |
+| vpreset of the tuned coarse run (V) | 0.4633 | | 0.4009 |
+| static phase from the offset runs (ps) | -8.4 | -5.6 | +56 (three runs) |
+| release_move_ppm | | | +57.6 |
+| settling_before_release_ppm | | | +6.3 |
+| release_step_ppm | | | +51.3 |
 
-The typical column comes from `signoff sim signoff/pll.toml lockstep --corner typical`, which exited non-zero on its start slope, and the slow column from `python3 -m fabclk.lockstep --corner slow`. That typical run aimed its preset at a release shift estimated from the 50-step offset runs (+42.7 ppm), which had the wrong sign, and the correction has since been removed. The bench as committed has not yet been run at typical, and at fast the offset runs did not bracket zero charge, so the fast corner has no figures. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+The typical and slow columns down to the start slope come from the bench before the coarse tuning, the bracket search and the release run: typical from `signoff sim signoff/pll.toml lockstep --corner typical`, which then exited non-zero on its start slope, and slow from `python3 -m fabclk.lockstep --corner slow`. The rows below them come from the current bench through `signoff sim signoff/pll.toml lockstep --corner C`. At typical that run failed at its first 200-step free run, where the whole deck found no operating point at vpreset 0.5025 V from the hints of 0.4633 V, and the bench now repeats such a run from the first hints. At fast the run had reached the preset solved again for the release move (-57.4 ppm in its free run) when this table was written. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+
+The static phase at fast lies far from the pump bench's -0.5 ps because the whole deck reaches 6.4 GHz only near vtune 0.44 V there, where the pump's net charge is positive over the whole range from -23 to +15 ps (doc/notes/lockstep-fast-static-phase.md). The start slope is dominated at fast by the oscillator's own settling, which still raises its frequency by about 3.7 ppm/ns at the end of the 30 ns hold (doc/notes/lockstep-start-state.md).
 
 ## CPU time
 
@@ -231,6 +237,7 @@ The settling run is the longest run of the project. The figures below are ngspic
 | settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
 | lockstep bench at typical, all runs (`signoff sim`, closed-loop run 105,502 steps and 1,024 s) | 327,981 | /usr/local/bin/ngspice, KLU | 3,274 | 10.0 |
 | lockstep bench at slow, all runs (`python3 -m fabclk.lockstep --corner slow`, closed-loop run 101,580 steps and 1,078 s) | 367,258 | /usr/local/bin/ngspice, KLU | 3,772 | 10.3 |
+| lockstep bench at fast, three coarse, three offset and four 200-step free runs and the release run (`signoff sim`, release run 59,923 steps and 603 s) | 322,111 | /usr/local/bin/ngspice, KLU | 3,347 | 10.4 |
 | 22 ns free run at typical, 200 steps a cycle (`python3 -m scripts.supply_ring`) | 28,222 | /usr/local/bin/ngspice, KLU | 299 | 10.6 |
 
 The whole deck holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count. The whole deck's operating point on the default solver, which the KLU runs take as their starting guess, adds about 35 s a corner.

@@ -18,4 +18,6 @@ The filter is not at one voltage when the hold opens. The hold switch ties vctrl
 
 The oscillator also keeps settling after the 30 ns hold. In the 200-step free runs at fast it still rose by about 4 ppm/ns between 25 and 32 ns, so the first two closed-loop cycles run faster than the free run's window (20 to 30 ns) by a few tens of ppm. The two effects have opposite signs and different sizes at each corner and step, which is why the earlier corrections, estimated at 50 steps, missed.
 
+The first release run at 200 steps, at fast, shows the settling to be the larger part there. Its free run read -1.0 ppm over 20 to 30 ns, +5.3 ppm over the two reference periods before the release and +56.6 ppm over the first two closed-loop cycles, a move of +57.6 ppm. The frequency rose by about 3.7 ppm/ns through the last 7.5 ns of the hold, and that ramp carried on accounts for the whole move within a few ppm. Across the release vtune fell by about 0.8 mV (its cycle means, from the quiet ground), as the pump took charge off with the feedback edge at the static phase from the 50-step offset runs (+55.8 ps). The two parts were not separated further. The tank's common mode (vcm) was still falling by about 0.2 mV/ns, and the element that sets this slow settling has not been found. A correction that centres the first two cycles leaves the ramp in place, so a longer hold, with its cost in CPU time, is the cleaner fix once that time constant is known.
+
 The bench now measures the move at the jitter step. A release run repeats the last 200-step free run, opens the hold and runs three reference cycles, and when its start lies more than 10 ppm from 6.4 GHz the preset is solved again for 6.4 GHz less the move. The release run prints the move split into the part before the release (settling) and the step across it. A circuit fix would refer vpreset to the quiet ground, so that the hold leaves vctrl at the voltage of zero.
