@@ -21,3 +21,9 @@ The oscillator also keeps settling after the 30 ns hold. In the 200-step free ru
 The first release run at 200 steps, at fast, shows the settling to be the larger part there. Its free run read -1.0 ppm over 20 to 30 ns, +5.3 ppm over the two reference periods before the release and +56.6 ppm over the first two closed-loop cycles, a move of +57.6 ppm. The frequency rose by about 3.7 ppm/ns through the last 7.5 ns of the hold, and that ramp carried on accounts for the whole move within a few ppm. Across the release vtune fell by about 0.8 mV (its cycle means, from the quiet ground), as the pump took charge off with the feedback edge at the static phase from the 50-step offset runs (+55.8 ps). The two parts were not separated further. The tank's common mode (vcm) was still falling by about 0.2 mV/ns, and the element that sets this slow settling has not been found. A correction that centres the first two cycles leaves the ramp in place, so a longer hold, with its cost in CPU time, is the cleaner fix once that time constant is known.
 
 The bench now measures the move at the jitter step. A release run repeats the last 200-step free run, opens the hold and runs three reference cycles, and when its start lies more than 10 ppm from 6.4 GHz the preset is solved again for 6.4 GHz less the move. The release run prints the move split into the part before the release (settling) and the step across it. A circuit fix would refer vpreset to the quiet ground, so that the hold leaves vctrl at the voltage of zero.
+
+## Attempts with the current bench
+
+The start slope at typical has four more attempts on record, none of which reached the closed-loop run. The first ran the release run's bench before the coarse run was tuned. The second tuned the coarse run, but its runs at the new vpreset fell back to the default solver because the operating-point hints had been solved at the loop's preset, and it was stopped. The third solved the hints again at each new vpreset and failed at its first 200-step free run (vpreset 0.5025 V), where neither solver found an operating point from the hints of 0.4633 V. The fourth repeats such a run from the first hints, and was still in its offset runs at the end of the session. At fast one run was stopped before the coarse tuning, and the next reached the solve that follows the release run. Its release run started at +56.6 ppm, and its preset was then solved for -57.6 ppm (-57.4 ppm read).
+
+The runs named in this section are `signoff sim signoff/pll.toml lockstep --corner typical` and `--corner fast`, together with 50-step runs of the whole deck at typical with the pump held off through the release. Every run named here simulates the schematic.
