@@ -208,7 +208,7 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 | settling_before_release_ppm | | | +6.3 |
 | release_step_ppm | | | +51.3 |
 
-The typical and slow columns down to the start slope come from the bench before the coarse tuning, the bracket search and the release run: typical from `signoff sim signoff/pll.toml lockstep --corner typical`, which then exited non-zero on its start slope, and slow from `python3 -m fabclk.lockstep --corner slow`. The rows below them come from the current bench through `signoff sim signoff/pll.toml lockstep --corner C`. At typical that run failed at its first 200-step free run, where the whole deck found no operating point at vpreset 0.5025 V from the hints of 0.4633 V, and the bench now repeats such a run from the first hints. At fast the run had reached the preset solved again for the release move (-57.4 ppm in its free run) when this table was written. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+The typical and slow columns down to the start slope come from the bench before the coarse tuning, the bracket search and the release run: typical from `signoff sim signoff/pll.toml lockstep --corner typical`, which then exited non-zero on its start slope, and slow from `python3 -m fabclk.lockstep --corner slow`. The rows below them come from the current bench through `signoff sim signoff/pll.toml lockstep --corner C`. At typical that run failed at its first 200-step free run, where the whole deck found no operating point at vpreset 0.5025 V from the hints of 0.4633 V, and the bench now repeats such a run from the first hints. A run with that repeat passed the same free run's operating point and was stopped there for lack of time. At fast the run had reached the preset solved again for the release move (-57.4 ppm in its free run) when this table was written. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
 
 The static phase at fast lies far from the pump bench's -0.5 ps because the whole deck reaches 6.4 GHz only near vtune 0.44 V there, where the pump's net charge is positive over the whole range from -23 to +15 ps (doc/notes/lockstep-fast-static-phase.md). The start slope is dominated at fast by the oscillator's own settling, which still raises its frequency by about 3.7 ppm/ns at the end of the 30 ns hold (doc/notes/lockstep-start-state.md).
 

@@ -24,6 +24,6 @@ The bench now measures the move at the jitter step. A release run repeats the la
 
 ## Attempts with the current bench
 
-The start slope at typical has four more attempts on record, none of which reached the closed-loop run. The first ran the release run's bench before the coarse run was tuned. The second tuned the coarse run, but its runs at the new vpreset fell back to the default solver because the operating-point hints had been solved at the loop's preset, and it was stopped. The third solved the hints again at each new vpreset and failed at its first 200-step free run (vpreset 0.5025 V), where neither solver found an operating point from the hints of 0.4633 V. The fourth repeats such a run from the first hints, and was still in its offset runs at the end of the session. At fast one run was stopped before the coarse tuning, and the next reached the solve that follows the release run. Its release run started at +56.6 ppm, and its preset was then solved for -57.6 ppm (-57.4 ppm read).
+The start slope at typical has four more attempts on record, none of which reached the closed-loop run. The first ran the release run's bench before the coarse run was tuned. The second tuned the coarse run, but its runs at the new vpreset fell back to the default solver because the operating-point hints had been solved at the loop's preset, and it was stopped. The third solved the hints again at each new vpreset and failed at its first 200-step free run (vpreset 0.5025 V), where neither solver found an operating point from the hints of 0.4633 V. The fourth read the same offset runs again (static phase -8.4 ps), lost the same operating point at 0.5025 V, passed it on the repeat from the first hints, and was stopped during that free run for lack of time. At fast one run was stopped before the coarse tuning, and the next reached the solve that follows the release run. Its release run started at +56.6 ppm, and its preset was then solved for -57.6 ppm (-57.4 ppm read).
 
 The runs named in this section are `signoff sim signoff/pll.toml lockstep --corner typical` and `--corner fast`, together with 50-step runs of the whole deck at typical with the pump held off through the release. Every run named here simulates the schematic.
