@@ -1,0 +1,173 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from fabclk import lockstep, measure
+
+ZERO = -31e-12
+CHARGE_PER_PS = -0.2e-15
+
+
+def offset(requested, landing=0.0):
+    mean_error = requested + landing
+    return SimpleNamespace(requested=requested, mean_error=mean_error,
+                           charge=CHARGE_PER_PS * (mean_error - ZERO) / 1e-12)
+
+
+def test_bracket_is_the_adjacent_pair_around_zero_charge():
+    runs = [offset(-5e-12), offset(-45e-12), offset(-25e-12)]
+    late, early = lockstep.bracket(runs)
+    assert late.mean_error == pytest.approx(-25e-12)
+    assert early.mean_error == pytest.approx(-45e-12)
+    zero = measure.zero_charge_phase(late.mean_error, late.charge, early.mean_error, early.charge)
+    assert zero == pytest.approx(ZERO)
+
+
+def test_no_bracket_when_every_charge_has_one_sign():
+    assert lockstep.bracket([offset(15e-12), offset(-25e-12)]) is None
+
+
+def test_next_run_lands_beyond_the_zero_on_the_right_side():
+    # both runs late: the zero lies below them, and the third run half an offset past it
+    runs = [offset(15e-12), offset(-25e-12)]
+    placed = lockstep.next_offset(runs)
+    assert placed == pytest.approx(ZERO - lockstep.OFFSET / 2)
+    assert lockstep.bracket(runs + [offset(placed)]) is not None
+
+    # both runs early: the zero lies above them
+    early_zero = [SimpleNamespace(requested=phase, mean_error=phase, charge=CHARGE_PER_PS * (phase - 40e-12) / 1e-12)
+                  for phase in (15e-12, -25e-12)]
+    assert lockstep.next_offset(early_zero) == pytest.approx(40e-12 + lockstep.OFFSET / 2)
+
+
+def test_a_charge_line_of_the_wrong_sign_steps_outward():
+    runs = [SimpleNamespace(requested=15e-12, mean_error=15e-12, charge=-1e-15),
+            SimpleNamespace(requested=-25e-12, mean_error=-25e-12, charge=-3e-15)]
+    assert lockstep.next_offset(runs) == pytest.approx(-25e-12 - 2 * lockstep.OFFSET)
+
+
+def test_search_rejects_garbled_charges():
+    runs = [offset(15e-12), SimpleNamespace(requested=-25e-12, mean_error=-25e-12, charge=np.nan)]
+    with pytest.raises(measure.WaveformError):
+        lockstep.bracket(runs)
+    with pytest.raises(measure.WaveformError):
+        lockstep.next_offset(runs)
+
+
+def test_tuning_gain_from_two_settings_keeps_its_sign():
+    runs = [dict(vpreset=0.65, frequency=6.4e9), dict(vpreset=0.66, frequency=6.4e9 - 2.6e6),
+            dict(vpreset=0.66, frequency=6.4e9 - 2.6e6)]
+    assert lockstep.tuning_gain(runs, "typical") == pytest.approx(-260e6)
+    assert lockstep.tuning_gain(runs[:1], "typical") == pytest.approx(-260e6)
+
+
+def clock_run(ppm):
+    run = lockstep.Run.__new__(lockstep.Run)
+    period = 1 / (lockstep.TARGET * (1 + ppm * 1e-6))
+    run.tank = 1e-9 + period * np.arange(400)
+    run.closed = 2e-9 + lockstep.PERIOD * np.arange(3)
+    return run
+
+
+def test_start_slope_of_a_known_clock():
+    assert lockstep.start_slope(clock_run(-40)) == pytest.approx(-40, abs=0.01)
+    assert lockstep.start_slope(clock_run(12)) == pytest.approx(12, abs=0.01)
+
+
+def test_start_slope_rejects_a_run_without_tank_edges():
+    run = clock_run(0)
+    run.tank = np.array([1e-9])
+    with pytest.raises(measure.WaveformError):
+        lockstep.start_slope(run)
+
+
+def test_tuning_gain_falls_back_to_a_given_gain():
+    runs = [dict(vpreset=0.65, frequency=6.4e9)]
+    assert lockstep.tuning_gain(runs, "typical", -300e6) == pytest.approx(-300e6)
+
+
+def test_warping_moves_vpreset_the_right_way():
+    # the 50-step run rings slower than the 200-step run, so its vpreset must move up the
+    # negative gain to reach the same frequency at 200 steps
+    fine = lockstep.first_guess("typical", 200, 0.60, 50, -260e6)
+    shift = (lockstep.warping(200) - lockstep.warping(50)) * lockstep.TARGET
+    assert shift > 0
+    assert fine == pytest.approx(0.60 + shift / 260e6)
+    assert lockstep.first_guess("typical", 50, 0.60, 50, -260e6) == pytest.approx(0.60)
+
+
+def test_bench_exits_non_zero_on_a_garbled_waveform(tmp_path, monkeypatch):
+    def garbled(setup):
+        raise measure.WaveformError("no edges")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.deck, "bias_hints", garbled)
+    assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 1
+
+
+def test_bench_prints_its_figures_whatever_the_start_state(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
+    monkeypatch.setattr(lockstep, "lockstep", lambda setup, guess: dict(dj_pp_ps=0.3, start_slope_error_ppm=55.9))
+    assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "start_slope_error_ppm = 55.9" in printed
+    assert "dj_pp_ps = 0.3" in printed
+
+
+def filter_run(zero, vctrl, vtune, quiet):
+    time = np.linspace(0, 10e-9, 10001)
+    waves = {"zero": zero(time), "vctrl": vctrl(time), "vtune": vtune(time), "vss_quiet": quiet(time)}
+    run = lockstep.Run.__new__(lockstep.Run)
+    run.time, run.waves = time, waves
+    return run
+
+
+def flat(level):
+    return lambda time: np.full_like(time, level)
+
+
+def test_filter_charge_of_a_step_on_vtune():
+    run = filter_run(flat(0.5), flat(0.5), lambda time: 0.5 + 1e-3 * (time > 5e-9), flat(0.0))
+    moved = run.filter_charge(8e-9) - run.filter_charge(2e-9)
+    assert moved == pytest.approx(3.75e-15, rel=1e-3)
+
+
+def test_filter_charge_is_kept_when_it_moves_between_nodes_or_the_ground_bounces():
+    # 4.8 fc leaves vctrl for c1, and then the quiet ground lifts every node alike
+    def step(time):
+        return time > 5e-9
+    run = filter_run(lambda time: 0.5 + 0.1e-3 * step(time), lambda time: 0.5 - 4.8e-3 * step(time),
+                     flat(0.5), flat(0.0))
+    assert run.filter_charge(8e-9) - run.filter_charge(2e-9) == pytest.approx(0.0, abs=1e-19)
+    lifted = filter_run(lambda time: 0.5 + 2e-3 * step(time), lambda time: 0.5 + 2e-3 * step(time),
+                        lambda time: 0.5 + 2e-3 * step(time), lambda time: 2e-3 * step(time))
+    assert lifted.filter_charge(8e-9) - lifted.filter_charge(2e-9) == pytest.approx(0.0, abs=1e-19)
+
+
+def test_filter_charge_rejects_a_garbled_wave():
+    run = filter_run(flat(np.nan), flat(0.5), flat(0.5), flat(0.0))
+    with pytest.raises(measure.WaveformError):
+        run.filter_charge(5e-9)
+
+
+def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
+    from fabclk import spice
+    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66)
+    used = []
+
+    def run(setup, name, probes, **kwargs):
+        used.append(list(setup.hints))
+        if len(used) == 1:
+            raise spice.SimulationError("Transient op failed")
+        return "waves"
+    monkeypatch.setattr(lockstep.deck, "simulate", run)
+    assert lockstep.simulate(setup, "free_0", []) == "waves"
+    assert used == [["v(a)=0.4"], ["v(a)=0.6"]]
+    assert setup.hints_vpreset == 0.66
+
+    used.clear()
+    with pytest.raises(spice.SimulationError):
+        lockstep.simulate(setup, "free_1", [])
+    assert len(used) == 1

@@ -175,36 +175,47 @@ These figures come from `signoff sim signoff/pll.toml pump --corner C -j 1` on t
 
 ## Lockstep bench
 
-The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in three steps.
+The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) and two short runs released with the feedback edge 20 ps late and 20 ps early. Their net charge on the filter over the first two closed-loop cycles gives the static phase (the phase of zero net charge), their first edges give the slope of the reference path's delay against its spacing from the feedback edge, and their frequency before and after the release gives the move that opening the hold and enabling the pump cause.
-2. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of the frequency that becomes 6.4 GHz after that move, with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is the loop bench's preset moved for the frequency warping of trap integration between 50 and 200 steps a cycle.
-3. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
+1. Free runs at 50 steps a cycle (hold closed, pump off, 30 ns), at most three, until the oscillator is within 100 ppm of 6.4 GHz. The loop bench's preset alone leaves the whole deck about 0.6 % slow at this step, and the feedback edge then drifts by about 30 ps each reference cycle.
+2. Offset runs released from the last of those free runs, first with the feedback edge 20 ps late and 20 ps early about the guessed static phase. When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
+3. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of 6.4 GHz with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is that of step 1, moved for the frequency warping of trap integration between 50 and 200 steps a cycle. A release run then repeats the last free run, opens the hold and enables the pump, and runs three reference cycles. Its frequency over the first two closed-loop cycles, less that of the free run, is the release move. When the release run starts more than 10 ppm away from 6.4 GHz, the preset is solved again, in at most three free runs, for 6.4 GHz less the move.
+4. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
 
 | Figure | Meaning |
 |---|---|
 | dj_pp_ps | peak to peak of the clk1g6 rising edges against an ideal clock of their mean period, last five reference cycles |
 | power_mw | power from vdd and vdd_quiet over the last five reference cycles |
 | lock_failures | wrong results of the count checks (one feedback edge each reference cycle, 32 tank and 8 clk1g6 cycles each feedback period, in every run), of the sign checks (charge off the filter when the feedback edge is late, onto it when early, and a shrinking gap between the two offset runs), and lost lock (an error more than 30 ps from the static phase, or phase_ok low) |
-| start_phase_ps | first closed-loop phase error less the static phase |
-| start_slope_ppm | oscillator frequency error over the first two closed-loop cycles |
+| start_phase_error_ps | magnitude of the first closed-loop phase error less the static phase |
+| start_slope_error_ppm | magnitude of the oscillator's frequency error over the first two closed-loop cycles |
+| start_phase_ps, start_slope_ppm | the same with their signs |
+| release_move_ppm | frequency of the release run over its first two closed-loop cycles less that of its free run |
+| settling_before_release_ppm | frequency over the two reference periods before the release less that of the free run |
+| release_step_ppm | frequency over the first two closed-loop cycles less that over the two periods before the release, which includes any settling that goes on through the release |
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The bench exits non-zero when a simulation fails, a waveform is missing or garbled, or the start state lies beyond 0.5 ps or 20 ppm.
+The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, or the offset runs find no bracket of zero charge.
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | not run to the end |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | closed-loop run not finished |
 | power_mw (row power_analog, at most 33 mW) | 7.31 | 6.18 | |
 | lock_failures (row lock_count_sign, at most 0) | 0 | 0 | |
 | quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.020 | 0.030 | |
 | quiet_ripple_raw_mv | 6.36 | 7.00 | |
-| static phase from the offset runs (ps) | -12.4 | -5.6 | not bracketed by the runs at -25 and +15 ps |
-| start_phase_ps | -0.12 | 0.08 | |
-| start_slope_ppm | -55.9 (outside 20 ppm) | 1.5 | |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.12 | 0.08 | |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 55.9 | 1.5 | |
+| vpreset of the tuned coarse run (V) | 0.4633 | | 0.4009 |
+| static phase from the offset runs (ps) | -8.4 | -5.6 | +56 (three runs) |
+| release_move_ppm | | | +57.6 |
+| settling_before_release_ppm | | | +6.3 |
+| release_step_ppm | | | +51.3 |
 
-The typical column comes from `signoff sim signoff/pll.toml lockstep --corner typical`, which exited non-zero on its start slope, and the slow column from `python3 -m fabclk.lockstep --corner slow`. That typical run aimed its preset at a release shift estimated from the 50-step offset runs (+42.7 ppm), which had the wrong sign, and the correction has since been removed. The bench as committed has not yet been run at typical, and at fast the offset runs did not bracket zero charge, so the fast corner has no figures. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+The typical and slow columns down to the start slope come from the bench before the coarse tuning, the bracket search and the release run: typical from `signoff sim signoff/pll.toml lockstep --corner typical`, which then exited non-zero on its start slope, and slow from `python3 -m fabclk.lockstep --corner slow`. The rows below them come from the current bench through `signoff sim signoff/pll.toml lockstep --corner C`. At typical that run failed at its first 200-step free run, where the whole deck found no operating point at vpreset 0.5025 V from the hints of 0.4633 V, and the bench now repeats such a run from the first hints. A run with that repeat passed the same free run's operating point and was stopped there for lack of time. At fast the run had reached the preset solved again for the release move (-57.4 ppm in its free run) when this table was written. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+
+The static phase at fast lies far from the pump bench's -0.5 ps because the whole deck reaches 6.4 GHz only near vtune 0.44 V there, where the pump's net charge is positive over the whole range from -23 to +15 ps (doc/notes/lockstep-fast-static-phase.md). The start slope is dominated at fast by the oscillator's own settling, which still raises its frequency by about 3.7 ppm/ns at the end of the 30 ns hold (doc/notes/lockstep-start-state.md).
 
 ## CPU time
 
@@ -231,6 +242,7 @@ The settling run is the longest run of the project. The figures below are ngspic
 | settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
 | lockstep bench at typical, all runs (`signoff sim`, closed-loop run 105,502 steps and 1,024 s) | 327,981 | /usr/local/bin/ngspice, KLU | 3,274 | 10.0 |
 | lockstep bench at slow, all runs (`python3 -m fabclk.lockstep --corner slow`, closed-loop run 101,580 steps and 1,078 s) | 367,258 | /usr/local/bin/ngspice, KLU | 3,772 | 10.3 |
+| lockstep bench at fast, three coarse, three offset and four 200-step free runs and the release run (`signoff sim`, release run 59,923 steps and 603 s) | 322,111 | /usr/local/bin/ngspice, KLU | 3,347 | 10.4 |
 | 22 ns free run at typical, 200 steps a cycle (`python3 -m scripts.supply_ring`) | 28,222 | /usr/local/bin/ngspice, KLU | 299 | 10.6 |
 
 The whole deck holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count. The whole deck's operating point on the default solver, which the KLU runs take as their starting guess, adds about 35 s a corner.
