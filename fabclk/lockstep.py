@@ -36,7 +36,7 @@ RELEASE_TOLERANCE_PPM = 10
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
 # carries the 3.75 pf rf bypass of vco_core, which is also the third pole's capacitor
-FILTER_CHARGE_WEIGHTS = {"zero": 48e-12, "vctrl": 1e-12, "vtune": 3.75e-12}
+FILTER_CHARGE_WEIGHTS = {"zero": 84e-12, "vctrl": 1e-12, "vtune": 3.75e-12}
 
 PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "clk1g6", "xpll.vctrl", "xpll.vtune",
           "xpll.xlpf.zero", "clk_logic", "phase_ok", "vdd", "vss", "vdd_quiet", "vss_quiet", "i(vvdd)", "i(vvdd_quiet)"]

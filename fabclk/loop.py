@@ -17,12 +17,13 @@ LEAF_CELLS = deck.LEAF_CELLS
 LEVELS = deck.LEVELS
 
 # preset band from the bands bench at the corner (band nearest mid-window at 6.4 ghz, trim 16); the
-# vtune and gain are the pump bench's transistor oscillator on the bias block at that band, which the
-# free runs then correct for the whole deck (schematic, 600 ua pump)
+# vtune guesses are the whole deck's band 9 points at typical and fast (0.444 and 0.446 v, lockstep free
+# runs) moved up by one band step, and at slow the pump bench's oscillator point (0.687 v) moved up by
+# the whole deck's extra load; the free runs solve the preset from here
 PRESETS = {
-    "typical": dict(band=8, trim=16, vtune=0.588, kvco_mhz_per_v=-208),
-    "slow": dict(band=7, trim=16, vtune=0.687, kvco_mhz_per_v=-191),
-    "fast": dict(band=8, trim=16, vtune=0.514, kvco_mhz_per_v=-186),
+    "typical": dict(band=8, trim=16, vtune=0.65, kvco_mhz_per_v=-208),
+    "slow": dict(band=7, trim=16, vtune=0.74, kvco_mhz_per_v=-191),
+    "fast": dict(band=8, trim=16, vtune=0.64, kvco_mhz_per_v=-186),
 }
 
 # behavioural stand-ins used while the loop was first closed

@@ -59,7 +59,8 @@ def test_tuning_gain_from_two_settings_keeps_its_sign():
     runs = [dict(vpreset=0.65, frequency=6.4e9), dict(vpreset=0.66, frequency=6.4e9 - 2.6e6),
             dict(vpreset=0.66, frequency=6.4e9 - 2.6e6)]
     assert lockstep.tuning_gain(runs, "typical") == pytest.approx(-260e6)
-    assert lockstep.tuning_gain(runs[:1], "typical") == pytest.approx(-260e6)
+    assert lockstep.tuning_gain(runs[:1], "typical") == pytest.approx(
+        lockstep.PRESETS["typical"]["kvco_mhz_per_v"] * 1e6)
 
 
 def clock_run(ppm):
@@ -138,7 +139,8 @@ def test_filter_charge_is_kept_when_it_moves_between_nodes_or_the_ground_bounces
     # 4.8 fc leaves vctrl for c1, and then the quiet ground lifts every node alike
     def step(time):
         return time > 5e-9
-    run = filter_run(lambda time: 0.5 + 0.1e-3 * step(time), lambda time: 0.5 - 4.8e-3 * step(time),
+    rise = 4.8e-15 / lockstep.FILTER_CHARGE_WEIGHTS["zero"]
+    run = filter_run(lambda time: 0.5 + rise * step(time), lambda time: 0.5 - 4.8e-3 * step(time),
                      flat(0.5), flat(0.0))
     assert run.filter_charge(8e-9) - run.filter_charge(2e-9) == pytest.approx(0.0, abs=1e-19)
     lifted = filter_run(lambda time: 0.5 + 2e-3 * step(time), lambda time: 0.5 + 2e-3 * step(time),
