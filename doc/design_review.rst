@@ -155,7 +155,10 @@ that is not built yet is named here and listed in signoff/pending.
        bandwidth from 0.8 to 5.5 MHz with the loop's lock point.
      - high
      - The varactor gates are AC-coupled and biased in two staggered sections (at vss
-       and at 0.4965 vdd), which centres the gain in the window.
+       and at 0.4965 vdd), which centres the gain in the window. The loop is centred
+       at 3.9 MHz on the measured gain with a 600 uA pump, R1 4.5 kohm and C1 84 pF,
+       since the oscillator's RF bypass adds to C2 and left no 200 uA loop with
+       55 degrees of margin (doc/notes/model-filter-bypass.md).
      - row kvco_tap_spread (bands bench, at most 15 %); rows bandwidth_at_taps_min,
        bandwidth_at_taps_max and phase_margin_at_taps (model bench)
    * - 3.3
