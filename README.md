@@ -84,18 +84,11 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
 | trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
-| refbuf | four tapered inverters | 46 ps edges (20-80 %) into 45 fF from a square or sine input; 28 uW | benches/blocks/refbuf_tb.sp |
-| pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 186 ps (258 ps slow, 134 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero at every corner; 89 uW | benches/blocks/pfd_tb.sp |
-| lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
-| cp | cascoded current-steering pump, 600 uA from 24:1 mirrors of the bias's 25 uA, dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.0 % at 0.3 V and -1.0 % at 0.85 V at slow), random 3 sigma 2.05 % over 0.3-0.85 V (1.59 % slow, 2.52 % fast, 30 fixed seeds); open-loop zero-charge skew with the pfd -4.6 ps; 1.02 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
-| lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
-| div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.4 fF on each tank side; 1.76 mW | benches/blocks/div_cml2_tb.sp |
-| cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 50.8 %; chain works to 7.5 GHz at slow | benches/blocks/div_cml2_tb.sp |
-| tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.0 GHz (4.5 GHz at slow); 0.23 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
-| outbuf | 3.2 GHz driver, clocked-inverter master-slave divide-by-2, drivers into sg13g2_buf_8 and 50 fF | edges 24/23 ps (3.2 GHz) and 27/26 ps (1.6 GHz); clk1g6 duty 51.7 %; 1.35 mW | benches/blocks/outbuf_tb.sp |
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp |
+| cp | cascoded current-steering pump, 600 uA from 24:1 mirrors of the bias's 25 uA, dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.0 % at 0.3 V and -1.0 % at 0.85 V at slow), random 3 sigma 2.05 % over 0.3-0.85 V (1.59 % slow, 2.52 % fast, 30 fixed seeds); open-loop zero-charge skew with the pfd -4.6 ps; 1.02 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.5 GHz (4.5 GHz at slow, and at fast to 8 GHz, the top of the sweep); 0.17 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
@@ -125,8 +118,7 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and the supply through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16). Every transient runs on KLU. The bench first solves the bias alone, then the whole deck's operating point with ngspice's default solver, and hands that solution to the KLU decks as .nodeset hints (doc/notes/loop-klu-operating-point.md). It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most three more times, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference edge 100 ps ahead of the feedback edge, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more.
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Its netlist comes from fabclk/deck.py, which the lockstep bench shares, and runs with KLU, which left a 12 ns free run unchanged (tank edges within 0.002 ps, vtune within 3 uV) at 1.6 times the speed. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16). The bench first solves the bias operating point alone and hands it to the whole deck as .nodeset hints. It then runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a corrected vpreset, at most twice, until the oscillator is within 300 ppm of 6.4 GHz. From the last free run it places the reference edge so that the feedback edge starts 100 ps ahead of it, opens the hold and enables the pump 31.25 ns in, and runs 230 ns more. It prints phase_error_ps, the largest magnitude of the feedback-minus-reference edge time at the PFD inputs over the last 20 reference cycles, and exits non-zero when a simulation fails or a waveform is missing or garbled.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck from fabclk/deck.py, which the lockstep bench shares: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm; the logic's own drive through d_cosim is built in the deck but not yet used by the benches (doc/notes/cosim-whole-deck-enable.md). Every transient runs on KLU from the bias's own operating point and the whole deck's plain operating point as .nodeset hints (doc/notes/loop-klu-operating-point.md). The bench runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a vpreset corrected by the secant through the last two runs, at most four runs in all, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference so that it leads the feedback edge by 100 ps, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more. A model stage then runs the phase-domain model's response to the same step and prints step_error_pct (row model_agreement).
 
 | Figure | Meaning |
 |---|---|
@@ -137,7 +129,7 @@ The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs t
 
 The bench exits non-zero when a simulation fails or a waveform is missing or garbled. `--step-ps` and `--settle-ns` change the step and the run, and `--solver default` runs the transients on the default solver.
 
-The transistor loop settles more slowly than its linear model (scripts/settling_tail.py). At slow the mean error over the last 20 cycles is -42 ps, against a static offset of -8 ps in the pump bench. Most of the gap comes from the oscillator: the bottom plates of the switched-off bank units have no DC path, and as they charge the free-running frequency creeps up by about 100 ppm in 40 ns (doc/notes/loop-settling-tail.md).
+With the 200 uA pump the transistor loop settled more slowly than its linear model (scripts/settling_tail.py), and at slow the mean error over the last 20 cycles was -42 ps against a static offset of -8 ps in the pump bench. Most of that gap came from the oscillator: the bottom plates of the switched-off bank units had no DC path, and as they charged the free-running frequency crept up by about 100 ppm in 40 ns (doc/notes/loop-settling-tail.md). Every bottom plate now has a 40 kohm rhigh to vss, which leaves 1.6 ppm of creep between 95 and 285 ns at slow (doc/notes/vco-bank-bottom-plates.md).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
