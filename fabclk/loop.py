@@ -173,7 +173,12 @@ def main(argv=None):
             setup.hints = bias_hints(setup)
         if setup.klu:
             preset = PRESETS[setup.corner]
-            setup.hints += deck.operating_point_hints(setup, preset["vtune"], preset["band"], preset["trim"])
+            # the plain operating point stalls on the bandgap at some vpreset values; the bias hints
+            # alone then serve, and a run whose transient operating point fails on KLU repeats without it
+            try:
+                setup.hints += deck.operating_point_hints(setup, preset["vtune"], preset["band"], preset["trim"])
+            except spice.SimulationError as error:
+                print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
         report = settle(setup, args.settle_ns * 1e-9, args.step_ps * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
