@@ -11,48 +11,47 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout exists yet). The lock figures come from the loop bench run at each corner with `python3 -m fabclk.loop --corner C`, the pump figures from `signoff sim signoff/pll.toml pump --corner C -j 1` (nominal run and ten mismatch samples), the lock_sense and vtune_window figures from `signoff run signoff/pll.toml` in a clean clone, and the block figures from the block testbenches in benches/blocks/, run with `python3 -m fabclk.run DECK --corner CORNER`.
+Every figure below comes from a schematic simulation (no layout exists yet) in one clean-clone run of `bash .ci/run`, except where a row names another run. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. Rows not met stand in signoff/pending with their reason.
 
-| Row | Limit | Figure | Corner | Made by |
-|---|---|---|---|---|
-| lock_typical | at most 30 ps | 27.1 ps | typical | loop bench (`python3 -m fabclk.loop`), schematic |
-| lock_corners | at most 30 ps | 27.1 ps, 44.0 ps, 22.8 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
-| lock_drift | at most 2 ps | 1.55 ps, 2.10 ps, 1.40 ps (unmet at slow) | typical, slow, fast | loop bench, schematic |
-| reference_spur | at most -45 dBc | -78.3 dBc, -77.3 dBc, -79.5 dBc | typical, slow, fast | pump bench, schematic |
-| static_phase_error | at most 30 ps, every sample | worst of ten samples 13.5 ps, 25.0 ps, 15.0 ps (nominal 2.0, 0.7, 2.3 ps) | typical, slow, fast | pump bench, schematic |
-| lock_sense_lag | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
-| lock_sense_lead | phase_ok 0 | 0 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
-| lock_sense_aligned | phase_ok 1 | 1 at every corner | typical, slow, fast | signoff run, lock_sense bench, schematic |
-| vtune_window | at least 0.4 V | 0.427 V (0.472 V at fast) | slow | signoff run, lpf bench, schematic |
-| bandwidth | 3 to 5 MHz | 3.97, 3.68, 3.87 MHz | typical, slow, fast | model bench, schematic |
-| phase_margin | at least 55 deg | 58.7, 57.1, 60.2 deg | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_min | at least 3 MHz | 3.65, 3.71, 3.55 MHz | typical, slow, fast | model bench, schematic |
-| bandwidth_at_taps_max | at most 5 MHz | 3.83, 3.78, 3.92 MHz | typical, slow, fast | model bench, schematic |
-| phase_margin_at_taps | at least 55 deg | 59.0, 56.7, 60.1 deg | typical, slow, fast | model bench, schematic |
-| jitter_trimmed | at most 1.5 ps | 0.71, 0.75, 0.64 ps (estimate) | typical, slow, fast | model bench, schematic |
-| jitter_fallback | at most 2 ps | 0.75, 0.73, 0.67 ps (estimate) | typical, slow, fast | model bench, schematic |
-| every other row | | not built yet | | listed in signoff/pending |
+| Row | Limit | typical | slow | fast | Bench, source | Status |
+|---|---|---|---|---|---|---|
+| band_cover_low | at most 6.25 GHz | 6.089 | 6.002 | 6.144 | bands, schematic | met |
+| band_cover_high | at least 6.55 GHz | 6.810 | 6.792 | 6.779 | bands, schematic | met |
+| band_overlap | at least 30 % | 59.9 | 53.6 | 65.2 | bands, schematic | met |
+| band_overlap_window (own) | at least 30 % | 49.2 | 38.1 | 57.5 | bands, schematic | met |
+| kvco_tap_spread (own) | at most 15 % | 8.4 | 15.1 | 15.4 | bands, schematic | unmet at slow and fast |
+| vtune_ripple_2f (own) | at most 5 mV | 2.04 | 2.02 | 1.56 | bands, schematic | met |
+| bandwidth | 3 to 5 MHz | 4.01 | 3.72 | 3.89 | model on measured blocks | met |
+| phase_margin | at least 55 deg | 58.6 | 56.9 | 60.2 | model on measured blocks | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.68 / 3.85 | 3.72 / 3.81 | 3.60 / 3.93 | model on measured blocks | met |
+| phase_margin_at_taps (own) | at least 55 deg | 59.0 | 56.6 | 60.1 | model on measured blocks | met |
+| jitter_trimmed | at most 1.5 ps | 0.73 | 0.75 | 0.64 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.78 | 0.73 | 0.68 | model, estimate | met |
+| reference_spur | at most -45 dBc | -78.2 | -77.3 | -80.4 | pump, schematic | met |
+| static_phase_error | at most 30 ps, ten samples | 13.6 | 25.7 | 12.4 | pump, schematic (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 2.8 | 4.1 | 5.2 | trim (logic through d_cosim), schematic (worst sample) | met |
+| lock_typical | at most 30 ps | 39.5 | | | loop, schematic | unmet |
+| lock_corners | at most 30 ps | 39.5 | 57.9 | 18.0 | loop, schematic | unmet at typical and slow |
+| lock_drift (own) | at most 2 ps | 6.70 | 4.21 | 0.11 | loop, schematic | unmet at typical and slow |
+| model_agreement | at most 20 % | 18.9 | 21.5 | 34.4 | loop against model | unmet at slow and fast |
+| deterministic_jitter | at most 1 ps | time-out | SLOWDJ | 0.225 | lockstep, schematic | pending: typical past its time-out |
+| power_analog | at most 33 mW | time-out | | (9.20) | lockstep, schematic | pending: judged at typical |
+| lock_count_sign | 0 failures | time-out | SLOWLF | 0 | lockstep, schematic | pending: typical past its time-out |
+| quiet_supply_ripple (own) | at most 0.464 mV | time-out | SLOWQR | 0.139 | lockstep, schematic | pending: typical past its time-out |
+| lockstep_start_phase (own) | at most 0.5 ps | time-out | SLOWSP | 0.20 | lockstep, schematic | pending: typical past its time-out |
+| lockstep_start_slope (own) | at most 20 ppm | time-out | SLOWSS | 2.6 | lockstep, schematic | pending: typical past its time-out |
+| logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
+| logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
+| lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
+| vtune_window (own) | at least 0.4 V | met | met | met | lpf deck, schematic | met |
+| power_logic, flow_violations, flow_setup_slack, flow_hold_slack | | | | | flow, not built | pending |
+| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.0 / 22.2 | 23.6 / 22.8 | 23.1 / 22.3 | model | missed, gates nothing |
+| phase_noise_trim_gain (stretch) | | -30.2 | -7.2 | -8.3 | phase_noise, estimate | implausible, see below |
+| core_cover_margin (vco) | at least 0 MHz | 134.2 | 217.4 | 77.6 | core, schematic | met on the schematic, pending the layout |
 
-The model bench figures come from `signoff sim signoff/pll.toml model --corner C`, one run a corner. They are small-signal figures of the phase-domain model on the measured pump current, filter and oscillator gain, where the gain at the lock point and at each window tap is the slope between two settled free runs 50 mV apart and the filter's elements are fitted to an AC run of the lpf loaded with the switched-off oscillator core. The oscillator's 3.75 pF RF bypass adds to C2 below the third pole, so the pump runs at 600 uA and C1 is 84 pF to hold the phase margin above 55 deg (note "Model: the oscillator's RF bypass was missing from the filter measurement", section Outcome). The lock rows and the loop and lockstep figures below were made with the former 200 uA pump and the 11 kohm and 48 pF filter.
+The typical loop figures come from `signoff sim signoff/pll.toml loop --corner typical` in a clean clone of the same sources with one fix that the CI run lacked: in CI the loop bench at typical stopped when the whole deck's plain operating point failed, and it now keeps the bias hints instead, as the lockstep bench does. That run fell back to the default solver for its transients (39 ms a step). The loop at slow settles on a mean error of -54.8 ps with the oscillator locked at vtune 0.771 V, near the upper window tap, and is still drifting by 4.2 ps over the last 20 cycles. The model's static offset at slow is -16.7 ps. The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
 
-Rows lock_drift, vtune_window, the three lock_sense rows and the three rows at the taps are the project's own. Row lock_drift holds the settling run to a settled error rather than a crossing of its tail. The lock_sense and vtune_window rows keep two cases of the second design review: the lock detector must see a feedback edge that is 1 ns early as well as one 1 ns late, and the vtune window must be wider than a band step at the lowest permitted oscillator gain. The rows at the taps hold the bandwidth and phase margin wherever in the vtune window the loop locks.
-
-| Loop bench figure | typical | slow | fast |
-|---|---|---|---|
-| preset band | 9 | 8 | 9 |
-| vpreset for 6.4 GHz (V) | 0.6564 | 0.6631 | 0.6362 |
-| frequency error of the last free run (ppm) | -10.7 | +7.6 | -19.2 |
-| first error after release (ps) | +101.1 | +98.8 | +102.2 |
-| phase_error_ps, largest over the last 20 reference cycles | 27.1 | 44.0 | 22.8 |
-| error_mean_ps, mean over the last 20 cycles | -25.0 | -42.4 | -21.0 |
-| drift_ps, mean of the last 10 less the 10 before | +1.55 | +2.10 | +1.40 |
-| vtune over the last reference cycle (V) | 0.6623 | 0.6750 | 0.6409 |
-
-These figures come from `python3 -m fabclk.loop --corner C` on the schematic, with KLU, one run a corner. The oscillator frequency at a given vtune in the whole deck differs from the oscillator testbench by 15 to 45 MHz, because the bias, the supply network and the divider load are real there, so the presets come from the deck's own free runs.
-
-The analog blocks draw about 7.9 mW at typical when the powers printed by their own testbenches are added (oscillator 1.83, CML divider 1.76, converter 0.95, div16 0.32, output buffer 1.35, pump 1.02, bias 0.24, pfd, lock sense, comparators, reference buffer and filter 0.37). That sum is a schematic estimate; the power_analog row waits for the lockstep bench, which measures the whole IP in lock.
-
-Rows of the specification that are not met or not built yet are listed in signoff/pending, which CI prints.
+The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
 ## Running it
 
@@ -154,16 +153,16 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 | Pump bench figure | typical | slow | fast |
 |---|---|---|---|
 | preset band | 8 | 7 | 8 |
-| lock_vtune_v | 0.591 | 0.691 | 0.514 |
-| kvco_mhz_per_v | -206 | -189 | -215 |
-| spur_dbc | -78.3 | -77.3 | -79.5 |
-| ripple at fref on vtune (uV) | 237 | 289 | 197 |
-| offset_ps, nominal | +2.0 | +0.7 | -2.3 |
-| offset_ps over ten mismatch samples | -13.5 to +6.7 | -25.0 to +3.5 | -9.9 to +15.0 |
-| sigma of the offset over the samples (ps) | 5.9 | 9.0 | 7.0 |
-| time steps, nominal and a sample | 23,738 and about 14,100 | 22,225 and about 13,100 | 24,687 and about 13,900 |
+| lock_vtune_v | 0.588 | 0.687 | 0.509 |
+| kvco_mhz_per_v | -204 | -190 | -195 |
+| spur_dbc | -78.2 | -77.3 | -80.4 |
+| ripple at fref on vtune (uV) | 241 | 288 | 196 |
+| offset_ps, nominal | +2.1 | +0.7 | -2.3 |
+| offset_ps over ten mismatch samples | -13.6 to +5.7 | -25.7 to +4.1 | -12.4 to +6.7 |
+| time steps, nominal | 23,779 | 22,228 | 24,814 |
 
-These figures come from `signoff sim signoff/pll.toml pump --corner C -j 1` on the schematic with the 600 uA pump and the 4.5 kohm and 84 pF filter, one run a corner. The oscillator as drawn no longer reaches 6.4 GHz near the presets in fabclk/loop.py, so these runs used band 8 at typical (vtune 0.5867 V) and fast (0.6945 V) and band 7 at slow. At slow band 7 with vtune 0.557 V placed 6.4 GHz 0.12 V above the highest point that the bench runs, and that run used 0.70 V. The ripple on vtune is two to three times that of the 200 uA pump, which costs 5 to 8 dB of spur, well inside the row. The worst sample is 25.0 ps at slow, where the pfd overlap is longest.
+These figures come from the clean-clone CI run (schematic, 600 uA pump, R1 4.5 kohm, C1 84 pF). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
+
 
 ## Lockstep bench
 
@@ -192,54 +191,38 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.23 | 0.56 | closed-loop run not finished |
-| power_mw (row power_analog, at most 33 mW) | 7.31 | 6.18 | |
-| lock_failures (row lock_count_sign, at most 0) | 0 | 0 | |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.020 | 0.030 | |
-| quiet_ripple_raw_mv | 6.36 | 7.00 | |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.12 | 0.08 | |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 55.9 | 1.5 | |
-| vpreset of the tuned coarse run (V) | 0.4633 | | 0.4009 |
-| static phase from the offset runs (ps) | -8.4 | -5.6 | +56 (three runs) |
-| release_move_ppm | | | +57.6 |
-| settling_before_release_ppm | | | +6.3 |
-| release_step_ppm | | | +51.3 |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | SLOWDJ | 0.225 |
+| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | SLOWPW | 9.20 |
+| lock_failures (row lock_count_sign, at most 0) | past the time-out | SLOWLF | 0 |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | SLOWQR | 0.139 |
+| quiet_ripple_raw_mv | | SLOWQRR | 9.47 |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | SLOWSP | 0.20 |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | SLOWSS | 2.6 |
+| static phase from the offset runs (ps) | | SLOWSTAT | +34.9 (three runs) |
+| release_move_ppm | | | +29.5 |
+| vpreset of the closed-loop run (V) | | SLOWVP | 0.6209 |
+| steps, all runs and closed-loop run | | SLOWSTEPS | 460,605 and 104,809 |
 
-The typical and slow columns down to the start slope come from the bench before the coarse tuning, the bracket search and the release run: typical from `signoff sim signoff/pll.toml lockstep --corner typical`, which then exited non-zero on its start slope, and slow from `python3 -m fabclk.lockstep --corner slow`. The rows below them come from the current bench through `signoff sim signoff/pll.toml lockstep --corner C`. At typical that run failed at its first 200-step free run, where the whole deck found no operating point at vpreset 0.5025 V from the hints of 0.4633 V, and the bench now repeats such a run from the first hints. A run with that repeat passed the same free run's operating point and was stopped there for lack of time. At fast the run had reached the preset solved again for the release move (-57.4 ppm in its free run) when this table was written. All figures are schematic. The quiet row averages the supply over each clk1g6 period, because the quiet ripple lies at harmonics of 1.6 GHz and moves every clk1g6 edge alike. Its limit is the 0.3 ps that the jitter budget gives to supply coupling divided by the 0.646 ps/mV that benches/blocks/clock_path_tb.sp measured at typical (0.453 ps/mV at fast).
+These figures come from the clean-clone CI run (schematic). At typical the whole deck's transient operating point failed on KLU, the free runs fell back to the default solver at 44 ms a step, and the bench ran past its 180-minute time-out.
 
-The static phase at fast lies far from the pump bench's -0.5 ps because the whole deck reaches 6.4 GHz only near vtune 0.44 V there, where the pump's net charge is positive over the whole range from -23 to +15 ps (doc/notes/lockstep-fast-static-phase.md). The start slope is dominated at fast by the oscillator's own settling, which still raises its frequency by about 3.7 ppm/ns at the end of the 30 ns hold (doc/notes/lockstep-start-state.md).
+
+The static phase at fast (+34.9 ps from the offset runs) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
 
 ## CPU time
 
-The settling run is the longest run of the project. The figures below are ngspice's own transient analysis times from the ngspice 45 on PATH (/usr/local/bin, with KLU), one thread a run, with other runs sharing the machine.
+The figures below are ngspice's own transient analysis times, as each bench printed them, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. CI's budget is 45 minutes of wall time and 200 CPU-minutes, and this run is far past both (signoff/pending, budget-ci-time).
 
-| Run | Time steps | Solver | Transient analysis (s) | ms a step |
-|---|---|---|---|---|
-| one 30 ns free run at typical, first filter | 9,682 | default | 194.8 | 20.1 |
-| the same free run | 9,682 | KLU | 107.2 | 11.1 |
-| settling run at typical, 300 ns after release, first filter | 106,802 | KLU | 1,197 (1,308 with its free run) | 11.2 |
-| settling run at typical, 300 ns after release | 106,802 | KLU | 1,309 (1,441 in all) | 12.3 |
-| settling run at slow, the same run | 106,808 | KLU | 1,084 (1,194 in all) | 10.2 |
-| settling run at fast, the same run, two free runs | 106,802 | KLU | 1,256 (1,482 in all) | 11.8 |
-| settling run at typical, default solver | 106,802 | default | 2,830 (3,082 in all) | 26.5 |
-| pump bench, nominal (oscillator, closed loop of 160 cycles) | 21,869-23,807 | KLU | 74-84 | 3.4 |
-| pump bench, one mismatch sample (closed loop of 100 cycles) | 12,279-14,111 | KLU | 40-47 | 3.3 |
-| the typical pump bench on the default solver | 23,226 | default | 76.8 (74.9 on KLU) | 3.3 |
-| settling run at typical, 230 ns after release (signoff run in a clean clone) | 84,234 | session build | 880 | 10.4 |
-| settling run at slow, the same run | 84,240 | session build | 772 | 9.2 |
-| settling run at fast, the same run | 84,234 | session build | 730 | 8.7 |
-| one 30 ns free run at typical (`python3 -m fabclk.loop`) | 9,682 | session build | 89 | 9.2 |
-| the same free run | 9,682 | stock build, as in CI | 406 | 42 |
-| settling run at typical, 230 ns after release (`FARM_NGSPICE=0 python3 -m fabclk.loop --corner typical`), free run included in the total | 84,234 | stock build, as in CI | 3,262 (3,653 in all) | 38.7 |
-| settling run at typical, 700 ns after release, before the offset fixes (`signoff sim`) | 238,990 | session build | 1,828 | 7.6 |
-| lockstep bench at typical, all runs (`signoff sim`, closed-loop run 105,502 steps and 1,024 s) | 327,981 | /usr/local/bin/ngspice, KLU | 3,274 | 10.0 |
-| lockstep bench at slow, all runs (`python3 -m fabclk.lockstep --corner slow`, closed-loop run 101,580 steps and 1,078 s) | 367,258 | /usr/local/bin/ngspice, KLU | 3,772 | 10.3 |
-| lockstep bench at fast, three coarse, three offset and four 200-step free runs and the release run (`signoff sim`, release run 59,923 steps and 603 s) | 322,111 | /usr/local/bin/ngspice, KLU | 3,347 | 10.4 |
-| 22 ns free run at typical, 200 steps a cycle (`python3 -m scripts.supply_ring`) | 28,222 | /usr/local/bin/ngspice, KLU | 299 | 10.6 |
+| Bench | Runs | CPU (s) | Notes |
+|---|---|---|---|
+| bands | 3 | 906 | one trim search and every band code at four vtune points a corner |
+| model | 3 | 1,013 | block measurements and the oscillator's impulse sensitivity |
+| phase_noise | 3 | about 600 | |
+| pump | 33 | 1,690 | nominal runs 82-89 s, mismatch samples 41-55 s |
+| trim | 30 | 11,240 | 314-440 s a sample; the sense filter's 14.8 ns time constant sets a 200 ns search |
+| loop | 3 | 1,702 (slow), 2,037 (fast), 4,882 (typical, separate run) | 107,013 settling steps at 13.2 ms a step at slow; the typical settling run fell back to the default solver, 39 ms a step |
+| lockstep | 3 | 6,047 (fast), SLOWCPU (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
 
-The whole deck holds about 565 transistors, of which lock_sense (120), the three comparators (99) and the kit buffer cells on the logic ports (72) are half. Its cost per step is set by the PSP model evaluations, and the 50 steps a cycle of the 6.4 GHz oscillator set the step count. The whole deck's operating point on the default solver, which the KLU runs take as their starting guess, adds about 35 s a corner.
-
-KLU leaves the settling run's figures unchanged at typical (phase_error_ps 27.1445 against 27.1428, error_mean_ps -25.0484 against -25.0472, drift_ps +1.545 against +1.544, vtune over the last cycle 0.66227 V on both) and halves its cost. With KLU a corner's settling run takes 20 to 25 minutes of CPU, so the three corners fit CI's 30 minutes when they run side by side. The pump bench's 33 runs (three nominal, 30 samples) took 1,553 s of transient analysis, 26 CPU-minutes.
+The trim bench and the lockstep bench cost most. The trim bench's cost follows its sense filter's time constant, which a smaller sense resistor would cut by about ten, and the lockstep bench spends three quarters of its steps on the free and offset runs that build its start state.
 
 ## Design records
 
