@@ -34,12 +34,12 @@ Every figure below comes from a schematic simulation (no layout exists yet) in o
 | lock_corners | at most 30 ps | 39.5 | 57.9 | 18.0 | loop, schematic | unmet at typical and slow |
 | lock_drift (own) | at most 2 ps | 6.70 | 4.21 | 0.11 | loop, schematic | unmet at typical and slow |
 | model_agreement | at most 20 % | 18.9 | 21.5 | 34.4 | loop against model | unmet at slow and fast |
-| deterministic_jitter | at most 1 ps | time-out | SLOWDJ | 0.225 | lockstep, schematic | pending: typical past its time-out |
+| deterministic_jitter | at most 1 ps | time-out | 0.716 | 0.225 | lockstep, schematic | pending: typical past its time-out |
 | power_analog | at most 33 mW | time-out | | (9.20) | lockstep, schematic | pending: judged at typical |
-| lock_count_sign | 0 failures | time-out | SLOWLF | 0 | lockstep, schematic | pending: typical past its time-out |
-| quiet_supply_ripple (own) | at most 0.464 mV | time-out | SLOWQR | 0.139 | lockstep, schematic | pending: typical past its time-out |
-| lockstep_start_phase (own) | at most 0.5 ps | time-out | SLOWSP | 0.20 | lockstep, schematic | pending: typical past its time-out |
-| lockstep_start_slope (own) | at most 20 ppm | time-out | SLOWSS | 2.6 | lockstep, schematic | pending: typical past its time-out |
+| lock_count_sign | 0 failures | time-out | 0 | 0 | lockstep, schematic | pending: typical past its time-out |
+| quiet_supply_ripple (own) | at most 0.464 mV | time-out | 0.171 | 0.139 | lockstep, schematic | pending: typical past its time-out |
+| lockstep_start_phase (own) | at most 0.5 ps | time-out | 0.07 | 0.20 | lockstep, schematic | pending: typical past its time-out |
+| lockstep_start_slope (own) | at most 20 ppm | time-out | 1.8 | 2.6 | lockstep, schematic | pending: typical past its time-out |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
@@ -191,17 +191,17 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | SLOWDJ | 0.225 |
-| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | SLOWPW | 9.20 |
-| lock_failures (row lock_count_sign, at most 0) | past the time-out | SLOWLF | 0 |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | SLOWQR | 0.139 |
-| quiet_ripple_raw_mv | | SLOWQRR | 9.47 |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | SLOWSP | 0.20 |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | SLOWSS | 2.6 |
-| static phase from the offset runs (ps) | | SLOWSTAT | +34.9 (three runs) |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | 0.716 | 0.225 |
+| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | (6.68) | 9.20 |
+| lock_failures (row lock_count_sign, at most 0) | past the time-out | 0 | 0 |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | 0.171 | 0.139 |
+| quiet_ripple_raw_mv | | 7.37 | 9.47 |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | 0.07 | 0.20 |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | 1.8 | 2.6 |
+| static phase from the offset runs (ps) | | -10.3 (two runs) | +34.9 (three runs) |
 | release_move_ppm | | | +29.5 |
-| vpreset of the closed-loop run (V) | | SLOWVP | 0.6209 |
-| steps, all runs and closed-loop run | | SLOWSTEPS | 460,605 and 104,809 |
+| vpreset of the closed-loop run (V) | | 0.8012 | 0.6209 |
+| steps, all runs and closed-loop run | | 435,381 and 101,605 | 460,605 and 104,809 |
 
 These figures come from the clean-clone CI run (schematic). At typical the whole deck's transient operating point failed on KLU, the free runs fell back to the default solver at 44 ms a step, and the bench ran past its 180-minute time-out.
 
@@ -220,7 +220,7 @@ The figures below are ngspice's own transient analysis times, as each bench prin
 | pump | 33 | 1,690 | nominal runs 82-89 s, mismatch samples 41-55 s |
 | trim | 30 | 11,240 | 314-440 s a sample; the sense filter's 14.8 ns time constant sets a 200 ns search |
 | loop | 3 | 1,702 (slow), 2,037 (fast), 4,882 (typical, separate run) | 107,013 settling steps at 13.2 ms a step at slow; the typical settling run fell back to the default solver, 39 ms a step |
-| lockstep | 3 | 6,047 (fast), SLOWCPU (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
+| lockstep | 3 | 6,047 (fast), 7,475 (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
 
 The trim bench and the lockstep bench cost most. The trim bench's cost follows its sense filter's time constant, which a smaller sense resistor would cut by about ten, and the lockstep bench spends three quarters of its steps on the free and offset runs that build its start state.
 
