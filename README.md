@@ -210,7 +210,7 @@ The static phase at fast (+34.9 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-The figures below are ngspice's own transient analysis times, as each bench printed them, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. CI's budget is 45 minutes of wall time and 200 CPU-minutes, and this run is far past both (signoff/pending, budget-ci-time).
+The figures below are ngspice's own transient analysis times, as each bench printed them, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. CI's budget is 45 minutes of wall time and 200 CPU-minutes, and this run is far past both: it was still running after 2.3 hours (signoff/pending, budget-ci-time).
 
 | Bench | Runs | CPU (s) | Notes |
 |---|---|---|---|
