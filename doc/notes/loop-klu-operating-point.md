@@ -32,3 +32,7 @@ Even so, the transient operating point failed with KLU in most runs under signof
 A kit buffer between fb and the tap flop, tried to keep the flop's state off fb, made the plain operating point fail with either solver (every node NaN after the npn13G2 devices of the bias), and was taken out again.
 
 The figures here come from the whole deck of fabclk/deck.py at typical, run once with the filter .ic and once without, and from the lockstep bench's runs at typical and slow. Every run named here simulates the schematic.
+
+## Loop bench at typical with the 600 uA pump and band 8
+
+In the clean-clone CI run the plain operating point of the whole deck failed at typical as well (vpreset 0.65 V, band 8, "timestep too small" at xpll.xbias.xqa), and the loop bench stopped there, while the lockstep bench went on with the bias hints alone. The loop bench now does the same. With the bias hints alone its transients fall back to the default solver: `signoff sim signoff/pll.toml loop --corner typical` on that code took 4,207 s for the settling run (39 ms a step) and read phase_error_ps 39.5. The lockstep bench at typical met the same fallback and ran past its 180-minute time-out in that CI run. Every run named here simulates the schematic. The cause of the failing plain operating point at these vpreset values is not found.
