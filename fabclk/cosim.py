@@ -78,7 +78,7 @@ def write_schedule(start, values, spacing=20e-9):
     return [Write(start + index * spacing, ADDRESS[name], data) for index, (name, data) in enumerate(values)]
 
 
-def calibration_bypass(start, trim=16, band=9, release=None):
+def calibration_bypass(start, trim=None, band=None, release=None):
     """Writes for a whole-deck run: preset codes where they differ from the reset values,
     the calibration bypass, then the shortest bias wait.
 
@@ -87,6 +87,8 @@ def calibration_bypass(start, trim=16, band=9, release=None):
     starts between one and two clk_logic periods after the strobe rises.
     """
     reset = timings()
+    trim = reset["TRIM_PRESET"] if trim is None else trim
+    band = reset["BAND_PRESET"] if band is None else band
     values = []
     if trim != reset["TRIM_PRESET"]:
         values.append(("trim_preset", trim))
@@ -102,10 +104,10 @@ def calibration_bypass(start, trim=16, band=9, release=None):
     return writes + [Write(last, ADDRESS["bias_wait"], 1)]
 
 
-def whole_deck_lines(library, vdd, release=None, trim=16, band=9, reset_release=1e-9, pins=None):
+def whole_deck_lines(library, vdd, release=None, trim=None, band=None, reset_release=1e-9, pins=None):
     """The logic for a whole-deck run, under the calibration bypass with the given presets.
 
-    With the reset values of the presets (trim 16, band 9) the hold opens between 51 and
+    With the reset values of the presets (trim 16, band 8) the hold opens between 51 and
     61 ns when RELEASE is left out, or 10 to 20 ns after RELEASE.
     """
     writes = calibration_bypass(reset_release + 2 * CLOCK_PERIOD, trim, band, release)

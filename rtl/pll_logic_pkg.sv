@@ -17,7 +17,7 @@ package pll_logic_pkg;
 
   // reset values of the preset codes
   localparam int TRIM_PRESET = 16;
-  localparam int BAND_PRESET = 9;
+  localparam int BAND_PRESET = 8;
 
   localparam int TAP_COUNT_BITS = 12;
 

@@ -87,9 +87,9 @@ def test_a_write_held_in_reset_fails():
 
 
 def test_calibration_bypass_writes_the_wait_last():
-    writes = cosim.calibration_bypass(40e-9, trim=21, band=8, release=200e-9)
+    writes = cosim.calibration_bypass(40e-9, trim=21, band=9, release=200e-9)
     assert [write.address for write in writes] == [0x1, 0x2, 0x0, 0x4]
-    assert [write.data for write in writes] == [21, 8, cosim.CONTROL_BYPASS, 1]
+    assert [write.data for write in writes] == [21, 9, cosim.CONTROL_BYPASS, 1]
     assert writes[-1].time == pytest.approx(200e-9)
     with pytest.raises(cosim.CosimError):
         cosim.calibration_bypass(40e-9, release=60e-9)

@@ -31,14 +31,14 @@ def test_reference_at_the_start_phase_has_no_stretched_period():
 
 
 def test_free_run_writes_no_bias_wait():
-    lines = deck.logic_lines("pll_logic.so", 1.2, 9, 16, None, 60e-9)
+    lines = deck.logic_lines("pll_logic.so", 1.2, 8, 16, None, 60e-9)
     data = next(line for line in lines if line.startswith("vlogic_reg_addr2 "))
     # address 0x4 is the only one with bit 2 set
     assert "1.2" not in re.search(r"pwl\(([^)]*)\)", data).group(1).split()[1::2]
 
 
 def test_closed_run_writes_the_bias_wait_at_the_release():
-    lines = deck.logic_lines("pll_logic.so", 1.2, 8, 16, 65e-9, 200e-9)
+    lines = deck.logic_lines("pll_logic.so", 1.2, 9, 16, 65e-9, 200e-9)
     data = next(line for line in lines if line.startswith("vlogic_reg_addr2 "))
     values = [float(value) for value in re.search(r"pwl\(([^)]*)\)", data).group(1).split()]
     rises = [when for when, level in zip(values[0::2], values[1::2]) if level > 0]
@@ -47,12 +47,12 @@ def test_closed_run_writes_the_bias_wait_at_the_release():
 
 def test_free_run_past_the_default_wait_fails():
     with pytest.raises(cosim.CosimError):
-        deck.logic_lines("pll_logic.so", 1.2, 9, 16, None, deck.DEFAULT_CLOSE + 1e-9)
+        deck.logic_lines("pll_logic.so", 1.2, 8, 16, None, deck.DEFAULT_CLOSE + 1e-9)
 
 
 def test_release_before_the_preset_writes_fails():
     with pytest.raises(cosim.CosimError):
-        deck.logic_lines("pll_logic.so", 1.2, 8, 16, 45e-9, 200e-9)
+        deck.logic_lines("pll_logic.so", 1.2, 9, 16, 45e-9, 200e-9)
 
 
 def test_reset_levels_follow_the_package():

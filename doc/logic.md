@@ -88,7 +88,7 @@ The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and 
 |---|---|---|---|---|---|
 | 0x0 | CONTROL | read, write | 0 fallback, 1 bypass, 2 band override, 3 restart | 0 | mode bit (0 trim, 1 fallback), calibration bypass, band override enable; restart acts on the write and reads as 0 |
 | 0x1 | TRIM_PRESET | read, write | 4:0 | 16 | preset trim code |
-| 0x2 | BAND_PRESET | read, write | 3:0 | 9 | preset band code, used in BIAS and TRIM and under the bypass |
+| 0x2 | BAND_PRESET | read, write | 3:0 | 8 | preset band code, used in BIAS and TRIM and under the bypass |
 | 0x3 | BAND_FORCE | read, write | 3:0 | 9 | band override code |
 | 0x4 | BIAS_WAIT | read, write | 7:0 | 50 | bias settling, cycles |
 | 0x5 | TRIM_SETTLE | read, write | 7:0 | 16 | cycles from a trim code change to its decision |
@@ -122,7 +122,7 @@ The package holds the default timings as `localparam int NAME = value;`, one a l
 | VTUNE_OUT_CYCLES | 200 | vtune outside the window before a band step |
 | WINDOW_UNIT_CYCLES | 8 | unit of the window registers |
 | TRIM_PRESET | 16 | reset value of TRIM_PRESET |
-| BAND_PRESET | 9 | reset value of BAND_PRESET and BAND_FORCE |
+| BAND_PRESET | 8 | reset value of BAND_PRESET and BAND_FORCE |
 | TAP_COUNT_BITS | 12 | width of the tap counter |
 
 From the release of rst_n the sequence takes, in clk_logic cycles:
@@ -150,7 +150,7 @@ The trim bench runs the logic in ngspice through d_cosim with Verilator, and the
 
 `cosim.build(folder)` builds the library into a run's own folder, and `cosim.whole_deck_lines(library, vdd, release, trim, band)` returns the lines of a whole-deck run. It releases the reset at 1 ns and writes the preset codes where they differ from their reset values, the calibration bypass, and then a bias wait of one cycle at `release`. `cosim.calibration_bypass` and `cosim.logic_lines` give the same writes and lines separately. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises (between 51 and 61 ns with the reset presets and no `release`), and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
 
-In the whole deck (fabclk/deck.py, shared by the loop and lockstep benches) with `logic="cosim"` the logic drives band, trim, hold and pump_en, and en comes from a source through 100 ohm from the start. The logic holds en low until the third clk_logic edge after the reset release, and the noiseless simulated oscillator does not start from a dead tank after it (doc/notes/cosim-whole-deck-enable.md), so the logic's en drives a kit-buffer load and must be high from the release on. The deck writes the band preset where it differs from band 9, the calibration bypass, and the bias wait of one cycle at the run's release time, or no bias wait in a free run. A free run must stop before the reset bias wait of 50 cycles would end BIAS. The loop and lockstep benches still use the deck's default, `logic="sources"`, which drives every pin from a source through 100 ohm (doc/notes/cosim-whole-deck-enable.md). With the logic, a run reads the release from the hold falling through vdd/2 and require pump_en to rise within 1 ns of it. The reference keeps a fixed phase (first edge at 1 ns) up to 45 ns, so that clk_logic and the loading of the band preset are the same in every run, and moves to the run's own phase after that by stretching one period.
+In the whole deck (fabclk/deck.py, shared by the loop and lockstep benches) with `logic="cosim"` the logic drives band, trim, hold and pump_en, and en comes from a source through 100 ohm from the start. The logic holds en low until the third clk_logic edge after the reset release, and the noiseless simulated oscillator does not start from a dead tank after it (doc/notes/cosim-whole-deck-enable.md), so the logic's en drives a kit-buffer load and must be high from the release on. The deck writes the band preset where it differs from the reset value (band 8), the calibration bypass, and the bias wait of one cycle at the run's release time, or no bias wait in a free run. A free run must stop before the reset bias wait of 50 cycles would end BIAS. The loop and lockstep benches still use the deck's default, `logic="sources"`, which drives every pin from a source through 100 ohm (doc/notes/cosim-whole-deck-enable.md). With the logic, a run reads the release from the hold falling through vdd/2 and require pump_en to rise within 1 ns of it. The reference keeps a fixed phase (first edge at 1 ns) up to 45 ns, so that clk_logic and the loading of the band preset are the same in every run, and moves to the run's own phase after that by stretching one period.
 
 The library is built with Verilator's `--x-initial-edge`, because otherwise the asynchronous reset does not act on a reset that starts low and the outputs stay at zero until the first clock edge. The bridges still do not change at the operating point, where every logic output is low, so the deck sets band, trim, hold and pump_en to their reset values with an .ic for the operating point alone.
 
@@ -158,7 +158,7 @@ vlnggen names its library after the first .v file that it is given, and finds no
 
 ## Trim bench
 
-The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the preset band where it is not band 9, the band override, and a bias wait of one cycle. The override keeps the band fixed once the search hands over to BAND.
+The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the preset band where it is not the reset value, the band override, and a bias wait of one cycle. The override keeps the band fixed once the search hands over to BAND.
 
 Before the search the bench measures the sense filter's time constant in a short run of trim_sense with the trim comparator's inputs on it: the time for vcm to cover 63 % of a 10 mV step of the tank common mode. The settling written is two time constants plus one cycle, rounded up to whole cycles. cm_error_mv is the magnitude of the tank common mode less half the tail node, averaged over whole oscillation cycles from 3 ns after the last code change to the end of the run, since the tank's common mode follows a code change within a nanosecond. The bench also prints the code found, the time constant, the settling and its own steps and transient CPU time, and fails when the last code change comes too late to measure.
 
