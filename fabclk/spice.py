@@ -37,10 +37,10 @@ def header(corner="typical", mismatch=False):
     vdd, temp = CORNER_CONDITIONS[corner]
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{libs['mos']}{suffix}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{libs['mos']}",
-        f".lib {MODELS}/cornerRES.lib res_{libs['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{libs['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{libs['hbt']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{libs['mos']}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{libs['res']}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{libs['cap']}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{libs['hbt']}{suffix}",
         f".lib {MODELS}/cornerDIO.lib dio_{libs['dio']}",
         f".temp {temp}",
         f".param vdd={vdd}",
