@@ -1,4 +1,5 @@
 """Whole-deck netlist of the pll level, shared by the loop and lockstep benches."""
+import copy
 import os
 import re
 from pathlib import Path
@@ -41,6 +42,9 @@ LOGIC_RESET = 1e-9
 PINS_VALID = 1e-9
 RESET_BAND = cosim.timings()["BAND_PRESET"]
 RESET_TRIM = cosim.timings()["TRIM_PRESET"]
+
+# vpreset values at which the whole deck's operating point is solved first when the loop's own fails
+SEED_VPRESETS = (0.45, 0.55, 0.50, 0.60, 0.75)
 
 # the reset value of the bias wait ends BIAS this long after the reset, under the bypass
 DEFAULT_CLOSE = cosim.timings()["BIAS_WAIT_CYCLES"] * cosim.CLOCK_PERIOD
@@ -90,8 +94,8 @@ def signoff_setup():
 def bias_hints(setup):
     """Operating point of the bias alone, as .nodeset lines for the whole deck.
 
-    The whole deck's operating point can stall on the bandgap at the slow corner,
-    so the bias's own solution is handed to it as a starting guess.
+    The bias alone needs gmin stepping, so its own solution is handed to the whole
+    deck as a starting guess.
     """
     deck_text = "\n".join([
         "bias operating point",
@@ -123,25 +127,98 @@ def bias_hints(setup):
 
 
 def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
-    """The pll level's own nodes at the whole deck's operating point, as .nodeset lines.
+    """Every node of the pll level at the whole deck's operating point, as .nodeset lines.
 
-    The transient operating point, with the tank's .ic, often needs gmin or source
-    stepping and then fails with KLU, while the plain operating point converges, so
-    the plain one is solved first and handed over as a starting guess. Nodes inside
-    the blocks are left out, because KLU refuses a .nodeset on some of them. The logic's
+    The deck's dividers, latches and comparators sit at DC on nodes that only leakage
+    defines, and from the pll level's own nodes alone neither gmin nor source stepping
+    reliably finds that solution. From every node of a solution at another vpreset, KLU
+    converges without stepping, so when the solve from the given hints fails, one is
+    solved at a seed vpreset first and the requested one is reached from it. The logic's
     pins sit on sources, for the logic at their reset values, where the transient's .ic puts them.
     """
-    text = spice.run(deck(setup, vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[],
+    try:
+        return solve_operating_point(setup, vpreset, band, trim, setup.hints)
+    except (spice.SimulationError, measure.WaveformError) as error:
+        failure = error
+    for seed in SEED_VPRESETS:
+        if seed == vpreset:
+            continue
+        try:
+            seeded = solve_operating_point(setup, seed, band, trim, setup.hints)
+        except (spice.SimulationError, measure.WaveformError):
+            continue
+        return solve_operating_point(setup, vpreset, band, trim, setup.hints + seeded)
+    raise failure
+
+
+def solve_operating_point(setup, vpreset, band, trim, hints):
+    """One plain operating point of the whole deck from HINTS; every node it printed, as hints."""
+    solver = copy.copy(setup)
+    solver.hints = hints
+    text = spice.run(deck(solver, vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[],
                           band=band, trim=trim, title="pll operating point", analysis="op", logic="held"),
                      setup.folder, "operating_point")
-    hints = []
+    refused = rppd_only_nodes([setup.netlist_path, *setup.includes])
+    found = {}
     for line in text.splitlines():
-        found = re.match(r"\s*(?:v\()?([a-z_][\w.]*)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found and re.fullmatch(r"(xpll\.)?\w+", found.group(1)):
-            hints.append(f"v({found.group(1)})={float(found.group(2)):.5f}")
-    if len(hints) < 50:
-        raise measure.WaveformError(f"the whole deck's operating point printed {len(hints)} nodes")
-    return hints
+        match = re.match(r"\s*(?:v\()?([a-z_][\w.]*)\)?\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and re.fullmatch(r"\w+|xpll\.[\w.]+", match.group(1)) and match.group(1) not in refused:
+            found[match.group(1)] = float(match.group(2))
+    if len(found) < 50:
+        raise measure.WaveformError(f"the whole deck's operating point printed {len(found)} nodes")
+    return [f"v({node})={value:.6g}" for node, value in found.items()]
+
+
+def subcircuits(paths):
+    """Ports and elements (name, nodes, model) of every .subckt in PATHS."""
+    cells = {}
+    current = None
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text().lower())
+        for line in text.splitlines():
+            words = [word for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                current = cells.setdefault(words[1], (words[2:], []))
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] == "x" and len(words) > 2:
+                current[1].append((words[0], words[1:-1], words[-1]))
+            elif current is not None and words[0][0] in "rcl" and len(words) > 2:
+                current[1].append((words[0], words[1:3], words[0][0]))
+    return cells
+
+
+def rppd_only_nodes(paths, top="pll", path="xpll"):
+    """Nodes inside TOP that only the ends of rppd segments touch.
+
+    KLU refuses a .nodeset on such a node ("KLU mode cannot create a new element")
+    and stops the run, as on the rungs of the filter's window ladder.
+    """
+    cells = subcircuits(paths)
+    found = set()
+
+    def walk(cell, prefix):
+        ports, elements = cells[cell]
+        ends = {}
+        for name, nodes, model in elements:
+            for position, node in enumerate(nodes):
+                ends.setdefault(node, []).append(model == "rppd" and position < 2)
+            if model in cells:
+                walk(model, f"{prefix}.{name}")
+        found.update(f"{prefix}.{node}" for node, touches in ends.items() if node not in ports and all(touches))
+
+    walk(top, path)
+    return found
+
+
+def nodeset_lines(hints):
+    """One .nodeset a node, the later hint winning."""
+    nodes = {}
+    for hint in hints:
+        nodes[hint.split("=", 1)[0]] = hint
+    return [f".nodeset {hint}" for hint in nodes.values()]
 
 
 def supply_lines(vdd):
@@ -303,7 +380,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
            "* so the pins are set to those values for the operating point",
            ".ic " + " ".join(f"v({pin})={level:.4g}" for pin, level in reset_levels(vdd).items())]
           if logic == "cosim" else []),
-        *[f".nodeset {hint}" for hint in setup.hints],
+        *nodeset_lines(setup.hints),
         *([".options klu"] if klu else []),
         ".control",
         "set num_threads=1",
@@ -332,9 +409,9 @@ def usage(text, name):
 def simulate(setup, name, probes, **kwargs):
     """Run one whole deck; return its time axis, the probed waves by name, and its usage.
 
-    KLU's transient operating point fails now and then on the bandgap although the
-    default solver converges, and both give the same waveforms, so a deck whose
-    operating point fails with KLU is run once more without it.
+    A transient operating point that fails with KLU (from hints that are not every node
+    of operating_point_hints) is solved once more without it, since both solvers give
+    the same waveforms.
     """
     try:
         text = spice.run(deck(setup, probes=probes, **kwargs), setup.folder, name)

@@ -62,3 +62,84 @@ def test_reset_levels_follow_the_package():
     trim = sum(1 << bit for bit in range(5) if levels[f"trim{bit}"] > 0.6)
     assert (band, trim) == (timings["BAND_PRESET"], timings["TRIM_PRESET"])
     assert levels["hold"] == 1.2 and levels["pump_en"] == 0
+
+
+def printed_operating_point(vpreset):
+    lines = [f"xpll.vtune = {vpreset:.6e}", "xpll.xlpf.t2 = 6.5e-01", "xpll.xlpf.zero = 6.5e-01", "n.xpll.xcp.xmn_out.nsg13_lv_nmos#gp = 0.35",
+             "xpll.xdiv.xstage1.q = 2.356514e-01", "band3_src = 1.2"]
+    lines += [f"xpll.node{index} = {index / 100:.3f}" for index in range(60)]
+    return "\n".join(lines) + "\n"
+
+
+LADDER = """.subckt lpf vdd vss vctrl vhigh
+xr1 vctrl zero vss rppd w=1u l=17.4u $ 4.5 kohm
+xc1 zero vss cap_cmim w=10u l=10u
+xrt3 vdd t2 vss rppd w=1u l=12.5u
+xrt2 t2 vhigh vss rppd w=1u l=12.5u
+xrt1 vhigh t0 vss rppd w=1u l=12.5u
+xrt0 t0 vss vss rppd w=1u
++ l=12.5u
+.ends lpf
+"""
+PLL = """.subckt pll vdd vss vctrl
++ vhigh
+xlpf vdd vss vctrl vhigh lpf
+xcomparator vhigh vss sg13g2_buf_1 ; the kit cell's inside is not walked
+.ends pll
+"""
+
+
+def fake_setup(tmp_path):
+    (tmp_path / "cells.spice").write_text(LADDER)
+    (tmp_path / "pll.sp").write_text(PLL)
+    return deck.Setup("typical", tmp_path, "header.spice", tmp_path / "cells.spice", 1.2, [tmp_path / "pll.sp"])
+
+
+def test_rppd_only_nodes_are_the_inner_rungs_of_a_ladder(tmp_path):
+    setup = fake_setup(tmp_path)
+    assert deck.rppd_only_nodes([setup.netlist_path, *setup.includes]) == {"xpll.xlpf.t2", "xpll.xlpf.t0"}
+
+
+def vpreset_of(text):
+    return float(re.search(r"^vpreset preset_src 0 (\S+)", text, re.M).group(1))
+
+
+def test_operating_point_hints_keep_every_node_but_rppd_only_and_device_nodes(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck.spice, "run", lambda text, folder, name: printed_operating_point(vpreset_of(text)))
+    hints = deck.operating_point_hints(fake_setup(tmp_path), 0.65)
+    assert "v(xpll.vtune)=0.65" in hints
+    assert "v(xpll.xdiv.xstage1.q)=0.235651" in hints
+    assert "v(band3_src)=1.2" in hints
+    assert "v(xpll.xlpf.zero)=0.65" in hints
+    assert not any("xlpf.t2" in hint or "#" in hint for hint in hints)
+
+
+def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
+    runs = []
+
+    def run(text, folder, name):
+        vpreset = vpreset_of(text)
+        runs.append((vpreset, text.count(".nodeset")))
+        if vpreset != deck.SEED_VPRESETS[0] and text.count(".nodeset") < 50:
+            raise deck.spice.SimulationError("timestep too small")
+        return printed_operating_point(vpreset)
+
+    monkeypatch.setattr(deck.spice, "run", run)
+    setup = fake_setup(tmp_path)
+    setup.hints = ["v(xpll.xbias.diode_a)=0.702"]
+    hints = deck.operating_point_hints(setup, 0.65)
+    assert "v(xpll.vtune)=0.65" in hints
+    assert [vpreset for vpreset, _ in runs] == [0.65, deck.SEED_VPRESETS[0], 0.65]
+    assert runs[-1][1] > 50
+    assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
+
+
+def test_garbled_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck.spice, "run", lambda text, folder, name: "xpll.vtune = 0.65\nno such vector\n")
+    with pytest.raises(deck.measure.WaveformError):
+        deck.operating_point_hints(fake_setup(tmp_path), 0.65)
+
+
+def test_a_later_hint_replaces_an_earlier_one_on_the_same_node():
+    lines = deck.nodeset_lines(["v(a)=0.1", "v(b)=0.2", "v(a)=0.3"])
+    assert lines == [".nodeset v(a)=0.3", ".nodeset v(b)=0.2"]
