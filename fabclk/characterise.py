@@ -921,13 +921,20 @@ def model_figures(blocks, timings):
     return figures, details
 
 
-def measure_loop(setup, usage):
-    """The loop's parameters alone (pump, filter, gain at the lock point and the static offset)."""
+def measure_loop(setup, usage, oscillator=None):
+    """The loop's parameters alone (pump, filter, gain at the lock point and the static offset).
+
+    OSCILLATOR, a dict of kvco (Hz/V, magnitude) and vlock (V), stands for the oscillator runs
+    when the caller has fitted the oscillator itself.
+    """
     corner = setup.corner
     small = small_signal(setup, WINDOW_CENTRE, usage)
-    _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
-    _, band, ramp_vlock, _ = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
-    gains = oscillator_gains(setup, band, trimmed, ramp_vlock, small["ib_vco"], usage)
+    if oscillator is None:
+        _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
+        _, band, ramp_vlock, _ = lock_search(setup, PRESET_BAND[corner], trimmed, usage)
+        gains = oscillator_gains(setup, band, trimmed, ramp_vlock, small["ib_vco"], usage)
+    else:
+        gains = oscillator
     vlock = gains["vlock"]
     icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
     pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
@@ -981,17 +988,21 @@ def model_stage(setup):
     return 0
 
 
-def agreement_stage(setup, step, release):
+def agreement_stage(setup, step, release, oscillator=None, run="settle"):
     usage = Usage()
     try:
         data = np.loadtxt(setup.folder / "phase_error.txt", ndmin=2)
         if data.shape[1] != 2:
             raise measure.WaveformError("phase_error.txt must hold two columns")
-        loop = measure_loop(setup, usage)
+        loop = measure_loop(setup, usage, oscillator)
         error = step_error(data[:, 0], data[:, 1], step, release, loop)
     except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as failure:
         print(f"model comparison failed: {failure}", file=sys.stderr)
         return 1
+    source = "the loop bench's own oscillator fit" if oscillator else "the model's oscillator runs"
+    print(f"note: step_error_pct compares the model's phase-step response with the {run} run; "
+          f"the model's oscillator gain comes from {source}")
+    print(f"model_kvco_mhz_per_v = {loop.kvco / 1e6:.6g}")
     print(f"model_bandwidth_mhz = {loop.bandwidth() / 1e6:.6g}")
     print(f"model_offset_ps = {loop.offset * 1e12:.6g}")
     print(f"step_error_pct = {error:.6g}")

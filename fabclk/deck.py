@@ -144,6 +144,51 @@ def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
     return hints
 
 
+# instances of the pll level that the behavioural oscillator and dividers replace
+BEHAVIOURAL_INSTANCES = ("xvco", "xcml", "xc2c", "xout", "xdiv")
+STAND_IN = ROOT / "behavioural" / "oscillator_feedback.sp"
+
+
+def behavioural_level(folder, parameters):
+    """The pll level with the oscillator and dividers as one phase integrator driving fb_div.
+
+    The clock outputs then carry no clock and are tied low, and the trim comparator's inputs
+    come from a divider with vcm about 18 mV above vhalf, so that its latch never sits balanced.
+    Returns the path of the level, written into FOLDER.
+    """
+    lines = (ROOT / "blocks" / "pll.sp").read_text().splitlines()
+    kept = []
+    removed = set()
+    skipping = False
+    for line in lines:
+        words = line.split()
+        if words and words[0] in BEHAVIOURAL_INSTANCES:
+            removed.add(words[0])
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        if words and words[0] == ".ends":
+            values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+            kept += [
+                "* oscillator and dividers, behavioural",
+                "xosc vdd_quiet vss_quiet vdd vss vtune ib_vco fb_div oscillator_feedback " + values,
+                "xtie3 clk3g2_a vss_quiet vss_quiet rppd w=0.5u l=10u",
+                "xtieout3 clk3g2 vss_quiet vss_quiet rppd w=0.5u l=10u",
+                "xtieout1 clk1g6 vss_quiet vss_quiet rppd w=0.5u l=10u",
+                "xsensetop vdd_quiet vcm vss_quiet rppd w=0.5u l=116u",
+                "xsensemid vcm vhalf vss_quiet rppd w=0.5u l=3u",
+                "xsensebot vhalf vss_quiet vss_quiet rppd w=0.5u l=75u",
+            ]
+        kept.append(line)
+    if removed != set(BEHAVIOURAL_INSTANCES):
+        raise ValueError(f"blocks/pll.sp lacks {', '.join(sorted(set(BEHAVIOURAL_INSTANCES) - removed))}")
+    path = Path(folder) / "pll_behavioural.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def supply_lines(vdd):
     lines = []
     for net in SUPPLIES + [LOAD_SUPPLY]:
@@ -263,11 +308,12 @@ def probe_name(probe):
 
 
 def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
-         steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources"):
+         steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources",
+         tank_start=True, max_step=None):
     if logic not in ("sources", "cosim", "held"):
         raise ValueError(f"unknown logic drive {logic!r}")
     vdd = setup.vdd
-    step = REFERENCE_PERIOD / DIVIDE / steps_per_cycle
+    step = max_step or REFERENCE_PERIOD / DIVIDE / steps_per_cycle
     lines = [
         title,
         f".include {setup.header_path}",
@@ -296,9 +342,9 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
         f"xwire3 clk3g2 {LOAD_GROUND} cparasitic c=50f",
         f"xwire1 clk1g6 {LOAD_GROUND} cparasitic c=50f",
         "",
-        "* the hold switch sets the filter to vpreset at the operating point, and an .ic on the",
-        "* filter as well made the operating point fail with klu",
-        ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45",
+        *(["* the hold switch sets the filter to vpreset at the operating point, and an .ic on the",
+           "* filter as well made the operating point fail with klu",
+           ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45"] if tank_start else []),
         *(["* the bridges stay low at the operating point and take the logic's reset values 0.1 ns in,",
            "* so the pins are set to those values for the operating point",
            ".ic " + " ".join(f"v({pin})={level:.4g}" for pin, level in reset_levels(vdd).items())]

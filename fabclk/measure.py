@@ -128,6 +128,32 @@ def check_held(time, hold, pump_en, vdd, start=0.0):
         raise WaveformError("the hold opened or the pump started in a free run")
 
 
+def transition_time(time, voltage, low, high):
+    """Mean 20-80 % time (s) of the rising and of the falling edges between LOW and HIGH.
+
+    Each rising crossing of the 20 % level is paired with the next crossing of the 80 % level,
+    and the falling edges the same way down; a crossing without its pair is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if not high > low:
+        raise ValueError("the high level must lie above the low level")
+    lower = low + 0.2 * (high - low)
+    upper = low + 0.8 * (high - low)
+    times = []
+    for start, end in ((rising_edges(time, voltage, lower), rising_edges(time, voltage, upper)),
+                       (rising_edges(time, -voltage, -upper), rising_edges(time, -voltage, -lower))):
+        widths = []
+        for edge in start:
+            after = end[end > edge]
+            if after.size:
+                widths.append(after[0] - edge)
+        if not widths:
+            raise WaveformError("no whole edge between the 20 and 80 % levels")
+        times.append(float(np.mean(widths)))
+    return times[0], times[1]
+
+
 def frequency(edges):
     """Mean frequency from a run of rising edges, by a straight-line fit."""
     edges = np.asarray(edges, dtype=float)
