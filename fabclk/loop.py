@@ -25,8 +25,8 @@ FIT_CENTRE = {"typical": 0.66, "slow": 0.75, "fast": 0.575}
 # behavioural settling run, by count of reference cycles
 HOLD_CYCLES = 3
 FREE_CYCLES = 4
-SETTLE_CYCLES = 120
-# a 25 ps limit holds the fb edges within about 1 ps of their period, where 100 ps let them scatter by 2 ps
+SETTLE_CYCLES = 160
+# a 25 ps limit holds the fb period within 0.7 ps, where 100 ps let it scatter by 2.7 ps
 BEHAVIOURAL_STEP = 25e-12
 LEAF_CELLS = deck.LEAF_CELLS
 LEVELS = deck.LEVELS
@@ -55,17 +55,18 @@ BEHAVIOURAL = {
 
 def oscillator_copy(index, vdd, band, trim, vtune):
     """One oscillator with its dividers, loads, bias and supply leads as at the pll level, vtune through 1 kohm."""
-    name = lambda net: f"{net}{index}"
+    pins = {net: f"{net}{index}" for net in ("vdd", "vdd_quiet", "vdd_loads", "vss", "vss_quiet", "vss_loads")}
     lines = [f"* oscillator {index}"]
     for net in ("vdd", "vdd_quiet", "vdd_loads"):
-        lines += [f"v{name(net)} {name(net)}_pin 0 {vdd}",
-                  f"r{name(net)} {name(net)}_pin {name(net)}_lead {deck.LEAD_OHMS}",
-                  f"l{name(net)} {name(net)}_lead {name(net)} {deck.LEAD_HENRIES:g}"]
+        lines += [f"v{pins[net]} {pins[net]}_pin 0 {vdd}",
+                  f"r{pins[net]} {pins[net]}_pin {pins[net]}_lead {deck.LEAD_OHMS}",
+                  f"l{pins[net]} {pins[net]}_lead {pins[net]} {deck.LEAD_HENRIES:g}"]
     for net in ("vss", "vss_quiet", "vss_loads"):
-        lines += [f"r{name(net)} 0 {name(net)}_lead {deck.LEAD_OHMS}",
-                  f"l{name(net)} {name(net)}_lead {name(net)} {deck.LEAD_HENRIES:g}"]
-    quiet, ground = name("vdd_quiet"), name("vss_quiet")
-    switching, switching_ground = name("vdd"), name("vss")
+        lines += [f"r{pins[net]} 0 {pins[net]}_lead {deck.LEAD_OHMS}",
+                  f"l{pins[net]} {pins[net]}_lead {pins[net]} {deck.LEAD_HENRIES:g}"]
+    quiet, ground = pins["vdd_quiet"], pins["vss_quiet"]
+    switching, switching_ground = pins["vdd"], pins["vss"]
+    loads, loads_ground = pins["vdd_loads"], pins["vss_loads"]
     codes = [("band", 4, band), ("trim", 5, trim)]
     for code, width, value in codes:
         for bit in reversed(range(width)):
@@ -94,10 +95,10 @@ def oscillator_copy(index, vdd, band, trim, vtune):
         f"xwfb{index} fb{index} {switching_ground} cparasitic c=20f",
         f"xwclk{index} clk3g2_a{index} {ground} cparasitic c=15f",
         f"xwtune{index} vtune{index} {ground} cparasitic c=30f",
-        f"xfabric3_{index} fabric3_{index} clk3g2_{index} {name('vdd_loads')} {name('vss_loads')} sg13g2_buf_8",
-        f"xfabric1_{index} fabric1_{index} clk1g6_{index} {name('vdd_loads')} {name('vss_loads')} sg13g2_buf_8",
-        f"xwire3_{index} clk3g2_{index} {name('vss_loads')} cparasitic c=50f",
-        f"xwire1_{index} clk1g6_{index} {name('vss_loads')} cparasitic c=50f",
+        f"xfabric3_{index} fabric3_{index} clk3g2_{index} {loads} {loads_ground} sg13g2_buf_8",
+        f"xfabric1_{index} fabric1_{index} clk1g6_{index} {loads} {loads_ground} sg13g2_buf_8",
+        f"xwire3_{index} clk3g2_{index} {loads_ground} cparasitic c=50f",
+        f"xwire1_{index} clk1g6_{index} {loads_ground} cparasitic c=50f",
         f"xdquiet1_{index} {quiet} {ground} decoupling", f"xdquiet2_{index} {quiet} {ground} decoupling",
         f"xdswitch1_{index} {switching} {switching_ground} decoupling",
         f"xdswitch2_{index} {switching} {switching_ground} decoupling",
@@ -128,7 +129,7 @@ def oscillator_runs(setup, vtunes, name):
     """Frequency, mean vtune and the last divider stage's edges of the transistor oscillator at each of VTUNES."""
     preset = PRESETS[setup.corner]
     lines = [f"oscillator and dividers at {len(vtunes)} vtune values", f".include {setup.header_path}",
-             f".include {setup.netlist_path}", *[f".include {path}" for path in setup.includes if "pll" not in Path(path).name],
+             f".include {setup.netlist_path}", *[f".include {path}" for path in setup.includes if Path(path).stem in ("vco", "div16")],
              f".include {spice.STDCELLS}", ""]
     probes = []
     for index, vtune in enumerate(vtunes):

@@ -1,4 +1,4 @@
-"""Lock transient plot from a loop bench run folder: python3 -m scripts.plot_lock RUN_DIR PNG."""
+"""Lock transient plot from a loop bench run folder: python3 -m scripts.plot_lock RUN_DIR PNG [TITLE]."""
 import sys
 from pathlib import Path
 
@@ -14,7 +14,10 @@ from fabclk import measure  # noqa: E402
 def main(run_dir, png, title="typical, schematic"):
     run_dir = Path(run_dir)
     errors = np.loadtxt(run_dir / "phase_error.txt")
-    time, waves = measure.load_columns(run_dir / "settle.txt", ["ref", "fb", "vtune"])
+    if (run_dir / "settle_behavioural.txt").exists():
+        time, waves = measure.load_columns(run_dir / "settle_behavioural.txt", ["ref", "fb", "vtune", "fb_div"])
+    else:
+        time, waves = measure.load_columns(run_dir / "settle.txt", ["ref", "fb", "vtune"])
     # vtune carries the tank's common mode at twice the oscillator frequency, so plot its 1 ns means
     edges = np.arange(time[0], time[-1], 1e-9)
     index = np.searchsorted(time, edges)
