@@ -72,3 +72,13 @@ def test_behavioural_level_replaces_the_oscillator_and_dividers(tmp_path):
 def test_stand_in_has_the_ports_the_level_uses():
     text = deck.STAND_IN.read_text()
     assert ".subckt oscillator_feedback vdd_quiet vss_quiet vdd vss vtune ib_vco fb" in text
+
+
+def test_deck_without_a_tank_start_and_with_a_step_limit(tmp_path):
+    setup = deck.Setup("typical", tmp_path, "header.spice", "cells.spice", 1.2, [])
+    default = deck.deck(setup, 0.65, 1e-9, 30e-9, 40e-9, ["xpll.fb"], 8, 16)
+    assert ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45" in default
+    assert f"tran 1p {40e-9:.6e} 0 {5e-9 / 32 / 50:.6e}" in default
+    behavioural = deck.deck(setup, 0.65, 1e-9, 30e-9, 40e-9, ["xpll.fb"], 8, 16, tank_start=False, max_step=25e-12)
+    assert "xpll.tankp" not in behavioural
+    assert f"tran 1p {40e-9:.6e} 0 {25e-12:.6e}" in behavioural

@@ -30,10 +30,10 @@ Every figure below comes from a schematic simulation (no layout exists yet) in o
 | reference_spur | at most -45 dBc | -78.2 | -77.3 | -80.4 | pump, schematic | met |
 | static_phase_error | at most 30 ps, ten samples | 13.6 | 25.7 | 12.4 | pump, schematic (worst sample) | met |
 | trim_common_mode | at most 20 mV, ten samples | 2.8 | 4.1 | 5.2 | trim (logic through d_cosim), schematic (worst sample) | met |
-| lock_typical | at most 30 ps | 39.5 | | | loop, schematic | unmet |
-| lock_corners | at most 30 ps | 39.5 | 57.9 | 18.0 | loop, schematic | unmet at typical and slow |
-| lock_drift (own) | at most 2 ps | 6.70 | 4.21 | 0.11 | loop, schematic | unmet at typical and slow |
-| model_agreement | at most 20 % | 18.9 | 21.5 | 34.4 | loop against model | unmet at slow and fast |
+| lock_typical | at most 30 ps | 5.13 | | | loop, schematic with behavioural oscillator and dividers | met |
+| lock_corners | at most 30 ps | 5.13 | 8.69 | 7.63 | loop, schematic with behavioural oscillator and dividers | met |
+| lock_drift (own) | at most 2 ps | 0.03 | 0.47 | 1.38 | loop, schematic with behavioural oscillator and dividers | met |
+| model_agreement | at most 20 % | 12.6 | 31.8 | 15.8 | loop against model | unmet at slow |
 | deterministic_jitter | at most 1 ps | time-out | 0.716 | 0.225 | lockstep, schematic | pending: typical past its time-out |
 | power_analog | at most 33 mW | time-out | | (9.20) | lockstep, schematic | pending: judged at typical |
 | lock_count_sign | 0 failures | time-out | 0 | 0 | lockstep, schematic | pending: typical past its time-out |
@@ -49,7 +49,7 @@ Every figure below comes from a schematic simulation (no layout exists yet) in o
 | phase_noise_trim_gain (stretch) | | -30.2 | -7.2 | -8.3 | phase_noise, estimate | implausible, see below |
 | core_cover_margin (vco) | at least 0 MHz | 134.2 | 217.4 | 77.6 | core, schematic | met on the schematic, pending the layout |
 
-The typical loop figures come from `signoff sim signoff/pll.toml loop --corner typical` in a clean clone of the same sources with one fix that the CI run lacked: in CI the loop bench at typical stopped when the whole deck's plain operating point failed, and it now keeps the bias hints instead, as the lockstep bench does. That run fell back to the default solver for its transients (39 ms a step). The loop at slow settles on a mean error of -54.8 ps with the oscillator locked at vtune 0.771 V, near the upper window tap, and is still drifting by 4.2 ps over the last 20 cycles. The model's static offset at slow is -16.7 ps. The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
+The loop rows come from `signoff sim signoff/pll.toml loop --corner C` at each corner, whose settling run has a behavioural oscillator and dividers fitted to the transistor oscillator at that corner (Loop bench, below). At slow the settling run responds as if its loop gain were about 30 % below the model's and settles at -7.5 ps against the model's static offset of -20.1 ps, which leaves model_agreement unmet there. The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -117,7 +117,14 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs the corner's whole transistor deck from fabclk/deck.py, which the lockstep bench shares: every leaf block, the kit buffer cells on every logic input and output, estimated wire loads, and every supply and ground pin through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm; the logic's own drive through d_cosim is built in the deck but not yet used by the benches (doc/notes/cosim-whole-deck-enable.md). Every transient runs on KLU from the bias's own operating point and the whole deck's plain operating point as .nodeset hints (doc/notes/loop-klu-operating-point.md). The bench runs the deck free for 30 ns with the hold switch closed to vpreset and the pump off, and repeats that run with a vpreset corrected by the secant through the last two runs, at most four runs in all, until the oscillator is within 30 ppm of 6.4 GHz. From the last free run it places the reference so that it leads the feedback edge by 100 ps, opens the hold and enables the pump 31.25 ns in, and runs 300 ns more. A model stage then runs the phase-domain model's response to the same step and prints step_error_pct (row model_agreement).
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm.
+
+The bench runs in four steps at each corner.
+
+1. One transistor run holds two copies of the oscillator level with its dividers, loads, bias and supply leads as at the pll level, at vtune 40 mV either side of the corner's 6.4 GHz point. It fits the straight line f(vtune) and measures the edge of the last divider flop. The pair runs once more when 6.4 GHz lies more than 40 mV from the centre.
+2. A free run of four reference cycles with the hold closed to the fitted vtune of 6.4 GHz and the pump off gives the reference path's delay and the feedback edge.
+3. The settling run places the reference 100 ps ahead of the feedback edge, opens the hold and enables the pump 16.25 ns in, and runs 160 reference cycles more, at most 25 ps a step.
+4. The model comparison runs the phase-domain model's response to the same step, with the bench's own oscillator gain and lock point and the pump, filter and static offset from its small-signal and pump-pulse runs, and prints step_error_pct (row model_agreement).
 
 | Figure | Meaning |
 |---|---|
@@ -125,16 +132,32 @@ The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) runs t
 | error_mean_ps | mean of that error over the same 20 cycles, negative when the feedback edge is early |
 | drift_ps | mean over the last 10 cycles less the mean over the 10 before |
 | lock_drift_ps | magnitude of drift_ps, held by row lock_drift |
+| settle_behavioural | 1 when the settling run has the behavioural oscillator and dividers |
+| fit_kvco_mhz_per_v, fit_vtune_6g4_v, fit_frequency_at_preset_ghz | the fitted gain, the vtune of 6.4 GHz, and the frequency at the corner's preset vtune |
+| fit_outb_edge_ps, fit_fb_div_rise_ps, fit_fb_div_fall_ps | 20-80 % times of the last divider flop's outb and of fb_div in the oscillator runs |
+| fb_div_rise_ps, fb_div_fall_ps | the same at fb_div of the behavioural block, in the free run |
+| step_error_pct | largest gap between the model's phase-step response and the settling run, share of the step |
 
-The bench exits non-zero when a simulation fails or a waveform is missing or garbled. `--step-ps` and `--settle-ns` change the step and the run, and `--solver default` runs the transients on the default solver.
+The bench exits non-zero when a simulation fails or a waveform is missing or garbled. `--cycles` and `--step-ps` change the run and the step. `--oscillator transistor` runs the former settling run on the whole transistor deck instead (30 ns free runs until the oscillator is within 30 ppm of 6.4 GHz, then 300 ns, or `--settle-ns`), and `--solver default` runs its transients on the default solver.
 
-With the 200 uA pump the transistor loop settled more slowly than its linear model (scripts/settling_tail.py), and at slow the mean error over the last 20 cycles was -42 ps against a static offset of -8 ps in the pump bench. Most of that gap came from the oscillator: the bottom plates of the switched-off bank units had no DC path, and as they charged the free-running frequency crept up by about 100 ppm in 40 ns (doc/notes/loop-settling-tail.md). Every bottom plate now has a 40 kohm rhigh to vss, which leaves 1.6 ppm of creep between 95 and 285 ns at slow (doc/notes/vco-bank-bottom-plates.md).
+| Loop figure | typical | slow | fast |
+|---|---|---|---|
+| fit_kvco_mhz_per_v | -195.1 | -196.8 | -193.2 |
+| fit_vtune_6g4_v | 0.6586 | 0.7505 | 0.5757 |
+| fit_frequency_at_preset_ghz (preset vtune 0.65, 0.74 and 0.64 V) | 6.4017 | 6.4021 | 6.3876 |
+| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 5.13 | 8.69 | 7.63 |
+| error_mean_ps | -4.15 | -7.48 | -5.81 |
+| lock_drift_ps (row lock_drift, at most 2) | 0.03 | 0.47 | 1.38 |
+| step_error_pct (row model_agreement, at most 20) | 12.6 | 31.8 | 15.8 |
+| model_offset_ps | -3.67 | -20.12 | +3.26 |
+
+These figures come from `signoff sim signoff/pll.toml loop --corner C` at each corner (schematic with a behavioural oscillator and dividers). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
-The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG` from the run folder of `python3 -m fabclk.loop --corner typical`; the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py), both schematic.
+The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG TITLE` from the run folder of `signoff sim signoff/pll.toml loop --corner typical` (schematic with a behavioural oscillator and dividers); the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py, schematic).
 
 ## Pump bench
 
@@ -166,7 +189,7 @@ These figures come from the clean-clone CI run (schematic, 600 uA pump, R1 4.5 k
 
 ## Lockstep bench
 
-The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
+The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
 1. Free runs at 50 steps a cycle (hold closed, pump off, 30 ns), at most three, until the oscillator is within 100 ppm of 6.4 GHz. The loop bench's preset alone leaves the whole deck about 0.6 % slow at this step, and the feedback edge then drifts by about 30 ps each reference cycle.
 2. Offset runs released from the last of those free runs, first with the feedback edge 20 ps late and 20 ps early about the guessed static phase. When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
@@ -219,7 +242,7 @@ The figures below are ngspice's own transient analysis times, as each bench prin
 | phase_noise | 3 | about 600 | |
 | pump | 33 | 1,690 | nominal runs 82-89 s, mismatch samples 41-55 s |
 | trim | 30 | 11,240 | 314-440 s a sample; the sense filter's 14.8 ns time constant sets a 200 ns search |
-| loop | 3 | 1,702 (slow), 2,037 (fast), 4,882 (typical, separate run) | 107,013 settling steps at 13.2 ms a step at slow; the typical settling run fell back to the default solver, 39 ms a step |
+| loop | 3 | 714 (typical), 609 (slow), 725 (fast) | `signoff sim` one corner a command, after the CI run, total analysis times of every run; behavioural settling run of 55,395 to 62,320 steps at 8.4 to 9.3 ms a step, and 139 to 157 s for the fit, the free run and the model comparison |
 | lockstep | 3 | 6,047 (fast), 7,475 (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
 
 The trim bench and the lockstep bench cost most. The trim bench's cost follows its sense filter's time constant, which a smaller sense resistor would cut by about ten, and the lockstep bench spends three quarters of its steps on the free and offset runs that build its start state.
