@@ -117,7 +117,7 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm. Every transient starts from the bias's own operating point as .nodeset hints, and in the runs below every one converged on KLU, typical included.
 
 The bench runs in four steps at each corner.
 
