@@ -150,8 +150,9 @@ def schedule(setup, settle):
     """Register writes, one a clk_logic edge once the reset synchroniser has let go."""
     band = PRESETS[setup.corner]["band"]
     values = [("trim_settle", settle)]
+    # the forced code is loaded through the whole bias wait, so band_preset needs no write
     if band != RESET_BAND:
-        values += [("band_preset", band), ("band_force", band)]
+        values += [("band_force", band)]
     values += [("control", cosim.CONTROL_BAND_FORCE), ("bias_wait", 1)]
     edge = FIRST_EDGE + FIRST_WRITE_EDGE * CLOCK_PERIOD
     writes = [cosim.Write(edge + index * CLOCK_PERIOD - 3e-9, cosim.ADDRESS[name], data)

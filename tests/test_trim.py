@@ -60,7 +60,7 @@ def test_code_read_from_the_buffer_outputs():
         trim.code_at(time, waves, ["trim4"], 20e-9, 1.2)
 
 
-@pytest.mark.parametrize("band, writes", [(trim.RESET_BAND, 3), (trim.RESET_BAND - 1, 5)])
+@pytest.mark.parametrize("band, writes", [(trim.RESET_BAND, 3), (trim.RESET_BAND - 1, 4)])
 def test_schedule_writes_once_a_cycle_after_the_reset(band, writes, monkeypatch):
     monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=band))
     setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
@@ -72,3 +72,13 @@ def test_schedule_writes_once_a_cycle_after_the_reset(band, writes, monkeypatch)
     last_edge = schedule[-1].time + 3e-9
     assert start == pytest.approx(last_edge + 2 * cosim.CLOCK_PERIOD)
     assert end - start == pytest.approx(5 * 4 * cosim.CLOCK_PERIOD)
+
+
+def test_schedule_forces_the_preset_band(monkeypatch):
+    monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=7))
+    setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
+    schedule, _, _ = trim.schedule(setup, 2)
+    by_address = {write.address: write.data for write in schedule}
+    assert by_address[cosim.ADDRESS["band_force"]] == 7
+    assert by_address[cosim.ADDRESS["control"]] & cosim.CONTROL_BAND_FORCE
+    assert cosim.ADDRESS["band_preset"] not in by_address
