@@ -200,6 +200,7 @@ def measure_bands(setup):
         span_min_mhz=figures["span_min_mhz"],
         step_max_mhz=figures["step_max_mhz"],
         ripple_2f_mv=lock["ripple_mv"],
+        vcm_ripple_2f_mv=lock["vcm_ripple_mv"],
         kvco_tap_spread_pct=gain_spread(*gains),
         kvco_low_tap_mhz_per_v=abs(gains[0]),
         kvco_mid_mhz_per_v=abs(gains[1]),

@@ -149,6 +149,9 @@ def figures(time, waves):
     missing = [probe for probe in ("tankp", "tankn", "vtune", "tail") if probe not in waves]
     if missing:
         raise measure.WaveformError(f"no waveform for {', '.join(missing)}")
+    short = [probe for probe, values in waves.items() if len(values) != len(time)]
+    if short:
+        raise measure.WaveformError(f"{', '.join(short)} and the time axis differ in length")
     vdiff = waves["tankp"] - waves["tankn"]
     edges = measure.rising_edges(time, vdiff, 0.0)
     if edges.size < 4:
@@ -170,7 +173,8 @@ def figures(time, waves):
     )
     if "vcm" in waves and "vhalf" in waves:
         result.update(vcm_v=mean(waves["vcm"]), vhalf_v=mean(waves["vhalf"]),
-                      sense_mv=1e3 * mean(waves["vcm"] - waves["vhalf"]))
+                      sense_mv=1e3 * mean(waves["vcm"] - waves["vhalf"]),
+                      vcm_ripple_mv=1e3 * cycle_ripple(time, waves["vcm"], edges))
     return result
 
 
@@ -204,6 +208,7 @@ def run_points(folder, header, netlist, points, stop=STOP, window=WINDOW, ibias=
       tail_v                  tail node, averaged over whole cycles
       vcm_v, vhalf_v          trim sense outputs, averaged over whole cycles
       sense_mv                vcm - vhalf, averaged over whole cycles (needs STOP of SENSE_STOP)
+      vcm_ripple_mv           largest peak-to-peak of vcm within one cycle
       balance_mv              (tankp + tankn)/2 - tail/2, averaged over whole cycles
       cpu_s, steps            ngspice's transient analysis time and time points
     Whole cycles run from the first to the last rising crossing in the window. A failed

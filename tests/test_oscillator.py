@@ -6,7 +6,7 @@ from fabclk import measure, oscillator, spice
 FREQUENCY = 6.4e9
 
 
-def waves(frequency=FREQUENCY, cycles=12.3, ripple=0.004, tail=0.87, sense=0.002, steps=50):
+def waves(frequency=FREQUENCY, cycles=12.3, ripple=0.004, tail=0.87, sense=0.002, steps=50, vcm_ripple=0.0):
     time = np.arange(0, cycles / frequency, 1 / frequency / steps)
     phase = 2 * np.pi * frequency * time
     return time, dict(
@@ -14,7 +14,7 @@ def waves(frequency=FREQUENCY, cycles=12.3, ripple=0.004, tail=0.87, sense=0.002
         tankn=0.44 - 0.4 * np.sin(phase),
         vtune=0.6 + ripple / 2 * np.cos(2 * phase),
         tail=np.full(time.size, tail),
-        vcm=np.full(time.size, 0.44 + sense),
+        vcm=0.44 + sense + vcm_ripple / 2 * np.cos(2 * phase),
         vhalf=np.full(time.size, 0.44),
     )
 
@@ -28,6 +28,21 @@ def test_figures_of_a_known_oscillation():
     assert result["tail_v"] == pytest.approx(0.87)
     assert result["sense_mv"] == pytest.approx(2.0)
     assert result["balance_mv"] == pytest.approx(1e3 * (0.44 - 0.435))
+
+
+def test_vcm_ripple_is_peak_to_peak_and_leaves_the_sense_mean():
+    time, probes = waves(vcm_ripple=0.0006)
+    result = oscillator.figures(time, probes)
+    assert result["vcm_ripple_mv"] == pytest.approx(0.6, rel=1e-2)
+    assert result["sense_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert oscillator.figures(*waves())["vcm_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_garbled_vcm_fails():
+    time, probes = waves()
+    probes["vcm"] = probes["vcm"][:-5]
+    with pytest.raises(measure.WaveformError):
+        oscillator.figures(time, probes)
 
 
 def test_vtune_is_averaged_over_whole_cycles():
