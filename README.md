@@ -81,7 +81,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.4965 vdd), 3.75 pF RF bypass on vtune | band 8 reaches 6.4 GHz at vtune 0.59 V; Kvco -204 MHz/V at mid-window, within 8.4 % of it at the taps (15.1 % at slow, 15.4 % at fast, bands bench); 2f ripple on vtune 2.0 mV peak to peak; 1.56 Vpp differential swing, tail 0.87 V, start-up gain 2.6 (2.0 at slow); 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
 | cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 89 fF fixed | coverage 6.09-6.81 GHz, steps up to 47 MHz (53 MHz at slow), overlap at least 53 % over 0.3-0.85 V and 38 % inside the window at every corner; Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
-| trim_sense | 200 kohm rppd legs and 20 fF on vcm; 100 kohm divider from the tail, offset by half a trim step | ripple on vcm 0.3 mV peak to peak; step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
+| trim_sense | 26 kohm rppd legs 1.8 um wide and 20 fF on vcm; 26 kohm divider 1.4 um wide from the tail, offset by half a trim step | time constant 1.8 ns under the trim comparator's inputs (2.1 ns at slow), ripple on vcm 0.12 mV peak to peak (note "Trim search: slow sense filter under the comparator's load"); step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |

@@ -158,7 +158,7 @@ vlnggen names its library after the first .v file that it is given, and finds no
 
 ## Trim bench
 
-The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the preset band where it is not band 9, the band override, and a bias wait of one cycle. The override keeps the band fixed once the search hands over to BAND.
+The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the override band where the corner's preset is not band 9, the override itself, and a bias wait of one cycle. The band search loads the override band on every cycle of the bias wait, so the oscillator runs in the preset band from about 55 ns, and the override keeps it there once the search hands over to BAND.
 
 Before the search the bench measures the sense filter's time constant in a short run of trim_sense with the trim comparator's inputs on it: the time for vcm to cover 63 % of a 10 mV step of the tank common mode. The settling written is two time constants plus one cycle, rounded up to whole cycles. cm_error_mv is the magnitude of the tank common mode less half the tail node, averaged over whole oscillation cycles from 3 ns after the last code change to the end of the run, since the tank's common mode follows a code change within a nanosecond. The bench also prints the code found, the time constant, the settling and its own steps and transient CPU time, and fails when the last code change comes too late to measure.
 
@@ -173,7 +173,7 @@ Before the search the bench measures the sense filter's time constant in a short
 
 Every figure is schematic, with one ngspice thread at 50 steps an oscillator cycle. Mismatch under signoff comes from its header (the kit's MOS, resistor, capacitor and bipolar mismatch libraries), and the local runs use the MOS, resistor and capacitor mismatch libraries with `.option seed`. The same typical seed-1 run at 25 steps a cycle (`--steps-per-cycle 25`) gave 2.54 mV, the same code and 56,665 steps in 205 s.
 
-The time constant is about three times that of trim_sense alone (5.5 ns), because the comparator's inputs load vcm (doc/notes/trim-sense-time-constant.md), so a run costs about three times the 32,000 steps that the CPU plan gives a sample.
+With 26 kohm sense legs the time constant is about 2 ns at every corner, so the search takes two cycles a bit and starts at 75 ns. The run is then 184 ns long, and it costs about twice the 32,000 steps that the CPU plan gives a sample. The former 200 kohm legs gave about 15 ns under the comparator's inputs, four or five cycles a bit and 88,000 to 111,000 steps (note "Trim search: slow sense filter under the comparator's load").
 
 ## Verification
 
