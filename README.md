@@ -222,7 +222,7 @@ The figures below are ngspice's own transient analysis times, as each bench prin
 | loop | 3 | 1,702 (slow), 2,037 (fast), 4,882 (typical, separate run) | 107,013 settling steps at 13.2 ms a step at slow; the typical settling run fell back to the default solver, 39 ms a step |
 | lockstep | 3 | 6,047 (fast), 7,475 (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
 
-The trim bench and the lockstep bench cost most. The trim bench's cost follows its sense filter's time constant, which a smaller sense resistor would cut by about ten, and the lockstep bench spends three quarters of its steps on the free and offset runs that build its start state.
+The trim bench and the lockstep bench cost most. The lockstep bench spends three quarters of its steps on the free and offset runs that build its start state. Since the CI run, trim_sense has 26 kohm legs and a 1.8 ns time constant, and the trim bench's run fell from 88,000-111,000 steps to 59,208 (61,147 at fast). In `signoff sim signoff/pll.toml trim --corner C --samples 10` a sample cost 182-209 s at typical, 185-225 s at slow and 191-240 s at fast, and the 33 runs of the bench (with the three runs without mismatch) 6,680 s.
 
 ## Design records
 

@@ -164,14 +164,15 @@ Before the search the bench measures the sense filter's time constant in a short
 
 | Run | Corner | Mismatch | Time constant (ns) | Settling (cycles) | Code | cm_error_mv | Time steps | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| `signoff sim signoff/pll.toml trim --corner typical --samples 0` | typical | none | 14.83 | 4 | 16 | 0.38 | 88,097 | 276 |
-| `signoff sim signoff/pll.toml trim --corner typical --samples 2` | typical | samples 1 and 2 | 14.7 to 14.9 | 4 | 14 to 16 | 0.05 to 1.25 | 88,097 | 330 to 332 |
-| `signoff sim signoff/pll.toml trim --corner fast --samples 0` | fast | none | 13.77 | 4 | 16 | 0.21 | 92,997 | 289 |
-| `python3 -m fabclk.trim --corner typical --seed 1` | typical | seed 1 | 14.74 | 4 | 19 | 2.52 | 88,094 | 285 |
-| `python3 -m fabclk.trim --corner slow --seed 1` | slow | seed 1 | 16.05 | 5 | 25 | 2.59 | 110,615 | 337 |
-| `python3 -m fabclk.trim --corner slow --seed 2` | slow | seed 2 | 16.14 | 5 | 24 | 1.81 | 110,618 | 333 |
+| `signoff sim signoff/pll.toml trim --corner typical,slow,fast --samples 0` | typical | none | 1.85 | 2 | 16 | 0.65 | 59,212 | 204 |
+| same run | slow | none | 2.11 | 2 | 24 | 2.91 | 59,208 | 194 |
+| same run | fast | none | 1.65 | 2 | 17 | 0.36 | 61,147 | 204 |
+| `signoff sim signoff/pll.toml trim --corner typical --samples 10` | typical | samples 1 to 10 | 1.84 to 1.86 | 2 | 15 to 19 | 0.27 to 2.94 | 59,207 to 59,214 | 182 to 209 |
+| `signoff sim signoff/pll.toml trim --corner slow --samples 10` | slow | samples 1 to 10 | 2.10 to 2.12 | 2 | 19 to 24 | 1.26 to 3.97 | 59,205 to 59,208 | 185 to 225 |
+| `signoff sim signoff/pll.toml trim --corner fast --samples 10` | fast | samples 1 to 10 | 1.64 to 1.66 | 2 | 15 to 24 | 0.27 to 5.30 | 60,116 to 61,391 | 191 to 240 |
+| `python3 -m fabclk.trim --corner typical --seed 1` | typical | seed 1 | 1.84 | 2 | 19 | 2.09 | 59,208 | 204 |
 
-Every figure is schematic, with one ngspice thread at 50 steps an oscillator cycle. Mismatch under signoff comes from its header (the kit's MOS, resistor, capacitor and bipolar mismatch libraries), and the local runs use the MOS, resistor and capacitor mismatch libraries with `.option seed`. The same typical seed-1 run at 25 steps a cycle (`--steps-per-cycle 25`) gave 2.54 mV, the same code and 56,665 steps in 205 s.
+Every figure is schematic, with one ngspice thread at 50 steps an oscillator cycle. Mismatch under signoff comes from its header (the kit's MOS, resistor, capacitor and bipolar mismatch libraries), and the local runs use the MOS, resistor and capacitor mismatch libraries with `.option seed`. At slow without mismatch the search keeps code 24 with vcm 2.3 mV below vhalf, so the comparator's own offset at that common mode (0.42 V) sets the error there, not the sense filter. With the former 200 kohm legs the same typical seed-1 run at 25 steps a cycle (`--steps-per-cycle 25`) gave the same code as at 50 steps and cost 205 s against 285 s.
 
 With 26 kohm sense legs the time constant is about 2 ns at every corner, so the search takes two cycles a bit and starts at 75 ns. The run is then 184 ns long, and it costs about twice the 32,000 steps that the CPU plan gives a sample. The former 200 kohm legs gave about 15 ns under the comparator's inputs, four or five cycles a bit and 88,000 to 111,000 steps (note "Trim search: slow sense filter under the comparator's load").
 

@@ -42,6 +42,8 @@ The bands bench at fast, the corner with the least cover margin, still meets its
 
 kvco_tap_spread, already unmet at fast, grows by 1.25 points, mostly because the mid-window gain falls by 1.5 MHz/V. The swing falls by 0.6 %, and about half of that fall comes from the divider's extra tail current. A variant with 52 kohm divider legs (8.7 uA) gave 1.560 Vpp and 16.28 %, but its vhalf time constant is 4.1 ns at slow, twice that of vcm, which the bench's settling rule does not see. That variant was therefore not taken.
 
+trim_common_mode is met at every corner and sample with the new legs. The worst samples of `signoff sim signoff/pll.toml trim --corner C --samples 10` are 2.94 mV at typical, 3.97 mV at slow and 5.30 mV at fast (2.8, 4.1 and 5.2 mV in the CI run before the change). A sample costs 182-209 s of transient analysis at typical, 185-225 s at slow and 191-240 s at fast, against 285 s for the typical seed-1 run before.
+
 The bench now also writes one register less. The band override code is loaded into the band search on every cycle of the bias wait, so the preset band needs no write of its own, and the search starts at 75 ns instead of 85 ns. The run is 184 ns and 59,208 time steps at every corner.
 
 The figures here are schematic. The trim bench figures come from `python3 -m fabclk.trim --corner C --seed 1` (the kit's MOS, resistor and capacitor mismatch libraries, seed 1), the divider mismatch from 30 seeds of an operating point of the divider alone, the frequency from a free run of fabclk/oscillator.py at typical without mismatch, and the bands figures from `signoff sim signoff/pll.toml bands --corner fast` on the sources before and after the change.
