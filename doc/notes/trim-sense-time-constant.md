@@ -47,3 +47,7 @@ trim_common_mode is met at every corner and sample with the new legs. The worst 
 The bench now also writes one register less. The band override code is loaded into the band search on every cycle of the bias wait, so the preset band needs no write of its own, and the search starts at 75 ns instead of 85 ns. The run is 184 ns and 59,208 time steps at every corner.
 
 The figures here are schematic. The trim bench figures come from `python3 -m fabclk.trim --corner C --seed 1` (the kit's MOS, resistor and capacitor mismatch libraries, seed 1), the divider mismatch from 30 seeds of an operating point of the divider alone, the frequency from a free run of fabclk/oscillator.py at typical without mismatch, and the bands figures from `signoff sim signoff/pll.toml bands --corner fast` on the sources before and after the change.
+
+## Steps a cycle
+
+The trim bench reads the tank's common mode, not its frequency, so it runs at 32 steps a tank cycle instead of 50. The same typical seed-1 run (`python3 -m fabclk.trim --corner typical --seed 1 --steps-per-cycle N`) read cm_error_mv 2.0907 at 32 steps and 2.0905 at 25, against 2.09 at 50, with the same code (19). It took 36,012 steps and 149 s of transient analysis at 32 steps and 31,656 steps and 134 s at 25, against 59,208 steps and 204 s at 50. The figures are schematic.
