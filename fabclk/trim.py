@@ -20,7 +20,7 @@ CLOCK_PERIOD = cosim.CLOCK_PERIOD
 FIRST_EDGE = 5e-9
 RESET_RELEASE = 1e-9
 OSCILLATOR = 6.4e9
-# the common mode reads the same to 1 uv at 25, 32 and 50 steps a cycle, and only frequency needs more
+# the common mode reads the same within 0.01 mv at 25, 32 and 50 steps a cycle; only frequency needs more
 STEPS_PER_CYCLE = 32
 TRIM_BITS = 5
 
