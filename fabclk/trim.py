@@ -44,19 +44,7 @@ class Setup:
 
 
 def local_header(corner):
-    """The corner's models with the kit's MOS, resistor and capacitor mismatch libraries."""
-    libs = spice.CORNER_LIBS[corner]
-    vdd, temp = spice.CORNER_CONDITIONS[corner]
-    return "\n".join([
-        f".lib {spice.MODELS}/cornerMOSlv.lib mos_{libs['mos']}_mismatch",
-        f".lib {spice.MODELS}/cornerMOShv.lib mos_{libs['mos']}",
-        f".lib {spice.MODELS}/cornerRES.lib res_{libs['res']}_mismatch",
-        f".lib {spice.MODELS}/cornerCAP.lib cap_{libs['cap']}_mismatch",
-        f".lib {spice.MODELS}/cornerHBT.lib hbt_{libs['hbt']}",
-        f".lib {spice.MODELS}/cornerDIO.lib dio_{libs['dio']}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]) + "\n"
+    return spice.header(corner, mismatch=True)
 
 
 def preamble(setup, title):
