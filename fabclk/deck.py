@@ -57,6 +57,7 @@ class Setup:
         self.hints = []
         self.klu = True
         self.cpu_seconds = 0.0
+        self.analysis_seconds = 0.0
         self.steps = 0
         self.library = None
 
@@ -326,6 +327,9 @@ def usage(text, name):
         if not found:
             raise measure.WaveformError(f"{name}: ngspice printed no '{pattern}'")
         figures[key] = float(found.group(1))
+    # the whole analysis, the transient's operating point with it
+    found = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    figures["total"] = float(found.group(1)) if found else figures["seconds"]
     return figures
 
 
@@ -348,5 +352,6 @@ def simulate(setup, name, probes, **kwargs):
     time, waves = measure.load_columns(path, names)
     cost = usage(text, name)
     setup.cpu_seconds += cost["seconds"]
+    setup.analysis_seconds += cost["total"]
     setup.steps += int(cost["points"])
     return time, waves, cost

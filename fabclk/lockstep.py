@@ -20,19 +20,23 @@ OUTPUT_PERIOD = PERIOD / 8
 HOLD = 30e-9
 CYCLES = 10
 MEASURED_CYCLES = 5
-JITTER_STEPS = 200
-OFFSET_STEPS = 50
+STEPS = 50
 OFFSET_CYCLES = 3
 OFFSET = 20e-12
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
-PRESET_RUNS = 3
-PRESET_TOLERANCE_PPM = 10
-PLACEMENT_TOLERANCE = 0.25e-12
-PLACEMENT_RUNS = 2
-RELEASE_TOLERANCE_PPM = 10
+FINAL_RUNS = 2
+START_TOLERANCE_PPM = 10
+START_TOLERANCE = 0.25e-12
+
+# whole-deck points near 6.4 ghz at 50 steps a cycle and the gain between the 200-step free runs,
+# from the clean-clone ci run; a corner without a point starts from the loop's preset
+START = {
+    "slow": dict(vtune=0.7570, kvco_mhz_per_v=-202),
+    "fast": dict(vtune=0.5798, kvco_mhz_per_v=-201),
+}
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
 # carries the 3.75 pf rf bypass of vco_core, which is also the third pole's capacitor
@@ -150,61 +154,32 @@ def simulate(setup, name, probes, **kwargs):
     return deck.simulate(setup, name, probes, **kwargs)
 
 
+def start_point(corner, steps=STEPS):
+    """First vpreset and oscillator gain (Hz/V) of the coarse free runs at STEPS a cycle."""
+    if corner in START:
+        gain = START[corner]["kvco_mhz_per_v"] * 1e6
+        return first_guess(corner, steps, START[corner]["vtune"], 50, gain), gain
+    return first_guess(corner, steps), PRESETS[corner]["kvco_mhz_per_v"] * 1e6
+
+
 def coarse_preset(setup):
-    """Free runs at the offset step until the oscillator is within COARSE_TOLERANCE_PPM of 6.4 GHz.
+    """Free runs until the oscillator is within COARSE_TOLERANCE_PPM of 6.4 GHz.
 
     The offset runs read the static phase from the mean of their first two phase errors,
     and a feedback edge that drifts by tens of picoseconds a cycle puts that mean well
     after the phase at which the run was released.
     """
-    vpreset = first_guess(setup.corner, OFFSET_STEPS)
+    vpreset, gain = start_point(setup.corner)
     runs = []
     for attempt in range(COARSE_RUNS):
-        runs.append(free_run(setup, f"free_coarse_{attempt}", vpreset, OFFSET_STEPS))
+        runs.append(free_run(setup, f"free_coarse_{attempt}", vpreset, STEPS))
         if abs(runs[-1]["error_ppm"]) <= COARSE_TOLERANCE_PPM:
             break
-        gain = tuning_gain(runs, setup.corner)
+        gain = tuning_gain(runs, setup.corner, gain)
         vpreset = float(np.clip(vpreset + (TARGET - runs[-1]["frequency"]) / gain, 0.2, 1.0))
-    return runs[-1], runs
-
-
-def solve_preset(setup, phase, path_slope, vpreset, target=TARGET, ref_delay=1e-9, gain=None,
-                 prefix="free", limit=PRESET_RUNS + PLACEMENT_RUNS):
-    """Free runs at the jitter step until vpreset gives TARGET within the tolerance
-    and the reference reaches the pfd within the tolerance of PHASE before the feedback edge.
-
-    The reference path's delay moves by PATH_SLOPE for each picosecond that the edge
-    comes closer to the switching around the feedback edge, so the reference is moved
-    by that much less than it missed by; two runs at one vpreset give the slope itself.
-    """
-    preset = PRESETS[setup.corner]
-    runs = []
-    for attempt in range(limit):
-        runs.append(free_run(setup, f"{prefix}_{attempt}", vpreset, JITTER_STEPS, ref_delay))
-        last = runs[-1]
-        miss = last["placed"] - phase
-        tuned = abs(last["frequency"] / target - 1) * 1e6 <= PRESET_TOLERANCE_PPM
-        if tuned and abs(miss) <= PLACEMENT_TOLERANCE:
-            break
-        settings = sorted({run["vpreset"] for run in runs})
-        if not tuned and len(settings) < PRESET_RUNS:
-            earlier = [run for run in runs if run["vpreset"] != vpreset]
-            if earlier:
-                gain = (last["frequency"] - earlier[-1]["frequency"]) / (vpreset - earlier[-1]["vpreset"])
-            elif gain is None:
-                gain = preset["kvco_mhz_per_v"] * 1e6
-            vpreset = float(np.clip(vpreset + (target - last["frequency"]) / gain, 0.2, 1.0))
-            ref_delay = reference_delay(last, phase)
-            continue
-        same = [run for run in runs if run["vpreset"] == vpreset]
-        if len(same) >= 2:
-            moved = np.mod(same[-1]["ref_delay"] - same[-2]["ref_delay"] + PERIOD / 2, PERIOD) - PERIOD / 2
-            change = same[-1]["placed"] - same[-2]["placed"]
-            step = -miss * moved / change if change != 0 else miss * (1 + path_slope)
-        else:
-            step = miss * (1 + path_slope)
-        ref_delay = float(np.mod(last["ref_delay"] + step, PERIOD))
-    return runs[-1], runs
+    if abs(runs[-1]["error_ppm"]) > COARSE_TOLERANCE_PPM:
+        raise measure.WaveformError(f"{len(runs)} coarse free runs end {runs[-1]['error_ppm']:+.0f} ppm from 6.4 GHz")
+    return runs[-1], runs, tuning_gain(runs, setup.corner, gain)
 
 
 def reference_delay(free, phase):
@@ -212,13 +187,11 @@ def reference_delay(free, phase):
     return float(np.mod(free["feedback"] - phase - free["reference_path"], PERIOD))
 
 
-def closed_run(setup, name, free, phase, steps, cycles, probes):
-    release = free["release"]
+def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes):
     stop = release + cycles * PERIOD
-    time, waves, cost = simulate(setup, name, probes, vpreset=free["vpreset"],
-                                      ref_delay=reference_delay(free, phase), release=release, stop=stop,
-                                      band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
-                                      steps_per_cycle=steps, title="pll lockstep")
+    time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
+                                 stop=stop, band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
+                                 steps_per_cycle=STEPS, title="pll lockstep")
     run = Run(setup, time, waves)
     run.closed = run.reference[run.reference > release]
     if run.closed.size < cycles:
@@ -233,12 +206,14 @@ OFFSET_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl"
 
 
 def offset_run(setup, free, phase, name):
-    run = closed_run(setup, name, free, phase, OFFSET_STEPS, OFFSET_CYCLES, OFFSET_PROBES)
+    run = closed_run(setup, name, free["vpreset"], reference_delay(free, phase), free["release"],
+                     OFFSET_CYCLES, OFFSET_PROBES)
     # net charge over the first two closed-loop cycles, so that one comparator strobe is inside
     start, stop = run.closed[0] - PERIOD / 4, run.closed[2] - PERIOD / 4
     run.charge = run.filter_charge(stop) - run.filter_charge(start)
     run.mean_error = float(np.mean(run.errors[:2]))
     run.requested = phase
+    run.slope = start_slope(run)
     return run
 
 
@@ -275,16 +250,43 @@ def bracket(runs):
     return min(pairs, key=lambda pair: pair[0].mean_error - pair[1].mean_error)
 
 
+def at_static_phase(late, early, phase):
+    """Requested phase and start slope of a run whose first phase error is PHASE, on the lines through two offset runs.
+
+    The requested phase is read against the first phase error, where the reference path's
+    pull acts, and the slope against the mean of the first two, where the pump's charge acts.
+    """
+    values = np.array([late.errors[0], early.errors[0], late.requested, early.requested,
+                       late.mean_error, early.mean_error, late.slope, early.slope, phase], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.WaveformError("non-finite figure in an offset run")
+    if late.errors[0] == early.errors[0] or late.mean_error == early.mean_error:
+        raise measure.WaveformError("the two offset runs started at the same phase")
+    requested = late.requested + (phase - late.errors[0]) * (early.requested - late.requested) / (early.errors[0] - late.errors[0])
+    mean = phase + (late.mean_error - late.errors[0] + early.mean_error - early.errors[0]) / 2
+    slope = late.slope + (mean - late.mean_error) * (early.slope - late.slope) / (early.mean_error - late.mean_error)
+    return float(requested), float(slope)
+
+
+def feedback_shift(feedback, ppm):
+    """Move of a feedback edge at FEEDBACK seconds from the start when the oscillator runs PPM faster from the start."""
+    if not np.isfinite(feedback) or not np.isfinite(ppm) or feedback <= 0:
+        raise measure.WaveformError("a feedback edge must lie after the start of the run")
+    return -feedback * ppm * 1e-6 / (1 + ppm * 1e-6)
+
+
 def offset_runs(setup, free, phase):
     """Runs released late and early about PHASE, then placed by the charge line until
-    two of them bracket zero net charge; the zero-charge phase and the sign checks."""
+    two of them bracket zero net charge; the zero-charge phase, the sign checks, and the
+    bracketing pair."""
     runs = [offset_run(setup, free, phase + OFFSET, "offset_late"),
             offset_run(setup, free, phase - OFFSET, "offset_early")]
     while bracket(runs) is None and len(runs) < OFFSET_RUNS:
         runs.append(offset_run(setup, free, next_offset(runs), f"offset_{len(runs)}"))
     table = setup.folder / "offset_runs.txt"
-    np.savetxt(table, [[run.requested, run.mean_error, run.charge] for run in runs],
-               header="requested phase (s), mean phase error of the first two cycles (s), net charge (C)")
+    np.savetxt(table, [[run.requested, run.mean_error, run.charge, run.errors[0], run.slope] for run in runs],
+               header="requested phase (s), mean phase error of the first two cycles (s), net charge (C), "
+                      "first phase error (s), start slope (ppm)")
     pair = bracket(runs)
     if pair is None:
         found = ", ".join(f"{run.mean_error * 1e12:.1f} ps: {run.charge * 1e15:+.2f} fC" for run in runs)
@@ -298,7 +300,7 @@ def offset_runs(setup, free, phase):
     failures = measure.correction_failures(late.errors, late.charge, early.errors, early.charge)
     for run in runs:
         failures += measure.count_failures(run.closed, run.feedback, run.tank, PERIOD, deck.DIVIDE)
-    return zero, path_slope, failures, len(runs)
+    return zero, path_slope, failures, runs, pair
 
 
 def start_slope(run):
@@ -314,40 +316,46 @@ def tuning_gain(runs, corner, fallback=None):
     return (f_high - f_low) / (high - low)
 
 
+def final_runs(setup, coarse, static_phase, path_slope, pair, gain):
+    """The lockstep run, placed and tuned from the offset runs, and run once more when its start misses.
+
+    The offset runs repeat the coarse free run up to the release, so their lines give the
+    requested phase and the start slope of a run released at the static phase. The
+    preset then moves the start slope to zero, and the reference follows the feedback edge,
+    which the new preset moves by the frequency change times its time from the start.
+    """
+    requested, slope = at_static_phase(*pair, static_phase)
+    report = dict(release_move_ppm=slope - coarse["error_ppm"])
+    vpreset = coarse["vpreset"]
+    ref_delay = reference_delay(coarse, requested)
+    free_frequency = coarse["frequency"]
+    for attempt in range(FINAL_RUNS):
+        change = -slope * 1e-6 * TARGET
+        vpreset = float(np.clip(vpreset + change / gain, 0.2, 1.0))
+        ref_delay = float(np.mod(ref_delay + feedback_shift(coarse["feedback"], change / TARGET * 1e6), PERIOD))
+        name = "lockstep" if attempt == 0 else f"lockstep_{attempt}"
+        run = closed_run(setup, name, vpreset, ref_delay, coarse["release"], CYCLES, PROBES)
+        miss = run.errors[0] - static_phase
+        slope = start_slope(run)
+        if abs(miss) <= START_TOLERANCE and abs(slope) <= START_TOLERANCE_PPM:
+            break
+        before = run.tank_frequency(HOLD - 2 * PERIOD, HOLD)
+        if abs(before - free_frequency) > 10e-6 * TARGET:
+            gain = (before - free_frequency) / (vpreset - coarse["vpreset"])
+        ref_delay = float(np.mod(ref_delay + miss * (1 + path_slope), PERIOD))
+    report.update(vpreset_v=vpreset, final_runs=attempt + 1, tuning_gain_mhz_per_v=gain * 1e-6)
+    return run, report
+
+
 def lockstep(setup, phase_guess):
     report = {}
-    coarse, coarse_runs = coarse_preset(setup)
-    static_phase, path_slope, sign_failures, offset_count = offset_runs(setup, coarse, phase_guess)
+    coarse, coarse_runs, gain = coarse_preset(setup)
+    static_phase, path_slope, sign_failures, offsets, pair = offset_runs(setup, coarse, phase_guess)
     report.update(static_phase_ps=static_phase * 1e12, coarse_error_ppm=coarse["error_ppm"],
-                  coarse_runs=len(coarse_runs), reference_path_slope=path_slope, offset_runs=offset_count)
+                  coarse_runs=len(coarse_runs), reference_path_slope=path_slope, offset_runs=len(offsets))
 
-    gain = tuning_gain(coarse_runs, setup.corner)
-    vpreset = first_guess(setup.corner, JITTER_STEPS, coarse["vpreset"], OFFSET_STEPS, gain)
-    free, runs = solve_preset(setup, static_phase, path_slope, vpreset, gain=gain)
-    preset_runs = len(runs)
-
-    # The oscillator moves when the hold opens and the pump starts, and a free run with the
-    # hold closed cannot see it, so a short closed-loop run at the jitter step measures the
-    # move once and the preset is solved again for the frequency that the move brings to 6.4 GHz.
-    pilot = closed_run(setup, "release_move", free, static_phase, JITTER_STEPS, 3,
-                       ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl", "xpll.vtune",
-                        "xpll.xlpf.zero", "xpll.vcm", "clk_logic", "vss_quiet"])
-    move_ppm = start_slope(pilot) - free["error_ppm"]
-    before = (pilot.tank_frequency(free["release"] - 2 * PERIOD, free["release"]) / TARGET - 1) * 1e6
-    report.update(release_move_ppm=move_ppm, settling_before_release_ppm=before - free["error_ppm"],
-                  release_step_ppm=start_slope(pilot) - before)
-    if abs(start_slope(pilot)) > RELEASE_TOLERANCE_PPM:
-        gain = tuning_gain(runs, setup.corner, gain)
-        target = TARGET * (1 - move_ppm * 1e-6)
-        vpreset = float(np.clip(free["vpreset"] + (target - free["frequency"]) / gain, 0.2, 1.0))
-        free, moved = solve_preset(setup, static_phase, path_slope, vpreset, target=target,
-                                   ref_delay=free["ref_delay"], gain=gain, prefix="free_moved",
-                                   limit=PLACEMENT_RUNS + 1)
-        preset_runs += len(moved)
-    report.update(vpreset_v=free["vpreset"], preset_error_ppm=free["error_ppm"], preset_runs=preset_runs,
-                  placement_ps=(free["placed"] - static_phase) * 1e12)
-
-    run = closed_run(setup, "lockstep", free, static_phase, JITTER_STEPS, CYCLES, PROBES)
+    run, found = final_runs(setup, coarse, static_phase, path_slope, pair, gain)
+    report.update(found)
     start_phase = run.errors[0] - static_phase
     slope = start_slope(run)
 
@@ -377,10 +385,12 @@ def lockstep(setup, phase_guess):
         quiet_ripple_raw_mv=float(np.ptp(quiet[inside])) * 1e3,
         phase_error_first_ps=run.errors[0] * 1e12,
         phase_error_last_ps=run.errors[-1] * 1e12,
+        steps_per_cycle=STEPS,
         lockstep_steps=run.cost["points"],
         lockstep_cpu_s=run.cost["seconds"],
         total_steps=setup.steps,
         total_cpu_s=setup.cpu_seconds,
+        total_analysis_cpu_s=setup.analysis_seconds,
     )
     np.savetxt(setup.folder / "phase_error.txt", np.column_stack([run.closed, run.errors]),
                header="reference edge (s), feedback minus reference (s)")
@@ -402,7 +412,7 @@ def main(argv=None):
         setup.bias_hints = deck.bias_hints(setup)
         setup.hints = list(setup.bias_hints)
         setup.hints_vpreset = None
-        refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
+        refresh_hints(setup, start_point(setup.corner)[0])
         setup.first_hints = list(setup.hints)
         setup.first_vpreset = setup.hints_vpreset
         report = lockstep(setup, args.phase_guess_ps * 1e-12)

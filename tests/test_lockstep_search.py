@@ -173,3 +173,94 @@ def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
     with pytest.raises(spice.SimulationError):
         lockstep.simulate(setup, "free_1", [])
     assert len(used) == 1
+
+
+def landed(requested, pull=0.1, drift=0.5e-12, slope_per_ps=2.5, slope_at_zero=140.0):
+    """An offset run whose first error lands PULL of the way back from REQUESTED and whose
+    start slope grows with the mean of its first two errors."""
+    first = requested * (1 - pull)
+    mean_error = first + drift
+    return SimpleNamespace(requested=requested, errors=np.array([first, first + 2 * drift]),
+                           mean_error=mean_error, slope=slope_at_zero + slope_per_ps * mean_error / 1e-12)
+
+
+def test_static_phase_figures_of_known_lines():
+    late, early = landed(15e-12), landed(-25e-12)
+    requested, slope = lockstep.at_static_phase(late, early, -9e-12)
+    assert requested == pytest.approx(-10e-12)
+    assert slope == pytest.approx(140.0 + 2.5 * (-9 + 0.5))
+    # the pair in either order gives the same figures
+    assert lockstep.at_static_phase(early, late, -9e-12) == pytest.approx((requested, slope))
+
+
+def test_static_phase_figures_reject_garbled_runs():
+    late, early = landed(15e-12), landed(-25e-12)
+    early.slope = np.nan
+    with pytest.raises(measure.WaveformError):
+        lockstep.at_static_phase(late, early, 0.0)
+    with pytest.raises(measure.WaveformError):
+        lockstep.at_static_phase(late, landed(15e-12), 0.0)
+
+
+def test_a_faster_oscillator_brings_the_feedback_edge_forward():
+    # 100 ppm faster over 31.7 ns is 3.17 ps earlier, not 3.17 ns or later
+    assert lockstep.feedback_shift(31.7e-9, 100) == pytest.approx(-3.17e-12, rel=1e-3)
+    assert lockstep.feedback_shift(31.7e-9, -50) == pytest.approx(1.585e-12, rel=1e-3)
+    with pytest.raises(measure.WaveformError):
+        lockstep.feedback_shift(np.nan, 100)
+    with pytest.raises(measure.WaveformError):
+        lockstep.feedback_shift(-1e-9, 100)
+
+
+def final_bench(monkeypatch, slope_per_mv, release_move, phase_pull=0.0):
+    """final_runs on a stand-in deck: the start slope falls by SLOPE_PER_MV for each millivolt
+    of vpreset above 0.75 V, and the first error is the feedback edge less the reference."""
+    runs = []
+    feedback_at = 31.7e-9
+
+    def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes):
+        ppm = release_move - slope_per_mv * (vpreset - 0.75) * 1e3
+        pre = (TARGET_HZ * (1 + (ppm - release_move) * 1e-6))
+        feedback = feedback_at / (1 + (ppm - release_move) * 1e-6)
+        period = lockstep.PERIOD
+        first = (np.mod(feedback - 1e-9 - ref_delay + period / 2, period) - period / 2) * (1 - phase_pull)
+        run = clock_run(ppm)
+        run.errors = np.array([first] + [first] * (cycles - 1))
+        run.tank_frequency = lambda start, stop, pre=pre, run=run: (
+            pre if stop == lockstep.HOLD else lockstep.TARGET * (1 + ppm * 1e-6))
+        runs.append((name, vpreset, ref_delay))
+        return run
+    monkeypatch.setattr(lockstep, "closed_run", closed_run)
+    coarse = dict(vpreset=0.75, frequency=TARGET_HZ, error_ppm=0.0, feedback=feedback_at,
+                  release=feedback_at - lockstep.PERIOD / 2, reference_path=1e-9)
+    return coarse, runs
+
+
+TARGET_HZ = lockstep.TARGET
+
+
+def test_final_run_lands_on_the_static_phase_and_zero_slope(monkeypatch):
+    coarse, runs = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0)
+    static = -10e-12
+    late = SimpleNamespace(requested=10e-12, errors=np.array([10e-12, 10e-12]), mean_error=10e-12, slope=150.0)
+    early = SimpleNamespace(requested=-30e-12, errors=np.array([-30e-12, -30e-12]), mean_error=-30e-12, slope=150.0)
+    gain = -31.6e-6 * lockstep.TARGET * 1e3
+    run, report = lockstep.final_runs(None, coarse, static, 0.0, (late, early), gain)
+    assert report["final_runs"] == 1
+    assert lockstep.start_slope(run) == pytest.approx(0.0, abs=0.1)
+    assert run.errors[0] == pytest.approx(static, abs=0.01e-12)
+    # a positive move needs a lower frequency, so vpreset rises against the negative gain
+    assert report["vpreset_v"] == pytest.approx(0.75 + 150 / 31.6e3, rel=1e-6)
+
+
+def test_final_run_is_repeated_once_with_the_measured_gain(monkeypatch):
+    # the stored gain is 20 % low, so the first run misses and the second corrects
+    coarse, runs = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0)
+    late = SimpleNamespace(requested=10e-12, errors=np.array([10e-12, 10e-12]), mean_error=10e-12, slope=150.0)
+    early = SimpleNamespace(requested=-30e-12, errors=np.array([-30e-12, -30e-12]), mean_error=-30e-12, slope=150.0)
+    gain = -0.8 * 31.6e-6 * lockstep.TARGET * 1e3
+    run, report = lockstep.final_runs(None, coarse, -10e-12, 0.0, (late, early), gain)
+    assert report["final_runs"] == 2
+    assert [name for name, _, _ in runs] == ["lockstep", "lockstep_1"]
+    assert lockstep.start_slope(run) == pytest.approx(0.0, abs=0.5)
+    assert report["tuning_gain_mhz_per_v"] == pytest.approx(-31.6e-6 * lockstep.TARGET * 1e3 * 1e-6, rel=1e-3)
