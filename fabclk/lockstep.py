@@ -20,22 +20,21 @@ OUTPUT_PERIOD = PERIOD / 8
 HOLD = 30e-9
 CYCLES = 10
 MEASURED_CYCLES = 5
-STEPS = 50
+OFFSET_STEPS = 50
+JITTER_STEPS = 64
 OFFSET_CYCLES = 3
+PILOT_CYCLES = 3
 OFFSET = 20e-12
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
-FINAL_RUNS = 2
-START_TOLERANCE_PPM = 10
-START_TOLERANCE = 0.25e-12
 
-# whole-deck points near 6.4 ghz at 50 steps a cycle and the gain between the 200-step free runs,
-# from the clean-clone ci run; a corner without a point starts from the loop's preset
+# whole-deck points near 6.4 ghz at 50 steps a cycle, the gain between the 200-step free runs and the
+# static phase, from the clean-clone ci run; a corner without a point starts from the loop's preset
 START = {
-    "slow": dict(vtune=0.7570, kvco_mhz_per_v=-202),
-    "fast": dict(vtune=0.5798, kvco_mhz_per_v=-201),
+    "slow": dict(vtune=0.7570, kvco_mhz_per_v=-202, phase_ps=-10),
+    "fast": dict(vtune=0.5798, kvco_mhz_per_v=-201, phase_ps=35),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
@@ -154,7 +153,7 @@ def simulate(setup, name, probes, **kwargs):
     return deck.simulate(setup, name, probes, **kwargs)
 
 
-def start_point(corner, steps=STEPS):
+def start_point(corner, steps=OFFSET_STEPS):
     """First vpreset and oscillator gain (Hz/V) of the coarse free runs at STEPS a cycle."""
     if corner in START:
         gain = START[corner]["kvco_mhz_per_v"] * 1e6
@@ -172,7 +171,7 @@ def coarse_preset(setup):
     vpreset, gain = start_point(setup.corner)
     runs = []
     for attempt in range(COARSE_RUNS):
-        runs.append(free_run(setup, f"free_coarse_{attempt}", vpreset, STEPS))
+        runs.append(free_run(setup, f"free_coarse_{attempt}", vpreset, OFFSET_STEPS))
         if abs(runs[-1]["error_ppm"]) <= COARSE_TOLERANCE_PPM:
             break
         gain = tuning_gain(runs, setup.corner, gain)
@@ -187,11 +186,11 @@ def reference_delay(free, phase):
     return float(np.mod(free["feedback"] - phase - free["reference_path"], PERIOD))
 
 
-def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes):
+def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS):
     stop = release + cycles * PERIOD
     time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
                                  stop=stop, band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
-                                 steps_per_cycle=STEPS, title="pll lockstep")
+                                 steps_per_cycle=steps, title="pll lockstep")
     run = Run(setup, time, waves)
     run.closed = run.reference[run.reference > release]
     if run.closed.size < cycles:
@@ -207,7 +206,7 @@ OFFSET_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl"
 
 def offset_run(setup, free, phase, name):
     run = closed_run(setup, name, free["vpreset"], reference_delay(free, phase), free["release"],
-                     OFFSET_CYCLES, OFFSET_PROBES)
+                     OFFSET_CYCLES, OFFSET_PROBES, OFFSET_STEPS)
     # net charge over the first two closed-loop cycles, so that one comparator strobe is inside
     start, stop = run.closed[0] - PERIOD / 4, run.closed[2] - PERIOD / 4
     run.charge = run.filter_charge(stop) - run.filter_charge(start)
@@ -316,35 +315,36 @@ def tuning_gain(runs, corner, fallback=None):
     return (f_high - f_low) / (high - low)
 
 
-def final_runs(setup, coarse, static_phase, path_slope, pair, gain):
-    """The lockstep run, placed and tuned from the offset runs, and run once more when its start misses.
+def slope_per_phase(late, early):
+    """Change of the start slope (ppm) for each second of the mean of the first two phase errors."""
+    return (early.slope - late.slope) / (early.mean_error - late.mean_error)
+
+
+def final_run(setup, coarse, static_phase, path_slope, pair, gain):
+    """The lockstep run, placed and tuned by a short pilot run at the jitter step.
 
     The offset runs repeat the coarse free run up to the release, so their lines give the
-    requested phase and the start slope of a run released at the static phase. The
-    preset then moves the start slope to zero, and the reference follows the feedback edge,
-    which the new preset moves by the frequency change times its time from the start.
+    requested phase and the start slope of a run released at the static phase. The pilot
+    starts there, with the preset moved for that slope and for the warping between the two
+    steps, and the reference moved with the feedback edge, which shifts by the frequency
+    change times its time from the start. The final run then takes out what the pilot missed.
+    The reference path's delay moves by up to a picosecond between runs whose edges differ
+    by a picosecond (fast, 50 steps), so the placement is taken from a run of its own.
     """
     requested, slope = at_static_phase(*pair, static_phase)
     report = dict(release_move_ppm=slope - coarse["error_ppm"])
-    vpreset = coarse["vpreset"]
-    ref_delay = reference_delay(coarse, requested)
-    free_frequency = coarse["frequency"]
-    for attempt in range(FINAL_RUNS):
-        change = -slope * 1e-6 * TARGET
-        vpreset = float(np.clip(vpreset + change / gain, 0.2, 1.0))
-        ref_delay = float(np.mod(ref_delay + feedback_shift(coarse["feedback"], change / TARGET * 1e6), PERIOD))
-        name = "lockstep" if attempt == 0 else f"lockstep_{attempt}"
-        run = closed_run(setup, name, vpreset, ref_delay, coarse["release"], CYCLES, PROBES)
-        miss = run.errors[0] - static_phase
-        slope = start_slope(run)
-        if abs(miss) <= START_TOLERANCE and abs(slope) <= START_TOLERANCE_PPM:
-            break
-        before = run.tank_frequency(HOLD - 2 * PERIOD, HOLD)
-        if abs(before - free_frequency) > 10e-6 * TARGET:
-            gain = (before - free_frequency) / (vpreset - coarse["vpreset"])
-        ref_delay = float(np.mod(ref_delay + miss * (1 + path_slope), PERIOD))
-    report.update(vpreset_v=vpreset, final_runs=attempt + 1, tuning_gain_mhz_per_v=gain * 1e-6)
-    return run, report
+    warp_ppm = (warping(JITTER_STEPS) - warping(OFFSET_STEPS)) * 1e6
+    vpreset = float(np.clip(coarse["vpreset"] - (slope + warp_ppm) * 1e-6 * TARGET / gain, 0.2, 1.0))
+    ref_delay = float(np.mod(reference_delay(coarse, requested) + feedback_shift(coarse["feedback"], -slope), PERIOD))
+    pilot = closed_run(setup, "pilot", vpreset, ref_delay, coarse["release"], PILOT_CYCLES, OFFSET_PROBES)
+
+    miss = pilot.errors[0] - static_phase
+    slope = start_slope(pilot) - slope_per_phase(*pair) * miss
+    vpreset = float(np.clip(vpreset - slope * 1e-6 * TARGET / gain, 0.2, 1.0))
+    ref_delay = float(np.mod(ref_delay + miss * (1 + path_slope) + feedback_shift(coarse["feedback"], -slope), PERIOD))
+    report.update(pilot_phase_ps=miss * 1e12, pilot_slope_ppm=start_slope(pilot), vpreset_v=vpreset,
+                  tuning_gain_mhz_per_v=gain * 1e-6)
+    return closed_run(setup, "lockstep", vpreset, ref_delay, coarse["release"], CYCLES, PROBES), report
 
 
 def lockstep(setup, phase_guess):
@@ -354,7 +354,7 @@ def lockstep(setup, phase_guess):
     report.update(static_phase_ps=static_phase * 1e12, coarse_error_ppm=coarse["error_ppm"],
                   coarse_runs=len(coarse_runs), reference_path_slope=path_slope, offset_runs=len(offsets))
 
-    run, found = final_runs(setup, coarse, static_phase, path_slope, pair, gain)
+    run, found = final_run(setup, coarse, static_phase, path_slope, pair, gain)
     report.update(found)
     start_phase = run.errors[0] - static_phase
     slope = start_slope(run)
@@ -385,7 +385,7 @@ def lockstep(setup, phase_guess):
         quiet_ripple_raw_mv=float(np.ptp(quiet[inside])) * 1e3,
         phase_error_first_ps=run.errors[0] * 1e12,
         phase_error_last_ps=run.errors[-1] * 1e12,
-        steps_per_cycle=STEPS,
+        steps_per_cycle=JITTER_STEPS,
         lockstep_steps=run.cost["points"],
         lockstep_cpu_s=run.cost["seconds"],
         total_steps=setup.steps,
@@ -402,7 +402,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
     # first guess of the static phase, refined by the offset runs
-    parser.add_argument("--phase-guess-ps", type=float, default=-5)
+    parser.add_argument("--phase-guess-ps", type=float)
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = deck.signoff_setup()
@@ -415,7 +415,10 @@ def main(argv=None):
         refresh_hints(setup, start_point(setup.corner)[0])
         setup.first_hints = list(setup.hints)
         setup.first_vpreset = setup.hints_vpreset
-        report = lockstep(setup, args.phase_guess_ps * 1e-12)
+        guess = args.phase_guess_ps
+        if guess is None:
+            guess = START.get(setup.corner, {}).get("phase_ps", -5)
+        report = lockstep(setup, guess * 1e-12)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)
         return 1

@@ -212,55 +212,58 @@ def test_a_faster_oscillator_brings_the_feedback_edge_forward():
         lockstep.feedback_shift(-1e-9, 100)
 
 
-def final_bench(monkeypatch, slope_per_mv, release_move, phase_pull=0.0):
-    """final_runs on a stand-in deck: the start slope falls by SLOPE_PER_MV for each millivolt
-    of vpreset above 0.75 V, and the first error is the feedback edge less the reference."""
+def final_bench(monkeypatch, slope_per_mv, release_move, path_error=0.0):
+    """final_run on a stand-in deck: at 50 steps the start slope falls by SLOPE_PER_MV for each
+    millivolt of vpreset above 0.75 V, the warping lifts it at 64 steps, and the reference path
+    of the jitter step's runs is PATH_ERROR longer than the offset runs' lines give."""
     runs = []
-    feedback_at = 31.7e-9
+    feedback_at = 34.2e-9
 
-    def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes):
-        ppm = release_move - slope_per_mv * (vpreset - 0.75) * 1e3
-        pre = (TARGET_HZ * (1 + (ppm - release_move) * 1e-6))
+    def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=lockstep.JITTER_STEPS):
+        warp = (lockstep.warping(steps) - lockstep.warping(lockstep.OFFSET_STEPS)) * 1e6
+        ppm = release_move - slope_per_mv * (vpreset - 0.75) * 1e3 + warp
         feedback = feedback_at / (1 + (ppm - release_move) * 1e-6)
         period = lockstep.PERIOD
-        first = (np.mod(feedback - 1e-9 - ref_delay + period / 2, period) - period / 2) * (1 - phase_pull)
+        first = np.mod(feedback - 1e-9 - ref_delay - path_error + period / 2, period) - period / 2
         run = clock_run(ppm)
-        run.errors = np.array([first] + [first] * (cycles - 1))
-        run.tank_frequency = lambda start, stop, pre=pre, run=run: (
-            pre if stop == lockstep.HOLD else lockstep.TARGET * (1 + ppm * 1e-6))
-        runs.append((name, vpreset, ref_delay))
+        run.errors = np.full(cycles, first)
+        runs.append((name, vpreset, ref_delay, cycles))
         return run
     monkeypatch.setattr(lockstep, "closed_run", closed_run)
-    coarse = dict(vpreset=0.75, frequency=TARGET_HZ, error_ppm=0.0, feedback=feedback_at,
+    coarse = dict(vpreset=0.75, frequency=lockstep.TARGET, error_ppm=0.0, feedback=feedback_at,
                   release=feedback_at - lockstep.PERIOD / 2, reference_path=1e-9)
-    return coarse, runs
+    late = SimpleNamespace(requested=10e-12, errors=np.array([10e-12, 10e-12]), mean_error=10e-12, slope=release_move)
+    early = SimpleNamespace(requested=-30e-12, errors=np.array([-30e-12, -30e-12]), mean_error=-30e-12,
+                            slope=release_move)
+    return coarse, runs, (late, early)
 
 
-TARGET_HZ = lockstep.TARGET
+GAIN = -31.6e-6 * lockstep.TARGET * 1e3
 
 
 def test_final_run_lands_on_the_static_phase_and_zero_slope(monkeypatch):
-    coarse, runs = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0)
-    static = -10e-12
-    late = SimpleNamespace(requested=10e-12, errors=np.array([10e-12, 10e-12]), mean_error=10e-12, slope=150.0)
-    early = SimpleNamespace(requested=-30e-12, errors=np.array([-30e-12, -30e-12]), mean_error=-30e-12, slope=150.0)
-    gain = -31.6e-6 * lockstep.TARGET * 1e3
-    run, report = lockstep.final_runs(None, coarse, static, 0.0, (late, early), gain)
-    assert report["final_runs"] == 1
+    coarse, runs, pair = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0)
+    run, report = lockstep.final_run(None, coarse, -10e-12, 0.0, pair, GAIN)
+    assert [(name, cycles) for name, _, _, cycles in runs] == [("pilot", 3), ("lockstep", 10)]
     assert lockstep.start_slope(run) == pytest.approx(0.0, abs=0.1)
-    assert run.errors[0] == pytest.approx(static, abs=0.01e-12)
-    # a positive move needs a lower frequency, so vpreset rises against the negative gain
-    assert report["vpreset_v"] == pytest.approx(0.75 + 150 / 31.6e3, rel=1e-6)
+    assert run.errors[0] == pytest.approx(-10e-12, abs=0.01e-12)
+    # a positive move and the warping both need a lower frequency, so vpreset rises against the negative gain
+    warp = (lockstep.warping(lockstep.JITTER_STEPS) - lockstep.warping(lockstep.OFFSET_STEPS)) * 1e6
+    assert warp > 0
+    assert report["vpreset_v"] == pytest.approx(0.75 + (150 + warp) / 31.6e3, rel=1e-6)
 
 
-def test_final_run_is_repeated_once_with_the_measured_gain(monkeypatch):
-    # the stored gain is 20 % low, so the first run misses and the second corrects
-    coarse, runs = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0)
-    late = SimpleNamespace(requested=10e-12, errors=np.array([10e-12, 10e-12]), mean_error=10e-12, slope=150.0)
-    early = SimpleNamespace(requested=-30e-12, errors=np.array([-30e-12, -30e-12]), mean_error=-30e-12, slope=150.0)
-    gain = -0.8 * 31.6e-6 * lockstep.TARGET * 1e3
-    run, report = lockstep.final_runs(None, coarse, -10e-12, 0.0, (late, early), gain)
-    assert report["final_runs"] == 2
-    assert [name for name, _, _ in runs] == ["lockstep", "lockstep_1"]
-    assert lockstep.start_slope(run) == pytest.approx(0.0, abs=0.5)
-    assert report["tuning_gain_mhz_per_v"] == pytest.approx(-31.6e-6 * lockstep.TARGET * 1e3 * 1e-6, rel=1e-3)
+def test_final_run_takes_out_the_pilots_miss(monkeypatch):
+    # the stored gain is 5 % low and the jitter step's reference path 1 ps long
+    coarse, runs, pair = final_bench(monkeypatch, slope_per_mv=31.6, release_move=150.0, path_error=1e-12)
+    run, report = lockstep.final_run(None, coarse, -10e-12, 0.0, pair, 0.95 * GAIN)
+    assert abs(report["pilot_slope_ppm"]) > 20
+    assert lockstep.start_slope(run) == pytest.approx(0.0, abs=0.1 * abs(report["pilot_slope_ppm"]))
+    assert run.errors[0] == pytest.approx(-10e-12, abs=0.1e-12)
+
+
+def test_slope_per_phase_of_known_runs():
+    late = SimpleNamespace(mean_error=15e-12, slope=190.0)
+    early = SimpleNamespace(mean_error=-25e-12, slope=90.0)
+    assert lockstep.slope_per_phase(late, early) == pytest.approx(2.5e12)
+    assert lockstep.slope_per_phase(early, late) == pytest.approx(2.5e12)
