@@ -168,10 +168,10 @@ These figures come from the clean-clone CI run (schematic, 600 uA pump, R1 4.5 k
 
 The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the same whole deck as the loop bench for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. Free runs at 50 steps a cycle (hold closed, pump off, 30 ns), at most three, until the oscillator is within 100 ppm of 6.4 GHz. The loop bench's preset alone leaves the whole deck about 0.6 % slow at this step, and the feedback edge then drifts by about 30 ps each reference cycle.
-2. Offset runs released from the last of those free runs, first with the feedback edge 20 ps late and 20 ps early about the guessed static phase. When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
-3. Free runs at 200 steps a cycle with the hold closed, until the oscillator runs within 10 ppm of 6.4 GHz with the reference placed within 0.25 ps of the static phase before the feedback edge. The first vpreset is that of step 1, moved for the frequency warping of trap integration between 50 and 200 steps a cycle. A release run then repeats the last free run, opens the hold and enables the pump, and runs three reference cycles. Its frequency over the first two closed-loop cycles, less that of the free run, is the release move. When the release run starts more than 10 ppm away from 6.4 GHz, the preset is solved again, in at most three free runs, for 6.4 GHz less the move.
-4. The closed-loop run, which repeats the last free run until the hold opens half a period before the first closed-loop feedback edge, then runs ten reference cycles at 200 steps a cycle.
+1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from a stored whole-deck point near 6.4 GHz at slow and fast (0.757 V and 0.580 V), elsewhere from the loop bench's preset, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
+2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
+3. A pilot run at 64 steps, three reference cycles past the release. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
+4. The closed-loop run at 64 steps, ten reference cycles. It takes out the pilot's phase miss and its start slope, moved to the static phase along the offset runs' slope line.
 
 | Figure | Meaning |
 |---|---|
@@ -181,32 +181,33 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | start_phase_error_ps | magnitude of the first closed-loop phase error less the static phase |
 | start_slope_error_ppm | magnitude of the oscillator's frequency error over the first two closed-loop cycles |
 | start_phase_ps, start_slope_ppm | the same with their signs |
-| release_move_ppm | frequency of the release run over its first two closed-loop cycles less that of its free run |
-| settling_before_release_ppm | frequency over the two reference periods before the release less that of the free run |
-| release_step_ppm | frequency over the first two closed-loop cycles less that over the two periods before the release, which includes any settling that goes on through the release |
+| release_move_ppm | start slope at the static phase on the offset runs' line, less the free run's frequency error |
+| pilot_phase_ps, pilot_slope_ppm | first phase error less the static phase, and start slope, of the pilot run |
+| total_cpu_s, total_analysis_cpu_s | ngspice's transient analysis times and whole analysis times, summed over the bench's transient runs |
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, or the offset runs find no bracket of zero charge.
+The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | 0.716 | 0.225 |
-| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | (6.68) | 9.20 |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | 0.716 | 0.209 |
+| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | (6.69) | 9.21 |
 | lock_failures (row lock_count_sign, at most 0) | past the time-out | 0 | 0 |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | 0.171 | 0.139 |
-| quiet_ripple_raw_mv | | 7.37 | 9.47 |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | 0.07 | 0.20 |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | 1.8 | 2.6 |
-| static phase from the offset runs (ps) | | -10.3 (two runs) | +34.9 (three runs) |
-| release_move_ppm | | | +29.5 |
-| vpreset of the closed-loop run (V) | | 0.8012 | 0.6209 |
-| steps, all runs and closed-loop run | | 435,381 and 101,605 | 460,605 and 104,809 |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | 0.160 | 0.132 |
+| quiet_ripple_raw_mv | | 7.38 | 9.24 |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | 0.023 | 0.022 |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | 0.41 | 0.59 |
+| static phase from the offset runs (ps) | | -10.6 (two runs) | +32.4 (two runs) |
+| release_move_ppm | | +136.8 | +28.4 |
+| vpreset of the closed-loop run (V) | | 0.7781 | 0.5972 |
+| steps, all runs and closed-loop run | | 90,840 and 32,656 | 96,435 and 34,057 |
+| CPU time, transient and whole analysis (s) | | 2,502 and 2,691 | 1,148 and 1,248 |
 
-These figures come from the clean-clone CI run (schematic). At typical the whole deck's transient operating point failed on KLU, the free runs fell back to the default solver at 44 ms a step, and the bench ran past its 180-minute time-out.
+These slow and fast figures come from `signoff sim signoff/pll.toml lockstep --corner slow` and `--corner fast` on the search described above (schematic). At slow three of the five runs fell back to the default solver when KLU's transient operating point failed, which cost most of its time. In the clean-clone CI run, with the earlier search, the whole deck's transient operating point failed on KLU at typical, the free runs fell back to the default solver at 44 ms a step, and the bench ran past its 180-minute time-out.
 
 
-The static phase at fast (+34.9 ps from the offset runs) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
+The static phase at fast (+32.4 ps from the offset runs, +34.9 ps in the CI run) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
 
 ## CPU time
 
