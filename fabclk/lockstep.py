@@ -16,8 +16,8 @@ TARGET = deck.DIVIDE / PERIOD
 OUTPUT_PERIOD = PERIOD / 8
 
 # run plan
-# the oscillator still rises by about 12 ppm/ns at 30 ns at slow (bank, sense node and varactor gates
-# settling), and a shorter hold steepens the ramp through the first closed-loop cycles
+# the oscillator still rises by about 12 ppm/ns at 30 ns at slow, for a cause not traced, and a shorter
+# hold steepens the ramp through the first closed-loop cycles
 HOLD = 30e-9
 CYCLES = 10
 MEASURED_CYCLES = 5
