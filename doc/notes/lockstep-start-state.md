@@ -83,6 +83,12 @@ At fast every run converged on KLU, and the bench cost 1,248 CPU-s (20.8 CPU-min
 | pilot (64 steps) | 18,237 | KLU | 191.4 | 19,470 | 203.8 |
 | lockstep (64 steps) | 32,656 | default | 1,641.9 | 34,057 | 395.6 |
 
+### The operating point from run to run
+
+A repeat of the slow bench in a fresh folder (`signoff sim signoff/pll.toml lockstep --corner slow`, run folder build/runs/signoff_slow_repeat) lost KLU's transient operating point in a different set of runs. The coarse run, which had converged in the first run from the same hints and an identical deck, fell back this time. Both offset runs and the closed-loop run fell back again, and the pilot converged. The repeat was stopped during its closed-loop run for lack of time, after 943 CPU-s of transient analysis in the coarse (189 s), offset (269 and 264 s) and pilot (222 s) runs. Whether a run converges on KLU therefore changes from run to run, and the slow bench's cost follows it.
+
+At typical (`signoff sim signoff/pll.toml lockstep --corner typical` with the 40-minute time-out, run folder build/runs/signoff_typical_pilot) the whole deck's plain operating point failed at vpreset 0.65 V on the bandgap (xpll.xbias.xqa), so the runs started from the bias hints alone. The first coarse run read +359 ppm at 0.65 V and the second came within tolerance at 0.661 V. The offset runs (460 and 476 s, about 32 ms a step on the default solver) bracketed zero charge (static phase about -6.6 ps) and the pilot converged on KLU and ran in 246 s, but the bench reached its time-out during the closed-loop run and gave no figures.
+
 At fast the static phase reads +32.4 ps from a bracket 41.5 ps wide, against +35.0 ps from a bracket 25.5 ps wide in the 50-step trial, because the charge is not a straight line in phase there (note "Lockstep bench: static phase at fast"). The start rows are read against the bench's own static phase.
 
 The figures come from `signoff sim signoff/pll.toml lockstep --corner slow` and `--corner fast` (run folders build/runs/signoff_slow_pilot and build/runs/signoff_fast_pilot), with other designers' runs on the machine, and the step comparison from the CI run's closed-loop deck at slow run with ngspice directly. Every run named here simulates the schematic.
