@@ -790,7 +790,7 @@ def pump_pulse_deck(setup, vlock, skew, stop, window, hints=()):
     return "\n".join(lines) + "\n"
 
 
-def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=10e-9):
+def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=10e-9, name="pump_pulses"):
     """UP and DN widths, the mean skew and the net charge a reference cycle, at a fixed feedback skew.
 
     With the pump enabled after the first pair of edges, the per-cycle charge settles within
@@ -799,7 +799,7 @@ def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=
     count = round(window / REFERENCE_PERIOD)
     if count % 2 or count > round(stop / REFERENCE_PERIOD) - 3:
         raise ValueError("the pump window must be an even number of cycles after the first two")
-    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window, hints), "pump_pulses", usage)
+    log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window, hints), name, usage)
     return echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
 
 
@@ -810,6 +810,31 @@ def static_offset(skew, charge, current):
         raise measure.WaveformError("pump current must be positive")
     skew = (skew + 2.5e-9) % 5e-9 - 2.5e-9
     return skew + charge / current
+
+
+def zero_charge_skew(first, second):
+    """fb - ref at which the net charge is zero, and the charge a second of skew (A), on the line
+    through two (skew, charge) points. Near zero the pfd and pump net more charge a ps than the
+    pump's dc current, so a line through one skew with the dc current as its slope misplaces it."""
+    skews = [(skew + 2.5e-9) % 5e-9 - 2.5e-9 for skew, _ in (first, second)]
+    charges = [charge for _, charge in (first, second)]
+    if not np.all(np.isfinite(skews + charges)) or abs(skews[1] - skews[0]) < 1e-12:
+        raise measure.WaveformError("the two pump runs need distinct, finite skews and charges")
+    slope = (charges[1] - charges[0]) / (skews[1] - skews[0])
+    if slope >= 0:
+        raise measure.WaveformError(f"the charge rises with a lagging feedback edge ({slope * 1e6:.1f} uA)")
+    return skews[0] - charges[0] / slope, -slope
+
+
+def pump_offset(setup, vlock, current, usage, hints=(), skew=-60e-12):
+    """Static offset and charge slope from two pump runs, the second placed at the first run's estimate."""
+    first = pump_pulses(setup, vlock, usage, hints, skew=skew)
+    estimate = static_offset(first["skew_s"], first["charge_c"], current)
+    moved = (first["skew_s"] + 2.5e-9) % 5e-9 - 2.5e-9
+    second = pump_pulses(setup, vlock, usage, hints, skew=skew + estimate - moved, name="pump_pulses_near")
+    offset, slope = zero_charge_skew((first["skew_s"], first["charge_c"]), (second["skew_s"], second["charge_c"]))
+    overlap = min(second["up_width"], second["dn_width"])
+    return dict(offset=offset, slope=slope, overlap=overlap, estimate=estimate)
 
 
 # the model stage
@@ -847,9 +872,9 @@ def measure_blocks(setup, usage):
     blocks.update(pump_noise_frequency=small["pump_noise_frequency"], pump_noise=noise)
     blocks["filter"] = fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"])
 
-    pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
-    blocks["overlap"] = min(pulses["up_width"], pulses["dn_width"])
-    blocks["offset"] = static_offset(pulses["skew_s"], pulses["charge_c"], (blocks["icp_up"] + blocks["icp_dn"]) / 2)
+    pulses = pump_offset(setup, vlock, (blocks["icp_up"] + blocks["icp_dn"]) / 2, usage, small["bias_hints"])
+    blocks["overlap"] = pulses["overlap"]
+    blocks["offset"] = pulses["offset"]
 
     codes = [trimmed] if trimmed == PRESET_TRIM else [trimmed, PRESET_TRIM]
     sensitivities = isf_run(setup, band, vlock, codes, usage)
@@ -922,7 +947,8 @@ def model_figures(blocks, timings):
 
 
 def measure_loop(setup, usage, oscillator=None):
-    """The loop's parameters alone (pump, filter, gain at the lock point and the static offset).
+    """The loop's parameters alone (pump, filter, gain at the lock point and the static offset), and
+    the figures of the two pump runs that place the offset.
 
     OSCILLATOR, a dict of kvco (Hz/V, magnitude) and vlock (V), stands for the oscillator runs
     when the caller has fitted the oscillator itself.
@@ -937,10 +963,10 @@ def measure_loop(setup, usage, oscillator=None):
         gains = oscillator
     vlock = gains["vlock"]
     icp = (np.interp(vlock, PUMP_POINTS, small["pump_up"]) + np.interp(vlock, PUMP_POINTS, small["pump_dn"])) / 2
-    pulses = pump_pulses(setup, vlock, usage, small["bias_hints"])
+    pulses = pump_offset(setup, vlock, icp, usage, small["bias_hints"])
     blocks = dict(icp_up=icp, icp_dn=icp, kvco=gains["kvco"],
                   filter=fit_filter(small["filter_frequency"], small["filter_impedance"], small["filter_node"]))
-    return loop_of(blocks, offset=static_offset(pulses["skew_s"], pulses["charge_c"], icp))
+    return loop_of(blocks, offset=pulses["offset"]), pulses
 
 
 def step_error(reference, errors, step, release, loop):
@@ -994,7 +1020,7 @@ def agreement_stage(setup, step, release, oscillator=None, run="settle"):
         data = np.loadtxt(setup.folder / "phase_error.txt", ndmin=2)
         if data.shape[1] != 2:
             raise measure.WaveformError("phase_error.txt must hold two columns")
-        loop = measure_loop(setup, usage, oscillator)
+        loop, pulses = measure_loop(setup, usage, oscillator)
         error = step_error(data[:, 0], data[:, 1], step, release, loop)
     except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as failure:
         print(f"model comparison failed: {failure}", file=sys.stderr)
@@ -1005,6 +1031,9 @@ def agreement_stage(setup, step, release, oscillator=None, run="settle"):
     print(f"model_kvco_mhz_per_v = {loop.kvco / 1e6:.6g}")
     print(f"model_bandwidth_mhz = {loop.bandwidth() / 1e6:.6g}")
     print(f"model_offset_ps = {loop.offset * 1e12:.6g}")
+    print(f"model_offset_one_skew_ps = {pulses['estimate'] * 1e12:.6g}")
+    print(f"model_charge_slope_ua = {pulses['slope'] * 1e6:.6g}")
+    print(f"model_icp_ua = {loop.icp * 1e6:.6g}")
     print(f"step_error_pct = {error:.6g}")
     print(f"model_cpu_s = {usage.seconds:.4g}")
     print(f"model_time_points = {usage.points}")

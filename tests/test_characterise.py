@@ -340,3 +340,39 @@ def test_static_gains_reject_garbled_points():
     folded[2]["freq_ghz"], folded[3]["freq_ghz"] = folded[3]["freq_ghz"], folded[2]["freq_ghz"]
     with pytest.raises(measure.WaveformError):
         characterise.static_gains(folded, 0.575)
+
+
+def test_zero_charge_skew_on_a_steeper_line_than_the_dc_current():
+    current, slope, offset = 534e-6, 600e-6, -13e-12
+    points = [(skew, -slope * (skew - offset)) for skew in (59.5e-12, -20.6e-12)]
+    found, measured = characterise.zero_charge_skew(*points)
+    assert found == pytest.approx(offset, abs=1e-16)
+    assert measured == pytest.approx(slope)
+    # one skew with the dc current as its slope lands several ps away
+    assert characterise.static_offset(*points[0], current) == pytest.approx(-22.0e-12, abs=0.1e-12)
+    assert characterise.zero_charge_skew(*reversed(points))[0] == pytest.approx(offset, abs=1e-16)
+    # a skew read a period late is the same skew
+    assert characterise.zero_charge_skew((points[0][0] + 5e-9, points[0][1]), points[1])[0] == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("points", [
+    ((10e-12, -5e-15), (10e-12, 3e-15)),
+    ((10e-12, -5e-15), (-10e-12, -20e-15)),
+    ((10e-12, float("nan")), (-10e-12, 3e-15)),
+])
+def test_zero_charge_skew_rejects_garbled_pairs(points):
+    with pytest.raises(measure.WaveformError):
+        characterise.zero_charge_skew(*points)
+
+
+def test_pump_offset_places_the_second_run_at_the_estimate(monkeypatch):
+    slope, offset, delay = 600e-6, -13e-12, 119.5e-12
+
+    def pulses(setup, vlock, usage, hints=(), skew=-60e-12, name="pump_pulses"):
+        measured = skew + delay
+        return dict(skew_s=measured, charge_c=-slope * (measured - offset), up_width=250e-12, dn_width=245e-12)
+    monkeypatch.setattr(characterise, "pump_pulses", pulses)
+    found = characterise.pump_offset(None, 0.75, 534e-6, None)
+    assert found["offset"] == pytest.approx(offset, abs=1e-16)
+    assert found["slope"] == pytest.approx(slope)
+    assert found["overlap"] == pytest.approx(245e-12)
