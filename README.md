@@ -33,7 +33,7 @@ Every figure below comes from a schematic simulation (no layout exists yet) in o
 | lock_typical | at most 30 ps | 5.13 | | | loop, schematic with behavioural oscillator and dividers | met |
 | lock_corners | at most 30 ps | 5.13 | 8.69 | 7.63 | loop, schematic with behavioural oscillator and dividers | met |
 | lock_drift (own) | at most 2 ps | 0.03 | 0.47 | 1.38 | loop, schematic with behavioural oscillator and dividers | met |
-| model_agreement | at most 20 % | 12.6 | 31.8 | 15.8 | loop against model | unmet at slow |
+| model_agreement | at most 20 % | 13.2 | 26.1 | 18.9 | loop against model | unmet at slow |
 | deterministic_jitter | at most 1 ps | time-out | 0.716 | 0.225 | lockstep, schematic | pending: typical past its time-out |
 | power_analog | at most 33 mW | time-out | | (9.20) | lockstep, schematic | pending: judged at typical |
 | lock_count_sign | 0 failures | time-out | 0 | 0 | lockstep, schematic | pending: typical past its time-out |
@@ -49,7 +49,7 @@ Every figure below comes from a schematic simulation (no layout exists yet) in o
 | phase_noise_trim_gain (stretch) | | -30.2 | -7.2 | -8.3 | phase_noise, estimate | implausible, see below |
 | core_cover_margin (vco) | at least 0 MHz | 134.2 | 217.4 | 77.6 | core, schematic | met on the schematic, pending the layout |
 
-The loop rows come from `signoff sim signoff/pll.toml loop --corner C` at each corner, whose settling run has a behavioural oscillator and dividers fitted to the transistor oscillator at that corner (Loop bench, below). At slow the settling run responds as if its loop gain were about 30 % below the model's and settles at -7.5 ps against the model's static offset of -20.1 ps, which leaves model_agreement unmet there. The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
+The loop rows come from `signoff sim signoff/pll.toml loop --corner C` at each corner, whose settling run has a behavioural oscillator and dividers fitted to the transistor oscillator at that corner (Loop bench, below). The model reads its static offset from two pump runs, the second placed at the first one's estimate. At slow the settling run's first pump pulse after the release puts charge into vctrl the wrong way, because pump_en reaches the pump while the pfd pulses run, which leaves model_agreement unmet there (Loop: model agreement at slow, static offset and the first pump pulse). The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 

@@ -46,8 +46,9 @@ The model comparison (row model_agreement) compares the model's phase-step respo
 | error_mean_ps | -4.15 | -7.48 | -5.81 |
 | lock_drift_ps (row lock_drift, at most 2) | 0.03 | 0.47 | 1.38 |
 | final_vtune_v | 0.6590 | 0.7508 | 0.5766 |
-| step_error_pct (row model_agreement, at most 20) | 12.6 | 31.8 | 15.8 |
-| model_offset_ps | -3.67 | -20.12 | +3.26 |
+| step_error_pct (row model_agreement, at most 20), offset from two pump runs | 13.2 | 26.1 | 18.9 |
+| model_offset_ps, two pump runs | -4.75 | -12.78 | -9.60 |
+| step_error_pct and model_offset_ps with the offset from one pump run | 12.6, -3.67 | 31.8, -20.12 | 15.8, +3.26 |
 | ngspice transient time: fit, free run, settling run (s) | 76.7, 12.4, 560.9 | 60.1, 13.0, 467.2 | 85.2, 13.4, 565.7 |
 | settling steps | 60,604 | 55,395 | 62,320 |
 | ngspice total analysis time of every run of the bench (s) | 713.9 | 608.6 | 725.1 |
@@ -56,4 +57,4 @@ The figures come from `signoff sim signoff/pll.toml loop --corner C`, one corner
 
 The bench also prints fb_div's 20-80 % times in its free run (25 to 35 ps). The 25 ps step limit samples those edges with few points, so they read slower than the edge is. A 12 ns run of the behavioural block alone into the fb buffer and 20 fF, at 1 ps steps, gave 19.0 / 16.7 ps at typical and 14.2 / 13.0 ps at fast, against the transistor divider's 21.0 / 19.9 and 16.6 / 14.9 ps. The fb buffer regenerates the edge in either case, and the reference is placed from the free run of the same deck.
 
-At slow the model comparison misses its row. The settling run's error falls as if its loop gain were about 30 % below the model's: it reads 38.7 ps at 90 ns after release, which a linear model with the nominal pump and filter reaches at 59 ns. The run then settles at a mean of -7.5 ps, against the model's static offset of -20.1 ps from its one pump-pulse run. The whole-deck run of the clean-clone CI read 21.5 % at slow, with a settling tail of its own. Neither cause is found, and the row stays on the pending list.
+At slow the model comparison misses its row. The settling run's error first fell as if its loop gain were about 30 % below the model's. It reads 38.7 ps at 90 ns after release, which the model with its first offset of -20.1 ps reaches at 59 ns, and then settles at a mean of -7.5 ps. The note "Loop: model agreement at slow, static offset and the first pump pulse" finds two causes. The model's offset, carried from one pump run with the dc current as its slope, was 7.3 ps too negative and is now read from two runs. The rest is the first pump pulse after the release, which puts charge into vctrl the wrong way because pump_en reaches the pump while the pfd pulses run. The loop gain agrees with the model's within 5 %.
