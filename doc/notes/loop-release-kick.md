@@ -33,8 +33,10 @@ A least-squares fit of the linear model to the 160 measured cycles, with a charg
 | release at the pfd edges, two-run offset (-12.8 ps) | 26.1 | -7.48 |
 | release 2.5 ns later, one-skew offset | 22.6 | -7.30 |
 | release 2.5 ns later, two-run offset | 16.6 | -7.30 |
+| pump_en 10 ns before the hold opens, one-skew offset | 21.6 | -7.28 |
+| pump_en 10 ns before the hold opens, two-run offset | 15.5 | -7.28 |
 
-The runs with the later release are a copy of the signoff deck with only the two source edges moved, compared from the first reference edge after the release.
+The runs with the later release or the earlier pump_en are copies of the signoff deck with only the source edges moved, compared from the first reference edge after the hold opens.
 
 The same fit at the other corners, on their settling runs and model parameters:
 
@@ -48,7 +50,7 @@ At fast the kick is small, but the loop responds as if its gain were 19 % below 
 
 ## Proposed fix
 
-The logic's CLOSE state drops hold and raises pump_en on one clk_logic edge, and clk_logic is divided from the reference, so the chip can meet the same collision between the enable and the first pfd pulse. The pump's enable should never switch while the pfd pulses run. The change proposed is that the logic raises pump_en one clk_logic cycle before it opens the hold, so the distorted first pulse goes through the hold switch into vpreset. The loop bench's sources must follow the logic. This change is not made, and the bench keeps the release at the pfd edges, where model_agreement stays unmet at slow.
+The logic's CLOSE state drops hold and raises pump_en on one clk_logic edge, and clk_logic is divided from the reference, so the chip can meet the same collision between the enable and the first pfd pulse. The pump's enable should never switch while the pfd pulses run. The change proposed is that the logic raises pump_en one clk_logic cycle before it opens the hold, so the distorted first pulse goes through the hold switch into vpreset. The loop bench's sources must follow the logic. A copy of the slow deck with pump_en raised 10 ns before the hold opens read 15.5 % (table above). The change is not made in the logic, and the bench keeps the release at the pfd edges, where model_agreement stays unmet at slow.
 
 ## Results
 
