@@ -201,3 +201,27 @@ that is not built yet is named here and listed in signoff/pending.
        27.1428 ps on the default solver, at 12.3 and 26.5 ms a step.
      - wall time and sign-off CPU printed by .ci/run; the README's CPU table from
        the clean-clone run; doc/notes/loop-klu-operating-point.md
+   * - 3.7
+     - CI ran past its two hours. The lockstep bench searched its start state with
+       nine whole-deck runs (2 h 13 min at slow), the transistor settling run took
+       over 30 minutes a corner, the trim bench's 14.8 ns sense filter stretched
+       every sample to 93,000 steps, and at typical the whole deck's operating
+       point failed on KLU, so its runs fell back to the default solver.
+     - high
+     - The whole deck's operating point takes every node of the pll level and its
+       blocks as hints. The settling run uses the behavioural oscillator and
+       dividers that the specification allows, fitted at the corner, and the
+       lockstep bench keeps the ten cycles on transistors with a shorter search
+       at 50 and 64 steps a cycle. The trim sense legs are 26 kohm (1.8 ns).
+     - wall time and sign-off CPU printed by .ci/run; doc/notes/loop-klu-operating-point.md,
+       loop-behavioural-settling.md, lockstep-start-state.md and
+       trim-sense-time-constant.md
+   * - 3.8
+     - The sequencer opens the hold and enables the pump on one clk_logic edge, so
+       pump_en reaches the pump while the first pfd pulse runs. In the settling
+       run at slow that pulse nets +41 fC, the wrong way, and the model's
+       phase-step response misses the transistor loop's by 26.1 %.
+     - medium
+     - Not fixed yet. Raising pump_en one clk_logic cycle before the hold opens
+       read 15.5 % at slow in a trial run of the loop bench.
+     - row model_agreement (signoff/pending); doc/notes/loop-release-kick.md
