@@ -11,45 +11,45 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout exists yet) in one clean-clone run of `bash .ci/run`, except where a row names another run. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. Rows not met stand in signoff/pending with their reason.
+Every figure below comes from a schematic simulation (no layout exists yet) in one clean-clone run of `bash .ci/run` (53 minutes of wall time). Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.089 | 6.002 | 6.144 | bands, schematic | met |
-| band_cover_high | at least 6.55 GHz | 6.810 | 6.792 | 6.779 | bands, schematic | met |
+| band_cover_low | at most 6.25 GHz | 6.091 | 6.003 | 6.145 | bands, schematic | met |
+| band_cover_high | at least 6.55 GHz | 6.811 | 6.791 | 6.780 | bands, schematic | met |
 | band_overlap | at least 30 % | 59.9 | 53.6 | 65.2 | bands, schematic | met |
-| band_overlap_window (own) | at least 30 % | 49.2 | 38.1 | 57.5 | bands, schematic | met |
-| kvco_tap_spread (own) | at most 15 % | 8.4 | 15.1 | 15.4 | bands, schematic | unmet at slow and fast |
-| vtune_ripple_2f (own) | at most 5 mV | 2.04 | 2.02 | 1.56 | bands, schematic | met |
-| bandwidth | 3 to 5 MHz | 4.01 | 3.72 | 3.89 | model on measured blocks | met |
-| phase_margin | at least 55 deg | 58.6 | 56.9 | 60.2 | model on measured blocks | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.68 / 3.85 | 3.72 / 3.81 | 3.60 / 3.93 | model on measured blocks | met |
-| phase_margin_at_taps (own) | at least 55 deg | 59.0 | 56.6 | 60.1 | model on measured blocks | met |
-| jitter_trimmed | at most 1.5 ps | 0.73 | 0.75 | 0.64 | model, estimate | met |
-| jitter_fallback | at most 2 ps | 0.78 | 0.73 | 0.68 | model, estimate | met |
-| reference_spur | at most -45 dBc | -78.2 | -77.3 | -80.4 | pump, schematic | met |
+| band_overlap_window (own) | at least 30 % | 49.1 | 38.1 | 57.4 | bands, schematic | met |
+| kvco_tap_spread (own) | at most 15 % | 7.8 | 14.2 | 16.7 | bands, schematic | unmet at fast |
+| vtune_ripple_2f (own) | at most 5 mV | 1.94 | 1.97 | 1.55 | bands, schematic | met |
+| bandwidth | 3 to 5 MHz | 3.99 | 3.70 | 3.89 | model on measured blocks | met |
+| phase_margin | at least 55 deg | 58.6 | 57.0 | 60.2 | model on measured blocks | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.68 / 3.87 | 3.75 / 3.81 | 3.58 / 3.95 | model on measured blocks | met |
+| phase_margin_at_taps (own) | at least 55 deg | 58.9 | 56.6 | 60.1 | model on measured blocks | met |
+| jitter_trimmed | at most 1.5 ps | 0.78 | 0.75 | 0.65 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.77 | 0.74 | 0.68 | model, estimate | met |
+| reference_spur | at most -45 dBc | -78.5 | -77.3 | -80.4 | pump, schematic | met |
 | static_phase_error | at most 30 ps, ten samples | 13.6 | 25.7 | 12.4 | pump, schematic (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 2.8 | 4.1 | 5.2 | trim (logic through d_cosim), schematic (worst sample) | met |
-| lock_typical | at most 30 ps | 5.13 | | | loop, schematic with behavioural oscillator and dividers | met |
-| lock_corners | at most 30 ps | 5.13 | 8.69 | 7.63 | loop, schematic with behavioural oscillator and dividers | met |
-| lock_drift (own) | at most 2 ps | 0.03 | 0.47 | 1.38 | loop, schematic with behavioural oscillator and dividers | met |
-| model_agreement | at most 20 % | 13.2 | 26.1 | 18.9 | loop against model | unmet at slow |
-| deterministic_jitter | at most 1 ps | time-out | 0.716 | 0.225 | lockstep, schematic | pending: typical past its time-out |
-| power_analog | at most 33 mW | time-out | | (9.20) | lockstep, schematic | pending: judged at typical |
-| lock_count_sign | 0 failures | time-out | 0 | 0 | lockstep, schematic | pending: typical past its time-out |
-| quiet_supply_ripple (own) | at most 0.464 mV | time-out | 0.171 | 0.139 | lockstep, schematic | pending: typical past its time-out |
-| lockstep_start_phase (own) | at most 0.5 ps | time-out | 0.07 | 0.20 | lockstep, schematic | pending: typical past its time-out |
-| lockstep_start_slope (own) | at most 20 ppm | time-out | 1.8 | 2.6 | lockstep, schematic | pending: typical past its time-out |
+| trim_common_mode | at most 20 mV, ten samples | 2.9 | 4.0 | 5.3 | trim (logic through d_cosim), schematic (worst sample) | met |
+| lock_typical | at most 30 ps | 5.18 | | | loop, schematic with behavioural oscillator and dividers | met |
+| lock_corners | at most 30 ps | 5.18 | 8.52 | 6.93 | loop, schematic with behavioural oscillator and dividers | met |
+| lock_drift (own) | at most 2 ps | 1.00 | 0.39 | 1.14 | loop, schematic with behavioural oscillator and dividers | met |
+| model_agreement | at most 20 % | 13.1 | 26.4 | 18.4 | model against the loop's settling run | unmet at slow |
+| deterministic_jitter | at most 1 ps | 0.109 | 0.789 | 0.234 | lockstep, schematic | met |
+| power_analog | at most 33 mW | 7.96 | (6.68) | (9.21) | lockstep, schematic | met (judged at typical) |
+| lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, schematic | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.084 | 0.161 | 0.131 | lockstep, schematic | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.038 | 0.022 | 0.012 | lockstep, schematic | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.80 | 0.44 | 0.24 | lockstep, schematic | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
-| vtune_window (own) | at least 0.4 V | met | met | met | lpf deck, schematic | met |
+| vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, schematic | met |
 | power_logic, flow_violations, flow_setup_slack, flow_hold_slack | | | | | flow, not built | pending |
-| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.0 / 22.2 | 23.6 / 22.8 | 23.1 / 22.3 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | | -30.2 | -7.2 | -8.3 | phase_noise, estimate | implausible, see below |
-| core_cover_margin (vco) | at least 0 MHz | 134.2 | 217.4 | 77.6 | core, schematic | met on the schematic, pending the layout |
+| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.1 / 22.3 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
+| phase_noise_trim_gain (stretch) | at least 2 dB | -36.4 | -7.8 | -27.1 | phase_noise, estimate | implausible, see below |
+| core_cover_margin (vco) | at least 0 MHz | 134.9 | 218.0 | 78.2 | core, schematic | met on the schematic, pending the layout |
 
-The loop rows come from `signoff sim signoff/pll.toml loop --corner C` at each corner, whose settling run has a behavioural oscillator and dividers fitted to the transistor oscillator at that corner (Loop bench, below). The model reads its static offset from two pump runs, the second placed at the first one's estimate. At slow the settling run's first pump pulse after the release puts charge into vctrl the wrong way, because pump_en reaches the pump while the pfd pulses run, which leaves model_agreement unmet there (Loop: model agreement at slow, static offset and the first pump pulse). The phase-noise bench printed -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
+The three faults (lock_sense_fb_sample_on_ref, lpf_r1_short and logic_vtune_counts_as_miss) were caught in the same run. model_agreement misses at slow mostly because the sequencer enables the pump and opens the hold on one clk_logic edge, so the first pfd pulse after the release nets charge the wrong way (doc/notes/loop-release-kick.md). The phase-noise bench prints -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -142,16 +142,16 @@ The bench exits non-zero when a simulation fails or a waveform is missing or gar
 
 | Loop figure | typical | slow | fast |
 |---|---|---|---|
-| fit_kvco_mhz_per_v | -195.1 | -196.8 | -193.2 |
-| fit_vtune_6g4_v | 0.6586 | 0.7505 | 0.5757 |
-| fit_frequency_at_preset_ghz (preset vtune 0.65, 0.74 and 0.64 V) | 6.4017 | 6.4021 | 6.3876 |
-| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 5.13 | 8.69 | 7.63 |
-| error_mean_ps | -4.15 | -7.48 | -5.81 |
-| lock_drift_ps (row lock_drift, at most 2) | 0.03 | 0.47 | 1.38 |
-| step_error_pct (row model_agreement, at most 20) | 12.6 | 31.8 | 15.8 |
-| model_offset_ps | -3.67 | -20.12 | +3.26 |
+| fit_kvco_mhz_per_v | -193.4 | -196.5 | -193.0 |
+| fit_vtune_6g4_v | 0.6629 | 0.7521 | 0.5827 |
+| fit_frequency_at_preset_ghz (preset vtune 0.65, 0.74 and 0.64 V) | 6.4025 | 6.4024 | 6.3890 |
+| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 5.18 | 8.52 | 6.93 |
+| error_mean_ps | -4.12 | -7.50 | -5.33 |
+| lock_drift_ps (row lock_drift, at most 2) | 1.00 | 0.39 | 1.14 |
+| step_error_pct (row model_agreement, at most 20) | 13.1 | 26.4 | 18.4 |
+| model_offset_ps (two pump runs) | -4.78 | -12.96 | -9.42 |
 
-These figures come from `signoff sim signoff/pll.toml loop --corner C` at each corner (schematic with a behavioural oscillator and dividers). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
+These figures come from the clean-clone CI run (schematic with a behavioural oscillator and dividers). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
@@ -214,39 +214,41 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | past the time-out | 0.716 | 0.209 |
-| power_mw (row power_analog, at most 33 mW, judged at typical) | past the time-out | (6.69) | 9.21 |
-| lock_failures (row lock_count_sign, at most 0) | past the time-out | 0 | 0 |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | past the time-out | 0.160 | 0.132 |
-| quiet_ripple_raw_mv | | 7.38 | 9.24 |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | past the time-out | 0.023 | 0.022 |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | past the time-out | 0.41 | 0.59 |
-| static phase from the offset runs (ps) | | -10.6 (two runs) | +32.4 (two runs) |
-| release_move_ppm | | +136.8 | +28.4 |
-| vpreset of the closed-loop run (V) | | 0.7781 | 0.5972 |
-| steps, all runs and closed-loop run | | 90,840 and 32,656 | 96,435 and 34,057 |
-| CPU time, transient and whole analysis (s) | | 2,502 and 2,691 | 1,148 and 1,248 |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.109 | 0.789 | 0.234 |
+| power_mw (row power_analog, at most 33 mW, judged at typical) | 7.96 | (6.68) | (9.21) |
+| lock_failures (row lock_count_sign, at most 0) | 0 | 0 | 0 |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.084 | 0.161 | 0.131 |
+| quiet_ripple_raw_mv | 6.55 | 7.47 | 9.22 |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.038 | 0.022 | 0.012 |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 0.80 | 0.44 | 0.24 |
+| static phase from the offset runs (ps) | -6.6 (two runs) | -10.5 (two runs) | +31.4 (two runs) |
+| coarse free runs | 2 | 1 | 2 |
+| release_move_ppm | +93.8 | +139.9 | +29.7 |
+| vpreset of the closed-loop run (V) | 0.6872 | 0.7800 | 0.6044 |
+| steps, all runs and closed-loop run | 106,791 and 33,913 | 90,849 and 32,661 | 107,846 and 33,926 |
+| CPU time, whole analysis of every run (s) | 1,179 | 923 | 1,247 |
 
-These slow and fast figures come from `signoff sim signoff/pll.toml lockstep --corner slow` and `--corner fast` on the search described above (schematic). At slow three of the five runs fell back to the default solver when KLU's transient operating point failed, which cost most of its time. In the clean-clone CI run, with the earlier search, the whole deck's transient operating point failed on KLU at typical, the free runs fell back to the default solver at 44 ms a step, and the bench ran past its 180-minute time-out.
+These figures come from the clean-clone CI run (schematic). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
 
-
-The static phase at fast (+32.4 ps from the offset runs, +34.9 ps in the CI run) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
+The static phase at fast (+31.4 ps from the offset runs) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
 
 ## CPU time
 
-The figures below are ngspice's own transient analysis times, as each bench printed them, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. CI's budget is 45 minutes of wall time and 200 CPU-minutes, and this run is far past both: it was still running after 2.3 hours (signoff/pending, budget-ci-time).
+The figures below are ngspice's own analysis times, summed over the logs of each bench's runs, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. .ci/run printed 18,753 s of sign-off CPU (ngspice, Python and the logic builds) and 3,191 s of wall time, against the plan's 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
 
 | Bench | Runs | CPU (s) | Notes |
 |---|---|---|---|
-| bands | 3 | 906 | one trim search and every band code at four vtune points a corner |
-| model | 3 | 1,013 | block measurements and the oscillator's impulse sensitivity |
-| phase_noise | 3 | about 600 | |
-| pump | 33 | 1,690 | nominal runs 82-89 s, mismatch samples 41-55 s |
-| trim | 30 | 11,240 | 314-440 s a sample; the sense filter's 14.8 ns time constant sets a 200 ns search |
-| loop | 3 | 714 (typical), 609 (slow), 725 (fast) | `signoff sim` one corner a command, after the CI run, total analysis times of every run; behavioural settling run of 55,395 to 62,320 steps at 8.4 to 9.3 ms a step, and 139 to 157 s for the fit, the free run and the model comparison |
-| lockstep | 3 | 6,047 (fast), 7,475 (slow), typical past the 180-minute time-out | fast: 460,605 steps, of which 104,809 in the closed-loop run (1,403 s) |
+| bands | 3 | 866 | one trim search and every band code at four vtune points a corner |
+| core (vco configuration) | 3 | 227 | |
+| model | 3 | 877 | block measurements and the oscillator's impulse sensitivity |
+| phase_noise | 3 | 550 | |
+| pump | 33 | 1,663 | the nominal runs find their own 6.4 GHz point; mismatch samples run the closed loop alone |
+| trim | 30 | 5,134 | 122-274 s a sample at 32 steps a tank cycle, with the 1.8 ns sense filter |
+| loop | 3 | 767 (typical), 721 (slow), 769 (fast) | oscillator fit, free run, behavioural settling run of 160 cycles and the model comparison |
+| lockstep | 3 | 1,179 (typical), 923 (slow), 1,247 (fast) | one or two coarse free runs and two offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 |
+| faults | 3 | 912 | lpf_r1_short reruns the model bench at every corner |
 
-The trim bench and the lockstep bench cost most. The lockstep bench spends three quarters of its steps on the free and offset runs that build its start state. Since the CI run, trim_sense has 26 kohm legs and a 1.8 ns time constant, and the trim bench's run fell from 88,000-111,000 steps to 59,208 (61,147 at fast). In `signoff sim signoff/pll.toml trim --corner C --samples 10` a sample cost 182-209 s at typical, 185-225 s at slow and 191-240 s at fast, and the 33 runs of the bench (with the three runs without mismatch) 6,680 s.
+The trim bench costs most. Its search is at two logic cycles a bit, and the register writes before it take 75 ns of the 184 ns run.
 
 ## Design records
 
