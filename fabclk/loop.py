@@ -110,12 +110,7 @@ def oscillator_copy(index, vdd, band, trim, vtune):
 
 def fit_line(vtunes, frequencies, target=TARGET):
     """Gain (Hz/V), frequency at the mean vtune (Hz) and the vtune of TARGET, from a straight line."""
-    vtunes = np.asarray(vtunes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if vtunes.size < 2 or vtunes.shape != frequencies.shape:
-        raise measure.WaveformError("the fit needs two or more vtune values with a frequency each")
-    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
-        raise measure.WaveformError("non-finite oscillator frequencies")
+    vtunes, frequencies = measure.tuning_points(vtunes, frequencies, 2)
     if np.ptp(vtunes) < 5e-3:
         raise measure.WaveformError("the vtune values lie within 5 mV of each other")
     gain, intercept = np.polyfit(vtunes, frequencies, 1)

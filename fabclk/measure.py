@@ -154,6 +154,17 @@ def transition_time(time, voltage, low, high):
     return times[0], times[1]
 
 
+def tuning_points(vtunes, frequencies, least):
+    """VTUNES and FREQUENCIES as arrays, checked for a fit through LEAST or more points."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.size < least or vtunes.shape != frequencies.shape:
+        raise WaveformError(f"the fit needs {least} or more vtune values with a frequency each")
+    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
+        raise WaveformError("non-finite oscillator frequencies")
+    return vtunes, frequencies
+
+
 def frequency(edges):
     """Mean frequency from a run of rising edges, by a straight-line fit."""
     edges = np.asarray(edges, dtype=float)

@@ -75,12 +75,7 @@ def spur_dbc(time, vtune, kvco, first_edge, cycles=20):
 
 def fit_oscillator(vtunes, frequencies, target=TARGET):
     """Lock point and gain from frequencies at three or more vtune values, by a quadratic fit."""
-    vtunes = np.asarray(vtunes, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if vtunes.size < 3 or vtunes.shape != frequencies.shape:
-        raise measure.WaveformError("the fit needs three or more vtune values with a frequency each")
-    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
-        raise measure.WaveformError("non-finite oscillator frequencies")
+    vtunes, frequencies = measure.tuning_points(vtunes, frequencies, 3)
     centre = float(np.mean(vtunes))
     curve = np.polyfit(vtunes - centre, frequencies, 2)
     slope = np.polyder(curve)

@@ -281,3 +281,12 @@ def test_release_time_skips_a_start_glitch():
         measure.release_time(time, hold, pump, 1.2)
     assert measure.release_time(time, hold, pump, 1.2, start=1e-9) == pytest.approx(57.35e-9, abs=1e-12)
     measure.check_held(time[time < 50e-9], glitch[time < 50e-9], np.zeros(np.count_nonzero(time < 50e-9)), 1.2, 1e-9)
+
+
+def test_tuning_points_checks_count_shape_and_values():
+    vtunes, frequencies = measure.tuning_points([0.6, 0.7], [6.41e9, 6.39e9], 2)
+    assert vtunes.tolist() == [0.6, 0.7] and frequencies.tolist() == [6.41e9, 6.39e9]
+    for args in (([0.6, 0.7], [6.41e9, 6.39e9], 3), ([0.6, 0.7], [6.41e9], 2),
+                 ([0.6, float("nan")], [6.41e9, 6.39e9], 2), ([0.6, 0.7], [6.41e9, float("inf")], 2)):
+        with pytest.raises(measure.WaveformError):
+            measure.tuning_points(*args)
