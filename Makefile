@@ -11,6 +11,11 @@ YOSYS ?= /usr/local/bin/yosys
 NGSPICE ?= /usr/local/bin/ngspice
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
+# the layout runs on the python that holds klayout's module, with gdstk in a venv of its own
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_VENV = build/venv
+GDSTK_VERSION = 1.0.2
+
 RTL_PACKAGE = rtl/pll_logic_pkg.sv
 RTL_MODULES = $(filter-out $(RTL_PACKAGE) rtl/pll_logic_cosim.sv,$(wildcard rtl/*.sv))
 RTL = $(RTL_PACKAGE) $(RTL_MODULES)
@@ -19,12 +24,20 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep clean
+.PHONY: layout
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
-build: cosim logic-harness
+build: cosim logic-harness layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout: $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python layout/vco.py
+
+$(LAYOUT_VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install -q gdstk==$(GDSTK_VERSION)
 
 tables:
 	$(PYTHON) -m scripts.gmid_tables --out build/tables
