@@ -92,9 +92,332 @@ def write(cell, path):
     library.write_gds(str(path))
 
 
+GRID = 0.005
+
+# via edge, via space and metal enclosure from each metal to the next one up
+CORE_VIA_RULES = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
+                  5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def core_array(cell, layer, size, space, x1, y1, x2, y2):
+    """Squares of SIZE at SPACE, centred in the box; at least one fits or this fails."""
+    columns = int((x2 - x1 - size) // (size + space) + 1e-6) + 1
+    rows = int((y2 - y1 - size) // (size + space) + 1e-6) + 1
+    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+        raise ValueError(f"no room for a via on {layer} at ({x1:.3f}, {y1:.3f})")
+    left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def core_vias(cell, bottom, top, x1, y1, x2, y2):
+    """Plates on every metal from BOTTOM to TOP over the box, joined by via arrays."""
+    for metal in range(bottom, top + 1):
+        box(cell, METAL[metal], x1, y1, x2, y2)
+    for metal in range(bottom, top):
+        size, space, enclosure = CORE_VIA_RULES[metal]
+        core_array(cell, VIA[metal], size, space, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
+
+
+def core_tap(cell, x1, y1, x2, y2, well=False):
+    """A strip of substrate (ptap) or well (ntap) contact with Metal1 over it."""
+    box(cell, ACTIV, x1, y1, x2, y2)
+    box(cell, METAL[1], x1, y1, x2, y2)
+    core_array(cell, CONT, 0.16, 0.2, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    if well:
+        box(cell, NWELL, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    else:
+        box(cell, PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def core_ring(cell, x1, y1, x2, y2, width=0.8):
+    """A ptap guard ring whose outer edge is the box."""
+    core_tap(cell, x1, y1, x2, y1 + width)
+    core_tap(cell, x1, y2 - width, x2, y2)
+    core_tap(cell, x1, y1 + width + 0.3, x1 + width, y2 - width - 0.3)
+    core_tap(cell, x2 - width, y1 + width + 0.3, x2, y2 - width - 0.3)
+    box(cell, METAL[1], x1, y1, x1 + width, y2)
+    box(cell, METAL[1], x2 - width, y1, x2, y2)
+    box(cell, ACTIV, x1, y1, x1 + width, y2)
+    box(cell, ACTIV, x2 - width, y1, x2, y2)
+    box(cell, PSD, x1 - 0.1, y1 - 0.1, x1 + width + 0.1, y2 + 0.1)
+    box(cell, PSD, x2 - width - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
+    """A MOS PCell centred on x with its channel starting at y, combed on Metal1.
+
+    The gate fingers are joined by a contacted poly bar below the device, the sources
+    by a bus between that bar and the channel, and the drains by a bus above. Returns
+    the x extent of the channel and the y extent of the three strips.
+    """
+    device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    activ = max((p for p in device.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
+    (ax1, ay1), (ax2, ay2) = activ.bounding_box()
+    width, finger = ax2 - ax1, ay2 - ay1
+    left = snap(x - width / 2)
+    place(cell, device, left - ax1, y - ay1)
+
+    def columns(layer):
+        spans = {(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
+                 for p in device.polygons if (p.layer, p.datatype) == layer}
+        return sorted((left - ax1 + a, left - ax1 + b) for a, b in spans)
+
+    strips = columns(METAL[1])
+    if mirror:
+        strips.reverse()
+    source = (y - 0.85, y - 0.55)
+    drain = (y + finger + 0.55, y + finger + 0.85)
+    gate = (y - 1.5, y - 1.1)
+    for i, (a, b) in enumerate(strips):
+        if i % 2 == 0:
+            box(cell, METAL[1], a, source[0], b, y)
+        else:
+            box(cell, METAL[1], a, y + finger, b, drain[1])
+    box(cell, METAL[1], left, source[0], left + width, source[1])
+    box(cell, METAL[1], left, drain[0], left + width, drain[1])
+
+    fingers = columns(GATPOLY)
+    bar = (min(fingers[0][0], x - 0.25), max(fingers[-1][1], x + 0.25))
+    for a, b in fingers:
+        box(cell, GATPOLY, a, gate[1], b, y)
+    box(cell, GATPOLY, bar[0], gate[0], bar[1], gate[1])
+    box(cell, METAL[1], bar[0], gate[0], bar[1], gate[1])
+    core_array(cell, CONT, 0.16, 0.18, bar[0] + 0.07, gate[0] + 0.07, bar[1] - 0.07, gate[1] - 0.07)
+    return {"left": left, "right": left + width, "source": source, "drain": drain, "gate": gate}
+
+
+def core_pair(cell, kind, w, l, ng, y, source=None):
+    """A cross-coupled pair as two mirrored rows, each tied to both tank spines.
+
+    The first row's drains go to tankp on the left and its gates to tankn on the
+    right, and the second row is its mirror image. SOURCE gives the x extent of the
+    source buses. Returns both rows and the top of the second.
+    """
+    rows = []
+    for mirror in (False, True):
+        row = core_mos(cell, kind, w, l, ng, 0.0, y + 1.5, mirror=mirror)
+        drain_x, gate_x = (-12.0, 12.0) if not mirror else (12.0, -12.0)
+        for x, span in ((drain_x, row["drain"]), (gate_x, row["gate"])):
+            box(cell, METAL[1], min(x, 0.0), span[0], max(x, 0.0), span[1])
+            core_vias(cell, 1, 2, x - 0.6, span[0], x + 0.6, span[1])
+        if source:
+            box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
+        rows.append(row)
+        y = row["drain"][1] + 0.6
+    return rows, y - 0.6
+
+
 def draw_core():
     """vco_core: cross-coupled pairs, trim segments, varactors, tail mirror and decoupling."""
-    raise NotImplementedError("vco_core is not drawn yet")
+    cell = gdstk.Cell("vco_core")
+    ring = [-21.0, 3.2, 30.0, None]
+    inner = (ring[0] + 0.8, ring[2] - 0.8)
+
+    def tie(y):
+        core_tap(cell, inner[0], y, inner[1], y + 0.6)
+        return y + 1.1
+
+    # nmos pair, full width to the ring for its vss sources
+    y = ring[1] + 0.8 + 0.6
+    spine_bottom = y
+    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, source=inner)
+    y = tie(y + 0.5)
+
+    # trim segments, each pair beside its switch at x = 23
+    for bit, (w, ng, switch_w, switch_ng) in zip(
+            (4, 3, 2, 1, 0), ((20, 16, 30, 4), (10, 8, 15, 2), (5, 4, 7.5, 1), (2.5, 2, 3.8, 1), (1.25, 1, 1.9, 1))):
+        bottom = y
+        switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 23.0, y + 1.5)
+        rows, top = core_pair(cell, "nmos", w, 0.26, ng, y, source=(0.0, 18.0))
+        node = [switch["drain"][0]] + [row["source"][0] for row in rows]
+        box(cell, METAL[1], 17.6, min(node), 18.0, max(node) + 0.3)
+        box(cell, METAL[1], 17.6, switch["drain"][0], switch["left"], switch["drain"][1])
+        box(cell, METAL[1], switch["left"], switch["source"][0], inner[1], switch["source"][1])
+        gate = switch["gate"]
+        box(cell, METAL[1], switch["left"], gate[0], 25.6, gate[1])
+        core_vias(cell, 1, 2, 25.0, gate[0], 25.6, gate[1])
+        box(cell, METAL[2], 25.0, gate[0], 32.0, gate[1])
+        label(cell, f"trim{bit}", 2, 31.6, (gate[0] + gate[1]) / 2)
+        y = tie(max(top, switch["drain"][1]) + 0.5)
+
+    # pmos pair in the tail well, tied at both ends
+    y += 0.8
+    well_bottom = y - 0.3
+    rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, source=(-18.6, 18.6))
+    for x in (-18.6, 17.6):
+        core_tap(cell, x, rows[0]["source"][0], x + 1.0, rows[1]["source"][1], well=True)
+    box(cell, NWELL, -19.4, well_bottom, 19.4, top + 0.3)
+    spine_top = top
+    tail = (17.6, rows[0]["source"][0], 18.6, rows[1]["source"][1])
+    ring[3] = top + 1.5
+    core_ring(cell, *ring)
+
+    # tank spines under the rails
+    for x1, x2 in TANK_RAIL.values():
+        core_vias(cell, 2, 7, x1, spine_bottom, x2, spine_top)
+
+    # coupling caps under the rails, their bottom plates led out to the varactor columns
+    plate = 17.7
+    cap = pcell("cmim", w=f"{plate}u", l=f"{plate}u")
+    bottoms = (ring[3] + 3.0, ring[3] + 3.0 + plate + 3.2)
+    for y in bottoms:
+        for x1, x2 in TANK_RAIL.values():
+            place(cell, cap, (x1 + x2) / 2 - plate / 2, y)
+            core_vias(cell, 6, 7, x1, y + 0.5, x2, y + plate - 0.5)
+    cap_top = bottoms[1] + plate
+
+    # varactors, gate resistors and well ties, mirrored about the axis
+    for side in (-1, 1):
+        mirror = side > 0
+        for section, y in zip("ab", bottoms):
+            width = 35 if section == "a" else 31
+            varactor = core_mos(cell, "pmos", width, 0.26, 8, side * 28.0, y + 2.0, mirror=mirror)
+            source, drain, gate = varactor["source"], varactor["drain"], varactor["gate"]
+            box(cell, METAL[1], side * 32.0, source[0], side * 28.0, source[1])
+            box(cell, METAL[1], side * 32.0, drain[0], side * 28.0, drain[1])
+            core_tap(cell, min(side * 32.0, side * 33.0), source[0], max(side * 32.0, side * 33.0), drain[1], well=True)
+            box(cell, NWELL, side * 33.4, gate[0] - 0.3, side * 24.8, drain[1] + 0.4)
+
+            # gate to the coupling cap's plate and to its bias resistor
+            box(cell, METAL[1], side * 36.0, gate[0], side * 22.4, gate[1])
+            core_vias(cell, 1, 5, min(side * 22.4, side * 23.6), y + 0.3, max(side * 22.4, side * 23.6), y + 1.5)
+            box(cell, METAL[5], side * 21.0, y + 0.3, side * 23.6, y + 1.5)
+            resistor = pcell("rppd", w="0.5u", l="19u")
+            place(cell, resistor, side * 35.75 - 0.25, y + 1.2)
+            far = (y + 1.2 + 19.13, y + 1.2 + 19.43)
+            if section == "a":
+                box(cell, METAL[1], side * 35.75, far[0], side * 39.5, far[1])
+                core_vias(cell, 1, 4, min(side * 38.0, side * 39.5), far[0] - 0.45, max(side * 38.0, side * 39.5), far[1] + 0.45)
+            else:
+                core_vias(cell, 1, 4, side * 35.75 - 0.6, far[0] - 0.45, side * 35.75 + 0.6, far[1] + 0.45)
+                vbias_y = (far[0] - 0.45, far[1] + 0.45)
+
+            # wells to vtune on Metal3
+            core_vias(cell, 1, 3, min(side * 32.0, side * 33.0), drain[1] - 1.0, max(side * 32.0, side * 33.0), drain[1])
+        box(cell, METAL[3], side * 32.0, bottoms[0] + 6.0, side * 33.0, cap_top + 1.6)
+
+    # vss straps beside the ring
+    for side in (-1, 1):
+        x = (min(side * 38.0, side * 39.5), max(side * 38.0, side * 39.5))
+        box(cell, METAL[1], min(x[0], ring[0]), ring[1], max(x[1], ring[2]), ring[1] + 0.8)
+        core_vias(cell, 1, 4, x[0], ring[1], x[1], ring[1] + 1.5)
+        box(cell, METAL[4], x[0], ring[1], x[1], bottoms[0] + 22.0)
+
+    # vtune and vbias_b across the top of the caps
+    vtune_y = (cap_top + 0.6, cap_top + 1.6)
+    box(cell, METAL[3], -46.0, vtune_y[0], 33.0, vtune_y[1])
+    box(cell, METAL[4], -36.35, vbias_y[0], 77.0, vbias_y[1])
+    label(cell, "vtune", 3, 0.0, sum(vtune_y) / 2)
+
+    # rf bypass on vtune, left of the ring
+    bypass = 50.0
+    origin = (-41.0 - bypass, ring[1] + 1.0)
+    place(cell, pcell("cmim", w=f"{bypass}u", l=f"{bypass}u"), *origin)
+    box(cell, METAL[5], origin[0] + bypass, origin[1] + 2.0, -38.0, origin[1] + 3.5)
+    core_vias(cell, 4, 5, -39.5, origin[1] + 2.0, -38.0, origin[1] + 3.5)
+    lead = origin[1] + bypass + 1.5
+    box(cell, METAL[6], -48.0, origin[1] + bypass - 2.0, -44.0, lead + 2.0)
+    core_vias(cell, 3, 6, -48.0, lead, -44.0, lead + 2.0)
+    box(cell, METAL[3], -46.0, lead, -44.0, vtune_y[1])
+
+    # tail mirror, en switch and the vdd well
+    mirror_x = 51.0
+    y = ring[1] + 0.8 + 1.5
+    diode = core_mos(cell, "pmos", 50, 0.26, 5, 45.5, y)
+    switch = core_mos(cell, "pmos", 2, 0.13, 1, 52.5, y)
+    box(cell, METAL[1], diode["left"], diode["source"][0], 60.0, diode["source"][1])
+    box(cell, METAL[1], 41.2, diode["gate"][0], diode["right"], diode["gate"][1])
+    box(cell, METAL[1], 41.2, diode["drain"][0], diode["right"], diode["drain"][1])
+    box(cell, METAL[1], switch["left"], switch["gate"][0], 63.0, switch["gate"][1])
+    label(cell, "en", 1, 62.8, sum(switch["gate"]) / 2)
+    core_vias(cell, 1, 2, switch["left"], switch["drain"][0], switch["right"], switch["drain"][1])
+    box(cell, METAL[2], 41.2, switch["drain"][0], switch["right"], switch["drain"][1])
+    ties = [diode["gate"], diode["drain"]]
+    tails = []
+    y = diode["drain"][1] + 0.6 + 1.5
+    # 75 fingers as three rows of 25, so no finger lies more than 9 um from a well tie
+    for row in range(3):
+        part = core_mos(cell, "pmos", 250, 0.26, 25, mirror_x, y)
+        box(cell, METAL[1], part["left"], part["source"][0], 60.0, part["source"][1])
+        box(cell, METAL[1], 41.2, part["gate"][0], part["right"], part["gate"][1])
+        core_vias(cell, 1, 3, 43.0, part["drain"][0], 44.0, part["drain"][1])
+        ties.append(part["gate"])
+        tails.append(part["drain"])
+        y = part["drain"][1] + 0.6 + 1.5
+    for span in ties:
+        core_vias(cell, 1, 2, 41.2, span[0], 41.8, span[1])
+    box(cell, METAL[2], 41.2, ties[0][0], 41.8, ties[-1][1])
+    label(cell, "ib_vco", 2, 41.5, ties[0][1])
+    mirror_top = tails[-1][1]
+    core_tap(cell, 60.0, diode["source"][0], 61.0, mirror_top - 1.2, well=True)
+    box(cell, NWELL, 42.3, diode["gate"][0] - 0.3, 61.4, mirror_top + 0.4)
+    label(cell, "vdd", 1, 60.5, diode["source"][1])
+
+    # tail from the pmos pair's well tie to the mirror
+    core_vias(cell, 1, 3, *tail)
+    box(cell, METAL[3], tail[0], tail[1], 44.0, tail[1] + 1.0)
+    box(cell, METAL[3], 43.0, tails[0][0], 44.0, tail[1] + 1.0)
+
+    # decoupling stacked over the mirror, bottom plates on the right vss strap
+    decap = 30.0
+    x = 41.0
+    y = ring[1] + 1.6
+    for _ in range(3):
+        place(cell, pcell("cmim", w=f"{decap}u", l=f"{decap}u"), x, y)
+        core_vias(cell, 4, 5, 38.0, y + 2.0, 39.5, y + 3.5)
+        box(cell, METAL[5], 39.5, y + 2.0, x, y + 3.5)
+        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 76.0, y + 6.0)
+        core_vias(cell, 1, 6, 73.0, y + 4.0, 75.0, y + 6.0)
+        y += decap + 1.8
+    box(cell, METAL[1], 73.0, diode["source"][0], 75.0, y)
+
+    # vdd to the mirror's well tie under the plates
+    box(cell, METAL[2], 60.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 60.0, diode["source"][0], 61.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 73.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
+
+    # vbias_b divider and its capacitor
+    bottom = ring[1] + 8.0
+    upper = pcell("rppd", w="1u", l="46.32u")
+    lower = pcell("rppd", w="1u", l="45.68u")
+    place(cell, upper, 77.0, bottom)
+    place(cell, lower, 79.0, bottom + 0.64)
+    box(cell, METAL[1], 73.0, bottom - 0.43, 78.0, bottom - 0.13)
+    middle = bottom + 46.32 + 0.13
+    box(cell, METAL[1], 77.0, middle, 80.0, middle + 0.3)
+    core_vias(cell, 1, 4, 76.8, middle - 0.2, 78.0, middle + 1.0)
+    box(cell, METAL[4], 76.8, middle, 78.0, vbias_y[1])
+    core_vias(cell, 1, 5, 79.0, ring[1] + 1.8, 80.0, bottom + 0.64 - 0.13)
+    box(cell, METAL[5], 71.6, ring[1] + 1.8, 80.0, ring[1] + 2.8)
+    filter_cap = 20.0
+    origin = (82.0, middle + 3.0)
+    place(cell, pcell("cmim", w=f"{filter_cap}u", l=f"{filter_cap}u"), *origin)
+    box(cell, METAL[6], origin[0] + 1.0, origin[1] + 10.0, origin[0] + 5.0, origin[1] + 23.0)
+    core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
+    box(cell, METAL[4], 76.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
+    box(cell, METAL[5], 71.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
+
+    # coil pads at the far edge, on the rails
+    pad = 20.0
+    pad_y = max(cap_top + 4.0, vbias_y[1] + 1.0)
+    for (name, (x1, x2)) in TANK_RAIL.items():
+        centre = (x1 + x2) / 2
+        box(cell, METAL[7], x1, 0.0, x2, pad_y)
+        box(cell, METAL[7], centre - pad / 2, pad_y, centre + pad / 2, pad_y + pad)
+        label(cell, name, 7, centre, 1.0)
+
+    label(cell, "tail", 1, 18.1, tail[1] + 0.2)
+    label(cell, "vss", 1, -20.6, 10.0)
+    return cell
 
 
 def draw_bank():
