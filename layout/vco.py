@@ -195,31 +195,60 @@ def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
     return {"left": left, "right": left + width, "source": source, "drain": drain, "gate": gate}
 
 
-def core_pair(cell, kind, w, l, ng, y, source=None):
-    """A cross-coupled pair as two mirrored rows, each tied to both tank spines.
+# the bus ends stop at the rails' inner edges to keep the tank's Metal1 short
+LINK_X = 9.1
 
-    The first row's drains go to tankp on the left and its gates to tankn on the
-    right, and the second row is its mirror image. SOURCE gives the x extent of the
-    source buses. Returns both rows and the top of the second.
+
+def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
+    """A cross-coupled pair as mirrored rows, each row joined to both tank rails.
+
+    Row A has its drains on tankp (left) and its gates on tankn (right), and row B is
+    its mirror image. With CENTROID the fingers are split into two halves placed
+    A B B A. SOURCE is the x extent of the source buses, and the y extent of every bus
+    end under a rail is added to LINKS. Returns the rows and the top of the last one.
     """
+    if centroid and ng > 1:
+        halves = ((ng + 1) // 2, ng // 2)
+        order = ((halves[0], False), (halves[0], True), (halves[1], True), (halves[1], False))
+    else:
+        order = ((ng, flip), (ng, not flip))
     rows = []
-    for mirror in (False, True):
-        row = core_mos(cell, kind, w, l, ng, 0.0, y + 1.5, mirror=mirror)
-        drain_x, gate_x = (-12.0, 12.0) if not mirror else (12.0, -12.0)
-        for x, span in ((drain_x, row["drain"]), (gate_x, row["gate"])):
+    for fingers, mirror in order:
+        row = core_mos(cell, kind, round(w * fingers / ng, 4), l, fingers, 0.0, y + 1.5, mirror=mirror)
+        ends = (("tankp", row["drain"]), ("tankn", row["gate"]))
+        if mirror:
+            ends = (("tankn", row["drain"]), ("tankp", row["gate"]))
+        for net, span in ends:
+            x = -LINK_X if net == "tankp" else LINK_X
             box(cell, METAL[1], min(x, 0.0), span[0], max(x, 0.0), span[1])
-            core_vias(cell, 1, 2, x - 0.6, span[0], x + 0.6, span[1])
-        if source:
-            box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
+            core_vias(cell, 1, 2, x - 1.1, span[0], x + 1.1, span[1])
+            links[net].append(span)
+        box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
         rows.append(row)
         y = row["drain"][1] + 0.6
     return rows, y - 0.6
 
 
+def core_links(cell, links):
+    """Stacks from Metal2 to the TopMetal2 rail over each group of bus ends."""
+    for net, spans in links.items():
+        x = -LINK_X if net == "tankp" else LINK_X
+        groups = []
+        for y1, y2 in sorted(spans):
+            centre = (y1 + y2) / 2
+            low, high = centre - 1.1, centre + 1.1
+            if groups and low - groups[-1][1] < 3.0:
+                groups[-1][1] = max(groups[-1][1], high)
+            else:
+                groups.append([low, high])
+        for low, high in groups:
+            core_vias(cell, 2, 7, x - 1.1, low, x + 1.1, high)
+
+
 def draw_core():
     """vco_core: cross-coupled pairs, trim segments, varactors, tail mirror and decoupling."""
     cell = gdstk.Cell("vco_core")
-    ring = [-21.0, 3.2, 30.0, None]
+    ring = [-15.0, 3.2, 21.0, None]
     inner = (ring[0] + 0.8, ring[2] - 0.8)
 
     def tie(y):
@@ -228,42 +257,41 @@ def draw_core():
 
     # nmos pair, full width to the ring for its vss sources
     y = ring[1] + 0.8 + 0.6
-    spine_bottom = y
-    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, source=inner)
+    links = {"tankp": [], "tankn": []}
+    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, inner, links)
     y = tie(y + 0.5)
 
-    # trim segments, each pair beside its switch at x = 23
+    # trim segments, each pair beside its switch under the tankn rail
     for bit, (w, ng, switch_w, switch_ng) in zip(
             (4, 3, 2, 1, 0), ((20, 16, 30, 4), (10, 8, 15, 2), (5, 4, 7.5, 1), (2.5, 2, 3.8, 1), (1.25, 1, 1.9, 1))):
-        bottom = y
-        switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 23.0, y + 1.5)
-        rows, top = core_pair(cell, "nmos", w, 0.26, ng, y, source=(0.0, 18.0))
-        node = [switch["drain"][0]] + [row["source"][0] for row in rows]
-        box(cell, METAL[1], 17.6, min(node), 18.0, max(node) + 0.3)
-        box(cell, METAL[1], 17.6, switch["drain"][0], switch["left"], switch["drain"][1])
+        switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 15.0, y + 1.5)
+        rows, top = core_pair(cell, "nmos", w, 0.26, ng, y, (-11.4, 11.4), links, centroid=False, flip=bit % 2 == 1)
+        node = [row["source"][0] for row in rows]
+        box(cell, METAL[1], -11.4, min(node), -11.0, max(node) + 0.3)
+        node.append(switch["drain"][0])
+        box(cell, METAL[1], 11.0, min(node), 11.4, max(node) + 0.3)
+        box(cell, METAL[1], 11.0, switch["drain"][0], switch["left"], switch["drain"][1])
         box(cell, METAL[1], switch["left"], switch["source"][0], inner[1], switch["source"][1])
         gate = switch["gate"]
-        box(cell, METAL[1], switch["left"], gate[0], 25.6, gate[1])
-        core_vias(cell, 1, 2, 25.0, gate[0], 25.6, gate[1])
-        box(cell, METAL[2], 25.0, gate[0], 32.0, gate[1])
-        label(cell, f"trim{bit}", 2, 31.6, (gate[0] + gate[1]) / 2)
+        box(cell, METAL[1], switch["left"], gate[0], 17.6, gate[1])
+        core_vias(cell, 1, 2, 17.0, gate[0], 17.6, gate[1])
+        box(cell, METAL[2], 17.0, gate[0], ring[2] + 2.0, gate[1])
+        label(cell, f"trim{bit}", 2, ring[2] + 1.6, (gate[0] + gate[1]) / 2)
         y = tie(max(top, switch["drain"][1]) + 0.5)
 
     # pmos pair in the tail well, tied at both ends
     y += 0.8
     well_bottom = y - 0.3
-    rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, source=(-18.6, 18.6))
-    for x in (-18.6, 17.6):
-        core_tap(cell, x, rows[0]["source"][0], x + 1.0, rows[1]["source"][1], well=True)
-    box(cell, NWELL, -19.4, well_bottom, 19.4, top + 0.3)
-    spine_top = top
-    tail = (17.6, rows[0]["source"][0], 18.6, rows[1]["source"][1])
+    rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, (-12.2, 12.2), links)
+    for x in (-12.2, 11.2):
+        core_tap(cell, x, rows[0]["source"][0], x + 1.0, rows[-1]["source"][1], well=True)
+    box(cell, NWELL, -13.0, well_bottom, 13.0, top + 0.3)
+    tail = (11.2, rows[0]["source"][0], 12.2, rows[-1]["source"][1])
     ring[3] = top + 1.5
     core_ring(cell, *ring)
 
-    # tank spines under the rails
-    for x1, x2 in TANK_RAIL.values():
-        core_vias(cell, 2, 7, x1, spine_bottom, x2, spine_top)
+    # tank links up to the rails
+    core_links(cell, links)
 
     # coupling caps under the rails, their bottom plates led out to the varactor columns
     plate = 17.7
@@ -415,8 +443,8 @@ def draw_core():
         box(cell, METAL[7], centre - pad / 2, pad_y, centre + pad / 2, pad_y + pad)
         label(cell, name, 7, centre, 1.0)
 
-    label(cell, "tail", 1, 18.1, tail[1] + 0.2)
-    label(cell, "vss", 1, -20.6, 10.0)
+    label(cell, "tail", 1, 11.7, tail[1] + 0.2)
+    label(cell, "vss", 1, ring[0] + 0.4, 10.0)
     return cell
 
 
