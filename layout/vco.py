@@ -195,6 +195,9 @@ def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
     return {"left": left, "right": left + width, "source": source, "drain": drain, "gate": gate}
 
 
+# vss straps, left and right, from the ring to the varactor columns' resistors
+STRAP_X = ((-39.5, -38.0), (25.0, 26.5))
+
 # the bus ends stop at the rails' inner edges to keep the tank's Metal1 short
 LINK_X = 9.1
 
@@ -323,8 +326,9 @@ def draw_core():
             place(cell, resistor, side * 35.75 - 0.25, y + 1.2)
             far = (y + 1.2 + 19.13, y + 1.2 + 19.43)
             if section == "a":
-                box(cell, METAL[1], side * 35.75, far[0], side * 39.5, far[1])
-                core_vias(cell, 1, 4, min(side * 38.0, side * 39.5), far[0] - 0.45, max(side * 38.0, side * 39.5), far[1] + 0.45)
+                strap = STRAP_X[mirror]
+                box(cell, METAL[1], side * 35.75, far[0], strap[mirror], far[1])
+                core_vias(cell, 1, 4, strap[0], far[0] - 0.45, strap[1], far[1] + 0.45)
             else:
                 core_vias(cell, 1, 4, side * 35.75 - 0.6, far[0] - 0.45, side * 35.75 + 0.6, far[1] + 0.45)
                 vbias_y = (far[0] - 0.45, far[1] + 0.45)
@@ -334,105 +338,103 @@ def draw_core():
         box(cell, METAL[3], side * 32.0, bottoms[0] + 6.0, side * 33.0, cap_top + 1.6)
 
     # vss straps beside the ring
-    for side in (-1, 1):
-        x = (min(side * 38.0, side * 39.5), max(side * 38.0, side * 39.5))
+    for x in STRAP_X:
         box(cell, METAL[1], min(x[0], ring[0]), ring[1], max(x[1], ring[2]), ring[1] + 0.8)
         core_vias(cell, 1, 4, x[0], ring[1], x[1], ring[1] + 1.5)
         box(cell, METAL[4], x[0], ring[1], x[1], bottoms[0] + 22.0)
 
     # vtune and vbias_b across the top of the caps
     vtune_y = (cap_top + 0.6, cap_top + 1.6)
-    box(cell, METAL[3], -46.0, vtune_y[0], 33.0, vtune_y[1])
-    box(cell, METAL[4], -36.35, vbias_y[0], 77.0, vbias_y[1])
+    box(cell, METAL[3], -33.0, vtune_y[0], 33.0, vtune_y[1])
+    box(cell, METAL[4], -36.35, vbias_y[0], 64.0, vbias_y[1])
     label(cell, "vtune", 3, 0.0, sum(vtune_y) / 2)
 
-    # rf bypass on vtune, left of the ring
+    # rf bypass on vtune, left of the ring over the vss strap
     bypass = 50.0
-    origin = (-41.0 - bypass, ring[1] + 1.0)
+    origin = (ring[0] - 1.6 - bypass, ring[1] + 1.0)
     place(cell, pcell("cmim", w=f"{bypass}u", l=f"{bypass}u"), *origin)
-    box(cell, METAL[5], origin[0] + bypass, origin[1] + 2.0, -38.0, origin[1] + 3.5)
-    core_vias(cell, 4, 5, -39.5, origin[1] + 2.0, -38.0, origin[1] + 3.5)
+    core_vias(cell, 4, 5, STRAP_X[0][0], origin[1] + 2.0, STRAP_X[0][1], origin[1] + 3.5)
     lead = origin[1] + bypass + 1.5
-    box(cell, METAL[6], -48.0, origin[1] + bypass - 2.0, -44.0, lead + 2.0)
-    core_vias(cell, 3, 6, -48.0, lead, -44.0, lead + 2.0)
-    box(cell, METAL[3], -46.0, lead, -44.0, vtune_y[1])
+    box(cell, METAL[6], -19.0, origin[1] + bypass - 2.0, -15.0, lead + 2.0)
+    core_vias(cell, 3, 6, -19.0, lead, -15.0, lead + 2.0)
+    box(cell, METAL[3], -18.0, lead, -16.0, vtune_y[1])
 
     # tail mirror, en switch and the vdd well
-    mirror_x = 51.0
+    mirror_x = 38.0
     y = ring[1] + 0.8 + 1.5
-    diode = core_mos(cell, "pmos", 50, 0.26, 5, 45.5, y)
-    switch = core_mos(cell, "pmos", 2, 0.13, 1, 52.5, y)
-    box(cell, METAL[1], diode["left"], diode["source"][0], 60.0, diode["source"][1])
-    box(cell, METAL[1], 41.2, diode["gate"][0], diode["right"], diode["gate"][1])
-    box(cell, METAL[1], 41.2, diode["drain"][0], diode["right"], diode["drain"][1])
-    box(cell, METAL[1], switch["left"], switch["gate"][0], 63.0, switch["gate"][1])
-    label(cell, "en", 1, 62.8, sum(switch["gate"]) / 2)
+    diode = core_mos(cell, "pmos", 50, 0.26, 5, 32.5, y)
+    switch = core_mos(cell, "pmos", 2, 0.13, 1, 39.5, y)
+    box(cell, METAL[1], diode["left"], diode["source"][0], 47.0, diode["source"][1])
+    box(cell, METAL[1], 28.2, diode["gate"][0], diode["right"], diode["gate"][1])
+    box(cell, METAL[1], 28.2, diode["drain"][0], diode["right"], diode["drain"][1])
+    box(cell, METAL[1], switch["left"], switch["gate"][0], 50.0, switch["gate"][1])
+    label(cell, "en", 1, 49.8, sum(switch["gate"]) / 2)
     core_vias(cell, 1, 2, switch["left"], switch["drain"][0], switch["right"], switch["drain"][1])
-    box(cell, METAL[2], 41.2, switch["drain"][0], switch["right"], switch["drain"][1])
+    box(cell, METAL[2], 28.2, switch["drain"][0], switch["right"], switch["drain"][1])
     ties = [diode["gate"], diode["drain"]]
     tails = []
     y = diode["drain"][1] + 0.6 + 1.5
     # 75 fingers as three rows of 25, so no finger lies more than 9 um from a well tie
     for row in range(3):
         part = core_mos(cell, "pmos", 250, 0.26, 25, mirror_x, y)
-        box(cell, METAL[1], part["left"], part["source"][0], 60.0, part["source"][1])
-        box(cell, METAL[1], 41.2, part["gate"][0], part["right"], part["gate"][1])
-        core_vias(cell, 1, 3, 43.0, part["drain"][0], 44.0, part["drain"][1])
+        box(cell, METAL[1], part["left"], part["source"][0], 47.0, part["source"][1])
+        box(cell, METAL[1], 28.2, part["gate"][0], part["right"], part["gate"][1])
+        core_vias(cell, 1, 3, 30.0, part["drain"][0], 31.0, part["drain"][1])
         ties.append(part["gate"])
         tails.append(part["drain"])
         y = part["drain"][1] + 0.6 + 1.5
     for span in ties:
-        core_vias(cell, 1, 2, 41.2, span[0], 41.8, span[1])
-    box(cell, METAL[2], 41.2, ties[0][0], 41.8, ties[-1][1])
-    label(cell, "ib_vco", 2, 41.5, ties[0][1])
+        core_vias(cell, 1, 2, 28.2, span[0], 28.8, span[1])
+    box(cell, METAL[2], 28.2, ties[0][0], 28.8, ties[-1][1])
+    label(cell, "ib_vco", 2, 28.5, ties[0][1])
     mirror_top = tails[-1][1]
-    core_tap(cell, 60.0, diode["source"][0], 61.0, mirror_top - 1.2, well=True)
-    box(cell, NWELL, 42.3, diode["gate"][0] - 0.3, 61.4, mirror_top + 0.4)
-    label(cell, "vdd", 1, 60.5, diode["source"][1])
+    core_tap(cell, 47.0, diode["source"][0], 48.0, mirror_top - 1.2, well=True)
+    box(cell, NWELL, 29.3, diode["gate"][0] - 0.3, 48.4, mirror_top + 0.4)
+    label(cell, "vdd", 1, 47.5, diode["source"][1])
 
     # tail from the pmos pair's well tie to the mirror
     core_vias(cell, 1, 3, *tail)
-    box(cell, METAL[3], tail[0], tail[1], 44.0, tail[1] + 1.0)
-    box(cell, METAL[3], 43.0, tails[0][0], 44.0, tail[1] + 1.0)
+    box(cell, METAL[3], tail[0], tail[1], 31.0, tail[1] + 1.0)
+    box(cell, METAL[3], 30.0, tails[0][0], 31.0, tail[1] + 1.0)
 
     # decoupling stacked over the mirror, bottom plates on the right vss strap
     decap = 30.0
-    x = 41.0
+    x = 28.0
     y = ring[1] + 1.6
     for _ in range(3):
         place(cell, pcell("cmim", w=f"{decap}u", l=f"{decap}u"), x, y)
-        core_vias(cell, 4, 5, 38.0, y + 2.0, 39.5, y + 3.5)
-        box(cell, METAL[5], 39.5, y + 2.0, x, y + 3.5)
-        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 76.0, y + 6.0)
-        core_vias(cell, 1, 6, 73.0, y + 4.0, 75.0, y + 6.0)
+        core_vias(cell, 4, 5, 25.0, y + 2.0, 26.5, y + 3.5)
+        box(cell, METAL[5], 26.5, y + 2.0, x, y + 3.5)
+        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 63.0, y + 6.0)
+        core_vias(cell, 1, 6, 60.0, y + 4.0, 62.0, y + 6.0)
         y += decap + 1.8
-    box(cell, METAL[1], 73.0, diode["source"][0], 75.0, y)
+    box(cell, METAL[1], 60.0, diode["source"][0], 62.0, y)
 
     # vdd to the mirror's well tie under the plates
-    box(cell, METAL[2], 60.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 60.0, diode["source"][0], 61.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 73.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
+    box(cell, METAL[2], 47.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 47.0, diode["source"][0], 48.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 60.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
 
     # vbias_b divider and its capacitor
     bottom = ring[1] + 8.0
     upper = pcell("rppd", w="1u", l="46.32u")
     lower = pcell("rppd", w="1u", l="45.68u")
-    place(cell, upper, 77.0, bottom)
-    place(cell, lower, 79.0, bottom + 0.64)
-    box(cell, METAL[1], 73.0, bottom - 0.43, 78.0, bottom - 0.13)
+    place(cell, upper, 64.0, bottom)
+    place(cell, lower, 66.0, bottom + 0.64)
+    box(cell, METAL[1], 60.0, bottom - 0.43, 65.0, bottom - 0.13)
     middle = bottom + 46.32 + 0.13
-    box(cell, METAL[1], 77.0, middle, 80.0, middle + 0.3)
-    core_vias(cell, 1, 4, 76.8, middle - 0.2, 78.0, middle + 1.0)
-    box(cell, METAL[4], 76.8, middle, 78.0, vbias_y[1])
-    core_vias(cell, 1, 5, 79.0, ring[1] + 1.8, 80.0, bottom + 0.64 - 0.13)
-    box(cell, METAL[5], 71.6, ring[1] + 1.8, 80.0, ring[1] + 2.8)
+    box(cell, METAL[1], 64.0, middle, 67.0, middle + 0.3)
+    core_vias(cell, 1, 4, 63.8, middle - 0.2, 65.0, middle + 1.0)
+    box(cell, METAL[4], 63.8, middle, 65.0, vbias_y[1])
+    core_vias(cell, 1, 5, 66.0, ring[1] + 1.8, 67.0, bottom + 0.64 - 0.13)
+    box(cell, METAL[5], 58.6, ring[1] + 1.8, 67.0, ring[1] + 2.8)
     filter_cap = 20.0
-    origin = (82.0, middle + 3.0)
+    origin = (69.0, middle + 3.0)
     place(cell, pcell("cmim", w=f"{filter_cap}u", l=f"{filter_cap}u"), *origin)
     box(cell, METAL[6], origin[0] + 1.0, origin[1] + 10.0, origin[0] + 5.0, origin[1] + 23.0)
     core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
-    box(cell, METAL[4], 76.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
-    box(cell, METAL[5], 71.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
+    box(cell, METAL[4], 63.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
+    box(cell, METAL[5], 58.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
 
     # coil pads at the far edge, on the rails
     pad = 20.0
