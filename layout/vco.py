@@ -259,12 +259,14 @@ def draw_core():
         return y + 1.1
 
     # nmos pair, full width to the ring for its vss sources
+    # 7 fingers split 4 and 3 in rows A B B A; the two centroids lie 0.14 row apart
     y = ring[1] + 0.8 + 0.6
     links = {"tankp": [], "tankn": []}
     rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, inner, links)
     y = tie(y + 0.5)
 
     # trim segments, each pair beside its switch under the tankn rail
+    # the segments stay A B, alternating from bit to bit, because the trim nulls their mismatch with the rest
     for bit, (w, ng, switch_w, switch_ng) in zip(
             (4, 3, 2, 1, 0), ((20, 16, 30, 4), (10, 8, 15, 2), (5, 4, 7.5, 1), (2.5, 2, 3.8, 1), (1.25, 1, 1.9, 1))):
         switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 15.0, y + 1.5)
@@ -283,6 +285,7 @@ def draw_core():
         y = tie(max(top, switch["drain"][1]) + 0.5)
 
     # pmos pair in the tail well, tied at both ends
+    # 28 fingers as 14 and 14 in rows A B B A
     y += 0.8
     well_bottom = y - 0.3
     rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, (-12.2, 12.2), links)
@@ -297,6 +300,7 @@ def draw_core():
     core_links(cell, links)
 
     # coupling caps under the rails, their bottom plates led out to the varactor columns
+    # TopVia2 arrays put each top plate straight onto its 8 um rail, so the tank has no lower metal here
     plate = 17.7
     cap = pcell("cmim", w=f"{plate}u", l=f"{plate}u")
     bottoms = (ring[3] + 3.0, ring[3] + 3.0 + plate + 3.2)
