@@ -232,6 +232,17 @@ def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False)
     return rows, y - 0.6
 
 
+def core_dummy(cell, kind, w, l, y, source):
+    """A two-finger dummy row whose gate, drain and source are all on its source bus."""
+    row = core_mos(cell, kind, w, l, 2, 0.0, y + 1.5)
+    box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
+    for x in (row["left"] - 0.7, row["right"] + 0.3):
+        box(cell, METAL[1], x, row["gate"][0], x + 0.4, row["drain"][1])
+    for span in (row["gate"], row["drain"]):
+        box(cell, METAL[1], row["left"] - 0.7, span[0], row["right"] + 0.7, span[1])
+    return row, row["drain"][1]
+
+
 def core_links(cell, links):
     """Stacks from Metal2 to the TopMetal2 rail over each group of bus ends."""
     for net, spans in links.items():
@@ -259,10 +270,12 @@ def draw_core():
         return y + 1.1
 
     # nmos pair, full width to the ring for its vss sources
-    # 7 fingers split 4 and 3 in rows A B B A; the two centroids lie 0.14 row apart
+    # 7 fingers split 4 and 3 in rows A B B A between dummy rows; the two centroids lie 0.14 row apart
     y = ring[1] + 0.8 + 0.6
     links = {"tankp": [], "tankn": []}
-    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, inner, links)
+    dummy, y = core_dummy(cell, "nmos", round(2 * 23 / 7, 4), 0.26, y, inner)
+    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y + 0.6, inner, links)
+    dummy, y = core_dummy(cell, "nmos", round(2 * 23 / 7, 4), 0.26, y + 0.6, inner)
     y = tie(y + 0.5)
 
     # trim segments, each pair beside its switch under the tankn rail
@@ -285,14 +298,16 @@ def draw_core():
         y = tie(max(top, switch["drain"][1]) + 0.5)
 
     # pmos pair in the tail well, tied at both ends
-    # 28 fingers as 14 and 14 in rows A B B A
+    # 28 fingers as 14 and 14 in rows A B B A, with a dummy row at each end
     y += 0.8
     well_bottom = y - 0.3
-    rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, (-12.2, 12.2), links)
+    first, y = core_dummy(cell, "pmos", 8, 0.13, y, (-12.2, 12.2))
+    rows, y = core_pair(cell, "pmos", 112, 0.13, 28, y + 0.6, (-12.2, 12.2), links)
+    last, top = core_dummy(cell, "pmos", 8, 0.13, y + 0.6, (-12.2, 12.2))
     for x in (-12.2, 11.2):
-        core_tap(cell, x, rows[0]["source"][0], x + 1.0, rows[-1]["source"][1], well=True)
+        core_tap(cell, x, first["source"][0], x + 1.0, last["source"][1], well=True)
     box(cell, NWELL, -13.0, well_bottom, 13.0, top + 0.3)
-    tail = (11.2, rows[0]["source"][0], 12.2, rows[-1]["source"][1])
+    tail = (11.2, first["source"][0], 12.2, last["source"][1])
     ring[3] = top + 1.5
     core_ring(cell, *ring)
 
