@@ -14,4 +14,6 @@ The spines were replaced by one 2.2 um stack for each group of bus ends, placed 
 | tankp and tankn to tail | 27.5, 27.3 | 27.5, 28.0 |
 | tankp to tankn | 7.1 | 6.5 |
 
-The figures come from `signoff extract signoff/vco.toml vco_core` (Magic, capacitance only) on the extracted layout, summing every capacitor of build/extracted/vco_core.spice that touches the net. The second column is from commit 82b05d6. About half of what remains is between the drain and source strips inside the devices and the poly fingers, which the drawing cannot remove. The schematic's wire load in blocks/vco.sp (8 fF on each tank node) is well below these figures, so the core bench must be run on the extracted core before the band coverage is relied on.
+The dummy rows added later at both ends of the two pairs (commit a7accef) raise each tank node by about 2.6 fF, to 114.6 fF on tankp and 114.5 fF on tankn, of which 55.5 and 57.9 fF go to vss and the substrate.
+
+The figures come from `signoff extract signoff/vco.toml vco_core` (Magic, capacitance only) on the extracted layout, summing every capacitor of build/extracted/vco_core.spice that touches the net. The second column is from commit 82b05d6. The 28 fF to tail is expected to lie mostly between the drain and source strips of the PMOS pair, which any drawing of these devices keeps, but the extraction does not separate it from the wiring. The schematic's wire load in blocks/vco.sp (8 fF on each tank node) is well below these figures, so the core bench must be run on the extracted core before the band coverage is relied on.
