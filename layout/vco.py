@@ -195,31 +195,74 @@ def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
     return {"left": left, "right": left + width, "source": source, "drain": drain, "gate": gate}
 
 
-def core_pair(cell, kind, w, l, ng, y, source=None):
-    """A cross-coupled pair as two mirrored rows, each tied to both tank spines.
+# vss straps, left and right, from the ring to the varactor columns' resistors
+STRAP_X = ((-39.5, -38.0), (25.0, 26.5))
 
-    The first row's drains go to tankp on the left and its gates to tankn on the
-    right, and the second row is its mirror image. SOURCE gives the x extent of the
-    source buses. Returns both rows and the top of the second.
+# the bus ends stop at the rails' inner edges to keep the tank's Metal1 short
+LINK_X = 9.1
+
+
+def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
+    """A cross-coupled pair as mirrored rows, each row joined to both tank rails.
+
+    Row A has its drains on tankp (left) and its gates on tankn (right), and row B is
+    its mirror image. With CENTROID the fingers are split into two halves placed
+    A B B A. SOURCE is the x extent of the source buses, and the y extent of every bus
+    end under a rail is added to LINKS. Returns the rows and the top of the last one.
     """
+    if centroid and ng > 1:
+        halves = ((ng + 1) // 2, ng // 2)
+        order = ((halves[0], False), (halves[0], True), (halves[1], True), (halves[1], False))
+    else:
+        order = ((ng, flip), (ng, not flip))
     rows = []
-    for mirror in (False, True):
-        row = core_mos(cell, kind, w, l, ng, 0.0, y + 1.5, mirror=mirror)
-        drain_x, gate_x = (-12.0, 12.0) if not mirror else (12.0, -12.0)
-        for x, span in ((drain_x, row["drain"]), (gate_x, row["gate"])):
+    for fingers, mirror in order:
+        row = core_mos(cell, kind, round(w * fingers / ng, 4), l, fingers, 0.0, y + 1.5, mirror=mirror)
+        ends = (("tankp", row["drain"]), ("tankn", row["gate"]))
+        if mirror:
+            ends = (("tankn", row["drain"]), ("tankp", row["gate"]))
+        for net, span in ends:
+            x = -LINK_X if net == "tankp" else LINK_X
             box(cell, METAL[1], min(x, 0.0), span[0], max(x, 0.0), span[1])
-            core_vias(cell, 1, 2, x - 0.6, span[0], x + 0.6, span[1])
-        if source:
-            box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
+            core_vias(cell, 1, 2, x - 1.1, span[0], x + 1.1, span[1])
+            links[net].append(span)
+        box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
         rows.append(row)
         y = row["drain"][1] + 0.6
     return rows, y - 0.6
 
 
+def core_dummy(cell, kind, w, l, y, source):
+    """A two-finger dummy row whose gate, drain and source are all on its source bus."""
+    row = core_mos(cell, kind, w, l, 2, 0.0, y + 1.5)
+    box(cell, METAL[1], source[0], row["source"][0], source[1], row["source"][1])
+    for x in (row["left"] - 0.7, row["right"] + 0.3):
+        box(cell, METAL[1], x, row["gate"][0], x + 0.4, row["drain"][1])
+    for span in (row["gate"], row["drain"]):
+        box(cell, METAL[1], row["left"] - 0.7, span[0], row["right"] + 0.7, span[1])
+    return row, row["drain"][1]
+
+
+def core_links(cell, links):
+    """Stacks from Metal2 to the TopMetal2 rail over each group of bus ends."""
+    for net, spans in links.items():
+        x = -LINK_X if net == "tankp" else LINK_X
+        groups = []
+        for y1, y2 in sorted(spans):
+            centre = (y1 + y2) / 2
+            low, high = centre - 1.1, centre + 1.1
+            if groups and low - groups[-1][1] < 3.0:
+                groups[-1][1] = max(groups[-1][1], high)
+            else:
+                groups.append([low, high])
+        for low, high in groups:
+            core_vias(cell, 2, 7, x - 1.1, low, x + 1.1, high)
+
+
 def draw_core():
     """vco_core: cross-coupled pairs, trim segments, varactors, tail mirror and decoupling."""
     cell = gdstk.Cell("vco_core")
-    ring = [-21.0, 3.2, 30.0, None]
+    ring = [-15.0, 3.2, 21.0, None]
     inner = (ring[0] + 0.8, ring[2] - 0.8)
 
     def tie(y):
@@ -227,45 +270,52 @@ def draw_core():
         return y + 1.1
 
     # nmos pair, full width to the ring for its vss sources
+    # 7 fingers split 4 and 3 in rows A B B A between dummy rows; the two centroids lie 0.14 row apart
     y = ring[1] + 0.8 + 0.6
-    spine_bottom = y
-    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y, source=inner)
+    links = {"tankp": [], "tankn": []}
+    dummy, y = core_dummy(cell, "nmos", round(2 * 23 / 7, 4), 0.26, y, inner)
+    rows, y = core_pair(cell, "nmos", 23, 0.26, 7, y + 0.6, inner, links)
+    dummy, y = core_dummy(cell, "nmos", round(2 * 23 / 7, 4), 0.26, y + 0.6, inner)
     y = tie(y + 0.5)
 
-    # trim segments, each pair beside its switch at x = 23
+    # trim segments, each pair beside its switch under the tankn rail
+    # the segments stay A B, alternating from bit to bit, because the trim nulls their mismatch with the rest
     for bit, (w, ng, switch_w, switch_ng) in zip(
             (4, 3, 2, 1, 0), ((20, 16, 30, 4), (10, 8, 15, 2), (5, 4, 7.5, 1), (2.5, 2, 3.8, 1), (1.25, 1, 1.9, 1))):
-        bottom = y
-        switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 23.0, y + 1.5)
-        rows, top = core_pair(cell, "nmos", w, 0.26, ng, y, source=(0.0, 18.0))
-        node = [switch["drain"][0]] + [row["source"][0] for row in rows]
-        box(cell, METAL[1], 17.6, min(node), 18.0, max(node) + 0.3)
-        box(cell, METAL[1], 17.6, switch["drain"][0], switch["left"], switch["drain"][1])
+        switch = core_mos(cell, "nmos", switch_w, 0.13, switch_ng, 15.0, y + 1.5)
+        rows, top = core_pair(cell, "nmos", w, 0.26, ng, y, (-11.4, 11.4), links, centroid=False, flip=bit % 2 == 1)
+        node = [row["source"][0] for row in rows]
+        box(cell, METAL[1], -11.4, min(node), -11.0, max(node) + 0.3)
+        node.append(switch["drain"][0])
+        box(cell, METAL[1], 11.0, min(node), 11.4, max(node) + 0.3)
+        box(cell, METAL[1], 11.0, switch["drain"][0], switch["left"], switch["drain"][1])
         box(cell, METAL[1], switch["left"], switch["source"][0], inner[1], switch["source"][1])
         gate = switch["gate"]
-        box(cell, METAL[1], switch["left"], gate[0], 25.6, gate[1])
-        core_vias(cell, 1, 2, 25.0, gate[0], 25.6, gate[1])
-        box(cell, METAL[2], 25.0, gate[0], 32.0, gate[1])
-        label(cell, f"trim{bit}", 2, 31.6, (gate[0] + gate[1]) / 2)
+        box(cell, METAL[1], switch["left"], gate[0], 17.6, gate[1])
+        core_vias(cell, 1, 2, 17.0, gate[0], 17.6, gate[1])
+        box(cell, METAL[2], 17.0, gate[0], ring[2] + 2.0, gate[1])
+        label(cell, f"trim{bit}", 2, ring[2] + 1.6, (gate[0] + gate[1]) / 2)
         y = tie(max(top, switch["drain"][1]) + 0.5)
 
     # pmos pair in the tail well, tied at both ends
+    # 28 fingers as 14 and 14 in rows A B B A, with a dummy row at each end
     y += 0.8
     well_bottom = y - 0.3
-    rows, top = core_pair(cell, "pmos", 112, 0.13, 28, y, source=(-18.6, 18.6))
-    for x in (-18.6, 17.6):
-        core_tap(cell, x, rows[0]["source"][0], x + 1.0, rows[1]["source"][1], well=True)
-    box(cell, NWELL, -19.4, well_bottom, 19.4, top + 0.3)
-    spine_top = top
-    tail = (17.6, rows[0]["source"][0], 18.6, rows[1]["source"][1])
+    first, y = core_dummy(cell, "pmos", 8, 0.13, y, (-12.2, 12.2))
+    rows, y = core_pair(cell, "pmos", 112, 0.13, 28, y + 0.6, (-12.2, 12.2), links)
+    last, top = core_dummy(cell, "pmos", 8, 0.13, y + 0.6, (-12.2, 12.2))
+    for x in (-12.2, 11.2):
+        core_tap(cell, x, first["source"][0], x + 1.0, last["source"][1], well=True)
+    box(cell, NWELL, -13.0, well_bottom, 13.0, top + 0.3)
+    tail = (11.2, first["source"][0], 12.2, last["source"][1])
     ring[3] = top + 1.5
     core_ring(cell, *ring)
 
-    # tank spines under the rails
-    for x1, x2 in TANK_RAIL.values():
-        core_vias(cell, 2, 7, x1, spine_bottom, x2, spine_top)
+    # tank links up to the rails
+    core_links(cell, links)
 
     # coupling caps under the rails, their bottom plates led out to the varactor columns
+    # TopVia2 arrays put each top plate straight onto its 8 um rail, so the tank has no lower metal here
     plate = 17.7
     cap = pcell("cmim", w=f"{plate}u", l=f"{plate}u")
     bottoms = (ring[3] + 3.0, ring[3] + 3.0 + plate + 3.2)
@@ -295,8 +345,9 @@ def draw_core():
             place(cell, resistor, side * 35.75 - 0.25, y + 1.2)
             far = (y + 1.2 + 19.13, y + 1.2 + 19.43)
             if section == "a":
-                box(cell, METAL[1], side * 35.75, far[0], side * 39.5, far[1])
-                core_vias(cell, 1, 4, min(side * 38.0, side * 39.5), far[0] - 0.45, max(side * 38.0, side * 39.5), far[1] + 0.45)
+                strap = STRAP_X[mirror]
+                box(cell, METAL[1], side * 35.75, far[0], strap[mirror], far[1])
+                core_vias(cell, 1, 4, strap[0], far[0] - 0.45, strap[1], far[1] + 0.45)
             else:
                 core_vias(cell, 1, 4, side * 35.75 - 0.6, far[0] - 0.45, side * 35.75 + 0.6, far[1] + 0.45)
                 vbias_y = (far[0] - 0.45, far[1] + 0.45)
@@ -306,105 +357,103 @@ def draw_core():
         box(cell, METAL[3], side * 32.0, bottoms[0] + 6.0, side * 33.0, cap_top + 1.6)
 
     # vss straps beside the ring
-    for side in (-1, 1):
-        x = (min(side * 38.0, side * 39.5), max(side * 38.0, side * 39.5))
+    for x in STRAP_X:
         box(cell, METAL[1], min(x[0], ring[0]), ring[1], max(x[1], ring[2]), ring[1] + 0.8)
         core_vias(cell, 1, 4, x[0], ring[1], x[1], ring[1] + 1.5)
         box(cell, METAL[4], x[0], ring[1], x[1], bottoms[0] + 22.0)
 
     # vtune and vbias_b across the top of the caps
     vtune_y = (cap_top + 0.6, cap_top + 1.6)
-    box(cell, METAL[3], -46.0, vtune_y[0], 33.0, vtune_y[1])
-    box(cell, METAL[4], -36.35, vbias_y[0], 77.0, vbias_y[1])
+    box(cell, METAL[3], -33.0, vtune_y[0], 33.0, vtune_y[1])
+    box(cell, METAL[4], -36.35, vbias_y[0], 64.0, vbias_y[1])
     label(cell, "vtune", 3, 0.0, sum(vtune_y) / 2)
 
-    # rf bypass on vtune, left of the ring
+    # rf bypass on vtune, left of the ring over the vss strap
     bypass = 50.0
-    origin = (-41.0 - bypass, ring[1] + 1.0)
+    origin = (ring[0] - 1.6 - bypass, ring[1] + 1.0)
     place(cell, pcell("cmim", w=f"{bypass}u", l=f"{bypass}u"), *origin)
-    box(cell, METAL[5], origin[0] + bypass, origin[1] + 2.0, -38.0, origin[1] + 3.5)
-    core_vias(cell, 4, 5, -39.5, origin[1] + 2.0, -38.0, origin[1] + 3.5)
+    core_vias(cell, 4, 5, STRAP_X[0][0], origin[1] + 2.0, STRAP_X[0][1], origin[1] + 3.5)
     lead = origin[1] + bypass + 1.5
-    box(cell, METAL[6], -48.0, origin[1] + bypass - 2.0, -44.0, lead + 2.0)
-    core_vias(cell, 3, 6, -48.0, lead, -44.0, lead + 2.0)
-    box(cell, METAL[3], -46.0, lead, -44.0, vtune_y[1])
+    box(cell, METAL[6], -19.0, origin[1] + bypass - 2.0, -15.0, lead + 2.0)
+    core_vias(cell, 3, 6, -19.0, lead, -15.0, lead + 2.0)
+    box(cell, METAL[3], -18.0, lead, -16.0, vtune_y[1])
 
     # tail mirror, en switch and the vdd well
-    mirror_x = 51.0
+    mirror_x = 38.0
     y = ring[1] + 0.8 + 1.5
-    diode = core_mos(cell, "pmos", 50, 0.26, 5, 45.5, y)
-    switch = core_mos(cell, "pmos", 2, 0.13, 1, 52.5, y)
-    box(cell, METAL[1], diode["left"], diode["source"][0], 60.0, diode["source"][1])
-    box(cell, METAL[1], 41.2, diode["gate"][0], diode["right"], diode["gate"][1])
-    box(cell, METAL[1], 41.2, diode["drain"][0], diode["right"], diode["drain"][1])
-    box(cell, METAL[1], switch["left"], switch["gate"][0], 63.0, switch["gate"][1])
-    label(cell, "en", 1, 62.8, sum(switch["gate"]) / 2)
+    diode = core_mos(cell, "pmos", 50, 0.26, 5, 32.5, y)
+    switch = core_mos(cell, "pmos", 2, 0.13, 1, 39.5, y)
+    box(cell, METAL[1], diode["left"], diode["source"][0], 47.0, diode["source"][1])
+    box(cell, METAL[1], 28.2, diode["gate"][0], diode["right"], diode["gate"][1])
+    box(cell, METAL[1], 28.2, diode["drain"][0], diode["right"], diode["drain"][1])
+    box(cell, METAL[1], switch["left"], switch["gate"][0], 50.0, switch["gate"][1])
+    label(cell, "en", 1, 49.8, sum(switch["gate"]) / 2)
     core_vias(cell, 1, 2, switch["left"], switch["drain"][0], switch["right"], switch["drain"][1])
-    box(cell, METAL[2], 41.2, switch["drain"][0], switch["right"], switch["drain"][1])
+    box(cell, METAL[2], 28.2, switch["drain"][0], switch["right"], switch["drain"][1])
     ties = [diode["gate"], diode["drain"]]
     tails = []
     y = diode["drain"][1] + 0.6 + 1.5
     # 75 fingers as three rows of 25, so no finger lies more than 9 um from a well tie
     for row in range(3):
         part = core_mos(cell, "pmos", 250, 0.26, 25, mirror_x, y)
-        box(cell, METAL[1], part["left"], part["source"][0], 60.0, part["source"][1])
-        box(cell, METAL[1], 41.2, part["gate"][0], part["right"], part["gate"][1])
-        core_vias(cell, 1, 3, 43.0, part["drain"][0], 44.0, part["drain"][1])
+        box(cell, METAL[1], part["left"], part["source"][0], 47.0, part["source"][1])
+        box(cell, METAL[1], 28.2, part["gate"][0], part["right"], part["gate"][1])
+        core_vias(cell, 1, 3, 30.0, part["drain"][0], 31.0, part["drain"][1])
         ties.append(part["gate"])
         tails.append(part["drain"])
         y = part["drain"][1] + 0.6 + 1.5
     for span in ties:
-        core_vias(cell, 1, 2, 41.2, span[0], 41.8, span[1])
-    box(cell, METAL[2], 41.2, ties[0][0], 41.8, ties[-1][1])
-    label(cell, "ib_vco", 2, 41.5, ties[0][1])
+        core_vias(cell, 1, 2, 28.2, span[0], 28.8, span[1])
+    box(cell, METAL[2], 28.2, ties[0][0], 28.8, ties[-1][1])
+    label(cell, "ib_vco", 2, 28.5, ties[0][1])
     mirror_top = tails[-1][1]
-    core_tap(cell, 60.0, diode["source"][0], 61.0, mirror_top - 1.2, well=True)
-    box(cell, NWELL, 42.3, diode["gate"][0] - 0.3, 61.4, mirror_top + 0.4)
-    label(cell, "vdd", 1, 60.5, diode["source"][1])
+    core_tap(cell, 47.0, diode["source"][0], 48.0, mirror_top - 1.2, well=True)
+    box(cell, NWELL, 29.3, diode["gate"][0] - 0.3, 48.4, mirror_top + 0.4)
+    label(cell, "vdd", 1, 47.5, diode["source"][1])
 
     # tail from the pmos pair's well tie to the mirror
     core_vias(cell, 1, 3, *tail)
-    box(cell, METAL[3], tail[0], tail[1], 44.0, tail[1] + 1.0)
-    box(cell, METAL[3], 43.0, tails[0][0], 44.0, tail[1] + 1.0)
+    box(cell, METAL[3], tail[0], tail[1], 31.0, tail[1] + 1.0)
+    box(cell, METAL[3], 30.0, tails[0][0], 31.0, tail[1] + 1.0)
 
     # decoupling stacked over the mirror, bottom plates on the right vss strap
     decap = 30.0
-    x = 41.0
+    x = 28.0
     y = ring[1] + 1.6
     for _ in range(3):
         place(cell, pcell("cmim", w=f"{decap}u", l=f"{decap}u"), x, y)
-        core_vias(cell, 4, 5, 38.0, y + 2.0, 39.5, y + 3.5)
-        box(cell, METAL[5], 39.5, y + 2.0, x, y + 3.5)
-        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 76.0, y + 6.0)
-        core_vias(cell, 1, 6, 73.0, y + 4.0, 75.0, y + 6.0)
+        core_vias(cell, 4, 5, 25.0, y + 2.0, 26.5, y + 3.5)
+        box(cell, METAL[5], 26.5, y + 2.0, x, y + 3.5)
+        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 63.0, y + 6.0)
+        core_vias(cell, 1, 6, 60.0, y + 4.0, 62.0, y + 6.0)
         y += decap + 1.8
-    box(cell, METAL[1], 73.0, diode["source"][0], 75.0, y)
+    box(cell, METAL[1], 60.0, diode["source"][0], 62.0, y)
 
     # vdd to the mirror's well tie under the plates
-    box(cell, METAL[2], 60.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 60.0, diode["source"][0], 61.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 73.0, diode["source"][0], 75.0, diode["source"][0] + 1.0)
+    box(cell, METAL[2], 47.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 47.0, diode["source"][0], 48.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, 60.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
 
     # vbias_b divider and its capacitor
     bottom = ring[1] + 8.0
     upper = pcell("rppd", w="1u", l="46.32u")
     lower = pcell("rppd", w="1u", l="45.68u")
-    place(cell, upper, 77.0, bottom)
-    place(cell, lower, 79.0, bottom + 0.64)
-    box(cell, METAL[1], 73.0, bottom - 0.43, 78.0, bottom - 0.13)
+    place(cell, upper, 64.0, bottom)
+    place(cell, lower, 66.0, bottom + 0.64)
+    box(cell, METAL[1], 60.0, bottom - 0.43, 65.0, bottom - 0.13)
     middle = bottom + 46.32 + 0.13
-    box(cell, METAL[1], 77.0, middle, 80.0, middle + 0.3)
-    core_vias(cell, 1, 4, 76.8, middle - 0.2, 78.0, middle + 1.0)
-    box(cell, METAL[4], 76.8, middle, 78.0, vbias_y[1])
-    core_vias(cell, 1, 5, 79.0, ring[1] + 1.8, 80.0, bottom + 0.64 - 0.13)
-    box(cell, METAL[5], 71.6, ring[1] + 1.8, 80.0, ring[1] + 2.8)
+    box(cell, METAL[1], 64.0, middle, 67.0, middle + 0.3)
+    core_vias(cell, 1, 4, 63.8, middle - 0.2, 65.0, middle + 1.0)
+    box(cell, METAL[4], 63.8, middle, 65.0, vbias_y[1])
+    core_vias(cell, 1, 5, 66.0, ring[1] + 1.8, 67.0, bottom + 0.64 - 0.13)
+    box(cell, METAL[5], 58.6, ring[1] + 1.8, 67.0, ring[1] + 2.8)
     filter_cap = 20.0
-    origin = (82.0, middle + 3.0)
+    origin = (69.0, middle + 3.0)
     place(cell, pcell("cmim", w=f"{filter_cap}u", l=f"{filter_cap}u"), *origin)
     box(cell, METAL[6], origin[0] + 1.0, origin[1] + 10.0, origin[0] + 5.0, origin[1] + 23.0)
     core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
-    box(cell, METAL[4], 76.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
-    box(cell, METAL[5], 71.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
+    box(cell, METAL[4], 63.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
+    box(cell, METAL[5], 58.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
 
     # coil pads at the far edge, on the rails
     pad = 20.0
@@ -415,8 +464,8 @@ def draw_core():
         box(cell, METAL[7], centre - pad / 2, pad_y, centre + pad / 2, pad_y + pad)
         label(cell, name, 7, centre, 1.0)
 
-    label(cell, "tail", 1, 18.1, tail[1] + 0.2)
-    label(cell, "vss", 1, -20.6, 10.0)
+    label(cell, "tail", 1, 11.7, tail[1] + 0.2)
+    label(cell, "vss", 1, ring[0] + 0.4, 10.0)
     return cell
 
 
