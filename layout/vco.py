@@ -275,17 +275,19 @@ def draw_bank():
     cell = gdstk.Cell("cap_bank")
     top = -3.5
 
-    # fixed capacitor on the axis, top plate to tankp on the left, bottom plate to tankn on the right
+    # fixed capacitor on the axis: top plate to tankp on the left, bottom plate up to tankn on the right
     fixed = pcell("cmim", w=f"{BANK_FIXED:g}u", l=f"{BANK_FIXED:g}u")
     half = BANK_FIXED / 2
     place(cell, fixed, -half, top - 0.6 - BANK_FIXED)
     fixed_bottom = top - 1.2 - BANK_FIXED
-    box(cell, METAL[6], -16.0, fixed_bottom + 1.1, -half + 0.6, top - 1.1)
-    bank_vias(cell, 6, -16.0, fixed_bottom + 1.1, -8.0, top - 1.1)
-    box(cell, METAL[5], half, fixed_bottom, 16.0, top)
-    box(cell, METAL[6], 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
-    bank_vias(cell, 5, 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
-    bank_vias(cell, 6, 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
+    island = (5.45, 8.3)
+    box(cell, METAL[6], -island[1], fixed_bottom + 1.1, -half + 0.6, top - 1.1)
+    box(cell, METAL[5], half, fixed_bottom, island[1], top)
+    box(cell, METAL[6], island[0], fixed_bottom + 0.3, island[1], top - 0.3)
+    bank_vias(cell, 5, island[0], fixed_bottom + 0.3, island[1], top - 0.3)
+    bank_both(cell, METAL[7], -16.0, fixed_bottom + 0.6, -island[0] + 0.5, top - 0.6)
+    bank_vias(cell, 6, -island[1], fixed_bottom + 1.1, -island[0], top - 1.1)
+    bank_vias(cell, 6, island[1], fixed_bottom + 1.1, island[0], top - 1.1)
 
     # bits, the largest nearest the rails' ends
     y = fixed_bottom - 1.0
