@@ -195,7 +195,7 @@ def bank_bit(cell, bit, top):
     bank_vias(cell, 6, -via_region[0], via_region[1], -via_region[2], via_region[3])
 
     # switch row: the series switch as two mirrored halves on the axis, the pull-downs outside them
-    low = bank_snap(plate_bottom - 0.6 - BANK_FINGER)
+    low = bank_snap(top - 0.3 - BANK_FINGER)
     half = pcell("nmos", w=f"{fingers * BANK_FINGER:g}u", l="0.13u", ng=str(fingers))
     x_switch = -0.2 - width
     x_pull = x_switch - 0.4 - width
@@ -230,7 +230,6 @@ def bank_bit(cell, bit, top):
 
     # bottom plate down to its bus, over the pull-down only
     stack = (x_unit - 0.3, upper[0], min(x_unit + side + 0.3, x_pull + width - 0.1), upper[1])
-    bank_both(cell, METAL[5], stack[0], stack[1], stack[2], plate_bottom + 0.6)
     for metal in (3, 4):
         bank_both(cell, METAL[metal], *stack)
     for via in (2, 3, 4):
@@ -267,7 +266,7 @@ def bank_bit(cell, bit, top):
     bank_both(cell, METAL[2], tab - 0.2, y_rhigh + 0.1, tab + 0.2, upper[1])
     bank_both(cell, METAL[1], x_rhigh + 0.15, y_rhigh + 0.02, x_rhigh + 0.41, tap[0] + 0.1)
 
-    return y_rhigh - 0.2, low, plate_bottom
+    return min(y_rhigh - 0.2, plate_bottom), low, plate_bottom
 
 
 def draw_bank():
