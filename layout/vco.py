@@ -567,7 +567,7 @@ def bank_bit(cell, bit, top):
     bank_vias(cell, 6, -via_region[0], via_region[1], -via_region[2], via_region[3])
 
     # switch row: the series switch as two mirrored halves on the axis, the pull-downs outside them
-    low = bank_snap(plate_bottom - 0.6 - BANK_FINGER)
+    low = bank_snap(top - 0.3 - BANK_FINGER)
     half = pcell("nmos", w=f"{fingers * BANK_FINGER:g}u", l="0.13u", ng=str(fingers))
     x_switch = -0.2 - width
     x_pull = x_switch - 0.4 - width
@@ -602,7 +602,6 @@ def bank_bit(cell, bit, top):
 
     # bottom plate down to its bus, over the pull-down only
     stack = (x_unit - 0.3, upper[0], min(x_unit + side + 0.3, x_pull + width - 0.1), upper[1])
-    bank_both(cell, METAL[5], stack[0], stack[1], stack[2], plate_bottom + 0.6)
     for metal in (3, 4):
         bank_both(cell, METAL[metal], *stack)
     for via in (2, 3, 4):
@@ -639,7 +638,7 @@ def bank_bit(cell, bit, top):
     bank_both(cell, METAL[2], tab - 0.2, y_rhigh + 0.1, tab + 0.2, upper[1])
     bank_both(cell, METAL[1], x_rhigh + 0.15, y_rhigh + 0.02, x_rhigh + 0.41, tap[0] + 0.1)
 
-    return y_rhigh - 0.2, low, plate_bottom
+    return min(y_rhigh - 0.2, plate_bottom), low, plate_bottom
 
 
 def draw_bank():
@@ -647,17 +646,19 @@ def draw_bank():
     cell = gdstk.Cell("cap_bank")
     top = -3.5
 
-    # fixed capacitor on the axis, top plate to tankp on the left, bottom plate to tankn on the right
+    # fixed capacitor on the axis: top plate to tankp on the left, bottom plate up to tankn on the right
     fixed = pcell("cmim", w=f"{BANK_FIXED:g}u", l=f"{BANK_FIXED:g}u")
     half = BANK_FIXED / 2
     place(cell, fixed, -half, top - 0.6 - BANK_FIXED)
     fixed_bottom = top - 1.2 - BANK_FIXED
-    box(cell, METAL[6], -16.0, fixed_bottom + 1.1, -half + 0.6, top - 1.1)
-    bank_vias(cell, 6, -16.0, fixed_bottom + 1.1, -8.0, top - 1.1)
-    box(cell, METAL[5], half, fixed_bottom, 16.0, top)
-    box(cell, METAL[6], 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
-    bank_vias(cell, 5, 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
-    bank_vias(cell, 6, 8.0, fixed_bottom + 0.3, 16.0, top - 0.3)
+    island = (5.45, 8.3)
+    box(cell, METAL[6], -island[1], fixed_bottom + 1.1, -half + 0.6, top - 1.1)
+    box(cell, METAL[5], half, fixed_bottom, island[1], top)
+    box(cell, METAL[6], island[0], fixed_bottom + 0.3, island[1], top - 0.3)
+    bank_vias(cell, 5, island[0], fixed_bottom + 0.3, island[1], top - 0.3)
+    bank_both(cell, METAL[7], -16.0, fixed_bottom + 0.6, -island[0] + 0.5, top - 0.6)
+    bank_vias(cell, 6, -island[1], fixed_bottom + 1.1, -island[0], top - 1.1)
+    bank_vias(cell, 6, island[1], fixed_bottom + 1.1, island[0], top - 1.1)
 
     # bits, the largest nearest the rails' ends
     y = fixed_bottom - 1.0
