@@ -97,7 +97,7 @@ def draw_core():
     raise NotImplementedError("vco_core is not drawn yet")
 
 
-# bank geometry in um; every bank transistor has fingers of 5.375 um
+# bank geometry (um)
 BANK_FINGER = 5.375
 BANK_PITCH = 0.51
 BANK_FIXED = 7.63
@@ -184,7 +184,7 @@ def bank_bit(cell, bit, top):
     fingers = BANK_FINGERS[bit] // 2
     width = bank_snap(fingers * BANK_PITCH + 0.3)
 
-    # units under the rails
+    # units under the rails, with the switch row beneath each unit so that its plate drops straight onto its bus
     unit = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
     plate_bottom = bank_snap(top - side - 1.2)
     x_unit = bank_snap(-BANK_COLUMN - side / 2)
@@ -194,7 +194,8 @@ def bank_bit(cell, bit, top):
     bank_vias(cell, 6, *via_region)
     bank_vias(cell, 6, -via_region[0], via_region[1], -via_region[2], via_region[3])
 
-    # switch row: the series switch as two mirrored halves on the axis, the pull-downs outside them
+    # switch row, every finger 5.375 um
+    # the series switch is drawn as two PCells of half its fingers, mirrored on the axis, which lvs merges
     low = bank_snap(top - 0.3 - BANK_FINGER)
     half = pcell("nmos", w=f"{fingers * BANK_FINGER:g}u", l="0.13u", ng=str(fingers))
     x_switch = -0.2 - width
@@ -206,7 +207,9 @@ def bank_bit(cell, bit, top):
     strips = [x_switch + 0.15 + BANK_PITCH * i for i in range(fingers + 1)]
     pulls = [x_pull + 0.15 + BANK_PITCH * i for i in range(fingers + 1)]
 
-    # series switch: b<n>p on the upper band of metal2 and b<n>n on the lower, across both halves
+    # series switch straps
+    # the p plate takes the upper band and the n plate the lower one on both halves, the one part of
+    # the row that is not mirrored
     for i, x in enumerate(strips):
         bank_strap(cell, x, *(upper if i % 2 == 0 else lower))
         bank_strap(cell, -x, *(lower if i % 2 == 0 else upper))
@@ -217,7 +220,7 @@ def bank_bit(cell, bit, top):
         bank_strap(cell, x, *band)
         bank_strap(cell, -x, *band)
 
-    # each pull-down's inner strip joined to the switch's outer strip, which is the same plate
+    # pull-down joined to the switch's outer strip
     bank_both(cell, METAL[1], x_pull + width - 0.23, low, x_switch + 0.23, low + BANK_FINGER)
 
     # plate buses, and the pull-downs' vss bands with a leg down to the ptap strip
@@ -228,7 +231,8 @@ def bank_bit(cell, bit, top):
     leg = (x_pull - 0.8, x_pull - 0.3)
     bank_both(cell, METAL[2], leg[0], lower[0], pulls[-2] + 0.15, lower[1])
 
-    # bottom plate down to its bus, over the pull-down only
+    # plate stacks from metal5 to metal2
+    # kept over the pull-downs, because the upper band over the n half of the switch is the p plate
     stack = (x_unit - 0.3, upper[0], min(x_unit + side + 0.3, x_pull + width - 0.1), upper[1])
     for metal in (3, 4):
         bank_both(cell, METAL[metal], *stack)
@@ -258,7 +262,8 @@ def bank_bit(cell, bit, top):
     bank_vias(cell, 1, leg[0], tap[0] + 0.05, leg[1], tap[1] - 0.05)
     bank_vias(cell, 1, -leg[0], tap[0] + 0.05, -leg[1], tap[1] - 0.05)
 
-    # rhigh laid along the row, plate end outermost, vss end up into the ptap strip
+    # rhigh along the row, plate end outermost
+    # the rotated PCell's far head lies 13.68 um from its origin
     y_rhigh = low - 2.9
     x_rhigh = tab + 13.68
     bank_pair(cell, pcell("rhigh", w="0.5u", l="13.4u"), x_rhigh, y_rhigh, quarter_turns=1)
