@@ -1,7 +1,8 @@
 .subckt cap_bank tankp tankn vss band3 band2 band1 band0
 * fixed part of the tank
-* 112 ff across the tank centres the bands on 6.47 ghz, 1 % above the required cover to leave room for extraction
-xcf tankp tankn cap_cmim w=7.63u l=7.63u
+* 38 ff across the tank puts 6.4 ghz in band 8 at typical after extraction, which adds about
+* 125 ff to each tank node in the drawn core and bank
+xcf tankp tankn cap_cmim w=5u l=5u
 
 * bit 0
 * unit of 29 ff a side gives a 17 ff step a side, about 45 mhz at 6.4 ghz

@@ -5,7 +5,9 @@ xcoil tankp tankn vss coil
 xsense tankp tankn tail vss vcm vhalf trim_sense
 
 * wire loads
-xwp tankp vss cparasitic c=8f
-xwn tankn vss cparasitic c=8f
+* the core and bank abut and the coil lands on the core's pads, so only the taps
+* to the trim sense and the divider remain as wire
+xwp tankp vss cparasitic c=4f
+xwn tankn vss cparasitic c=4f
 xwt tail vss cparasitic c=5f
 .ends vco

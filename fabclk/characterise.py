@@ -13,7 +13,7 @@ TARGET = 6.4e9
 REFERENCE_PERIOD = 5e-9
 WINDOW_CENTRE = 0.575
 PRESET_TRIM = 16
-PRESET_BAND = {"typical": 9, "slow": 8, "fast": 9}
+PRESET_BAND = {"typical": 8, "slow": 7, "fast": 9}
 PUMP_POINTS = (0.35, 0.45, 0.575, 0.70, 0.80)
 SENSE_OHMS = 1.0
 KICK_CHARGE = 20e-15
@@ -378,7 +378,7 @@ def tuning_ramps(setup, bands, trim, usage, settle=8e-9, hold=3e-9, ramp=24e-9, 
     return curves
 
 
-def lock_search(setup, preset_band, trim, usage):
+def lock_search(setup, preset_band, trim, usage, tried=()):
     """Tuning curves and lock point, starting from the preset band.
 
     A neighbouring band can reach the target nearer the window centre only when the preset
@@ -386,6 +386,13 @@ def lock_search(setup, preset_band, trim, usage):
     neighbour on that side is ramped only then.
     """
     curves = tuning_ramps(setup, [preset_band], trim, usage)
+    vtune, frequency = curves[preset_band]
+    if not frequency.min() <= TARGET <= frequency.max():
+        # a preset band that misses the target wholly gives way to the band on the target's side
+        step = -1 if frequency.max() < TARGET else 1
+        if not 0 <= preset_band + step <= 15 or preset_band + step in tried:
+            raise measure.WaveformError(f"no band reaches {TARGET / 1e9:.2f} GHz on its ramp next to band {preset_band}")
+        return lock_search(setup, preset_band + step, trim, usage, tried=[*tried, preset_band])
     band, vlock, fit = lock_point(curves)
     if abs(vlock - WINDOW_CENTRE) > NEIGHBOUR_DISTANCE:
         # a higher code lowers the frequency, and the gain is negative

@@ -31,11 +31,12 @@ COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
 
-# whole-deck points near 6.4 ghz at 50 steps a cycle, the gain between the 200-step free runs and the
-# static phase, from the clean-clone ci run; a corner without a point starts from the loop's preset
+# static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
+# whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
+# the loop's preset
 START = {
-    "slow": dict(vtune=0.7570, kvco_mhz_per_v=-202, phase_ps=-10),
-    "fast": dict(vtune=0.5798, kvco_mhz_per_v=-201, phase_ps=35),
+    "slow": dict(phase_ps=-10),
+    "fast": dict(phase_ps=35),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
@@ -156,7 +157,7 @@ def simulate(setup, name, probes, **kwargs):
 
 def start_point(corner, steps=OFFSET_STEPS):
     """First vpreset and oscillator gain (Hz/V) of the coarse free runs at STEPS a cycle."""
-    if corner in START:
+    if "vtune" in START.get(corner, {}):
         gain = START[corner]["kvco_mhz_per_v"] * 1e6
         return first_guess(corner, steps, START[corner]["vtune"], 50, gain), gain
     return first_guess(corner, steps), PRESETS[corner]["kvco_mhz_per_v"] * 1e6

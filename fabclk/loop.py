@@ -31,14 +31,13 @@ BEHAVIOURAL_STEP = 25e-12
 LEAF_CELLS = deck.LEAF_CELLS
 LEVELS = deck.LEVELS
 
-# preset band from the bands bench at the corner (band nearest mid-window at 6.4 ghz, trim 16); the
-# vtune guesses are the whole deck's band 9 points at typical and fast (0.444 and 0.446 v, lockstep free
-# runs) moved up by one band step, and at slow the pump bench's oscillator point (0.687 v) moved up by
-# the whole deck's extra load; the free runs solve the preset from here
+# preset band from the extracted core and bank (band nearest mid-window at 6.4 ghz, trim 16, core
+# bench at the corner, scripts/extraction_effect.py); the vtune guesses are read off those curves and
+# the gains are the core bench's at the taps; the free runs solve the preset from here
 PRESETS = {
-    "typical": dict(band=8, trim=16, vtune=0.65, kvco_mhz_per_v=-208),
-    "slow": dict(band=7, trim=16, vtune=0.74, kvco_mhz_per_v=-191),
-    "fast": dict(band=8, trim=16, vtune=0.64, kvco_mhz_per_v=-186),
+    "typical": dict(band=8, trim=16, vtune=0.57, kvco_mhz_per_v=-160),
+    "slow": dict(band=7, trim=16, vtune=0.60, kvco_mhz_per_v=-152),
+    "fast": dict(band=9, trim=16, vtune=0.62, kvco_mhz_per_v=-164),
 }
 
 # behavioural stand-ins used while the loop was first closed

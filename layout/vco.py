@@ -472,7 +472,7 @@ def draw_core():
 # bank geometry (um)
 BANK_FINGER = 5.375
 BANK_PITCH = 0.51
-BANK_FIXED = 7.63
+BANK_FIXED = 5.0
 BANK_FINGERS = {3: 32, 2: 16, 1: 8, 0: 4}
 BANK_COLUMN = 12.0
 BANK_BAND_X = {3: -1.8, 2: -0.6, 1: 0.6, 0: 1.8}
