@@ -95,7 +95,7 @@ def write(cell, path):
 GRID = 0.005
 
 # via edge, via space and metal enclosure from each metal to the next one up
-CORE_VIA_RULES = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
+VIA_RULES = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
                   5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
 
 
@@ -103,14 +103,15 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def core_array(cell, layer, size, space, x1, y1, x2, y2):
+def via_array(cell, layer, size, space, x1, y1, x2, y2):
     """Squares of SIZE at SPACE, centred in the box; at least one fits or this fails."""
-    columns = int((x2 - x1 - size) // (size + space) + 1e-6) + 1
-    rows = int((y2 - y1 - size) // (size + space) + 1e-6) + 1
-    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    columns = int((x2 - x1 + space) / (size + space) + 1e-6)
+    rows = int((y2 - y1 + space) / (size + space) + 1e-6)
+    if columns < 1 or rows < 1:
         raise ValueError(f"no room for a via on {layer} at ({x1:.3f}, {y1:.3f})")
-    left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
-    bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
+    left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space)
@@ -123,15 +124,15 @@ def core_vias(cell, bottom, top, x1, y1, x2, y2):
     for metal in range(bottom, top + 1):
         box(cell, METAL[metal], x1, y1, x2, y2)
     for metal in range(bottom, top):
-        size, space, enclosure = CORE_VIA_RULES[metal]
-        core_array(cell, VIA[metal], size, space, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
+        size, space, enclosure = VIA_RULES[metal]
+        via_array(cell, VIA[metal], size, space, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
 
 
 def core_tap(cell, x1, y1, x2, y2, well=False):
     """A strip of substrate (ptap) or well (ntap) contact with Metal1 over it."""
     box(cell, ACTIV, x1, y1, x2, y2)
     box(cell, METAL[1], x1, y1, x2, y2)
-    core_array(cell, CONT, 0.16, 0.2, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    via_array(cell, CONT, 0.16, 0.2, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
     if well:
         box(cell, NWELL, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
     else:
@@ -191,7 +192,7 @@ def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
         box(cell, GATPOLY, a, gate[1], b, y)
     box(cell, GATPOLY, bar[0], gate[0], bar[1], gate[1])
     box(cell, METAL[1], bar[0], gate[0], bar[1], gate[1])
-    core_array(cell, CONT, 0.16, 0.18, bar[0] + 0.07, gate[0] + 0.07, bar[1] - 0.07, gate[1] - 0.07)
+    via_array(cell, CONT, 0.16, 0.18, bar[0] + 0.07, gate[0] + 0.07, bar[1] - 0.07, gate[1] - 0.07)
     return {"left": left, "right": left + width, "source": source, "drain": drain, "gate": gate}
 
 
@@ -484,29 +485,14 @@ BANK_UNITS = {3: 12.33, 2: 8.72, 1: 6.17, 0: 4.375}
 
 # via size, space and the larger of its metal enclosures; via2 to via4 only come in arrays
 # wider than three, which need 0.29 um of space
-BANK_VIA = {1: (0.19, 0.22, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
-            5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
-
-
-def bank_snap(value):
-    return round(value / 0.005) * 0.005
+BANK_VIA = {**VIA_RULES, 1: (0.19, 0.22, 0.05)}
 
 
 def bank_vias(cell, via, x1, y1, x2, y2):
     """Fills the rectangle, less the enclosure, with a centred array of VIA (1 is Via1, 6 TopVia2)."""
     size, space, margin = BANK_VIA[via]
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = int((x2 - x1 - 2 * margin + space) / (size + space) + 1e-6)
-    rows = int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for via {via} in {x1, y1, x2, y2}")
-    x0 = bank_snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-    y0 = bank_snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            box(cell, VIA[via], x, y, x + size, y + size)
+    via_array(cell, VIA[via], size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
 def bank_both(cell, layer, x1, y1, x2, y2):
@@ -537,8 +523,8 @@ def bank_ptap(cell, x1, y1, x2, y2):
     along = x2 - x1 >= y2 - y1
     length, across = (x2 - x1, y2 - y1) if along else (y2 - y1, x2 - x1)
     count = int((length - 0.3) / 0.5) + 1
-    start = bank_snap((length - (count - 1) * 0.5 - 0.16) / 2)
-    middle = bank_snap((across - 0.16) / 2)
+    start = snap((length - (count - 1) * 0.5 - 0.16) / 2)
+    middle = snap((across - 0.16) / 2)
     for i in range(count):
         a = start + i * 0.5
         if along:
@@ -554,12 +540,12 @@ def bank_bit(cell, bit, top):
     """
     side = BANK_UNITS[bit]
     fingers = BANK_FINGERS[bit] // 2
-    width = bank_snap(fingers * BANK_PITCH + 0.3)
+    width = snap(fingers * BANK_PITCH + 0.3)
 
     # units under the rails, with the switch row beneath each unit so that its plate drops straight onto its bus
     unit = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
-    plate_bottom = bank_snap(top - side - 1.2)
-    x_unit = bank_snap(-BANK_COLUMN - side / 2)
+    plate_bottom = snap(top - side - 1.2)
+    x_unit = snap(-BANK_COLUMN - side / 2)
     bank_pair(cell, unit, x_unit, plate_bottom + 0.6)
     via_region = (max(x_unit + 0.5, -16.0), plate_bottom + 1.1, min(x_unit + side - 0.5, -8.0), top - 1.1)
     bank_both(cell, METAL[6], *via_region)
@@ -568,7 +554,7 @@ def bank_bit(cell, bit, top):
 
     # switch row, every finger 5.375 um
     # the series switch is drawn as two PCells of half its fingers, mirrored on the axis, which lvs merges
-    low = bank_snap(top - 0.3 - BANK_FINGER)
+    low = snap(top - 0.3 - BANK_FINGER)
     half = pcell("nmos", w=f"{fingers * BANK_FINGER:g}u", l="0.13u", ng=str(fingers))
     x_switch = -0.2 - width
     x_pull = x_switch - 0.4 - width
@@ -617,7 +603,7 @@ def bank_bit(cell, bit, top):
     box(cell, METAL[1], x_pull, low - 0.45, -x_pull, low - 0.19)
     count = int((-2 * x_pull - 0.4) / 1.0) + 1
     for i in range(count):
-        x = bank_snap(x_pull + 0.2 + i * (-2 * x_pull - 0.56) / max(count - 1, 1))
+        x = snap(x_pull + 0.2 + i * (-2 * x_pull - 0.56) / max(count - 1, 1))
         box(cell, CONT, x, low - 0.40, x + 0.16, low - 0.24)
     band_x = BANK_BAND_X[bit]
     box(cell, VIA[1], band_x - 0.095, low - 0.415, band_x + 0.095, low - 0.225)
@@ -670,7 +656,7 @@ def draw_bank():
     rows = {}
     for bit in (3, 2, 1, 0):
         lowest, rows[bit], rail_end = bank_bit(cell, bit, y)
-        y = bank_snap(lowest - 0.6)
+        y = snap(lowest - 0.6)
     bottom = y
 
     # rails on topmetal2 down the columns of units
