@@ -4,8 +4,8 @@ Design review
 The architecture (Fabric-clock PLL architecture) was reviewed before design work
 started, against the requirements alone, and fixed wherever a fault could be shown.
 A second reading of the architecture added four cases about lock detection, the
-vtune window and the register block. A review of the first loop on transistors
-added six repairs (3.1 to 3.6), each found in the landed netlists and waveforms. This table keeps every finding with the test or run that covers it. A run
+vtune window and the register block. A review of the loop on transistors and of the first layout
+added repairs 3.1 to 3.9, each found in the landed netlists, layouts and waveforms. This table keeps every finding with the test or run that covers it. A run
 that is not built yet is named here and listed in signoff/pending.
 
 .. list-table::
@@ -223,5 +223,21 @@ that is not built yet is named here and listed in signoff/pending.
        phase-step response misses the transistor loop's by 26.1 %.
      - medium
      - Not fixed yet. Raising pump_en one clk_logic cycle before the hold opens
-       read 15.5 % at slow in a trial run of the loop bench.
-     - row model_agreement (signoff/pending); doc/notes/loop-release-kick.md
+       read 15.5 % at slow in a trial run of the loop bench. With the core and
+       bank extracted the row reads 11.5, 12.5 and 19.1 % at typical, slow and
+       fast and is met, but the first pulse still runs the wrong way.
+     - row model_agreement; doc/notes/loop-release-kick.md
+   * - 3.9
+     - The band plan left 2 % of the tank capacitance for extraction and 8 fF of
+       estimated wire on each tank node. The drawn core and bank add about
+       127 fF to each tank node, every band fell by 220 to 470 MHz, the top band
+       reached 6.36 GHz at slow, and the loop's presets no longer held 6.4 GHz.
+     - high
+     - The bank's fixed capacitor is 38 fF instead of 88 fF, the vco level keeps
+       4 fF of wire for the sense and divider taps, and the loop's presets and
+       the model's preset bands come from the extracted curves. The extracted
+       oscillator's gain at the taps is 23 to 26 % below the schematic's, so the
+       bandwidth fell to 3.3 MHz (3.1 MHz at the taps).
+     - rows band_cover_low, band_cover_high, bandwidth_at_taps_min and
+       core_cover_margin (signoff/vco.toml) on the extracted cells;
+       doc/extraction.md and doc/notes/layout-band-recentre.md

@@ -11,45 +11,45 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout exists yet) in one clean-clone run of `bash .ci/run` (53 minutes of wall time). Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
+Every figure below comes from one clean-clone run of `bash .ci/run`, in which signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.091 | 6.003 | 6.145 | bands, schematic | met |
-| band_cover_high | at least 6.55 GHz | 6.811 | 6.791 | 6.780 | bands, schematic | met |
-| band_overlap | at least 30 % | 59.9 | 53.6 | 65.2 | bands, schematic | met |
-| band_overlap_window (own) | at least 30 % | 49.1 | 38.1 | 57.4 | bands, schematic | met |
-| kvco_tap_spread (own) | at most 15 % | 7.8 | 14.2 | 16.7 | bands, schematic | unmet at fast |
-| vtune_ripple_2f (own) | at most 5 mV | 1.94 | 1.97 | 1.55 | bands, schematic | met |
-| bandwidth | 3 to 5 MHz | 3.99 | 3.70 | 3.89 | model on measured blocks | met |
-| phase_margin | at least 55 deg | 58.6 | 57.0 | 60.2 | model on measured blocks | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.68 / 3.87 | 3.75 / 3.81 | 3.58 / 3.95 | model on measured blocks | met |
-| phase_margin_at_taps (own) | at least 55 deg | 58.9 | 56.6 | 60.1 | model on measured blocks | met |
-| jitter_trimmed | at most 1.5 ps | 0.78 | 0.75 | 0.65 | model, estimate | met |
-| jitter_fallback | at most 2 ps | 0.77 | 0.74 | 0.68 | model, estimate | met |
-| reference_spur | at most -45 dBc | -78.5 | -77.3 | -80.4 | pump, schematic | met |
-| static_phase_error | at most 30 ps, ten samples | 13.6 | 25.7 | 12.4 | pump, schematic (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 2.9 | 4.0 | 5.3 | trim (logic through d_cosim), schematic (worst sample) | met |
-| lock_typical | at most 30 ps | 5.18 | | | loop, schematic with behavioural oscillator and dividers | met |
-| lock_corners | at most 30 ps | 5.18 | 8.52 | 6.93 | loop, schematic with behavioural oscillator and dividers | met |
-| lock_drift (own) | at most 2 ps | 1.00 | 0.39 | 1.14 | loop, schematic with behavioural oscillator and dividers | met |
-| model_agreement | at most 20 % | 13.1 | 26.4 | 18.4 | model against the loop's settling run | unmet at slow |
-| deterministic_jitter | at most 1 ps | 0.109 | 0.789 | 0.234 | lockstep, schematic | met |
-| power_analog | at most 33 mW | 7.96 | (6.68) | (9.21) | lockstep, schematic | met (judged at typical) |
-| lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, schematic | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.084 | 0.161 | 0.131 | lockstep, schematic | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.038 | 0.022 | 0.012 | lockstep, schematic | met |
-| lockstep_start_slope (own) | at most 20 ppm | 0.80 | 0.44 | 0.24 | lockstep, schematic | met |
+| band_cover_low | at most 6.25 GHz | 6.126 | 6.041 | 6.181 | bands, extracted | met |
+| band_cover_high | at least 6.55 GHz | 6.707 | 6.681 | 6.693 | bands, extracted | met |
+| band_overlap | at least 30 % | 56.8 | 49.3 | 63.1 | bands, extracted | met |
+| band_overlap_window (own) | at least 30 % | 45.3 | 32.2 | 54.7 | bands, extracted | met |
+| kvco_tap_spread (own) | at most 15 % | 7.8 | 15.3 | 16.4 | bands, extracted | unmet at slow and fast |
+| vtune_ripple_2f (own) | at most 5 mV | 2.29 | 2.38 | 2.35 | bands, extracted | met |
+| bandwidth | 3 to 5 MHz | 3.38 | 3.32 | 3.31 | model on measured blocks, extracted oscillator | met |
+| phase_margin | at least 55 deg | 59.8 | 58.1 | 60.6 | model on measured blocks, extracted oscillator | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.10 / 3.23 | 3.11 / 3.22 | 3.09 / 3.34 | model on measured blocks, extracted oscillator | met |
+| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.4 | 60.6 | model on measured blocks, extracted oscillator | met |
+| jitter_trimmed | at most 1.5 ps | 0.92 | 0.69 | 0.65 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.71 | 0.68 | 0.63 | model, estimate | met |
+| reference_spur | at most -45 dBc | -80.6 | -80.0 | -85.4 | pump, extracted oscillator | met |
+| static_phase_error | at most 30 ps, ten samples | 13.3 | 23.7 | 12.8 | pump, extracted oscillator (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 3.7 | 4.0 | 3.7 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
+| lock_typical | at most 30 ps | 7.42 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 7.42 | 7.61 | 4.21 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 0.25 | 0.46 | 1.72 | loop, as above | met |
+| model_agreement | at most 20 % | 11.5 | 12.5 | 19.1 | model against the loop's settling run | met |
+| deterministic_jitter | at most 1 ps | 0.084 | 1.059 | 0.155 | lockstep, extracted oscillator | unmet at slow |
+| power_analog | at most 33 mW | 7.96 | (6.71) | (9.20) | lockstep, extracted oscillator | met (judged at typical) |
+| lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.066 | 0.134 | 0.124 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.004 | 0.046 | 0.010 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.01 | 0.01 | 0.55 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
-| vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, schematic | met |
+| vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, extracted oscillator as the filter's load | met |
 | power_logic, flow_violations, flow_setup_slack, flow_hold_slack | | | | | flow, not built | pending |
-| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.1 / 22.3 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | at least 2 dB | -36.4 | -7.8 | -27.1 | phase_noise, estimate | implausible, see below |
-| core_cover_margin (vco) | at least 0 MHz | 134.9 | 218.0 | 78.2 | core, schematic | met on the schematic, pending the layout |
+| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
+| phase_noise_trim_gain (stretch) | at least 2 dB | -2.5 | -1.8 | PN_FAST | phase_noise, estimate | implausible, see below |
+| core_cover_margin (vco) | at least 0 MHz | 97.5 | 165.5 | 39.5 | core, extracted | met |
 
-The three faults (lock_sense_fb_sample_on_ref, lpf_r1_short and logic_vtune_counts_as_miss) were caught in the same run. model_agreement misses at slow mostly because the sequencer enables the pump and opens the hold on one clk_logic edge, so the first pfd pulse after the release nets charge the wrong way (doc/notes/loop-release-kick.md). The phase-noise bench prints -32 to -60 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor and filter.
+The four faults (lock_sense_fb_sample_on_ref, lpf_r1_short and logic_vtune_counts_as_miss in signoff/pll.toml, and the layout fault bank_switch_half_strapped_as_p in signoff/vco.toml) were caught in the same run. deterministic_jitter misses at slow because the feedback edge alternates by about 0.9 ps between even and odd reference cycles, a 100 MHz pattern whose coupling path is not traced (signoff/pending). The phase-noise bench prints -64 to -68 dBc/Hz at 100 kHz, far above a plausible oscillator, so its figures are not used until the bench is checked against the new varactor, filter and layout.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -65,21 +65,25 @@ or step by step:
 
 ```
 apt-get install -y make python3 python3-numpy python3-scipy python3-pytest python3-matplotlib
+make build                         # the logic's co-simulation library and harness, and the layout (build/gds)
 make test                          # unit tests of the measurement code
-signoff run signoff/pll.toml       # every check, at every corner
+signoff run signoff/vco.toml       # the drawn core and bank: drc, lvs, extraction, their row and the layout fault
+signoff run signoff/pll.toml       # every check, at every corner, on the extracted core and bank
 ```
+
+`make layout` needs the Python that holds KLayout's module (`PYTHON_EXE`, default /opt/eda/bin/python3), and installs gdstk 1.0.2 from PyPI into build/venv on its first run.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other make targets run one thing while designing: `make loop CORNER=typical` (the settling run outside signoff), `make signoff-loop CORNER=typical` (the loop bench through signoff at one corner), `make tables` (gm/ID and delay tables), `make tuning CORNER=typical` (tuning curves) and `make trim-spread` (the untrimmed trim spread).
+Other make targets run one thing while designing: `make loop CORNER=typical` (the settling run outside signoff), `make signoff-loop CORNER=typical` (the loop bench through signoff at one corner), `make tables` (gm/ID and delay tables), `make tuning CORNER=typical` (tuning curves), `make trim-spread` (the untrimmed trim spread) and `make extraction-effect` (doc/extraction.md, the core bench on the schematic and on the extracted cells at every corner).
 
 ## Blocks
 
-| Block | Circuit | Figures at typical (schematic) | Testbench |
+| Block | Circuit | Figures at typical (schematic unless marked) | Testbench |
 |---|---|---|---|
 | bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
-| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.4965 vdd), 3.75 pF RF bypass on vtune | band 8 reaches 6.4 GHz at vtune 0.59 V; Kvco -204 MHz/V at mid-window, within 8.4 % of it at the taps (15.1 % at slow, 15.4 % at fast, bands bench); 2f ripple on vtune 2.0 mV peak to peak; 1.56 Vpp differential swing, tail 0.87 V, start-up gain 2.6 (2.0 at slow); 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
-| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 89 fF fixed | coverage 6.09-6.81 GHz, steps up to 47 MHz (53 MHz at slow), overlap at least 53 % over 0.3-0.85 V and 38 % inside the window at every corner; Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.4965 vdd), 3.75 pF RF bypass on vtune | extracted: band 8 reaches 6.4 GHz at vtune 0.45 V (model bench); Kvco -168 MHz/V at mid-window, within 7.8 % of it at the taps (15.3 % at slow, 16.4 % at fast, bands bench); 2f ripple on vtune 2.3 mV peak to peak; start-up gain 2.0 at slow (doc/extraction.md). Schematic: 1.56 Vpp differential swing, tail 0.87 V; 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
+| cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 38 fF fixed | extracted: coverage 6.13-6.71 GHz, steps up to 40 MHz (46 MHz at slow), overlap at least 49 % over 0.3-0.85 V and 32 % inside the window at every corner (bands bench). Schematic, before the fixed capacitor was cut: Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
 | trim_sense | 26 kohm rppd legs 1.8 um wide and 20 fF on vcm; 26 kohm divider 1.4 um wide from the tail, offset by half a trim step | time constant 1.8 ns under the trim comparator's inputs (2.1 ns at slow), ripple on vcm 0.12 mV peak to peak (note "Trim search: slow sense filter under the comparator's load"); step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
@@ -173,16 +177,16 @@ The bench exits non-zero when a simulation fails or a waveform is missing or gar
 
 | Loop figure | typical | slow | fast |
 |---|---|---|---|
-| fit_kvco_mhz_per_v | -193.4 | -196.5 | -193.0 |
-| fit_vtune_6g4_v | 0.6629 | 0.7521 | 0.5827 |
-| fit_frequency_at_preset_ghz (preset vtune 0.65, 0.74 and 0.64 V) | 6.4025 | 6.4024 | 6.3890 |
-| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 5.18 | 8.52 | 6.93 |
-| error_mean_ps | -4.12 | -7.50 | -5.33 |
-| lock_drift_ps (row lock_drift, at most 2) | 1.00 | 0.39 | 1.14 |
-| step_error_pct (row model_agreement, at most 20) | 13.1 | 26.4 | 18.4 |
-| model_offset_ps (two pump runs) | -4.78 | -12.96 | -9.42 |
+| fit_kvco_mhz_per_v | -168.9 | -161.4 | -162.3 |
+| fit_vtune_6g4_v | 0.5418 | 0.5743 | 0.3576 |
+| fit_frequency_at_preset_ghz (preset vtune 0.57, 0.60 and 0.62 V) | 6.3952 | 6.3959 | 6.3574 |
+| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 7.42 | 7.61 | 4.21 |
+| error_mean_ps | -5.76 | -6.35 | -2.01 |
+| lock_drift_ps (row lock_drift, at most 2) | 0.25 | 0.46 | 1.72 |
+| step_error_pct (row model_agreement, at most 20) | 11.5 | 12.5 | 19.1 |
+| model_offset_ps (two pump runs) | -5.77 | -4.47 | -10.01 |
 
-These figures come from the clean-clone CI run (schematic with a behavioural oscillator and dividers). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
+These figures come from the clean-clone CI run (behavioural oscillator and dividers fitted to the extracted oscillator). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
@@ -206,16 +210,16 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 
 | Pump bench figure | typical | slow | fast |
 |---|---|---|---|
-| preset band | 8 | 7 | 8 |
-| lock_vtune_v | 0.588 | 0.687 | 0.509 |
-| kvco_mhz_per_v | -204 | -190 | -195 |
-| spur_dbc | -78.2 | -77.3 | -80.4 |
-| ripple at fref on vtune (uV) | 241 | 288 | 196 |
-| offset_ps, nominal | +2.1 | +0.7 | -2.3 |
-| offset_ps over ten mismatch samples | -13.6 to +5.7 | -25.7 to +4.1 | -12.4 to +6.7 |
-| time steps, nominal | 23,779 | 22,228 | 24,814 |
+| preset band | 8 | 7 | 9 |
+| lock_vtune_v | 0.478 | 0.518 | 0.295 |
+| kvco_mhz_per_v | -166 | -166 | -149 |
+| spur_dbc | -80.6 | -80.0 | -85.4 |
+| ripple at fref on vtune (uV) | 225 | 241 | 145 |
+| offset_ps, nominal | +1.7 | -4.0 | +1.5 |
+| offset_ps over ten mismatch samples | -13.3 to +8.2 | -23.7 to +1.8 | -12.8 to +7.5 |
+| time steps, nominal | 24,848 | 23,084 | 26,662 |
 
-These figures come from the clean-clone CI run (schematic, 600 uA pump, R1 4.5 kohm, C1 84 pF). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
+These figures come from the clean-clone CI run (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
 
 
 ## Lockstep bench
@@ -245,23 +249,24 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 
 | Lockstep figure | typical | slow | fast |
 |---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.109 | 0.789 | 0.234 |
-| power_mw (row power_analog, at most 33 mW, judged at typical) | 7.96 | (6.68) | (9.21) |
+| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.084 | 1.059 | 0.155 |
+| power_mw (row power_analog, at most 33 mW, judged at typical) | 7.96 | (6.71) | (9.20) |
 | lock_failures (row lock_count_sign, at most 0) | 0 | 0 | 0 |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.084 | 0.161 | 0.131 |
-| quiet_ripple_raw_mv | 6.55 | 7.47 | 9.22 |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.038 | 0.022 | 0.012 |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 0.80 | 0.44 | 0.24 |
-| static phase from the offset runs (ps) | -6.6 (two runs) | -10.5 (two runs) | +31.4 (two runs) |
-| coarse free runs | 2 | 1 | 2 |
-| release_move_ppm | +93.8 | +139.9 | +29.7 |
-| vpreset of the closed-loop run (V) | 0.6872 | 0.7800 | 0.6044 |
-| steps, all runs and closed-loop run | 106,791 and 33,913 | 90,849 and 32,661 | 107,846 and 33,926 |
-| CPU time, whole analysis of every run (s) | 1,179 | 923 | 1,247 |
+| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.066 | 0.134 | 0.124 |
+| quiet_ripple_raw_mv | 6.50 | 7.45 | 8.17 |
+| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.004 | 0.046 | 0.010 |
+| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 0.01 | 0.01 | 0.55 |
+| static phase from the offset runs (ps) | -11.1 (two runs) | -6.2 (two runs) | +33.6 (two runs) |
+| coarse free runs | 2 | 2 | 2 |
+| release_move_ppm | +32.7 | +67.5 | +11.2 |
+| vpreset of the closed-loop run (V) | 0.5653 | 0.6018 | 0.3811 |
+| steps, all runs and closed-loop run | 106,736 and 33,912 | 102,206 and 32,655 | 107,875 and 33,872 |
+| CPU time, whole analysis of every run (s) | 1,845 | 1,707 | 2,063 |
+| ms a step, closed-loop run (schematic cells at 8473643) | 18.3 (11.4) | 18.5 (11.4) | 20.1 (11.9) |
 
-These figures come from the clean-clone CI run (schematic). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
+These figures come from the clean-clone CI run (extracted core and bank). The extracted cells' coupling capacitors raise the whole deck's time a step by 60 to 70 % against the schematic cells in the clean-clone CI run of commit 8473643 (in parentheses in the table). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
 
-The static phase at fast (+31.4 ps from the offset runs) lies far from the pump bench's -2.3 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
+The static phase at fast (+33.6 ps from the offset runs) lies far from the pump bench's +1.5 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
 
 ## CPU time
 
@@ -283,4 +288,4 @@ The trim bench costs most. Its search is at two logic cycles a bit, and the regi
 
 ## Design records
 
-doc/design_review.rst holds the review of the architecture, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.
+doc/design_review.rst holds the review of the architecture, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. doc/extraction.md, generated by scripts/extraction_effect.py, records the extraction's effect on the oscillator. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.
