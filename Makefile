@@ -24,7 +24,7 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep clean
-.PHONY: layout extraction-effect
+.PHONY: layout extraction-effect datasheet
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness layout
@@ -38,6 +38,10 @@ layout: $(LAYOUT_VENV)/bin/python
 $(LAYOUT_VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install -q gdstk==$(GDSTK_VERSION)
+
+# reads the reports of the last signoff run of signoff/pll.toml and signoff/vco.toml
+datasheet:
+	$(PYTHON) -m scripts.datasheet --signoff build/signoff
 
 extraction-effect: layout
 	signoff extract signoff/vco.toml

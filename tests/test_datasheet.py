@@ -1,0 +1,173 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scripts import datasheet
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def copy_case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def render(case):
+    return datasheet.render(case, case / "report", case / "template.md")
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def table_row(text, name):
+    """The table line of row NAME as {column heading: cell}."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(f"| {name} |")]
+    assert len(found) == 1, f"{name} is in {len(found)} table lines"
+    index = found[0]
+    while not lines[index - 1].startswith("|---"):
+        index -= 1
+    return dict(zip(cells(lines[index - 2]), cells(lines[found[0]])))
+
+
+def test_margin_is_signed_inside_the_limit_for_min_and_max_rows():
+    low = datasheet.Row("pll", "overlap", "bands.overlap_min_pct", minimum=30)
+    high = datasheet.Row("pll", "spur", "pump.spur_dbc", maximum=-45)
+    window = datasheet.Row("pll", "bandwidth", "model.bandwidth_mhz", minimum=3, maximum=5)
+    assert low.margin(49.3) == pytest.approx(19.3)
+    assert low.margin(25.0) == pytest.approx(-5.0)
+    assert high.margin(-80.6) == pytest.approx(35.6)
+    assert high.margin(-40.0) == pytest.approx(-5.0)
+    assert window.margin(3.3) == pytest.approx(0.3)
+    assert window.margin(4.8) == pytest.approx(0.2)
+    assert window.margin(5.5) == pytest.approx(-0.5)
+
+
+def test_rows_take_the_worst_corner_and_sample():
+    text = render(CASE)
+    overlap = table_row(text, "band_overlap")
+    assert [overlap[corner] for corner in ("typical", "slow", "fast")] == ["56.8", "49.3", "63.1"]
+    assert overlap["Margin"] == "+19.3 %"
+    assert overlap["Status"] == "met"
+    static = table_row(text, "static_phase_error")
+    assert static["slow"] == "23.7, worst of 2"
+    assert static["Margin"] == "+6.3 ps"
+
+
+def test_unmet_row_prints_a_negative_margin_and_its_pending_reason():
+    spread = table_row(render(CASE), "kvco_tap_spread (own)")
+    assert spread["Margin"] == "-1.4 %"
+    assert spread["Status"] == "unmet, pending: 16.4 % at fast and 15.3 % at slow against 15 %"
+
+
+def test_row_pending_as_not_built_prints_as_not_built():
+    row = table_row(render(CASE), "flow_violations")
+    assert row["typical"] == "not built"
+    assert row["slow"] == row["fast"] == ""
+    assert row["Status"] == "not built"
+
+
+def test_stretch_row_and_the_drawn_block_row():
+    text = render(CASE)
+    assert table_row(text, "lock_time_trimmed")["Status"] == "stretch, missed"
+    cover = table_row(text, "core_cover_margin (vco)")
+    assert cover["Margin"] == "+39.5 MHz"
+    assert cover["Source"] == "extracted"
+
+
+def test_sources_follow_the_bench_and_its_cells():
+    text = render(CASE)
+    assert table_row(text, "band_overlap")["Source"] == "extracted"
+    assert table_row(text, "pfd_overlap (own)")["Source"] == "schematic"
+    assert table_row(text, "static_phase_error")["Source"] == "extracted, behavioural oscillator"
+    assert table_row(text, "lock_time_trimmed")["Source"] == "model"
+
+
+def test_missing_figure_fails(tmp_path):
+    case = copy_case(tmp_path)
+    path = case / "report" / "pll" / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["spec.band_overlap"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="band_overlap"):
+        render(case)
+
+
+def test_missing_figure_of_a_pending_row_that_is_built_fails(tmp_path):
+    case = copy_case(tmp_path)
+    values = case / "report" / "pll" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("kvco_tap_spread,")))
+    with pytest.raises(datasheet.DatasheetError, match="kvco_tap_spread"):
+        render(case)
+
+
+def test_garbled_value_fails(tmp_path):
+    case = copy_case(tmp_path)
+    values = case / "report" / "pll" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("band_overlap,slow,49.3", "band_overlap,slow,nan"))
+    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+        render(case)
+
+
+def test_missing_report_fails(tmp_path):
+    case = copy_case(tmp_path)
+    (case / "report" / "vco" / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
+        render(case)
+
+
+def test_short_reason_stops_at_the_first_clause():
+    assert datasheet.short_reason("1.06 ps at slow against 1 ps on the extracted core (0.084 ps at typical)") \
+        == "1.06 ps at slow against 1 ps on the extracted core"
+    assert datasheet.short_reason("the logic's OpenROAD flow is not built yet") \
+        == "the logic's OpenROAD flow is not built yet"
+
+
+def test_logic_area_waits_for_the_flow_then_needs_its_figure(tmp_path):
+    case = copy_case(tmp_path)
+    pending = datasheet.pending_entries(case)
+    assert datasheet.flow_figure(case / "report", pending) is None
+    del pending["flow"]
+    with pytest.raises(datasheet.DatasheetError, match="no run of bench flow"):
+        datasheet.flow_figure(case / "report", pending)
+    log = case / "report" / "pll" / "spec" / "flow" / "typical" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("route_violations = 0\ndesign_area_um2 = 5120.5\n")
+    assert datasheet.flow_figure(case / "report", pending) == pytest.approx(5120.5)
+    log.write_text("route_violations = 0\n")
+    with pytest.raises(datasheet.DatasheetError, match="design_area_um2"):
+        datasheet.flow_figure(case / "report", pending)
+
+
+def test_unknown_section_fails(tmp_path):
+    case = copy_case(tmp_path)
+    (case / "template.md").write_text("# Datasheet\n\n<!-- generated: nothing -->\n")
+    with pytest.raises(datasheet.DatasheetError, match="unknown section nothing"):
+        render(case)
+
+
+def test_device_area_reads_parameters_past_inline_comments(tmp_path):
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    (blocks / "leaf.sp").write_text(
+        ".subckt leaf a b\n.param len=4u\n"
+        "xc a b cap_cmim w=10u l=10u  $ 100 um2 of plate\n"
+        "xr a b b rppd w=2u l={len}\n"
+        "xm a b b b sg13_lv_nmos w=3u l=0.5u ng=2\n"
+        "xbuf a b a b sg13g2_buf_1\n.ends leaf\n")
+    (blocks / "top.sp").write_text(".subckt top a b\nx1 a b leaf\nx2 a b leaf\n.ends top\n")
+    area = datasheet.device_area("top", tmp_path, {"sg13g2_buf_1": 7.0})
+    assert area == pytest.approx(2 * (100 + 8 + 1.5 + 7.0))
+    assert datasheet.instances("top", tmp_path) == {"leaf": 2}
+
+
+def test_device_area_refuses_an_unread_length(tmp_path):
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    (blocks / "leaf.sp").write_text(".subckt leaf a b\nxr a b b rppd w=2u l={missing}\n.ends leaf\n")
+    with pytest.raises(datasheet.DatasheetError, match="no plain length"):
+        datasheet.device_area("leaf", tmp_path, {})

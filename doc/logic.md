@@ -89,14 +89,14 @@ The window comparators watch vctrl against the filter's taps, vlow = 0.35 V and 
 | 0x0 | CONTROL | read, write | 0 fallback, 1 bypass, 2 band override, 3 restart | 0 | mode bit (0 trim, 1 fallback), calibration bypass, band override enable; restart acts on the write and reads as 0 |
 | 0x1 | TRIM_PRESET | read, write | 4:0 | 16 | preset trim code |
 | 0x2 | BAND_PRESET | read, write | 3:0 | 8 | preset band code, used in BIAS and TRIM and under the bypass |
-| 0x3 | BAND_FORCE | read, write | 3:0 | 9 | band override code |
+| 0x3 | BAND_FORCE | read, write | 3:0 | 8 | band override code |
 | 0x4 | BIAS_WAIT | read, write | 7:0 | 50 | bias settling, cycles |
 | 0x5 | TRIM_SETTLE | read, write | 7:0 | 16 | cycles from a trim code change to its decision |
 | 0x6 | BAND_WINDOW | read, write | 7:0 | 16 | coarse band-count window, units of 8 cycles |
 | 0x7 | FINE_WINDOW | read, write | 7:0 | 90 | fine band-count window, units of 8 cycles |
 | 0x8 | STATUS | read | 0 locked, 1 trim_fail, 2 band_fail, 3 vtune warning, 4 vtune_high, 5 vtune_low | 0 | status |
 | 0x9 | TRIM_RESULT | read | 4:0 | 16 | trim code in use |
-| 0xA | BAND_RESULT | read | 3:0 | 9 | band code in use |
+| 0xA | BAND_RESULT | read | 3:0 | 8 | band code in use |
 | 0xB | LOSS_COUNT | read | 7:0 | 0 | losses of lock since reset, saturating at 255 |
 | 0xC | STATE | read | 2:0 | 0 | sequencer state (RESET 0, BIAS 1, TRIM 2, BAND 3, CLOSE 4, LOCKWAIT 5, LOCKED 6) |
 

@@ -1,0 +1,11 @@
+# Made-up datasheet
+
+<!-- generated: provenance -->
+
+## Rows
+
+<!-- generated: rows -->
+
+## Stretch rows
+
+<!-- generated: stretch -->
