@@ -433,24 +433,26 @@ def instance_cell(words):
 
 
 def device_area(block, root, kit_cells, seen=()):
-    """um2 of the devices in a block's schematic: w times l of each transistor, resistor and
-    capacitor, kit cells at their LEF size, and sub-blocks counted through."""
+    """um2 of capacitor plates and of other devices in a block's schematic: w times l of each
+    capacitor, resistor and transistor, kit cells at their LEF size, sub-blocks counted through."""
     if block in seen:
         raise DatasheetError(f"{block} instantiates itself")
     path = root / "blocks" / f"{block}.sp"
     constants = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", path.read_text().lower(), re.MULTILINE))
-    total = 0.0
+    plates = other = 0.0
     for words in extraction_effect.subcircuit_lines(path, block):
         cell = instance_cell(words)
         if cell is None:
             continue
         if cell in AREA_DEVICES:
-            total += parameter(words, "w", block, constants) * parameter(words, "l", block, constants)
+            area = parameter(words, "w", block, constants) * parameter(words, "l", block, constants)
+            plates, other = (plates + area, other) if cell == "cap_cmim" else (plates, other + area)
         elif cell in kit_cells:
-            total += kit_cells[cell]
+            other += kit_cells[cell]
         elif (root / "blocks" / f"{cell}.sp").is_file():
-            total += device_area(cell, root, kit_cells, (*seen, block))
-    return total
+            inner = device_area(cell, root, kit_cells, (*seen, block))
+            plates, other = plates + inner[0], other + inner[1]
+    return plates, other
 
 
 def instances(block, root, counts=None, times=1):
@@ -483,8 +485,7 @@ def flow_figure(signoff, pending):
 
 def area_table(root, signoff, reports, pending):
     """Areas of the drawn cells from their layouts, the kit cells from the LEF, the logic from its
-    flow, and the other blocks from their device area times the drawn cells' ratio of layout area
-    to device area."""
+    flow, and every other block estimated from its schematic's devices."""
     kit_cells = kit_cell_areas()
     figures = reports["vco"]["figures"]
     drawn = {}
@@ -492,33 +493,36 @@ def area_table(root, signoff, reports, pending):
         if f"{cell}.area_um2" not in figures:
             raise DatasheetError(f"the vco report has no figure {cell}.area_um2")
         drawn[cell] = figures[f"{cell}.area_um2"]
-    ratio = sum(drawn.values()) / sum(device_area(cell, root, kit_cells) for cell in drawn)
-    lines = ["| Block | Instances | Device area (um2) | Area (um2) | Source |", "|---|---|---|---|---|"]
-    total = devices = 0.0
+
+    ratio = sum(drawn.values()) / sum(sum(device_area(cell, root, kit_cells)) for cell in drawn)
+
+    lines = ["| Block | Instances | Capacitor plates (um2) | Other devices (um2) | Area (um2) | Source |",
+             "|---|---|---|---|---|---|"]
+    total = 0.0
     for cell, count in sorted(instances("pll", root).items(), key=lambda pair: pair[0].startswith("sg13g2_")):
         if cell == "coil":
-            lines.append(f"| {cell} | {count} | | not estimated | pi model, no geometry |")
+            lines.append(f"| {cell} | {count} | | | not estimated | pi model, no geometry |")
             continue
-        device = device_area(cell, root, kit_cells) * count if cell not in kit_cells else kit_cells[cell] * count
+        plates, other = (0.0, kit_cells[cell]) if cell in kit_cells else device_area(cell, root, kit_cells)
+        plates, other = plates * count, other * count
         if cell in drawn:
             area, words = drawn[cell] * count, "layout"
         elif cell in kit_cells:
-            area, words = device, "kit cell, LEF size"
+            area, words = other, "kit cell, LEF size"
         else:
-            area, words = device * ratio, "estimate"
+            area, words = plates + other * ratio, "estimate"
         total += area
-        devices += device
-        lines.append(f"| {cell} | {count} | {device:,.0f} | {area:,.0f} | {words} |")
+        lines.append(f"| {cell} | {count} | {plates:,.0f} | {other:,.0f} | {area:,.0f} | {words} |")
     logic = flow_figure(signoff, pending)
     if logic is None:
-        lines.append("| logic | 1 | | not built | OpenROAD flow |")
+        lines.append("| logic | 1 | | | not built | OpenROAD flow |")
     else:
         total += logic
-        lines.append(f"| logic | 1 | | {logic:,.0f} | OpenROAD flow, routed |")
+        lines.append(f"| logic | 1 | | | {logic:,.0f} | OpenROAD flow, routed |")
     left_out = "the coil" + (" and the logic" if logic is None else "")
-    lines.append(f"| total, without {left_out} | | {devices:,.0f} | {total:,.0f} | |")
-    lines += ["", f"The estimate is the block's device area times {ratio:.2f}, the ratio of layout area to "
-              "device area of the drawn vco_core and cap_bank together."]
+    lines.append(f"| total, without {left_out} | | | | {total:,.0f} | |")
+    lines += ["", f"An estimate is the block's capacitor plate area plus {ratio:.2f} times the area of its other "
+              "devices, which is the ratio of layout area to device area of the drawn vco_core and cap_bank together."]
     return lines
 
 

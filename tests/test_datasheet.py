@@ -160,8 +160,9 @@ def test_device_area_reads_parameters_past_inline_comments(tmp_path):
         "xm a b b b sg13_lv_nmos w=3u l=0.5u ng=2\n"
         "xbuf a b a b sg13g2_buf_1\n.ends leaf\n")
     (blocks / "top.sp").write_text(".subckt top a b\nx1 a b leaf\nx2 a b leaf\n.ends top\n")
-    area = datasheet.device_area("top", tmp_path, {"sg13g2_buf_1": 7.0})
-    assert area == pytest.approx(2 * (100 + 8 + 1.5 + 7.0))
+    plates, other = datasheet.device_area("top", tmp_path, {"sg13g2_buf_1": 7.0})
+    assert plates == pytest.approx(2 * 100)
+    assert other == pytest.approx(2 * (8 + 1.5 + 7.0))
     assert datasheet.instances("top", tmp_path) == {"leaf": 2}
 
 

@@ -101,7 +101,7 @@ The rows below are judged at three corners of process, supply and temperature. R
 
 ## Performance
 
-Each row of the specification is judged at every corner it names, on the oscillator core and bank extracted from their layout (capacitance only) and on every other block as its schematic. The margin is the worst corner's distance inside the limit, in the row's unit, and is negative where the row is missed. Rows marked own are the project's own rows, which keep design-review cases. A row judged over mismatch samples gives the worst sample at each corner.
+Each row of the specification is judged at every corner it names, on the oscillator core and bank extracted from their layout (capacitance only) and on every other block as its schematic. The margin is the worst corner's distance inside the limit, in the row's unit, and is negative where the row is missed. Rows marked own are the project's own rows, which keep design-review cases, and the row marked vco belongs to the drawn core and bank alone. A row judged over mismatch samples gives the worst sample at each corner. A row that is not met carries the first clause of its reason on the pending list, and a row whose part of the design is not built yet prints as not built.
 
 The source says what made each figure:
 
@@ -109,7 +109,7 @@ The source says what made each figure:
 |---|---|
 | extracted | a transistor bench that simulates the drawn core and bank as extracted, with every other block as its schematic |
 | schematic | a transistor bench whose blocks are all schematic |
-| behavioural oscillator | the loop is closed around a behavioural oscillator and dividers fitted to the extracted oscillator at the corner |
+| behavioural oscillator | the loop is closed around a behavioural oscillator fitted to runs of the extracted oscillator at the corner, with behavioural dividers in the loop bench |
 | model | the phase-domain model, on block measurements made at the same corner |
 | estimate | random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient |
 | RTL | the logic bench around the model in Verilator, or the reset test in Icarus |
@@ -131,7 +131,7 @@ The block figures below are schematic figures from single runs of each block tes
 
 ## Area
 
-The drawn vco_core and cap_bank take their areas from their layouts in the sign-off run of signoff/vco.toml. The logic takes its area from its OpenROAD flow. Every other block is an estimate: its device area is the sum of width times length of each transistor, resistor and capacitor in its schematic and the LEF size of each kit cell in it, and the estimate scales that by the ratio found on the two drawn cells. Capacitor arrays such as the filter's C1 and the decoupling fill most of their area with plates, so the ratio probably overstates them. The bandgap's npn13G2 devices and the estimated wire loads count no area. The coil is a pi model and has no area here.
+The drawn vco_core and cap_bank take their areas from their layouts in the sign-off run of signoff/vco.toml, and the logic takes its area from its OpenROAD flow. Every other block is an estimate from its schematic. Its capacitor plates (width times length of each cap_cmim) are counted at their own area, because large arrays such as the filter's C1 and the decoupling are mostly plate. Its other devices (width times length of each resistor and transistor channel, and the LEF size of each kit cell) are scaled by the ratio of layout area to device area found on the two drawn cells, which is given below the table. The estimate is coarse, because the drawn cells are an RF core and bank with wide rails and a guard ring, unlike the other blocks. The bandgap's npn13G2 devices and the estimated wire loads count no area, and the coil is a pi model with no area here.
 
 <!-- generated: area -->
 
@@ -167,7 +167,7 @@ CLOSE releases the hold and enables the pump on the same edge. This is safe beca
 
 ### Trimmed and fallback modes
 
-In trim mode (CONTROL bit 0 low, the reset value) TRIM runs a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports the tank common mode above half the tail voltage, so the search ends on the highest code whose error is still positive, and the sense offset of half a step centres the residual on zero. Each decision comes TRIM_SETTLE cycles after the code change, and the comparator result read then comes from the strobe one cycle earlier. The search sets trim_fail and keeps the preset code when it ends on code 31 with the error still positive, or when code 0 also reads low. In fallback mode (CONTROL bit 0 high) TRIM loads TRIM_PRESET in one cycle and sets no flag.
+In trim mode (CONTROL bit 0 low, the reset value) TRIM runs a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports the tank common mode above half the tail voltage, so the search ends on the highest code whose error is still positive, and the sense offset of half a step centres the residual on zero. Each decision comes TRIM_SETTLE cycles after the code change, and the comparator result read then comes from the strobe one cycle earlier. The search sets trim_fail and keeps the preset code when it ends on code 31 with the error still positive, or when code 0 also reads low. In fallback mode (CONTROL bit 0 high) TRIM loads TRIM_PRESET in one cycle and sets no flag. The two modes are compared by rows jitter_trimmed and jitter_fallback and by the stretch rows of lock time and phase noise.
 
 ### Band search
 
