@@ -44,6 +44,7 @@ POWER_ROW = "power_analog"
 # the flow bench's figure for the routed logic's area, and its part in signoff/pending
 FLOW_AREA = "flow.design_area_um2"
 FLOW_PART = "flow"
+LOGIC_COLD_STARTS = (("cold_start_trim", "trimmed"), ("cold_start_fallback", "fallback"))
 
 AREA_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil"}
 KIT_LEF = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
@@ -469,18 +470,37 @@ def instances(block, root, counts=None, times=1):
     return counts
 
 
+def bench_log(signoff, bench):
+    """What a bench without corners printed in the pll run, and the log's path."""
+    logs = sorted((signoff / "pll" / "spec" / bench).glob("*/command.log"))
+    if len(logs) != 1:
+        raise DatasheetError(f"{len(logs)} runs of bench {bench} under {signoff / 'pll' / 'spec'}, not one")
+    return logs[0].read_text(), logs[0]
+
+
 def flow_figure(signoff, pending):
     """The routed logic's area as the flow bench printed it, or None while the flow is not built."""
     if FLOW_PART in pending and not_built(pending[FLOW_PART]):
         return None
     bench, _, name = FLOW_AREA.partition(".")
-    logs = sorted((signoff / "pll" / "spec" / bench).glob("*/command.log"))
-    if not logs:
-        raise DatasheetError(f"no run of bench {bench} under {signoff / 'pll' / 'spec'}")
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", logs[0].read_text(), re.MULTILINE)
+    text, path = bench_log(signoff, bench)
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
-        raise DatasheetError(f"{logs[0]} prints {name} {len(found)} times, not once")
+        raise DatasheetError(f"{path} prints {name} {len(found)} times, not once")
     return float(found[0])
+
+
+def logic_lock_table(signoff):
+    """Cycles from reset to lock in the logic bench's cold starts."""
+    text, path = bench_log(signoff, "logic")
+    lines = ["| Logic bench case | Mode | Cycles to lock | Time to lock (us) |", "|---|---|---|---|"]
+    for case, mode in LOGIC_COLD_STARTS:
+        found = re.findall(rf"^case {case}: pass \(lock after (\d+) cycles", text, re.MULTILINE)
+        if len(found) != 1:
+            raise DatasheetError(f"{path} gives no passing lock of case {case}")
+        cycles = int(found[0])
+        lines.append(f"| {case} | {mode} | {cycles} | {number(cycles * model.LOGIC_PERIOD * 1e6)} |")
+    return lines
 
 
 def area_table(root, signoff, reports, pending):
@@ -595,6 +615,7 @@ def render(root, signoff, template):
         "checks": lambda: checks_table(reports),
         "timings": lambda: timings_table(root),
         "registers": lambda: registers_table(root),
+        "logic_lock": lambda: logic_lock_table(signoff),
     }
     lines = []
     for line in Path(template).read_text().splitlines():

@@ -132,7 +132,7 @@ def test_logic_area_waits_for_the_flow_then_needs_its_figure(tmp_path):
     pending = datasheet.pending_entries(case)
     assert datasheet.flow_figure(case / "report", pending) is None
     del pending["flow"]
-    with pytest.raises(datasheet.DatasheetError, match="no run of bench flow"):
+    with pytest.raises(datasheet.DatasheetError, match="0 runs of bench flow"):
         datasheet.flow_figure(case / "report", pending)
     log = case / "report" / "pll" / "spec" / "flow" / "typical" / "command.log"
     log.parent.mkdir(parents=True)
@@ -172,3 +172,18 @@ def test_device_area_refuses_an_unread_length(tmp_path):
     (blocks / "leaf.sp").write_text(".subckt leaf a b\nxr a b b rppd w=2u l={missing}\n.ends leaf\n")
     with pytest.raises(datasheet.DatasheetError, match="no plain length"):
         datasheet.device_area("leaf", tmp_path, {})
+
+
+def test_logic_cold_starts_come_from_the_logic_bench(tmp_path):
+    case = copy_case(tmp_path)
+    log = case / "report" / "pll" / "spec" / "logic" / "typical" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("case cold_start_trim: pass (lock after 2247 cycles, trim 18, band 9; 2400 cycles)\n"
+                   "case cold_start_fallback: pass (lock after 2138 cycles, trim 16, band 9; 2300 cycles)\n"
+                   "failures = 0\n")
+    lines = datasheet.logic_lock_table(case / "report")
+    assert lines[2] == "| cold_start_trim | trimmed | 2247 | 22.47 |"
+    assert lines[3] == "| cold_start_fallback | fallback | 2138 | 21.38 |"
+    log.write_text("case cold_start_trim: FAIL: no lock (no lock; 9000 cycles)\n")
+    with pytest.raises(datasheet.DatasheetError, match="cold_start_trim"):
+        datasheet.logic_lock_table(case / "report")

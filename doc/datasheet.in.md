@@ -159,7 +159,9 @@ The table below counts the cycles to the end of CLOSE from the logic package's t
 
 <!-- generated: startup -->
 
-Around the same model, the logic bench measured 2247 cycles (22.5 us) from the release of the reset to lock in trim mode and 2138 cycles (21.4 us) in fallback mode at typical, because its LOCKWAIT counts phase_ok from the lock detector's thresholds of about 100 ps rather than from 30 ps (Logic, Timings).
+The logic bench runs the RTL around the same model, and its LOCKWAIT counts phase_ok from the lock detector's thresholds of about 100 ps rather than from 30 ps. Its cold starts in the same sign-off run took the times below from the release of the reset to LOCKED.
+
+<!-- generated: logic_lock -->
 
 CLOSE releases the hold and enables the pump on the same edge. This is safe because the pump keeps its mirrors running while pump_en is low and steers both currents into its dummy branch. The pump must not be enabled while the hold is closed, because the pfd then drives its average current through the hold switch and moves vtune away from vpreset.
 
