@@ -193,6 +193,8 @@ The register block is a synchronous write and read port on clk_logic. A write ta
 
 ## Sign-off
 
+Every check of the two sign-off runs is listed below. A check is open when everything that failed in it stands on the pending list, and n/a when it has nothing to judge in this design. The faults check plants each of the project's faults in a copy of the design and passes when the fault is caught.
+
 <!-- generated: checks -->
 
 ## Plots
