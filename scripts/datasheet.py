@@ -1,7 +1,8 @@
 """Datasheet: python3 -m scripts.datasheet [--signoff build/signoff] [--out doc/datasheet.md]
 
 Renders doc/datasheet.in.md with the figures of one sign-off run of signoff/pll.toml and
-signoff/vco.toml, read from their report.json and spec/values.csv.
+signoff/vco.toml, read from their report.json and spec/values.csv and from the logs of the
+benches without corners.
 """
 import argparse
 import csv
