@@ -367,7 +367,7 @@ def git_commit(root):
                             capture_output=True, text=True)
     if commit.returncode:
         raise DatasheetError(f"git could not read the commit of {root}: {commit.stderr.strip()}")
-    dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+    dirty = subprocess.run(["git", "--no-optional-locks", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     return commit.stdout.strip() + (" with local changes" if dirty else "")
 

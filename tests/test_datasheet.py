@@ -187,3 +187,25 @@ def test_logic_cold_starts_come_from_the_logic_bench(tmp_path):
     log.write_text("case cold_start_trim: FAIL: no lock (no lock; 9000 cycles)\n")
     with pytest.raises(datasheet.DatasheetError, match="cold_start_trim"):
         datasheet.logic_lock_table(case / "report")
+
+
+def package(tmp_path, extra=""):
+    text = (datasheet.ROOT / "rtl" / "pll_logic_pkg.sv").read_text()
+    text = text.replace("localparam int BAND_PRESET = 8;", "localparam int BAND_PRESET = 5;") + extra
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_logic_pkg.sv").write_text(text)
+    return tmp_path
+
+
+def test_register_resets_and_addresses_come_from_the_logic_package(tmp_path):
+    lines = datasheet.registers_table(package(tmp_path))
+    force = next(cells(line) for line in lines if "| BAND_FORCE |" in line)
+    assert force[0] == "0x3"
+    assert force[3] == "4"
+    assert force[6] == "5"
+
+
+def test_register_missing_from_the_datasheet_fails(tmp_path):
+    root = package(tmp_path, "\nlocalparam logic [3:0] ADDR_SPARE = 4'hD;\n")
+    with pytest.raises(datasheet.DatasheetError, match="SPARE"):
+        datasheet.registers_table(root)
