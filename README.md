@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run`, in which signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
+Every pll figure below was read from the clean-clone run of `bash .ci/run` at 35d5db4, and the vco row from a whole `signoff run signoff/vco.toml` on the same cells at dc36055, the clean-clone run not having reached it when this table was written. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -261,7 +261,7 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 | release_move_ppm | +32.7 | +67.5 | +11.2 |
 | vpreset of the closed-loop run (V) | 0.5653 | 0.6018 | 0.3811 |
 | steps, all runs and closed-loop run | 106,736 and 33,912 | 102,206 and 32,655 | 107,875 and 33,872 |
-| CPU time, whole analysis of every run (s) | 1,845 | 1,707 | 2,063 |
+| ngspice analysis time, every run (s, elapsed, so it grows with load) | 1,691 | 1,613 | 1,883 |
 | ms a step, closed-loop run (schematic cells at 8473643) | 18.3 (11.4) | 18.5 (11.4) | 20.1 (11.9) |
 
 These figures come from the clean-clone CI run (extracted core and bank). The extracted cells' coupling capacitors raise the whole deck's time a step by 60 to 70 % against the schematic cells in the clean-clone CI run of commit 8473643 (in parentheses in the table). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
@@ -270,21 +270,22 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-The figures below are ngspice's own analysis times, summed over the logs of each bench's runs, from the clean-clone CI run on this 8-core machine with the ngspice 45 in /usr/local/bin (the one that .ci/run checks), one thread a run and up to eight runs at once. .ci/run printed 18,753 s of sign-off CPU (ngspice, Python and the logic builds) and 3,191 s of wall time, against the plan's 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
+The clean-clone CI run at 35d5db4 on this 8-core machine, the first whole run on the extracted core and bank, was still in the fault runs of signoff/pll.toml after 107 minutes, with signoff/vco.toml still to run. The last whole run, on the schematic cells at 8473643, printed 19,956 s of sign-off CPU and 3,305 s of wall time. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
 
-| Bench | Runs | CPU (s) | Notes |
+The table gives each bench's wall time a run, read from the run folders of the run at 35d5db4. ngspice's own "analysis time", which earlier versions of this table summed, counts elapsed time and so grows with the machine's load.
+
+| Bench | Runs | Wall time a run (min) | Notes |
 |---|---|---|---|
-| bands | 3 | 866 | one trim search and every band code at four vtune points a corner |
-| core (vco configuration) | 3 | 227 | |
-| model | 3 | 877 | block measurements and the oscillator's impulse sensitivity |
-| phase_noise | 3 | 550 | |
-| pump | 33 | 1,663 | the nominal runs find their own 6.4 GHz point; mismatch samples run the closed loop alone |
-| trim | 30 | 5,134 | 122-274 s a sample at 32 steps a tank cycle, with the 1.8 ns sense filter |
-| loop | 3 | 767 (typical), 721 (slow), 769 (fast) | oscillator fit, free run, behavioural settling run of 160 cycles and the model comparison |
-| lockstep | 3 | 1,179 (typical), 923 (slow), 1,247 (fast) | one or two coarse free runs and two offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 |
-| faults | 3 | 912 | lpf_r1_short reruns the model bench at every corner |
+| trim | 30 | 5.4 to 8.0 | ten mismatch samples a corner, the logic through d_cosim, 32 steps a tank cycle |
+| lockstep | 3 | 28.6 to 31.9 | coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 |
+| loop | 3 | 22.9 to 24.2 | oscillator fit, free run, behavioural settling run of 160 cycles and the model comparison |
+| pump | 33 | 1.4 to 4.4 | the nominal runs find their own 6.4 GHz point; mismatch samples run the closed loop alone |
+| bands | 3 | 18.4 to 19.4 | one trim search and every band code at four vtune points a corner |
+| model | 3 | 16.5 to 17.8 | block measurements and the oscillator's impulse sensitivity |
+| phase_noise | 3 | 9.6 to 9.9 | trim balance, impulse sensitivity and device noise at two codes |
+| logic | 1 | 0.4 | Verilator bench around the model and the Icarus reset test |
 
-The trim bench costs most. Its search is at two logic cycles a bit, and the register writes before it take 75 ns of the 184 ns run.
+The trim bench spends most of the CPU, and the lockstep bench sets the critical path. The trim bench's search is at two logic cycles a bit, and the register writes before it take 75 ns of the 184 ns run.
 
 ## Design records
 
