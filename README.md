@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every pll figure below was read from the clean-clone run of `bash .ci/run` at 35d5db4, and the vco row from a whole `signoff run signoff/vco.toml` on the same cells at dc36055, the clean-clone run not having reached it when this table was written. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
+Every pll figure below was read from the clean-clone run of `bash .ci/run` at 35d5db4, with the vco row from a whole `signoff run signoff/vco.toml` on the same cells at dc36055. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -270,7 +270,7 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-The clean-clone CI run at 35d5db4 on this 8-core machine, the first whole run on the extracted core and bank, was still in the fault runs of signoff/pll.toml after 107 minutes, with signoff/vco.toml still to run. The last whole run, on the schematic cells at 8473643, printed 19,956 s of sign-off CPU and 3,305 s of wall time. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
+The clean-clone CI run at 35d5db4 on this 8-core machine, the first whole run on the extracted core and bank, printed 38,495 s of sign-off CPU and 7,089 s of wall time (exit 0). The last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
 
 The table gives each bench's wall time a run, read from the run folders of the run at 35d5db4. ngspice's own "analysis time", which earlier versions of this table summed, counts elapsed time and so grows with the machine's load.
 
