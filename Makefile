@@ -24,7 +24,7 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep clean
-.PHONY: layout extraction-effect
+.PHONY: layout extraction-effect flow flow-plot
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness layout
@@ -38,6 +38,15 @@ layout: $(LAYOUT_VENV)/bin/python
 $(LAYOUT_VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install -q gdstk==$(GDSTK_VERSION)
+
+flow:
+	bash flow/run.sh
+
+FLOW_GDS = build/flow/orfs/results/ihp-sg13g2/pll_logic/base/6_final.gds
+
+flow-plot:
+	klayout -zz -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/pll_logic_layout.png \
+		-rd lyp=$${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/sg13g2.lyp
 
 extraction-effect: layout
 	signoff extract signoff/vco.toml

@@ -299,6 +299,7 @@ class Logic:
     def __init__(self, executable):
         self.process = subprocess.Popen([str(executable)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         text=True, bufsize=1)
+        self.record = None
 
     def cycle(self, rst_n, inputs, write, address, data, toggles):
         line = " ".join(str(value) for value in [rst_n, inputs["phase_ok"], inputs["trim_high"],
@@ -309,6 +310,8 @@ class Logic:
         reply = self.process.stdout.readline().split()
         if len(reply) != 8:
             raise BenchError(f"harness gave {reply!r} for {line!r}")
+        if self.record is not None:
+            self.record.append(f"{line} {' '.join(reply)}")
         names = ["band", "trim", "en", "hold", "pump_en", "locked", "rdata", "state"]
         return dict(zip(names, (int(value) for value in reply)))
 
@@ -694,13 +697,42 @@ def run_case(executable, name):
     return run.failures, detail, run.cycles
 
 
+def record_locked(executable, path, cycles):
+    """Stimulus and outputs of case cold_start_trim from reset, and of `cycles` more in LOCKED,
+    one harness line and its reply a line, for a replay of the netlist."""
+    run = Run(executable, Plant(**CASES["cold_start_trim"][1]))
+    run.logic.record = []
+    try:
+        if cold_start(run) is None:
+            raise BenchError("no lock from reset")
+        start = run.cycles
+        run.run(cycles)
+        if not all(entry[1]["locked"] for entry in run.trace[start:]):
+            raise BenchError("lock lost during the recording")
+    finally:
+        run.close()
+    Path(path).write_text("\n".join(run.logic.record) + "\n")
+    return start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out")
     parser.add_argument("--case", nargs="*", choices=list(CASES))
+    parser.add_argument("--stimulus", help="record cold_start_trim into LOCKED to this file, and run no case")
+    parser.add_argument("--locked-cycles", type=int, default=2000)
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic_bench")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.stimulus:
+        try:
+            start = record_locked(build(folder / "logic"), args.stimulus, args.locked_cycles)
+        except BenchError as error:
+            print(f"logic bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"note: case cold_start_trim locked after {start} cycles and ran {args.locked_cycles} cycles in LOCKED")
+        return 0
+
     try:
         executable = build(folder / "logic")
         unknowns = reset_unknowns(folder / "logic")

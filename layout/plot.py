@@ -1,14 +1,15 @@
 """Draws a GDS as a PNG with the kit's layer colours.
 
 klayout -zz -r layout/plot.py -rd gds=build/gds/vco_core.gds -rd png=doc/plots/vco_core_layout.png
+klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG -rd lyp=LYP   (another layer properties file)
 """
 
 import os
 
 import pya
 
-PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
-                          "tech", "sg13g2.lyp")
+PROPERTIES = globals().get("lyp") or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                                                  "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)  # noqa: F821  (gds and png come from -rd)
