@@ -58,7 +58,7 @@ def figures(work):
     if corners != {"slow", "fast"}:
         raise ReportError(f"6_finish.rpt times the corners {sorted(corners)}, not slow and fast")
 
-    area, utilisation = last_match(r"^Design area ([\d.]+) u\^2 ([\d.]+)% utilization\.",
+    area, utilisation = last_match(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.",
                                    read(logs / "6_report.log"), "6_report.log")
     values["design_area_um2"] = float(area)
     values["core_utilisation_pct"] = float(utilisation)

@@ -38,7 +38,7 @@ def make_work(folder, **changes):
         "reports/5_route_drc.rpt": "",
         "logs/6_report.json": json.dumps({"finish__timing__setup__ws": 0.393, "finish__timing__hold__ws": 0.1055}),
         "reports/6_finish.rpt": FINISH,
-        "logs/6_report.log": "Design area 34650 u^2 44% utilization.\n",
+        "logs/6_report.log": "Design area 34650 um^2 44% utilization.\n",
     }
     activity = {
         "replay.log": "replay: LOCKED from cycle 2250\nreplay: 4250 cycles, 0 mismatches\n",

@@ -198,3 +198,60 @@ The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.tom
 It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
 
 The fault tests/faults/logic_vtune_counts_as_miss.patch makes LOCKED count vtune outside the window as a phase miss, and case vtune_drift_keeps_lock must then fail.
+
+The routed logic is checked by the flow bench (below) for routing violations, setup and hold slack at the slow and fast corners, and power at typical. It is not checked by LVS, because the flow's `make lvs` fails as installed, and its GDS is not run through the kit's KLayout DRC deck. The routing violations are the detailed router's own DRC count.
+
+## Place and route
+
+flow/run.sh (`make flow`, bench flow in signoff/pll.toml) takes pll_logic and the modules under it, without the d_cosim wrapper, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) to a routed block. Synthesis reads the RTL with Yosys's read_slang. The settings are in flow/config.mk and the constraints in flow/constraint.sdc, and every run starts from an empty build/flow.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow (sg13g2_stdcell_slow_1p08V_125C) and fast (sg13g2_stdcell_fast_1p32V_m40C) | both corners are timed and repaired in one session |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | the Liberty's fanout limit of 8 binds the clock tree too |
+| CTS_BUF_LIST | sg13g2_buf_2, sg13g2_buf_4 | power (design note "Logic flow: clock tree power over the logic's share") |
+| MAKE_TRACKS | pitch 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells as fill after routing make DRC errors |
+
+clk_logic is a 100 MHz clock. tap100m is a clock of its own, asynchronous to clk_logic, with a period of 9.3 ns because the band search visits codes up to 6.83 GHz. A 5 % derate applies to cell and net delays, early 0.95 and late 1.05. The Gray count crosses from tap100m into pll_gray_sync, and the reset release into the tap domain's reset synchroniser. Both crossings are bounded by set_max_delay 9.3 -ignore_clock_latency with set_false_path -hold. Because one Gray bit changes a tap cycle, a data path shorter than a tap period gives the synchroniser a count at most one step old, which set_clock_groups would not hold.
+
+Every port meets a sg13g2_buf_1 at the analog boundary, as in blocks/pll.sp. Inputs are driven by it and outputs are loaded by its input pin (2.3 fF). OpenSTA adds only the part of the driving cell's delay that the load causes, so the input delays below include the buffer at no load. Delays are from the rising edge of clk_logic at its port.
+
+| Ports | Max (ns) | Min (ns) | Budget |
+|---|---|---|---|
+| trim_high, vtune_high, vtune_low | 5.0 | 0.1 | strobed comparators, which resolve while clk_logic is high |
+| phase_ok | 8.2 | 2.0 | lock_sense's retiming flop on the falling reference edge (2.5 or 7.5 ns), its inverter and the kit buffer, 0.7 ns at slow; the minimum leaves 0.5 ns for the divider that makes clk_logic |
+| reg_write, reg_addr, reg_wdata, rst_n | 5.0 | 0.0 | the fabric launches on clk_logic and keeps half a cycle |
+| band, trim, en, hold, pump_en | 5.0 | 0.0 | the codes reach the analog blocks within half a cycle, ahead of the next strobe; nothing outside samples them |
+| reg_rdata, locked | 5.0 | 0.0 | half a cycle for the fabric |
+
+The flow bench prints the figures below from the flow's own final reports (logs and reports of 6_report and 5_2_route). It fails when ORFS fails, a report or line is missing or unparsed, the final report does not time both corners, or its text and its metrics disagree.
+
+| Figure | Meaning |
+|---|---|
+| route_violations | DRC count of the detailed router's last iteration, matched against 5_route_drc.rpt |
+| setup_slack_ns, hold_slack_ns | worst slack of the slow and fast corners in the final report, with the derate |
+| power_mw | total power at typical in LOCKED (below) |
+| power_internal_mw, power_switching_mw | its internal and switching parts |
+| design_area_um2, core_utilisation_pct | standard-cell area and core utilisation of the final report |
+
+Power is estimated on the routed netlist. `python3 -m fabclk.logic_bench --stimulus FILE` records case cold_start_trim from reset to lock and 2000 clk_logic cycles more in LOCKED, every input of the harness and every output of the RTL. flow/replay.sv replays that record on 6_final.v with the kit's cell models in Icarus, at the harness's own event times, checks every output against the RTL's in every cycle, and dumps the LOCKED interval as VCD. flow/power.tcl reads the typical Liberty (1.2 V, 25 °C), the routed database with the flow's final SDC and extracted SPEF, and the VCD through read_vcd, and the bench takes the total of report_power. In LOCKED the register port is idle and the searches hold their codes, while the tap counter, the synchroniser and lock detection run, so the clock trees and the flops' clock pins draw most of it. The model's oscillator runs at 6.4 GHz, so tap100m runs at 100 MHz. The zero-delay replay of a netlist with clock buffers could race, and the comparison with the RTL then fails the bench.
+
+| Flow figure (routed, `make flow`) | Value | Row |
+|---|---|---|
+| route_violations | 0 | flow_violations, at most 0 |
+| setup_slack_ns (slow and fast) | 0.294 | flow_setup_slack, at least 0 ns |
+| hold_slack_ns (slow and fast) | 0.114 | flow_hold_slack, at least 0 ns |
+| power_mw (typical, LOCKED) | 2.17 | power_logic, at most 3 mW |
+| power of the flops, the clock trees and the rest (mW) | 1.61, 0.55, 0.014 | |
+| design_area_um2 | 32,614 | |
+| core_utilisation_pct | 42 | |
+
+The worst setup path runs from phase_ok into the miss window of pll_lock_detect at slow. The hold slack is the flow's repair margin of 0.1 ns and a little more, since the inputs whose minimum delay lies below the clock tree's latency got delay cells. Power is an estimate from the typical Liberty's tables and the replayed activity, not a transistor simulation.
+
+![Routed logic](plots/pll_logic_layout.png)
+
+The plot is drawn by `make flow-plot` (layout/plot.py with the platform's layer properties) from the GDS of the last flow run.
