@@ -203,7 +203,7 @@ The routed logic is checked by the flow bench (below) for routing violations, se
 
 ## Place and route
 
-flow/run.sh (`make flow`, bench flow in signoff/pll.toml) takes pll_logic and the modules under it, without the d_cosim wrapper, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) to a routed block. Synthesis reads the RTL with Yosys's read_slang. The settings are in flow/config.mk and the constraints in flow/constraint.sdc, and every run starts from an empty build/flow.
+flow/run.sh (`make flow`, bench flow in signoff/pll.toml) takes pll_logic and the modules under it, without the d_cosim wrapper, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) to a routed block. Synthesis reads the RTL with Yosys's read_slang. The settings are in flow/config.mk and the constraints in flow/constraint.sdc, and every run first empties build/flow/orfs and build/flow/activity, because ORFS skips a stage whose results look newer than its inputs.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -228,7 +228,7 @@ Every port meets a sg13g2_buf_1 at the analog boundary, as in blocks/pll.sp. Inp
 | band, trim, en, hold, pump_en | 5.0 | 0.0 | the codes reach the analog blocks within half a cycle, ahead of the next strobe; nothing outside samples them |
 | reg_rdata, locked | 5.0 | 0.0 | half a cycle for the fabric |
 
-The flow bench prints the figures below from the flow's own final reports (logs and reports of 6_report and 5_2_route). It fails when ORFS fails, a report or line is missing or unparsed, the final report does not time both corners, or its text and its metrics disagree.
+ORFS took 5.5 minutes of wall time with two threads on a lightly loaded machine, and `make flow` took 35 minutes at nice 19 beside a full CI run, so the bench allows 45 minutes. The flow bench prints the figures below from the flow's own final reports (logs and reports of 6_report and 5_2_route). It fails when ORFS fails, a report or line is missing or unparsed, the final report does not time both corners, or its text and its metrics disagree.
 
 | Figure | Meaning |
 |---|---|
