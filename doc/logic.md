@@ -252,6 +252,4 @@ Power is estimated on the routed netlist. `python3 -m fabclk.logic_bench --stimu
 
 The worst setup path runs from phase_ok into the miss window of pll_lock_detect at slow. The hold slack is the flow's repair margin of 0.1 ns and a little more, since the inputs whose minimum delay lies below the clock tree's latency got delay cells. Power is an estimate from the typical Liberty's tables and the replayed activity, not a transistor simulation.
 
-![Routed logic](plots/pll_logic_layout.png)
-
-The plot is drawn by `make flow-plot` (layout/plot.py with the platform's layer properties) from the GDS of the last flow run.
+`make flow-plot` draws doc/plots/pll_logic_layout.png (layout/plot.py with the platform's layer properties) from the GDS of the last flow run.
