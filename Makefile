@@ -24,7 +24,7 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep clean
-.PHONY: layout extraction-effect datasheet
+.PHONY: layout extraction-effect datasheet flow flow-plot
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness layout
@@ -42,6 +42,15 @@ $(LAYOUT_VENV)/bin/python:
 # reads the reports of the last signoff run of signoff/pll.toml and signoff/vco.toml
 datasheet:
 	$(PYTHON) -m scripts.datasheet --signoff build/signoff
+
+flow:
+	bash flow/run.sh
+
+FLOW_GDS = build/flow/orfs/results/ihp-sg13g2/pll_logic/base/6_final.gds
+
+flow-plot:
+	klayout -zz -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/pll_logic_layout.png \
+		-rd lyp=$${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/sg13g2.lyp
 
 extraction-effect: layout
 	signoff extract signoff/vco.toml
