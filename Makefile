@@ -24,7 +24,7 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep clean
-.PHONY: layout extraction-effect
+.PHONY: layout extraction-effect two-mode
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
 build: cosim logic-harness layout
@@ -42,6 +42,11 @@ $(LAYOUT_VENV)/bin/python:
 extraction-effect: layout
 	signoff extract signoff/vco.toml
 	$(PYTHON) -m scripts.extraction_effect
+
+# the fallback deterministic jitter may come from a file of its own, FALLBACK_DJ=path
+REPORT ?= build/signoff/pll/report.json
+two-mode:
+	$(PYTHON) -m scripts.two_mode --report $(REPORT) $(if $(FALLBACK_DJ),--fallback-dj $(FALLBACK_DJ))
 
 tables:
 	$(PYTHON) -m scripts.gmid_tables --out build/tables

@@ -259,7 +259,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=()):
+def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=(),
+                    injections=()):
     vdd = setup.vdd
     period = 1 / TARGET
     lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
@@ -288,6 +289,8 @@ def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per
             for time in sorted(times):
                 points += [(time, 0.0), (time + 1e-12, 5e-3), (time + 4e-12, 5e-3), (time + 5e-12, 0.0)]
             lines.append(f"ikick_{node} 0 {node} {pwl(points)}")
+    for node, points in injections:
+        lines.append(f"ipush_{node} 0 {node} {pwl(points)}")
     lines += [".ic v(tankp)=0.55 v(tankn)=0.45", ".options klu", ".option rshunt=1e12", "",
               ".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in probes),
               f"tran 1p {stop:.6e} 0 {period / steps_per_cycle:.6e}",
@@ -582,18 +585,89 @@ class Sensitivity:
     samples: dict
     fit_rms: float
     taus: tuple
+    kick_means: tuple = (np.nan, np.nan)
+
+    def use_means(self, tank, tail):
+        """Replace the kick fit's means (rad/C) by measured ones, keeping the fit's for the record."""
+        self.kick_means = (float(self.tank.coefficients[0]), float(self.tail.coefficients[0]))
+        self.tank.coefficients[0] = tank
+        self.tail.coefficients[0] = tail
 
 
 def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
             steps_per_cycle=ISF_STEPS_PER_CYCLE):
-    """One transient with the charge kicks at each trim code in turn, and the bias points of the cycle."""
+    """Impulse sensitivities at each trim code: the harmonics from one transient of charge kicks, the
+    means from a run of DC currents, and the bias points of the cycle."""
     plans, stop = isf_plans(codes, settle, after, spacing)
     trim_steps = [(begin, code) for code, begin, _ in plans]
     all_kicks = [kick for _, _, kicks in plans for kick in kicks]
     time, waves = simulate_oscillator(
         setup, "isf", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)], trim_steps=trim_steps,
         vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, kicks=all_kicks)
-    return analyse_isf(time, waves, plans, stop)
+    sensitivities = analyse_isf(time, waves, plans, stop)
+    means = pushing_run(setup, band, vtune, codes, usage)
+    for code, sensitivity in sensitivities.items():
+        sensitivity.use_means(means[code]["tankp"], means[code]["tail"])
+    return sensitivities
+
+
+# the kick record cannot tell a long slow recovery from a larger step, and the mean of the sensitivity
+# follows that choice, so the mean comes from the frequency under a dc current instead
+PUSH_CURRENT = 50e-6
+PUSH_NODES = ("tankp", "tail")
+
+
+def push_plans(codes, settle=9e-9, dwell=9e-9, window=3e-9, current=PUSH_CURRENT):
+    """Trim steps, current waveforms and frequency windows of the pushing run.
+
+    After each code settles, a dc current of either sign is held at tankp and then at the tail
+    node, and the frequency is read over the last WINDOW of each dwell."""
+    trim_steps = []
+    levels = {node: [] for node in PUSH_NODES}
+    windows = []
+    time = 0.0
+    for code in codes:
+        trim_steps.append((time, code))
+        time += settle
+        for node in PUSH_NODES:
+            for sign in (1, -1):
+                levels[node].append((time, sign * current))
+                time += dwell
+                windows.append((code, node, sign, time - window, time))
+            levels[node].append((time, 0.0))
+    injections = []
+    for node, steps in levels.items():
+        points = [(0.0, 0.0)]
+        for when, level in steps:
+            points += [(when, points[-1][1]), (when + 50e-12, level)]
+        injections.append((node, points))
+    return trim_steps, injections, windows, time
+
+
+def analyse_pushing(edges, windows, current=PUSH_CURRENT):
+    """Mean sensitivity (rad/C) of each node at each code, 2 pi times the frequency change a coulomb
+    a second: a dc current I moves the phase at the rate mean(gamma) I."""
+    edges = np.asarray(edges, dtype=float)
+    frequency = {}
+    for code, node, sign, start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 8:
+            raise measure.WaveformError(f"trim code {code}: {inside.size} cycles in the {node} pushing window")
+        frequency[code, node, sign] = (inside.size - 1) / (inside[-1] - inside[0])
+    means = {}
+    for code, node, sign, _, _ in windows:
+        if sign > 0:
+            change = frequency[code, node, 1] - frequency[code, node, -1]
+            means.setdefault(code, {})[node] = float(2 * np.pi * change / (2 * current))
+    return means
+
+
+def pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=50):
+    trim_steps, injections, windows, stop = push_plans(codes)
+    time, waves = simulate_oscillator(
+        setup, "pushing", usage, ["tankp", "tankn"], band_steps=[(0.0, band)], trim_steps=trim_steps,
+        vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, injections=injections)
+    return analyse_pushing(crossings(time, waves), windows)
 
 
 def isf_plans(codes, settle=9e-9, after=6e-9, spacing=KICK_SPACING):
@@ -664,7 +738,7 @@ def bias_point_deck(setup, band, vtune, code, samples, frequency):
         lines.append("op")
         for node in ("tankp", "tankn", "tail"):
             # two points even at the carrier, so that every analysis leaves an integrated plot last
-            for sweep in ("dec 1 1e4 1e5", f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
+            for sweep in (f"dec 1 {BASEBAND[0]:.0e} {BASEBAND[-1]:.0e}", f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
                 plot += 1
                 lines += [f"noise v(held_{node},{node}) vnin {sweep} 1", "setplot previous",
                           f"write bias_points_{code}.raw"]
@@ -672,37 +746,64 @@ def bias_point_deck(setup, band, vtune, code, samples, frequency):
     return "\n".join(lines) + "\n"
 
 
+BASEBAND = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+# sub-vectors of a device's noise that are flicker: psp's, the resistors' and the bipolars'
+FLICKER_PARTS = ("flicker", "1overf", "1overfbe", "1overfbep")
+
+
+@dataclass
+class DeviceNoise:
+    """Noise current (A^2/Hz) of each device at each bias point (rows) and held node (columns
+    tankp, tankn, tail): white at the carrier, and flicker and the rest at the BASEBAND frequencies
+    (last axis)."""
+    frequency: np.ndarray
+    carrier: dict
+    flicker: dict
+    baseband: dict
+
+    def seen(self, device):
+        return np.max(np.maximum(self.carrier[device], (self.flicker[device] + self.baseband[device]).max(axis=2)),
+                      axis=0)
+
+
 def device_noise(setup, band, vtune, code, samples, frequency, usage):
-    """White (A^2/Hz) and flicker (A^2) noise of every device seen at each held node and bias point."""
+    """Every device's noise seen at each held node and bias point, at the carrier and at baseband."""
     path = setup.folder / f"bias_points_{code}.raw"
     path.unlink(missing_ok=True)
     run(setup, bias_point_deck(setup, band, vtune, code, samples, frequency), f"bias_points_{code}", usage)
-    plots = measure.read_raw(path)
+    return read_device_noise(measure.read_raw(path))
+
+
+def read_device_noise(plots):
     expected = BIAS_POINTS * 3 * 2
     if len(plots) != expected:
         raise measure.WaveformError(f"{len(plots)} noise plots, {expected} expected")
-    devices = device_totals({name for _, vectors in plots for name in vectors})
-    white = {device: np.zeros((BIAS_POINTS, 3)) for device in devices}
-    flicker = {device: np.zeros((BIAS_POINTS, 3)) for device in devices}
+    names = {name for _, vectors in plots for name in vectors}
+    devices = device_totals(names)
+    shape = (BIAS_POINTS, 3, len(BASEBAND))
+    noise = DeviceNoise(np.array(BASEBAND), {device: np.zeros(shape[:2]) for device in devices},
+                        {device: np.zeros(shape) for device in devices},
+                        {device: np.zeros(shape) for device in devices})
     position = 0
     for point in range(BIAS_POINTS):
         for column in range(3):
             low = plots[position][1]
             high = plots[position + 1][1]
             position += 2
-            if "frequency" not in low or "frequency" not in high or low["frequency"].size != 2 \
-                    or high["frequency"].size != 2:
+            if ("frequency" not in low or "frequency" not in high
+                    or not np.allclose(low["frequency"], BASEBAND, rtol=1e-6) or high["frequency"].size != 2):
                 raise measure.WaveformError("a bias-point noise plot has the wrong frequencies")
             for device in devices:
                 key = f"onoise_{device}"
                 if key not in low or key not in high:
                     continue
-                spectrum = low[key] / SENSE_OHMS ** 2
-                white[device][point, column] = high[key][0] / SENSE_OHMS ** 2
-                frequencies = low["frequency"]
-                flicker[device][point, column] = max(
-                    (spectrum[0] - spectrum[1]) / (1 / frequencies[0] - 1 / frequencies[1]), 0.0)
-    return white, flicker
+                parts = [f"{key}_{part}" for part in FLICKER_PARTS if f"{key}_{part}" in low]
+                flicker_low = sum((low[part] for part in parts), np.zeros(len(BASEBAND)))
+                flicker_high = sum(high[part][0] for part in parts) if parts else 0.0
+                noise.flicker[device][point, column] = flicker_low / SENSE_OHMS ** 2
+                noise.baseband[device][point, column] = np.clip(low[key] - flicker_low, 0, None) / SENSE_OHMS ** 2
+                noise.carrier[device][point, column] = max(high[key][0] - flicker_high, 0.0) / SENSE_OHMS ** 2
+    return noise
 
 
 def device_totals(names):
@@ -719,33 +820,52 @@ def device_totals(names):
     return totals
 
 
-def oscillator_phase_noise(sensitivity, white, flicker, offsets):
-    """Single-sideband phase noise (dBc/Hz) of the free-running oscillator, an estimate from the
-    measured impulse sensitivity and the device noise at the cycle's bias points."""
+def oscillator_phase_noise(sensitivity, noise, offsets):
+    """Single-sideband phase noise (dBc/Hz) of the free-running oscillator at each offset, an estimate
+    from the measured impulse sensitivity and the device noise at the cycle's bias points, and its
+    flicker and thermal parts as one-sided phase PSDs (rad^2/Hz).
+
+    Each device's noise at baseband reaches the phase through the mean of its sensitivity times
+    its modulation, and its white noise near the carrier's harmonics through the rest of the mean
+    square. Flicker and thermal noise of one device are independent and summed as powers."""
     phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     gamma = np.array([sensitivity.tank(phases), sensitivity.tank(phases + np.pi), sensitivity.tail(phases)]).T
-    white_total = 0.0
-    flicker_total = 0.0
-    for device in white:
-        seen = np.max(white[device] + flicker[device] * 1e-5, axis=0)
+    flicker = np.zeros(len(noise.frequency))
+    thermal = np.zeros(len(noise.frequency))
+    for device in noise.carrier:
+        seen = noise.seen(device)
         order = np.argsort(seen)[::-1]
         if seen[order[0]] <= 0:
             continue
         # a device between two held nodes shows its current at both, with opposite signs
         if seen[order[1]] > 0.5 * seen[order[0]]:
             first, second = order[0], order[1]
-            weight = gamma[:, first] - gamma[:, second]
-            w = (white[device][:, first] + white[device][:, second]) / 2
-            f = (flicker[device][:, first] + flicker[device][:, second]) / 2
-            white_total += np.mean(weight ** 2 * w)
-            flicker_total += np.mean(weight * np.sqrt(f)) ** 2
+            pairs = [(gamma[:, first] - gamma[:, second], [first, second])]
         else:
-            for column in range(3):
-                white_total += np.mean(gamma[:, column] ** 2 * white[device][:, column])
-                flicker_total += np.mean(gamma[:, column] * np.sqrt(flicker[device][:, column])) ** 2
+            pairs = [(gamma[:, column], [column]) for column in range(3)]
+        for weight, columns in pairs:
+            carrier = np.mean([noise.carrier[device][:, column] for column in columns], axis=0)
+            low = np.mean([noise.flicker[device][:, column] for column in columns], axis=0)
+            rest = np.mean([noise.baseband[device][:, column] for column in columns], axis=0)
+            mean_square = np.mean(weight ** 2 * carrier) - np.mean(weight * np.sqrt(carrier)) ** 2
+            flicker += np.mean(weight[:, None] * np.sqrt(low), axis=0) ** 2
+            thermal += np.mean(weight[:, None] * np.sqrt(rest), axis=0) ** 2 + mean_square
     offsets = np.asarray(offsets, dtype=float)
-    psd = (white_total + flicker_total / offsets) / (2 * np.pi * offsets) ** 2
-    return 10 * np.log10(psd / 2), dict(white=white_total, flicker=flicker_total)
+    scale = (2 * np.pi * offsets) ** 2
+    parts = dict(flicker=loglog(noise.frequency, flicker, offsets) / scale,
+                 thermal=loglog(noise.frequency, thermal, offsets) / scale)
+    return 10 * np.log10((parts["flicker"] + parts["thermal"]) / 2), parts
+
+
+def loglog(frequency, values, at):
+    """VALUES at AT, straight between the samples on log-log axes and along the end slopes beyond."""
+    logs = np.log(np.clip(values, 1e-300, None))
+    where = np.log(at)
+    axis = np.log(frequency)
+    inside = np.interp(where, axis, logs)
+    below = logs[0] + (where - axis[0]) * (logs[1] - logs[0]) / (axis[1] - axis[0])
+    above = logs[-1] + (where - axis[-1]) * (logs[-1] - logs[-2]) / (axis[-1] - axis[-2])
+    return np.exp(np.where(where < axis[0], below, np.where(where > axis[-1], above, inside)))
 
 
 # pfd and pump
@@ -887,9 +1007,8 @@ def measure_blocks(setup, usage):
     sensitivities = isf_run(setup, band, vlock, codes, usage)
     blocks["oscillator"] = {}
     for code, sensitivity in sensitivities.items():
-        white, flicker = device_noise(setup, band, vlock, code, sensitivity.samples,
-                                      1 / sensitivity.period, usage)
-        blocks["oscillator"][code] = (sensitivity, white, flicker)
+        noise = device_noise(setup, band, vlock, code, sensitivity.samples, 1 / sensitivity.period, usage)
+        blocks["oscillator"][code] = (sensitivity, noise)
     return blocks
 
 
@@ -900,22 +1019,56 @@ def loop_of(blocks, kvco=None, offset=0.0):
                       element["r3"], element["c3"], kvco if kvco is not None else blocks["kvco"], offset=offset)
 
 
-def jitter(blocks, loop, code, frequency=np.logspace(3, 9, 601)):
-    """rms jitter (s) at 1.6 GHz over 10 kHz to 100 MHz, an estimate from simulated sensitivities and
-    device noise, and each source's share."""
+SPECTRUM = np.logspace(3, 9, 601)
+SPECTRA_FILE = "noise_by_source.csv"
+SOURCES = ("oscillator_flicker", "oscillator_thermal", "pump", "r1", "r3", "reference", "dividers", "buffer")
+ASSUMED = dict(dividers=DIVIDER_ALLOWANCE, buffer=BUFFER_ALLOWANCE)
+
+
+def output_spectra(blocks, loop, code, frequency=SPECTRUM):
+    """Each source's one-sided phase PSD at the oscillator (rad^2/Hz at 6.4 GHz), an estimate from
+    simulated sensitivities and device noise. The dividers and the output buffer are not simulated:
+    each is a flat line, through the divider's path and at the output, scaled to its budget line."""
     from fabclk import model
     temperature = spice.CORNER_CONDITIONS[blocks["corner"]][1] + 273.15
     duty = blocks["overlap"] * loop.fref
     pump = np.exp(np.interp(np.log(frequency), np.log(blocks["pump_noise_frequency"]), np.log(blocks["pump_noise"])))
-    sensitivity, white, flicker = blocks["oscillator"][code]
-    oscillator = model.psd_from_dbc(oscillator_phase_noise(sensitivity, white, flicker, frequency)[0])
-    sources = dict(reference=model.psd_from_dbc(model.reference_noise(frequency)), pump=pump * duty,
-                   r1=np.full(frequency.size, 4 * BOLTZMANN * temperature * loop.r1),
-                   r3=np.full(frequency.size, 4 * BOLTZMANN * temperature * loop.r3), oscillator=oscillator)
-    shares = {name: model.rms_jitter(frequency, psd, TARGET)
-              for name, psd in model.output_noise(loop, frequency, sources).items()}
-    shares.update(dividers=DIVIDER_ALLOWANCE, buffer=BUFFER_ALLOWANCE)
-    return float(np.sqrt(sum(value ** 2 for value in shares.values()))), shares
+    sensitivity, noise = blocks["oscillator"][code]
+    _, oscillator = oscillator_phase_noise(sensitivity, noise, frequency)
+    flat = np.ones(frequency.size)
+    sources = dict(oscillator_flicker=oscillator["flicker"], oscillator_thermal=oscillator["thermal"],
+                   pump=pump * duty, r1=4 * BOLTZMANN * temperature * loop.r1 * flat,
+                   r3=4 * BOLTZMANN * temperature * loop.r3 * flat,
+                   reference=model.psd_from_dbc(model.reference_noise(frequency)), dividers=flat)
+    spectra = model.output_noise(loop, frequency, sources, through=dict(
+        oscillator_flicker="oscillator", oscillator_thermal="oscillator", dividers="divider"))
+    spectra["buffer"] = flat
+    for name, allowance in ASSUMED.items():
+        spectra[name] = spectra[name] * (allowance / model.rms_jitter(frequency, spectra[name], TARGET)) ** 2
+    return spectra
+
+
+def jitter(blocks, loop, code, frequency=SPECTRUM):
+    """rms jitter (s) at 1.6 GHz over 10 kHz to 100 MHz, an estimate from simulated sensitivities and
+    device noise, each source's share, and each source's spectrum."""
+    from fabclk import model
+    spectra = output_spectra(blocks, loop, code, frequency)
+    shares = {name: model.rms_jitter(frequency, spectra[name], TARGET) for name in SOURCES}
+    return float(np.sqrt(sum(value ** 2 for value in shares.values()))), shares, spectra
+
+
+def write_spectra(path, frequency, spectra, codes):
+    """Output phase noise by source and mode, dBc/Hz at 6.4 GHz."""
+    from fabclk import model
+    columns = [f"{mode}_{name}_dbc" for mode in spectra for name in SOURCES]
+    lines = ["# output phase noise by source at 6.4 GHz (dBc/Hz), estimates from simulated sensitivities and "
+             "device noise; dividers and buffer are assumed budget lines, not simulated",
+             "# codes " + ", ".join(f"{mode} {code}" for mode, code in codes.items()),
+             ",".join(["frequency_hz"] + columns)]
+    values = np.array([model.dbc_from_psd(spectra[mode][name]) for mode in spectra for name in SOURCES])
+    for index, value in enumerate(frequency):
+        lines.append(",".join([f"{value:.6e}"] + [f"{level:.3f}" for level in values[:, index]]))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def model_figures(blocks, timings):
@@ -923,10 +1076,11 @@ def model_figures(blocks, timings):
     loop = loop_of(blocks, offset=blocks["offset"])
     trimmed = blocks["trimmed_code"]
     figures = dict(bandwidth_mhz=loop.bandwidth() / 1e6, phase_margin_deg=loop.phase_margin())
-    figures["jitter_trimmed_ps"], trimmed_shares = jitter(blocks, loop, trimmed)
-    figures["jitter_fallback_ps"], _ = jitter(blocks, loop, PRESET_TRIM)
-    figures["jitter_trimmed_ps"] *= 1e12
-    figures["jitter_fallback_ps"] *= 1e12
+    shares = {}
+    spectra = {}
+    for mode, code in (("trimmed", trimmed), ("fallback", PRESET_TRIM)):
+        total, shares[mode], spectra[mode] = jitter(blocks, loop, code)
+        figures[f"jitter_{mode}_ps"] = total * 1e12
     for mode, flag in (("trimmed", True), ("fallback", False)):
         figures[f"lock_time_{mode}_us"] = model.lock_time(loop, timings, flag, blocks["preset_error"]) * 1e6
     taps = [loop_of(blocks, kvco=gain, offset=loop.offset) for gain in blocks["kvco_taps"]]
@@ -948,9 +1102,13 @@ def model_figures(blocks, timings):
                    close_fallback_cycles=model.sequencer_cycles(timings, False),
                    settling_us=max(model.settling_time(loop, sign * 0.5 / loop.fref * (1 - 1e-6),
                                                        blocks["preset_error"]) for sign in (1, -1)) * 1e6)
-    for name, value in trimmed_shares.items():
-        details[f"jitter_trimmed_{name}_ps"] = value * 1e12
-    return figures, details
+    for mode, values in shares.items():
+        oscillator = np.hypot(values["oscillator_flicker"], values["oscillator_thermal"])
+        for name, value in {**values, "oscillator": oscillator}.items():
+            details[f"jitter_{mode}_{name}_ps"] = value * 1e12
+        for name, value in values.items():
+            details[f"jitter_{mode}_{name}_pct"] = 100 * value ** 2 / sum(part ** 2 for part in values.values())
+    return figures, details, spectra
 
 
 def measure_loop(setup, usage, oscillator=None):
@@ -994,7 +1152,7 @@ def step_error(reference, errors, step, release, loop):
 
 DIVIDER_NOTE = (f"note: divider and output buffer jitter are not measured; the architecture's budget lines of "
                 f"{DIVIDER_ALLOWANCE * 1e12:.2f} ps (reference and dividers) and {BUFFER_ALLOWANCE * 1e12:.2f} ps "
-                f"(output buffer) are assumed and added in quadrature")
+                f"(output buffer) are assumed, added in quadrature, and drawn as flat lines scaled to them")
 ESTIMATE_NOTE = ("note: jitter and phase noise are estimates from simulated impulse sensitivities and device "
                  ".noise at the cycle's bias points, with the reference assumed at -150 dBc/Hz floor and "
                  "-135 dBc/Hz at 10 kHz")
@@ -1006,11 +1164,14 @@ def model_stage(setup):
     try:
         timings = model.logic_timings(LOGIC_PACKAGE.read_text())
         blocks = measure_blocks(setup, usage)
-        figures, details = model_figures(blocks, timings)
+        figures, details, spectra = model_figures(blocks, timings)
+        write_spectra(setup.folder / SPECTRA_FILE, SPECTRUM, spectra,
+                      dict(trimmed=blocks["trimmed_code"], fallback=PRESET_TRIM))
     except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(ESTIMATE_NOTE)
+    print(f"note: output phase noise by source in both modes is written to {SPECTRA_FILE} in the run folder")
     print(DIVIDER_NOTE)
     print("note: lock time is the logic's sequence to CLOSE from its package's timings, the model's settling "
           "within 30 ps from a half-period error at CLOSE, and LOCK_CYCLES of phase_ok")

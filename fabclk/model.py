@@ -214,13 +214,15 @@ def noise_transfers(loop, frequency):
     )
 
 
-def output_noise(loop, frequency, sources):
-    """Each source's one-sided phase PSD at the oscillator (rad^2/Hz), from the source PSDs."""
+def output_noise(loop, frequency, sources, through=None):
+    """Each source's one-sided phase PSD at the oscillator (rad^2/Hz), from the source PSDs.
+    THROUGH names the transfer of a source whose own name is not one."""
     transfers = noise_transfers(loop, frequency)
-    unknown = set(sources) - set(transfers)
+    paths = {name: (through or {}).get(name, name) for name in sources}
+    unknown = {name for name, path in paths.items() if path not in transfers}
     if unknown:
         raise ValueError(f"unknown noise sources: {sorted(unknown)}")
-    return {name: np.abs(transfers[name]) ** 2 * np.asarray(psd, dtype=float)
+    return {name: np.abs(transfers[paths[name]]) ** 2 * np.asarray(psd, dtype=float)
             for name, psd in sources.items()}
 
 

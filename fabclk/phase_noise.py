@@ -9,7 +9,7 @@ import numpy as np
 from fabclk import characterise, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-OFFSET = 100e3
+OFFSETS = {"": 100e3, "_1mhz": 1e6}
 
 
 def trim_gain(trimmed_dbc, fallback_dbc):
@@ -24,21 +24,32 @@ def bench(setup, usage):
     corner = setup.corner
     band = characterise.PRESET_BAND[corner]
     errors, trimmed = characterise.trim_balance(setup, band, usage)
+    modes = dict(trimmed=trimmed, fallback=characterise.PRESET_TRIM)
+    figures = dict(trimmed_code=trimmed)
+    for mode, code in modes.items():
+        figures[f"cm_error_{'preset' if mode == 'fallback' else mode}_mv"] = float(
+            np.interp(code, characterise.TRIM_CODES, errors)) * 1e3
 
     # the oscillator runs at the window centre of the preset band, near 6.4 GHz
-    codes = [trimmed] if trimmed == characterise.PRESET_TRIM else [trimmed, characterise.PRESET_TRIM]
+    codes = list(dict.fromkeys(modes.values()))
     sensitivities = characterise.isf_run(setup, band, characterise.WINDOW_CENTRE, codes, usage)
-    noise = {}
-    for code, sensitivity in sensitivities.items():
-        white, flicker = characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code,
-                                                   sensitivity.samples, 1 / sensitivity.period, usage)
-        level, _ = characterise.oscillator_phase_noise(sensitivity, white, flicker, [OFFSET])
-        noise[code] = float(level[0])
-    figures = dict(trimmed_code=trimmed, cm_error_preset_mv=float(np.interp(characterise.PRESET_TRIM,
-                                                                          characterise.TRIM_CODES, errors)) * 1e3,
-                   phase_noise_trimmed_dbc=noise[trimmed],
-                   phase_noise_fallback_dbc=noise[characterise.PRESET_TRIM])
+    noise = {code: characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code, sensitivity.samples,
+                                             1 / sensitivity.period, usage)
+             for code, sensitivity in sensitivities.items()}
+    for mode, code in modes.items():
+        sensitivity = sensitivities[code]
+        levels, parts = characterise.oscillator_phase_noise(sensitivity, noise[code], list(OFFSETS.values()))
+        for index, suffix in enumerate(OFFSETS):
+            figures[f"phase_noise_{mode}{suffix}_dbc"] = float(levels[index])
+            for part in ("flicker", "thermal"):
+                figures[f"phase_noise_{mode}{suffix}_{part}_dbc"] = float(10 * np.log10(parts[part][index] / 2))
+        figures[f"isf_tank_mean_{mode}_per_pc"] = sensitivity.tank.coefficients[0] * 1e-12
+        figures[f"isf_tail_mean_{mode}_per_pc"] = sensitivity.tail.coefficients[0] * 1e-12
+        figures[f"isf_tank_kick_mean_{mode}_per_pc"] = sensitivity.kick_means[0] * 1e-12
+        figures[f"isf_tail_kick_mean_{mode}_per_pc"] = sensitivity.kick_means[1] * 1e-12
     figures["trim_gain_db"] = trim_gain(figures["phase_noise_trimmed_dbc"], figures["phase_noise_fallback_dbc"])
+    figures["trim_gain_1mhz_db"] = trim_gain(figures["phase_noise_trimmed_1mhz_dbc"],
+                                             figures["phase_noise_fallback_1mhz_dbc"])
     return figures
 
 
@@ -58,8 +69,9 @@ def main(argv=None):
     except (spice.SimulationError, measure.WaveformError, ValueError) as error:
         print(f"phase_noise bench failed: {error}", file=sys.stderr)
         return 1
-    print("note: phase noise at 100 kHz is an estimate from simulated impulse sensitivities and device "
-          ".noise at the cycle's bias points")
+    print("note: phase noise at 100 kHz and 1 MHz is an estimate from simulated impulse sensitivities and device "
+          ".noise at the cycle's bias points; the sensitivity means come from dc pushing runs (rad/pC)")
+    print("note: the common-mode errors are read off the trim balance's five codes, straight between them")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for line in usage.lines():

@@ -198,25 +198,110 @@ def ideal_tank(dc=0.0):
                                     taus=(0.0, 0.0)), charge
 
 
+def device(carrier=(0.0, 0.0, 0.0), flicker=None, baseband=None):
+    """DeviceNoise of one device, the same at every bias point; FLICKER and BASEBAND are callables of
+    the frequency giving the three columns."""
+    frequency = np.array(characterise.BASEBAND)
+    shape = (characterise.BIAS_POINTS, 3, frequency.size)
+
+    def spread(function):
+        if function is None:
+            return np.zeros(shape)
+        return np.broadcast_to(np.array([function(f) for f in frequency]).T[None], shape).copy()
+
+    return characterise.DeviceNoise(frequency, {"m1": np.tile(carrier, (characterise.BIAS_POINTS, 1))},
+                                    {"m1": spread(flicker)}, {"m1": spread(baseband)})
+
+
 def test_phase_noise_of_white_noise_across_the_tank():
     sensitivity, charge = ideal_tank()
     # a current between tankp and tankn: h = (sin(x + pi) - sin(x)) / q, mean square 2 / q^2
     current = 3.7e-23
-    white = {"coil": np.tile([current, current, 0.0], (characterise.BIAS_POINTS, 1))}
-    flicker = {"coil": np.zeros((characterise.BIAS_POINTS, 3))}
-    level, parts = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e6])
+    noise = device((current, current, 0.0), baseband=lambda f: [current, current, 0.0])
+    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, [1e6])
     expected = 10 * np.log10(2 / charge ** 2 * current / (2 * np.pi * 1e6) ** 2 / 2)
     assert level[0] == pytest.approx(expected, abs=1e-6)
+    assert parts["flicker"][0] == pytest.approx(0.0, abs=1e-30)
 
 
-def test_phase_noise_of_flicker_through_the_dc_sensitivity():
+def test_tank_resistor_noise_gives_leeson_without_excess_noise():
+    # hajimiri-lee with gamma = -sin(x) and q_max = C V0 against leeson with F = 1, Q = w0 R C and
+    # P = V0^2 / 2R: both give kT / (R C^2 V0^2 dw^2), at offsets where leeson's floor is negligible
+    carrier, capacitance, resistance, amplitude = 6.4e9, 1.2e-12, 300.0, 0.4
+    phases = 2 * np.pi * np.arange(16) / 16
+    tank = characterise.FourierSeries(phases, -np.sin(phases) / (capacitance * amplitude), 4)
+    tail = characterise.FourierSeries(phases, np.zeros(16), 2)
+    sensitivity = characterise.Sensitivity(tank=tank, tail=tail, period=1 / carrier, samples={}, fit_rms=0.0,
+                                           taus=(0.0, 0.0))
+    temperature = 300.0
+    current = 4 * characterise.BOLTZMANN * temperature / resistance
+    noise = device((current, 0.0, 0.0), baseband=lambda f: [current, 0.0, 0.0])
+    offsets = np.array([1e4, 1e5, 1e6])
+    level, _ = characterise.oscillator_phase_noise(sensitivity, noise, offsets)
+    quality = 2 * np.pi * carrier * resistance * capacitance
+    power = amplitude ** 2 / (2 * resistance)
+    assert level == pytest.approx(model.leeson(offsets, carrier, quality, power, temperature=temperature), abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [1.0, 0.7])
+def test_phase_noise_of_flicker_through_the_dc_sensitivity(slope):
     sensitivity, charge = ideal_tank(dc=0.2)
-    # flicker of a device on tankp alone reaches the phase through the mean of its sensitivity
-    flicker = {"nmos": np.tile([1e-15, 0.0, 0.0], (characterise.BIAS_POINTS, 1))}
-    white = {"nmos": np.zeros((characterise.BIAS_POINTS, 3))}
-    level, _ = characterise.oscillator_phase_noise(sensitivity, white, flicker, [1e5])
-    expected = 10 * np.log10((0.2 / charge) ** 2 * 1e-15 / 1e5 / (2 * np.pi * 1e5) ** 2 / 2)
-    assert level[0] == pytest.approx(expected, abs=1e-6)
+    # flicker of a device on tankp alone reaches the phase through the mean of its sensitivity,
+    # at its own level at each offset, between the measured frequencies too
+    noise = device(flicker=lambda f: [1e-15 / f ** slope, 0.0, 0.0])
+    offsets = np.array([1e5, 3e5, 2e8])
+    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, offsets)
+    expected = 10 * np.log10((0.2 / charge) ** 2 * 1e-15 / offsets ** slope / (2 * np.pi * offsets) ** 2 / 2)
+    assert level == pytest.approx(expected, abs=1e-6)
+    assert parts["thermal"] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_filtered_bias_noise_reaches_the_phase_through_the_mean_alone():
+    sensitivity, charge = ideal_tank(dc=0.2)
+    # white at baseband, gone at the carrier: the harmonics of the sensitivity see none of it
+    noise = device(baseband=lambda f: [2e-22, 0.0, 0.0])
+    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, [1e6])
+    assert parts["thermal"][0] == pytest.approx((0.2 / charge) ** 2 * 2e-22 / (2 * np.pi * 1e6) ** 2)
+    assert parts["flicker"][0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_pushing_windows_and_currents():
+    trim_steps, injections, windows, stop = characterise.push_plans([18, 16], settle=9e-9, dwell=9e-9)
+    assert trim_steps == [(0.0, 18), (45e-9, 16)]
+    assert stop == pytest.approx(90e-9)
+    assert [(code, node, sign) for code, node, sign, _, _ in windows[:4]] == [
+        (18, "tankp", 1), (18, "tankp", -1), (18, "tail", 1), (18, "tail", -1)]
+    for node, points in injections:
+        times = [time for time, _ in points]
+        assert times == sorted(times)
+        assert points[-1][1] == 0.0
+    tail = dict(injections)["tail"]
+    level = np.interp(30e-9, *zip(*tail))
+    assert level == pytest.approx(characterise.PUSH_CURRENT)
+
+
+def test_pushing_gives_the_mean_sensitivity():
+    _, _, windows, stop = characterise.push_plans([16])
+    # the tank moves +2 MHz and the tail -5 MHz under +50 ua, each the opposite under -50 ua
+    shifts = {("tankp", 1): 2e6, ("tankp", -1): -2e6, ("tail", 1): -5e6, ("tail", -1): 5e6}
+    edges = [0.0]
+    while edges[-1] < stop:
+        frequency = 6.4e9
+        for code, node, sign, start, end in windows:
+            if start - 6e-9 <= edges[-1] < end:
+                frequency += shifts[node, sign]
+        edges.append(edges[-1] + 1 / frequency)
+    means = characterise.analyse_pushing(edges, windows)
+    assert means[16]["tankp"] == pytest.approx(2 * np.pi * 2e6 / 50e-6, rel=1e-3)
+    assert means[16]["tail"] == pytest.approx(-2 * np.pi * 5e6 / 50e-6, rel=1e-3)
+
+
+def test_measured_means_replace_the_kick_fit_means():
+    sensitivity, charge = ideal_tank(dc=0.2)
+    sensitivity.use_means(-1e11, 3e11)
+    assert sensitivity.kick_means == pytest.approx((0.2 / charge, 0.0), abs=1e-3)
+    assert np.mean(sensitivity.tank(2 * np.pi * np.arange(64) / 64)) == pytest.approx(-1e11)
+    assert np.mean(sensitivity.tail(2 * np.pi * np.arange(64) / 64)) == pytest.approx(3e11)
 
 
 def test_trim_gain_sign():
@@ -376,3 +461,27 @@ def test_pump_offset_places_the_second_run_at_the_estimate(monkeypatch):
     assert found["offset"] == pytest.approx(offset, abs=1e-16)
     assert found["slope"] == pytest.approx(slope)
     assert found["overlap"] == pytest.approx(245e-12)
+
+
+def test_assumed_lines_carry_their_budget_and_the_file_reads_back(tmp_path):
+    sensitivity, _ = ideal_tank(dc=0.05)
+    noise = device((1e-23, 1e-23, 0.0), flicker=lambda f: [1e-17 / f, 0.0, 0.0],
+                   baseband=lambda f: [1e-23, 1e-23, 0.0])
+    frequency = np.logspace(3, 8, 6)
+    blocks = dict(corner="typical", overlap=150e-12, pump_noise_frequency=frequency,
+                  pump_noise=np.full(frequency.size, 1e-23), oscillator={16: (sensitivity, noise)})
+    loop = budget_loop()
+    total, shares, spectra = characterise.jitter(blocks, loop, 16)
+    assert shares["dividers"] == pytest.approx(characterise.DIVIDER_ALLOWANCE, rel=1e-9)
+    assert shares["buffer"] == pytest.approx(characterise.BUFFER_ALLOWANCE, rel=1e-9)
+    assert total == pytest.approx(np.sqrt(sum(value ** 2 for value in shares.values())))
+    assert set(spectra) == set(characterise.SOURCES)
+
+    from scripts import two_mode
+    path = tmp_path / characterise.SPECTRA_FILE
+    characterise.write_spectra(path, characterise.SPECTRUM, dict(trimmed=spectra, fallback=spectra),
+                               dict(trimmed=16, fallback=16))
+    columns = two_mode.read_spectra(path)
+    back = two_mode.shares(columns)
+    assert back["trimmed", "dividers"] == pytest.approx(characterise.DIVIDER_ALLOWANCE * 1e12, rel=1e-3)
+    assert back["fallback", "pump"] == pytest.approx(shares["pump"] * 1e12, rel=1e-3)
