@@ -710,6 +710,11 @@ def analyse_isf(time, waves, plans, stop):
     return result
 
 
+BASEBAND = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+# sub-vectors of a device's noise that are flicker: psp's, the resistors' and the bipolars'
+FLICKER_PARTS = ("flicker", "1overf", "1overfbe", "1overfbep")
+
+
 def bias_point_deck(setup, band, vtune, code, samples, frequency):
     vdd = setup.vdd
     lines = preamble(setup, "oscillator device noise at the cycle's bias points", [VCO_LEVEL])
@@ -738,17 +743,13 @@ def bias_point_deck(setup, band, vtune, code, samples, frequency):
         lines.append("op")
         for node in ("tankp", "tankn", "tail"):
             # two points even at the carrier, so that every analysis leaves an integrated plot last
-            for sweep in (f"dec 1 {BASEBAND[0]:.0e} {BASEBAND[-1]:.0e}", f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
+            for sweep in (f"dec 1 {BASEBAND[0]:.0e} {BASEBAND[-1]:.0e}",
+                          f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
                 plot += 1
                 lines += [f"noise v(held_{node},{node}) vnin {sweep} 1", "setplot previous",
                           f"write bias_points_{code}.raw"]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-BASEBAND = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
-# sub-vectors of a device's noise that are flicker: psp's, the resistors' and the bipolars'
-FLICKER_PARTS = ("flicker", "1overf", "1overfbe", "1overfbep")
 
 
 @dataclass

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -155,7 +156,7 @@ def shares(spectra):
 
 
 def plot(panels, path, caption):
-    figure, axes = plt.subplots(1, len(panels), figsize=(4.2 * len(panels) + 1.5, 4.2), dpi=100, sharey=True,
+    figure, axes = plt.subplots(1, len(panels), figsize=(3.6 * len(panels) + 2.4, 5.0), dpi=100, sharey=True,
                                 squeeze=False)
     for axis, (corner, spectra) in zip(axes[0], panels.items()):
         frequency = spectra["frequency_hz"]
@@ -169,9 +170,10 @@ def plot(panels, path, caption):
         axis.set_xlabel("offset (Hz)")
         axis.grid(alpha=0.3, which="both")
     axes[0][0].set_ylabel("output phase noise at 6.4 GHz (dBc/Hz)")
-    axes[0][-1].legend(fontsize=7, loc="upper right", title="solid trimmed, dashed fallback", title_fontsize=7)
-    figure.suptitle(caption, fontsize=8)
-    figure.tight_layout()
+    figure.legend(*axes[0][0].get_legend_handles_labels(), loc="lower center", ncol=3, fontsize=7,
+                  title="solid trimmed, dashed fallback", title_fontsize=7)
+    figure.suptitle("\n".join(textwrap.wrap(caption, 90)), fontsize=8)
+    figure.tight_layout(rect=(0, 0.2, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
@@ -223,7 +225,8 @@ def document(run, corners, values, spectra, plot_path, doc_path):
         cells = " | ".join(f"{parts[corner]['trimmed', source]:.3f} | {parts[corner]['fallback', source]:.3f}"
                            for corner in spectra)
         lines.append(f"| {LABELS[source]} | {cells} |")
-    lines += ["", f"![Output phase noise by source]({os.path.relpath(plot_path, Path(doc_path).resolve().parent)})", ""]
+    picture = os.path.relpath(plot_path, Path(doc_path).resolve().parent)
+    lines += ["", f"![Output phase noise by source]({picture})", ""]
     return "\n".join(lines)
 
 
@@ -248,8 +251,9 @@ def main(argv=None):
     except Missing as error:
         print(f"two_mode: missing from the run: {error}", file=sys.stderr)
         return 1
+    where = os.path.relpath(run.folder.resolve(), ROOT)
     plot(spectra, plot_path, "Output phase noise by source, estimates from simulated sensitivities and device "
-         f"noise; dividers and buffer are assumed budget lines, not simulated ({run.folder.name})")
+         f"noise; dividers and buffer are assumed budget lines, not simulated ({where})")
     if values is not None:
         Path(args.doc).write_text(document(run, corners, values, spectra, plot_path, args.doc))
     return 0

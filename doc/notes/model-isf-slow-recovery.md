@@ -13,6 +13,6 @@ The cause is in the fit of the kick record, not in the circuit. Each kick's edge
 
 The residual changes by less than 20 % while the mean shift changes by a factor of 3.3. The free fit of the first run ended at 1.66 ns for code 16 and at 0.62 ns for code 23, so the two codes were read with different recoveries, and the 2.66 dB came mostly from that. In the run on the bias block both codes ended near 0.5 to 0.65 ns. At typical the new fit ended at 1.23 ns against 0.6 ns in single runs of the same deck at 100 and 200 steps a cycle, which gave -64.6 and -64.7 dBc/Hz at 0.603 V. The trim gain at slow is therefore not known to better than about 3 dB from this fit, and the same holds for the oscillator's share of the jitter figures (jitter_fallback_ps at slow moved from 1.02 to 0.70 ps with it). Both jitter rows keep a wide margin either way.
 
-The fix is to take the mean of the sensitivity from a measurement that does not need the recovery: a small DC current added at tankp and at the tail node, with the frequency change read from a free run at 50 steps a cycle, gives the mean directly (2 pi times the frequency change over the current). The kick fit then supplies only the harmonics. This needs two short frequency runs a code and is not built yet.
+The fix is to take the mean of the sensitivity from a measurement that does not need the recovery: a small DC current added at tankp and at the tail node, with the frequency change read from a free run at 50 steps a cycle, gives the mean directly (2 pi times the frequency change over the current). The kick fit then supplies only the harmonics. This needs two short frequency runs a code. It is now built as the pushing run of every kick transient (doc/notes/model-phase-noise-estimate.md).
 
 Figures from `signoff sim signoff/pll.toml phase_noise --corner C` and `signoff sim signoff/pll.toml model --corner slow` before and after the bias-block change, with the first slow run's kick record refitted at fixed time constants; schematic.
