@@ -327,6 +327,12 @@ TRIM_CODES = (0, 8, 16, 24, 31)
 
 def trim_balance(setup, band, usage, settle=8e-9, dwell=6e-9):
     """Tank common mode less half the tail at several trim codes, and the code that nulls it."""
+    errors, code, _ = trim_sweep(setup, band, usage, settle, dwell)
+    return errors, code
+
+
+def trim_sweep(setup, band, usage, settle=8e-9, dwell=6e-9):
+    """trim_balance's figures, and the frequency at each of its codes over the last nanosecond."""
     steps = [(settle + (index - 1) * dwell if index else 0.0, code) for index, code in enumerate(TRIM_CODES)]
     stop = settle + (len(TRIM_CODES) - 1) * dwell
     time, waves = simulate_oscillator(
@@ -334,11 +340,15 @@ def trim_balance(setup, band, usage, settle=8e-9, dwell=6e-9):
         trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
         steps_per_cycle=50)
     errors = []
+    frequencies = []
+    edges = crossings(time, waves)
     for index in range(len(TRIM_CODES)):
         end = settle + index * dwell
         balance = (waves["tankp"] + waves["tankn"]) / 2 - waves["tail"] / 2
         errors.append(cycle_average(time, balance, end - 1e-9, end))
-    return np.array(errors), balance_code(TRIM_CODES, errors)
+        inside = edges[(edges > end - 1e-9) & (edges <= end)]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(errors), balance_code(TRIM_CODES, errors), np.array(frequencies)
 
 
 def balance_code(codes, errors):
@@ -545,6 +555,12 @@ def kick_responses(edges, kicks, record_start, fast=0.2e-9, slow=2.0e-9):
     return shifts, rms, np.exp(best.x)
 
 
+def largest_gap(phases):
+    """Largest gap between phases around the cycle (rad)."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % (2 * np.pi))
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
+
+
 def kick_phases(edges, kicks, period):
     """Phase of each kick in the cycle (rad), 0 at the rising crossing of tankp - tankn."""
     phases = []
@@ -595,10 +611,11 @@ class Sensitivity:
 
 
 def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
-            steps_per_cycle=ISF_STEPS_PER_CYCLE):
+            steps_per_cycle=ISF_STEPS_PER_CYCLE, frequencies=None):
     """Impulse sensitivities at each trim code: the harmonics from one transient of charge kicks, the
     means from a run of DC currents, and the bias points of the cycle."""
-    plans, stop = isf_plans(codes, settle, after, spacing)
+    periods = {code: kick_period((frequencies or {}).get(code, TARGET), steps_per_cycle) for code in codes}
+    plans, stop = isf_plans(codes, settle, after, spacing, periods)
     trim_steps = [(begin, code) for code, begin, _ in plans]
     all_kicks = [kick for _, _, kicks in plans for kick in kicks]
     time, waves = simulate_oscillator(
@@ -670,12 +687,19 @@ def pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=50):
     return analyse_pushing(crossings(time, waves), windows)
 
 
-def isf_plans(codes, settle=9e-9, after=6e-9, spacing=KICK_SPACING):
+def kick_period(frequency, steps_per_cycle, measured_steps=50):
+    """Period of the kick run from a frequency read at MEASURED_STEPS a cycle. Trapezoidal integration
+    lowers the frequency by (2 pi / steps)^2 / 12, and the kicks must step through the run's own cycle."""
+    warp = ((2 * np.pi / measured_steps) ** 2 - (2 * np.pi / steps_per_cycle) ** 2) / 12
+    return (1 - warp) / frequency
+
+
+def isf_plans(codes, settle=9e-9, after=6e-9, spacing=KICK_SPACING, periods=None):
     """Kick plan of each trim code in one transient, and the transient's end."""
-    period = 1 / TARGET
     plans = []
     start = 0.0
     for code in codes:
+        period = (periods or {}).get(code, 1 / TARGET)
         kicks, end = kick_plan(start + settle, period, spacing=spacing)
         plans.append((code, start, kicks))
         start = end + after
@@ -696,6 +720,11 @@ def analyse_isf(time, waves, plans, stop):
         phases = kick_phases(record, kicks, local_period)
         sensitivity = -2 * np.pi * shifts / local_period / KICK_CHARGE
         tank = np.array([node == "tankp" for node, _ in kicks])
+        for where, count in ((tank, KICKS_TANK), (~tank, KICKS_TAIL)):
+            if largest_gap(phases[where]) > 2 * 2 * np.pi / count:
+                raise measure.WaveformError(
+                    f"trim code {code}: the kicks leave {largest_gap(phases[where]) / 2 / np.pi:.0%} of the cycle "
+                    f"unsampled; the kick run's period is {local_period * 1e12:.2f} ps")
 
         # bias points over the last quiet cycle
         cycle_start = quiet[-2]

@@ -485,3 +485,22 @@ def test_assumed_lines_carry_their_budget_and_the_file_reads_back(tmp_path):
     back = two_mode.shares(columns)
     assert back["trimmed", "dividers"] == pytest.approx(characterise.DIVIDER_ALLOWANCE * 1e12, rel=1e-3)
     assert back["fallback", "pump"] == pytest.approx(shares["pump"] * 1e12, rel=1e-3)
+
+
+def test_kicks_step_through_the_run_own_cycle():
+    # at fast the oscillator ran 0.7 % slow of 6.4 GHz, and kicks planned on the nominal period
+    # drifted 8 ps a kick, so that 14 tank kicks sampled a quarter of the cycle
+    frequency = 6.357e9
+    period = characterise.kick_period(frequency, 100)
+    assert period == pytest.approx(1 / frequency * (1 - ((2 * np.pi / 50) ** 2 - (2 * np.pi / 100) ** 2) / 12))
+    kicks, _ = characterise.kick_plan(0.0, period)
+    tank = np.array([time for node, time in kicks if node == "tankp"])
+    assert characterise.largest_gap(2 * np.pi * tank / period) == pytest.approx(2 * np.pi / 14)
+    nominal, _ = characterise.kick_plan(0.0, 1 / 6.4e9)
+    drifted = np.array([time for node, time in nominal if node == "tankp"])
+    assert characterise.largest_gap(2 * np.pi * drifted / period) > 2 * 2 * np.pi / 14
+
+
+def test_largest_gap_wraps_around_the_cycle():
+    assert characterise.largest_gap([0.1, 1.0, 6.0]) == pytest.approx(5.0)
+    assert characterise.largest_gap([6.2, 0.3, 3.0]) == pytest.approx(3.2)
