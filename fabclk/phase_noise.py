@@ -23,7 +23,7 @@ def trim_gain(trimmed_dbc, fallback_dbc):
 def bench(setup, usage):
     corner = setup.corner
     band = characterise.PRESET_BAND[corner]
-    errors, trimmed, frequencies = characterise.trim_sweep(setup, band, usage)
+    errors, trimmed, measured = characterise.trim_sweep(setup, band, usage)
     modes = dict(trimmed=trimmed, fallback=characterise.PRESET_TRIM)
     figures = dict(trimmed_code=trimmed)
     for mode, code in modes.items():
@@ -32,7 +32,7 @@ def bench(setup, usage):
 
     # the oscillator runs at the window centre of the preset band, near 6.4 GHz
     codes = list(dict.fromkeys(modes.values()))
-    frequencies = {code: float(np.interp(code, characterise.TRIM_CODES, frequencies)) for code in codes}
+    frequencies = {code: float(np.interp(code, characterise.TRIM_CODES, measured)) for code in codes}
     sensitivities = characterise.isf_run(setup, band, characterise.WINDOW_CENTRE, codes, usage,
                                          frequencies=frequencies)
     noise = {code: characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code, sensitivity.samples,
