@@ -23,7 +23,7 @@ COSIM_DIR ?= build/cosim
 LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
-.PHONY: signoff signoff-loop signoff-lockstep clean
+.PHONY: signoff signoff-loop signoff-lockstep lockstep-fallback clean
 .PHONY: layout extraction-effect
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
@@ -121,6 +121,13 @@ trim:
 
 signoff-lockstep:
 	signoff sim signoff/pll.toml lockstep --corner $(CORNER)
+
+# the lockstep bench at the preset trim code, on the extracted core and bank, for the two-mode comparison
+lockstep-fallback:
+	signoff sim signoff/pll.toml lockstep --corner $(CORNER) -D lockstep_mode=fallback \
+		--out build/modes/lockstep_fallback_$(CORNER)
+	cp build/modes/lockstep_fallback_$(CORNER)/spec/lockstep/$(CORNER)/lockstep_fallback.json \
+		build/modes/lockstep_fallback_$(CORNER).json
 
 clean:
 	rm -rf build

@@ -1,12 +1,14 @@
-"""Lockstep bench: python3 -m fabclk.lockstep [--corner C] [--out DIR]."""
+"""Lockstep bench: python3 -m fabclk.lockstep [--corner C] [--out DIR] [--mode trimmed|fallback]."""
 import argparse
+import json
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fabclk import deck, measure, spice
+from fabclk import characterise, deck, measure, spice
 from fabclk.loop import PRESETS
 from fabclk.loop import STEPS_PER_CYCLE as STEPS_PER_CYCLE_OF_PRESETS
 
@@ -30,6 +32,7 @@ OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
+MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
 # whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
@@ -43,8 +46,10 @@ START = {
 # carries the 3.75 pf rf bypass of vco_core, which is also the third pole's capacitor
 FILTER_CHARGE_WEIGHTS = {"zero": 84e-12, "vctrl": 1e-12, "vtune": 3.75e-12}
 
+# the clock path's inner nets are saved for tracing edge deviations back to the tank or the dividers
 PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "clk1g6", "xpll.vctrl", "xpll.vtune",
-          "xpll.xlpf.zero", "clk_logic", "phase_ok", "vdd", "vss", "vdd_quiet", "vss_quiet", "i(vvdd)", "i(vvdd_quiet)"]
+          "xpll.xlpf.zero", "clk_logic", "phase_ok", "vdd", "vss", "vdd_quiet", "vss_quiet", "i(vvdd)", "i(vvdd_quiet)",
+          "xpll.clk3g2_a", "xpll.fb_div", "xpll.vcm", "xpll.clk_logic_a"]
 FREE_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn"]
 
 
@@ -86,9 +91,8 @@ def free_run(setup, name, vpreset, steps, ref_delay=1e-9):
         refresh_hints(setup, vpreset)
     stop = HOLD + PERIOD + 0.2e-9
     time, waves, _ = simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
-                                   release=2 * stop, stop=stop, band=PRESETS[setup.corner]["band"],
-                                   trim=PRESETS[setup.corner]["trim"], steps_per_cycle=steps,
-                                   title="pll lockstep free run")
+                                   release=2 * stop, stop=stop, band=setup.band, trim=setup.trim,
+                                   steps_per_cycle=steps, title="pll lockstep free run")
     run = Run(setup, time, waves)
     # two reference periods, one period of the logic clock's ripple
     frequency = run.tank_frequency(HOLD - 2 * PERIOD, HOLD)
@@ -127,16 +131,30 @@ def refresh_hints(setup, vpreset):
     point fail, and the default solver that simulate then falls back to takes about three
     times as long. The operating point itself can fail on the bandgap from the bias hints
     alone, so it starts from the last whole-deck solution, which is kept when it fails.
+    At slow with the feedback buffers it failed at trim code 16 from every seed vpreset
+    while code 23 converged, so the other mode's code is tried as a seed before giving up.
     """
-    preset = PRESETS[setup.corner]
     try:
-        found = deck.operating_point_hints(setup, vpreset, preset["band"], preset["trim"])
+        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim)
     except (spice.SimulationError, measure.WaveformError) as error:
-        print(f"whole-deck operating point at vpreset {vpreset:.4f} V not solved, hints kept: {error}",
-              file=sys.stderr)
+        found = seeded_by_other_code(setup, vpreset, error)
+    if found is None:
         return
     setup.hints = list(setup.bias_hints) + found
     setup.hints_vpreset = vpreset
+
+
+def seeded_by_other_code(setup, vpreset, failure):
+    """The whole deck's operating point at the run's trim code, reached from a solution at the other mode's code."""
+    if setup.other_trim != setup.trim:
+        try:
+            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim)
+            return deck.solve_operating_point(setup, vpreset, setup.band, setup.trim, setup.hints + seeded)
+        except (spice.SimulationError, measure.WaveformError) as error:
+            failure = error
+    print(f"whole-deck operating point at vpreset {vpreset:.4f} V not solved, hints kept: {failure}",
+          file=sys.stderr)
+    return None
 
 
 def simulate(setup, name, probes, **kwargs):
@@ -191,8 +209,8 @@ def reference_delay(free, phase):
 def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS):
     stop = release + cycles * PERIOD
     time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
-                                 stop=stop, band=PRESETS[setup.corner]["band"], trim=PRESETS[setup.corner]["trim"],
-                                 steps_per_cycle=steps, title="pll lockstep")
+                                 stop=stop, band=setup.band, trim=setup.trim, steps_per_cycle=steps,
+                                 title="pll lockstep")
     run = Run(setup, time, waves)
     run.closed = run.reference[run.reference > release]
     if run.closed.size < cycles:
@@ -399,10 +417,38 @@ def lockstep(setup, phase_guess):
     return report
 
 
+def trim_mode(setup, mode):
+    """Band and trim code of a run in MODE, and the trimmed code from the oscillator's own trim balance.
+
+    The balance runs in the fallback mode as well, so that both modes say whether their codes agree.
+    """
+    preset = PRESETS[setup.corner]
+    usage = characterise.Usage()
+    _, trimmed = characterise.trim_balance(setup, preset["band"], usage)
+    setup.band = preset["band"]
+    setup.trim = trimmed if mode == "trimmed" else preset["trim"]
+    setup.other_trim = preset["trim"] if mode == "trimmed" else trimmed
+    return dict(trim_code=setup.trim, trimmed_code=trimmed, preset_trim_code=preset["trim"],
+                fallback_mode=int(mode == "fallback"), serves_both_modes=int(trimmed == preset["trim"]),
+                trim_balance_cpu_s=usage.seconds)
+
+
+def mode_note(corner, mode, codes):
+    if codes["serves_both_modes"]:
+        return (f"note: the trim balance at {corner} gives the preset code {codes['preset_trim_code']}, "
+                f"so this run serves both the trimmed and the fallback mode")
+    if mode == "trimmed":
+        return (f"note: trimmed mode, trim code {codes['trim_code']} from the oscillator's trim balance "
+                f"(preset code {codes['preset_trim_code']})")
+    return (f"note: fallback mode, trim held at the preset code {codes['preset_trim_code']} "
+            f"(the trim balance gives {codes['trimmed_code']})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
+    parser.add_argument("--mode", default="trimmed", choices=MODES)
     # first guess of the static phase, refined by the offset runs
     parser.add_argument("--phase-guess-ps", type=float)
     args = parser.parse_args(argv)
@@ -411,6 +457,7 @@ def main(argv=None):
     else:
         setup = deck.transistor_setup(args.corner, args.out or ROOT / "build" / "runs" / f"lockstep_{args.corner}")
     try:
+        codes = trim_mode(setup, args.mode)
         setup.bias_hints = deck.bias_hints(setup)
         setup.hints = list(setup.bias_hints)
         setup.hints_vpreset = None
@@ -420,12 +467,18 @@ def main(argv=None):
         guess = args.phase_guess_ps
         if guess is None:
             guess = START.get(setup.corner, {}).get("phase_ps", -5)
-        report = lockstep(setup, guess * 1e-12)
+        report = {**codes, **lockstep(setup, guess * 1e-12)}
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)
         return 1
+    # ngspice's analysis times follow the wall clock, so the bench's cpu comes from its reaped runs
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["bench_cpu_s"] = used.ru_utime + used.ru_stime
+    print(mode_note(setup.corner, args.mode, codes))
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
+    record = dict(corner=setup.corner, mode=args.mode, figures={name: float(value) for name, value in report.items()})
+    (setup.folder / f"lockstep_{args.mode}.json").write_text(json.dumps(record, indent=1) + "\n")
     return 0
 
 

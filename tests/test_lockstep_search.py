@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import numpy as np
@@ -98,16 +99,73 @@ def test_warping_moves_vpreset_the_right_way():
     assert lockstep.first_guess("typical", 50, 0.60, 50, -260e6) == pytest.approx(0.60)
 
 
+def balanced_at(code):
+    return lambda setup, band, usage: (np.zeros(5), code)
+
+
 def test_bench_exits_non_zero_on_a_garbled_waveform(tmp_path, monkeypatch):
     def garbled(setup):
         raise measure.WaveformError("no edges")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.characterise, "trim_balance", balanced_at(16))
     monkeypatch.setattr(lockstep.deck, "bias_hints", garbled)
     assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 1
 
 
+def test_bench_exits_non_zero_when_the_trim_balance_fails(tmp_path, monkeypatch):
+    def garbled(setup, band, usage):
+        raise measure.WaveformError("trim errors are missing or garbled")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.characterise, "trim_balance", garbled)
+    assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "lockstep_trimmed.json").exists()
+
+
+def bench_codes(tmp_path, monkeypatch, mode, balanced):
+    """Band and trim code that the bench's runs get in MODE, with the trim balance at BALANCED, and its record."""
+    used = {}
+
+    def run(setup, guess):
+        used.update(band=setup.band, trim=setup.trim)
+        return dict(dj_pp_ps=0.3)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.characterise, "trim_balance", balanced_at(balanced))
+    monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
+    monkeypatch.setattr(lockstep, "lockstep", run)
+    assert lockstep.main(["--corner", "slow", "--out", str(tmp_path), "--mode", mode]) == 0
+    record = json.loads((tmp_path / f"lockstep_{mode}.json").read_text())
+    return used, record
+
+
+def test_trimmed_mode_runs_at_the_balance_code_and_fallback_at_the_preset(tmp_path, monkeypatch, capsys):
+    preset = lockstep.PRESETS["slow"]
+    used, record = bench_codes(tmp_path, monkeypatch, "trimmed", 19)
+    assert used == dict(band=preset["band"], trim=19)
+    assert record["mode"] == "trimmed" and record["corner"] == "slow"
+    assert record["figures"]["trimmed_code"] == 19 and record["figures"]["serves_both_modes"] == 0
+    assert record["figures"]["dj_pp_ps"] == 0.3
+
+    used, record = bench_codes(tmp_path, monkeypatch, "fallback", 19)
+    assert used == dict(band=preset["band"], trim=preset["trim"])
+    assert record["figures"]["fallback_mode"] == 1 and record["figures"]["trim_code"] == preset["trim"]
+    assert "serves both" not in capsys.readouterr().out
+
+
+def test_a_balance_at_the_preset_code_serves_both_modes(tmp_path, monkeypatch, capsys):
+    code = lockstep.PRESETS["slow"]["trim"]
+    for mode in lockstep.MODES:
+        used, record = bench_codes(tmp_path, monkeypatch, mode, code)
+        assert used["trim"] == code
+        assert record["figures"]["serves_both_modes"] == 1
+        printed = capsys.readouterr().out
+        assert "serves both the trimmed and the fallback mode" in printed
+        assert "serves_both_modes = 1" in printed
+
+
 def test_bench_prints_its_figures_whatever_the_start_state(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(lockstep.characterise, "trim_balance", balanced_at(16))
     monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
     monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
     monkeypatch.setattr(lockstep, "lockstep", lambda setup, guess: dict(dj_pp_ps=0.3, start_slope_error_ppm=55.9))
@@ -267,3 +325,34 @@ def test_slope_per_phase_of_known_runs():
     early = SimpleNamespace(mean_error=-25e-12, slope=90.0)
     assert lockstep.slope_per_phase(late, early) == pytest.approx(2.5e12)
     assert lockstep.slope_per_phase(early, late) == pytest.approx(2.5e12)
+
+
+def hint_setup(trim, other_trim):
+    return SimpleNamespace(band=7, trim=trim, other_trim=other_trim, hints=["v(a)=0.1"], bias_hints=["v(a)=0.1"],
+                           hints_vpreset=None)
+
+
+def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_code(monkeypatch):
+    from fabclk import spice
+    solved = []
+
+    def hints(setup, vpreset, band, trim):
+        if trim == 16:
+            raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
+        return [f"v(b)={trim}"]
+
+    def solve(setup, vpreset, band, trim, seeds):
+        solved.append((trim, list(seeds)))
+        return ["v(b)=16"]
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
+    monkeypatch.setattr(lockstep.deck, "solve_operating_point", solve)
+    setup = hint_setup(16, 23)
+    lockstep.refresh_hints(setup, 0.6)
+    assert solved == [(16, ["v(a)=0.1", "v(b)=23"])]
+    assert setup.hints == ["v(a)=0.1", "v(b)=16"] and setup.hints_vpreset == 0.6
+
+    # with both codes alike there is nothing to seed from, and the hints are kept
+    setup = hint_setup(16, 16)
+    lockstep.refresh_hints(setup, 0.6)
+    assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
+    assert len(solved) == 1
