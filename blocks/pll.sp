@@ -45,9 +45,13 @@ xlpf vdd_quiet vss_quiet vctrl vtune vpreset hold_a vlow vhigh lpf
 * feedback dividers
 * a kit buffer sharpens fb to the reference's edge rate, since the pfd's fb flop fired
 * late on the divider's slower edge and moved the static phase by about 4 ps
-xdiv vdd vss clk3g2_a fb_div fbb div16
+* div16 and the tap flop take their clocks through kit buffers on vdd, so that their
+* kickback stays off clk3g2_a, which also clocks outbuf, and the tap's load stays off fb
+xdivclk clk_div clk3g2_a vdd vss sg13g2_buf_2
+xdiv vdd vss clk_div fb_div fbb div16
 xfbbuf fb fb_div vdd vss sg13g2_buf_4
-xtap vdd vss fb tap_a tapb tspc_div2
+xfbtap fb_tap fb_div vdd vss sg13g2_buf_1
+xtap vdd vss fb_tap tap_a tapb tspc_div2
 
 * reference side
 * the logic-clock flop loads ref differently on alternate cycles, so it takes ref

@@ -13,10 +13,48 @@ In the closed-loop run at slow (signoff run of signoff/pll.toml before the clean
 
 The fb edges alternate by about 0.9 ps between even and odd reference cycles, while the ref edges stay within 0.02 ps.
 
+The clean-clone CI run of the same circuit (trim code 16) read 1.059 ps again, and its closed-loop run splits the deviation between the tank and the clock path. Each clk1g6 edge was paired with the last tank edge before it, and both sets were fitted to straight lines over the last five reference cycles.
+
+| Edges of the last five reference cycles against a straight fit | peak to peak (ps) |
+|---|---|
+| clk1g6 | 1.02 |
+| the tank edge before each clk1g6 edge | 0.05 |
+| every tank edge | 0.06 |
+
+The tank is clean, so the whole deviation arises between the tank and clk1g6, in div_cml2, cml2cmos and outbuf. The fb edge comes about 2.06 ns after the first clk1g6 edge of each cycle, between the fourth and the fifth, and the disturbed edges follow it by 1.06 and 1.69 ns. The switching supply (vdd less vss, averaged over the 100 ps before each clk1g6 edge) reads 3.1 mV below its mean before the fifth edge and 3.7 mV above it before the sixth, and stays within 1.4 mV of it before the others, while the quiet supply stays within 0.2 mV of its mean. The logic clock switches about 0.5 ns after the ref edge (0.55 ns when it rises, 0.46 ns when it falls), rising on one cycle and falling on the next, and it strobes the three comparators. At typical the same path moves by at most 0.06 ps. The clock path at slow runs close to its limit (note "Clock path at slow: clk1g6 loses edges in the testbench"), which would make it more sensitive to what reaches it.
+
 ## Probable cause
 
 The disturbance is tied to a fixed place in the reference cycle, so it comes from the feedback divider rather than the loop. div16 sits on vdd and is clocked by clk3g2_a, the quiet domain's 3.2 GHz clock that also drives outbuf, so the charge that its stages kick back into clk3g2_a when the last ones switch moves the outbuf edges there. The alternation at 100 MHz matches the tap flop (tspc_div2), which is clocked straight from fb and loads it differently on alternate cycles. The reference side had the same fault and takes ref to its logic-clock flop through its own kit buffer.
 
-## Fix
+The three comparators, strobed by clk_logic at 100 MHz, are a second candidate. Their bias (ib_cmp) comes from a PMOS mirror on the beta multiplier's pbias, the same gate that sets ib_cml for div_cml2, and the diodes that take it sit on the switching ground.
 
-Not applied yet. The planned fix buffers clk3g2_a into div16 and fb_div into the tap flop with kit buffers on vdd, as on the reference side, and then reruns the lockstep bench at every corner.
+## Attempts
+
+The attempts below run in the trimmed mode, where the trim balance of the oscillator gives code 23 at slow. The lockstep bench's figures of the fallback mode (code 16) are named as such.
+
+### Attempt 1: kit buffers ahead of div16 and the tap flop
+
+clk3g2_a reaches div16 through an sg13g2_buf_2 (xdivclk, net clk_div) and fb_div reaches the tap flop through an sg13g2_buf_1 (xfbtap, net fb_tap), both on vdd, as the reference side takes ref to its logic-clock flop.
+
+| Net | Load before | Load after |
+|---|---|---|
+| clk3g2_a (quiet domain, cml2cmos driver 6 and 13.2 um) | outbuf inputs (11.2 um of gate) and div16's first clock (7.5 um) | outbuf inputs and buf_2's input (1.64 um) |
+| clk_div (buf_2 output stage, 1.48 and 2.24 um) | | div16's first clock (7.5 um), fanout about 2 at 3.2 GHz |
+| fb_div (div16's output inverter) | buf_4's input (2.42 um) | buf_4's and buf_1's inputs (3.81 um) |
+| fb (buf_4 output) | pfd, lock sense, tap flop's clock (7.5 um) and 20 fF | pfd, lock sense and 20 fF |
+| fb_tap (buf_1 output stage, 0.74 and 1.12 um) | | tap flop's clock (7.5 um), fanout 4 at 100 MHz |
+
+Every gate here is 0.13 um long. Both buffers draw their current from the switching domain, and the quiet domain's clk3g2_a carries 5.9 um less gate than before.
+
+Attempt 1 has no figure yet. In the fallback mode (code 16) the bench failed at the operating point (note "Lockstep bench: operating point at slow with the feedback buffers"). A sign-off run in the trimmed mode was stopped after 15 minutes, because the clean-clone CI run's jobs held every core and the run had then finished only its trim balance and first operating point, far short of what its 50-minute time-out would allow. The same bench on signoff's header and extracted netlist, outside signoff, had not finished its coarse free runs when this note was written, for the same reason.
+
+| Run | Mode, code | Result |
+|---|---|---|
+| `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1` | fallback, 16 | failed, operating point |
+| `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1t` | trimmed, 23 | stopped |
+| `python3 -m fabclk.lockstep --mode trimmed` on signoff's header and netlist, build/runs/a1_slow_trimmed | trimmed, 23 | not finished |
+
+### Attempts 2 and 3
+
+Neither has been run. The clean-clone CI run places the deviation in the clock path and ties it to the switching supply's swing in the first nanosecond after the fb edge, where the logic clock and the comparators switch on alternate cycles. If attempt 1 falls short, the comparators' bias path (ib_cmp on the beta multiplier's pbias, shared with ib_cml) and the switching domain's swing itself (div16 on a supply branch of its own with local decoupling) are the next two changes to try.
