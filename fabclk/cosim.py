@@ -131,34 +131,36 @@ def _levels(changes, initial):
     return points
 
 
-def bench_sources(writes, reset_release, vdd, prefix, strobe=STROBE):
+def bench_sources(writes, reset_release, vdd, prefix, strobe=STROBE, setup=SETUP, period=CLOCK_PERIOD):
     """Sources with real edges for the reset and the register write port.
 
     A deck whose clk_logic edges are known can use a strobe shorter than a period
-    that covers one edge, and so write once a cycle.
+    that covers one edge, and so write once a cycle. PERIOD is that of the clock
+    which takes the writes.
     """
     for first, second in zip(writes, writes[1:]):
-        if second.time < first.time + strobe + 2 * SETUP - 1e-12:
+        if second.time < first.time + strobe + 2 * setup - 1e-12:
             raise CosimError(f"writes at {first.time:.3e} and {second.time:.3e} s overlap")
     waves = {"rst_n": [(reset_release, 1)], "reg_write": []}
     waves.update({f"reg_addr{bit}": [] for bit in range(4)})
     waves.update({f"reg_wdata{bit}": [] for bit in range(8)})
     for write in writes:
         # the register block stays in reset for two edges after rst_n rises
-        if write.time < reset_release + 2 * CLOCK_PERIOD:
+        if write.time < reset_release + 2 * period:
             raise CosimError(f"write at {write.time:.3e} s comes within two cycles of the reset release")
         waves["reg_write"] += [(write.time, 1), (write.time + strobe, 0)]
         for bit in range(4):
-            waves[f"reg_addr{bit}"].append((write.time - SETUP, (write.address >> bit) & 1))
+            waves[f"reg_addr{bit}"].append((write.time - setup, (write.address >> bit) & 1))
         for bit in range(8):
-            waves[f"reg_wdata{bit}"].append((write.time - SETUP, (write.data >> bit) & 1))
+            waves[f"reg_wdata{bit}"].append((write.time - setup, (write.data >> bit) & 1))
     lines = []
     for name in BENCH_INPUTS:
         lines += _pwl(_levels(waves[name], 0), f"{prefix}_{name}", f"{prefix}_{name}", vdd)
     return lines
 
 
-def logic_lines(library, vdd, writes, reset_release=1e-9, prefix="logic", pins=None, strobe=STROBE):
+def logic_lines(library, vdd, writes, reset_release=1e-9, prefix="logic", pins=None, strobe=STROBE,
+                setup=SETUP, period=CLOCK_PERIOD):
     """Deck lines for the logic: bridges from the pll's outputs, d_cosim, and bridges into its inputs.
 
     PINS maps each pll pin name to the deck's node (default: the pin's own name).
@@ -176,7 +178,7 @@ def logic_lines(library, vdd, writes, reset_release=1e-9, prefix="logic", pins=N
         f" t_rise={EDGE:.3e} t_fall={EDGE:.3e})",
         f'.model {prefix}_model d_cosim(simulation="{Path(library).resolve()}" delay={OUTPUT_DELAY:.3e})',
     ]
-    lines += bench_sources(writes, reset_release, vdd, prefix, strobe)
+    lines += bench_sources(writes, reset_release, vdd, prefix, strobe, setup, period)
     for name in BENCH_INPUTS:
         lines.append(f"a{prefix}_in_{name} [{prefix}_{name}] [{digital[name]}] {prefix}_adc")
     for name in ANALOG_OUTPUTS:

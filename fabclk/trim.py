@@ -26,6 +26,10 @@ TRIM_BITS = 5
 
 # writes start on the first edge after the reset synchroniser lets go
 FIRST_WRITE_EDGE = 2
+# The reset and the writes run on a 4 ns clock and the search on the logic's own 10 ns,
+# which sets the sense filter's settling. The preset code stands from the start, so only the
+# oscillator's start-up must be over by the first strobe of the search.
+WRITE_PERIOD = 4e-9
 # the tank's common mode follows a code change within a nanosecond; only vcm is slow
 MEASURE_AFTER = 3e-9
 MEASURE_LENGTH = 6e-9
@@ -136,28 +140,44 @@ def bias_hints(setup):
 
 
 def schedule(setup, settle):
-    """Register writes, one a clk_logic edge once the reset synchroniser has let go."""
+    """Register writes, one a clk_logic edge once the reset synchroniser has let go, and
+    the clock's rising edges up to the search."""
     band = PRESETS[setup.corner]["band"]
     values = [("trim_settle", settle)]
-    # the forced code is loaded through the whole bias wait, so band_preset needs no write
+    # the forced code is loaded through the whole bias wait, so band_preset needs no write;
+    # the reset band is also the band search's first trial, so it needs no force either
     if band != RESET_BAND:
-        values += [("band_force", band)]
-    values += [("control", cosim.CONTROL_BAND_FORCE), ("bias_wait", 1)]
-    edge = FIRST_EDGE + FIRST_WRITE_EDGE * CLOCK_PERIOD
-    writes = [cosim.Write(edge + index * CLOCK_PERIOD - 3e-9, cosim.ADDRESS[name], data)
-              for index, (name, data) in enumerate(values)]
-    # TRIM starts on the edge after the bias-wait write and sets its first trial one edge later
-    search_start = FIRST_EDGE + (FIRST_WRITE_EDGE + len(values) + 1) * CLOCK_PERIOD
+        values += [("band_force", band), ("control", cosim.CONTROL_BAND_FORCE)]
+    values += [("bias_wait", 1)]
+
+    # synchroniser, writes, and the edge after the bias-wait write on which TRIM starts
+    edges = [FIRST_EDGE + index * WRITE_PERIOD for index in range(FIRST_WRITE_EDGE + len(values) + 1)]
+    writes = [cosim.Write(edge - WRITE_PERIOD / 4, cosim.ADDRESS[name], data)
+              for edge, (name, data) in zip(edges[FIRST_WRITE_EDGE:], values)]
+
+    # the first trial is set one search period later
+    search_start = edges[-1] + CLOCK_PERIOD
     # a search that reads low down to code 1 checks code 0 for one more bit, which this
     # run leaves out: its last code change then comes too late and the bench fails
     search_end = search_start + TRIM_BITS * settle * CLOCK_PERIOD
-    return writes, search_start, search_end
+    return writes, edges, search_start, search_end
+
+
+def clock_source(edges, search_start, stop, vdd):
+    """clk_logic as a pwl of 100 ps edges: EDGES on the write clock, then the search clock
+    from SEARCH_START to STOP."""
+    rises = [(edge, WRITE_PERIOD / 2) for edge in edges]
+    rises += [(edge, CLOCK_PERIOD / 2) for edge in np.arange(search_start, stop, CLOCK_PERIOD)]
+    points = [(0.0, 0.0)]
+    for edge, high in rises:
+        points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdd), (edge + high - 50e-12, vdd), (edge + high + 50e-12, 0.0)]
+    return "vclk clk_src 0 pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
 def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
     vdd = setup.vdd
     preset = PRESETS[setup.corner]
-    writes, search_start, search_end = schedule(setup, settle)
+    writes, edges, search_start, search_end = schedule(setup, settle)
     stop = search_end + MEASURE_AFTER + MEASURE_LENGTH
     step = 1 / OSCILLATOR / steps_per_cycle
     probes = ["tankp", "tankn", "tail", "vcm", "vhalf", "trim_high",
@@ -168,7 +188,7 @@ def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
         f"vsupply vdd 0 {vdd}",
         "",
         "* logic clock through its source impedance; it strobes the comparator",
-        f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
+        clock_source(edges, search_start, stop, vdd),
         "rclk clk_src strobe 50",
         "xwclk strobe 0 cparasitic c=30f",
         "xbclk clk_logic strobe vdd 0 sg13g2_buf_1",
@@ -203,7 +223,8 @@ def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
         "xbtrim trim_high trim_high_a vdd 0 sg13g2_buf_1",
         "xltrim trim_high_load trim_high vdd 0 sg13g2_buf_1",
         "",
-        *cosim.logic_lines(library, vdd, writes, reset_release=RESET_RELEASE, pins=pins, strobe=6e-9),
+        *cosim.logic_lines(library, vdd, writes, reset_release=RESET_RELEASE, pins=pins,
+                           strobe=WRITE_PERIOD / 2, setup=WRITE_PERIOD / 4, period=WRITE_PERIOD),
         "",
         ".ic v(tankp)=0.55 v(tankn)=0.45",
         *[f".nodeset {hint}" for hint in hints],

@@ -60,24 +60,50 @@ def test_code_read_from_the_buffer_outputs():
         trim.code_at(time, waves, ["trim4"], 20e-9, 1.2)
 
 
-@pytest.mark.parametrize("band, writes", [(trim.RESET_BAND, 3), (trim.RESET_BAND - 1, 4)])
+@pytest.mark.parametrize("band, writes", [(trim.RESET_BAND, 2), (trim.RESET_BAND - 1, 4)])
 def test_schedule_writes_once_a_cycle_after_the_reset(band, writes, monkeypatch):
     monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=band))
     setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
-    schedule, start, end = trim.schedule(setup, 4)
+    schedule, edges, start, end = trim.schedule(setup, 4)
     assert len(schedule) == writes
-    assert schedule[0].time >= trim.RESET_RELEASE + 2 * cosim.CLOCK_PERIOD
+    assert len(edges) == trim.FIRST_WRITE_EDGE + writes + 1
+    assert schedule[0].time >= trim.RESET_RELEASE + 2 * trim.WRITE_PERIOD
     assert schedule[-1].address == cosim.ADDRESS["bias_wait"]
-    # the first trial comes two edges after the edge that takes the bias-wait write
-    last_edge = schedule[-1].time + 3e-9
-    assert start == pytest.approx(last_edge + 2 * cosim.CLOCK_PERIOD)
+    # each strobe covers exactly one edge, the synchroniser's two edges taking none
+    for write, edge in zip(schedule, edges[trim.FIRST_WRITE_EDGE:]):
+        assert write.time < edge < write.time + trim.WRITE_PERIOD / 2
+    # the first trial comes one search period after the edge that starts TRIM
+    assert start == pytest.approx(edges[-1] + cosim.CLOCK_PERIOD)
     assert end - start == pytest.approx(5 * 4 * cosim.CLOCK_PERIOD)
+
+
+def test_schedule_leaves_the_reset_band_unforced(monkeypatch):
+    monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=trim.RESET_BAND))
+    setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
+    schedule, _, _, _ = trim.schedule(setup, 2)
+    addresses = [write.address for write in schedule]
+    assert addresses == [cosim.ADDRESS["trim_settle"], cosim.ADDRESS["bias_wait"]]
+
+
+def test_clock_runs_the_search_on_its_own_period():
+    period = trim.WRITE_PERIOD
+    edges = [5e-9, 5e-9 + period, 5e-9 + 2 * period]
+    start = edges[-1] + 10e-9
+    line = trim.clock_source(edges, start, start + 35e-9, 1.2)
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    rising = times[1:][(levels[1:] > 0.6) & (levels[:-1] < 0.6)]
+    middles = rising - 50e-12
+    assert middles == pytest.approx(edges + [start + index * 10e-9 for index in range(4)], abs=1e-13)
+    falling = times[1:][(levels[1:] < 0.6) & (levels[:-1] > 0.6)] - 50e-12
+    assert falling - middles == pytest.approx([period / 2] * 3 + [5e-9] * 4, abs=1e-13)
 
 
 def test_schedule_forces_the_preset_band(monkeypatch):
     monkeypatch.setitem(trim.PRESETS, "typical", dict(trim.PRESETS["typical"], band=7))
     setup = trim.Setup("typical", "/tmp", "header", "netlist", 1.2, 1)
-    schedule, _, _ = trim.schedule(setup, 2)
+    schedule, _, _, _ = trim.schedule(setup, 2)
     by_address = {write.address: write.data for write in schedule}
     assert by_address[cosim.ADDRESS["band_force"]] == 7
     assert by_address[cosim.ADDRESS["control"]] & cosim.CONTROL_BAND_FORCE
