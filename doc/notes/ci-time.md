@@ -2,7 +2,7 @@
 
 The clean-clone CI run took about 85 minutes of wall time and about 20,000 s of sign-off CPU against 45 minutes and 12,000 s. The trim bench costs most. Each of its 30 samples is one transient of the oscillator, trim_sense and comparator with the logic in d_cosim, and its cost is set by the number of time steps, because the maximum step of 32 steps a tank cycle binds nearly everywhere and matrix loading takes more than 90 % of the transient time.
 
-ngspice prints its analysis times as elapsed time, so a run on a shared machine reads long. The same typical seed-1 deck printed 402 s in the CI run, which ran up to eight benches at once, and an attempt deck run under nice -n 19 beside that CI run printed 1,472 s for about 330 s of processor time (ps). The CI run that this note starts from printed 13,069 s for the 30 samples, against 5,134 s in the run that README.md quotes. Work is therefore compared here by transient time points and Newton iterations, which do not depend on the load, and processor time is given where it was read with ps.
+ngspice prints its analysis times as elapsed time, so a run on a shared machine reads long. The same typical seed-1 deck printed 402 s in the CI run, which ran up to eight benches at once, and an attempt deck run under nice -n 19 beside that CI run printed 1,472 s for a little over 300 s of processor time (ps). The CI run that this note starts from printed 13,069 s for the 30 samples, against 5,134 s in the run quoted in the README (section CPU time). Work is therefore compared here by transient time points and Newton iterations, which do not depend on the load, and processor time is given where it was read with ps.
 
 ## Trim bench
 
@@ -17,11 +17,11 @@ The reset values of the logic already select trim mode (no fallback, no bypass) 
 | band_force | 8 | 7 at slow, 9 at fast | the band search starts its coarse search at band 8 as soon as TRIM is done, inside the measurement window |
 | control | 0 | band force, at slow and fast | as above |
 
-At typical the preset band is the reset value and also the first trial of the band search, whose first decision comes 136 cycles later, so the control write was not needed there. With the synchroniser's two edges, the writes and the edge that starts TRIM, the search could not begin before 55 ns at typical and 75 ns at slow and fast on the 10 ns clock.
+At typical the preset band is the reset value and also the first trial of the band search, whose first decision comes 136 cycles later, so the control write was not needed there. With the synchroniser's two edges, the writes and the edge that starts TRIM, the first trial could not come before 55 ns at typical even without that write, and 75 ns at slow and fast, on the 10 ns clock.
 
 ### Oscillator start-up
 
-The waveforms of the CI run show that the oscillator reaches full swing within 4 ns of the start, from the 100 mV kick of the initial condition. The balance (tank common mode less half the tail node, averaged over 4 ns) is within 0.03 mV of its settled value by 20 ns at typical (seed 1) and by 16 ns at slow (seed 1). The first 50 to 70 ns before the search were therefore spent waiting for the writes, not for the oscillator.
+The waveforms of the CI run show that the oscillator reaches full swing within 4 ns of the start, from the 100 mV kick of the initial condition. The balance (tank common mode less half the tail node, averaged over 4 ns) is within 0.03 mV of its settled value by 20 ns at typical (seed 1) and by 16 ns at slow (seed 1). Most of the 65 ns (typical) or 75 ns (slow and fast) before the first trial was therefore spent waiting for the writes.
 
 ### Attempt 1: writes on a 4 ns clock
 
@@ -34,12 +34,12 @@ The reset synchroniser, the writes and the edge that starts TRIM were put on a 4
 | transient time points | 35,988 | 28,988 | 35,999 | 28,984 |
 | Newton iterations | 124,607 | 100,306 | 124,075 | 99,849 |
 
-The figures agree within 0.005 mV with the same codes, and a sample takes 19.5 % fewer time points and iterations. The attempt was kept. The figures before come from the CI run of the merged sources (trim bench, typical samples 1 and 2), and those after from `signoff sim signoff/pll.toml trim --corner typical --samples 2` (run build/signoff/trim_1, time-out raised for the shared machine).
+The figures agree within 0.005 mV with the same codes, and a sample takes 19.5 % fewer time points and iterations. The attempt was kept. The figures before come from the CI run of the merged sources (trim bench, typical samples 1 and 2), and those after from `signoff sim signoff/pll.toml trim --corner typical --samples 2` (run build/signoff/trim_1). That command ran through a local configuration that includes signoff/pll.toml and sets patience = 10, because the first run of the unchanged bench beside the CI run timed out at the bench's 20 minutes in both samples.
 
 ### Ideas not run
 
 - A transient that starts with the oscillator already running would save at most the 20 ns of start-up, which now lies under the writes, and it needs the state of every node and inductor current of the extracted core, which an initial condition on a few nodes does not give.
-- A coarser step during the writes and the wait is not available within one transient. ngspice 45 takes the maximum step once, when the transient starts, and keeps it through stop and resume, and two transients would lose the logic's state in d_cosim. The writes now take less than a fifth of the run.
+- A coarser step during the writes and the wait is not available within one transient. ngspice 45 has no option for the maximum step, which comes from the tran line when the transient starts and holds through stop and resume, and two transients would lose the logic's state in d_cosim. The writes now take less than a fifth of the run.
 - The search is at its floor of two cycles a bit, because the comparator's decision is read one cycle after its strobe. The measurement waits 3 ns after the last code change and averages over 6 ns. Halving both would save 4.5 ns (about 3 % of a run) and would move the window that trim_common_mode reads, so it was not tried.
 
 ## Pump bench
