@@ -36,6 +36,10 @@ The reset synchroniser, the writes and the edge that starts TRIM were put on a 4
 
 The figures agree within 0.005 mV with the same codes, and a sample takes 19.5 % fewer time points and iterations. The attempt was kept. The figures before come from the CI run of the merged sources (trim bench, typical samples 1 and 2), and those after from `signoff sim signoff/pll.toml trim --corner typical --samples 2` (run build/signoff/trim_1). That command ran through a local configuration that includes signoff/pll.toml and sets patience = 10, because the first run of the unchanged bench beside the CI run timed out at the bench's 20 minutes in both samples.
 
+### Attempt 2: writes on a 2 ns clock, first trial on the next edge
+
+The same scheme with a 2 ns write clock, and the first trial on the edge after the one that starts TRIM instead of a search period later, would bring the first trial to 15 ns at typical and 19 ns at slow and fast, and the runs to 124 ns and 128 ns. The first strobe then comes at 25 ns and 29 ns, after the start-up above. Its run (`signoff sim signoff/pll.toml trim --corner typical --samples 2`, build/signoff/trim_2) had not reached the transient when this note was written, because the machine was shared with a second CI run. A first run of it ended without output about 5 minutes after its decks were written, and no cause was found. The code stays at attempt 1 until that run agrees with the figures above.
+
 ### Ideas not run
 
 - A transient that starts with the oscillator already running would save at most the 20 ns of start-up, which now lies under the writes, and it needs the state of every node and inductor current of the extracted core, which an initial condition on a few nodes does not give.
