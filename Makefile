@@ -56,8 +56,9 @@ extraction-effect: layout
 	signoff extract signoff/vco.toml
 	$(PYTHON) -m scripts.extraction_effect
 
-# the fallback deterministic jitter may come from a file of its own, FALLBACK_DJ=path
+# the fallback deterministic jitter comes from the records of make lockstep-fallback
 REPORT ?= build/signoff/pll/report.json
+FALLBACK_DJ ?= $(wildcard build/modes/lockstep_fallback_*.json)
 two-mode:
 	$(PYTHON) -m scripts.two_mode --report $(REPORT) $(if $(FALLBACK_DJ),--fallback-dj $(FALLBACK_DJ))
 
