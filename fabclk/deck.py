@@ -127,6 +127,9 @@ def bias_hints(setup):
     return hints
 
 
+BUFFERED_CLOCKS = ("clk_div", "fb_tap")
+
+
 def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
     """Every node of the pll level at the whole deck's operating point, as .nodeset lines.
 
@@ -153,12 +156,21 @@ def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
 
 
 def solve_operating_point(setup, vpreset, band, trim, hints):
-    """One plain operating point of the whole deck from HINTS; every node it printed, as hints."""
+    """One plain operating point of the whole deck from HINTS; every node it printed, as hints.
+
+    The kit buffers ahead of div16 and the tap flop take a mid-rail clock at DC, and at
+    typical KLU found no operating point from any seed with them in the deck. The default
+    solver converges from the same hints once their outputs are hinted to ground.
+    """
     solver = copy.copy(setup)
     solver.hints = hints
-    text = spice.run(deck(solver, vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[],
-                          band=band, trim=trim, title="pll operating point", analysis="op", logic="held"),
-                     setup.folder, "operating_point")
+    settings = dict(vpreset=vpreset, ref_delay=1e-9, release=1.0, stop=1e-9, probes=[], band=band, trim=trim,
+                    title="pll operating point", analysis="op", logic="held")
+    try:
+        text = spice.run(deck(solver, **settings), setup.folder, "operating_point")
+    except spice.SimulationError:
+        solver.hints = list(hints) + [f"v(xpll.{node})=0" for node in BUFFERED_CLOCKS]
+        text = spice.run(deck(solver, klu=False, **settings), setup.folder, "operating_point")
     refused = rppd_only_nodes([setup.netlist_path, *setup.includes])
     found = {}
     for line in text.splitlines():

@@ -169,7 +169,7 @@ CLOSE releases the hold and enables the pump on the same edge. This is safe beca
 
 ### Trimmed and fallback modes
 
-In trim mode (CONTROL bit 0 low, the reset value) TRIM runs a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports the tank common mode above half the tail voltage, so the search ends on the highest code whose error is still positive, and the sense offset of half a step centres the residual on zero. Each decision comes TRIM_SETTLE cycles after the code change, and the comparator result read then comes from the strobe one cycle earlier. The search sets trim_fail and keeps the preset code when it ends on code 31 with the error still positive, or when code 0 also reads low. In fallback mode (CONTROL bit 0 high) TRIM loads TRIM_PRESET in one cycle and sets no flag. The two modes are compared by rows jitter_trimmed and jitter_fallback and by the stretch rows of lock time and phase noise.
+In trim mode (CONTROL bit 0 low, the reset value) TRIM runs a 5-bit successive approximation on trim_high, starting from code 16. A bit is kept while the comparator reports the tank common mode above half the tail voltage, so the search ends on the highest code whose error is still positive, and the sense offset of half a step centres the residual on zero. Each decision comes TRIM_SETTLE cycles after the code change, and the comparator result read then comes from the strobe one cycle earlier. The search sets trim_fail and keeps the preset code when it ends on code 31 with the error still positive, or when code 0 also reads low. In fallback mode (CONTROL bit 0 high) TRIM loads TRIM_PRESET in one cycle and sets no flag. The two modes are compared by rows jitter_trimmed and jitter_fallback and by the stretch rows of lock time and phase noise. The document "Trimmed against fallback" sets both modes side by side at every corner on the same sign-off run (tank common-mode error, phase noise, integrated jitter, lock time and deterministic jitter), with the phase noise by source.
 
 ### Band search
 
@@ -215,6 +215,6 @@ The phase noise by source is an estimate from simulated sensitivities and device
 
 ![cap_bank layout](plots/cap_bank_layout.png)
 
-![Logic layout](plots/logic_layout.png)
+![Logic layout](plots/pll_logic_layout.png)
 
 The layouts of vco_core and cap_bank are drawn by the project's layout script and checked by DRC, LVS and extraction in the sign-off run of signoff/vco.toml. The logic is the routed block of its OpenROAD flow.
