@@ -7,3 +7,5 @@ The unbuffered deck at the same corner and code solved the plain operating point
 When the plain operating point fails at the run's own code, the bench now solves it at the other mode's code (the trimmed code in the fallback mode, the preset code in the trimmed mode) and reaches the run's code from that solution. It still prints the failure and keeps the hints when both fail.
 
 The failed run is `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1` (the bench before its trimmed mode, so at code 16). It simulated the extracted core and bank.
+
+At typical the buffered deck failed the plain operating point in both modes, on KLU, from every seed and from the other mode's code (note "Deterministic jitter at slow: clk1g6 edges at fixed places in the reference cycle"). Plain operating points of that deck outside the bench showed the cause in div16's clock buffer, whose input sits at cml2cmos's self-biased mid-rail level at DC. The default solver solved it at vpreset 0.75 V from the bias hints once clk_div and fb_tap were hinted to ground, but at 0.55, 0.57 and 0.60 V it fell through gmin and source stepping to the slow transient operating point. Every plain operating point that fails on KLU is now tried once more on the default solver with those two hints, before the next seed.

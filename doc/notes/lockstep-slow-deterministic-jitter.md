@@ -47,14 +47,17 @@ clk3g2_a reaches div16 through an sg13g2_buf_2 (xdivclk, net clk_div) and fb_div
 
 Every gate here is 0.13 um long. Both buffers draw their current from the switching domain, and the quiet domain's clk3g2_a carries 5.9 um less gate than before.
 
-Attempt 1 has no figure yet. In the fallback mode (code 16) the bench failed at the operating point (note "Lockstep bench: operating point at slow with the feedback buffers"). A sign-off run in the trimmed mode was stopped after 15 minutes, because the clean-clone CI run's jobs held every core and the run had then finished only its trim balance and first operating point, far short of what its 50-minute time-out would allow. The same bench on signoff's header and extracted netlist, outside signoff, had not finished its coarse free runs when this note was written, for the same reason.
+Attempt 1 met the row at slow. In the trimmed mode (trim code 23) the lockstep bench read 0.279 ps of deterministic jitter, against 1.059 ps in the clean-clone CI run at code 16 without the buffers, with lock_count_sign, quiet_supply_ripple (0.118 mV) and both start rows met and 6.83 mW of analog power. The run is `signoff sim signoff/pll.toml lockstep --corner slow` on the extracted core and bank, made alone on the machine through a local configuration with patience 10 (run folder build/signoff/ls_slow_trim of branch dj). It does not separate the buffers' share from the trim code's, since no run at code 23 without the buffers was made.
+
+The buffered deck then failed its whole-deck operating point at typical in both modes, on KLU, from every seed vpreset and from the other mode's code. With the same hints, a plain operating point of the unbuffered deck and of a deck with the tap flop's buffer alone converged, and one with div16's clock buffer alone did not, so the buffer whose input sits on cml2cmos's self-biased mid-rail output at DC is the cause. The default solver converged from the bias hints once clk_div and fb_tap were hinted to ground, and solve_operating_point now falls back to that when KLU fails (note "Lockstep bench: operating point at slow with the feedback buffers").
 
 | Run | Mode, code | Result |
 |---|---|---|
 | `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1` | fallback, 16 | failed, operating point |
-| `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1t` | trimmed, 23 | stopped |
-| `python3 -m fabclk.lockstep --mode trimmed` on signoff's header and netlist, build/runs/a1_slow_trimmed | trimmed, 23 | not finished |
+| `signoff sim signoff/pll.toml lockstep --corner slow --out build/signoff/ls_slow_1t` | trimmed, 23 | stopped, machine shared with a CI run |
+| `signoff sim build/patient.toml lockstep --corner slow --out build/signoff/ls_slow_trim` | trimmed, 23 | 0.279 ps, met |
+| the same at typical, both modes, before the solver fallback | trimmed 18, fallback 16 | failed, operating point |
 
 ### Attempts 2 and 3
 
-Neither has been run. The clean-clone CI run places the deviation in the clock path and ties it to the switching supply's swing in the first nanosecond after the fb edge, where the logic clock and the comparators switch on alternate cycles. If attempt 1 falls short, the comparators' bias path (ib_cmp on the beta multiplier's pbias, shared with ib_cml) and the switching domain's swing itself (div16 on a supply branch of its own with local decoupling) are the next two changes to try.
+Both were drawn on top of attempt 1 and started at slow, and both runs were stopped once attempt 1 had met the row. Attempt 2 fed the comparators' ib_cmp through a pi filter (2 pF cap_cmim to vdd_quiet at the mirror, 3 kohm rppd, 2 pF to vss at the diodes), and attempt 3 put div16, its clock buffer and the tap flop on a branch of vdd through about 10 ohm of rppd with a decoupling cell of its own. Neither has a figure, and neither is in the design.
