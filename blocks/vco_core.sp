@@ -59,11 +59,12 @@ xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 
 * section b gate bias
-* 24 kohm divider, 50 ua, so the charge that the gates return at start-up moves vbias_b by only a few mv;
-* the top leg is 1.4 % longer for 0.4965 vdd, where the lower tap's gain error at slow (low) and at fast
-* (high) are equal; a lower bias helps fast and hurts slow, a higher one the reverse
-xrdt vdd vbias_b vss rppd w=1u l=46.32u
-xrdb vbias_b vss vss rppd w=1u l=45.68u
+* a pmos diode in the lower leg makes vbias_b follow the threshold and only a third of the supply, so it
+* sits higher at slow and lower at fast than a plain divider; 30 ua, and about 4 kohm at vbias_b, so the
+* charge that the gates return at start-up moves it by only a few mv
+xrdt vdd vbias_b vss rppd w=1u l=60u
+xmdb vbias_b vbias_d vbias_d vbias_b sg13_lv_pmos w=10u l=0.26u ng=2
+xrdb vbias_d vss vss rppd w=1u l=8u
 xcdb vbias_b vss cap_cmim w=20u l=20u
 
 * rf bypass

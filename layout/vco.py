@@ -202,6 +202,11 @@ STRAP_X = ((-39.5, -38.0), (25.0, 26.5))
 # the bus ends stop at the rails' inner edges to keep the tank's Metal1 short
 LINK_X = 9.1
 
+# section b gate bias: upper and lower rppd lengths, and the diode (w, l, fingers), in um
+BIAS_B_UPPER = 60
+BIAS_B_LOWER = 8
+BIAS_B_DIODE = (10, 0.26, 2)
+
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
     """A cross-coupled pair as mirrored rows, each row joined to both tank rails.
@@ -435,15 +440,31 @@ def draw_core():
     core_vias(cell, 1, 2, 47.0, diode["source"][0], 48.0, diode["source"][0] + 1.0)
     core_vias(cell, 1, 2, 60.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
 
-    # vbias_b divider and its capacitor
+    # vbias_b from vdd through the upper leg into a pmos diode and the lower leg
     bottom = ring[1] + 8.0
-    upper = pcell("rppd", w="1u", l="46.32u")
-    lower = pcell("rppd", w="1u", l="45.68u")
+    upper = pcell("rppd", w="1u", l=f"{BIAS_B_UPPER}u")
+    lower = pcell("rppd", w="1u", l=f"{BIAS_B_LOWER}u")
     place(cell, upper, 64.0, bottom)
     place(cell, lower, 66.0, bottom + 0.64)
     box(cell, METAL[1], 60.0, bottom - 0.43, 65.0, bottom - 0.13)
-    middle = bottom + 46.32 + 0.13
-    box(cell, METAL[1], 64.0, middle, 67.0, middle + 0.3)
+    middle = bottom + BIAS_B_UPPER + 0.13
+    diode_x = 70.0
+    diode = core_mos(cell, "pmos", BIAS_B_DIODE[0], BIAS_B_DIODE[1], BIAS_B_DIODE[2], diode_x,
+                     bottom + 0.64 + BIAS_B_LOWER + 3.0)
+    tie = (diode["left"] - 0.7, diode["left"] - 0.3)
+    joint = bottom + 0.64 + BIAS_B_LOWER + 0.13
+    box(cell, METAL[1], 66.0, joint, tie[1], joint + 0.3)
+    box(cell, METAL[1], tie[0], joint, tie[1], diode["drain"][1])
+    box(cell, METAL[1], tie[0], diode["gate"][0], diode_x, diode["gate"][1])
+    box(cell, METAL[1], tie[0], diode["drain"][0], diode["left"], diode["drain"][1])
+    well = (diode["right"] + 1.0, diode["right"] + 2.0)
+    core_tap(cell, well[0], diode["source"][0], well[1], diode["drain"][1], well=True)
+    box(cell, METAL[1], diode["right"], diode["source"][0], well[1], diode["source"][1])
+    box(cell, NWELL, diode["left"] - 1.0, diode["gate"][0] - 0.3, well[1] + 0.3, diode["drain"][1] + 0.4)
+    core_vias(cell, 1, 2, well[0], diode["source"][0], well[1], diode["drain"][1])
+    box(cell, METAL[2], well[0], diode["source"][0], well[1], middle + 0.3)
+    box(cell, METAL[1], 64.0, middle, well[1], middle + 0.3)
+    core_vias(cell, 1, 2, well[0], middle - 0.6, well[1], middle + 0.3)
     core_vias(cell, 1, 4, 63.8, middle - 0.2, 65.0, middle + 1.0)
     box(cell, METAL[4], 63.8, middle, 65.0, vbias_y[1])
     core_vias(cell, 1, 5, 66.0, ring[1] + 1.8, 67.0, bottom + 0.64 - 0.13)
