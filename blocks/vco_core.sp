@@ -38,9 +38,9 @@ xms02 tankn tankp s0 vss sg13_lv_nmos w=1.25u l=0.26u ng=1
 xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * varactor
-* two sections with staggered gate bias keep kvco within 8.4 % of its mid-window value between the taps
-* at typical, 15.1 % at slow and 15.4 % at fast; a single section peaks at vtune = vgate + 0.38 v and
-* falls by 30 % at 0.23 v from its peak
+* two sections with staggered gate bias keep kvco within 6.8 % of its mid-window value between the taps
+* at typical, 13.7 % at slow and 10.9 % at fast on the extracted core and bank; a single section peaks
+* at vtune = vgate + 0.38 v and falls by 30 % at 0.23 v from its peak
 * gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through 10 kohm
 * section a inverts from vtune about 0.38 v with its gates at vss and carries the low end of the window
 xcca1 tankp gate_a1 cap_cmim w=17.7u l=17.7u
@@ -50,7 +50,7 @@ xrba2 gate_a2 vss vss rppd w=0.5u l=19u
 xva1 vtune gate_a1 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 xva2 vtune gate_a2 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 
-* section b, gates at 0.4965 vdd, carries the top of the window and tracks the taps with the supply
+* section b, gates on vbias_b (section b gate bias below), carries the top of the window
 xccb1 tankp gate_b1 cap_cmim w=17.7u l=17.7u
 xccb2 tankn gate_b2 cap_cmim w=17.7u l=17.7u
 xrbb1 vbias_b gate_b1 vss rppd w=0.5u l=19u
@@ -59,12 +59,15 @@ xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 
 * section b gate bias
-* a pmos diode in the lower leg makes vbias_b follow the threshold and only a third of the supply, so it
-* sits higher at slow and lower at fast than a plain divider; 30 ua, and about 4 kohm at vbias_b, so the
-* charge that the gates return at start-up moves it by only a few mv
-xrdt vdd vbias_b vss rppd w=1u l=60u
-xmdb vbias_b vbias_d vbias_d vbias_b sg13_lv_pmos w=10u l=0.26u ng=2
-xrdb vbias_d vss vss rppd w=1u l=8u
+* a pmos diode in the lower leg makes vbias_b follow the threshold and less of the supply than a plain
+* divider, so it sits higher at slow and lower at fast: 0.573, 0.603 and 0.608 v at slow, typical and
+* fast against 0.566, 0.596 and 0.626 v from the divider. a milder move at slow than the 10/0.26 diode
+* over 8 um (0.589 v), whose +23 mv cut the window overlap of bands 7 and 8 at slow to 28.7 %; the wider
+* diode and longer lower leg keep the fall at fast. 31 to 45 ua, and 4.8 to 3.5 kohm at vbias_b, so
+* the charge that the gates return at start-up moves it by only a few mv
+xrdt vdd vbias_b vss rppd w=1u l=63u
+xmdb vbias_b vbias_d vbias_d vbias_b sg13_lv_pmos w=20u l=0.26u ng=4
+xrdb vbias_d vss vss rppd w=1u l=13.5u
 xcdb vbias_b vss cap_cmim w=20u l=20u
 
 * rf bypass

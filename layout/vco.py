@@ -203,9 +203,9 @@ STRAP_X = ((-39.5, -38.0), (25.0, 26.5))
 LINK_X = 9.1
 
 # section b gate bias: upper and lower rppd lengths, and the diode (w, l, fingers), in um
-BIAS_B_UPPER = 60
-BIAS_B_LOWER = 8
-BIAS_B_DIODE = (10, 0.26, 2)
+BIAS_B_UPPER = 63
+BIAS_B_LOWER = 13.5
+BIAS_B_DIODE = (20, 0.26, 4)
 
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
