@@ -59,12 +59,10 @@ xvb1 vtune gate_b1 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 xvb2 vtune gate_b2 vtune vtune sg13_lv_pmos w=31u l=0.26u ng=8
 
 * section b gate bias
-* a pmos diode in the lower leg makes vbias_b follow the threshold and less of the supply than a plain
-* divider, so it sits higher at slow and lower at fast: 0.573, 0.603 and 0.608 v at slow, typical and
-* fast against 0.566, 0.596 and 0.626 v from the divider. a milder move at slow than the 10/0.26 diode
-* over 8 um (0.589 v), whose +23 mv cut the window overlap of bands 7 and 8 at slow to 28.7 %; the wider
-* diode and longer lower leg keep the fall at fast. 31 to 45 ua, and 4.8 to 3.5 kohm at vbias_b, so
-* the charge that the gates return at start-up moves it by only a few mv
+* a pmos diode in the lower leg makes vbias_b follow the threshold, 0.573, 0.603 and 0.608 v at slow,
+* typical and fast against 0.566, 0.596 and 0.626 v from a plain divider; a larger rise at slow cuts the
+* window overlap of bands 7 and 8 below 30 %; 31 to 45 ua and at most 4.8 kohm, so start-up charge moves
+* it by a few mv
 xrdt vdd vbias_b vss rppd w=1u l=63u
 xmdb vbias_b vbias_d vbias_d vbias_b sg13_lv_pmos w=20u l=0.26u ng=4
 xrdb vbias_d vss vss rppd w=1u l=13.5u
