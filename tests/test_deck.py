@@ -129,9 +129,25 @@ def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
     setup.hints = ["v(xpll.xbias.diode_a)=0.702"]
     hints = deck.operating_point_hints(setup, 0.65)
     assert "v(xpll.vtune)=0.65" in hints
-    assert [vpreset for vpreset, _ in runs] == [0.65, deck.SEED_VPRESETS[0], 0.65]
+    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, deck.SEED_VPRESETS[0], 0.65]
     assert runs[-1][1] > 50
     assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
+
+
+def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, monkeypatch):
+    runs = []
+
+    def run(text, folder, name):
+        runs.append(text)
+        if ".options klu" in text:
+            raise deck.spice.SimulationError("timestep too small")
+        return printed_operating_point(vpreset_of(text))
+
+    monkeypatch.setattr(deck.spice, "run", run)
+    hints = deck.operating_point_hints(fake_setup(tmp_path), 0.65)
+    assert "v(xpll.vtune)=0.65" in hints
+    assert len(runs) == 2
+    assert "v(xpll.clk_div)=0" in runs[1] and "v(xpll.fb_tap)=0" in runs[1]
 
 
 def test_garbled_operating_point_fails(tmp_path, monkeypatch):
