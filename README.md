@@ -11,45 +11,47 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every pll figure below was read from the clean-clone run of `bash .ci/run` at 35d5db4, with the vco row from a whole `signoff run signoff/vco.toml` on the same cells at dc36055. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone (sections Loop bench and Lockstep bench). Rows not met stand in signoff/pending with their reason.
+Every pll figure below was read from the clean-clone run of `bash .ci/run` at 854b3aa, with the vco row from the same run. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (sections Loop bench and Lockstep bench). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.126 | 6.041 | 6.181 | bands, extracted | met |
-| band_cover_high | at least 6.55 GHz | 6.707 | 6.681 | 6.693 | bands, extracted | met |
-| band_overlap | at least 30 % | 56.8 | 49.3 | 63.1 | bands, extracted | met |
-| band_overlap_window (own) | at least 30 % | 45.3 | 32.2 | 54.7 | bands, extracted | met |
-| kvco_tap_spread (own) | at most 15 % | 7.8 | 15.3 | 16.4 | bands, extracted | unmet at slow and fast |
-| vtune_ripple_2f (own) | at most 5 mV | 2.29 | 2.38 | 2.35 | bands, extracted | met |
-| bandwidth | 3 to 5 MHz | 3.38 | 3.32 | 3.31 | model on measured blocks, extracted oscillator | met |
-| phase_margin | at least 55 deg | 59.8 | 58.1 | 60.6 | model on measured blocks, extracted oscillator | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.10 / 3.23 | 3.11 / 3.22 | 3.09 / 3.34 | model on measured blocks, extracted oscillator | met |
-| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.4 | 60.6 | model on measured blocks, extracted oscillator | met |
-| jitter_trimmed | at most 1.5 ps | 0.92 | 0.69 | 0.65 | model, estimate | met |
-| jitter_fallback | at most 2 ps | 0.71 | 0.68 | 0.63 | model, estimate | met |
-| reference_spur | at most -45 dBc | -80.6 | -80.0 | -85.4 | pump, extracted oscillator | met |
-| static_phase_error | at most 30 ps, ten samples | 13.3 | 23.7 | 12.8 | pump, extracted oscillator (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 3.7 | 4.0 | 3.7 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
-| lock_typical | at most 30 ps | 7.42 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
-| lock_corners | at most 30 ps | 7.42 | 7.61 | 4.21 | loop, as above | met |
-| lock_drift (own) | at most 2 ps | 0.25 | 0.46 | 1.72 | loop, as above | met |
-| model_agreement | at most 20 % | 11.5 | 12.5 | 19.1 | model against the loop's settling run | met |
-| deterministic_jitter | at most 1 ps | 0.084 | 1.059 | 0.155 | lockstep, extracted oscillator | unmet at slow |
-| power_analog | at most 33 mW | 7.96 | (6.71) | (9.20) | lockstep, extracted oscillator | met (judged at typical) |
+| band_cover_low | at most 6.25 GHz | 6.127 | 6.042 | 6.179 | bands, extracted | met |
+| band_cover_high | at least 6.55 GHz | 6.707 | 6.680 | 6.694 | bands, extracted | met |
+| band_overlap | at least 30 % | 56.1 | 48.5 | 64.2 | bands, extracted | met |
+| band_overlap_window (own) | at least 30 % | 44.4 | 31.1 | 56.1 | bands, extracted | met |
+| kvco_tap_spread (own) | at most 15 % | 6.8 | 13.7 | 10.9 | bands, extracted | met |
+| vtune_ripple_2f (own) | at most 5 mV | 2.23 | 2.34 | 2.44 | bands, extracted | met |
+| bandwidth | 3 to 5 MHz | 3.37 | 3.29 | 3.51 | model on measured blocks, extracted oscillator | met |
+| phase_margin | at least 55 deg | 59.8 | 58.2 | 60.4 | model on measured blocks, extracted oscillator | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.05 / 3.21 | 3.09 / 3.16 | 3.15 / 3.36 | model on measured blocks, extracted oscillator | met |
+| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.6 | 60.5 | model on measured blocks, extracted oscillator | met |
+| jitter_trimmed | at most 1.5 ps | 1.76 | 1.48 | 1.90 | model, estimate | unmet at typical and fast |
+| jitter_fallback | at most 2 ps | 1.77 | 1.50 | 1.90 | model, estimate | met |
+| reference_spur | at most -45 dBc | -80.6 | -80.2 | -85.3 | pump, extracted oscillator | met |
+| static_phase_error | at most 30 ps, ten samples | 12.0 | 23.9 | 13.4 | pump, extracted oscillator (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 6.2 | 6.0 | 4.5 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
+| lock_typical | at most 30 ps | 0.73 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 0.73 | 1.16 | 4.02 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 0.37 | 0.40 | 1.22 | loop, as above | met |
+| model_agreement | at most 20 % | 12.6 | 14.3 | 20.004 | model against the loop's settling run | unmet at fast |
+| deterministic_jitter | at most 1 ps | 0.058 | 0.273 | 0.072 | lockstep, extracted oscillator | met |
+| power_analog | at most 33 mW | 8.02 | (6.82) | (9.28) | lockstep, extracted oscillator | met (judged at typical) |
 | lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.066 | 0.134 | 0.124 | lockstep, extracted oscillator | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.004 | 0.046 | 0.010 | lockstep, extracted oscillator | met |
-| lockstep_start_slope (own) | at most 20 ppm | 0.01 | 0.01 | 0.55 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.093 | 0.118 | 0.027 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.330 | 0.008 | 0.061 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 1.17 | 0.06 | 1.14 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
 | vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, extracted oscillator as the filter's load | met |
-| power_logic, flow_violations, flow_setup_slack, flow_hold_slack | | | | | flow, not built | pending |
+| flow_violations | 0 | 0 | | | flow, routed logic | met |
+| flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.294 / +0.114 | | | flow, routed logic | met |
+| power_logic | at most 3 mW | 2.17 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
 | lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | at least 2 dB | -2.5 | -1.8 | -18.3 | phase_noise, estimate | implausible, see below |
-| core_cover_margin (vco) | at least 0 MHz | 97.5 | 165.5 | 39.5 | core, extracted | met |
+| phase_noise_trim_gain (stretch) | at least 2 dB | 0.05 | 0.04 | 0.06 | phase_noise, estimate | missed, gates nothing |
+| core_cover_margin (vco) | at least 0 MHz | see the vco run | | | core, extracted | see below |
 
-The four faults (lock_sense_fb_sample_on_ref, lpf_r1_short and logic_vtune_counts_as_miss in signoff/pll.toml, and the layout fault bank_switch_half_strapped_as_p in signoff/vco.toml) were caught in the same run. deterministic_jitter misses at slow. The tank edges stay within 0.05 ps of a straight line while the 6th and 7th clk1g6 edges of each reference cycle move by up to 0.76 ps, so the disturbance arises in the divider and output path as the switching supply swings after the feedback edge (design note "Deterministic jitter at slow: clk1g6 edges at fixed places in the reference cycle"). The lockstep bench runs at the preset trim code 16, so its rows are read in the fallback mode (signoff/pending, lockstep-trim-code). The phase-noise bench prints -24 to -68 dBc/Hz at 100 kHz, far above a plausible oscillator, because its impulse kicks are planned on the nominal period and cover too little of the cycle where the oscillator runs off 6.4 GHz, so its figures are not used (signoff/pending, phase-noise-bench).
+jitter_trimmed misses at typical and fast. The corrected phase-noise estimate traces 76 to 86 % of the jitter to the bias block's noise, which the tail mirror copies fifteen times onto the oscillator's tail with no filter on its gate, and a pushing of about 126 MHz/mA turns it into phase noise (design note "Integrated jitter: the bias block's noise on the oscillator tail"). The same mechanism sets the phase noise near -62 dBc/Hz at 100 kHz and leaves the trim with no gain on it. model_agreement misses at fast by 0.004 points. Both stand in signoff/pending.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -82,7 +84,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | Block | Circuit | Figures at typical (schematic unless marked) | Testbench |
 |---|---|---|---|
 | bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
-| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at 0.4965 vdd), 3.75 pF RF bypass on vtune | extracted: band 8 reaches 6.4 GHz at vtune 0.45 V (model bench); Kvco -168 MHz/V at mid-window, within 7.8 % of it at the taps (15.3 % at slow, 16.4 % at fast, bands bench); 2f ripple on vtune 2.3 mV peak to peak; start-up gain 2.0 at slow (doc/extraction.md). Schematic: 1.56 Vpp differential swing, tail 0.87 V; 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at about half the supply from an rppd leg with a PMOS diode that follows the threshold), 3.75 pF RF bypass on vtune | extracted: band 8 reaches 6.4 GHz at vtune 0.45 V (model bench); Kvco -168 MHz/V at mid-window, within 6.8 % of it at the taps (13.7 % at slow, 10.9 % at fast, bands bench at 854b3aa); 2f ripple on vtune 2.3 mV peak to peak; start-up gain 2.0 at slow (doc/extraction.md). Schematic: 1.56 Vpp differential swing, tail 0.87 V; 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
 | cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 38 fF fixed | extracted: coverage 6.13-6.71 GHz, steps up to 40 MHz (46 MHz at slow), overlap at least 49 % over 0.3-0.85 V and 32 % inside the window at every corner (bands bench). Schematic, before the fixed capacitor was cut: Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
 | trim_sense | 26 kohm rppd legs 1.8 um wide and 20 fF on vcm; 26 kohm divider 1.4 um wide from the tail, offset by half a trim step | time constant 1.8 ns under the trim comparator's inputs (2.1 ns at slow), ripple on vcm 0.12 mV peak to peak (note "Trim search: slow sense filter under the comparator's load"); step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
@@ -137,9 +139,17 @@ The areas and wiring capacitances are signoff's figures (vco_core.area_um2, cap_
 
 The plots come from layout/plot.py (`klayout -zz -r layout/plot.py -rd gds=... -rd png=...`).
 
+### Logic
+
+The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.294 ns of setup and +0.114 ns of hold slack at the worse corner, 2.17 mW at typical with the activity of the logic bench's run in LOCKED, and 32,614 um2 of standard cells at 42 % utilisation (clean-clone CI run, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
+
+![Routed logic](doc/plots/pll_logic_layout.png)
+
+The plot comes from `make flow-plot` (layout/plot.py on the flow's final GDS).
+
 ### Extraction's effect
 
-The extraction added about 127 fF to each tank node against the schematic's 8 fF of estimated wire, and every band fell by 220 to 470 MHz. The bank's fixed capacitor was cut from 88 to 38 fF across the tank to bring 6.4 GHz back into band 8 at typical (design note "Oscillator bands after extraction: the bank re-centred"). doc/extraction.md, generated by scripts/extraction_effect.py (`make extraction-effect`), holds the core bench's figures on the schematic and on the extracted cells at every corner. On the final cells:
+The extraction added about 127 fF to each tank node against the schematic's 8 fF of estimated wire, and every band fell by 220 to 470 MHz. The bank's fixed capacitor was cut from 88 to 38 fF across the tank to bring 6.4 GHz back into band 8 at typical (design note "Oscillator bands after extraction: the bank re-centred"). doc/extraction.md, generated by scripts/extraction_effect.py (`make extraction-effect`), holds the core bench's figures on the schematic and on the extracted cells at every corner. On the cells before section b's diode bias (commit dc36055):
 
 | Figure (core bench, trim code 16) | typical | slow | fast |
 |---|---|---|---|
@@ -186,7 +196,7 @@ The bench exits non-zero when a simulation fails or a waveform is missing or gar
 | step_error_pct (row model_agreement, at most 20) | 11.5 | 12.5 | 19.1 |
 | model_offset_ps (two pump runs) | -5.77 | -4.47 | -10.01 |
 
-These figures come from the clean-clone CI run (behavioural oscillator and dividers fitted to the extracted oscillator). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
+These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (behavioural oscillator and dividers fitted to the extracted oscillator). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
 
 ![Loop settling at typical](doc/plots/lock_typical.png)
 
@@ -219,7 +229,7 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 | offset_ps over ten mismatch samples | -13.3 to +8.2 | -23.7 to +1.8 | -12.8 to +7.5 |
 | time steps, nominal | 24,848 | 23,084 | 26,662 |
 
-These figures come from the clean-clone CI run (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
+These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
 
 
 ## Lockstep bench
@@ -245,6 +255,8 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
+The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC.
+
 The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
 
 | Lockstep figure | typical | slow | fast |
@@ -264,7 +276,7 @@ The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lo
 | ngspice analysis time, every run (s, elapsed, so it grows with load) | 1,691 | 1,613 | 1,883 |
 | ms a step, closed-loop run (schematic cells at 8473643) | 18.3 (11.4) | 18.5 (11.4) | 20.1 (11.9) |
 
-These figures come from the clean-clone CI run (extracted core and bank). The extracted cells' coupling capacitors raise the whole deck's time a step by 60 to 70 % against the schematic cells in the clean-clone CI run of commit 8473643 (in parentheses in the table). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
+These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank). The extracted cells' coupling capacitors raise the whole deck's time a step by 60 to 70 % against the schematic cells in the clean-clone CI run of commit 8473643 (in parentheses in the table). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
 
 The static phase at fast (+33.6 ps from the offset runs) lies far from the pump bench's +1.5 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
 

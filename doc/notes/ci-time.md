@@ -49,3 +49,27 @@ The same scheme with a 2 ns write clock, and the first trial on the edge after t
 ## Pump bench
 
 The pump bench was not reworked. Its mismatch samples each run 100 reference cycles of the closed loop alone (500 ns at a 50 ps maximum step) with a behavioural oscillator, and no cut that keeps the settled statistics was tried.
+
+## The whole run against the budget
+
+The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this 8-core machine. The clean-clone CI run at 35d5db4, the first on the extracted core and bank, took 7,089 s of wall time and 38,495 s of sign-off CPU. Its bench wall times a run (README, section CPU time) add up as below, with every run on one core.
+
+| Bench | Runs | Minutes a run | CPU-minutes |
+|---|---|---|---|
+| trim | 30 | 5.4 to 8.0 | about 200 |
+| pump | 33 | 1.4 to 4.4 | about 95 |
+| lockstep | 3 | 28.6 to 31.9 | about 90 |
+| loop | 3 | 22.9 to 24.2 | about 70 |
+| bands | 3 | 18.4 to 19.4 | about 57 |
+| model | 3 | 16.5 to 17.8 | about 51 |
+| phase_noise | 3 | 9.6 to 9.9 | about 29 |
+
+The specification asks for a mismatch run where matching matters, and rows trim_common_mode and static_phase_error each take ten fixed-seed samples at every corner. Those 60 transient runs alone cost about 270 CPU-minutes on the extracted cells, above the 200 of the budget, before any other bench runs. The whole-deck benches cannot be shortened much further either, because the lockstep bench's closed-loop run of ten reference cycles at 64 steps a tank cycle is what the specification asks for, and the extracted cells' coupling capacitors made every whole-deck step 60 to 70 % slower than the schematic's. The budget is therefore out of reach on this machine without fewer samples or schematic cells, and neither is taken.
+
+| Attempt | Change | Figure | Result |
+|---|---|---|---|
+| 1 | trim bench: reset and register writes on a 4 ns clock | 19.5 % fewer time points a sample, same codes (typical, two seeds) | kept; the trim bench still costs the most |
+| 2 | trim bench: writes on a 2 ns clock, first trial on the next edge | not finished | not in the design |
+
+Only attempt 1 cut the CPU. Two attempts are on record, not three.
+
