@@ -33,7 +33,7 @@ The plan gives the pfd and the pump 5 ps of static offset together. The figure i
 | 6 | stronger reset | -6.9 ps typical, -14.6 ps slow (same) | no gain |
 | 7 | NAND output lifting y and the clock stack opened | -16.5 ps typical, -26.4 ps slow (same) | worse, gain near zero 1.2 to 1.4 |
 
-Seven attempts are on record, all on the 200 uA pump. "Pfd and pump: static offset" finds the pfd core symmetric within 0.09 ps and places the offset in refbuf's slower edges and in the pump's dependence on pulse width. The pending figures (-4.4, -16.7 and +1.3 ps) come from the model bench's one-skew estimate, which "Loop: model agreement at slow, static offset and the first pump pulse" shows to be misplaced by 7.3 ps at slow. Its two-run estimate reads -4.75, -12.78 and -9.60 ps at typical, slow and fast (loop bench, schematic), and the clean-clone CI run reads -5.77, -4.47 and -10.01 ps (README, section Loop bench, oscillator fitted to the extracted core and bank). On those figures typical and fast miss 5 ps and slow meets it.
+Seven attempts are on record, all on the 200 uA pump. "Pfd and pump: static offset" finds the pfd core symmetric within 0.09 ps and places the offset in refbuf's slower edges and in the pump's dependence on pulse width. The pending figures (-4.4, -16.7 and +1.3 ps) come from the model bench's one-skew estimate, which "Loop: model agreement at slow, static offset and the first pump pulse" shows to be misplaced by 7.3 ps at slow. The two-run estimate of that note reads -4.75, -12.78 and -9.60 ps at typical, slow and fast (loop bench, schematic), and the clean-clone CI run reads -5.77, -4.47 and -10.01 ps (README, section Loop bench, oscillator fitted to the extracted core and bank). On those figures typical and fast miss 5 ps and slow meets it.
 
 ## budget-pump-charge
 
