@@ -282,7 +282,7 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-The clean-clone CI run at 35d5db4 on this 8-core machine, the first whole run on the extracted core and bank, printed 38,495 s of sign-off CPU and 7,089 s of wall time (exit 0). The last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
+The clean-clone CI run at 854b3aa on this 8-core machine printed 36,656 s of sign-off CPU and 7,040 s of wall time (exit 1, on the two spec rows that were then added to the pending list). The run at 35d5db4, the first whole run on the extracted core and bank, printed 38,495 s and 7,089 s (exit 0). The last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
 
 The table gives each bench's wall time a run, read from the run folders of the run at 35d5db4. ngspice's own "analysis time", which earlier versions of this table summed, counts elapsed time and so grows with the machine's load.
 
