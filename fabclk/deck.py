@@ -158,9 +158,10 @@ def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
 def solve_operating_point(setup, vpreset, band, trim, hints):
     """One plain operating point of the whole deck from HINTS; every node it printed, as hints.
 
-    The kit buffers ahead of div16 and the tap flop take a mid-rail clock at DC, and at
-    typical KLU found no operating point from any seed with them in the deck. The default
-    solver converges from the same hints once their outputs are hinted to ground.
+    div16's clock buffer takes cml2cmos's mid-rail level at DC, and at typical KLU found
+    no operating point from any seed with it in the deck. The default solver, with the
+    outputs of that buffer and the tap flop's hinted to ground, solved it from the bias
+    hints at 0.75 V directly and elsewhere only through its slower transient operating point.
     """
     solver = copy.copy(setup)
     solver.hints = hints
