@@ -17,22 +17,25 @@ from fabclk.loop import PRESETS
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "comparator", "div_cml2", "cml2cmos"]
 CLOCK_PERIOD = cosim.CLOCK_PERIOD
-FIRST_EDGE = 5e-9
+FIRST_EDGE = 3e-9
 RESET_RELEASE = 1e-9
 OSCILLATOR = 6.4e9
-# the common mode reads the same within 0.01 mv at 25, 32 and 50 steps a cycle; only frequency needs more
-STEPS_PER_CYCLE = 32
+# the common mode reads within 0.02 mv of its value at 32 steps a cycle; only frequency needs more
+STEPS_PER_CYCLE = 12
 TRIM_BITS = 5
+# ngspice drops trtol to 1 when a deck holds XSPICE devices, which holds the tank to about
+# 32 steps a cycle whatever the maximum step; xtrtol puts back the default of 7
+XSPICE_TRTOL = 7
 
 # writes start on the first edge after the reset synchroniser lets go
 FIRST_WRITE_EDGE = 2
-# The reset and the writes run on a 4 ns clock and the search on the logic's own 10 ns,
+# The reset and the writes run on a 2 ns clock and the search on the logic's own 10 ns,
 # which sets the sense filter's settling. The preset code stands from the start, so only the
 # oscillator's start-up must be over by the first strobe of the search.
-WRITE_PERIOD = 4e-9
+WRITE_PERIOD = 2e-9
 # the tank's common mode follows a code change within a nanosecond; only vcm is slow
-MEASURE_AFTER = 3e-9
-MEASURE_LENGTH = 6e-9
+MEASURE_AFTER = 2e-9
+MEASURE_LENGTH = 4e-9
 SETTLE_TIME_CONSTANTS = 2
 RESET_BAND = cosim.timings()["BAND_PRESET"]
 
@@ -155,8 +158,8 @@ def schedule(setup, settle):
     writes = [cosim.Write(edge - WRITE_PERIOD / 4, cosim.ADDRESS[name], data)
               for edge, (name, data) in zip(edges[FIRST_WRITE_EDGE:], values)]
 
-    # the first trial is set one search period later
-    search_start = edges[-1] + CLOCK_PERIOD
+    # the first trial is set on the next edge, from which the search clock runs
+    search_start = edges[-1] + WRITE_PERIOD
     # a search that reads low down to code 1 checks code 0 for one more bit, which this
     # run leaves out: its last code change then comes too late and the bench fails
     search_end = search_start + TRIM_BITS * settle * CLOCK_PERIOD
@@ -174,7 +177,7 @@ def clock_source(edges, search_start, stop, vdd):
     return "vclk clk_src 0 pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
-def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
+def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE, xtrtol=XSPICE_TRTOL):
     vdd = setup.vdd
     preset = PRESETS[setup.corner]
     writes, edges, search_start, search_end = schedule(setup, settle)
@@ -228,7 +231,7 @@ def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE):
         "",
         ".ic v(tankp)=0.55 v(tankn)=0.45",
         *[f".nodeset {hint}" for hint in hints],
-        ".options klu",
+        ".options klu" + (f" xtrtol={xtrtol}" if xtrtol else ""),
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
@@ -267,13 +270,13 @@ def code_at(time, waves, names, when, vdd):
                for bit, name in zip(range(len(names) - 1, -1, -1), names))
 
 
-def trim_run(setup, steps_per_cycle=STEPS_PER_CYCLE):
+def trim_run(setup, steps_per_cycle=STEPS_PER_CYCLE, xtrtol=XSPICE_TRTOL):
     folder = setup.folder
     tau = sense_time_constant(setup)
     settle = settle_cycles(tau)
     library = cosim.build(folder / "cosim")
     hints = bias_hints(setup)
-    text, probes, search_start, stop = deck(setup, library, hints, settle, steps_per_cycle)
+    text, probes, search_start, stop = deck(setup, library, hints, settle, steps_per_cycle, xtrtol)
     log = spice.run(text, folder, "trim")
     time, waves = measure.load_columns(folder / "waves.txt", probes)
     if time[-1] < stop * 0.999:
@@ -295,6 +298,7 @@ def trim_run(setup, steps_per_cycle=STEPS_PER_CYCLE):
 
     usage = {}
     for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)"),
                          ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
         found = re.search(pattern, log)
         if not found:
@@ -308,6 +312,7 @@ def trim_run(setup, steps_per_cycle=STEPS_PER_CYCLE):
         trim_settle_cycles=settle,
         search_ns=(last_change - search_start) * 1e9 if changes.size else 0.0,
         transient_steps=usage["points"],
+        transient_iterations=usage["iterations"],
         transient_cpu_s=usage["seconds"],
     )
 
@@ -334,6 +339,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out")
     parser.add_argument("--steps-per-cycle", type=int, default=STEPS_PER_CYCLE)
+    parser.add_argument("--xtrtol", type=int, default=XSPICE_TRTOL)
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
@@ -341,7 +347,7 @@ def main(argv=None):
         setup = local_setup(args.corner, args.seed,
                             args.out or ROOT / "build" / "runs" / f"trim_{args.corner}_seed{args.seed}")
     try:
-        figures = trim_run(setup, args.steps_per_cycle)
+        figures = trim_run(setup, args.steps_per_cycle, args.xtrtol)
     except (spice.SimulationError, measure.WaveformError, cosim.CosimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

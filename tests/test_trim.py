@@ -72,8 +72,8 @@ def test_schedule_writes_once_a_cycle_after_the_reset(band, writes, monkeypatch)
     # each strobe covers exactly one edge, the synchroniser's two edges taking none
     for write, edge in zip(schedule, edges[trim.FIRST_WRITE_EDGE:]):
         assert write.time < edge < write.time + trim.WRITE_PERIOD / 2
-    # the first trial comes one search period after the edge that starts TRIM
-    assert start == pytest.approx(edges[-1] + cosim.CLOCK_PERIOD)
+    # the first trial comes on the write clock's edge after the one that starts TRIM
+    assert start == pytest.approx(edges[-1] + trim.WRITE_PERIOD)
     assert end - start == pytest.approx(5 * 4 * cosim.CLOCK_PERIOD)
 
 
