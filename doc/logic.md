@@ -158,9 +158,20 @@ vlnggen names its library after the first .v file that it is given, and finds no
 
 ## Trim bench
 
-The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by a 100 MHz clock through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the logic is reset at 1 ns and then written once a cycle: the trim settling, the override band where the corner's preset is not the reset value, the override itself, and a bias wait of one cycle. The band search loads the override band on every cycle of the bias wait, so the oscillator runs in the preset band from about 55 ns, and the override keeps it there once the search hands over to BAND.
+The trim bench (`python3 -m fabclk.trim`, bench trim in signoff/pll.toml) runs the logic's trim search through d_cosim on the oscillator level (core, bank, coil and trim_sense), loaded by div_cml2 and cml2cmos, with the trim comparator strobed by clk_logic through 50 ohm, the bias block, and kit buffers on the codes and on trim_high. The bias and oscillator are enabled from the start at the preset operating point (the corner's preset band and vtune), and the preset trim code 16 stands from the reset. The reset is released at 1 ns, and the reset synchroniser and the register writes run on a 2 ns clock from 3 ns. The bench writes the trim settling, then the override band and the override itself where the corner's preset band is not the reset value (slow and fast), and last a bias wait of one cycle, because the wait is compared live. TRIM starts on the next edge, and the first trial is set on the edge after that, from which clk_logic runs at its own 10 ns period, so the sense filter settles over the same intervals as on the part. The first trial comes at 13 ns at typical and 17 ns at slow and fast, and the first strobe that the search reads comes 10 ns later. The oscillator's start-up is over by then, since vcm less vhalf lies within 0.25 mV of its settled value from 10 ns on (typical, samples 1 and 2).
 
-Before the search the bench measures the sense filter's time constant in a short run of trim_sense with the trim comparator's inputs on it: the time for vcm to cover 63 % of a 10 mV step of the tank common mode. The settling written is two time constants plus one cycle, rounded up to whole cycles. cm_error_mv is the magnitude of the tank common mode less half the tail node, averaged over whole oscillation cycles from 3 ns after the last code change to the end of the run, since the tank's common mode follows a code change within a nanosecond. The bench also prints the code found, the time constant, the settling and its own steps and transient CPU time, and fails when the last code change comes too late to measure.
+Before the search the bench measures the sense filter's time constant in a short run of trim_sense with the trim comparator's inputs on it: the time for vcm to cover 63 % of a 10 mV step of the tank common mode. The settling written is two time constants plus one cycle, rounded up to whole cycles. cm_error_mv is the magnitude of the tank common mode less half the tail node, averaged over whole oscillation cycles from 2 ns after the last code change to the end of the run 4 ns later, since the tank's common mode follows a code change within a nanosecond. The bench also prints the code found, the time constant, the settling, and its own time points, Newton iterations and transient CPU time, and fails when the last code change comes too late to measure.
+
+The transient takes at most 12 steps a tank cycle (13 ps) and runs 119 ns at typical and 123 ns at slow and fast. ngspice lowers trtol from its default of 7 to 1 in any deck that holds XSPICE devices, and at 1 the truncation error holds the tank to about 32 steps a cycle whatever the maximum step, so the deck sets xtrtol to 7. With trtol at 1 a maximum of 16 steps a cycle gave 25,300 time points at typical, 7,100 of them rejected, against 29,000 at 32 steps. With xtrtol the maximum step binds again, and 12 and 16 steps a cycle gave the same codes as the bench before on samples 1 and 2 at typical (table below), with cm_error_mv within 0.012 mV.
+
+| Sample (typical) | Code, before / after | cm_error_signed_mv, before / after | Time points, before / after | Newton iterations, before / after |
+|---|---|---|---|---|
+| 1 | 24 / 24 | -5.9985 / -5.9929 | 28,990 / 9,424 | 99,720 / 37,911 |
+| 2 | 19 / 19 | -1.8276 / -1.8392 | 28,988 / 9,417 | 100,151 / 37,862 |
+
+Before is the bench with the writes on a 4 ns clock, the first trial a search period after TRIM starts, 32 steps a cycle, trtol 1 and the 3 ns wait and 6 ns window (140 ns run), and after is the present bench. Both come from `signoff sim build/patient.toml trim --corner typical` on the extracted core and bank, with a local configuration that includes signoff/pll.toml and sets patience = 10. The ten samples at typical in the run after gave codes 16 to 24, cm_error_mv 0.35 to 6.19 (sample 10), 9,411 to 9,434 time points and 37,838 to 38,078 Newton iterations a sample, and 118 s of processor time a sample for the whole bench (/usr/bin/time), against 354 s before.
+
+The table below holds earlier runs on the schematic cells, with the writes on the 10 ns logic clock and 50 steps a cycle.
 
 | Run | Corner | Mismatch | Time constant (ns) | Settling (cycles) | Code | cm_error_mv | Time steps | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -174,7 +185,7 @@ Before the search the bench measures the sense filter's time constant in a short
 
 Every figure is schematic, with one ngspice thread at 50 steps an oscillator cycle. Mismatch under signoff comes from its header (the kit's MOS, resistor, capacitor and bipolar mismatch libraries), and the local runs use the MOS, resistor and capacitor mismatch libraries with `.option seed`. At slow without mismatch the search keeps code 24 with vcm 2.3 mV below vhalf, so the comparator's own offset at that common mode (0.42 V) sets the error there, not the sense filter. With the former 200 kohm legs the same typical seed-1 run at 25 steps a cycle (`--steps-per-cycle 25`) gave the same code as at 50 steps and cost 205 s against 285 s.
 
-With 26 kohm sense legs the time constant is about 2 ns at every corner, so the search takes two cycles a bit and starts at 75 ns. The run is then 184 ns long, and it costs about twice the 32,000 steps that the CPU plan gives a sample. The former 200 kohm legs gave about 15 ns under the comparator's inputs, four or five cycles a bit and 88,000 to 111,000 steps (note "Trim search: slow sense filter under the comparator's load").
+With 26 kohm sense legs the time constant is about 2 ns at every corner, so the search takes two cycles a bit, 100 ns in all. The former 200 kohm legs gave about 15 ns under the comparator's inputs, four or five cycles a bit and 88,000 to 111,000 steps (note "Trim search: slow sense filter under the comparator's load").
 
 ## Verification
 
