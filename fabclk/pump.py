@@ -19,11 +19,14 @@ CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", 
 OSCILLATOR_OFFSET = -0.045
 OSCILLATOR_STEP = 0.05
 OSCILLATOR_ROUNDS = 3
-SETTLE_CYCLES = 160
-SAMPLE_CYCLES = 100
+PILOT_CYCLES = 8
+PILOTS = 2
+MEASURE_CYCLES = 24
 CLOSED_LOOP_STEP = 50e-12
-# reference placement that starts the closed loop within about 10 ps of its settled offset
+# reference placement that starts the pilot run within about 10 ps of the nominal offset
 CLOSED_LOOP_LEAD = {"typical": -111e-12, "slow": -140e-12, "fast": -102e-12}
+# pump current times R1, 600 uA and 4.5 kohm; the bias holds the product over corners
+PUMP_TIMES_R1 = 2.7
 # tank common mode of the oscillator run at each corner, for samples that skip that run
 TANK_COMMON = {"typical": 0.441, "slow": 0.454, "fast": 0.438}
 OPEN_LOOP_TIME = 125e-9
@@ -287,7 +290,34 @@ def filter_lines(setup, osc):
     ]
 
 
-def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
+def settled_offset(time, vctrl, zero, reference, feedback, cycles=8, period=REFERENCE_PERIOD,
+                   pump_times_r1=PUMP_TIMES_R1):
+    """Offset the loop settles to, from its last CYCLES whole reference cycles.
+
+    The mean drop across R1 over a cycle is R1 times the net pump charge of that cycle
+    over the period, and the net charge is the pump current times the distance of the
+    cycle's phase error from the settled offset, so the error less that distance
+    estimates the offset. A positive error sinks charge from vctrl.
+    """
+    time, vctrl, zero = (np.asarray(wave, dtype=float) for wave in (time, vctrl, zero))
+    if not time.shape == vctrl.shape == zero.shape or time.size < 2 or not np.all(np.isfinite(vctrl - zero)):
+        raise measure.WaveformError("vctrl and the filter's zero node are missing or garbled")
+    drop = vctrl - zero
+    if cycles < 2 or cycles % 2:
+        raise ValueError("cycles must be an even count of two or more")
+    reference = np.asarray(reference, dtype=float)
+    reference = reference[reference <= time[-1]]
+    if reference.size < cycles + 1 or reference[-cycles - 1] < time[0]:
+        raise measure.WaveformError(f"{max(reference.size - 1, 0)} whole reference cycles, fewer than the {cycles} needed")
+    edges = reference[-cycles - 1:]
+    errors = measure.phase_errors(edges[:-1], feedback, period)
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (drop[1:] + drop[:-1]) / 2)])
+    drops = np.diff(np.interp(edges, time, cumulative)) / np.diff(edges)
+    distances = -drops * period / pump_times_r1
+    return float(np.mean(errors - distances))
+
+
+def closed_deck(setup, osc, cycles, tref, name):
     """Pfd, pump, filter and varactor around a behavioural oscillator of the measured curve."""
     lock = osc["lock"]
     quadratic, linear, constant = osc["curve"]
@@ -307,25 +337,51 @@ def closed_loop(setup, osc, cycles=SETTLE_CYCLES):
         # the first feedback edge leaves the divider a quarter period in, and the reference
         # edge is placed to meet it at the pfd pins
         f".ic v(phase)=-0.25 v(vctrl)={lock:.6f} v(xlpf.zero)={lock:.6f} v(vtune)={lock:.6f}",
-        f".param tref={REFERENCE_PERIOD / 4 + CLOSED_LOOP_LEAD[setup.corner]:.4e}",
+        # the pfd's flop outputs are dynamic and the pump's dummy has no dc path to vctrl, so
+        # the operating point leaves them mid-rail and near ground; the dummy then slews back
+        # for about 60 ns and kicks vtune by 100 mV, so both start as they sit in lock
+        f".ic v(xcp.dummy)={lock:.6f} v(xpfd.yup)={setup.vdd} v(xpfd.ydn)={setup.vdd}",
+        f".param tref={tref:.4e}",
         ".options klu",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop:.4e} 0 {CLOSED_LOOP_STEP:.3e}",
-        "wrdata closed.txt v(ref) v(fb) v(vtune)",
+        f"wrdata {name}.txt v(ref) v(fb) v(vtune) v(vctrl) v(xlpf.zero)",
         "rusage all",
         ".endc",
         ".end",
     ]
-    text = run_deck(setup, lines, "closed")
-    usage(setup, text, "closed")
-    time, waves = measure.load_columns(setup.folder / "closed.txt", ["ref", "fb", "vtune"])
+    text = run_deck(setup, lines, name)
+    usage(setup, text, name)
+    time, waves = measure.load_columns(setup.folder / f"{name}.txt", ["ref", "fb", "vtune", "vctrl", "zero"])
     reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], setup.vdd / 2)
+    return time, waves, reference, feedback
+
+
+def closed_loop(setup, osc):
+    """Static offset and spur of the closed loop, started at the offset it settles to.
+
+    Short pilot runs, the first from the nominal placement and each from the last one's
+    estimate, find the settled offset, and the measured run starts there, so its last
+    20 cycles sit on the settled offset rather than on the loop's slow pole. The
+    estimate from a start far off lies short of the offset, hence the second pilot.
+    """
+    tref = REFERENCE_PERIOD / 4 + CLOSED_LOOP_LEAD[setup.corner]
+    for pilot in range(PILOTS):
+        time, waves, reference, feedback = closed_deck(setup, osc, PILOT_CYCLES, tref, f"pilot{pilot}")
+        estimate = settled_offset(time, waves["vctrl"], waves["zero"], reference, feedback, cycles=4)
+        # the first edge's error follows the reference placement alone, before the pump acts
+        shift = estimate - measure.phase_errors(reference[:1], feedback, REFERENCE_PERIOD)[0]
+        if abs(shift) > REFERENCE_PERIOD / 20:
+            raise measure.WaveformError(f"pilot {pilot} settles {shift * 1e12:.1f} ps from its start")
+        tref -= shift
+
+    time, waves, reference, feedback = closed_deck(setup, osc, MEASURE_CYCLES, tref, "closed")
     worst, mean, drift = measure.settled_statistics(reference[1:], feedback, REFERENCE_PERIOD)
     spur, amplitude = spur_dbc(time, waves["vtune"], osc["gain"], reference[0])
     return dict(static_phase_error_ps=abs(mean) * 1e12, offset_ps=mean * 1e12, offset_drift_ps=drift * 1e12,
-                spur_dbc=spur, ripple_uv=amplitude * 1e6,
+                pilot_offset_ps=estimate * 1e12, spur_dbc=spur, ripple_uv=amplitude * 1e6,
                 final_vtune_v=loop.cycle_mean(time, waves["vtune"], reference[-1]))
 
 
@@ -441,8 +497,9 @@ def main(argv=None):
     sample = "mismatch" in Path(setup.header_path).read_text().lower()
     try:
         if sample:
-            result = closed_loop(setup, preset_oscillator(setup.corner), SAMPLE_CYCLES)
-            report = {key: result[key] for key in ("static_phase_error_ps", "offset_ps", "offset_drift_ps")}
+            result = closed_loop(setup, preset_oscillator(setup.corner))
+            report = {key: result[key] for key in ("static_phase_error_ps", "offset_ps", "offset_drift_ps",
+                                                   "pilot_offset_ps")}
         else:
             osc = oscillator(setup)
             report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,

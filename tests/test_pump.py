@@ -131,3 +131,41 @@ def test_oscillator_fit_falls_back_to_a_line_when_the_parabola_misses():
     assert gain == pytest.approx(line[0])
     assert lock == pytest.approx((6.4e9 - line[1]) / line[0])
     assert 0.5 < lock < 0.606
+
+
+def settling(offset, distances, cycles=12, start=1e-9):
+    """Reference and feedback edges with drops across R1 that match each cycle's distance."""
+    distances = np.resize(np.asarray(distances, dtype=float), cycles)
+    reference = start + PERIOD * np.arange(cycles + 1)
+    feedback = reference[:-1] + offset + distances
+    time = np.linspace(start, reference[-1], cycles * 400 + 1)
+    index = np.clip(np.searchsorted(reference, time, side="right") - 1, 0, cycles - 1)
+    drop = -distances[index] * pump.PUMP_TIMES_R1 / PERIOD
+    zero = np.full_like(time, 0.5)
+    return time, zero + drop, zero, reference, feedback
+
+
+def test_settled_offset_of_a_settling_loop():
+    distances = 6e-12 * 0.9 ** np.arange(12)
+    time, vctrl, zero, reference, feedback = settling(-4e-12, distances)
+    estimate = pump.settled_offset(time, vctrl, zero, reference, feedback)
+    assert estimate == pytest.approx(-4e-12, abs=0.02e-12)
+
+
+def test_settled_offset_with_a_late_feedback_edge():
+    # a lagging feedback edge sinks charge, so vctrl sits below the zero node
+    time, vctrl, zero, reference, feedback = settling(3e-12, [2e-12])
+    assert np.all(vctrl <= zero)
+    assert pump.settled_offset(time, vctrl, zero, reference, feedback) == pytest.approx(3e-12, abs=0.02e-12)
+
+
+def test_settled_offset_fails_short_or_garbled():
+    time, vctrl, zero, reference, feedback = settling(0.0, [1e-12], cycles=6)
+    with pytest.raises(measure.WaveformError):
+        pump.settled_offset(time, vctrl, zero, reference, feedback)
+    time, vctrl, zero, reference, feedback = settling(0.0, [1e-12])
+    vctrl[50] = np.nan
+    with pytest.raises(measure.WaveformError):
+        pump.settled_offset(time, vctrl, zero, reference, feedback)
+    with pytest.raises(measure.WaveformError):
+        pump.settled_offset(time, vctrl[:-1], zero, reference, feedback)

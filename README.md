@@ -208,13 +208,16 @@ The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG TITLE` from 
 
 The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes the pfd, the pump and the filter around a behavioural oscillator and divider. It first runs three copies of the transistor oscillator (bias, core, bank, coil and sense, with the CML divider as load) for 6 ns at the corner's preset band and trim, at vtune 50 mV apart about a point 45 mV below the loop bench's preset, and fits a quadratic through their frequencies. The behavioural oscillator follows that curve, so the loop locks where the transistor oscillator gives 6.4 GHz, with the gain it has there. The oscillator run also gives the tank common mode, at which the filter's varactor load (the oscillator core with its tail off) has its tank held.
 
-The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. The closed loop starts within about 10 ps of its settled offset and runs 160 reference cycles. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop for 100 cycles around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
+The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
+
+In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles starts at the second estimate (pilot_offset_ps), and its last 20 cycles give the offset and the spur. The pump's dummy node and the pfd's dynamic flop nodes start as they sit in lock. Left to the operating point, they start near ground and mid-rail, and the dummy's recovery kicks vtune by about 100 mV, from which the 100-cycle sample runs of the previous method had not settled (seed 1 read +1.3 ps against -4.0 ps settled).
 
 | Figure | Meaning |
 |---|---|
 | spur_dbc | reference sideband at 6.4 GHz, 20 log10(abs(Kvco) A1 / 2 fref), with A1 the fref component of vtune over the last 20 whole reference cycles |
 | static_phase_error_ps | magnitude of the mean feedback-minus-reference error over the last 20 reference cycles |
 | offset_ps, offset_drift_ps | that mean with its sign, and its drift as in the loop bench |
+| pilot_offset_ps | the second pilot's estimate of the settled offset, at which the measured run starts |
 | kvco_mhz_per_v, lock_vtune_v, tank_common_v | the oscillator's gain and lock point from the transistor run, and its tank common mode |
 | zero_charge_skew_ps | with `--open-loop`, the skew at which the pump's net charge a cycle is zero |
 
@@ -230,6 +233,8 @@ The reference reaches the pfd through refbuf, and the behavioural divider's outp
 | time steps, nominal | 24,848 | 23,084 | 26,662 |
 
 These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
+
+The table predates the pilot runs. With them, `signoff sim` at typical (extracted core and bank, ten samples) gave a nominal offset of +1.7 ps, offsets of -11.7 to +6.8 ps over the ten samples and a spur of -80.8 dBc. The nominal run took 7,759 time steps (1,930 of them in the oscillator run) and each sample 5,649 to 5,723, against 24,913 and about 14,200 with the single runs of 160 and 100 cycles.
 
 
 ## Lockstep bench
