@@ -210,7 +210,7 @@ The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes
 
 The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
 
-In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles starts at the second estimate (pilot_offset_ps), and its last 20 cycles give the offset and the spur. The pump's dummy node and the pfd's dynamic flop nodes start as they sit in lock. Left to the operating point, they start near ground and mid-rail, and the dummy's recovery kicks vtune by about 100 mV, from which the 100-cycle sample runs of the previous method had not settled (seed 1 read +1.3 ps against -4.0 ps settled).
+In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles has its reference moved by the second estimate's (pilot_offset_ps) distance from the pilot's first error, and its last 20 cycles give the offset and the spur. Its first error lands within about 2.5 ps of the estimate, not exactly on it, because the behavioural feedback edge moves by up to 1.5 ps with the placement of the time steps. The pump's dummy node and the pfd's dynamic flop nodes start as they sit in lock. Left to the operating point, they start near ground and mid-rail, and the dummy's recovery kicks vtune by about 100 mV, from which the 100-cycle sample runs of the previous method had not settled (seed 1 read +1.3 ps against -4.0 ps settled).
 
 | Figure | Meaning |
 |---|---|
