@@ -611,7 +611,7 @@ class Sensitivity:
 
 
 def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
-            steps_per_cycle=ISF_STEPS_PER_CYCLE, frequencies=None):
+            steps_per_cycle=ISF_STEPS_PER_CYCLE, frequencies=None, push_steps=50):
     """Impulse sensitivities at each trim code: the harmonics from one transient of charge kicks, the
     means from a run of DC currents, and the bias points of the cycle."""
     periods = {code: kick_period((frequencies or {}).get(code, TARGET), steps_per_cycle) for code in codes}
@@ -622,7 +622,7 @@ def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=K
         setup, "isf", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)], trim_steps=trim_steps,
         vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, kicks=all_kicks)
     sensitivities = analyse_isf(time, waves, plans, stop)
-    means = pushing_run(setup, band, vtune, codes, usage)
+    means = pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=push_steps)
     for code, sensitivity in sensitivities.items():
         sensitivity.use_means(means[code]["tankp"], means[code]["tail"])
     return sensitivities

@@ -10,6 +10,10 @@ from fabclk import characterise, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSETS = {"": 100e3, "_1mhz": 1e6}
+# the levels take their means from the pushing run and move by under 0.01 db when the kick fit's
+# harmonics change, so the kicks run five cycles apart at 50 steps a cycle, and the pushing run,
+# which reads a difference of two frequencies, at 36
+KICK_RUN = dict(steps_per_cycle=50, spacing=5, after=3e-9, push_steps=36)
 
 
 def trim_gain(trimmed_dbc, fallback_dbc):
@@ -34,7 +38,7 @@ def bench(setup, usage):
     codes = list(dict.fromkeys(modes.values()))
     frequencies = {code: float(np.interp(code, characterise.TRIM_CODES, measured)) for code in codes}
     sensitivities = characterise.isf_run(setup, band, characterise.WINDOW_CENTRE, codes, usage,
-                                         frequencies=frequencies)
+                                         frequencies=frequencies, **KICK_RUN)
     noise = {code: characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code, sensitivity.samples,
                                              1 / sensitivity.period, usage)
              for code, sensitivity in sensitivities.items()}
