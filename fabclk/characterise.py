@@ -1003,6 +1003,8 @@ MODEL_FIGURES = ("bandwidth_mhz", "phase_margin_deg", "jitter_trimmed_ps", "jitt
 DIVIDER_ALLOWANCE = 0.2e-12
 BUFFER_ALLOWANCE = 0.15e-12
 LOGIC_PACKAGE = ROOT / "rtl" / "pll_logic_pkg.sv"
+MODEL_KICK_SPACING = 4
+MODEL_ISF_STEPS_PER_CYCLE = 50
 
 
 def measure_blocks(setup, usage):
@@ -1034,7 +1036,10 @@ def measure_blocks(setup, usage):
     blocks["offset"] = pulses["offset"]
 
     codes = [trimmed] if trimmed == PRESET_TRIM else [trimmed, PRESET_TRIM]
-    sensitivities = isf_run(setup, band, vlock, codes, usage)
+    # the model's jitter moves by under 0.2 db of oscillator noise with every harmonic of the kick fit
+    # zeroed, so the kick record here is the phase-noise bench's at half its steps and spacing
+    sensitivities = isf_run(setup, band, vlock, codes, usage, spacing=MODEL_KICK_SPACING,
+                            steps_per_cycle=MODEL_ISF_STEPS_PER_CYCLE)
     blocks["oscillator"] = {}
     for code, sensitivity in sensitivities.items():
         noise = device_noise(setup, band, vlock, code, sensitivity.samples, 1 / sensitivity.period, usage)

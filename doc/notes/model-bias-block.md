@@ -38,3 +38,5 @@ The figures against the first runs on ideal sources are below. The loop figures 
 | trim_gain_db | slow | 2.66 | 0.00 |
 
 Figures from `signoff sim signoff/pll.toml model --corner C` and `signoff sim signoff/pll.toml phase_noise --corner C`, before and after the change, and from single runs of the oscillator deck at typical; schematic.
+
+Since the pushing run gives the sensitivity's means, the kick fit's harmonics carry little of the model's jitter (with every harmonic zeroed, the oscillator's noise moves by at most 0.17 dB, at 30 MHz). The model bench therefore runs its kick transient at 50 steps a cycle with the kicks 4 cycles apart (MODEL_ISF_STEPS_PER_CYCLE and MODEL_KICK_SPACING in fabclk/characterise.py), 18,516 points against 52,175 for both codes at typical. jitter_trimmed_ps moved from 1.7575 to 1.7572 and jitter_fallback_ps from 1.7688 to 1.7681, and every other figure of the bench stayed within 0.2 % (`signoff sim` at typical on the extracted core and bank, against the same run at 854b3aa's code). The phase-noise bench keeps 100 steps and the 8-cycle spacing.
