@@ -86,6 +86,18 @@ def test_kick_responses_recover_the_final_shifts():
     assert rms < 2e-15
 
 
+def test_model_kick_plan_recovers_the_shifts_within_its_record():
+    plans, stop = characterise.isf_plans([18], spacing=characterise.MODEL_KICK_SPACING, periods={18: PERIOD})
+    _, _, kicks = plans[0]
+    rng = np.random.default_rng(11)
+    shifts = rng.uniform(-600e-15, 600e-15, len(kicks))
+    edges = synthetic_record(kicks, shifts, cycles=int(stop / PERIOD) - 8)
+    found, _, _ = characterise.kick_responses(edges, kicks, kicks[0][1] - 1.5e-9)
+    assert found == pytest.approx(shifts, abs=10e-15)
+    phases = characterise.kick_phases(edges, kicks, PERIOD)
+    assert characterise.largest_gap(phases[:characterise.KICKS_TANK]) < 2 * np.pi / characterise.KICKS_TANK * 1.1
+
+
 def test_kick_responses_need_a_long_enough_record():
     kicks, _ = characterise.kick_plan(10e-9, PERIOD)
     edges = synthetic_record(kicks, np.zeros(len(kicks)), cycles=80)
