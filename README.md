@@ -166,7 +166,7 @@ The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settle
 
 The bench runs in four steps at each corner.
 
-1. One transistor run holds two copies of the oscillator level with its dividers, loads, bias and supply leads as at the pll level, at vtune 40 mV either side of the corner's 6.4 GHz point. It fits the straight line f(vtune) and measures the edge of the last divider flop. The pair runs once more when 6.4 GHz lies more than 40 mV from the centre.
+1. One transistor run holds two copies of the oscillator level with its dividers, loads, bias and supply leads as at the pll level, at vtune 40 mV either side of the corner's 6.4 GHz point. It fits the straight line f(vtune) and measures the edge of the last divider flop. The centre at each corner is the 6.4 GHz point of the bench's own last fit there (0.5375 V at typical), so one pair serves, and the pair runs once more when 6.4 GHz lies more than 40 mV from the centre. At 854b3aa the centres were stale and every corner ran two pairs, and the second pair at typical is the same deck as the one pair now.
 2. A free run of four reference cycles with the hold closed to the fitted vtune of 6.4 GHz and the pump off gives the reference path's delay and the feedback edge.
 3. The settling run places the reference 100 ps ahead of the feedback edge, opens the hold and enables the pump 16.25 ns in, and runs 160 reference cycles more, at most 25 ps a step.
 4. The model comparison runs the phase-domain model's response to the same step, with the bench's own oscillator gain and lock point and the pump, filter and static offset from its small-signal and pump-pulse runs, and prints step_error_pct (row model_agreement).
