@@ -28,6 +28,8 @@ JITTER_STEPS = 64
 OFFSET_CYCLES = 3
 PILOT_CYCLES = 3
 OFFSET = 20e-12
+# the offset and pilot runs end this long after the feedback edge of their third cycle
+SHORT_TAIL = 0.3e-9
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
@@ -206,8 +208,15 @@ def reference_delay(free, phase):
     return float(np.mod(free["feedback"] - phase - free["reference_path"], PERIOD))
 
 
-def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS):
+def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS, short=False):
+    """A run released at RELEASE for CYCLES reference cycles.
+
+    A SHORT run stops just past the feedback edge of its last reference cycle instead of a
+    whole period later, since the search reads nothing after that edge.
+    """
     stop = release + cycles * PERIOD
+    if short:
+        stop = release + (cycles - 0.5) * PERIOD + SHORT_TAIL
     time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
                                  stop=stop, band=setup.band, trim=setup.trim, steps_per_cycle=steps,
                                  title="pll lockstep")
@@ -226,7 +235,7 @@ OFFSET_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl"
 
 def offset_run(setup, free, phase, name):
     run = closed_run(setup, name, free["vpreset"], reference_delay(free, phase), free["release"],
-                     OFFSET_CYCLES, OFFSET_PROBES, OFFSET_STEPS)
+                     OFFSET_CYCLES, OFFSET_PROBES, OFFSET_STEPS, short=True)
     # net charge over the first two closed-loop cycles, so that one comparator strobe is inside
     start, stop = run.closed[0] - PERIOD / 4, run.closed[2] - PERIOD / 4
     run.charge = run.filter_charge(stop) - run.filter_charge(start)
@@ -356,7 +365,8 @@ def final_run(setup, coarse, static_phase, path_slope, pair, gain):
     warp_ppm = (warping(JITTER_STEPS) - warping(OFFSET_STEPS)) * 1e6
     vpreset = float(np.clip(coarse["vpreset"] - (slope + warp_ppm) * 1e-6 * TARGET / gain, 0.2, 1.0))
     ref_delay = float(np.mod(reference_delay(coarse, requested) + feedback_shift(coarse["feedback"], -slope), PERIOD))
-    pilot = closed_run(setup, "pilot", vpreset, ref_delay, coarse["release"], PILOT_CYCLES, OFFSET_PROBES)
+    pilot = closed_run(setup, "pilot", vpreset, ref_delay, coarse["release"], PILOT_CYCLES, OFFSET_PROBES,
+                       short=True)
 
     miss = pilot.errors[0] - static_phase
     slope = start_slope(pilot) - slope_per_phase(*pair) * miss

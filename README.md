@@ -236,9 +236,9 @@ These figures come from the clean-clone CI run at 35d5db4, before section b's di
 
 The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from a stored whole-deck point near 6.4 GHz at slow and fast (0.757 V and 0.580 V), elsewhere from the loop bench's preset, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
+1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from the loop bench's preset at every corner, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
 2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
-3. A pilot run at 64 steps, three reference cycles past the release. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
+3. A pilot run at 64 steps, three reference cycles past the release. The offset runs and the pilot stop 0.3 ns after the feedback edge of their third closed-loop cycle, since nothing later is read. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
 4. The closed-loop run at 64 steps, ten reference cycles. It takes out the pilot's phase miss and its start slope, moved to the static phase along the offset runs' slope line.
 
 | Figure | Meaning |
@@ -255,7 +255,7 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC.
+The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC. That retry's transient operating point runs at 1 ns steps for 1 us (ngspice's optran), because at its own 100 ns steps it stalled in the bias's start-up and took more than 6 minutes to fail at typical.
 
 The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
 
