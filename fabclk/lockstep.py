@@ -36,12 +36,13 @@ COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
 MODES = ("trimmed", "fallback")
 
-# static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
-# whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
-# the loop's preset
+# static phase guesses from the clean-clone ci run on the schematic, and whole-deck points within
+# 100 ppm of 6.4 ghz at 50 steps a cycle in the trimmed mode, with the gain between the two coarse
+# runs that found them (clean-clone ci run at 3f3b577, extracted core and bank)
 START = {
-    "slow": dict(phase_ps=-10),
-    "fast": dict(phase_ps=35),
+    "typical": dict(vtune=0.540321, kvco_mhz_per_v=-163.7),
+    "slow": dict(vtune=0.548275, kvco_mhz_per_v=-158.5, phase_ps=-10),
+    "fast": dict(vtune=0.364600, kvco_mhz_per_v=-164.7, phase_ps=35),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
@@ -471,7 +472,8 @@ def main(argv=None):
         setup.bias_hints = deck.bias_hints(setup)
         setup.hints = list(setup.bias_hints)
         setup.hints_vpreset = None
-        refresh_hints(setup, start_point(setup.corner)[0])
+        # the first solve stays at the loop's preset, from which the bias hints are known to converge
+        refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
         setup.first_hints = list(setup.hints)
         setup.first_vpreset = setup.hints_vpreset
         guess = args.phase_guess_ps

@@ -248,13 +248,13 @@ The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in sig
 | pushing | 36 | 9 ns settling, then +50 and -50 uA at tankp and at the tail node, 9 ns each | 20,813 |
 | device noise | | 8 bias points, 3 held nodes | |
 
-The time points come from signoff sim at typical on this branch (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").
+The time points come from `signoff sim` at typical with the present settings (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").
 
 ## Lockstep bench
 
 The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from the loop bench's preset at every corner, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
+1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from a stored whole-deck point in the trimmed mode (0.5403, 0.5483 and 0.3646 V at typical, slow and fast, the second coarse runs of the clean-clone CI run at 3f3b577, which started from the loop bench's preset), repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The whole deck's operating point is first solved at the loop bench's preset, whose bias hints converge, and then refreshed at the stored point. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
 2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
 3. A pilot run at 64 steps, three reference cycles past the release. The offset runs and the pilot stop 0.3 ns after the feedback edge of their third closed-loop cycle, since nothing later is read. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
 4. The closed-loop run at 64 steps, ten reference cycles. It takes out the pilot's phase miss and its start slope, moved to the static phase along the offset runs' slope line.

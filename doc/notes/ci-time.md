@@ -38,13 +38,13 @@ The figures agree within 0.005 mV with the same codes, and a sample takes 19.5 %
 
 ### Attempt 2: writes on a 2 ns clock, first trial on the next edge
 
-The same scheme with a 2 ns write clock, and the first trial on the edge after the one that starts TRIM instead of a search period later, would bring the first trial to 15 ns at typical and 19 ns at slow and fast, and the runs to 124 ns and 128 ns. The first strobe then comes at 25 ns and 29 ns, after the start-up above. Its run (`signoff sim signoff/pll.toml trim --corner typical --samples 2`, build/signoff/trim_2) had not reached the transient when this note was written, because the machine was shared with a second CI run. A first run of it ended without output about 5 minutes after its decks were written, and no cause was found. The code stays at attempt 1 until that run agrees with the figures above.
+The same scheme with a 2 ns write clock, and the first trial on the edge after the one that starts TRIM instead of a search period later, brings the first trial to 13 ns at typical and 17 ns at slow and fast. Its first run ended without output, and it went into the design only with attempt 3 below, which measured it.
 
 ### Ideas not run
 
 - A transient that starts with the oscillator already running would save at most the 20 ns of start-up, which now lies under the writes, and it needs the state of every node and inductor current of the extracted core, which an initial condition on a few nodes does not give.
 - A coarser step during the writes and the wait is not available within one transient. ngspice 45 has no option for the maximum step, which comes from the tran line when the transient starts and holds through stop and resume, and two transients would lose the logic's state in d_cosim. The writes now take less than a fifth of the run.
-- The search is at its floor of two cycles a bit, because the comparator's decision is read one cycle after its strobe. The measurement waits 3 ns after the last code change and averages over 6 ns. Halving both would save 4.5 ns (about 3 % of a run) and would move the window that trim_common_mode reads, so it was not tried.
+- The search is at its floor of two cycles a bit, because the comparator's decision is read one cycle after its strobe.
 
 ## Pump bench
 
