@@ -128,8 +128,6 @@ def bias_hints(setup):
 
 
 BUFFERED_CLOCKS = ("clk_div", "fb_tap")
-# ngspice's optran flags (first iteration, gmin and source stepping), step, length and supply ramp
-TRANSIENT_OPERATING_POINT = "1 1 1 1n 1u 0"
 
 
 def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
@@ -164,7 +162,6 @@ def solve_operating_point(setup, vpreset, band, trim, hints):
     no operating point from any seed with it in the deck. The default solver, with the
     outputs of that buffer and the tap flop's hinted to ground, solved it from the bias
     hints at 0.75 V directly and elsewhere only through its slower transient operating point.
-    That transient runs at 1 ns steps, since at its own 100 ns it stalled in the bias's start-up.
     """
     solver = copy.copy(setup)
     solver.hints = hints
@@ -174,8 +171,7 @@ def solve_operating_point(setup, vpreset, band, trim, hints):
         text = spice.run(deck(solver, **settings), setup.folder, "operating_point")
     except spice.SimulationError:
         solver.hints = list(hints) + [f"v(xpll.{node})=0" for node in BUFFERED_CLOCKS]
-        text = spice.run(deck(solver, klu=False, optran=TRANSIENT_OPERATING_POINT, **settings), setup.folder,
-                         "operating_point")
+        text = spice.run(deck(solver, klu=False, **settings), setup.folder, "operating_point")
     refused = rppd_only_nodes([setup.netlist_path, *setup.includes])
     found = {}
     for line in text.splitlines():
@@ -404,7 +400,7 @@ def probe_name(probe):
 
 def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
          steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources",
-         tank_start=True, max_step=None, optran=None):
+         tank_start=True, max_step=None):
     if logic not in ("sources", "cosim", "held"):
         raise ValueError(f"unknown logic drive {logic!r}")
     vdd = setup.vdd
@@ -451,7 +447,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
         *(["save " + " ".join(vector(probe) for probe in probes),
            f"tran 1p {stop:.6e} 0 {step:.6e}",
            "wrdata waves.txt " + " ".join(vector(probe) for probe in probes),
-           "rusage all"] if analysis == "tran" else [*([f"optran {optran}"] if optran else []), "op", "print all"]),
+           "rusage all"] if analysis == "tran" else ["op", "print all"]),
         ".endc",
         ".end",
     ]

@@ -28,21 +28,18 @@ JITTER_STEPS = 64
 OFFSET_CYCLES = 3
 PILOT_CYCLES = 3
 OFFSET = 20e-12
-# the offset and pilot runs end this long after the feedback edge of their third cycle
-SHORT_TAIL = 0.3e-9
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
 MODES = ("trimmed", "fallback")
 
-# static phase guesses from the clean-clone ci run on the schematic, and whole-deck points within
-# 100 ppm of 6.4 ghz at 50 steps a cycle in the trimmed mode, with the gain between the two coarse
-# runs that found them (clean-clone ci run at 3f3b577, extracted core and bank)
+# static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
+# whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
+# the loop's preset
 START = {
-    "typical": dict(vtune=0.540321, kvco_mhz_per_v=-163.7),
-    "slow": dict(vtune=0.548275, kvco_mhz_per_v=-158.5, phase_ps=-10),
-    "fast": dict(vtune=0.364600, kvco_mhz_per_v=-164.7, phase_ps=35),
+    "slow": dict(phase_ps=-10),
+    "fast": dict(phase_ps=35),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
@@ -209,15 +206,8 @@ def reference_delay(free, phase):
     return float(np.mod(free["feedback"] - phase - free["reference_path"], PERIOD))
 
 
-def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS, short=False):
-    """A run released at RELEASE for CYCLES reference cycles.
-
-    A SHORT run stops just past the feedback edge of its last reference cycle instead of a
-    whole period later, since the search reads nothing after that edge.
-    """
+def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS):
     stop = release + cycles * PERIOD
-    if short:
-        stop = release + (cycles - 0.5) * PERIOD + SHORT_TAIL
     time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
                                  stop=stop, band=setup.band, trim=setup.trim, steps_per_cycle=steps,
                                  title="pll lockstep")
@@ -236,7 +226,7 @@ OFFSET_PROBES = ["xpll.ref", "xpll.fb", "xpll.tankp", "xpll.tankn", "xpll.vctrl"
 
 def offset_run(setup, free, phase, name):
     run = closed_run(setup, name, free["vpreset"], reference_delay(free, phase), free["release"],
-                     OFFSET_CYCLES, OFFSET_PROBES, OFFSET_STEPS, short=True)
+                     OFFSET_CYCLES, OFFSET_PROBES, OFFSET_STEPS)
     # net charge over the first two closed-loop cycles, so that one comparator strobe is inside
     start, stop = run.closed[0] - PERIOD / 4, run.closed[2] - PERIOD / 4
     run.charge = run.filter_charge(stop) - run.filter_charge(start)
@@ -366,8 +356,7 @@ def final_run(setup, coarse, static_phase, path_slope, pair, gain):
     warp_ppm = (warping(JITTER_STEPS) - warping(OFFSET_STEPS)) * 1e6
     vpreset = float(np.clip(coarse["vpreset"] - (slope + warp_ppm) * 1e-6 * TARGET / gain, 0.2, 1.0))
     ref_delay = float(np.mod(reference_delay(coarse, requested) + feedback_shift(coarse["feedback"], -slope), PERIOD))
-    pilot = closed_run(setup, "pilot", vpreset, ref_delay, coarse["release"], PILOT_CYCLES, OFFSET_PROBES,
-                       short=True)
+    pilot = closed_run(setup, "pilot", vpreset, ref_delay, coarse["release"], PILOT_CYCLES, OFFSET_PROBES)
 
     miss = pilot.errors[0] - static_phase
     slope = start_slope(pilot) - slope_per_phase(*pair) * miss
@@ -472,8 +461,7 @@ def main(argv=None):
         setup.bias_hints = deck.bias_hints(setup)
         setup.hints = list(setup.bias_hints)
         setup.hints_vpreset = None
-        # the first solve stays at the loop's preset, from which the bias hints are known to converge
-        refresh_hints(setup, first_guess(setup.corner, OFFSET_STEPS))
+        refresh_hints(setup, start_point(setup.corner)[0])
         setup.first_hints = list(setup.hints)
         setup.first_vpreset = setup.hints_vpreset
         guess = args.phase_guess_ps

@@ -277,8 +277,7 @@ def final_bench(monkeypatch, slope_per_mv, release_move, path_error=0.0):
     runs = []
     feedback_at = 34.2e-9
 
-    def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=lockstep.JITTER_STEPS,
-                   short=False):
+    def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=lockstep.JITTER_STEPS):
         warp = (lockstep.warping(steps) - lockstep.warping(lockstep.OFFSET_STEPS)) * 1e6
         ppm = release_move - slope_per_mv * (vpreset - 0.75) * 1e3 + warp
         feedback = feedback_at / (1 + (ppm - release_move) * 1e-6)
@@ -357,21 +356,3 @@ def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_
     lockstep.refresh_hints(setup, 0.6)
     assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
     assert len(solved) == 1
-
-
-def test_short_runs_stop_just_past_the_feedback_edge_of_their_last_cycle(monkeypatch):
-    stops = []
-
-    class Stopped(Exception):
-        pass
-
-    def simulate(setup, name, probes, **kwargs):
-        stops.append(kwargs["stop"])
-        raise Stopped
-    monkeypatch.setattr(lockstep, "simulate", simulate)
-    setup = SimpleNamespace(band=8, trim=18)
-    for short in (False, True):
-        with pytest.raises(Stopped):
-            lockstep.closed_run(setup, "offset", 0.57, 1e-9, 32e-9, 3, [], short=short)
-    assert stops[0] == pytest.approx(32e-9 + 3 * lockstep.PERIOD)
-    assert stops[1] == pytest.approx(32e-9 + 2.5 * lockstep.PERIOD + lockstep.SHORT_TAIL)

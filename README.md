@@ -254,9 +254,9 @@ The time points come from `signoff sim` at typical with the present settings (ex
 
 The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from a stored whole-deck point in the trimmed mode (0.5403, 0.5483 and 0.3646 V at typical, slow and fast, the second coarse runs of the clean-clone CI run at 3f3b577, which started from the loop bench's preset), repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The whole deck's operating point is first solved at the loop bench's preset, whose bias hints converge, and then refreshed at the stored point. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
+1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from the loop bench's preset at every corner, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
 2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
-3. A pilot run at 64 steps, three reference cycles past the release. The offset runs and the pilot stop 0.3 ns after the feedback edge of their third closed-loop cycle, since nothing later is read. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
+3. A pilot run at 64 steps, three reference cycles past the release. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
 4. The closed-loop run at 64 steps, ten reference cycles. It takes out the pilot's phase miss and its start slope, moved to the static phase along the offset runs' slope line.
 
 | Figure | Meaning |
@@ -273,7 +273,7 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC. That retry's transient operating point runs at 1 ns steps for 1 us (ngspice's optran), because at its own 100 ns steps it stalled in the bias's start-up and took more than 6 minutes to fail at typical.
+The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC.
 
 The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
 
@@ -300,22 +300,24 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-The clean-clone CI run at 854b3aa on this 8-core machine printed 36,656 s of sign-off CPU and 7,040 s of wall time (exit 1, on the two spec rows that were then added to the pending list). The run at 35d5db4, the first whole run on the extracted core and bank, printed 38,495 s and 7,089 s (exit 0). The last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. Both ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time). The extracted core and bank made every whole-deck time step 60 to 70 % slower than on the schematic (lockstep closed-loop run, 18.3 against 11.4 ms a step at typical).
+The clean-clone CI run at b7f9205 on this 8-core machine, with the benches cut as in design note "CI time" (attempt 3), spent 4,777 s in the pll configuration's spec check and then reran the model bench at every corner in its faults check, with the vco configuration on one core beside it. It failed the lockstep bench at typical, whose code has since gone back to that of 2fd0a09 (design note "Lockstep bench: the whole deck's operating point at typical"). The run at 854b3aa, before the cuts, printed 36,656 s of sign-off CPU and 7,040 s of wall time, and the last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
 
-The table gives each bench's wall time a run, read from the run folders of the run at 35d5db4. ngspice's own "analysis time", which earlier versions of this table summed, counts elapsed time and so grows with the machine's load.
+The table gives each bench's wall time a run in the run at b7f9205, read from its run folders. A run takes two to three times as long with the machine full as alone, and ngspice's own "analysis time" counts elapsed time, so it grows with the load too.
 
 | Bench | Runs | Wall time a run (min) | Notes |
 |---|---|---|---|
-| trim | 30 | 5.4 to 8.0 | ten mismatch samples a corner, the logic through d_cosim, 32 steps a tank cycle |
-| lockstep | 3 | 28.6 to 31.9 | coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 |
-| loop | 3 | 22.9 to 24.2 | oscillator fit, free run, behavioural settling run of 160 cycles and the model comparison |
-| pump | 33 | 1.4 to 4.4 | the nominal runs find their own 6.4 GHz point; mismatch samples run the closed loop alone |
-| bands | 3 | 18.4 to 19.4 | one trim search and every band code at four vtune points a corner |
-| model | 3 | 16.5 to 17.8 | block measurements and the oscillator's impulse sensitivity |
-| phase_noise | 3 | 9.6 to 9.9 | trim balance, impulse sensitivity and device noise at two codes |
-| logic | 1 | 0.4 | Verilator bench around the model and the Icarus reset test |
+| bands | 3 | 29.0 to 30.8 | one trim search and every band code at four vtune points a corner |
+| model | 3 | 25.6 to 28.2 | block measurements, impulse sensitivity at 50 steps a cycle, device noise; rerun by the fault lpf_r1_short |
+| loop | 3 | 28.2 to 30.9 | one oscillator fit pair, free run, behavioural settling run of 160 cycles and the model comparison |
+| lockstep | 3 | 37.4 to 49.8 | coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 (typical failed at 40.5) |
+| phase_noise | 3 | 11.3 to 12.2 | trim balance, impulse sensitivity and device noise at two codes |
+| trim | 30 | 2.2 to 3.2 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle |
+| pump | 33 | 0.9 to 3.8 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| flow | 1 | 5.6 | the stock flow on the logic |
+| logic | 1 | 0.5 | Verilator bench around the model and the Icarus reset test |
+| core (vco) | 3 | 9.9 to 19.2 | the drawn core and bank, on one core beside the pll |
 
-The trim bench spends most of the CPU, and the lockstep bench sets the critical path. The trim bench's search is at two logic cycles a bit, and the register writes before it take 75 ns of the 184 ns run.
+The rows' order in the locked limits file queues the loop bench behind the trim and pump samples, so it starts about 48 minutes into the spec check and sets its end.
 
 ## Design records
 

@@ -1,4 +1,4 @@
-# CI time: the trim and pump benches
+# CI time
 
 The clean-clone CI run took about 85 minutes of wall time and about 20,000 s of sign-off CPU against 45 minutes and 12,000 s. The trim bench costs most. Each of its 30 samples is one transient of the oscillator, trim_sense and comparator with the logic in d_cosim, and its cost is set by the number of time steps, because the maximum step of 32 steps a tank cycle binds nearly everywhere and matrix loading takes more than 90 % of the transient time.
 
@@ -46,30 +46,56 @@ The same scheme with a 2 ns write clock, and the first trial on the edge after t
 - A coarser step during the writes and the wait is not available within one transient. ngspice 45 has no option for the maximum step, which comes from the tran line when the transient starts and holds through stop and resume, and two transients would lose the logic's state in d_cosim. The writes now take less than a fifth of the run.
 - The search is at its floor of two cycles a bit, because the comparator's decision is read one cycle after its strobe.
 
-## Pump bench
+## Attempt 3: every bench
 
-The pump bench was not reworked. Its mismatch samples each run 100 reference cycles of the closed loop alone (500 ns at a 50 ps maximum step) with a behavioural oscillator, and no cut that keeps the settled statistics was tried.
+The run at 2fd0a09 did not finish within CI's 120 minutes on the check machine, because the lockstep bench at typical passed its 65-minute time-out. Its first whole-deck operating point failed on KLU, and the retry on the default solver ran ngspice's transient operating point at its own 100 ns steps, which stalled in the bias block's start-up for about 6 minutes and failed, before the seed vpresets were tried one after another. Every bench was then cut where a run at typical showed the figures unchanged. The work below was counted at typical with `signoff sim` on the extracted core and bank, one run each, with the before figures from the same command on the unchanged bench.
+
+| Bench | Change | Work a run at typical, before and after | Figures at typical |
+|---|---|---|---|
+| trim | writes on a 2 ns clock and the first trial on the next edge (attempt 2), at most 12 steps a tank cycle with xtrtol = 7, and the window 2 ns after the last code change for 4 ns | 28,990 and 9,424 time points (sample 1), 354 and 118 s of processor time a sample | same codes, cm_error_mv within 0.012 mV (samples 1 and 2) |
+| pump | the dummy node and the pfd's flop nodes start as in lock, and two pilot runs of 8 cycles place a measured run of 24 cycles, in place of one run of 160 cycles (nominal) or 100 cycles (samples) | 24,913 and 7,759 time points (nominal), about 14,200 and 5,700 (samples) | spur -80.60 and -80.82 dBc; the samples of the old bench had not settled (sample 1 read +1.3 ps against -4.0 ps settled, and -4.02 ps now) |
+| lockstep | offset runs and pilot stop 0.3 ns after the third closed-loop feedback edge; the default solver's transient operating point at 1 ns steps for 1 us; one coarse free run from a stored whole-deck point at each corner | first operating point about 2 minutes instead of a failed 6-minute retry; one coarse run (11,400 steps) fewer at each corner | the pilot at typical found no operating point in the CI run at b7f9205, so the bench's code went back to that of 2fd0a09 with a 90-minute time-out (note "Lockstep bench: the whole deck's operating point at typical") |
+| loop | the oscillator fit centres moved to the 6.4 GHz points of the last fit, so one pair of oscillator copies is run instead of two | 96,791 and 88,844 time points, 1,869 and 1,376 s | every figure the same |
+| model | impulse-sensitivity kicks at 50 steps a cycle and 4 cycles apart, in place of 100 steps and 8 cycles | 160,952 and 127,293 time points, 1,747 and 1,177 s | within 0.2 % (jitter_trimmed 1.7575 and 1.7572 ps) |
+| phase_noise | kicks at 50 steps a cycle, 5 cycles apart and 3 ns after the last, and the pushing run at 36 steps a cycle | 91,421 and 49,711 time points, 1,037 and 510 s | phase noise within 0.06 dB |
+
+The means of the impulse sensitivity come from the pushing run, and the kick fit only gives its harmonics, which move the phase noise by less than 0.2 dB. That is why the kick runs could be shortened.
+
+Runs that were tried and not kept:
+
+| Bench | Change | Result |
+|---|---|---|
+| lockstep | hold of 15 ns in place of 30 ns | 72,828 steps in all, but lock_failures read 1, because the oscillator still rises by about 30 ppm/ns at 15 ns and the offset runs' phase gap grew |
+| pump | maximum step 100 ps or 250 ps in place of 50 ps | 1.5 times fewer points, but the phase moved by about 1 ps |
+| pump | one pilot of 12 cycles and a measured run of 28 | the estimate fell short when the start was far off |
+| bands | all 16 codes stepped in one transient a vtune point | 77,944 time points against about 155,000, but cover_low moved 5.2 MHz and the overlap turned negative, because a code that switches bank bits off settles slowly |
+| loop | a shorter settling run (read off the 160-cycle waveforms) | phase_error would read 1.35 ps at 150 cycles and 2.25 ps at 140, since the loop still settles at cycle 160 |
+| trim | trtol raised on the command line | no effect, because ngspice sets trtol to 1 in any deck with XSPICE devices; only xtrtol overrides it |
+
+The CI configuration also changed: the vco configuration runs on one core beside the pll's instead of after it.
 
 ## The whole run against the budget
 
-The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this 8-core machine. The clean-clone CI run at 35d5db4, the first on the extracted core and bank, took 7,089 s of wall time and 38,495 s of sign-off CPU. Its bench wall times a run (README, section CPU time) add up as below, with every run on one core.
+The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this 8-core machine. The clean-clone CI run at b7f9205, with the cuts of attempt 3, took 4,777 s in the pll configuration's spec check (against 4,737 s on the check machine at 2fd0a09, which was cut short by the lockstep time-out), and its faults check then reran the model bench at every corner. Its bench wall times a run, read from the run folders, were as below, with up to eight runs at once and the vco configuration on a ninth.
 
-| Bench | Runs | Minutes a run | CPU-minutes |
+| Bench | Runs | Minutes a run | Start after the spec check began (min) |
 |---|---|---|---|
-| trim | 30 | 5.4 to 8.0 | about 200 |
-| pump | 33 | 1.4 to 4.4 | about 95 |
-| lockstep | 3 | 28.6 to 31.9 | about 90 |
-| loop | 3 | 22.9 to 24.2 | about 70 |
-| bands | 3 | 18.4 to 19.4 | about 57 |
-| model | 3 | 16.5 to 17.8 | about 51 |
-| phase_noise | 3 | 9.6 to 9.9 | about 29 |
+| bands | 3 | 29.0 to 30.8 | 0 |
+| model | 3 | 25.6 to 28.2 | 0 |
+| pump | 33 | 0.9 to 3.8 | 0 |
+| lockstep | 3 | 37.4 to 49.8 (typical failed at 40.5) | 2.7 |
+| trim | 30 | 2.2 to 3.2 | 34.9 |
+| flow | 1 | 5.6 | 48.0 |
+| loop | 3 | 28.2 to 30.9 | 48.3 |
+| phase_noise | 3 | 11.3 to 12.2 | 49.3 |
+| core (vco) | 3 | 9.9 to 19.2 | 0.3 |
 
-The specification asks for a mismatch run where matching matters, and rows trim_common_mode and static_phase_error each take ten fixed-seed samples at every corner. Those 60 transient runs alone cost about 270 CPU-minutes on the extracted cells, above the 200 of the budget, before any other bench runs. The whole-deck benches cannot be shortened much further either, because the lockstep bench's closed-loop run of ten reference cycles at 64 steps a tank cycle is what the specification asks for, and the extracted cells' coupling capacitors made every whole-deck step 60 to 70 % slower than the schematic's. The budget is therefore out of reach on this machine without fewer samples or schematic cells, and neither is taken.
+Every run is two to three times slower with the whole machine busy than alone, because the runs share the memory system. The locked file's row order queues the loop bench behind the trim and pump samples, so it starts about 48 minutes in and sets the end of the spec check, and the faults check comes after it. The budget stays out of reach on this machine without fewer samples or schematic cells, and neither is taken.
 
 | Attempt | Change | Figure | Result |
 |---|---|---|---|
-| 1 | trim bench: reset and register writes on a 4 ns clock | 19.5 % fewer time points a sample, same codes (typical, two seeds) | kept; the trim bench still costs the most |
-| 2 | trim bench: writes on a 2 ns clock, first trial on the next edge | not finished | not in the design |
+| 1 | trim bench: reset and register writes on a 4 ns clock | 19.5 % fewer time points a sample, same codes (typical, two seeds) | kept |
+| 2 | trim bench: writes on a 2 ns clock, first trial on the next edge | measured in attempt 3 | kept |
+| 3 | every bench, above | trim 3.1, pump 2.6, phase_noise 1.8, model 1.3 and loop 1.1 times fewer time points at typical; the spec check still about 80 minutes | kept, less the lockstep changes |
 
-Only attempt 1 cut the CPU. Two attempts are on record, not three.
-
+Three attempts are on record.

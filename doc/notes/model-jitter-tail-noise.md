@@ -15,7 +15,7 @@ The oscillator's thermal share now holds the bias block's baseband noise, which 
 
 ## Attempt 1: a filter on the tail mirror's gate
 
-The tail's gate was moved behind about 100 kohm of rppd (1/385 um) from the diode, with a 15 pF cap_cmim (100 x 100 um) from it to vdd, a corner near 100 kHz. The change is in the schematic only (branch tail-filter), because the drawn core does not have it yet, so both runs below simulate every cell as its schematic (`signoff sim ... --schematic`, typical, local configuration with patience 10).
+The tail's gate was moved behind about 100 kohm of rppd (1/385 um) from the diode, with a 15 pF cap_cmim (100 x 100 um) from it to vdd, a corner near 100 kHz. The change was made in the schematic only, because the drawn core does not have it yet, and it is not in the design, so both runs below simulate every cell as its schematic (`signoff sim ... --schematic`, typical, local configuration with patience 10).
 
 | Model and phase_noise benches, typical, schematic | without the filter | with the filter |
 |---|---|---|
