@@ -76,7 +76,7 @@ The CI configuration also changed: the vco configuration runs on one core beside
 
 ## The whole run against the budget
 
-The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this 8-core machine. The clean-clone CI run at b7f9205, with the cuts of attempt 3, took 4,777 s in the pll configuration's spec check (against 4,737 s on the check machine at 2fd0a09, which was cut short by the lockstep time-out), and its faults check then reran the model bench at every corner. Its bench wall times a run, read from the run folders, were as below, with up to eight runs at once and the vco configuration on a ninth.
+The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this 8-core machine. The clean-clone CI run at b7f9205, with the cuts of attempt 3, printed 7,442 s of wall time and 39,199 s of sign-off CPU, no less than before the cuts. Its spec check took 4,777 s (against 4,737 s on the check machine at 2fd0a09, which was cut short by the lockstep time-out), and its faults check then took 2,606 s, almost all of it the model bench rerun at every corner for lpf_r1_short. The cuts in time points did not show in the CPU figure, because each step cost more with the runs sharing the machine. Its bench wall times a run, read from the run folders, were as below, with up to eight runs at once and the vco configuration on a ninth.
 
 | Bench | Runs | Minutes a run | Start after the spec check began (min) |
 |---|---|---|---|
@@ -96,6 +96,6 @@ Every run is two to three times slower with the whole machine busy than alone, b
 |---|---|---|---|
 | 1 | trim bench: reset and register writes on a 4 ns clock | 19.5 % fewer time points a sample, same codes (typical, two seeds) | kept |
 | 2 | trim bench: writes on a 2 ns clock, first trial on the next edge | measured in attempt 3 | kept |
-| 3 | every bench, above | trim 3.1, pump 2.6, phase_noise 1.8, model 1.3 and loop 1.1 times fewer time points at typical; the spec check still about 80 minutes | kept, less the lockstep changes |
+| 3 | every bench, above | trim 3.1, pump 2.6, phase_noise 1.8, model 1.3 and loop 1.1 times fewer time points at typical; the whole run still 7,442 s and 39,199 s of CPU | kept, less the lockstep changes |
 
 Three attempts are on record.
