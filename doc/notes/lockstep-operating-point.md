@@ -16,4 +16,4 @@ The closed-loop runs were made to solve the hints again at their own preset when
 
 ## Present state
 
-The bench's code is back to that of 2fd0a09, whose slow path reached seeded hints from which every run at typical converged in the clean-clone CI run at 854b3aa, and the bench's time-out is 90 minutes. The return has not been run here. The other benches were cut (note "CI time", attempt 3), which leaves the machine less loaded while the lockstep bench runs.
+The bench's code is back to that of 2fd0a09, whose slow path reached seeded hints from which every run at typical converged in the clean-clone CI run at 854b3aa, and the bench's time-out is 90 minutes. The return has not been run through a whole CI. A `signoff sim` of it at typical on an otherwise idle machine was still solving operating points after 22 minutes, before its first transient, so this path is slow even alone, and a fix of the operating point that keeps the pilot converging is still needed. The other benches were cut (note "CI time", attempt 3), which leaves the machine less loaded while the lockstep bench runs.
