@@ -1,6 +1,6 @@
 # Open items: the attempts on record
 
-The items below are still open in the pending list. Their attempts, figures and reasons are taken from the design notes and commit messages, and nothing was simulated for this note. Every figure is schematic unless its row names the extracted core and bank.
+The items below are still open in the pending list. Their attempts, figures and reasons are taken from the design notes and commit messages, except the attempts whose rows name their own run. Every figure is schematic unless its row names the extracted core and bank.
 
 ## budget-pfd-overlap
 
@@ -168,8 +168,9 @@ Three attempts that bear on the ramp are on record, all made before the item was
 | Attempt | Change | Figure and record | Why it fell short |
 |---|---|---|---|
 | 1 | least-squares fit of the linear model to the 160 cycles, with the pump current, the offset and a release impulse free | 0.81 times the dc current and 36 fC at fast, 1.04 and 119 fC at typical, 0.95 and 138 fC at slow ("Loop: model agreement at slow, static offset and the first pump pulse", loop bench, schematic with a behavioural oscillator and dividers) | diagnostic only, the cause at fast is not found |
+| 2 | fast preset moved to band 8 at vtune 0.60 V, -162 MHz/V, with the fit centre at 0.604 V (preset-fast, attempt 4) | step_error_pct 19.09 against 20.39 in the clean-clone CI run at b7f9205, lock at 0.517 V against 0.358 V; a fit of the linear model to the 160 cycles with the pump current and the offset free gives 0.79 times the dc current and a largest residual of 2.9 ps (signoff sim at fast, loop bench, extracted core and bank, behavioural oscillator and dividers fitted to them; the change is not in the design) | the row is met by 0.9 points only, and the gain shortfall stays the same mid-window |
 
-No attempt on the cause is recorded, only the fit that found it. At fast the measured charge slope (893.6 uA) lies above the dc current (678.2 uA), which the note says would make the model faster still. Row model_agreement reads 18.9 % at fast in that note and 19.1 % in the clean-clone CI run (README, section Loop bench), against 20 %.
+No attempt on the cause is recorded, only the fit that found it and the preset move of attempt 2, which leaves the shortfall where it was. At fast the measured charge slope (893.6 uA) lies above the dc current (678.2 uA), which the note says would make the model faster still. Row model_agreement reads 18.9 % at fast in that note and 19.1 % in the clean-clone CI run (README, section Loop bench), against 20 %. In attempt 2 the model gives 14.0 % with the dc current when its offset is put at the run's settled mean (-5.10 ps) instead of the two pump runs' -10.59 ps, so the misplaced offset and the low gain each carry part of the gap. These are fits of the run's phase errors to the model's own response, not changes to the bench.
 
 ## preset-fast
 
@@ -178,5 +179,30 @@ No attempt on the cause is recorded, only the fit that found it. At fast the mea
 | 1 | band 9 at vtune 0.64 V | the whole deck reached 6.4 GHz only near 0.40 V at 50 steps and 0.44 V at 200 steps ("Lockstep bench: static phase at fast", lockstep bench, schematic) | at the lower tap |
 | 2 | band 8, vtune from the bands bench (commit b35ab00), the pump bench's oscillator (commit a970a3b) and the whole deck's band 9 point moved up one step (commit ad0b9d2) | pump bench lock at 0.509 V, loop fit at 0.583 V (README at commit d1ae919, clean-clone CI run, schematic) | inside the window, but superseded once the extracted cells moved the bands |
 | 3 | band 9 at vtune 0.62 V, read off the extracted core bench's curves (commit dc36055) | pump bench lock at 0.295 V, loop fit at 0.358 V (README, sections Pump bench and Loop bench, clean-clone CI run, extracted core and bank) | at or below the lower tap |
+| 4 | band 8 at vtune 0.60 V and -162 MHz/V from the bands bench's figures at fast (trim code 17), loop fit centre 0.604 V, model preset band 8 | loop fit at 0.517 V, pump bench lock at 0.453 V, step_error_pct 19.09 (signoff sim at fast, extracted core and bank, behavioural oscillator and dividers fitted to them in the loop bench; the change is not in the design) | inside the window, but model_agreement falls by only 1.3 points |
 
-Three preset choices are on record, and none since the item was opened. The bands bench on the extracted cells puts 6.4 GHz in band 8 at 0.604 V at fast at trim code 17 ("vco_core: gain spread between the vtune taps over the corners"), while the pending line's 0.53 V for band 8 is not in any note.
+Four preset choices are on record, the fourth made since the item was opened. The bands bench on the extracted cells puts 6.4 GHz in band 8 at 0.604 V at fast at trim code 17 ("vco_core: gain spread between the vtune taps over the corners"), while the pending line's 0.53 V for band 8 is not in any note.
+
+Attempt 4 was run as `signoff sim build/patient.toml loop --corner fast -j 1`, then the model bench and the pump bench at fast (nominal, no samples), with the extracted core and bank. It was kept out of the design, because the lockstep bench takes its preset from the same table and has not run at fast in band 8, and no whole CI run has been made with it. The loop's preset was changed at fast alone. The loop's fit ran two pairs, because 6.4 GHz lay 87 mV below the bands bench's point (the fit runs trim code 16 with the dividers as load). The table gives every figure that the loop bench prints at fast. The clean-clone CI run at b7f9205 is recorded with step_error_pct alone (20.39 %), so the other figures before the change come from the runs that the README gives (35d5db4 for the bench's table, 854b3aa for the rows).
+
+| Loop figure at fast | band 9, before | band 8, attempt 4 |
+|---|---|---|
+| fit_kvco_mhz_per_v | -162.3 | -165.49 |
+| fit_vtune_6g4_v | 0.3576 | 0.5172 |
+| fit_frequency_at_preset_ghz (preset vtune) | 6.3574 (0.62 V) | 6.3863 (0.60 V) |
+| fit_rounds | | 2 |
+| fit_outb_edge_ps, fit_fb_div_rise_ps, fit_fb_div_fall_ps | | 35.35, 16.57, 14.93 |
+| vpreset_v, final_vtune_v | | 0.5172, 0.5183 |
+| reference_path_ps | | 180.08 |
+| fb_div_rise_ps, fb_div_fall_ps | | 30.43, 28.04 |
+| initial_error_ps, closed_cycles | | 100.02, 160 |
+| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 4.21 (4.02 at 854b3aa) | 7.27 |
+| error_mean_ps | -2.01 | -5.10 |
+| drift_ps, lock_drift_ps (row lock_drift, at most 2) | 1.72 (1.22 at 854b3aa) | +1.70 |
+| step_error_pct (row model_agreement, at most 20) | 19.1 (20.004 at 854b3aa, 20.39 at b7f9205) | 19.09 |
+| model_kvco_mhz_per_v, model_bandwidth_mhz | | 165.49, 3.317 |
+| model_offset_ps (two pump runs), model_offset_one_skew_ps | -10.01 | -10.59, +1.50 |
+| model_charge_slope_ua, model_icp_ua | 893.6, 678.2 (note "Loop: model agreement at slow, static offset and the first pump pulse") | 885.2, 677.9 |
+| settle_steps, settle_cpu_s, total_cpu_s, model_cpu_s | | 65,519, 870, 1,258, 87 |
+
+The model bench at fast printed the same figures as before (bandwidth 3.507 MHz, phase margin 60.45 deg, jitter 1.896 ps trimmed and 1.903 ps in fallback), because its lock search already ended in band 7 at 0.628 V at its trimmed code 18 from either preset. The pump bench at fast locked at 0.453 V with -153.2 MHz/V, an offset of -2.37 ps and a spur of -82.7 dBc, against 0.295 V, -149 MHz/V, +1.5 ps and -85.4 dBc in band 9 (README, section Pump bench, 35d5db4). The lockstep bench was not run, and its stored static phase at fast (+35 ps) comes from band 9.
