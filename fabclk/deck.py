@@ -128,11 +128,9 @@ def bias_hints(setup):
 
 
 BUFFERED_CLOCKS = ("clk_div", "fb_tap")
-# ngspice's optran flags (first iteration, gmin and source stepping), step, length and supply ramp
-TRANSIENT_OPERATING_POINT = "1 1 1 1n 1u 0"
 
 
-def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM, quick=False):
+def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM, seeds=SEED_VPRESETS):
     """Every node of the pll level at the whole deck's operating point, as .nodeset lines.
 
     The deck's dividers, latches and comparators sit at DC on nodes that only leakage
@@ -143,30 +141,27 @@ def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM, quic
     pins sit on sources, for the logic at their reset values, where the transient's .ic puts them.
     """
     try:
-        return solve_operating_point(setup, vpreset, band, trim, setup.hints, quick)
+        return solve_operating_point(setup, vpreset, band, trim, setup.hints)
     except (spice.SimulationError, measure.WaveformError) as error:
         failure = error
-    for seed in SEED_VPRESETS:
+    for seed in seeds:
         if seed == vpreset:
             continue
         try:
-            seeded = solve_operating_point(setup, seed, band, trim, setup.hints, quick)
+            seeded = solve_operating_point(setup, seed, band, trim, setup.hints)
         except (spice.SimulationError, measure.WaveformError):
             continue
-        return solve_operating_point(setup, vpreset, band, trim, setup.hints + seeded, quick)
+        return solve_operating_point(setup, vpreset, band, trim, setup.hints + seeded)
     raise failure
 
 
-def solve_operating_point(setup, vpreset, band, trim, hints, quick=False):
+def solve_operating_point(setup, vpreset, band, trim, hints):
     """One plain operating point of the whole deck from HINTS; every node it printed, as hints.
 
     div16's clock buffer takes cml2cmos's mid-rail level at DC, and at typical KLU found
     no operating point from any seed with it in the deck. The default solver, with the
     outputs of that buffer and the tap flop's hinted to ground, solved it from the bias
     hints at 0.75 V directly and elsewhere only through its slower transient operating point.
-    At its own 100 ns steps that transient stalled in the bias's start-up for minutes, and with
-    QUICK it runs at 1 ns steps, which solves in about 2 minutes but can land on a solution from
-    which a later transient's operating point fails, so the caller must be able to go back.
     """
     solver = copy.copy(setup)
     solver.hints = hints
@@ -176,8 +171,7 @@ def solve_operating_point(setup, vpreset, band, trim, hints, quick=False):
         text = spice.run(deck(solver, **settings), setup.folder, "operating_point")
     except spice.SimulationError:
         solver.hints = list(hints) + [f"v(xpll.{node})=0" for node in BUFFERED_CLOCKS]
-        text = spice.run(deck(solver, klu=False, optran=TRANSIENT_OPERATING_POINT if quick else None, **settings),
-                         setup.folder, "operating_point")
+        text = spice.run(deck(solver, klu=False, **settings), setup.folder, "operating_point")
     refused = rppd_only_nodes([setup.netlist_path, *setup.includes])
     found = {}
     for line in text.splitlines():
@@ -406,7 +400,7 @@ def probe_name(probe):
 
 def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
          steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources",
-         tank_start=True, max_step=None, optran=None):
+         tank_start=True, max_step=None):
     if logic not in ("sources", "cosim", "held"):
         raise ValueError(f"unknown logic drive {logic!r}")
     vdd = setup.vdd
@@ -453,7 +447,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
         *(["save " + " ".join(vector(probe) for probe in probes),
            f"tran 1p {stop:.6e} 0 {step:.6e}",
            "wrdata waves.txt " + " ".join(vector(probe) for probe in probes),
-           "rusage all"] if analysis == "tran" else [*([f"optran {optran}"] if optran else []), "op", "print all"]),
+           "rusage all"] if analysis == "tran" else ["op", "print all"]),
         ".endc",
         ".end",
     ]

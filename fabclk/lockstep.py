@@ -32,6 +32,9 @@ OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
+# at typical, in the trimmed mode, the seeds at 0.45, 0.55 and 0.50 V fail on both solvers after
+# the default solver's slow transient operating point, about 9 minutes each beside other runs
+SEEDS = {"typical": (0.60, 0.75, 0.45, 0.55, 0.50)}
 MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
@@ -135,7 +138,7 @@ def refresh_hints(setup, vpreset):
     while code 23 converged, so the other mode's code is tried as a seed before giving up.
     """
     try:
-        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim, setup.quick)
+        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim, seeds(setup))
     except (spice.SimulationError, measure.WaveformError) as error:
         found = seeded_by_other_code(setup, vpreset, error)
     if found is None:
@@ -144,13 +147,16 @@ def refresh_hints(setup, vpreset):
     setup.hints_vpreset = vpreset
 
 
+def seeds(setup):
+    return SEEDS.get(setup.corner, deck.SEED_VPRESETS)
+
+
 def seeded_by_other_code(setup, vpreset, failure):
     """The whole deck's operating point at the run's trim code, reached from a solution at the other mode's code."""
     if setup.other_trim != setup.trim:
         try:
-            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim, setup.quick)
-            return deck.solve_operating_point(setup, vpreset, setup.band, setup.trim, setup.hints + seeded,
-                                              setup.quick)
+            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim, seeds(setup))
+            return deck.solve_operating_point(setup, vpreset, setup.band, setup.trim, setup.hints + seeded)
         except (spice.SimulationError, measure.WaveformError) as error:
             failure = error
     print(f"whole-deck operating point at vpreset {vpreset:.4f} V not solved, hints kept: {failure}",
@@ -163,34 +169,15 @@ def simulate(setup, name, probes, **kwargs):
 
     At typical the hints solved at vpreset 0.463 V left the bandgap without an operating
     point at 0.5025 V on both solvers, while the hints from the loop's preset converge.
-    First hints from the quick transient operating point can let a later run fail (the pilot
-    at typical, trimmed mode), so on a failure they are solved again on the slow path, and
-    again at the run's own vpreset when that lies beyond HINT_SPAN.
     """
-    while True:
-        try:
-            return deck.simulate(setup, name, probes, **kwargs)
-        except spice.SimulationError:
-            if setup.quick:
-                first_hints(setup, quick=False)
-                vpreset = kwargs.get("vpreset")
-                if (vpreset is not None and setup.hints_vpreset is not None
-                        and abs(vpreset - setup.hints_vpreset) > HINT_SPAN):
-                    refresh_hints(setup, vpreset)
-            elif setup.hints != setup.first_hints:
-                setup.hints = list(setup.first_hints)
-                setup.hints_vpreset = setup.first_vpreset
-            else:
-                raise
-
-
-def first_hints(setup, quick):
-    setup.quick = quick
-    setup.hints = list(setup.bias_hints)
-    setup.hints_vpreset = None
-    refresh_hints(setup, start_point(setup.corner)[0])
-    setup.first_hints = list(setup.hints)
-    setup.first_vpreset = setup.hints_vpreset
+    try:
+        return deck.simulate(setup, name, probes, **kwargs)
+    except spice.SimulationError:
+        if setup.hints == setup.first_hints:
+            raise
+    setup.hints = list(setup.first_hints)
+    setup.hints_vpreset = setup.first_vpreset
+    return deck.simulate(setup, name, probes, **kwargs)
 
 
 def start_point(corner, steps=OFFSET_STEPS):
@@ -479,7 +466,11 @@ def main(argv=None):
     try:
         codes = trim_mode(setup, args.mode)
         setup.bias_hints = deck.bias_hints(setup)
-        first_hints(setup, quick=True)
+        setup.hints = list(setup.bias_hints)
+        setup.hints_vpreset = None
+        refresh_hints(setup, start_point(setup.corner)[0])
+        setup.first_hints = list(setup.hints)
+        setup.first_vpreset = setup.hints_vpreset
         guess = args.phase_guess_ps
         if guess is None:
             guess = START.get(setup.corner, {}).get("phase_ps", -5)

@@ -133,6 +133,13 @@ def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
     assert runs[-1][1] > 50
     assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
 
+    # seeds are tried in the order given, each on both solvers until one solves
+    runs.clear()
+    order = (0.75, 0.45, 0.55)
+    monkeypatch.setattr(deck, "SEED_VPRESETS", (0.55,))
+    deck.operating_point_hints(setup, 0.65, seeds=order)
+    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, 0.75, 0.75, 0.45, 0.45, 0.55, 0.65]
+
 
 def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, monkeypatch):
     runs = []
@@ -148,12 +155,6 @@ def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, m
     assert "v(xpll.vtune)=0.65" in hints
     assert len(runs) == 2
     assert "v(xpll.clk_div)=0" in runs[1] and "v(xpll.fb_tap)=0" in runs[1]
-    assert not any("optran" in text for text in runs)
-
-    # the quick retry runs ngspice's transient operating point at 1 ns steps
-    runs.clear()
-    deck.operating_point_hints(fake_setup(tmp_path), 0.65, quick=True)
-    assert "optran 1 1 1 1n 1u 0" in runs[1] and "optran" not in runs[0]
 
 
 def test_garbled_operating_point_fails(tmp_path, monkeypatch):

@@ -214,8 +214,7 @@ def test_filter_charge_rejects_a_garbled_wave():
 
 def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
     from fabclk import spice
-    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66,
-                            quick=False)
+    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66)
     used = []
 
     def run(setup, name, probes, **kwargs):
@@ -232,42 +231,6 @@ def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
     with pytest.raises(spice.SimulationError):
         lockstep.simulate(setup, "free_1", [])
     assert len(used) == 1
-
-
-def test_quick_first_hints_are_solved_again_on_the_slow_path(monkeypatch):
-    from fabclk import spice
-    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66,
-                            quick=True, bias_hints=["v(b)=1"], corner="typical", band=8, trim=16, other_trim=16)
-    used, solved = [], []
-
-    def run(setup, name, probes, **kwargs):
-        used.append(list(setup.hints))
-        if len(used) < 2:
-            raise spice.SimulationError("Transient op failed")
-        return "waves"
-
-    def hints(setup, vpreset, band, trim, quick):
-        solved.append((round(vpreset, 4), quick))
-        return [f"v(a)={vpreset:.4f}"]
-    monkeypatch.setattr(lockstep.deck, "simulate", run)
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
-    start = lockstep.start_point("typical")[0]
-    far = start + 2 * lockstep.HINT_SPAN
-    assert lockstep.simulate(setup, "pilot", [], vpreset=far) == "waves"
-    assert solved == [(round(start, 4), False), (round(far, 4), False)] and not setup.quick
-    assert used == [["v(a)=0.4"], ["v(b)=1", f"v(a)={far:.4f}"]]
-    assert setup.first_hints == ["v(b)=1", f"v(a)={start:.4f}"] and setup.hints_vpreset == far
-
-    # on the slow path a failed run goes back to the first hints once, then fails the bench
-    def failing(setup, name, probes, **kwargs):
-        used.append(list(setup.hints))
-        raise spice.SimulationError("Transient op failed")
-    used.clear()
-    monkeypatch.setattr(lockstep.deck, "simulate", failing)
-    with pytest.raises(spice.SimulationError):
-        lockstep.simulate(setup, "pilot", [], vpreset=far)
-    assert used == [["v(b)=1", f"v(a)={far:.4f}"], ["v(b)=1", f"v(a)={start:.4f}"]]
-    assert len(solved) == 2
 
 
 def landed(requested, pull=0.1, drift=0.5e-12, slope_per_ps=2.5, slope_at_zero=140.0):
@@ -366,19 +329,20 @@ def test_slope_per_phase_of_known_runs():
 
 def hint_setup(trim, other_trim):
     return SimpleNamespace(band=7, trim=trim, other_trim=other_trim, hints=["v(a)=0.1"], bias_hints=["v(a)=0.1"],
-                           hints_vpreset=None, quick=False)
+                           hints_vpreset=None, corner="slow")
 
 
 def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_code(monkeypatch):
     from fabclk import spice
     solved = []
 
-    def hints(setup, vpreset, band, trim, quick):
+    def hints(setup, vpreset, band, trim, seeds):
+        assert seeds == lockstep.deck.SEED_VPRESETS
         if trim == 16:
             raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
         return [f"v(b)={trim}"]
 
-    def solve(setup, vpreset, band, trim, seeds, quick):
+    def solve(setup, vpreset, band, trim, seeds):
         solved.append((trim, list(seeds)))
         return ["v(b)=16"]
     monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
@@ -393,3 +357,18 @@ def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_
     lockstep.refresh_hints(setup, 0.6)
     assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
     assert len(solved) == 1
+
+
+def test_typical_seeds_start_where_the_whole_deck_solves(monkeypatch):
+    asked = []
+
+    def hints(setup, vpreset, band, trim, seeds):
+        asked.append(seeds)
+        return ["v(b)=1"]
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
+    for corner in ("typical", "slow", "fast"):
+        setup = hint_setup(18, 16)
+        setup.corner = corner
+        lockstep.refresh_hints(setup, 0.57)
+    assert asked[0][:2] == (0.60, 0.75) and sorted(asked[0]) == sorted(lockstep.deck.SEED_VPRESETS)
+    assert asked[1] == asked[2] == lockstep.deck.SEED_VPRESETS
