@@ -14,6 +14,23 @@ The clean-clone CI run at b7f9205 then failed the bench at typical in its pilot.
 
 The closed-loop runs were made to solve the hints again at their own preset when it lay more than 20 mV from the hints' own, as the free runs do. In `signoff sim build/patient.toml lockstep --corner typical` the operating point at the pilot's 0.5623 V solved, and the pilot's transient operating point still failed in the same way. The cause is therefore not the distance to the hints, and it was not found.
 
+## Attempt 3: quick first hints, solved again on the slow path when a run fails
+
+The first hints were solved with the 1 ns transient operating point of attempt 1 (quick), with the slow path of 2fd0a09 behind it. When a run failed while the hints still came from the quick solution, the first hints were solved again on the slow path from the bias hints, and once more at the failing run's own vpreset when that lay more than 20 mV away, before the run was repeated. Each run below is one `signoff sim` at one corner on the extracted core and bank, up to seven beside one another.
+
+| Run | Path | Result |
+|---|---|---|
+| trimmed, slow and fast, quick hints without the recovery | the quick retry at the first operating point | every lockstep row met, within 0.01 ps and 0.02 mW of the clean-clone CI run at 854b3aa |
+| fallback, slow and fast, quick hints without the recovery | the quick retry wherever KLU failed | every row met, deterministic jitter 0.2508 and 0.0705 ps as at 854b3aa |
+| fallback, typical, with the recovery | the first coarse free run failed from the quick hints, and the slow path's hints, solved at 0.57 V on the default solver, served every later run | every row met, deterministic jitter 0.0616 ps as at 854b3aa, 47 minutes in all |
+| trimmed, typical, with the recovery | the pilot failed from the quick lineage 53 minutes in, as at b7f9205, and the slow path then failed at 0.57 V and at the seed 0.45 V, about 7 to 9 minutes each | stopped, since it would have passed the 90-minute time-out |
+
+A clean-clone CI run at 9560c1c with this code was stopped at 57 minutes for the same reason. The quick solution serves some corners and modes and not others, and the cause of the difference is still not found.
+
+## Attempt 4: the slow path, with the typical seeds in the order that solves
+
+A run of the code at 3582805 at typical (trimmed mode, beside a CI run) showed where the slow path spends its time. The operating points at 0.57 V and at the seeds 0.45, 0.55 and 0.50 V each failed on KLU and then on the default solver after its slow transient operating point, 38 minutes for the four, before the seed at 0.60 V was reached. The bench now tries the seeds at typical in the order 0.60, 0.75, 0.45, 0.55 and 0.50 V, so it reaches the seed that the slow path of 2fd0a09 would reach after those failures, and the runs start from the same solution about half an hour sooner. The other corners keep the order 0.45, 0.55, 0.50, 0.60 and 0.75 V, and the quick transient operating point is not used. The clean-clone CI run at c211ba1 gives the result (README, section CPU time).
+
 ## Present state
 
-The bench's code is back to that of 2fd0a09, whose slow path reached seeded hints from which every run at typical converged in the clean-clone CI run at 854b3aa, and the bench's time-out is 90 minutes. The return has not been run through a whole CI. A `signoff sim` of it at typical on an otherwise idle machine was still solving operating points after 22 minutes, before its first transient, so this path is slow even alone, and a fix of the operating point that keeps the pilot converging is still needed. The other benches were cut (note "CI time", attempt 3), which leaves the machine less loaded while the lockstep bench runs.
+The bench runs attempt 4 with a 90-minute time-out. The quick path remains the faster start if the cause of the pilot's failure at typical is found.
