@@ -27,10 +27,14 @@ The first hints were solved with the 1 ns transient operating point of attempt 1
 
 A clean-clone CI run at 9560c1c with this code was stopped at 57 minutes for the same reason. The quick solution serves some corners and modes and not others, and the cause of the difference is still not found.
 
-## Attempt 4: the slow path, with the typical seeds in the order that solves
+## Attempt 4: the slow path, with the typical seeds reordered
 
-A run of the code at 3582805 at typical (trimmed mode, beside a CI run) showed where the slow path spends its time. The operating points at 0.57 V and at the seeds 0.45, 0.55 and 0.50 V each failed on KLU and then on the default solver after its slow transient operating point, 38 minutes for the four, before the seed at 0.60 V was reached. The bench now tries the seeds at typical in the order 0.60, 0.75, 0.45, 0.55 and 0.50 V, so it reaches the seed that the slow path of 2fd0a09 would reach after those failures, and the runs start from the same solution about half an hour sooner. The other corners keep the order 0.45, 0.55, 0.50, 0.60 and 0.75 V, and the quick transient operating point is not used. The clean-clone CI run at c211ba1 gives the result (README, section CPU time).
+A run of the code at 3582805 at typical (trimmed mode, beside a CI run) showed where the slow path spends its time. The operating points at 0.57 V and at the seeds 0.45, 0.55 and 0.50 V each failed on KLU and then on the default solver after its slow transient operating point, 38 minutes for the four. The seeds at typical were then tried in the order 0.60, 0.75, 0.45, 0.55 and 0.50 V, on the reading that one of the last two solves. In the clean-clone CI run at c211ba1 both failed as well, 8 minutes each, so every seed fails at typical in the trimmed mode and the slow path reaches its solution only through the other mode's code (trim code 16 at 0.57 V, which the fallback run above solved at once on the default solver). That run was stopped 30 minutes in.
+
+## Attempt 5: the other mode's code before the seeds at typical
+
+At typical the first operating point is now reached from a solution at the other mode's code before any seed vpreset is tried, and the seeds follow in their usual order only when that fails too. This is the step that the slow path of 2fd0a09 takes after its five failed seeds, from the same hints, so the runs start from the same solution about 40 minutes sooner. The other corners keep the seeds first, and the quick transient operating point is not used. The clean-clone CI run at a74adac gives the result (README, section CPU time).
 
 ## Present state
 
-The bench runs attempt 4 with a 90-minute time-out. The quick path remains the faster start if the cause of the pilot's failure at typical is found.
+The bench runs attempt 5 with a 90-minute time-out. The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
