@@ -25,7 +25,7 @@ The first hints were solved with the 1 ns transient operating point of attempt 1
 | fallback, typical, with the recovery | the first coarse free run failed from the quick hints, and the slow path's hints, solved at 0.57 V on the default solver, served every later run | every row met, deterministic jitter 0.0616 ps as at 854b3aa, 47 minutes in all |
 | trimmed, typical, with the recovery | the pilot failed from the quick lineage 53 minutes in, as at b7f9205, and the slow path then failed at 0.57 V and at the seed 0.45 V, about 7 to 9 minutes each | stopped, since it would have passed the 90-minute time-out |
 
-A clean-clone CI run at 9560c1c with this code was stopped at 57 minutes for the same reason. The quick solution serves some corners and modes and not others, and the cause of the difference is still not found.
+A clean-clone CI run at 9560c1c with this code was stopped 55 minutes in, before its pilot, for that reason. The quick solution serves some corners and modes and not others, and the cause of the difference is still not found.
 
 ## Attempt 4: the slow path, with the typical seeds reordered
 
