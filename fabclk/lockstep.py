@@ -32,10 +32,6 @@ OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
-# at typical, in the trimmed mode, every seed vpreset fails on both solvers after the default
-# solver's slow transient operating point, about 8 minutes each beside other runs, while the
-# fallback code solves at once, so there the other code is tried before the seeds
-SEEDS = {"typical": ()}
 MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
@@ -138,31 +134,21 @@ def refresh_hints(setup, vpreset):
     At slow with the feedback buffers it failed at trim code 16 from every seed vpreset
     while code 23 converged, so the other mode's code is tried as a seed before giving up.
     """
-    orders = [seeds(setup)]
-    if orders[0] != deck.SEED_VPRESETS:
-        orders.append(deck.SEED_VPRESETS)
-    for order in orders:
-        try:
-            found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim, order)
-        except (spice.SimulationError, measure.WaveformError) as error:
-            found = seeded_by_other_code(setup, vpreset, error, order)
-        if found is not None:
-            break
+    try:
+        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim)
+    except (spice.SimulationError, measure.WaveformError) as error:
+        found = seeded_by_other_code(setup, vpreset, error)
     if found is None:
         return
     setup.hints = list(setup.bias_hints) + found
     setup.hints_vpreset = vpreset
 
 
-def seeds(setup):
-    return SEEDS.get(setup.corner, deck.SEED_VPRESETS)
-
-
-def seeded_by_other_code(setup, vpreset, failure, order):
+def seeded_by_other_code(setup, vpreset, failure):
     """The whole deck's operating point at the run's trim code, reached from a solution at the other mode's code."""
     if setup.other_trim != setup.trim:
         try:
-            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim, order)
+            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim)
             return deck.solve_operating_point(setup, vpreset, setup.band, setup.trim, setup.hints + seeded)
         except (spice.SimulationError, measure.WaveformError) as error:
             failure = error

@@ -133,13 +133,6 @@ def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
     assert runs[-1][1] > 50
     assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
 
-    # seeds are tried in the order given, each on both solvers until one solves
-    runs.clear()
-    order = (0.75, 0.45, 0.55)
-    monkeypatch.setattr(deck, "SEED_VPRESETS", (0.55,))
-    deck.operating_point_hints(setup, 0.65, seeds=order)
-    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, 0.75, 0.75, 0.45, 0.45, 0.55, 0.65]
-
 
 def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, monkeypatch):
     runs = []

@@ -329,15 +329,14 @@ def test_slope_per_phase_of_known_runs():
 
 def hint_setup(trim, other_trim):
     return SimpleNamespace(band=7, trim=trim, other_trim=other_trim, hints=["v(a)=0.1"], bias_hints=["v(a)=0.1"],
-                           hints_vpreset=None, corner="slow")
+                           hints_vpreset=None)
 
 
 def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_code(monkeypatch):
     from fabclk import spice
     solved = []
 
-    def hints(setup, vpreset, band, trim, seeds):
-        assert seeds == lockstep.deck.SEED_VPRESETS
+    def hints(setup, vpreset, band, trim):
         if trim == 16:
             raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
         return [f"v(b)={trim}"]
@@ -357,38 +356,3 @@ def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_
     lockstep.refresh_hints(setup, 0.6)
     assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
     assert len(solved) == 1
-
-
-def test_typical_tries_the_other_code_before_the_seeds(monkeypatch):
-    from fabclk import spice
-    asked = []
-
-    def hints(setup, vpreset, band, trim, seeds):
-        asked.append((trim, seeds))
-        if trim == 18:
-            raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
-        return ["v(b)=16"]
-
-    def solve(setup, vpreset, band, trim, seeds):
-        return ["v(b)=18"]
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
-    monkeypatch.setattr(lockstep.deck, "solve_operating_point", solve)
-    setup = hint_setup(18, 16)
-    setup.corner = "typical"
-    lockstep.refresh_hints(setup, 0.57)
-    assert asked == [(18, ()), (16, ())]
-    assert setup.hints == ["v(a)=0.1", "v(b)=18"]
-
-    # elsewhere the seeds come first, and at typical they follow when the other code fails too
-    def unsolved(*args):
-        raise spice.SimulationError("Timestep too small")
-    monkeypatch.setattr(lockstep.deck, "solve_operating_point", unsolved)
-    for corner, first in (("slow", lockstep.deck.SEED_VPRESETS), ("typical", ())):
-        asked.clear()
-        setup = hint_setup(18, 16)
-        setup.corner = corner
-        lockstep.refresh_hints(setup, 0.57)
-        assert asked[:2] == [(18, first), (16, first)]
-        assert asked[2:] == ([] if corner == "slow" else [(18, lockstep.deck.SEED_VPRESETS),
-                                                          (16, lockstep.deck.SEED_VPRESETS)])
-        assert setup.hints == ["v(a)=0.1"]
