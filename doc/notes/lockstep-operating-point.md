@@ -33,8 +33,8 @@ A run of the code at 3582805 at typical (trimmed mode, beside a CI run) showed w
 
 ## Attempt 5: the other mode's code before the seeds at typical
 
-At typical the first operating point is now reached from a solution at the other mode's code before any seed vpreset is tried, and the seeds follow in their usual order only when that fails too. This is the step that the slow path of 2fd0a09 takes after its five failed seeds, from the same hints, so the runs start from the same solution about 40 minutes sooner. The other corners keep the seeds first, and the quick transient operating point is not used. The clean-clone CI run at a74adac gives the result (README, section CPU time).
+At typical the first operating point was reached from a solution at the other mode's code before any seed vpreset, with the seeds behind it, since the slow path of 2fd0a09 takes that step after its five failed seeds. In the clean-clone CI run at a74adac the step failed as well, 12 minutes after the first try at 0.57 V ("whole-deck operating point at vpreset 0.5700 V not solved"), and the seeds then began again. That run was stopped 17 minutes in. The runs do not show whether the solve at trim code 16 or the one at 18 from it failed, nor which solution the slow path of 2fd0a09 finally reaches at typical.
 
 ## Present state
 
-The bench runs attempt 5 with a 90-minute time-out. The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
+The bench's code is that of 3582805 again (the slow path of 2fd0a09), which passed every lockstep row at every corner in the CI run on the check machine at 3582805, with a 90-minute time-out. The clean-clone CI run at 926099a gives its time here (README, section CPU time). The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
