@@ -130,7 +130,7 @@ def bias_hints(setup):
 BUFFERED_CLOCKS = ("clk_div", "fb_tap")
 
 
-def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
+def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM, seeds=SEED_VPRESETS):
     """Every node of the pll level at the whole deck's operating point, as .nodeset lines.
 
     The deck's dividers, latches and comparators sit at DC on nodes that only leakage
@@ -144,7 +144,7 @@ def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
         return solve_operating_point(setup, vpreset, band, trim, setup.hints)
     except (spice.SimulationError, measure.WaveformError) as error:
         failure = error
-    for seed in SEED_VPRESETS:
+    for seed in seeds:
         if seed == vpreset:
             continue
         try:

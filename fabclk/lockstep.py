@@ -32,6 +32,11 @@ OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 HINT_SPAN = 0.02
+# at typical in the trimmed mode the first operating point fails from the bias hints at 0.57 V
+# and at every seed vpreset, each after the default solver's slow transient operating point
+# (about 8 minutes beside other runs), so those seeds are skipped there and the other mode's
+# code, which the slow path reaches after them, is tried at once
+FIRST_SEEDS = {("typical", "trimmed"): ()}
 MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
@@ -134,8 +139,11 @@ def refresh_hints(setup, vpreset):
     At slow with the feedback buffers it failed at trim code 16 from every seed vpreset
     while code 23 converged, so the other mode's code is tried as a seed before giving up.
     """
+    seeds = deck.SEED_VPRESETS
+    if setup.hints == setup.bias_hints:
+        seeds = FIRST_SEEDS.get((getattr(setup, "corner", None), getattr(setup, "mode", None)), seeds)
     try:
-        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim)
+        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim, seeds)
     except (spice.SimulationError, measure.WaveformError) as error:
         found = seeded_by_other_code(setup, vpreset, error)
     if found is None:
@@ -428,6 +436,7 @@ def trim_mode(setup, mode):
     setup.band = preset["band"]
     setup.trim = trimmed if mode == "trimmed" else preset["trim"]
     setup.other_trim = preset["trim"] if mode == "trimmed" else trimmed
+    setup.mode = mode
     return dict(trim_code=setup.trim, trimmed_code=trimmed, preset_trim_code=preset["trim"],
                 fallback_mode=int(mode == "fallback"), serves_both_modes=int(trimmed == preset["trim"]),
                 trim_balance_cpu_s=usage.seconds)

@@ -336,7 +336,8 @@ def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_
     from fabclk import spice
     solved = []
 
-    def hints(setup, vpreset, band, trim):
+    def hints(setup, vpreset, band, trim, seeds=lockstep.deck.SEED_VPRESETS):
+        assert seeds == lockstep.deck.SEED_VPRESETS
         if trim == 16:
             raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
         return [f"v(b)={trim}"]
@@ -356,3 +357,20 @@ def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_
     lockstep.refresh_hints(setup, 0.6)
     assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
     assert len(solved) == 1
+
+
+def test_typical_trimmed_skips_the_seeds_only_from_the_bias_hints(monkeypatch):
+    asked = []
+
+    def hints(setup, vpreset, band, trim, seeds=lockstep.deck.SEED_VPRESETS):
+        asked.append((trim, seeds))
+        return ["v(b)=1"]
+    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
+    for corner, mode in (("typical", "trimmed"), ("typical", "fallback"), ("slow", "trimmed")):
+        setup = hint_setup(18, 16)
+        setup.corner, setup.mode = corner, mode
+        lockstep.refresh_hints(setup, 0.57)
+        # from a whole-deck solution the seeds are back
+        lockstep.refresh_hints(setup, 0.54)
+    every = lockstep.deck.SEED_VPRESETS
+    assert asked == [(18, ()), (18, every), (18, every), (18, every), (18, every), (18, every)]
