@@ -35,6 +35,10 @@ A run of the code at 3582805 at typical (trimmed mode, beside a CI run) showed w
 
 At typical the first operating point was reached from a solution at the other mode's code before any seed vpreset, with the seeds behind it, since the slow path of 2fd0a09 takes that step after its five failed seeds. In the clean-clone CI run at a74adac the step failed as well, 12 minutes after the first try at 0.57 V ("whole-deck operating point at vpreset 0.5700 V not solved"), and the seeds then began again. That run was stopped 17 minutes in. The runs do not show whether the solve at trim code 16 or the one at 18 from it failed, nor which solution the slow path of 2fd0a09 finally reaches at typical.
 
+## Attempt 6: the seeds skipped from the bias hints at typical
+
+In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, trim code 16 at 0.57 V then solved in 7 minutes, and trim code 18 from that solution solved on KLU at once, 16 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
+
 ## Present state
 
-The bench's code is that of 3582805 again (the slow path of 2fd0a09), which passed every lockstep row at every corner in the CI run on the check machine at 3582805, with a 90-minute time-out. The clean-clone CI run at 926099a gives its time here (README, section CPU time). The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
+The bench runs attempt 6 with a 90-minute time-out. The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
