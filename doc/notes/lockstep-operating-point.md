@@ -37,7 +37,7 @@ At typical the first operating point was reached from a solution at the other mo
 
 ## Attempt 6: the seeds skipped from the bias hints at typical
 
-In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, trim code 16 at 0.57 V then solved in 7 minutes, and trim code 18 from that solution solved on KLU at once, 16 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
+In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, the other mode's code (trim code 16) then solved within 7 minutes, and trim code 18 from that solution solved on KLU at once, 14 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Attempt 5 had skipped the other code's seeds as well, which is the likely reason that its step failed. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
 
 ## Present state
 
