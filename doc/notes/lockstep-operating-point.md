@@ -37,7 +37,7 @@ At typical the first operating point was reached from a solution at the other mo
 
 ## Attempt 6: the seeds skipped from the bias hints at typical
 
-In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, the other mode's code (trim code 16) then solved within 7 minutes, and trim code 18 from that solution solved on KLU at once, 14 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Attempt 5 had skipped the other code's seeds as well, which is the likely reason that its step failed. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
+In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, the other mode's code (trim code 16) then solved within 7 minutes, and trim code 18 from that solution solved on KLU at once, 14 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Attempt 5 had skipped the other code's seeds as well, which is the likely reason that its step failed. The run then ended with every lockstep row met and the figures of the clean-clone CI run at 854b3aa (deterministic_jitter 0.0581 ps, power_analog 8.017 mW, lockstep_start_phase 0.330 ps, lockstep_start_slope 1.17 ppm, quiet_supply_ripple 0.093 mV), 58 minutes after it started. The same code's run in the clean-clone CI run at 926099a, without the skip, spent 61 minutes on operating points before its first free run and was still in its offset runs 79 minutes in, against the bench's 90-minute time-out. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
 
 ## Present state
 
