@@ -92,10 +92,32 @@ The plan gives CI 45 minutes of wall time and 200 CPU-minutes (12,000 s) on this
 
 Every run is two to three times slower with the whole machine busy than alone, because the runs share the memory system. The locked file's row order queues the loop bench behind the trim and pump samples, so it starts about 48 minutes in and sets the end of the spec check, and the faults check comes after it. The budget stays out of reach on this machine without fewer samples or schematic cells, and neither is taken.
 
+## Attempt 4: the faults check's corners at once, and the lockstep bench's start at typical
+
+With 8 cores the faults check ran lpf_r1_short's three model runs two and then one (43 minutes at b7f9205). With one core over the machine (-j nproc + 1 in .ci/run), a faults-only run started all three together. The lockstep bench at typical then set the end of the spec check, because its first operating point took its slow path through every seed vpreset (design note "Lockstep bench: the whole deck's operating point at typical", attempts 3 to 6).
+
+The clean-clone CI run at 926099a, with -j 9 and the lockstep code of 3582805, gave these bench wall times a run, read from its run folders, with up to nine runs at once and the vco configuration on a tenth.
+
+| Bench | Runs | Minutes a run | Start after the spec check began (min) |
+|---|---|---|---|
+| bands | 3 | 25.6 to 27.2 | 0 |
+| model | 3 | 20.8 to 24.3 | 0 |
+| pump | 33 | 0.8 to 2.8 | 0 |
+| lockstep | 3 | 39.6 (slow) to past 81 (typical) | 1.9 |
+| trim | 30 | 2.4 to 3.7 | 28.6 |
+| flow | 1 | 7.3 | 41.7 |
+| loop | 3 | 25.2 to 26.8 | 42.1 |
+| phase_noise | 3 | 10.9 to 11.9 | 43.6 |
+| lock_sense | 3 | 5.2 to 6.9 | 48.9 |
+| core (vco) | 3 | 8.5 to 16.6 | 0 |
+
+Every bench but the lockstep bench at typical had ended 70 minutes in, against 80 minutes at b7f9205. The lockstep bench at typical spent 61 minutes on operating points before its first free run. Attempt 6 of that note skips the seeds that fail there, and its run alone at typical (beside this CI run) took 58 minutes in all, so with it the spec check would end at about 70 minutes. That code has not been through a whole CI run. The faults check of the run at 926099a had not ended when this was written.
+
 | Attempt | Change | Figure | Result |
 |---|---|---|---|
 | 1 | trim bench: reset and register writes on a 4 ns clock | 19.5 % fewer time points a sample, same codes (typical, two seeds) | kept |
 | 2 | trim bench: writes on a 2 ns clock, first trial on the next edge | measured in attempt 3 | kept |
 | 3 | every bench, above | trim 3.1, pump 2.6, phase_noise 1.8, model 1.3 and loop 1.1 times fewer time points at typical; the whole run still 7,442 s and 39,199 s of CPU | kept, less the lockstep changes |
+| 4 | one core over the machine for the faults check; the lockstep bench's first operating point at typical without the failing seeds | every bench but the lockstep bench at typical done 70 minutes into the spec check (CI run at 926099a); the lockstep bench at typical in 58 minutes with the skip (signoff sim) | kept; not yet run as a whole CI with both |
 
-Three attempts are on record.
+Four attempts are on record.
