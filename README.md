@@ -300,7 +300,7 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-In the clean-clone CI run at 926099a, with the pll configuration on one core over the machine (-j 9) and the lockstep bench's code of 3582805, every bench but the lockstep bench at typical had ended 70 minutes into the spec check, and that one spent 61 minutes on its first operating point and passed its 90-minute time-out, which ended the spec check at 5,516 s (design note "CI time", attempt 4). The lockstep code that skips the failing seeds at typical ran that corner alone in 58 minutes beside it, and has not been through a whole CI run. The clean-clone CI run at b7f9205 on this 8-core machine, with the benches cut as in design note "CI time" (attempt 3), printed 39,199 s of sign-off CPU and 7,442 s of wall time: 4,777 s in the pll configuration's spec check and 2,606 s in its faults check, which reran the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. It failed the lockstep bench at typical, whose code has since gone back to that of 2fd0a09 (design note "Lockstep bench: the whole deck's operating point at typical"). The run at 854b3aa, before the cuts, printed 36,656 s of sign-off CPU and 7,040 s of wall time, and the last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
+In the clean-clone CI run at 926099a, with the pll configuration on one core over the machine (-j 9) and the lockstep bench's code of 3582805, every bench but the lockstep bench at typical had ended 70 minutes into the spec check, and that one spent 61 minutes on its first operating point and passed its 90-minute time-out, which ended the spec check at 5,516 s; the faults check, with lpf_r1_short's three model runs at once, took 1,425 s, and the run printed 6,983 s of wall time and 35,223 s of sign-off CPU (design note "CI time", attempt 4). The lockstep code that skips the failing seeds at typical ran that corner alone in 58 minutes beside it, and has not been through a whole CI run. The clean-clone CI run at b7f9205 on this 8-core machine, with the benches cut as in design note "CI time" (attempt 3), printed 39,199 s of sign-off CPU and 7,442 s of wall time: 4,777 s in the pll configuration's spec check and 2,606 s in its faults check, which reran the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. It failed the lockstep bench at typical, whose code has since gone back to that of 2fd0a09 (design note "Lockstep bench: the whole deck's operating point at typical"). The run at 854b3aa, before the cuts, printed 36,656 s of sign-off CPU and 7,040 s of wall time, and the last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
 
 The table gives each bench's wall time a run in the run at b7f9205, read from its run folders. A run takes two to three times as long with the machine full as alone, and ngspice's own "analysis time" counts elapsed time, so it grows with the load too.
 

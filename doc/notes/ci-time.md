@@ -111,7 +111,7 @@ The clean-clone CI run at 926099a, with -j 9 and the lockstep code of 3582805, g
 | lock_sense | 3 | 5.2 to 6.9 | 48.9 |
 | core (vco) | 3 | 8.5 to 16.6 | 0 |
 
-Every bench but the lockstep bench at typical had ended 70 minutes in, against 80 minutes at b7f9205. The lockstep bench at typical spent 61 minutes on operating points before its first free run and passed its 90-minute time-out, which ended the spec check at 5,516 s with the six lockstep rows at typical unmeasured. The phase_noise bench at typical lost its bias-point run to the kernel's out-of-memory killer (one ngspice at 9.9 GB, with a side run of the lockstep bench on the machine), which voids only the stretch row phase_noise_trim_gain there. Attempt 6 of that note skips the seeds that fail there, and its run alone at typical (beside this CI run) took 58 minutes in all, so with it the spec check would end at about 70 minutes. That code has not been through a whole CI run. The faults check of the run at 926099a had not ended when this was written.
+Every bench but the lockstep bench at typical had ended 70 minutes in, against 80 minutes at b7f9205. The lockstep bench at typical spent 61 minutes on operating points before its first free run and passed its 90-minute time-out, which ended the spec check at 5,516 s with the six lockstep rows at typical unmeasured. The phase_noise bench at typical lost its bias-point run to the kernel's out-of-memory killer (one ngspice at 9.9 GB, with a side run of the lockstep bench on the machine), which voids only the stretch row phase_noise_trim_gain there. Attempt 6 of that note skips the seeds that fail there, and its run alone at typical (beside this CI run) took 58 minutes in all, so with it the spec check would end at about 70 minutes. That code has not been through a whole CI run. Its faults check, with lpf_r1_short's three model runs at once, took 1,425 s against 2,606 s at b7f9205, and the whole run printed 6,983 s of wall time and 35,223 s of sign-off CPU (exit 1, for the lockstep time-out).
 
 | Attempt | Change | Figure | Result |
 |---|---|---|---|
