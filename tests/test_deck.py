@@ -133,6 +133,16 @@ def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
     assert runs[-1][1] > 50
     assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
 
+    # seeds are tried in the order given, each on both solvers, and none when none are given
+    runs.clear()
+    monkeypatch.setattr(deck, "SEED_VPRESETS", (0.55,))
+    deck.operating_point_hints(setup, 0.65, seeds=(0.75, 0.45, 0.55))
+    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, 0.75, 0.75, 0.45, 0.45, 0.55, 0.65]
+    runs.clear()
+    with pytest.raises(deck.spice.SimulationError):
+        deck.operating_point_hints(setup, 0.65, seeds=())
+    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65]
+
 
 def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, monkeypatch):
     runs = []
