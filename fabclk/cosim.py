@@ -12,12 +12,12 @@ INPUTS = ["clk_logic", "rst_n", "tap100m", "phase_ok", "trim_high", "vtune_high"
           "reg_write", *[f"reg_addr{bit}" for bit in range(3, -1, -1)],
           *[f"reg_wdata{bit}" for bit in range(7, -1, -1)]]
 OUTPUTS = [*[f"band{bit}" for bit in range(3, -1, -1)], *[f"trim{bit}" for bit in range(4, -1, -1)],
-           "en", "hold", "pump_en", "locked", *[f"reg_rdata{bit}" for bit in range(7, -1, -1)]]
+           "en", "hold", "pump_en", "bias_settle", "locked", *[f"reg_rdata{bit}" for bit in range(7, -1, -1)]]
 
 # pins of the pll level that the logic reads and drives
 ANALOG_OUTPUTS = ["clk_logic", "tap100m", "phase_ok", "trim_high", "vtune_high", "vtune_low"]
 ANALOG_INPUTS = ["band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0",
-                 "en", "hold", "pump_en"]
+                 "en", "hold", "pump_en", "bias_settle"]
 BENCH_INPUTS = ["rst_n", "reg_write", *[f"reg_addr{bit}" for bit in range(4)],
                 *[f"reg_wdata{bit}" for bit in range(8)]]
 

@@ -13,7 +13,7 @@ RESET_RELEASE = 5e-9
 RELEASE_WRITE = 155e-9
 STOP = 1.1e-6
 TAP_PERIOD = 10.2e-9
-PROBES = ["hold", "pump_en", "en", "locked", "band3", "band2", "band1", "band0",
+PROBES = ["hold", "pump_en", "en", "bias_settle", "locked", "band3", "band2", "band1", "band0",
           "trim4", "trim3", "trim2", "trim1", "trim0", "clk_logic"]
 
 
@@ -68,15 +68,18 @@ def check(folder):
     pump = measure.rising_edges(time, waves["pump_en"], VDD / 2)
     enable = measure.rising_edges(time, waves["en"], VDD / 2)
     locked = measure.rising_edges(time, waves["locked"], VDD / 2)
-    if release.size != 1 or pump.size != 1 or enable.size != 1 or locked.size != 1:
-        raise measure.WaveformError(f"expected one edge each of hold, pump_en, en and locked, got "
-                                    f"{release.size}, {pump.size}, {enable.size}, {locked.size}")
+    settled = measure.rising_edges(time, VDD - waves["bias_settle"], VDD / 2)
+    if release.size != 1 or pump.size != 1 or enable.size != 1 or locked.size != 1 or settled.size != 1:
+        raise measure.WaveformError(f"expected one edge each of hold, pump_en, en, locked and bias_settle, got "
+                                    f"{release.size}, {pump.size}, {enable.size}, {locked.size}, {settled.size}")
     strobe = writes[-1].time
     taken = clock[clock > strobe][0]
     figures = dict(
         close_after_strobe_ns=(release[0] - strobe) * 1e9,
         close_after_taking_edge_ns=(release[0] - taken) * 1e9,
         pump_minus_hold_ps=(pump[0] - release[0]) * 1e12,
+        settle_minus_hold_ps=(settled[0] - release[0]) * 1e12,
+        bias_settle_at_reset=int(waves["bias_settle"][int(np.searchsorted(time, 4e-9))] > VDD / 2),
         en_after_reset_ns=(enable[0] - RESET_RELEASE) * 1e9,
         lock_after_close_cycles=(locked[0] - release[0]) / cosim.CLOCK_PERIOD,
         band=code(waves, ["band3", "band2", "band1", "band0"], -1),

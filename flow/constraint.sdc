@@ -17,7 +17,7 @@ set_load 0.0023 [all_outputs]
 
 set analog_inputs [get_ports {trim_high vtune_high vtune_low}]
 set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*] rst_n}]
-set analog_outputs [get_ports {band[*] trim[*] en hold pump_en}]
+set analog_outputs [get_ports {band[*] trim[*] en hold pump_en bias_settle}]
 set register_outputs [get_ports {reg_rdata[*] locked}]
 
 # The comparators are strobed by the clk_logic edge and resolve while it is high, so their

@@ -14,7 +14,7 @@ module pll_logic_replay;
   wire [7:0] reg_rdata;
   wire [3:0] band;
   wire [4:0] trim;
-  wire en, hold, pump_en, locked;
+  wire en, hold, pump_en, bias_settle, locked;
 
   pll_logic dut (.*);
 
@@ -25,7 +25,7 @@ module pll_logic_replay;
   int line_rst_n, line_phase_ok, line_trim_high, line_vtune_high, line_vtune_low;
   int line_write, line_address, line_data, count;
   int toggles[$];
-  int expected[8];
+  int expected[9];
 
   task automatic advance(input realtime start, input int at);
     #(start + at - $realtime);
@@ -90,18 +90,18 @@ module pll_logic_replay;
       #0.5;
       cycles++;
 
-      if ({band, trim, en, hold, pump_en, locked, reg_rdata} !==
+      if ({band, trim, en, hold, pump_en, bias_settle, locked, reg_rdata} !==
           {expected[0][3:0], expected[1][4:0], expected[2][0], expected[3][0], expected[4][0],
-           expected[5][0], expected[6][7:0]}) begin
+           expected[5][0], expected[6][0], expected[7][7:0]}) begin
         mismatches++;
         if (mismatches <= 10)
-          $display("replay: cycle %0d gave %0d %0d %b %b %b %b %0d, the RTL %0d %0d %0d %0d %0d %0d %0d", cycles,
-                   band, trim, en, hold, pump_en, locked, reg_rdata, expected[0], expected[1], expected[2],
-                   expected[3], expected[4], expected[5], expected[6]);
+          $display("replay: cycle %0d gave %0d %0d %b %b %b %b %b %0d, the RTL %0d %0d %0d %0d %0d %0d %0d %0d",
+                   cycles, band, trim, en, hold, pump_en, bias_settle, locked, reg_rdata, expected[0], expected[1],
+                   expected[2], expected[3], expected[4], expected[5], expected[6], expected[7]);
       end
 
       // the dump starts half a picosecond after the edge that enters LOCKED
-      if (!dumping && expected[5] == 1) begin
+      if (!dumping && expected[6] == 1) begin
         $dumpfile(vcd);
         $dumpvars(0, dut);
         dumping = 1;

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 STAGE = "ihp-sg13g2/pll_logic/base"
+DIODE = "sg13g2_antennanp"
 
 
 class ReportError(RuntimeError):
@@ -22,6 +23,24 @@ def last_match(pattern, text, where):
     if not found:
         raise ReportError(f"no line of {where} matches {pattern!r}")
     return found[-1]
+
+
+def diode_pins(power, work):
+    """Unannotated pins of power.log that belong to antenna diodes.
+
+    The router's diodes are physical cells, so 6_final.v and the replay's VCD leave them out.
+    A diode adds only its pin capacitance to a net whose driver is annotated, so its pin may go
+    without activity. Any other unannotated pin is returned apart and fails the report.
+    """
+    listed = re.search(r"^Unannotated pins:\n((?:[ \t]+\S+\n?)*)", power, re.MULTILINE)
+    pins = listed.group(1).split() if listed else []
+    if not pins:
+        return [], []
+    components = read(work / "orfs" / "results" / STAGE / "6_final.def")
+    masters = dict(re.findall(r"^\s*- (\S+) (\S+) ", components.split("\nCOMPONENTS ")[-1].split("END COMPONENTS")[0],
+                              re.MULTILINE))
+    diodes = [pin for pin in pins if masters.get(pin.rsplit("/", 1)[0]) == DIODE]
+    return diodes, [pin for pin in pins if pin not in diodes]
 
 
 def figures(work):
@@ -82,8 +101,14 @@ def figures(work):
                  f"parasitics, under the activity of {locked_cycles} clk_logic cycles in LOCKED of case "
                  f"cold_start_trim of the logic bench, replayed on the routed netlist in Icarus "
                  f"({annotated} pins annotated, {unannotated} not); the model's tap100m runs at 100 MHz")
-    if unannotated:
-        raise ReportError(f"{unannotated} pins have no activity from the replay")
+    diodes, others = diode_pins(power, work)
+    if others or unannotated != len(diodes):
+        listed = f", among them {' '.join(others[:10])}" if others else ""
+        raise ReportError(f"{unannotated} pins have no activity from the replay, {len(diodes)} of them on antenna "
+                          f"diodes{listed}")
+    if diodes:
+        notes.append(f"{len(diodes)} pins of antenna diodes ({DIODE}) are absent from the routed netlist and have "
+                     f"no activity: {' '.join(diodes)}")
     notes.append("setup_slack_ns and hold_slack_ns are the worst of the slow and fast corners in the flow's "
                  "final report, with the 5 % derate of flow/constraint.sdc")
     return values, notes

@@ -17,6 +17,7 @@ module pll_logic
   output logic                 en,
   output logic                 hold,
   output logic                 pump_en,
+  output logic                 bias_settle,
   output logic                 locked
 );
 
@@ -125,6 +126,7 @@ module pll_logic
     .en,
     .hold,
     .pump_en,
+    .bias_settle,
     .locked,
     .trim_start,
     .band_start,

@@ -1,6 +1,6 @@
 module pll_logic_cosim (
   input  logic [19:0] inputs,
-  output logic [20:0] outputs
+  output logic [21:0] outputs
 );
 
   logic [7:0] reg_rdata;
@@ -9,9 +9,10 @@ module pll_logic_cosim (
   logic en;
   logic hold;
   logic pump_en;
+  logic bias_settle;
   logic locked;
 
-  // d_cosim takes bit 19 of inputs first and gives bit 20 of outputs first
+  // d_cosim takes bit 19 of inputs first and gives bit 21 of outputs first
   pll_logic logic_core (
     .clk_logic(inputs[19]),
     .rst_n(inputs[18]),
@@ -29,9 +30,10 @@ module pll_logic_cosim (
     .en,
     .hold,
     .pump_en,
+    .bias_settle,
     .locked
   );
 
-  assign outputs = {band, trim, en, hold, pump_en, locked, reg_rdata};
+  assign outputs = {band, trim, en, hold, pump_en, bias_settle, locked, reg_rdata};
 
 endmodule

@@ -14,6 +14,7 @@ module pll_sequencer
   output logic       en,
   output logic       hold,
   output logic       pump_en,
+  output logic       bias_settle,
   output logic       locked,
   output logic       trim_start,
   output logic       band_start,
@@ -67,6 +68,7 @@ module pll_sequencer
       en <= 1'b0;
       hold <= 1'b1;
       pump_en <= 1'b0;
+      bias_settle <= 1'b1;
       locked <= 1'b0;
       trim_start <= 1'b0;
       band_start <= 1'b0;
@@ -79,6 +81,7 @@ module pll_sequencer
       en <= state_next != STATE_RESET;
       hold <= !closed_next;
       pump_en <= closed_next;
+      bias_settle <= state_next == STATE_RESET || state_next == STATE_BIAS;
       locked <= state_next == STATE_LOCKED;
 
       trim_start <= state_next == STATE_TRIM && state != STATE_TRIM;

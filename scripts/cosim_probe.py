@@ -12,7 +12,8 @@ from fabclk import cosim, deck, measure, spice
 from fabclk.loop import PRESETS, STEPS_PER_CYCLE
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBES = ["xpll.ref", "xpll.fb", "xpll.vtune", "xpll.tankp", "xpll.tankn", "logic_en", "hold", "pump_en"]
+PROBES = ["xpll.ref", "xpll.fb", "xpll.vtune", "xpll.tankp", "xpll.tankn", "logic_en", "hold", "pump_en",
+          "bias_settle"]
 WINDOW = 5e-9
 
 
@@ -32,11 +33,17 @@ def probe(setup, stop, release, ref_delay):
     figures["tank_ghz_last_15ns"] = measure.frequency(late) / 1e9
     if release is None or release >= stop:
         measure.check_held(time, waves["hold"], waves["pump_en"], vdd, deck.PINS_VALID)
+        measure.check_high(time, waves["bias_settle"], deck.PINS_VALID, vdd, "bias_settle")
     else:
         opened = measure.release_time(time, waves["hold"], waves["pump_en"], vdd, deck.PINS_VALID)
         measure.check_high(time, waves["logic_en"], opened, vdd, "the logic's en")
         figures["release_ns"] = opened * 1e9
         figures["release_after_write_ns"] = (opened - release) * 1e9
+        settled = measure.rising_edges(time, vdd - waves["bias_settle"], vdd / 2)
+        settled = settled[settled > deck.PINS_VALID]
+        if settled.size != 1:
+            raise measure.WaveformError(f"expected one fall of bias_settle, got {settled.size}")
+        figures["settle_minus_release_ps"] = (settled[0] - opened) * 1e12
         reference = measure.rising_edges(time, waves["ref"], vdd / 2)
         feedback = measure.rising_edges(time, waves["fb"], vdd / 2)
         closed = reference[reference > opened]

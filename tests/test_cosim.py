@@ -30,7 +30,7 @@ def test_vectors_match_the_wrapper():
     assert len(cosim.OUTPUTS) == outputs
     # the first node is the vector's top bit
     assert re.search(r"\.clk_logic\(inputs\[19\]\)", text)
-    assert "assign outputs = {band, trim, en, hold, pump_en, locked, reg_rdata};" in text
+    assert "assign outputs = {band, trim, en, hold, pump_en, bias_settle, locked, reg_rdata};" in text
 
 
 def test_timings_read_from_the_package():
@@ -136,5 +136,8 @@ def test_logic_alone_in_ngspice(tmp_path):
     assert 10 < figures["close_after_strobe_ns"] < 21
     assert figures["close_after_taking_edge_ns"] == pytest.approx(10 + 0.2, abs=0.1)
     assert figures["pump_minus_hold_ps"] == pytest.approx(0, abs=1)
+    # bias_settle is high from the reset and falls on the CLOSE edge under the bypass
+    assert figures["bias_settle_at_reset"] == 1
+    assert figures["settle_minus_hold_ps"] == pytest.approx(0, abs=1)
     assert (figures["band"], figures["trim"], figures["trim_at_reset"]) == (6, 21, 16)
     assert 65 <= figures["lock_after_close_cycles"] <= 67

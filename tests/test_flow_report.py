@@ -31,6 +31,17 @@ Group                  Internal  Switching    Leakage      Total
 Total                  2.66e-03   4.31e-04   4.72e-07   3.10e-03 100.0%
 """
 
+DIODE_POWER = POWER.replace("unannotated     0\n", "unannotated     1\nUnannotated pins:\n ANTENNA_1/A\n")
+
+FINAL_DEF = """VERSION 5.8 ;
+DESIGN pll_logic ;
+COMPONENTS 2 ;
+    - ANTENNA_1 sg13g2_antennanp + PLACED ( 158880 170100 ) N ;
+    - band_search.done$_DFF_PN0_ sg13g2_dfrbpq_1 + PLACED ( 98400 219240 ) FS ;
+END COMPONENTS
+END DESIGN
+"""
+
 
 def make_work(folder, **changes):
     files = {
@@ -39,6 +50,7 @@ def make_work(folder, **changes):
         "logs/6_report.json": json.dumps({"finish__timing__setup__ws": 0.393, "finish__timing__hold__ws": 0.1055}),
         "reports/6_finish.rpt": FINISH,
         "logs/6_report.log": "Design area 34650 um^2 44% utilization.\n",
+        "results/6_final.def": FINAL_DEF,
     }
     activity = {
         "replay.log": "replay: LOCKED from cycle 2250\nreplay: 4250 cycles, 0 mismatches\n",
@@ -79,3 +91,20 @@ def test_figures_of_a_clean_run(tmp_path):
 def test_a_missing_or_odd_report_fails(tmp_path, name, text):
     with pytest.raises(report.ReportError):
         report.figures(make_work(tmp_path, **{name: text}))
+
+
+def test_an_antenna_diode_may_go_without_activity(tmp_path):
+    values, notes = report.figures(make_work(tmp_path, **{"power.log": DIODE_POWER}))
+    assert values["power_mw"] == pytest.approx(3.10)
+    assert any("ANTENNA_1/A" in note and "sg13g2_antennanp" in note for note in notes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"power.log": DIODE_POWER.replace("ANTENNA_1/A", "band_search.done$_DFF_PN0_/D")},
+     r"band_search\.done\$_DFF_PN0_/D"),
+    ({"power.log": DIODE_POWER.replace("unannotated     1", "unannotated     2")}, "2 pins have no activity"),
+    ({"power.log": DIODE_POWER, "results/6_final.def": None}, "6_final.def is missing"),
+])
+def test_an_unannotated_pin_off_a_diode_fails(tmp_path, changes, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.figures(make_work(tmp_path, **changes))

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -5,7 +7,7 @@ from fabclk import logic_bench as bench
 
 
 def outputs(**changes):
-    values = dict(band=9, trim=16, en=1, hold=1, pump_en=0, locked=0, rdata=0, state=1)
+    values = dict(band=9, trim=16, en=1, hold=1, pump_en=0, bias_settle=1, locked=0, rdata=0, state=1)
     values.update(changes)
     return values
 
@@ -112,3 +114,30 @@ def test_a_garbled_harness_reply_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         logic.cycle(1, dict(phase_ok=0, trim_high=0, vtune_high=0, vtune_low=0), 0, 8, 0, [])
     logic.process.kill()
+
+
+def test_harness_reply_names_follow_the_port_order(tmp_path):
+    fake = tmp_path / "fake_harness"
+    fake.write_text("#!/bin/sh\nwhile read line; do echo 8 16 1 1 0 1 0 42 1; done\n")
+    fake.chmod(0o755)
+    logic = bench.Logic(fake)
+    reply = logic.cycle(1, dict(phase_ok=0, trim_high=0, vtune_high=0, vtune_low=0), 0, 8, 0, [])
+    logic.process.kill()
+    assert reply == dict(band=8, trim=16, en=1, hold=1, pump_en=0, bias_settle=1, locked=0, rdata=42, state=1)
+
+
+def test_bias_settle_must_follow_the_state():
+    failures = []
+    run = SimpleNamespace(fail=failures.append, trace=[
+        (1, outputs(en=0, state=0), {}, {}),
+        (2, outputs(state=1), {}, {}),
+        (3, outputs(state=2, bias_settle=0), {}, {}),
+        (4, outputs(state=6, bias_settle=0, hold=0, pump_en=1, locked=1), {}, {}),
+    ])
+    bench.check_bias_settle(run)
+    assert failures == []
+
+    # still high in BAND, or low in BIAS after a restart
+    run.trace += [(5, outputs(state=3), {}, {}), (6, outputs(state=1, bias_settle=0), {}, {})]
+    bench.check_bias_settle(run)
+    assert len(failures) == 1 and "2 cycles" in failures[0] and "cycle 5" in failures[0]

@@ -2,7 +2,7 @@
 //
 // in:  rst_n phase_ok trim_high vtune_high vtune_low reg_write reg_addr reg_wdata count toggle...
 //      (toggle: tap100m edge times in ps after the cycle's rising edge, up to 10000)
-// out: band trim en hold pump_en locked reg_rdata state, after the next rising edge
+// out: band trim en hold pump_en bias_settle locked reg_rdata state, after the next rising edge
 
 #include <algorithm>
 #include <cstdio>
@@ -90,8 +90,8 @@ int main(int argc, char** argv) {
             top.eval();
         }
 
-        std::printf("%d %d %d %d %d %d %d %d\n", top.band, top.trim, top.en, top.hold, top.pump_en, top.locked,
-                    top.reg_rdata, static_cast<int>(top.rootp->pll_logic__DOT__state));
+        std::printf("%d %d %d %d %d %d %d %d %d\n", top.band, top.trim, top.en, top.hold, top.pump_en,
+                    top.bias_settle, top.locked, top.reg_rdata, static_cast<int>(top.rootp->pll_logic__DOT__state));
         std::fflush(stdout);
     }
     top.final();

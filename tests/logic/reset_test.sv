@@ -18,8 +18,9 @@ module pll_logic_reset_test;
   logic en;
   logic hold;
   logic pump_en;
+  logic bias_settle;
   logic locked;
-  localparam int OUTPUT_COUNT = 7;
+  localparam int OUTPUT_COUNT = 8;
   bit unknown [OUTPUT_COUNT + 16];
   int total;
 
@@ -42,8 +43,9 @@ module pll_logic_reset_test;
     note(2, "en", $isunknown(en), when);
     note(3, "hold", $isunknown(hold), when);
     note(4, "pump_en", $isunknown(pump_en), when);
-    note(5, "locked", $isunknown(locked), when);
-    note(6, "reg_rdata", $isunknown(reg_rdata), when);
+    note(5, "bias_settle", $isunknown(bias_settle), when);
+    note(6, "locked", $isunknown(locked), when);
+    note(7, "reg_rdata", $isunknown(reg_rdata), when);
   endtask
 
   initial begin

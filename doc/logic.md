@@ -36,6 +36,7 @@ The logic in rtl/ is synthesisable SystemVerilog, one module a file, clocked at 
 | en | out | 1 | bias and oscillator enable |
 | hold | out | 1 | holds vtune at vpreset through the filter's hold switch |
 | pump_en | out | 1 | charge-pump enable |
+| bias_settle | out | 1 | closes the switch across the 100 kohm resistor of the oscillator's tail-mirror gate filter, high in RESET and BIAS |
 | locked | out | 1 | high in LOCKED |
 
 Every output is a flop. The comparators are strobed by clk_logic (they evaluate while it is high and hold between strobes) and phase_ok changes on the falling reference edge, half a logic cycle away from the rising edge of clk_logic. These four inputs are therefore synchronous to clk_logic and enter the logic without synchronisers. A comparator result read on a rising edge comes from the strobe one cycle earlier. tap100m is the only foreign clock. Writes in the first two cycles after rst_n rises are lost, because the register block is still held by the reset synchroniser.
@@ -44,17 +45,19 @@ Every output is a flop. The comparators are strobed by clk_logic (they evaluate 
 
 | State | Outputs | Leaves when |
 |---|---|---|
-| RESET | en low, hold high, pump off, preset codes | one cycle after the reset synchroniser releases |
-| BIAS | en high, preset codes loaded every cycle | BIAS_WAIT cycles, then CLOSE under the calibration bypass, else TRIM |
+| RESET | en low, hold high, pump off, bias_settle high, preset codes | one cycle after the reset synchroniser releases |
+| BIAS | en high, bias_settle high, preset codes loaded every cycle | BIAS_WAIT cycles, then CLOSE under the calibration bypass, else TRIM |
 | TRIM | trim search, or the preset trim code in fallback mode | code found, or range exhausted (trim_fail, preset kept) |
 | BAND | band search with vtune held at vpreset | code found, or target outside the bank (band_fail, end code kept) |
 | CLOSE | hold released and pump enabled on the same edge | CLOSE_CYCLES cycles |
 | LOCKWAIT | phase_ok and the window comparators watched | LOCK_CYCLES consecutive cycles of phase_ok with vtune inside the window |
 | LOCKED | locked high, phase_ok watched | LOSS_MISSES phase misses within LOSS_WINDOW_CYCLES cycles: loss of lock, counted, back to BAND |
 
-A write of the restart bit returns the sequencer to BIAS from any state, with hold high and the pump off, and leaves every register as written. The mode bit and the preset codes act only in BIAS and TRIM, so changes to them take effect on restart.
+A write of the restart bit returns the sequencer to BIAS from any state, with hold high, the pump off and bias_settle high, and leaves every register as written. The mode bit and the preset codes act only in BIAS and TRIM, so changes to them take effect on restart.
 
 The bias wait is compared with the BIAS_WAIT register on every cycle, so a shorter wait written during BIAS ends the state on the next edge. Under the calibration bypass the sequencer goes from BIAS straight to CLOSE with the preset codes, for parts calibrated once in production. A loss of lock under the bypass loads the preset band again.
+
+The gate of the oscillator's tail mirror is filtered by an RC low-pass (100 kohm, 15 pF, 1.5 µs) against the bias block's noise. bias_settle closes a switch across its resistor while the bias settles, so that the start-up stays fast. It falls on the edge that leaves BIAS, into TRIM or, under the calibration bypass, into CLOSE. A loss of lock returns to BAND and leaves bias_settle low.
 
 CLOSE enables the pump and releases the hold on the same edge. This is safe only because the pump keeps its mirrors running while pump_en is low and steers both currents into its dummy branch. An earlier pump that cut its mirrors put a wrong-way step on vtune at that edge (doc/notes/loop-pump-enable-transient.md). The pump must not be enabled while the hold is closed, because the PFD then drives its average current through the hold switch and moves vtune away from vpreset.
 
@@ -145,16 +148,16 @@ The trim bench runs the logic in ngspice through d_cosim with Verilator, and the
 
 - adc bridges (threshold vdd/2, 20 ps) from the pll's logic outputs clk_logic, tap100m, phase_ok, trim_high, vtune_high and vtune_low,
 - the d_cosim instance, with 100 ps from a clock edge to its outputs,
-- dac bridges (100 ps edges) through 200 ohm into the pll's band, trim, en, hold and pump_en inputs, which each meet a kit buffer inside pll,
+- dac bridges (100 ps edges) through 200 ohm into the pll's band, trim, en, hold, pump_en and bias_settle inputs, which each meet a kit buffer inside pll,
 - PWL sources with 100 ps edges, through 1 kohm and adc bridges, for rst_n and the register write port.
 
 `cosim.build(folder)` builds the library into a run's own folder, and `cosim.whole_deck_lines(library, vdd, release, trim, band)` returns the lines of a whole-deck run. It releases the reset at 1 ns and writes the preset codes where they differ from their reset values, the calibration bypass, and then a bias wait of one cycle at `release`. `cosim.calibration_bypass` and `cosim.logic_lines` give the same writes and lines separately. A bridge draws no current, so the deck keeps its kit-buffer loads on the pll's outputs. Each write holds reg_write high for 15 ns, which covers one or two rising edges of clk_logic whatever the phase of the divider, so every write must be one that may be taken twice. The hold opens between 10 and 20 ns after the strobe of the bias-wait write rises (between 51 and 61 ns with the reset presets and no `release`), and a deck that must place the release more closely can time that strobe from the clk_logic edges of its own free run. Writes must start two logic cycles after the reset is released, since the register block stays in reset for two edges of clk_logic.
 
-In the whole deck (fabclk/deck.py, shared by the loop and lockstep benches) with `logic="cosim"` the logic drives band, trim, hold and pump_en, and en comes from a source through 100 ohm from the start. The logic holds en low until the third clk_logic edge after the reset release, and the noiseless simulated oscillator does not start from a dead tank after it (doc/notes/cosim-whole-deck-enable.md), so the logic's en drives a kit-buffer load and must be high from the release on. The deck writes the band preset where it differs from the reset value (band 8), the calibration bypass, and the bias wait of one cycle at the run's release time, or no bias wait in a free run. A free run must stop before the reset bias wait of 50 cycles would end BIAS. The loop and lockstep benches still use the deck's default, `logic="sources"`, which drives every pin from a source through 100 ohm (doc/notes/cosim-whole-deck-enable.md). With the logic, a run reads the release from the hold falling through vdd/2 and require pump_en to rise within 1 ns of it. The reference keeps a fixed phase (first edge at 1 ns) up to 45 ns, so that clk_logic and the loading of the band preset are the same in every run, and moves to the run's own phase after that by stretching one period.
+In the whole deck (fabclk/deck.py, shared by the loop and lockstep benches) with `logic="cosim"` the logic drives band, trim, hold, pump_en and bias_settle, and en comes from a source through 100 ohm from the start. The logic holds en low until the third clk_logic edge after the reset release, and the noiseless simulated oscillator does not start from a dead tank after it (doc/notes/cosim-whole-deck-enable.md), so the logic's en drives a kit-buffer load and must be high from the release on. The deck writes the band preset where it differs from the reset value (band 8), the calibration bypass, and the bias wait of one cycle at the run's release time, or no bias wait in a free run. A free run must stop before the reset bias wait of 50 cycles would end BIAS. The loop and lockstep benches still use the deck's default, `logic="sources"`, which drives every pin from a source through 100 ohm (doc/notes/cosim-whole-deck-enable.md). With the logic, a run reads the release from the hold falling through vdd/2 and require pump_en to rise within 1 ns of it. The reference keeps a fixed phase (first edge at 1 ns) up to 45 ns, so that clk_logic and the loading of the band preset are the same in every run, and moves to the run's own phase after that by stretching one period.
 
-The library is built with Verilator's `--x-initial-edge`, because otherwise the asynchronous reset does not act on a reset that starts low and the outputs stay at zero until the first clock edge. The bridges still do not change at the operating point, where every logic output is low, so the deck sets band, trim, hold and pump_en to their reset values with an .ic for the operating point alone.
+The library is built with Verilator's `--x-initial-edge`, because otherwise the asynchronous reset does not act on a reset that starts low and the outputs stay at zero until the first clock edge. The bridges still do not change at the operating point, where every logic output is low, so the deck sets band, trim, hold, pump_en and bias_settle to their reset values with an .ic for the operating point alone.
 
-vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the preset codes and lock.
+vlnggen names its library after the first .v file that it is given, and finds none among .sv files, so the Makefile renames the library it writes. The Makefile calls Verilator, Icarus, Yosys and ngspice by their full paths in /usr/local/bin, and puts /usr/local/bin first on PATH for vlnggen, which calls verilator by name. `make cosim-test` runs the logic alone in ngspice (fabclk/cosim_check.py), clocked through a 50 ohm source, and checks the CLOSE edge, the fall of bias_settle on that edge, the preset codes and lock.
 
 ## Trim bench
 
@@ -201,12 +204,12 @@ The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.tom
 | vtune_stuck_high | band stepped every 2 µs up to 15, band_fail, no lock |
 | feedback_lags_1ns, feedback_leads_1ns | a 1 ns phase kick in LOCKED: loss of lock within 16 cycles, counted once, relock on the same band |
 | vtune_drift_keeps_lock | a bypassed part locked at 0.786 V drifts 29 mV past the upper tap: still locked, vtune warning set, band unchanged, no loss |
-| fallback_after_lock_restart | fallback written after lock acts only on restart; restart closes the hold and stops the pump at once, the preset code is used, written registers are kept |
-| loss_and_relock | the oscillator drops 2.5 bands in LOCKED: loss of lock, a new search on a lower band, relock |
+| fallback_after_lock_restart | fallback written after lock acts only on restart; restart closes the hold, stops the pump and raises bias_settle at once, the preset code is used, written registers are kept |
+| loss_and_relock | the oscillator drops 2.5 bands in LOCKED: loss of lock, a new search on a lower band with bias_settle low, relock |
 | reset_mid_search | reset in BAND: outputs at their reset values at once, registers at their defaults, lock afterwards |
-| calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, no search, lock |
+| calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, bias_settle falling on that edge, no search, lock |
 
-It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
+Every case also checks bias_settle against the state in every cycle (high in RESET and BIAS, low in the other states). It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
 
 The fault tests/faults/logic_vtune_counts_as_miss.patch makes LOCKED count vtune outside the window as a phase miss, and case vtune_drift_keeps_lock must then fail.
 
@@ -236,7 +239,7 @@ Every port meets a sg13g2_buf_1 at the analog boundary, as in blocks/pll.sp. Inp
 | trim_high, vtune_high, vtune_low | 5.0 | 0.1 | strobed comparators, which resolve while clk_logic is high |
 | phase_ok | 8.2 | 2.0 | lock_sense's retiming flop on the falling reference edge (2.5 or 7.5 ns), its inverter and the kit buffer, 0.7 ns at slow; the minimum leaves 0.5 ns for the divider that makes clk_logic |
 | reg_write, reg_addr, reg_wdata, rst_n | 5.0 | 0.0 | the fabric launches on clk_logic and keeps half a cycle |
-| band, trim, en, hold, pump_en | 5.0 | 0.0 | the codes reach the analog blocks within half a cycle, ahead of the next strobe; nothing outside samples them |
+| band, trim, en, hold, pump_en, bias_settle | 5.0 | 0.0 | the codes reach the analog blocks within half a cycle, ahead of the next strobe; nothing outside samples them |
 | reg_rdata, locked | 5.0 | 0.0 | half a cycle for the fabric |
 
 ORFS took 5.5 minutes of wall time with two threads on a lightly loaded machine, and `make flow` took 35 minutes at nice 19 beside a full CI run, so the bench allows 45 minutes. The flow bench prints the figures below from the flow's own final reports (logs and reports of 6_report and 5_2_route). It fails when ORFS fails, a report or line is missing or unparsed, the final report does not time both corners, or its text and its metrics disagree.
@@ -249,18 +252,18 @@ ORFS took 5.5 minutes of wall time with two threads on a lightly loaded machine,
 | power_internal_mw, power_switching_mw | its internal and switching parts |
 | design_area_um2, core_utilisation_pct | standard-cell area and core utilisation of the final report |
 
-Power is estimated on the routed netlist. `python3 -m fabclk.logic_bench --stimulus FILE` records case cold_start_trim from reset to lock and 2000 clk_logic cycles more in LOCKED, every input of the harness and every output of the RTL. flow/replay.sv replays that record on 6_final.v with the kit's cell models in Icarus, at the harness's own event times, checks every output against the RTL's in every cycle, and dumps the LOCKED interval as VCD. flow/power.tcl reads the typical Liberty (1.2 V, 25 °C), the routed database with the flow's final SDC and extracted SPEF, and the VCD through read_vcd, and the bench takes the total of report_power. In LOCKED the register port is idle and the searches hold their codes, while the tap counter, the synchroniser and lock detection run, so the clock trees and the flops' clock pins draw most of it. The model's oscillator runs at 6.4 GHz, so tap100m runs at 100 MHz. The zero-delay replay of a netlist with clock buffers could race, and the comparison with the RTL then fails the bench.
+Power is estimated on the routed netlist. `python3 -m fabclk.logic_bench --stimulus FILE` records case cold_start_trim from reset to lock and 2000 clk_logic cycles more in LOCKED, every input of the harness and every output of the RTL. flow/replay.sv replays that record on 6_final.v with the kit's cell models in Icarus, at the harness's own event times, checks every output against the RTL's in every cycle, and dumps the LOCKED interval as VCD. flow/power.tcl reads the typical Liberty (1.2 V, 25 °C), the routed database with the flow's final SDC and extracted SPEF, and the VCD through read_vcd, and the bench takes the total of report_power. In LOCKED the register port is idle and the searches hold their codes, while the tap counter, the synchroniser and lock detection run, so the clock trees and the flops' clock pins draw most of it. The model's oscillator runs at 6.4 GHz, so tap100m runs at 100 MHz. The zero-delay replay of a netlist with clock buffers could race, and the comparison with the RTL then fails the bench. Every pin must get its activity from the VCD, except the pins of antenna diodes (sg13g2_antennanp) that the router inserts. These are physical cells, absent from 6_final.v and so from the replay, and they only load a net whose driver is annotated. The bench identifies them by their cell in 6_final.def and names them in a note.
 
 | Flow figure (routed, `make flow`) | Value | Row |
 |---|---|---|
 | route_violations | 0 | flow_violations, at most 0 |
-| setup_slack_ns (slow and fast) | 0.294 | flow_setup_slack, at least 0 ns |
+| setup_slack_ns (slow and fast) | 0.101 | flow_setup_slack, at least 0 ns |
 | hold_slack_ns (slow and fast) | 0.114 | flow_hold_slack, at least 0 ns |
-| power_mw (typical, LOCKED) | 2.17 | power_logic, at most 3 mW |
-| power of the flops, the clock trees and the rest (mW) | 1.61, 0.55, 0.014 | |
-| design_area_um2 | 32,614 | |
+| power_mw (typical, LOCKED) | 2.22 | power_logic, at most 3 mW |
+| power of the flops, the clock trees and the rest (mW) | 1.62, 0.59, 0.014 | |
+| design_area_um2 | 34,071 | |
 | core_utilisation_pct | 42 | |
 
-The worst setup path runs from phase_ok into the miss window of pll_lock_detect at slow. The hold slack is the flow's repair margin of 0.1 ns and a little more, since the inputs whose minimum delay lies below the clock tree's latency got delay cells. Power is an estimate from the typical Liberty's tables and the replayed activity, not a transistor simulation.
+The worst setup path runs from reg_write into the TRIM_SETTLE register at slow, through seven delay cells that the hold repair put on the register port. Before bias_settle was added the flow gave 0.294 ns (from phase_ok into the miss window of pll_lock_detect) and 32,614 µm². Synthesis alone grew from 31,655 to 32,816 µm² with that one flop of 49 µm², so most of the growth is abc mapping the flattened logic differently. The hold slack is the flow's repair margin of 0.1 ns and a little more, since the inputs whose minimum delay lies below the clock tree's latency got delay cells. Power is an estimate from the typical Liberty's tables and the replayed activity, not a transistor simulation.
 
 `make flow-plot` draws doc/plots/pll_logic_layout.png (layout/plot.py with the platform's layer properties) from the GDS of the last flow run.
