@@ -17,7 +17,7 @@ xoutp fb drive vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * vtune load: the core with its tail off, tank at ground, which leaves the varactor and its rf bypass
 xcore vdd_quiet vss_quiet vss_quiet vss_quiet tail vtune core_bias vdd_quiet vdd_quiet vdd_quiet
-+ vdd_quiet vdd_quiet vss_quiet vco_core
++ vdd_quiet vdd_quiet vss_quiet core_bias vco_core
 
 * the bias's oscillator current into the core's own tail mirror diode
 xmirror ib_vco ib_vco vdd_quiet vdd_quiet sg13_lv_pmos w=50u l=0.26u ng=5

@@ -1,5 +1,5 @@
 * phase integrator oscillator, same ports as the oscillator level
-.subckt vco vdd vss vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf
+.subckt vco vdd vss vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf bias_settle
 + f0=6.4e9 kvco=-220e6 v0=0.6
 bphase vss phase i = f0 + kvco * (v(vtune, vss) - v0)
 cphase phase vss 1

@@ -1,6 +1,6 @@
 * fabric-clock pll level
 .subckt pll vdd vss ref_in clk3g2 clk1g6 vpreset
-+ band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en hold pump_en
++ band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 en hold pump_en bias_settle
 + phase_ok trim_high vtune_high vtune_low tap100m clk_logic vdd_quiet vss_quiet
 
 * the path from the tank to clk1g6 moves by about 0.65 ps/mv of its supply, so it sits
@@ -9,7 +9,7 @@
 * on vdd and vss
 
 * logic inputs
-* band, trim, en and hold drive quiet-domain gates, so their buffers sit on that domain
+* band, trim, en, hold and bias_settle drive quiet-domain gates, so their buffers sit on that domain
 xbb3 band3_a band3 vdd_quiet vss_quiet sg13g2_buf_1
 xbb2 band2_a band2 vdd_quiet vss_quiet sg13g2_buf_1
 xbb1 band1_a band1 vdd_quiet vss_quiet sg13g2_buf_1
@@ -21,6 +21,7 @@ xbt1 trim1_a trim1 vdd_quiet vss_quiet sg13g2_buf_1
 xbt0 trim0_a trim0 vdd_quiet vss_quiet sg13g2_buf_1
 xben en_a en vdd_quiet vss_quiet sg13g2_buf_1
 xbhold hold_a hold vdd_quiet vss_quiet sg13g2_buf_1
+xbsettle bias_settle_a bias_settle vdd_quiet vss_quiet sg13g2_buf_1
 xbpump pump_en_a pump_en vdd vss sg13g2_buf_1
 
 * logic outputs
@@ -34,7 +35,7 @@ xbclk clk_logic clk_logic_a vdd vss sg13g2_buf_1
 * quiet domain
 xbias vdd_quiet vss_quiet en_a ib_vco ib_cp ib_cml ib_cmp bias
 xvco vdd_quiet vss_quiet vtune ib_vco trim4_a trim3_a trim2_a trim1_a trim0_a
-+ band3_a band2_a band1_a band0_a en_a tankp tankn tail vcm vhalf vco
++ band3_a band2_a band1_a band0_a en_a tankp tankn tail vcm vhalf bias_settle_a vco
 xcml vdd_quiet vss_quiet tankp tankn half_p half_n ib_cml div_cml2
 xc2c vdd_quiet vss_quiet half_p half_n clk3g2_a cml2cmos
 xout vdd_quiet vss_quiet clk3g2_a clk3g2 clk1g6 outbuf

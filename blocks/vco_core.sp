@@ -1,9 +1,10 @@
-.subckt vco_core vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en
+.subckt vco_core vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en tail_gate
 * tail mirror
 * 2 ua/um at 100 ua, one fifteenth of the tail
 xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=50u l=0.26u ng=5
 * 15:1 for 1.5 ma, 2 ua/um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
-xmt tail ib_vco vdd vdd sg13_lv_pmos w=750u l=0.26u ng=75
+* its gate comes back from the tail filter outside the core
+xmt tail tail_gate vdd vdd sg13_lv_pmos w=750u l=0.26u ng=75
 * en low pulls the mirror gate to vdd
 xmen ib_vco en vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -11,7 +11,7 @@ from fabclk import cosim, measure, spice
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 5e-9
 DIVIDE = 32
-LEAF_CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "comparator", "refbuf", "pfd",
+LEAF_CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "comparator", "refbuf", "pfd",
               "lock_sense", "cp", "lpf", "div_cml2", "cml2cmos", "tspc_div2", "outbuf", "decoupling"]
 LEVELS = ["vco", "div16", "pll"]
 
@@ -27,7 +27,7 @@ LOAD_GROUND = "vss_loads"
 
 PLL_PORTS = ["vdd", "vss", "ref_in", "clk3g2", "clk1g6", "vpreset",
              "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0",
-             "en", "hold", "pump_en", "phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m",
+             "en", "hold", "pump_en", "bias_settle", "phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m",
              "clk_logic", "vdd_quiet", "vss_quiet"]
 LOGIC_INPUTS = ["phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m", "clk_logic"]
 
@@ -302,7 +302,10 @@ def code_sources(name, width, code, vdd):
 
 
 def held_lines(vdd, band=RESET_BAND, trim=RESET_TRIM):
-    """The logic's pins held by sources through 100 ohm at their reset values, for the operating point alone."""
+    """The logic's pins held by sources through 100 ohm as they stand before the release, for the operating point alone.
+
+    Each takes its reset value, except bias_settle, which the logic drops when its bias wait ends.
+    """
     return [
         *code_sources("band", 4, band, vdd),
         *code_sources("trim", 5, trim, vdd),
@@ -312,6 +315,8 @@ def held_lines(vdd, band=RESET_BAND, trim=RESET_TRIM):
         "rhold hold_src hold 100",
         "vpump pump_src 0 0",
         "rpump pump_src pump_en 100",
+        "vsettle settle_src 0 0",
+        "rsettle settle_src bias_settle 100",
         *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
           for index, net in enumerate(LOGIC_INPUTS)],
     ]
@@ -332,7 +337,7 @@ def reset_levels(vdd):
     """The logic's driven pins at their reset values, en aside."""
     levels = {f"band{bit}": vdd * ((RESET_BAND >> bit) & 1) for bit in range(4)}
     levels.update({f"trim{bit}": vdd * ((RESET_TRIM >> bit) & 1) for bit in range(5)})
-    levels.update(hold=vdd, pump_en=0.0)
+    levels.update(hold=vdd, pump_en=0.0, bias_settle=vdd)
     return levels
 
 

@@ -43,7 +43,7 @@ PRESETS = {
 
 # behavioural stand-ins used while the loop was first closed
 BEHAVIOURAL = {
-    "vco": ("behavioural/vco.sp", ["vco_core", "cap_bank", "coil", "trim_sense"]),
+    "vco": ("behavioural/vco.sp", ["vco_core", "tail_filter", "cap_bank", "coil", "trim_sense"]),
     "dividers": ("behavioural/dividers.sp", ["div_cml2", "cml2cmos", "tspc_div2"]),
     "pfd": ("behavioural/pfd.sp", ["pfd", "refbuf"]),
     "cp": ("behavioural/cp.sp", ["cp"]),
@@ -77,6 +77,8 @@ def oscillator_copy(index, vdd, band, trim, vtune):
     lines += [
         f"ven{index} en_src{index} 0 {vdd}", f"ren{index} en_src{index} en{index} 100",
         f"xben{index} en_a{index} en{index} {quiet} {ground} sg13g2_buf_1",
+        f"vsettle{index} settle_src{index} 0 0", f"rsettle{index} settle_src{index} settle{index} 100",
+        f"xbsettle{index} settle_a{index} settle{index} {quiet} {ground} sg13g2_buf_1",
         f"vtune{index} vtune_src{index} 0 {vtune:.6f}", f"rtune{index} vtune_src{index} vtune{index} 1k",
         f"xbias{index} {quiet} {ground} en_a{index} ib_vco{index} ib_cp{index} ib_cml{index} ib_cmp{index} bias",
         f"xcp{index} ib_cp{index} ib_cp{index} {switching} {switching} sg13_lv_pmos w=48u l=1u ng=8",
@@ -85,7 +87,7 @@ def oscillator_copy(index, vdd, band, trim, vtune):
         f"xvco{index} {quiet} {ground} vtune{index} ib_vco{index} "
         + " ".join(f"trim{bit}_a{index}" for bit in reversed(range(5))) + " "
         + " ".join(f"band{bit}_a{index}" for bit in reversed(range(4)))
-        + f" en_a{index} tankp{index} tankn{index} tail{index} vcm{index} vhalf{index} vco",
+        + f" en_a{index} tankp{index} tankn{index} tail{index} vcm{index} vhalf{index} settle_a{index} vco",
         f"xcml{index} {quiet} {ground} tankp{index} tankn{index} half_p{index} half_n{index} ib_cml{index} div_cml2",
         f"xc2c{index} {quiet} {ground} half_p{index} half_n{index} clk3g2_a{index} cml2cmos",
         f"xout{index} {quiet} {ground} clk3g2_a{index} clk3g2_{index} clk1g6_{index} outbuf",

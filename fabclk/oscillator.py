@@ -13,7 +13,7 @@ import numpy as np
 from fabclk import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["vco_core", "cap_bank", "coil", "trim_sense", "lpf", "div_cml2", "cml2cmos"]
+CELLS = ["vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "lpf", "div_cml2", "cml2cmos"]
 PROBES = ["tankp", "tankn", "vtune", "tail", "vcm", "vhalf"]
 TARGET_HZ = 6.4e9
 STEPS_PER_CYCLE = 50
@@ -83,7 +83,10 @@ def deck(header, netlist, points, stop, window, ibias, initial=None):
         *code_lines("band", 4, "band"),
         *code_lines("trim", 5, "trim"),
         "",
-        "xvco vdda 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf vco",
+        "vsettle settle_in 0 dc 0",
+        "xbsettle bias_settle settle_in vdig 0 sg13g2_buf_1",
+        "",
+        "xvco vdda 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf bias_settle vco",
         "",
         "* divider load",
         "xwlp tankp 0 cparasitic c=5f",

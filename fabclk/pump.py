@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 5e-9
 DIVIDE = 32
 TARGET = DIVIDE / REFERENCE_PERIOD
-CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", "cp", "lpf", "div_cml2"]
+CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", "cp", "lpf", "div_cml2"]
 
 # the oscillator alone locks about 45 mV below the whole deck's preset, which carries more tank load
 OSCILLATOR_OFFSET = -0.045
@@ -180,7 +180,7 @@ def oscillator_points(setup, vtunes, name):
     preset = loop.PRESETS[setup.corner]
     lines = common_lines(setup, "oscillator gain at the lock point")
     lines += ["", "* preset codes", *code_sources("band", 4, preset["band"], setup.vdd),
-              *code_sources("trim", 5, preset["trim"], setup.vdd)]
+              *code_sources("trim", 5, preset["trim"], setup.vdd), "vsettle settle 0 0"]
     probes = []
     for index, vtune in enumerate(vtunes):
         lines += [
@@ -192,7 +192,7 @@ def oscillator_points(setup, vtunes, name):
             f"xcp{index} ib_cp{index} ib_cp{index} vdd vdd sg13_lv_pmos w=48u l=1u ng=8",
             f"xcmp{index} ib_cmp{index} ib_cmp{index} 0 0 sg13_lv_nmos w=6u l=2u",
             f"xvco{index} vdd 0 vtune{index} ib_vco{index} trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 vdd",
-            f"+ tankp{index} tankn{index} tail{index} vcm{index} vhalf{index} vco",
+            f"+ tankp{index} tankn{index} tail{index} vcm{index} vhalf{index} settle vco",
             f"xdiv{index} vdd 0 tankp{index} tankn{index} half_p{index} half_n{index} ib_cml{index} div_cml2",
             f"xwp{index} half_p{index} 0 cparasitic c=10f",
             f"xwn{index} half_n{index} 0 cparasitic c=10f",
@@ -286,7 +286,7 @@ def filter_lines(setup, osc):
         *code_sources("trim", 5, loop.PRESETS[setup.corner]["trim"], setup.vdd),
         f"vtankp tankp 0 {osc['tank_common']:.4f}",
         f"vtankn tankn 0 {osc['tank_common']:.4f}",
-        "xcore vdd 0 tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 0 vco_core",
+        "xcore vdd 0 tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 0 ib_vco vco_core",
     ]
 
 

@@ -15,7 +15,7 @@ from fabclk import cosim, measure, spice
 from fabclk.loop import PRESETS
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "vco_core", "cap_bank", "coil", "trim_sense", "comparator", "div_cml2", "cml2cmos"]
+CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "comparator", "div_cml2", "cml2cmos"]
 CLOCK_PERIOD = cosim.CLOCK_PERIOD
 FIRST_EDGE = 3e-9
 RESET_RELEASE = 1e-9
@@ -212,10 +212,10 @@ def deck(setup, library, hints, settle, steps_per_cycle=STEPS_PER_CYCLE, xtrtol=
         "",
         "* codes from the logic through kit buffers",
         *[f"xb{name} {name}_a {name} vdd 0 sg13g2_buf_1" for name in
-          ("band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0")],
+          ("band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0", "bias_settle")],
         "",
         "xvco vdd 0 vtune ib_vco trim4_a trim3_a trim2_a trim1_a trim0_a band3_a band2_a band1_a band0_a",
-        "+ en_a tankp tankn tail vcm vhalf vco",
+        "+ en_a tankp tankn tail vcm vhalf bias_settle_a vco",
         "xcml vdd 0 tankp tankn half_p half_n ib_cml div_cml2",
         "xc2c vdd 0 half_p half_n clk3g2 cml2cmos",
         "xwc2c clk3g2 0 cparasitic c=15f",

@@ -410,8 +410,12 @@ def draw_core():
         y = part["drain"][1] + 0.6 + 1.5
     for span in ties:
         core_vias(cell, 1, 2, 28.2, span[0], 28.8, span[1])
-    box(cell, METAL[2], 28.2, ties[0][0], 28.8, ties[-1][1])
+
+    # the diode's gate and the tail's gate are separate nets, joined by the tail filter outside the cell
+    box(cell, METAL[2], 28.2, ties[0][0], 28.8, ties[1][1])
+    box(cell, METAL[2], 28.2, ties[2][0], 28.8, ties[-1][1])
     label(cell, "ib_vco", 2, 28.5, ties[0][1])
+    label(cell, "tail_gate", 2, 28.5, ties[2][1])
     mirror_top = tails[-1][1]
     core_tap(cell, 47.0, diode["source"][0], 48.0, mirror_top - 1.2, well=True)
     box(cell, NWELL, 29.3, diode["gate"][0] - 0.3, 48.4, mirror_top + 0.4)

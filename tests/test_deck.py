@@ -61,7 +61,12 @@ def test_reset_levels_follow_the_package():
     band = sum(1 << bit for bit in range(4) if levels[f"band{bit}"] > 0.6)
     trim = sum(1 << bit for bit in range(5) if levels[f"trim{bit}"] > 0.6)
     assert (band, trim) == (timings["BAND_PRESET"], timings["TRIM_PRESET"])
-    assert levels["hold"] == 1.2 and levels["pump_en"] == 0
+    assert levels["hold"] == 1.2 and levels["pump_en"] == 0 and levels["bias_settle"] == 1.2
+
+
+def test_held_pins_leave_the_tail_filter_bypass_open():
+    lines = deck.held_lines(1.2)
+    assert "vsettle settle_src 0 0" in lines and "rsettle settle_src bias_settle 100" in lines
 
 
 def printed_operating_point(vpreset):

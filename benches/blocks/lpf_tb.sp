@@ -22,7 +22,7 @@ xw_vtune vtune 0 cparasitic c=30f
 
 * vtune loads, the oscillator core switched off (its rf bypass and varactor sections),
 * and the two window comparators, idle between strobes, on vctrl as in the pll level
-xcore vdd 0 tankp tankn tail vtune ib_core 0 0 0 0 0 lo vco_core
+xcore vdd 0 tankp tankn tail vtune ib_core 0 0 0 0 0 lo ib_core vco_core
 vsup_cmp vdd_cmp 0 dc {vdd}
 icmp vdd_cmp ib_cmp dc 20u
 xchigh vdd_cmp 0 vctrl vhigh lo high_out ib_cmp comparator

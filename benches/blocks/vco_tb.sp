@@ -7,6 +7,7 @@ vco level, free running at one band, trim code and vtune
 
 .include sg13g2_stdcell.spice
 .include blocks/vco_core.sp
+.include blocks/tail_filter.sp
 .include blocks/cap_bank.sp
 .include blocks/coil.sp
 .include blocks/trim_sense.sp
@@ -41,6 +42,8 @@ xwtune vtune 0 cparasitic c=30f
 * control bits through kit buffers
 ven en_in 0 dc {vdd}
 xben en en_in vdig 0 sg13g2_buf_1
+vsettle settle_in 0 dc 0
+xbsettle bias_settle settle_in vdig 0 sg13g2_buf_1
 vb3 b3_in 0 dc {vdd*floor(band/8)}
 vb2 b2_in 0 dc {vdd*(floor(band/4)-2*floor(band/8))}
 vb1 b1_in 0 dc {vdd*(floor(band/2)-2*floor(band/4))}
@@ -61,7 +64,7 @@ xbt1 trim1 t1_in vdig 0 sg13g2_buf_1
 xbt0 trim0 t0_in vdig 0 sg13g2_buf_1
 
 * oscillator
-xvco vdda 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf vco
+xvco vdda 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en tankp tankn tail vcm vhalf bias_settle vco
 
 * divider on the tank, with its own load
 xwlp tankp 0 cparasitic c=5f

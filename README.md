@@ -6,7 +6,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
  ref_in - refbuf -+-> pfd - up/dn -> cp -> lpf - vtune -> vco (core, bank, coil) -> div_cml2 -> cml2cmos -+-> div16 - fb -> pfd
                   |     +-> lock_sense -> logic    +-> window comparators (on vctrl) -> logic           +-> outbuf -> clk3g2, clk1g6
                   +- tspc /2 -> clk_logic          trim_sense -> comparator -> logic                     +- fb - tspc /2 -> tap100m -> logic
-                  logic - band[3:0], trim[4:0], hold, en, pump_en -> analog, each through a kit buffer cell
+                  logic - band[3:0], trim[4:0], hold, en, pump_en, bias_settle -> analog, each through a kit buffer cell
 ```
 
 ## Results
@@ -114,6 +114,7 @@ The pll level draws on two supply domains, each with its own supply and ground p
 | vpreset | input | quiet | voltage that the hold switch puts on the filter |
 | band3-band0, trim4-trim0, en, hold | input | quiet, through kit buffers | bank and trim codes, enable, filter hold |
 | pump_en | input | switching, through a kit buffer | pump enable |
+| bias_settle | input | quiet, through a kit buffer | shorts the tail filter's resistor while the bias settles |
 | phase_ok, trim_high, vtune_high, vtune_low, tap100m, clk_logic | output | switching, through kit buffers | to the logic |
 | vdd_quiet, vss_quiet | supply | quiet | supply and ground of the oscillator and the clock path |
 

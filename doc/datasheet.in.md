@@ -12,13 +12,14 @@ The IP has two parts. The analog level `pll` holds every transistor block with i
  ref_in - refbuf -+-> pfd - up/dn -> cp -> lpf - vtune -> vco (core, bank, coil) -> div_cml2 -> cml2cmos -+-> div16 - fb -> pfd
                   |     +-> lock_sense -> logic    +-> window comparators (on vctrl) -> logic           +-> outbuf -> clk3g2, clk1g6
                   +- tspc /2 -> clk_logic          trim_sense -> comparator -> logic                     +- fb - tspc /2 -> tap100m -> logic
-                  logic - band[3:0], trim[4:0], hold, en, pump_en -> analog, each through a kit buffer cell
+                  logic - band[3:0], trim[4:0], hold, en, pump_en, bias_settle -> analog, each through a kit buffer cell
 ```
 
 | Block | Function |
 |---|---|
 | bias | beta multiplier with start-up, and a bandgap voltage forced across an rppd of the filter resistor's width, so that the pump current times the filter resistance holds over corners |
 | vco_core | complementary cross-coupled pairs with a PMOS mirror tail, five binary NMOS trim segments and an inversion-mode PMOS varactor in two AC-coupled sections |
+| tail_filter | 100 kohm and 15 pF low-pass between the tail mirror's diode and the tail's gate, bypassed while bias_settle is high |
 | cap_bank | 4-bit binary cap_cmim bank with series NMOS switches and pull-downs |
 | coil | 1.0 nH differential coil, Q 11 at 6.4 GHz, as a pi model outside the drawn block |
 | trim_sense | rppd sense of the tank common mode and of half the tail voltage, offset by half a trim step |
@@ -54,6 +55,7 @@ The ports are listed in the order of the `pll` subcircuit.
 | en | input | quiet, through a kit buffer | bias and oscillator enable |
 | hold | input | quiet, through a kit buffer | holds the filter at vpreset while high |
 | pump_en | input | switching, through a kit buffer | charge-pump enable |
+| bias_settle | input | quiet, through a kit buffer | shorts the tail filter's resistor while high, so the tail settles within the bias wait |
 | phase_ok | output | switching, through a kit buffer | lock_sense result, to the logic |
 | trim_high | output | switching, through a kit buffer | trim comparator, high while the tank common mode is above half the tail voltage |
 | vtune_high | output | switching, through a kit buffer | window comparator, high while vctrl is above the 0.80 V tap |
@@ -62,7 +64,7 @@ The ports are listed in the order of the `pll` subcircuit.
 | clk_logic | output | switching, through a kit buffer | reference divided by 2, the logic's clock |
 | vdd_quiet, vss_quiet | supply | quiet | supply and ground of the oscillator, the bias, the filter and the clock path |
 
-The quiet domain holds the oscillator, the bias, the loop filter, the CML divider, the converter, the output buffer and the kit buffers that drive band, trim, en and hold. In lock every current on it repeats with clk1g6. The switching domain holds the feedback dividers, the tap and logic-clock flops, the reference buffer, the pfd, the lock sense, the pump and the comparators. The two domains must be brought out on separate pins, because the path from the tank to clk1g6 moves by about 0.65 ps for every mV on its supply and the 100 and 200 MHz switching must stay off it.
+The quiet domain holds the oscillator, the bias, the loop filter, the CML divider, the converter, the output buffer and the kit buffers that drive band, trim, en, hold and bias_settle. In lock every current on it repeats with clk1g6. The switching domain holds the feedback dividers, the tap and logic-clock flops, the reference buffer, the pfd, the lock sense, the pump and the comparators. The two domains must be brought out on separate pins, because the path from the tank to clk1g6 moves by about 0.65 ps for every mV on its supply and the 100 and 200 MHz switching must stay off it.
 
 ### Logic
 
@@ -78,7 +80,7 @@ The quiet domain holds the oscillator, the bias, the loop filter, the CML divide
 | reg_rdata | out | 8 | read data, registered, valid one cycle after reg_addr |
 | band | out | 4 | to band3 to band0 |
 | trim | out | 5 | to trim4 to trim0 |
-| en, hold, pump_en | out | 1 each | to the analog level |
+| en, hold, pump_en, bias_settle | out | 1 each | to the analog level |
 | locked | out | 1 | high in LOCKED |
 
 Every logic output is a flop. The comparators are strobed by clk_logic and phase_ok changes on the falling reference edge, so these inputs are synchronous to clk_logic and enter the logic without synchronisers. tap100m is the only foreign clock. Writes in the first two cycles after rst_n rises are lost, because the register block is still held by its reset synchroniser.
@@ -141,8 +143,8 @@ After rst_n is released the logic steps through its states on clk_logic.
 
 | State | Outputs | Leaves when |
 |---|---|---|
-| RESET | en low, hold high, pump off, preset codes | one cycle after the reset synchroniser releases |
-| BIAS | en high, preset codes loaded every cycle | BIAS_WAIT cycles, then CLOSE under the calibration bypass, else TRIM |
+| RESET | en low, hold high, pump off, bias_settle high, preset codes | one cycle after the reset synchroniser releases |
+| BIAS | en high, bias_settle high, preset codes loaded every cycle | BIAS_WAIT cycles, then CLOSE under the calibration bypass, else TRIM |
 | TRIM | trim search, or the preset trim code in fallback mode | code found, or range exhausted (trim_fail, preset kept) |
 | BAND | band search with vtune held at vpreset | code found, or the target outside the bank (band_fail, end code kept) |
 | CLOSE | hold released and pump enabled on the same edge | CLOSE_CYCLES cycles |
