@@ -5,8 +5,11 @@ The architecture (Fabric-clock PLL architecture) was reviewed before design work
 started, against the requirements alone, and fixed wherever a fault could be shown.
 A second reading of the architecture added four cases about lock detection, the
 vtune window and the register block. A review of the loop on transistors and of the first layout
-added repairs 3.1 to 3.9, each found in the landed netlists, layouts and waveforms. This table keeps every finding with the test or run that covers it. A run
-that is not built yet is named here and listed in signoff/pending.
+added repairs 3.1 to 3.9, each found in the landed netlists, layouts and waveforms. A review of
+the extracted loop gave findings 5.1 to 5.9, of which the table holds those acted on so far, and a
+review of the tail filter that answers 5.1 in part gave 6.1 to 6.3. This table keeps every finding
+with the test or run that covers it. A run that is not built yet is named here and listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +244,50 @@ that is not built yet is named here and listed in signoff/pending.
      - rows band_cover_low, band_cover_high, bandwidth_at_taps_min and
        core_cover_margin (signoff/vco.toml) on the extracted cells;
        doc/extraction.md and doc/notes/layout-band-recentre.md
+   * - 5.1
+     - The oscillator's estimated phase noise is about -86 dBc/Hz at 1 MHz, some
+       30 dB above its tank's limit, because the bias block's noise reaches the
+       tail through the unfiltered 15:1 mirror and a pushing of about
+       126 MHz/mA. Row jitter_trimmed reads 1.76, 1.48 and 1.90 ps at typical,
+       slow and fast against 1.5 ps.
+     - high
+     - In part. The tail's gate is behind 100 kohm and 15 pF (cell tail_filter),
+       bypassed while bias_settle is high in RESET and BIAS. The model bench
+       reads 0.52, 0.64 and 0.56 ps and -101.2 dBc/Hz at 1 MHz at typical. The
+       filter's own resistor still sets the phase noise near 100 kHz, and the
+       tail capacitor, a longer tail device and the bias resistors' noise are
+       not done.
+     - rows jitter_trimmed and jitter_fallback (model bench) and
+       phase_noise_trim_gain (phase_noise bench) at every corner;
+       benches/blocks/tail_filter_tb.sp; doc/notes/model-jitter-tail-noise.md,
+       attempt 2
+   * - 6.1
+     - At slow_cold a bypass of one 10 um finger left the tail 0.36 % short of
+       its final current when the default bias wait ended, and a wait
+       programmed down to 35 cycles would leave it 5.9 % short, decaying only
+       through the filter's 1.35 us while the trim decides its bits.
+     - medium
+     - The bypass is four 5 um fingers, which the kit's model gives ten times
+       the conductance of one 20 um finger at slow_cold. The tail's gate now
+       settles within 0.1 mV in 273 ns from en at slow_cold. The datasheet
+       gives the shortest bias wait that covers it.
+     - benches/blocks/tail_filter_tb.sp at the corners and crossings
+   * - 6.2
+     - Between 0.1 and 5 MHz the 15 pF to vdd holds the tail's gate only to
+       about 98 % of a supply step, because the tail's gate-drain capacitance
+       (about 0.3 pF) pulls against it. The tail moves by 0.97 mA/V of supply
+       at 1 MHz against 0.58 mA/V without the filter. Above 5 MHz the filter
+       does better (1.0 against 3.0 mA/V at 100 MHz).
+     - low
+     - None yet. The supply noise at these offsets comes from the switch die,
+       which the IP does not set, so the figure is given in the datasheet.
+     - not measured by a bench; the figures come from an ac run of the review
+   * - 6.3
+     - Every bench that holds the oscillator drives bias_settle low from its
+       operating point, so none ran en to tail current through the filter, and
+       trap integration at a 0.5 ns step showed a false 0.4 mV step at the
+       bypass opening.
+     - low
+     - benches/blocks/tail_filter_tb.sp runs en, the bypass and its opening on
+       gear integration with a 1 ns step limit.
+     - benches/blocks/tail_filter_tb.sp

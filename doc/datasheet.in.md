@@ -153,6 +153,8 @@ After rst_n is released the logic steps through its states on clk_logic.
 
 In clk_logic cycles of 10 ns, the sequence from the release of rst_n takes 3 cycles for the reset synchroniser and RESET, BIAS_WAIT_CYCLES for BIAS, 2 + TRIM_BITS × TRIM_SETTLE_CYCLES for TRIM in trim mode (2 in fallback), 2 + BAND_COARSE_DECISIONS × (BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES + 1) + 2 × (BAND_SETTLE_CYCLES + BAND_FINE_WINDOW_CYCLES + 1) for BAND when the coarse search ends on the right code, and CLOSE_CYCLES for CLOSE. LOCKWAIT then lasts the loop's settling and at least LOCK_CYCLES + 1 cycles more. The trim search takes TRIM_SETTLE_CYCLES more when it reads low down to code 0, and the band search one more fine window for each code by which the coarse search ends off.
 
+BIAS_WAIT must cover the bias block's start-up and the settling of the tail filter under its bypass. With the bias current applied at once, the tail's gate settles within 0.1 mV in 273 ns from en at slow and -40 C (benches/blocks/tail_filter_tb.sp), so the default of 50 cycles leaves about 230 ns of margin, and shorter waits are not verified. Between 0.1 and 5 MHz the tail current moves by about 0.97 mA for each volt on vdd_quiet, against 0.58 mA/V without the filter, because the tail's gate-drain capacitance pulls against the filter's 15 pF.
+
 The logic package holds the default timings, in clk_logic cycles unless named otherwise.
 
 <!-- generated: timings -->

@@ -26,3 +26,19 @@ The tail's gate was moved behind about 100 kohm of rppd (1/385 um) from the diod
 | lock_time_trimmed (stretch) | 23.1 us | 23.2 us |
 
 The filter takes the jitter well inside the 1.5 ps limit at typical on the schematic. It has not been run at slow or fast, nor on the extracted core. The enable path now charges 15 pF through 100 kohm, so the oscillator's start after en rises is slower by about 1.5 us, which the start-up and the logic's BIAS wait have not been checked against. The filter still has to be drawn in layout/vco.py and checked by DRC and LVS before it can enter the design.
+
+## Attempt 2: the filter in the design, bypassed while the bias settles
+
+The filter of attempt 1 is now in the design as its own cell, tail_filter, beside the core: 100 kohm of rppd (1/385 um) from the mirror diode to the tail's gate and 15 pF of cap_cmim from the gate to vdd. The core's tail gate became a port, and the drawn core was changed to match (the diode's and the tail's gate straps are split, drc and lvs pass). A 1.5 us time constant would outlast the logic's bias wait of 500 ns, so a PMOS bypass shorts the resistor while the new logic output bias_settle is high, in RESET and BIAS. Under the bypass the tail's gate settles within 0.1 mV of the diode's in 154 to 273 ns from en at every corner and crossing, and the bypass opening moves the tail current by at most 0.08 % (benches/blocks/tail_filter_tb.sp). The bypass has its well on the diode's gate, because that gate sits near 0.6 to 0.8 V, where an NMOS does not turn on and a PMOS with its well on vdd barely does at slow_cold. It is drawn as four 5 um fingers, because the kit's model gives a single 20 um finger about a tenth of the conductance at slow_cold. A half-width dummy on the opposite phase takes back the switch's charge. The filter's corner with the tail's gate is 97 kHz at typical, 79 kHz at slow and 119 kHz at fast.
+
+| Share of jitter_trimmed (model bench) | typical | slow | fast |
+|---|---|---|---|
+| oscillator thermal | 0.283 ps | 0.235 ps | 0.311 ps |
+| oscillator flicker | 0.129 ps | 0.113 ps | 0.136 ps |
+| pump | 0.385 ps | 0.516 ps | 0.290 ps |
+| jitter_trimmed (estimate) | 0.521 ps | 0.638 ps | 0.562 ps |
+| jitter_fallback (estimate) | 0.524 ps | 0.638 ps | 0.556 ps |
+
+These figures are estimates from simulated sensitivities and device noise, from `signoff sim signoff/pll.toml model --corner typical,slow,fast` on the extracted core and bank, with the tail filter as its schematic. That run had the first sizing of the bypass (one 10 um finger, a 5 um dummy), which is off in every noise deck of the model bench and does not enter its figures. The phase_noise bench at typical (same kind of run) read -101.2 dBc/Hz at 1 MHz against -85.9 dBc/Hz before, and -63.4 dBc/Hz at 100 kHz against -62.5 dBc/Hz. The filter's corner lies near 100 kHz, and its own resistor's noise, 41 nV/rtHz below the corner, takes the place of the bias block's there. So the phase noise at 100 kHz and the trim's gain on it (row phase_noise_trim_gain, 0.07 dB) are still set by the tail's gate, not by the tank.
+
+Row jitter_trimmed is met at every corner by about 0.9 ps. The pump is now the largest share at typical and slow, through the bias block's noise on its 24:1 mirrors.
