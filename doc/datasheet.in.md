@@ -121,7 +121,7 @@ The source says what made each figure:
 
 The lock rows come from two runs that stand in for one long settling run. The loop bench settles from a 100 ps phase error with the behavioural oscillator and dividers, and the lockstep bench runs ten reference cycles of the whole transistor deck started in lock. The lockstep bench gives the deterministic jitter, the power and the count and sign checks.
 
-The stretch rows below are printed and gate nothing. The phase-noise bench's absolute levels at 100 kHz are far above a plausible oscillator, so its trim gain is not trusted until the bench has been checked against the present varactor, filter and layout.
+The stretch rows below are printed and gate nothing. The oscillator's phase noise at 100 kHz is still set by the noise on the tail's gate, where the tail filter's corner lies and its own 100 kohm takes the place of the bias block's noise, and not by the tank. That noise does not depend on the trim, so the trim's gain on the phase noise stays near 0.1 dB (design note "Integrated jitter: the bias block's noise on the oscillator tail").
 
 <!-- generated: stretch -->
 
