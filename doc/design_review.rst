@@ -253,7 +253,9 @@ signoff/pending.
      - high
      - In part. The tail's gate is behind 100 kohm and 15 pF (cell tail_filter),
        bypassed while bias_settle is high in RESET and BIAS. The model bench
-       reads 0.52, 0.64 and 0.56 ps and -101.2 dBc/Hz at 1 MHz at typical. The
+       reads 0.56, 0.64 and 0.52 ps at typical, slow and fast, and the
+       phase_noise bench -101.2 dBc/Hz at 1 MHz at typical (clean-clone CI run
+       at 2a3e6d9). The
        filter's own resistor still sets the phase noise near 100 kHz, and the
        tail capacitor, a longer tail device and the bias resistors' noise are
        not done.

@@ -236,6 +236,15 @@ def spec_items(report):
     return {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
 
 
+def unmeasured(report, row):
+    """signoff's reason for a stretch row that it leaves without a figure, or None."""
+    prefix = f"stretch row {row.name}, not measured: "
+    for note in report["checks"].get("spec", {}).get("notes", []):
+        if note.startswith(prefix):
+            return re.sub(r"\S*/(build/signoff/)", r"\1", note[len(prefix):].split(":; see ")[0])
+    return None
+
+
 def drawn_cells(config):
     library = config.settings.get("library", {})
     if library.get("layout"):
@@ -298,6 +307,14 @@ def judge(config, row, report, values, pending, root):
     if (figure is None and f"spec.{row.name}.schematic" not in report["figures"]) or not found:
         if key in pending and not_built(pending[key]):
             return Result(row, OWN_SOURCE.get(row.bench, ""), status="not built")
+        reason = unmeasured(report, row)
+        if row.stretch and reason:
+            result = Result(row, source(config, row, root), status=f"stretch, not measured: {reason}")
+            for where, value in found:
+                corner = where.split()[0]
+                result.samples[corner] = result.samples.get(corner, 0) + 1
+                result.by_corner[corner] = value
+            return result
         raise DatasheetError(f"{config.name}: row {row.name} has no figure in the report")
     result = Result(row, source(config, row, root))
     if figure is None:
@@ -337,7 +354,12 @@ def rows_table(results, corners):
         cells = []
         for corner in corners:
             if corner not in result.by_corner:
-                cells.append("not built" if result.status == "not built" and corner in row.corners else "")
+                if corner in row.corners and result.status == "not built":
+                    cells.append("not built")
+                elif corner in row.corners and "not measured" in result.status:
+                    cells.append("not measured")
+                else:
+                    cells.append("")
                 continue
             count = result.samples[corner]
             cells.append(number(result.by_corner[corner]) + (f", worst of {count}" if count > 1 else ""))

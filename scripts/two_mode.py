@@ -88,6 +88,15 @@ class Run:
         except Missing as error:
             raise Missing(f"{bench}.{name} at {corner}: {error}") from error
 
+    def failure(self, bench, corner):
+        """signoff's note on a run of BENCH at CORNER that exited with an error, or None."""
+        pattern = re.compile(rf"at {re.escape(corner)}, the command of bench {re.escape(bench)} exited with \d+: ([^;]*)")
+        for note in self.report.get("checks", {}).get("spec", {}).get("notes", []):
+            found = pattern.search(note)
+            if found:
+                return re.sub(r"\S*/(build/signoff/)", r"\1", found.group(1)).rstrip(":")
+        return None
+
     def spectra(self, corner):
         path = self.folder / "spec" / "model" / corner / characterise.SPECTRA_FILE
         return read_spectra(path)
@@ -129,29 +138,46 @@ def fallback_dj(paths):
 
 
 def collect(run, corners, dj_files):
-    """Every figure of the table, or a list of what is missing."""
-    values = {}
+    """Every figure of the table, or a list of what is missing.
+
+    A figure of a bench run that signoff reports as failed is None, with the failure kept in
+    values["failed"]; any other missing figure fails.
+    """
+    values = {"failed": {}}
     missing = []
     extra = fallback_dj(dj_files) if dj_files else {}
+
+    def read(key, bench, name, corner):
+        try:
+            values[key] = run.figure(bench, name, corner)
+        except Missing as error:
+            reason = run.failure(bench, corner)
+            if reason is None:
+                missing.append(str(error))
+            else:
+                values[key] = None
+                values["failed"][bench, corner] = reason
+
     for label, _, bench, trimmed, fallback, _ in ROWS:
         for corner in corners:
             for mode, name in zip(MODES, (trimmed, fallback)):
-                try:
-                    values[label, corner, mode] = run.figure(bench, name, corner)
-                except Missing as error:
-                    if label == "deterministic jitter" and mode == "fallback" and corner in extra:
+                if label == "deterministic jitter" and mode == "fallback" and corner in extra:
+                    try:
+                        values[label, corner, mode] = run.figure(bench, name, corner)
+                    except Missing:
                         values[label, corner, mode] = extra[corner]
-                    else:
-                        missing.append(str(error))
+                    continue
+                read((label, corner, mode), bench, name, corner)
     for corner in corners:
-        try:
-            values["code", corner, "trimmed"] = run.figure("phase_noise", "trimmed_code", corner)
-            values["gain", corner] = run.figure("phase_noise", "trim_gain_db", corner)
-        except Missing as error:
-            missing.append(str(error))
+        read(("code", corner, "trimmed"), "phase_noise", "trimmed_code", corner)
+        read(("gain", corner), "phase_noise", "trim_gain_db", corner)
     if missing:
         raise Missing("; ".join(missing))
     return values
+
+
+def shown(value, form):
+    return "not measured" if value is None else f"{value:{form}}"
 
 
 def shares(spectra):
@@ -209,12 +235,12 @@ def document(run, corners, values, spectra, plot_path, doc_path, dj_files=()):
              "| Figure | Unit | " + " | ".join(f"{corner} trimmed | {corner} fallback" for corner in corners)
              + " | Source |",
              "|---|---|" + "---|---|" * len(corners) + "---|"]
-    lines.append("| trim code | | " + " | ".join(f"{values['code', corner, 'trimmed']:.0f} | {characterise.PRESET_TRIM}"
-                                                 for corner in corners)
+    lines.append("| trim code | | " + " | ".join(f"{shown(values['code', corner, 'trimmed'], '.0f')} | "
+                                                 f"{characterise.PRESET_TRIM}" for corner in corners)
                  + " | phase_noise bench |")
     for label, unit, bench, _, _, source in ROWS:
-        cells = " | ".join(f"{values[label, corner, 'trimmed']:.4g} | {values[label, corner, 'fallback']:.4g}"
-                           for corner in corners)
+        cells = " | ".join(f"{shown(values[label, corner, 'trimmed'], '.4g')} | "
+                           f"{shown(values[label, corner, 'fallback'], '.4g')}" for corner in corners)
         lines.append(f"| {label} | {unit} | {cells} | {bench} bench, {source} |")
     if dj_files:
         names = ", ".join(os.path.relpath(Path(path).resolve(), ROOT) for path in dj_files)
@@ -222,8 +248,12 @@ def document(run, corners, values, spectra, plot_path, doc_path, dj_files=()):
                   "jitter comes from the same bench at the preset code (`make lockstep-fallback`), read from "
                   f"{names}."]
     lines += ["", "Row phase_noise_trim_gain (stretch, at least 2 dB) takes the fallback less the trimmed phase "
-              "noise at 100 kHz: " + ", ".join(f"{values['gain', corner]:.2f} dB at {corner}" for corner in corners)
-              + ".", ""]
+              "noise at 100 kHz: " + ", ".join(f"{shown(values['gain', corner], '.2f')} dB at {corner}".replace(
+                  "not measured dB", "not measured") for corner in corners) + "."]
+    for (bench, corner), reason in sorted(values["failed"].items()):
+        lines.append(f"The {bench} bench at {corner} gave no figures in this run, because it failed ({reason}), "
+                     f"so its cells read not measured.")
+    lines.append("")
 
     lines += ["## Phase noise by source", "",
               "The table gives each source's share of the integrated jitter at 1.6 GHz over 10 kHz to 100 MHz "

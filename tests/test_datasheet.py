@@ -209,3 +209,31 @@ def test_register_missing_from_the_datasheet_fails(tmp_path):
     root = package(tmp_path, "\nlocalparam logic [3:0] ADDR_SPARE = 4'hD;\n")
     with pytest.raises(datasheet.DatasheetError, match="SPARE"):
         datasheet.registers_table(root)
+
+
+def drop_stretch_figure(case, note):
+    path = case / "report" / "pll" / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["spec.lock_time_trimmed"]
+    report["checks"]["spec"]["notes"] = [note] if note else []
+    path.write_text(json.dumps(report))
+    values = case / "report" / "pll" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("lock_time_trimmed,")))
+
+
+def test_stretch_row_that_signoff_left_unmeasured_prints_its_reason(tmp_path):
+    case = copy_case(tmp_path)
+    drop_stretch_figure(case, "stretch row lock_time_trimmed, not measured: 1 of 3 runs gave no value: at fast, "
+                              "/tmp/x/build/signoff/pll/spec/model/fast/run.sp: exit -9:; see build/signoff/pll/x.log")
+    row = table_row(render(case), "lock_time_trimmed")
+    assert row["fast"] == "not measured" and row["typical"] == "not measured"
+    assert row["Status"] == ("stretch, not measured: 1 of 3 runs gave no value: at fast, "
+                             "build/signoff/pll/spec/model/fast/run.sp: exit -9")
+
+
+def test_stretch_row_missing_without_a_reason_fails(tmp_path):
+    case = copy_case(tmp_path)
+    drop_stretch_figure(case, None)
+    with pytest.raises(datasheet.DatasheetError, match="lock_time_trimmed"):
+        render(case)

@@ -68,3 +68,35 @@ def test_a_figure_missing_from_the_log_fails(tmp_path):
     extra = fallback_record(tmp_path, "typical", 0.11)
     with pytest.raises(two_mode.Missing, match="phase_noise_fallback_1mhz_dbc"):
         two_mode.collect(two_mode.Run(report), ["typical"], [extra])
+
+
+def fail_phase_noise(folder, corner, note):
+    (folder / "spec" / "phase_noise" / corner / "command.log").write_text("phase_noise bench failed\n")
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"] = dict(spec=dict(notes=[note] if note else []))
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_a_bench_run_that_signoff_reports_failed_reads_not_measured(tmp_path):
+    report = fake_run(tmp_path, corners=("typical", "fast"))
+    fail_phase_noise(tmp_path, "fast", "stretch row phase_noise_trim_gain, not measured: 1 of 2 runs gave no value: "
+                                       "at fast, the command of bench phase_noise exited with 1: phase_noise bench "
+                                       "failed: /tmp/x/build/signoff/pll/spec/phase_noise/fast/deck.sp: exit -9:; see x")
+    extra = [str(fallback_record(tmp_path / "spec", corner, 0.1)) for corner in ("typical",)]
+    fast = tmp_path / "fast.json"
+    fast.write_text(json.dumps(dict(corner="fast", mode="fallback", figures=dict(dj_pp_ps=0.12))))
+    assert two_mode.main(["--report", str(report), "--corners", "typical,fast", "--fallback-dj", *extra, str(fast),
+                          "--doc", str(tmp_path / "two_mode.md"), "--plot", str(tmp_path / "plot.png")]) == 0
+    text = (tmp_path / "two_mode.md").read_text()
+    assert "| phase noise at 100 kHz | dBc/Hz | -64 | -66 | not measured | not measured |" in text
+    assert "-2.00 dB at typical, not measured at fast" in text
+    assert "build/signoff/pll/spec/phase_noise/fast/deck.sp: exit -9" in text and "/tmp/x" not in text
+
+
+def test_a_missing_figure_without_a_failed_run_fails(tmp_path, capsys):
+    report = fake_run(tmp_path, corners=("typical", "fast"))
+    fail_phase_noise(tmp_path, "fast", None)
+    extra = fallback_record(tmp_path, "typical", 0.1)
+    assert two_mode.main(["--report", str(report), "--corners", "typical,fast", "--fallback-dj", str(extra),
+                          "--doc", str(tmp_path / "two_mode.md"), "--plot", str(tmp_path / "plot.png")]) == 1
+    assert "phase_noise.trimmed_code at fast" in capsys.readouterr().err

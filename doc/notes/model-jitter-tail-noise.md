@@ -36,9 +36,11 @@ The filter of attempt 1 is now in the design as its own cell, tail_filter, besid
 | oscillator thermal | 0.283 ps | 0.235 ps | 0.311 ps |
 | oscillator flicker | 0.129 ps | 0.113 ps | 0.136 ps |
 | pump | 0.385 ps | 0.516 ps | 0.290 ps |
-| jitter_trimmed (estimate) | 0.521 ps | 0.638 ps | 0.562 ps |
-| jitter_fallback (estimate) | 0.524 ps | 0.638 ps | 0.556 ps |
+| jitter_trimmed (estimate) | 0.562 ps | 0.637 ps | 0.520 ps |
+| jitter_fallback (estimate) | 0.556 ps | 0.638 ps | 0.524 ps |
+| phase noise at 1 MHz, trimmed (phase_noise bench, estimate) | -101.2 dBc/Hz | -103.9 dBc/Hz | not measured |
+| phase noise at 100 kHz, trimmed (phase_noise bench, estimate) | -63.4 dBc/Hz | -66.1 dBc/Hz | not measured |
 
-These figures are estimates from simulated sensitivities and device noise, from `signoff sim signoff/pll.toml model --corner typical,slow,fast` on the extracted core and bank, with the tail filter as its schematic. That run had the first sizing of the bypass (one 10 um finger, a 5 um dummy), which is off in every noise deck of the model bench and does not enter its figures. The phase_noise bench at typical (same kind of run) read -101.2 dBc/Hz at 1 MHz against -85.9 dBc/Hz before, and -63.4 dBc/Hz at 100 kHz against -62.5 dBc/Hz. The filter's corner lies near 100 kHz, and its own resistor's noise, 41 nV/rtHz below the corner, takes the place of the bias block's there. So the phase noise at 100 kHz and the trim's gain on it (row phase_noise_trim_gain, 0.07 dB) are still set by the tail's gate, not by the tank.
+These figures are estimates from simulated sensitivities and device noise, from the clean-clone CI run at 2a3e6d9 on the extracted core and bank, with the tail filter as its schematic. The phase_noise bench at fast lost its bias-point run to the out-of-memory killer in that run (pending item bias-point-memory). A `signoff sim` of the model bench at every corner, made earlier with the first sizing of the bypass (one 10 um finger, which is off in every noise deck), gave the same jitter within 0.001 ps. Before the filter the phase noise read -85.9 dBc/Hz at 1 MHz and -62.5 dBc/Hz at 100 kHz at typical. The filter's corner lies near 100 kHz, and its own resistor's noise, 41 nV/rtHz below the corner, takes the place of the bias block's there. So the phase noise at 100 kHz and the trim's gain on it (row phase_noise_trim_gain, 0.07 dB at typical and 0.08 dB at slow) are still set by the tail's gate, not by the tank.
 
 Row jitter_trimmed is met at every corner by about 0.9 ps. The pump is now the largest share at typical and slow, through the bias block's noise on its 24:1 mirrors.

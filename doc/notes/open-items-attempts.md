@@ -12,7 +12,7 @@ The row holds the model's phase-step response within 20 % of the loop bench's se
 | 2 | pump_en raised 10 ns before the hold opens, in a copy of the slow settling deck (not in the design) | 15.5 % at slow against 26.1 % (same note, table of settling runs at slow) | made at slow alone, where the release kick is large; at fast the kick is 36 fC and the gain shortfall remains |
 | 3 | fast preset moved from band 9 to band 8, so that the loop locks at 0.517 V instead of 0.358 V, inside the window (preset-fast, attempt 4; not in the design) | 19.09 % at fast against 20.39 % (signoff sim at fast, loop bench, extracted core and bank, behavioural oscillator and dividers fitted to them) | met by 0.9 points only, with the fitted gain still 0.79 times the dc current; kept out of the design until the lockstep bench has run at fast in band 8 |
 
-The clean-clone CI runs read 20.004 % at fast (854b3aa) and 20.39 % (b7f9205). None of the three attempts finds the cause of the low loop gain at fast, which is the largest part of the gap that remains. In attempt 3 the model gives 14.0 % when its offset is put at the run's settled mean, so the offset estimate carries the rest. The row stays pending with the figure of the latest clean-clone CI run on its pending line.
+The clean-clone CI runs read 20.004 % at fast (854b3aa), 20.39 % (b7f9205) and 24.21 % (2a3e6d9, with the tail filter), where the fit at fast put 6.4 GHz at 0.295 V, below the lower tap (pending item fast-lock-point). None of the three attempts finds the cause of the low loop gain at fast, which is the largest part of the gap that remains. In attempt 3 the model gives 14.0 % when its offset is put at the run's settled mean, so the offset estimate carries the rest. The row stays pending with the figure of the latest clean-clone CI run on its pending line.
 
 ## budget-pfd-overlap
 
