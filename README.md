@@ -11,47 +11,47 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every pll figure below was read from the clean-clone run of `bash .ci/run` at 854b3aa, with the vco row from the same run. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (sections Loop bench and Lockstep bench). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 2a3e6d9 (SIGNOFF OPEN on pll, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (sections Loop bench and Lockstep bench). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.127 | 6.042 | 6.179 | bands, extracted | met |
-| band_cover_high | at least 6.55 GHz | 6.707 | 6.680 | 6.694 | bands, extracted | met |
+| band_cover_low | at most 6.25 GHz | 6.126 | 6.041 | 6.179 | bands, extracted | met |
+| band_cover_high | at least 6.55 GHz | 6.707 | 6.680 | 6.695 | bands, extracted | met |
 | band_overlap | at least 30 % | 56.1 | 48.5 | 64.2 | bands, extracted | met |
-| band_overlap_window (own) | at least 30 % | 44.4 | 31.1 | 56.1 | bands, extracted | met |
-| kvco_tap_spread (own) | at most 15 % | 6.8 | 13.7 | 10.9 | bands, extracted | met |
-| vtune_ripple_2f (own) | at most 5 mV | 2.23 | 2.34 | 2.44 | bands, extracted | met |
-| bandwidth | 3 to 5 MHz | 3.37 | 3.29 | 3.51 | model on measured blocks, extracted oscillator | met |
-| phase_margin | at least 55 deg | 59.8 | 58.2 | 60.4 | model on measured blocks, extracted oscillator | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.05 / 3.21 | 3.09 / 3.16 | 3.15 / 3.36 | model on measured blocks, extracted oscillator | met |
-| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.6 | 60.5 | model on measured blocks, extracted oscillator | met |
-| jitter_trimmed | at most 1.5 ps | 1.76 | 1.48 | 1.90 | model, estimate | unmet at typical and fast |
-| jitter_fallback | at most 2 ps | 1.77 | 1.50 | 1.90 | model, estimate | met |
-| reference_spur | at most -45 dBc | -80.6 | -80.2 | -85.3 | pump, extracted oscillator | met |
-| static_phase_error | at most 30 ps, ten samples | 12.0 | 23.9 | 13.4 | pump, extracted oscillator (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 6.2 | 6.0 | 4.5 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
-| lock_typical | at most 30 ps | 0.73 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
-| lock_corners | at most 30 ps | 0.73 | 1.16 | 4.02 | loop, as above | met |
-| lock_drift (own) | at most 2 ps | 0.37 | 0.40 | 1.22 | loop, as above | met |
-| model_agreement | at most 20 % | 12.6 | 14.3 | 20.004 | model against the loop's settling run | unmet at fast |
-| deterministic_jitter | at most 1 ps | 0.058 | 0.273 | 0.072 | lockstep, extracted oscillator | met |
-| power_analog | at most 33 mW | 8.02 | (6.82) | (9.28) | lockstep, extracted oscillator | met (judged at typical) |
+| band_overlap_window (own) | at least 30 % | 44.3 | 31.0 | 56.1 | bands, extracted | met |
+| kvco_tap_spread (own) | at most 15 % | 6.7 | 13.7 | 11.1 | bands, extracted | met |
+| vtune_ripple_2f (own) | at most 5 mV | 2.24 | 2.34 | 2.44 | bands, extracted | met |
+| bandwidth | 3 to 5 MHz | 3.29 | 3.12 | 3.50 | model on measured blocks, extracted oscillator | met |
+| phase_margin | at least 55 deg | 60.0 | 58.7 | 60.5 | model on measured blocks, extracted oscillator | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.09 / 3.19 | 3.07 / 3.20 | 3.11 / 3.29 | model on measured blocks, extracted oscillator | met |
+| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.5 | 60.6 | model on measured blocks, extracted oscillator | met |
+| jitter_trimmed | at most 1.5 ps | 0.562 | 0.637 | 0.520 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.556 | 0.638 | 0.524 | model, estimate | met |
+| reference_spur | at most -45 dBc | -80.8 | -80.2 | -86.2 | pump, extracted oscillator | met |
+| static_phase_error | at most 30 ps, ten samples | 11.7 | 23.0 | 13.0 | pump, extracted oscillator (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 5.5 | 3.1 | 4.0 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
+| lock_typical | at most 30 ps | 1.02 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 1.02 | 1.58 | 7.79 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 0.50 | 0.40 | 1.51 | loop, as above | met |
+| model_agreement | at most 20 % | 13.1 | 13.8 | 24.2 | model against the loop's settling run | unmet at fast |
+| deterministic_jitter | at most 1 ps | 0.062 | 0.254 | 0.166 | lockstep, extracted oscillator | met |
+| power_analog | at most 33 mW | 8.07 | | | lockstep, extracted oscillator | met (judged at typical) |
 | lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.093 | 0.118 | 0.027 | lockstep, extracted oscillator | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.330 | 0.008 | 0.061 | lockstep, extracted oscillator | met |
-| lockstep_start_slope (own) | at most 20 ppm | 1.17 | 0.06 | 1.14 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.101 | 0.026 | 0.026 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.242 | 0.016 | 0.068 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.95 | 0.03 | 0.59 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
-| vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, extracted oscillator as the filter's load | met |
+| vtune_window (own) | at least 0.4 V | 0.450 | 0.428 | 0.473 | lpf deck, extracted oscillator as the filter's load | met |
 | flow_violations | 0 | 0 | | | flow, routed logic | met |
-| flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.294 / +0.114 | | | flow, routed logic | met |
-| power_logic | at most 3 mW | 2.17 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
-| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | at least 2 dB | 0.05 | 0.04 | 0.06 | phase_noise, estimate | missed, gates nothing |
+| flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.101 / +0.114 | | | flow, routed logic | met |
+| power_logic | at most 3 mW | 2.22 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
+| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.5 / 22.7 | 23.0 / 22.2 | model | missed, gates nothing |
+| phase_noise_trim_gain (stretch) | at least 2 dB | 0.07 | 0.08 | not measured | phase_noise, estimate | not measured (fast run killed for memory), gates nothing |
 | core_cover_margin (vco) | at least 0 MHz | 96.4 | 165.2 | 41.8 | core, extracted | met |
 
-jitter_trimmed misses at typical and fast. The corrected phase-noise estimate traces 76 to 86 % of the jitter to the bias block's noise, which the tail mirror copies fifteen times onto the oscillator's tail with no filter on its gate, and a pushing of about 126 MHz/mA turns it into phase noise (design note "Integrated jitter: the bias block's noise on the oscillator tail"). The same mechanism sets the phase noise near -62 dBc/Hz at 100 kHz and leaves the trim with no gain on it. model_agreement misses at fast by 0.004 points. Both stand in signoff/pending.
+jitter_trimmed is met at every corner since the tail mirror's gate sits behind the tail filter, which cuts the bias block's noise that the mirror had copied fifteen times onto the oscillator's tail (design note "Integrated jitter: the bias block's noise on the oscillator tail", attempt 2). The pump is now the largest share at typical and slow. model_agreement misses at fast, where the fast preset band 9 now puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. The phase_noise bench's bias-point run at fast was killed by the out-of-memory killer in this run, so row phase_noise_trim_gain, a stretch row, reads no figure there (datasheet) while the bench's own logs give 0.07 and 0.08 dB at typical and slow.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -143,7 +143,7 @@ The plots come from layout/plot.py (`klayout -zz -r layout/plot.py -rd gds=... -
 
 ### Logic
 
-The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.294 ns of setup and +0.114 ns of hold slack at the worse corner, 2.17 mW at typical with the activity of the logic bench's run in LOCKED, and 32,614 um2 of standard cells at 42 % utilisation (clean-clone CI run, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
+The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.101 ns of setup and +0.114 ns of hold slack at the worse corner, 2.22 mW at typical with the activity of the logic bench's run in LOCKED, and 34,071 um2 of standard cells at 42 % utilisation (clean-clone CI run at 2a3e6d9, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
 
 ![Routed logic](doc/plots/pll_logic_layout.png)
 
@@ -302,24 +302,24 @@ The static phase at fast (+33.6 ps from the offset runs) lies far from the pump 
 
 ## CPU time
 
-In the clean-clone CI run at 926099a, with the pll configuration on one core over the machine (-j 9) and the lockstep bench's code of 3582805, every bench but the lockstep bench at typical had ended 70 minutes into the spec check, and that one spent 61 minutes on its first operating point and passed its 90-minute time-out, which ended the spec check at 5,516 s; the faults check, with lpf_r1_short's three model runs at once, took 1,425 s, and the run printed 6,983 s of wall time and 35,223 s of sign-off CPU (design note "CI time", attempt 4). The lockstep code that skips the failing seeds at typical ran that corner alone in 58 minutes beside it, and has not been through a whole CI run. The clean-clone CI run at b7f9205 on this 8-core machine, with the benches cut as in design note "CI time" (attempt 3), printed 39,199 s of sign-off CPU and 7,442 s of wall time: 4,777 s in the pll configuration's spec check and 2,606 s in its faults check, which reran the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. It failed the lockstep bench at typical, whose code has since gone back to that of 2fd0a09 (design note "Lockstep bench: the whole deck's operating point at typical"). The run at 854b3aa, before the cuts, printed 36,656 s of sign-off CPU and 7,040 s of wall time, and the last whole run on the schematic cells, at 8473643, printed 19,956 s and 3,305 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to eight runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
+The clean-clone CI run at 2a3e6d9 on this 8-core machine printed 6,596 s of wall time and 39,961 s of sign-off CPU: 5,109 s in the pll configuration's spec check and 1,439 s in its faults check, which reruns the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. Three lockstep runs of the fallback mode for the two-mode document ran beside it for its first 25 minutes. The lockstep bench at typical set the end of the spec check: its first operating point took 39 minutes, and it ended 85 minutes in, 5 minutes inside its time-out. The earlier runs at b7f9205 and 926099a took 7,442 s and 6,983 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to nine runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
 
-The table gives each bench's wall time a run in the run at b7f9205, read from its run folders. A run takes two to three times as long with the machine full as alone, and ngspice's own "analysis time" counts elapsed time, so it grows with the load too.
+The table gives each bench's wall time a run in the run at 2a3e6d9, read from the file times of its run folders. A run takes two to three times as long with the machine full as alone, and ngspice's own "analysis time" counts elapsed time, so it grows with the load too.
 
 | Bench | Runs | Wall time a run (min) | Notes |
 |---|---|---|---|
-| bands | 3 | 29.0 to 30.8 | one trim search and every band code at four vtune points a corner |
-| model | 3 | 25.6 to 28.2 | block measurements, impulse sensitivity at 50 steps a cycle, device noise; rerun by the fault lpf_r1_short |
-| loop | 3 | 28.2 to 30.9 | one oscillator fit pair, free run, behavioural settling run of 160 cycles and the model comparison |
-| lockstep | 3 | 37.4 to 49.8 | coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 (typical failed at 40.5) |
-| phase_noise | 3 | 11.3 to 12.2 | trim balance, impulse sensitivity and device noise at two codes |
-| trim | 30 | 2.2 to 3.2 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle |
-| pump | 33 | 0.9 to 3.8 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
-| flow | 1 | 5.6 | the stock flow on the logic |
-| logic | 1 | 0.5 | Verilator bench around the model and the Icarus reset test |
-| core (vco) | 3 | 9.9 to 19.2 | the drawn core and bank, on one core beside the pll |
+| lockstep | 3 | 54.8 to 85.1 | first operating point, coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 (typical the longest) |
+| loop | 3 | 29.9 to 38.7 | one oscillator fit pair, free run, behavioural settling run of 160 cycles and the model comparison |
+| bands | 3 | 33.3 to 35.5 | one trim search and every band code at four vtune points a corner |
+| model | 3 | 24.1 to 26.9 | block measurements, impulse sensitivity at 50 steps a cycle, device noise; rerun by the fault lpf_r1_short |
+| phase_noise | 3 | 9.9 to 10.6 | trim balance, impulse sensitivity and device noise at two codes (fast killed for memory) |
+| lock_sense | 3 | 5.9 to 6.3 | the lock detector's lead, lag and aligned cases |
+| trim | 30 | 2.2 to 3.4 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle |
+| pump | 33 | 0.9 to 3.9 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| flow | 1 | 6.6 | the stock flow on the logic |
+| logic | 1 | 0.4 | Verilator bench around the model and the Icarus reset test |
 
-The rows' order in the locked limits file queues the loop bench behind the trim and pump samples, so it starts about 48 minutes into the spec check and sets its end.
+The locked limits file lists the lockstep and loop rows first, so those benches start at once and the samples fill the cores behind them.
 
 ## Design records
 
