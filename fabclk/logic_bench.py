@@ -443,16 +443,8 @@ def check_bias_settle(run):
         run.fail(f"bias_settle does not follow the state in {len(wrong)} cycles, first at cycle {wrong[0]}")
 
 
-def settle_levels(run, start=0):
-    return [outputs["bias_settle"] for _, outputs, _, _ in run.trace[start:]]
-
-
 def case_cold_start_trim(run):
     cycles = cold_start(run)
-    trim_from = next((cycle for cycle, state in run.states if state == "TRIM"), None)
-    run.expect(trim_from is not None and all(outputs["bias_settle"] == int(cycle < trim_from)
-                                             for cycle, outputs, _, _ in run.trace),
-               "bias_settle not high from reset through BIAS and low from the first TRIM cycle on")
     trim = check_trim(run)
     band = check_band(run, trim)
     check_status(run, locked=1, trim_fail=0, band_fail=0, vtune_warning=0)
@@ -547,11 +539,9 @@ def phase_kick(run, step):
     if cycles is None:
         return "no lock"
     band = run.outputs["band"]
-    start = len(run.trace)
     run.plant.kicks.append((run.plant.time, step))
     lost = run.until(lambda outputs: outputs["locked"] == 0, TIMING["LOSS_WINDOW_CYCLES"], "loss of lock")
     relock = run.until(locked, LOCK_LIMIT, "relock")
-    run.expect(not any(settle_levels(run, start)), "bias_settle rose through the loss of lock")
     run.expect(run.read("loss_count") == 1, "loss of lock not counted once")
     run.expect(run.read("band_result") == band, "band changed by the phase kick")
     return f"lock lost {lost} cycles after the kick, regained {relock} cycles later"
@@ -601,7 +591,6 @@ def case_fallback_after_lock_restart(run):
     run.run(2)
     run.expect(run.outputs["hold"] == 1 and run.outputs["pump_en"] == 0 and run.outputs["en"] == 1
                and run.outputs["locked"] == 0, "restart did not close the hold and stop the pump")
-    run.expect(run.outputs["bias_settle"] == 1, "restart did not raise bias_settle")
     state = STATES[run.read("state")]
     run.expect(state == "BIAS", f"restart left the sequencer in {state}")
     relock = run.until(locked, LOCK_LIMIT, "relock after restart")
@@ -614,12 +603,10 @@ def case_fallback_after_lock_restart(run):
 def case_loss_and_relock(run):
     cycles = cold_start(run)
     band = run.outputs["band"]
-    start = len(run.trace)
     # a 2.5-band drop of the oscillator puts vtune on its low rail
     run.plant.drift.append((run.plant.time, -2.5 * 48e6))
     lost = run.until(lambda outputs: outputs["locked"] == 0, 2000, "loss of lock")
     relock = run.until(locked, LOCK_LIMIT, "relock")
-    run.expect(not any(settle_levels(run, start)), "bias_settle rose through the loss of lock and the new search")
     trim = run.read("trim_result")
     new_band = check_band(run, trim)
     run.expect(new_band < band, f"band {new_band} after the drop, expected below {band}")
@@ -638,7 +625,6 @@ def case_reset_mid_search(run):
     out = run.outputs
     run.expect(out["hold"] == 1 and out["en"] == 0 and out["pump_en"] == 0 and out["locked"] == 0,
                "reset did not close the hold and stop the bias and pump at once")
-    run.expect(out["bias_settle"] == 1, "reset did not raise bias_settle at once")
     run.expect(out["band"] == TIMING["BAND_PRESET"] and out["trim"] == TIMING["TRIM_PRESET"],
                "reset did not load the preset codes")
     run.run(2)
@@ -656,14 +642,10 @@ def case_calibration_bypass(run):
     run.write("control", cosim.CONTROL_BYPASS)
     run.write("bias_wait", 1)
     close = run.until(lambda outputs: outputs["pump_en"] == 1, 5, "CLOSE after the bias wait write")
-    start = len(run.trace) - 1
     run.expect(run.outputs["band"] == 8 and run.outputs["trim"] == 21, "bypass did not use the preset codes")
-    run.expect(run.trace[start - 1][1]["bias_settle"] == 1 and run.outputs["bias_settle"] == 0,
-               "bias_settle did not fall on the CLOSE edge")
     visited = {state for _, state in run.states}
     run.expect(not visited & {"TRIM", "BAND"}, "bypass ran a search")
     cycles = run.until(locked, LOCK_LIMIT, "lock")
-    run.expect(not any(settle_levels(run, start)), "bias_settle rose after CLOSE")
     return f"CLOSE {close} cycles after the last write, lock {cycles} cycles later"
 
 
