@@ -204,10 +204,10 @@ The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.tom
 | vtune_stuck_high | band stepped every 2 µs up to 15, band_fail, no lock |
 | feedback_lags_1ns, feedback_leads_1ns | a 1 ns phase kick in LOCKED: loss of lock within 16 cycles, counted once, relock on the same band |
 | vtune_drift_keeps_lock | a bypassed part locked at 0.786 V drifts 29 mV past the upper tap: still locked, vtune warning set, band unchanged, no loss |
-| fallback_after_lock_restart | fallback written after lock acts only on restart; restart closes the hold, stops the pump and raises bias_settle at once, the preset code is used, written registers are kept |
-| loss_and_relock | the oscillator drops 2.5 bands in LOCKED: loss of lock, a new search on a lower band with bias_settle low, relock |
+| fallback_after_lock_restart | fallback written after lock acts only on restart; restart closes the hold and stops the pump at once, the preset code is used, written registers are kept |
+| loss_and_relock | the oscillator drops 2.5 bands in LOCKED: loss of lock, a new search on a lower band, relock |
 | reset_mid_search | reset in BAND: outputs at their reset values at once, registers at their defaults, lock afterwards |
-| calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, bias_settle falling on that edge, no search, lock |
+| calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, no search, lock |
 
 Every case also checks bias_settle against the state in every cycle (high in RESET and BIAS, low in the other states). It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
 
