@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at 2a3e6d9 (SIGNOFF OPEN on pll, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (sections Loop bench and Lockstep bench). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 2a3e6d9 (SIGNOFF OPEN on pll, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -162,144 +162,6 @@ The extraction added about 127 fF to each tank node against the schematic's 8 fF
 
 The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's at the same band. The lower frequency alone (gain going as the cube of frequency at a fixed varactor slope) explains 11 to 14 % of it; the rest is not traced. The loop's presets (fabclk/loop.py) and the model's preset bands now come from the extracted curves.
 
-## Loop bench
-
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm. Every transient starts from the bias's own operating point as .nodeset hints, and in the runs below every one converged on KLU, typical included.
-
-The bench runs in four steps at each corner.
-
-1. One transistor run holds two copies of the oscillator level with its dividers, loads, bias and supply leads as at the pll level, at vtune 40 mV either side of the corner's 6.4 GHz point. It fits the straight line f(vtune) and measures the edge of the last divider flop. The centre at each corner is the 6.4 GHz point of the bench's own last fit there (0.5375 V at typical), so one pair serves, and the pair runs once more when 6.4 GHz lies more than 40 mV from the centre. At 854b3aa the centres were stale and every corner ran two pairs, and the second pair at typical is the same deck as the one pair now.
-2. A free run of four reference cycles with the hold closed to the fitted vtune of 6.4 GHz and the pump off gives the reference path's delay and the feedback edge.
-3. The settling run places the reference 100 ps ahead of the feedback edge, opens the hold and enables the pump 16.25 ns in, and runs 160 reference cycles more, at most 25 ps a step.
-4. The model comparison runs the phase-domain model's response to the same step, with the bench's own oscillator gain and lock point and the pump, filter and static offset from its small-signal and pump-pulse runs, and prints step_error_pct (row model_agreement).
-
-| Figure | Meaning |
-|---|---|
-| phase_error_ps | largest magnitude of the feedback-minus-reference edge time at the pfd inputs over the last 20 reference cycles |
-| error_mean_ps | mean of that error over the same 20 cycles, negative when the feedback edge is early |
-| drift_ps | mean over the last 10 cycles less the mean over the 10 before |
-| lock_drift_ps | magnitude of drift_ps, held by row lock_drift |
-| settle_behavioural | 1 when the settling run has the behavioural oscillator and dividers |
-| fit_kvco_mhz_per_v, fit_vtune_6g4_v, fit_frequency_at_preset_ghz | the fitted gain, the vtune of 6.4 GHz, and the frequency at the corner's preset vtune |
-| fit_outb_edge_ps, fit_fb_div_rise_ps, fit_fb_div_fall_ps | 20-80 % times of the last divider flop's outb and of fb_div in the oscillator runs |
-| fb_div_rise_ps, fb_div_fall_ps | the same at fb_div of the behavioural block, in the free run |
-| step_error_pct | largest gap between the model's phase-step response and the settling run, share of the step |
-
-The bench exits non-zero when a simulation fails or a waveform is missing or garbled. `--cycles` and `--step-ps` change the run and the step. `--oscillator transistor` runs the former settling run on the whole transistor deck instead (30 ns free runs until the oscillator is within 30 ppm of 6.4 GHz, then 300 ns, or `--settle-ns`), and `--solver default` runs its transients on the default solver.
-
-| Loop figure | typical | slow | fast |
-|---|---|---|---|
-| fit_kvco_mhz_per_v | -168.9 | -161.4 | -162.3 |
-| fit_vtune_6g4_v | 0.5418 | 0.5743 | 0.3576 |
-| fit_frequency_at_preset_ghz (preset vtune 0.57, 0.60 and 0.62 V) | 6.3952 | 6.3959 | 6.3574 |
-| phase_error_ps (rows lock_typical and lock_corners, at most 30) | 7.42 | 7.61 | 4.21 |
-| error_mean_ps | -5.76 | -6.35 | -2.01 |
-| lock_drift_ps (row lock_drift, at most 2) | 0.25 | 0.46 | 1.72 |
-| step_error_pct (row model_agreement, at most 20) | 11.5 | 12.5 | 19.1 |
-| model_offset_ps (two pump runs) | -5.77 | -4.47 | -10.01 |
-
-These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (behavioural oscillator and dividers fitted to the extracted oscillator). The fit reads the oscillator at 50 steps a tank cycle, as the bands and pump benches do, so the loop locks where the whole deck at that step count would. fb_div_rise_ps and fb_div_fall_ps are sampled at the run's 25 ps step limit and read slower than the edge is (same note, Results).
-
-![Loop settling at typical](doc/plots/lock_typical.png)
-
-![Tuning curves at typical](doc/plots/tuning_typical.png)
-
-The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG TITLE` from the run folder of `signoff sim signoff/pll.toml loop --corner typical` (schematic with a behavioural oscillator and dividers); the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py, schematic).
-
-## Pump bench
-
-The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes the pfd, the pump and the filter around a behavioural oscillator and divider. It first runs three copies of the transistor oscillator (bias, core, bank, coil and sense, with the CML divider as load) for 6 ns at the corner's preset band and trim, at vtune 50 mV apart about a point 45 mV below the loop bench's preset, and fits a quadratic through their frequencies. The behavioural oscillator follows that curve, so the loop locks where the transistor oscillator gives 6.4 GHz, with the gain it has there. The oscillator run also gives the tank common mode, at which the filter's varactor load (the oscillator core with its tail off) has its tank held.
-
-The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
-
-In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles has its reference moved by the second estimate's (pilot_offset_ps) distance from the pilot's first error, and its last 20 cycles give the offset and the spur. Its first error lands within about 2.5 ps of the estimate, not exactly on it, because the behavioural feedback edge moves by up to 1.5 ps with the placement of the time steps. The pump's dummy node and the pfd's dynamic flop nodes start as they sit in lock. Left to the operating point, they start near ground and mid-rail, and the dummy's recovery kicks vtune by about 100 mV, from which the 100-cycle sample runs of the previous method had not settled (seed 1 read +1.3 ps against -4.0 ps settled).
-
-| Figure | Meaning |
-|---|---|
-| spur_dbc | reference sideband at 6.4 GHz, 20 log10(abs(Kvco) A1 / 2 fref), with A1 the fref component of vtune over the last 20 whole reference cycles |
-| static_phase_error_ps | magnitude of the mean feedback-minus-reference error over the last 20 reference cycles |
-| offset_ps, offset_drift_ps | that mean with its sign, and its drift as in the loop bench |
-| pilot_offset_ps | the second pilot's estimate of the settled offset, at which the measured run starts |
-| kvco_mhz_per_v, lock_vtune_v, tank_common_v | the oscillator's gain and lock point from the transistor run, and its tank common mode |
-| zero_charge_skew_ps | with `--open-loop`, the skew at which the pump's net charge a cycle is zero |
-
-| Pump bench figure | typical | slow | fast |
-|---|---|---|---|
-| preset band | 8 | 7 | 9 |
-| lock_vtune_v | 0.478 | 0.518 | 0.295 |
-| kvco_mhz_per_v | -166 | -166 | -149 |
-| spur_dbc | -80.6 | -80.0 | -85.4 |
-| ripple at fref on vtune (uV) | 225 | 241 | 145 |
-| offset_ps, nominal | +1.7 | -4.0 | +1.5 |
-| offset_ps over ten mismatch samples | -13.3 to +8.2 | -23.7 to +1.8 | -12.8 to +7.5 |
-| time steps, nominal | 24,848 | 23,084 | 26,662 |
-
-These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
-
-The table predates the pilot runs. With them, `signoff sim` at typical (extracted core and bank, ten samples) gave a nominal offset of +1.7 ps, offsets of -11.7 to +6.8 ps over the ten samples and a spur of -80.8 dBc. The nominal run took 7,759 time steps (1,930 of them in the oscillator run) and each sample 5,649 to 5,723, against 24,913 and about 14,200 with the single runs of 160 and 100 cycles.
-
-
-## Phase-noise bench
-
-The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at the bias points gives every device's noise. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
-
-| Run | Steps a cycle | Length a code | Time points at typical |
-|---|---|---|---|
-| trim balance | 50 | 8 ns, then 6 ns a code (five codes, one run) | 10,274 |
-| charge kicks | 50 | 9 ns settling, 20 kicks 5 cycles apart, 3 ns after | 18,624 |
-| pushing | 36 | 9 ns settling, then +50 and -50 uA at tankp and at the tail node, 9 ns each | 20,813 |
-| device noise | | 8 bias points, 3 held nodes | |
-
-The time points come from `signoff sim` at typical with the present settings (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").
-
-## Lockstep bench
-
-The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
-
-1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from the loop bench's preset at every corner, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
-2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
-3. A pilot run at 64 steps, three reference cycles past the release. The lines through the two bracketing offset runs give the reference delay whose first closed-loop error is the static phase, and the start slope there. The preset moves for that slope and for the frequency warping of trap integration between 50 and 64 steps, and the reference moves with the feedback edge.
-4. The closed-loop run at 64 steps, ten reference cycles. It takes out the pilot's phase miss and its start slope, moved to the static phase along the offset runs' slope line.
-
-| Figure | Meaning |
-|---|---|
-| dj_pp_ps | peak to peak of the clk1g6 rising edges against an ideal clock of their mean period, last five reference cycles |
-| power_mw | power from vdd and vdd_quiet over the last five reference cycles |
-| lock_failures | wrong results of the count checks (one feedback edge each reference cycle, 32 tank and 8 clk1g6 cycles each feedback period, in every run), of the sign checks (charge off the filter when the feedback edge is late, onto it when early, and a shrinking gap between the two offset runs), and lost lock (an error more than 30 ps from the static phase, or phase_ok low) |
-| start_phase_error_ps | magnitude of the first closed-loop phase error less the static phase |
-| start_slope_error_ppm | magnitude of the oscillator's frequency error over the first two closed-loop cycles |
-| start_phase_ps, start_slope_ppm | the same with their signs |
-| release_move_ppm | start slope at the static phase on the offset runs' line, less the free run's frequency error |
-| pilot_phase_ps, pilot_slope_ppm | first phase error less the static phase, and start slope, of the pilot run |
-| total_cpu_s, total_analysis_cpu_s | ngspice's transient analysis times and whole analysis times, summed over the bench's transient runs |
-| quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
-| quiet_ripple_raw_mv | the same without the averaging |
-
-The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC. When that fails as well, the operating point is reached from a solution at a seed vpreset, each tried on both solvers, and then from a solution at the other mode's trim code. At typical in the trimmed mode every seed fails from the bias hints, about 8 minutes a try beside other runs, so there the first operating point goes straight to the other mode's code (design note "Lockstep bench: the whole deck's operating point at typical", attempt 6).
-
-The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
-
-| Lockstep figure | typical | slow | fast |
-|---|---|---|---|
-| dj_pp_ps (row deterministic_jitter, at most 1 ps) | 0.084 | 1.059 | 0.155 |
-| power_mw (row power_analog, at most 33 mW, judged at typical) | 7.96 | (6.71) | (9.20) |
-| lock_failures (row lock_count_sign, at most 0) | 0 | 0 | 0 |
-| quiet_ripple_mv (row quiet_supply_ripple, at most 0.464 mV) | 0.066 | 0.134 | 0.124 |
-| quiet_ripple_raw_mv | 6.50 | 7.45 | 8.17 |
-| start_phase_error_ps (row lockstep_start_phase, at most 0.5 ps) | 0.004 | 0.046 | 0.010 |
-| start_slope_error_ppm (row lockstep_start_slope, at most 20 ppm) | 0.01 | 0.01 | 0.55 |
-| static phase from the offset runs (ps) | -11.1 (two runs) | -6.2 (two runs) | +33.6 (two runs) |
-| coarse free runs | 2 | 2 | 2 |
-| release_move_ppm | +32.7 | +67.5 | +11.2 |
-| vpreset of the closed-loop run (V) | 0.5653 | 0.6018 | 0.3811 |
-| steps, all runs and closed-loop run | 106,736 and 33,912 | 102,206 and 32,655 | 107,875 and 33,872 |
-| ngspice analysis time, every run (s, elapsed, so it grows with load) | 1,691 | 1,613 | 1,883 |
-| ms a step, closed-loop run (schematic cells at 8473643) | 18.3 (11.4) | 18.5 (11.4) | 20.1 (11.9) |
-
-These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank). The extracted cells' coupling capacitors raise the whole deck's time a step by 60 to 70 % against the schematic cells in the clean-clone CI run of commit 8473643 (in parentheses in the table). Every run of the bench converged on KLU at every corner, since the whole deck's operating point now takes every node of the pll level and its blocks as hints (doc/notes/loop-klu-operating-point.md).
-
-The static phase at fast (+33.6 ps from the offset runs) lies far from the pump bench's +1.5 ps; doc/notes/lockstep-fast-static-phase.md follows its cause.
-
 ## CPU time
 
 The clean-clone CI run at 2a3e6d9 on this 8-core machine printed 6,596 s of wall time and 39,961 s of sign-off CPU: 5,109 s in the pll configuration's spec check and 1,439 s in its faults check, which reruns the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. Three lockstep runs of the fallback mode for the two-mode document ran beside it for its first 25 minutes. The lockstep bench at typical set the end of the spec check: its first operating point took 39 minutes, and it ended 85 minutes in, 5 minutes inside its time-out. The earlier runs at b7f9205 and 926099a took 7,442 s and 6,983 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to nine runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
@@ -323,4 +185,4 @@ The locked limits file lists the lockstep and loop rows first, so those benches 
 
 ## Design records
 
-doc/design_review.rst holds the review of the architecture, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. doc/extraction.md, generated by scripts/extraction_effect.py, records the extraction's effect on the oscillator. doc/datasheet.md, generated by scripts/datasheet.py from doc/datasheet.in.md and the reports of a sign-off run, is the IP's reference manual. doc/two_mode.md, generated by scripts/two_mode.py (`make two-mode`), compares the trimmed and fallback modes on one sign-off run, with the phase noise by source. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.
+doc/benches.md describes the benches that measure the rows, their runs and their figures. doc/design_review.rst holds the review of the architecture, with the test or run that covers each finding. doc/notes/ holds a short note on every design failure met so far, with its cause and fix. doc/trim_spread.md records the untrimmed trim spread and the segment sizing drawn from it. doc/extraction.md, generated by scripts/extraction_effect.py, records the extraction's effect on the oscillator. doc/datasheet.md, generated by scripts/datasheet.py from doc/datasheet.in.md and the reports of a sign-off run, is the IP's reference manual. doc/two_mode.md, generated by scripts/two_mode.py (`make two-mode`), compares the trimmed and fallback modes on one sign-off run, with the phase noise by source. The gm/ID and delay tables are generated into build/tables by scripts/gmid_tables.py.
