@@ -24,10 +24,10 @@ LOGIC_DIR ?= build/logic
 
 .PHONY: build test tables loop lockstep supply-ring tuning trim-spread bands core crossings crossings-vco
 .PHONY: signoff signoff-loop signoff-lockstep lockstep-fallback clean
-.PHONY: layout extraction-effect datasheet flow flow-plot two-mode
+.PHONY: layout extracted merged-extraction extraction-effect datasheet flow flow-plot two-mode
 .PHONY: rtl-lint rtl-read cosim cosim-test logic-harness logic-bench reset-test trim
 
-build: cosim logic-harness layout
+build: cosim logic-harness layout extracted
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +38,15 @@ layout: $(LAYOUT_VENV)/bin/python
 $(LAYOUT_VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install -q gdstk==$(GDSTK_VERSION)
+
+# the benches simulate the merged netlists, which signoff's extracted keys name, so
+# merged= is set empty to have signoff extract write Magic's own
+extracted: layout
+	signoff extract signoff/vco.toml -D merged= vco_core cap_bank
+	$(PYTHON) layout/merge_extracted.py build/extracted/vco_core.spice build/extracted/cap_bank.spice
+
+merged-extraction: extracted
+	$(PYTHON) -m scripts.merged_extraction
 
 # reads the reports of the last signoff run of signoff/pll.toml and signoff/vco.toml
 datasheet:
@@ -53,7 +62,7 @@ flow-plot:
 		-rd lyp=$${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/sg13g2.lyp
 
 extraction-effect: layout
-	signoff extract signoff/vco.toml
+	signoff extract signoff/vco.toml -D merged=
 	$(PYTHON) -m scripts.extraction_effect
 
 # the fallback deterministic jitter comes from the records of make lockstep-fallback

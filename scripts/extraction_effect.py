@@ -19,6 +19,7 @@ TAP_POINTS = (0.33, 0.37, 0.78, 0.82)
 TAPS = (0.35, 0.80)
 GAIN_BANDS = (8, 15)
 GAIN_VTUNE = 0.575
+MERGED_SECTION = "## Merged extracted netlists"
 
 
 def netlist(corner, folder, source):
@@ -197,7 +198,10 @@ def report(figures, corners, path):
         for band in GAIN_BANDS:
             lines.append(f"| {band} | {figures['slow']['schematic']['gain'][band]:.2f} "
                          f"| {figures['slow']['extracted']['gain'][band]:.2f} |")
-    path.write_text("\n".join(lines) + "\n")
+    # the merged netlists' section comes from scripts/merged_extraction.py and is kept
+    old = path.read_text() if path.exists() else ""
+    kept = old[old.index(MERGED_SECTION):] if MERGED_SECTION in old else ""
+    path.write_text("\n".join(lines) + "\n" + ("\n" + kept if kept else ""))
 
 
 def main(argv=None):

@@ -134,7 +134,9 @@ The tank's axis is the cells' axis of symmetry, with tankp on the left and tankn
 | vco_core | 32,229 | 586 | 114.6 / 114.5 | drc (kit's KLayout deck), lvs (Magic and netgen, 41 devices and 13 ports), pex (capacitance only): pass |
 | cap_bank | 2,376 | 233 | 13.0 / 14.4 | drc, lvs (29 devices and 7 ports), pex: pass |
 
-The areas and wiring capacitances are signoff's figures (vco_core.area_um2, cap_bank.area_um2 and CELL.wiring_fF). The capacitance added to the tank nodes sums every extracted capacitor on the net in build/extracted (`signoff extract signoff/vco.toml`). The layout fault, bank_switch_half_strapped_as_p (tests/faults/), gives the n half of every series switch the p half's strap pattern, which shorts each bit's plates, and lvs of cap_bank catches it.
+The areas and wiring capacitances are signoff's figures (vco_core.area_um2, cap_bank.area_um2 and CELL.wiring_fF). The capacitance added to the tank nodes sums every extracted capacitor on the net in Magic's netlists in build/extracted (`make extracted`). The layout fault, bank_switch_half_strapped_as_p (tests/faults/), gives the n half of every series switch the p half's strap pattern, which shorts each bit's plates, and lvs of cap_bank catches it.
+
+Magic writes every finger as its own transistor, 266 in vco_core and 120 in cap_bank. `make extracted`, which `make build` runs after the layout, has `signoff extract` write Magic's netlists to build/extracted and then joins their parallel fingers with layout/merge_extracted.py into CELL.merged.spice (29 and 12 transistors), keeping every extracted capacitor. The extracted keys of signoff/vco.toml and signoff/pll.toml name the merged netlists, so lvs and pex check them and every bench simulates them. A merged transistor keeps the single finger's w and ng and takes the finger count as m, because the kit's model divides the outer fringe capacitance by ng. On the core bench the merged netlists agree with Magic's to within 3e-5 % in frequency, Kvco and swing at every corner, and a time point costs 3.7 to 6.3 times less (Extraction's effect on the oscillator, section Merged extracted netlists).
 
 ![vco_core](doc/plots/vco_core_layout.png)
 ![cap_bank](doc/plots/cap_bank_layout.png)
