@@ -54,19 +54,12 @@ xwok phase_ok 0 cparasitic c=5f
 .control
 set num_threads=1
 let half = supply_volts / 2
+let align = 0
 let skew_value = 0
 let phase_ps = 0
 let bit = 0
 let power_uw = 0
 let case = 0
-let good = 0
-let bad = 0
-let good_phase = 0
-let bad_phase = 0
-let trial = 0
-let step = 0
-let threshold = 0
-let side = 1
 
 * fixed cases, fb lagging, leading and aligned
 let cases = vector(3)
@@ -74,23 +67,22 @@ let cases[0] = 1000
 let cases[1] = -1000
 let cases[2] = 0
 
-let align = 0
-
 * line the two clock pins up first, the board buffer on ref is slower than the feedback driver
-tran 1p 7n 0 5p
+tran 1p 3n 0 10p
 meas tran first_ref when v(ref)=half rise=1
 meas tran first_fb when v(fb)=half rise=1
 let align = first_ref - first_fb
 
+* three cycles a case, phase_ok read after the third falling ref edge has retimed
 while case lt 3
   let skew_value = cases[case] * 1e-12 + align
   alterparam skew = $&skew_value
   reset
-  tran 1p 25n 0 5p
-  meas tran ref_rise when v(ref)=half rise=4
-  meas tran fb_rise when v(fb)=half rise=4
-  meas tran ok find v(phase_ok) at=24.5n
-  meas tran supply_current avg i(vsupply) from=10n to=20n
+  tran 1p 15n 0 10p
+  meas tran ref_rise when v(ref)=half rise=3
+  meas tran fb_rise when v(fb)=half rise=3
+  meas tran ok find v(phase_ok) at=14.5n
+  meas tran supply_current avg i(vsupply) from=5n to=15n
   let phase_ps = (fb_rise - ref_rise) * 1e12
   let bit = ok gt half
   let power_uw = -supply_current * supply_volts * 1e6
@@ -109,40 +101,5 @@ while case lt 3
   let case = case + 1
 end
 echo "power_uw = $&power_uw"
-
-* threshold search on each side of lock
-let side = 1
-while side gt -2
-  let good = 0
-  let bad = side * 500
-  let good_phase = 0
-  let bad_phase = 0
-  let step = 0
-  while step lt 7
-    let trial = (good + bad) / 2
-    let skew_value = trial * 1e-12 + align
-    alterparam skew = $&skew_value
-    reset
-    tran 1p 25n 0 5p
-    meas tran ref_rise when v(ref)=half rise=4
-    meas tran fb_rise when v(fb)=half rise=4
-    meas tran ok find v(phase_ok) at=24.5n
-    if ok gt half
-      let good = trial
-      let good_phase = (fb_rise - ref_rise) * 1e12
-    else
-      let bad = trial
-      let bad_phase = (fb_rise - ref_rise) * 1e12
-    end
-    let step = step + 1
-  end
-  let threshold = (good_phase + bad_phase) / 2
-  if side gt 0
-    echo "threshold_lag_ps = $&threshold"
-  else
-    echo "threshold_lead_ps = $&threshold"
-  end
-  let side = side - 2
-end
 .endc
 .end

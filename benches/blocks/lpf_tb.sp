@@ -73,6 +73,8 @@ let pole3_ratio = db(v(vtune)) - db(v(vctrl))
 let vctrl_phase = 180/pi*cph(v(vctrl))
 meas ac zero_hz when zero_ratio=-3.0103
 meas ac pole3_hz when pole3_ratio=-3.0103
+let zero_khz = zero_hz / 1e3
+echo "zero_khz = $&zero_khz"
 meas ac phase_peak_deg max vctrl_phase from=100k to=20meg
 let phase_near = vctrl_phase - phase_peak_deg + 1
 meas ac phase_rise_hz when phase_near=0 rise=1

@@ -79,7 +79,7 @@ In LOCKWAIT, vtune held outside the window for VTUNE_OUT_CYCLES cycles (2 µs) s
 
 ## Lock detection
 
-lock_sense gives one phase_ok bit a reference cycle. It samples UP or DN after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and −135 ps (feedback early), and about +37 and −53 ps at fast (schematic, benches/blocks/lock_sense_tb.sp).
+lock_sense gives one phase_ok bit a reference cycle. It samples UP or DN after the reference edge and again after the feedback edge, and phase_ok is high only when both samples are low, so an error of either sign is a miss. At typical the thresholds are about +103 ps (feedback late) and −135 ps (feedback early), and about +37 and −53 ps at fast (schematic, benches/blocks/lock_sense_threshold_tb.sp).
 
 LOCKWAIT declares lock after LOCK_CYCLES consecutive cycles with phase_ok high and both window comparators low. In LOCKED only phase misses count towards loss of lock, in a sliding window of LOSS_WINDOW_CYCLES cycles. vtune outside the window while locked sets the vtune warning in the status register and changes neither the band nor the loop, because a locked loop that tracks a temperature drift may move vtune out of the window while its phase stays right.
 

@@ -4,4 +4,4 @@ The sample delay was first set near 300 ps. With the PFD's own latency (about 12
 
 The delay line spreads more over corners than the PFD pulse does, because the cap_cmim follows the cap corner as well. The error threshold is therefore smallest at fast (about +37 ps and -53 ps) and largest at slow (about +231 ps and -284 ps). A delay line of logic-loaded stages would track the PFD more closely.
 
-The figures here are schematic, from runs of benches/blocks/lock_sense_tb.sp with `python3 -m fabclk.run`, at typical unless a corner is named.
+The figures here are schematic, from runs of benches/blocks/lock_sense_tb.sp (the thresholds from benches/blocks/lock_sense_threshold_tb.sp) with `python3 -m fabclk.run`, at typical unless a corner is named.
