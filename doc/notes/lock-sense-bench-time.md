@@ -36,4 +36,4 @@ The measured phases moved by less than 1 ps, because the 10 ps step places the p
 
 ## Fault lock_sense_fb_sample_on_ref
 
-With the fault patched into a copy of the project, both decks give the same bits. phase_ok_lag reads 1 at typical, so row lock_sense_lag misses there. At slow and fast phase_ok_lag stays 0 and phase_ok_lead reads 1 instead. The fault is therefore caught by row lock_sense_lag at typical alone.
+With the fault patched into a copy of the project, both decks give the same bits. phase_ok_lag reads 1 at typical, so row lock_sense_lag misses there. At slow and fast phase_ok_lag stays 0 and phase_ok_lead reads 1 instead. The fault is therefore caught by row lock_sense_lag at typical alone. The faults check's run of this fault (`signoff run signoff/pll.toml --only faults -j 1`) took 93 s for the three corners with the cut deck.

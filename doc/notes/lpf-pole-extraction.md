@@ -14,4 +14,4 @@ Row lpf_zero holds the zero at 650 kHz at most. R1 and C1 (4.5 kohm, 84 pF) plac
 | slow | 338.8 | 3,045.5 |
 | fast | 518.5 | 4,450.5 |
 
-The figures come from `signoff sim signoff/pll.toml lpf --corner C -j 1`, schematic, on this project and on a copy with the fault's patch applied.
+The figures come from `signoff sim signoff/pll.toml lpf --corner C -j 1`, schematic, on this project and on a copy with the fault's patch applied. `signoff run signoff/pll.toml --only =spec --items=lpf_zero -j 1`, the command that the faults check runs for this fault, gives the same figures with the oscillator core extracted, and takes about 70 s for the three corners.
