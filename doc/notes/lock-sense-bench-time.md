@@ -6,7 +6,7 @@ The deck now runs the alignment transient and the three fixed cases only. Each c
 
 Every case still solves its own operating point after the reset. The four operating points take 743 Newton iterations each, against about 4,800 for each 15 ns transient, so they were left as they are.
 
-The threshold search moved to benches/blocks/lock_sense_threshold_tb.sp, unchanged. It is not part of sign-off, and it gives the thresholds that the logic bench and the logic document use.
+The threshold search moved to benches/blocks/lock_sense_threshold_tb.sp, unchanged. It is not part of sign-off, and it gives the thresholds that the logic bench and the logic document use. At typical it reads +102.78 and -139.28 ps, as the former deck did (`python3 -m fabclk.run benches/blocks/lock_sense_threshold_tb.sp --corner typical`, 309 s of processor time).
 
 ## Time at typical
 
