@@ -1,103 +1,25 @@
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from fabclk import bands, measure, oscillator, spice
+from fabclk import bands, measure, oscillator, oscillator_noise, spice
+from fabclk.free_run import (PRESET_BAND, PRESET_TRIM, TARGET, WINDOW_CENTRE, crossings, simulate_oscillator,
+                             trim_balance)
+from fabclk.oscillator_noise import oscillator_phase_noise
+from fabclk.runs import Usage, echoed, preamble, run, supply
 
-TARGET = 6.4e9
 REFERENCE_PERIOD = 5e-9
-WINDOW_CENTRE = 0.575
-PRESET_TRIM = 16
-PRESET_BAND = {"typical": 8, "slow": 7, "fast": 9}
 PUMP_POINTS = (0.35, 0.45, 0.575, 0.70, 0.80)
 SENSE_OHMS = 1.0
-KICK_CHARGE = 20e-15
-KICKS_TANK = 14
-KICKS_TAIL = 6
-KICK_SPACING = 8
 # a 36 mv band step at the 300 mhz/v gain near the upper tap moves the lock point 0.12 v, so a
 # neighbour can only come nearer the window centre once the preset band's point is 0.06 v off
 NEIGHBOUR_DISTANCE = 0.05
-# the kick record at 100 steps a cycle gives the phase noise at 100 khz within 0.12 db of 200 steps,
-# well inside the fit's own spread, at half the cpu
-ISF_STEPS_PER_CYCLE = 100
-BIAS_POINTS = 8
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parent.parent
-VCO_LEVEL = ROOT / "blocks" / "vco.sp"
-
-
-@dataclass
-class Usage:
-    """ngspice time of every run: the process's own CPU, the analyses' time and the transient's time
-    and time points as ngspice prints them."""
-    runs: list = field(default_factory=list)
-
-    def add(self, name, text, process_seconds):
-        figures = {}
-        for key, pattern in (("analysis", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
-                             ("transient", r"Transient analysis time\s*=\s*([0-9.eE+-]+)"),
-                             ("points", r"Transient timepoints\s*=\s*(\d+)")):
-            found = re.findall(pattern, text)
-            if not found:
-                raise measure.WaveformError(f"{name}: ngspice printed no usage line '{pattern}'")
-            figures[key] = float(found[-1])
-        self.runs.append(dict(name=name, cpu=process_seconds, **figures))
-
-    @property
-    def seconds(self):
-        return sum(entry["cpu"] for entry in self.runs)
-
-    @property
-    def points(self):
-        return int(sum(entry["points"] for entry in self.runs))
-
-    def lines(self):
-        lines = []
-        for entry in self.runs:
-            lines += [f"cpu_{entry['name']}_s = {entry['cpu']:.4g}",
-                      f"transient_{entry['name']}_s = {entry['transient']:.4g}",
-                      f"time_points_{entry['name']} = {int(entry['points'])}"]
-        return lines + [f"ngspice_cpu_s = {self.seconds:.4g}", f"ngspice_time_points = {self.points}"]
-
-
-def preamble(setup, title, includes=()):
-    return [title, f".include {setup.header_path}", f".include {setup.netlist_path}",
-            *[f".include {path}" for path in includes], f".include {spice.STDCELLS}", ""]
-
-
-def supply(name, vdd):
-    return [f"vsup_{name} sup_{name} 0 {vdd}", f"rsup_{name} sup_{name} supr_{name} 0.3",
-            f"lsup_{name} supr_{name} vdd_{name} 0.5n"]
-
-
-def run(setup, text, name, usage):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(text, setup.folder, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    usage.add(name, log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
-    return log
-
-
-def echoed(log, names):
-    """Figures printed as 'name = value' by the deck; every one must be there exactly once."""
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise measure.WaveformError(f"ngspice printed {name} {len(found)} times")
-        try:
-            figures[name] = float(found[0])
-        except ValueError as error:
-            raise measure.WaveformError(f"{name} = {found[0]} is not a number") from error
-        if not np.isfinite(figures[name]):
-            raise measure.WaveformError(f"{name} is not finite")
-    return figures
 
 
 # small-signal blocks
@@ -233,134 +155,6 @@ def fit_filter(frequency, impedance, node):
     r1, c1, c2, r3, c3 = np.exp(fit.x)
     return dict(r1=r1, c1=c1, c2=c2, r3=r3, c3=c3, fit_error=float(error))
 
-
-# oscillator transients
-
-def code_waveforms(name, width, steps, vdd, edge=50e-12):
-    """PWL sources for a code that changes at the given (time, code) steps, each through 100 ohm."""
-    lines = []
-    for bit in reversed(range(width)):
-        points = []
-        level = None
-        for time, code in steps:
-            new = vdd if (int(code) >> bit) & 1 else 0.0
-            if level is None:
-                points.append((0.0, new))
-            elif new != level:
-                points += [(time, level), (time + edge, new)]
-            level = new
-        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-        lines += [f"v{name}{bit} {name}{bit}_src 0 pwl({text})", f"r{name}{bit} {name}{bit}_src {name}{bit}_in 100",
-                  f"xb{name}{bit} {name}{bit} {name}{bit}_in vdd_d 0 sg13g2_buf_1"]
-    return lines
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
-def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=(),
-                    injections=()):
-    vdd = setup.vdd
-    period = 1 / TARGET
-    lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
-    lines += [*supply("a", vdd), *supply("d", vdd), "",
-              "* bias block, enabled through a kit buffer",
-              f"ven en_src 0 {vdd}", "ren en_src en_in 100", "xben en en_in vdd_d 0 sg13g2_buf_1",
-              "xbias vdd_a 0 en ib_vco ib_cp ib_cml ib_cmp bias",
-              "xrxcp ib_cp ib_cp vdd_a vdd_a sg13_lv_pmos w=48u l=1u ng=8",
-              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], "",
-              "* codes and vtune", *code_waveforms("band", 4, band_steps, vdd),
-              *code_waveforms("trim", 5, trim_steps, vdd),
-              f"vtn vtn 0 {pwl(vtune_points)}", "rtn vtn vtune 1k", "xctn vtune 0 cap_cmim w=25.8u l=25.8u", "",
-              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
-              "+ tankp tankn tail vcm vhalf settle vco", "",
-              "* tail filter on, as in lock",
-              "vsettle settle_in 0 0", "xbsettle settle settle_in vdd_d 0 sg13g2_buf_1", "",
-              "* divider and converter as the tank's load",
-              "xwlp tankp 0 cparasitic c=5f", "xwln tankn 0 cparasitic c=5f",
-              "xdiv vdd_d 0 tankp tankn divp divn ib_cml div_cml2",
-              "xwdp divp 0 cparasitic c=5f", "xwdn divn 0 cparasitic c=5f",
-              "xconv vdd_d 0 divp divn clk3g2 cml2cmos", "xwclk clk3g2 0 cparasitic c=10f",
-              "xload clk3g2_out clk3g2 vdd_d 0 sg13g2_buf_1", ""]
-    for node in ("tankp", "tail"):
-        times = [time for where, time in kicks if where == node]
-        if times:
-            # 4 ps trapezoids of 5 ma, 20 fc each
-            points = [(0.0, 0.0)]
-            for time in sorted(times):
-                points += [(time, 0.0), (time + 1e-12, 5e-3), (time + 4e-12, 5e-3), (time + 5e-12, 0.0)]
-            lines.append(f"ikick_{node} 0 {node} {pwl(points)}")
-    for node, points in injections:
-        lines.append(f"ipush_{node} 0 {node} {pwl(points)}")
-    lines += [".ic v(tankp)=0.55 v(tankn)=0.45", ".options klu", ".option rshunt=1e12", "",
-              ".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in probes),
-              f"tran 1p {stop:.6e} 0 {period / steps_per_cycle:.6e}",
-              "wrdata oscillator.txt " + " ".join(f"v({probe})" for probe in probes), "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate_oscillator(setup, name, usage, probes, **kwargs):
-    path = setup.folder / "oscillator.txt"
-    path.unlink(missing_ok=True)
-    run(setup, oscillator_deck(setup, probes=probes, **kwargs), name, usage)
-    target = setup.folder / f"{name}.txt"
-    path.rename(target)
-    return measure.load_columns(target, [probe.replace(".", "_") for probe in probes])
-
-
-def crossings(time, waves):
-    difference = waves["tankp"] - waves["tankn"]
-    edges = measure.rising_edges(time, difference, 0.0)
-    if edges.size < 10:
-        raise measure.WaveformError("the oscillator did not start")
-    return edges
-
-
-def cycle_average(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise measure.WaveformError(f"too few samples between {start:.3e} and {stop:.3e} s")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-TRIM_CODES = (0, 8, 16, 24, 31)
-
-
-def trim_balance(setup, band, usage, settle=8e-9, dwell=6e-9):
-    """Tank common mode less half the tail at several trim codes, and the code that nulls it."""
-    errors, code, _ = trim_sweep(setup, band, usage, settle, dwell)
-    return errors, code
-
-
-def trim_sweep(setup, band, usage, settle=8e-9, dwell=6e-9):
-    """trim_balance's figures, and the frequency at each of its codes over the last nanosecond."""
-    steps = [(settle + (index - 1) * dwell if index else 0.0, code) for index, code in enumerate(TRIM_CODES)]
-    stop = settle + (len(TRIM_CODES) - 1) * dwell
-    time, waves = simulate_oscillator(
-        setup, "trim_balance", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)],
-        trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
-        steps_per_cycle=50)
-    errors = []
-    frequencies = []
-    edges = crossings(time, waves)
-    for index in range(len(TRIM_CODES)):
-        end = settle + index * dwell
-        balance = (waves["tankp"] + waves["tankn"]) / 2 - waves["tail"] / 2
-        errors.append(cycle_average(time, balance, end - 1e-9, end))
-        inside = edges[(edges > end - 1e-9) & (edges <= end)]
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(errors), balance_code(TRIM_CODES, errors), np.array(frequencies)
-
-
-def balance_code(codes, errors):
-    """Code whose common-mode error is nearest zero, interpolating between measured codes."""
-    codes = np.asarray(codes, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if codes.size < 2 or codes.shape != errors.shape or not np.all(np.isfinite(errors)):
-        raise measure.WaveformError("trim errors are missing or garbled")
-    fine = np.arange(codes[0], codes[-1] + 1)
-    return int(fine[np.argmin(np.abs(np.interp(fine, codes, errors)))])
 
 
 def tuning_ramps(setup, bands, trim, usage, settle=8e-9, hold=3e-9, ramp=24e-9, low=0.30, high=0.85,
@@ -505,403 +299,6 @@ def lock_point(curves, target=TARGET, centre=WINDOW_CENTRE, window=(0.30, 0.85))
     _, band, vtune, fit = min(found, key=lambda item: item[0])
     return band, vtune, fit
 
-
-# impulse sensitivity
-
-def kick_plan(start, period, tank=KICKS_TANK, tail=KICKS_TAIL, spacing=KICK_SPACING):
-    """Kick times: tank kicks step through the cycle by 1/tank of a period, then the tail kicks."""
-    kicks = []
-    time = start
-    for count, node in ((tank, "tankp"), (tail, "tail")):
-        for _ in range(count):
-            kicks.append((node, time))
-            time += spacing * period + period / count
-    return kicks, time
-
-
-def kick_responses(edges, kicks, record_start, fast=0.2e-9, slow=2.0e-9):
-    """Final shift of the edge times for each kick, from one record of rising tank crossings.
-
-    The record is fitted by a smooth trend, an alternate-cycle term (the divider loads the two
-    tank sides in turn) and, for each kick, a step with a fast and a slow recovery. The time
-    constants are refined by least squares, because the slow one is set by the tail mirror.
-    """
-    edges = np.asarray(edges, dtype=float)
-    use = edges > record_start
-    if np.count_nonzero(use) < 4 * len(kicks) + 20:
-        raise measure.WaveformError("too few cycles in the kick record")
-    edges = edges[use]
-    index = np.arange(edges.size, dtype=float)
-    scaled = index / index[-1]
-    times = np.array([time for _, time in kicks])
-
-    def columns(taus):
-        trend = [scaled ** power for power in range(4)] + [(-1.0) ** index]
-        trend += [np.exp(-(edges - edges[0]) / tau) for tau in (taus[1], taus[1] / 2)]
-        steps = []
-        for time in times:
-            on = (edges > time).astype(float)
-            delay = np.clip(edges - time, 0, None)
-            steps += [on, on * (1 - np.exp(-delay / taus[0])), on * (1 - np.exp(-delay / taus[1]))]
-        return np.array(trend + steps).T, len(trend)
-
-    def solve(taus):
-        matrix, offset = columns(taus)
-        solution, *_ = np.linalg.lstsq(matrix, edges, rcond=None)
-        residual = edges - matrix @ solution
-        return solution[offset:].reshape(len(times), 3).sum(axis=1), float(np.sqrt(np.mean(residual ** 2)))
-
-    best = optimize.minimize(lambda logs: solve(np.exp(logs))[1], np.log([fast, slow]), method="Nelder-Mead",
-                             options=dict(xatol=1e-3, fatol=1e-18, maxiter=200))
-    shifts, rms = solve(np.exp(best.x))
-    return shifts, rms, np.exp(best.x)
-
-
-def largest_gap(phases):
-    """Largest gap between phases around the cycle (rad)."""
-    ordered = np.sort(np.asarray(phases, dtype=float) % (2 * np.pi))
-    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
-
-
-def kick_phases(edges, kicks, period):
-    """Phase of each kick in the cycle (rad), 0 at the rising crossing of tankp - tankn."""
-    phases = []
-    for _, time in kicks:
-        before = edges[edges <= time]
-        if before.size == 0:
-            raise measure.WaveformError("a kick comes before the first crossing")
-        phases.append(2 * np.pi * ((time + 2.5e-12 - before[-1]) / period % 1.0))
-    return np.array(phases)
-
-
-class FourierSeries:
-    """A real Fourier series in the phase of the cycle, fitted through samples."""
-
-    def __init__(self, phases, values, order):
-        phases = np.asarray(phases, dtype=float)
-        if phases.size < 2 * order + 1:
-            raise measure.WaveformError(f"{phases.size} samples for a Fourier fit of order {order}")
-        self.order = order
-        self.coefficients, *_ = np.linalg.lstsq(self._columns(phases), np.asarray(values, dtype=float), rcond=None)
-
-    def _columns(self, phases):
-        columns = [np.ones_like(phases)]
-        for harmonic in range(1, self.order + 1):
-            columns += [np.cos(harmonic * phases), np.sin(harmonic * phases)]
-        return np.array(columns).T
-
-    def __call__(self, phases):
-        phases = np.asarray(phases, dtype=float)
-        return self._columns(phases.ravel()) @ self.coefficients
-
-
-@dataclass
-class Sensitivity:
-    tank: object
-    tail: object
-    period: float
-    samples: dict
-    fit_rms: float
-    taus: tuple
-    kick_means: tuple = (np.nan, np.nan)
-
-    def use_means(self, tank, tail):
-        """Replace the kick fit's means (rad/C) by measured ones, keeping the fit's for the record."""
-        self.kick_means = (float(self.tank.coefficients[0]), float(self.tail.coefficients[0]))
-        self.tank.coefficients[0] = tank
-        self.tail.coefficients[0] = tail
-
-
-def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
-            steps_per_cycle=ISF_STEPS_PER_CYCLE, frequencies=None, push_steps=50):
-    """Impulse sensitivities at each trim code: the harmonics from one transient of charge kicks, the
-    means from a run of DC currents, and the bias points of the cycle."""
-    periods = {code: kick_period((frequencies or {}).get(code, TARGET), steps_per_cycle) for code in codes}
-    plans, stop = isf_plans(codes, settle, after, spacing, periods)
-    trim_steps = [(begin, code) for code, begin, _ in plans]
-    all_kicks = [kick for _, _, kicks in plans for kick in kicks]
-    time, waves = simulate_oscillator(
-        setup, "isf", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)], trim_steps=trim_steps,
-        vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, kicks=all_kicks)
-    sensitivities = analyse_isf(time, waves, plans, stop)
-    means = pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=push_steps)
-    for code, sensitivity in sensitivities.items():
-        sensitivity.use_means(means[code]["tankp"], means[code]["tail"])
-    return sensitivities
-
-
-# the kick record cannot tell a long slow recovery from a larger step, and the mean of the sensitivity
-# follows that choice, so the mean comes from the frequency under a dc current instead
-PUSH_CURRENT = 50e-6
-PUSH_NODES = ("tankp", "tail")
-
-
-def push_plans(codes, settle=9e-9, dwell=9e-9, window=3e-9, current=PUSH_CURRENT):
-    """Trim steps, current waveforms and frequency windows of the pushing run.
-
-    After each code settles, a dc current of either sign is held at tankp and then at the tail
-    node, and the frequency is read over the last WINDOW of each dwell."""
-    trim_steps = []
-    levels = {node: [] for node in PUSH_NODES}
-    windows = []
-    time = 0.0
-    for code in codes:
-        trim_steps.append((time, code))
-        time += settle
-        for node in PUSH_NODES:
-            for sign in (1, -1):
-                levels[node].append((time, sign * current))
-                time += dwell
-                windows.append((code, node, sign, time - window, time))
-            levels[node].append((time, 0.0))
-    injections = []
-    for node, steps in levels.items():
-        points = [(0.0, 0.0)]
-        for when, level in steps:
-            points += [(when, points[-1][1]), (when + 50e-12, level)]
-        injections.append((node, points))
-    return trim_steps, injections, windows, time
-
-
-def analyse_pushing(edges, windows, current=PUSH_CURRENT):
-    """Mean sensitivity (rad/C) of each node at each code, 2 pi times the frequency change a coulomb
-    a second: a dc current I moves the phase at the rate mean(gamma) I."""
-    edges = np.asarray(edges, dtype=float)
-    frequency = {}
-    for code, node, sign, start, stop in windows:
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 8:
-            raise measure.WaveformError(f"trim code {code}: {inside.size} cycles in the {node} pushing window")
-        frequency[code, node, sign] = (inside.size - 1) / (inside[-1] - inside[0])
-    means = {}
-    for code, node, sign, _, _ in windows:
-        if sign > 0:
-            change = frequency[code, node, 1] - frequency[code, node, -1]
-            means.setdefault(code, {})[node] = float(2 * np.pi * change / (2 * current))
-    return means
-
-
-def pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=50):
-    trim_steps, injections, windows, stop = push_plans(codes)
-    time, waves = simulate_oscillator(
-        setup, "pushing", usage, ["tankp", "tankn"], band_steps=[(0.0, band)], trim_steps=trim_steps,
-        vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, injections=injections)
-    return analyse_pushing(crossings(time, waves), windows)
-
-
-def kick_period(frequency, steps_per_cycle, measured_steps=50):
-    """Period of the kick run from a frequency read at MEASURED_STEPS a cycle. Trapezoidal integration
-    lowers the frequency by (2 pi / steps)^2 / 12, and the kicks must step through the run's own cycle."""
-    warp = ((2 * np.pi / measured_steps) ** 2 - (2 * np.pi / steps_per_cycle) ** 2) / 12
-    return (1 - warp) / frequency
-
-
-def isf_plans(codes, settle=9e-9, after=6e-9, spacing=KICK_SPACING, periods=None):
-    """Kick plan of each trim code in one transient, and the transient's end."""
-    plans = []
-    start = 0.0
-    for code in codes:
-        period = (periods or {}).get(code, 1 / TARGET)
-        kicks, end = kick_plan(start + settle, period, spacing=spacing)
-        plans.append((code, start, kicks))
-        start = end + after
-    return plans, start
-
-
-def analyse_isf(time, waves, plans, stop):
-    edges = crossings(time, waves)
-    result = {}
-    for (code, begin, kicks), end in zip(plans, [plan[1] for plan in plans[1:]] + [stop]):
-        record = edges[edges < end]
-        first_kick = kicks[0][1]
-        quiet = record[(record > first_kick - 1.5e-9) & (record < first_kick)]
-        if quiet.size < 4:
-            raise measure.WaveformError(f"trim code {code}: no quiet cycles before the kicks")
-        local_period = float(np.mean(np.diff(quiet)))
-        shifts, rms, taus = kick_responses(record, kicks, first_kick - 1.5e-9)
-        phases = kick_phases(record, kicks, local_period)
-        sensitivity = -2 * np.pi * shifts / local_period / KICK_CHARGE
-        tank = np.array([node == "tankp" for node, _ in kicks])
-        for where, count in ((tank, KICKS_TANK), (~tank, KICKS_TAIL)):
-            if largest_gap(phases[where]) > 2 * 2 * np.pi / count:
-                raise measure.WaveformError(
-                    f"trim code {code}: the kicks leave {largest_gap(phases[where]) / 2 / np.pi:.0%} of the cycle "
-                    f"unsampled; the kick run's period is {local_period * 1e12:.2f} ps")
-
-        # bias points over the last quiet cycle
-        cycle_start = quiet[-2]
-        samples = {}
-        for node in ("tankp", "tankn", "tail"):
-            points = cycle_start + local_period * np.arange(BIAS_POINTS) / BIAS_POINTS
-            samples[node] = np.interp(points, time, waves[node])
-        result[code] = Sensitivity(
-            tank=FourierSeries(phases[tank], sensitivity[tank], 4),
-            tail=FourierSeries(phases[~tank], sensitivity[~tank], 2),
-            period=local_period, samples=samples, fit_rms=rms, taus=tuple(taus))
-    return result
-
-
-BASEBAND = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
-# sub-vectors of a device's noise that are flicker: psp's, the resistors' and the bipolars'
-FLICKER_PARTS = ("flicker", "1overf", "1overfbe", "1overfbep")
-
-
-def bias_point_deck(setup, band, vtune, code, samples, frequency):
-    vdd = setup.vdd
-    lines = preamble(setup, "oscillator device noise at the cycle's bias points", [VCO_LEVEL])
-    lines += [*supply("a", vdd), f"vdig vdd_d 0 {vdd}", "",
-              "* the bias block feeds the tail mirror, so its noise is counted",
-              *supply("b", vdd), "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
-              "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
-              "xrxcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
-              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)],
-              *[f"v{name}{bit} {name}{bit}_in 0 {vdd if (value >> bit) & 1 else 0}" for name, value, width in
-                (("band", band, 4), ("trim", code, 5)) for bit in range(width)],
-              *[f"xb{name}{bit} {name}{bit} {name}{bit}_in vdd_d 0 sg13g2_buf_1" for name, width in
-                (("band", 4), ("trim", 5)) for bit in range(width)],
-              "ven en_in 0 {}".format(vdd), "xben en en_in vdd_d 0 sg13g2_buf_1",
-              f"vtn vtune 0 {vtune:.4f}",
-              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
-              "+ tankp tankn tail vcm vhalf settle vco", "",
-              "* tail filter on, as in lock",
-              "vsettle settle_in 0 0", "xbsettle settle settle_in vdd_d 0 sg13g2_buf_1", "",
-              "* each swinging node held through a noiseless sense resistor",
-              *[f"vhold_{node} held_{node} 0 {samples[node][0]:.5f}" for node in ("tankp", "tankn", "tail")],
-              *[f"rsense_{node} held_{node} {node} {SENSE_OHMS} noisy=0" for node in ("tankp", "tankn", "tail")],
-              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", ".option rshunt=1e12", "",
-              ".control", "set num_threads=1", "set filetype=ascii", "set sqrnoise", "set appendwrite"]
-    plot = 0
-    for point in range(BIAS_POINTS):
-        lines += [f"alter vhold_{node} dc = {samples[node][point]:.5f}" for node in ("tankp", "tankn", "tail")]
-        lines.append("op")
-        for node in ("tankp", "tankn", "tail"):
-            # two points even at the carrier, so that every analysis leaves an integrated plot last
-            for sweep in (f"dec 1 {BASEBAND[0]:.0e} {BASEBAND[-1]:.0e}",
-                          f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"):
-                plot += 1
-                lines += [f"noise v(held_{node},{node}) vnin {sweep} 1", "setplot previous",
-                          f"write bias_points_{code}.raw"]
-    lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-@dataclass
-class DeviceNoise:
-    """Noise current (A^2/Hz) of each device at each bias point (rows) and held node (columns
-    tankp, tankn, tail): white at the carrier, and flicker and the rest at the BASEBAND frequencies
-    (last axis)."""
-    frequency: np.ndarray
-    carrier: dict
-    flicker: dict
-    baseband: dict
-
-    def seen(self, device):
-        return np.max(np.maximum(self.carrier[device], (self.flicker[device] + self.baseband[device]).max(axis=2)),
-                      axis=0)
-
-
-def device_noise(setup, band, vtune, code, samples, frequency, usage):
-    """Every device's noise seen at each held node and bias point, at the carrier and at baseband."""
-    path = setup.folder / f"bias_points_{code}.raw"
-    path.unlink(missing_ok=True)
-    run(setup, bias_point_deck(setup, band, vtune, code, samples, frequency), f"bias_points_{code}", usage)
-    return read_device_noise(measure.read_raw(path))
-
-
-def read_device_noise(plots):
-    expected = BIAS_POINTS * 3 * 2
-    if len(plots) != expected:
-        raise measure.WaveformError(f"{len(plots)} noise plots, {expected} expected")
-    names = {name for _, vectors in plots for name in vectors}
-    devices = device_totals(names)
-    shape = (BIAS_POINTS, 3, len(BASEBAND))
-    noise = DeviceNoise(np.array(BASEBAND), {device: np.zeros(shape[:2]) for device in devices},
-                        {device: np.zeros(shape) for device in devices},
-                        {device: np.zeros(shape) for device in devices})
-    position = 0
-    for point in range(BIAS_POINTS):
-        for column in range(3):
-            low = plots[position][1]
-            high = plots[position + 1][1]
-            position += 2
-            if ("frequency" not in low or "frequency" not in high
-                    or not np.allclose(low["frequency"], BASEBAND, rtol=1e-6) or high["frequency"].size != 2):
-                raise measure.WaveformError("a bias-point noise plot has the wrong frequencies")
-            for device in devices:
-                key = f"onoise_{device}"
-                if key not in low or key not in high:
-                    continue
-                parts = [f"{key}_{part}" for part in FLICKER_PARTS if f"{key}_{part}" in low]
-                flicker_low = sum((low[part] for part in parts), np.zeros(len(BASEBAND)))
-                flicker_high = sum(high[part][0] for part in parts) if parts else 0.0
-                noise.flicker[device][point, column] = flicker_low / SENSE_OHMS ** 2
-                noise.baseband[device][point, column] = np.clip(low[key] - flicker_low, 0, None) / SENSE_OHMS ** 2
-                noise.carrier[device][point, column] = max(high[key][0] - flicker_high, 0.0) / SENSE_OHMS ** 2
-    return noise
-
-
-def device_totals(names):
-    """Devices of the per-device noise totals: an onoise vector whose name extends another's by
-    an underscore is one contribution of that device, not a device."""
-    names = sorted(name[len("onoise_"):] for name in names
-                   if name.startswith("onoise_") and name != "onoise_spectrum")
-    if not names:
-        raise measure.WaveformError("no per-device noise in the noise plots")
-    totals = []
-    for name in names:
-        if not any(name.startswith(other + "_") for other in totals):
-            totals.append(name)
-    return totals
-
-
-def oscillator_phase_noise(sensitivity, noise, offsets):
-    """Single-sideband phase noise (dBc/Hz) of the free-running oscillator at each offset, an estimate
-    from the measured impulse sensitivity and the device noise at the cycle's bias points, and its
-    flicker and thermal parts as one-sided phase PSDs (rad^2/Hz).
-
-    Each device's noise at baseband reaches the phase through the mean of its sensitivity times
-    its modulation, and its white noise near the carrier's harmonics through the rest of the mean
-    square. Flicker and thermal noise of one device are independent and summed as powers."""
-    phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
-    gamma = np.array([sensitivity.tank(phases), sensitivity.tank(phases + np.pi), sensitivity.tail(phases)]).T
-    flicker = np.zeros(len(noise.frequency))
-    thermal = np.zeros(len(noise.frequency))
-    for device in noise.carrier:
-        seen = noise.seen(device)
-        order = np.argsort(seen)[::-1]
-        if seen[order[0]] <= 0:
-            continue
-        # a device between two held nodes shows its current at both, with opposite signs
-        if seen[order[1]] > 0.5 * seen[order[0]]:
-            first, second = order[0], order[1]
-            pairs = [(gamma[:, first] - gamma[:, second], [first, second])]
-        else:
-            pairs = [(gamma[:, column], [column]) for column in range(3)]
-        for weight, columns in pairs:
-            carrier = np.mean([noise.carrier[device][:, column] for column in columns], axis=0)
-            low = np.mean([noise.flicker[device][:, column] for column in columns], axis=0)
-            rest = np.mean([noise.baseband[device][:, column] for column in columns], axis=0)
-            mean_square = np.mean(weight ** 2 * carrier) - np.mean(weight * np.sqrt(carrier)) ** 2
-            flicker += np.mean(weight[:, None] * np.sqrt(low), axis=0) ** 2
-            thermal += np.mean(weight[:, None] * np.sqrt(rest), axis=0) ** 2 + mean_square
-    offsets = np.asarray(offsets, dtype=float)
-    scale = (2 * np.pi * offsets) ** 2
-    parts = dict(flicker=loglog(noise.frequency, flicker, offsets) / scale,
-                 thermal=loglog(noise.frequency, thermal, offsets) / scale)
-    return 10 * np.log10((parts["flicker"] + parts["thermal"]) / 2), parts
-
-
-def loglog(frequency, values, at):
-    """VALUES at AT, straight between the samples on log-log axes and along the end slopes beyond."""
-    logs = np.log(np.clip(values, 1e-300, None))
-    where = np.log(at)
-    axis = np.log(frequency)
-    inside = np.interp(where, axis, logs)
-    below = logs[0] + (where - axis[0]) * (logs[1] - logs[0]) / (axis[1] - axis[0])
-    above = logs[-1] + (where - axis[-1]) * (logs[-1] - logs[-2]) / (axis[-1] - axis[-2])
-    return np.exp(np.where(where < axis[0], below, np.where(where > axis[-1], above, inside)))
-
-
 # pfd and pump
 
 def pump_pulse_deck(setup, vlock, skew, stop, window, hints=()):
@@ -1007,8 +404,6 @@ MODEL_FIGURES = ("bandwidth_mhz", "phase_margin_deg", "jitter_trimmed_ps", "jitt
 DIVIDER_ALLOWANCE = 0.2e-12
 BUFFER_ALLOWANCE = 0.15e-12
 LOGIC_PACKAGE = ROOT / "rtl" / "pll_logic_pkg.sv"
-MODEL_KICK_SPACING = 4
-MODEL_ISF_STEPS_PER_CYCLE = 50
 
 
 def measure_blocks(setup, usage):
@@ -1016,11 +411,14 @@ def measure_blocks(setup, usage):
     preset_band = PRESET_BAND[corner]
     blocks = dict(corner=corner)
 
+    # the oscillator noise comes first, because its trim sweep sets the trimmed code
+    found = oscillator_noise.shared(setup, usage)
+    trimmed = found.trimmed
+    blocks.update(trim_errors=found.trim_errors, trimmed_code=trimmed, oscillator_noise=found,
+                  oscillator={code: (found.sensitivities[code], found.noise[code]) for code in found.codes})
+
     small = small_signal(setup, WINDOW_CENTRE, usage)
     blocks.update(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
-
-    errors, trimmed = trim_balance(setup, preset_band, usage)
-    blocks.update(trim_errors=errors, trimmed_code=trimmed)
 
     curves, band, ramp_vlock, _ = lock_search(setup, preset_band, trimmed, usage)
     gains = oscillator_gains(setup, band, trimmed, ramp_vlock, small["ib_vco"], usage)
@@ -1038,16 +436,6 @@ def measure_blocks(setup, usage):
     pulses = pump_offset(setup, vlock, (blocks["icp_up"] + blocks["icp_dn"]) / 2, usage, small["bias_hints"])
     blocks["overlap"] = pulses["overlap"]
     blocks["offset"] = pulses["offset"]
-
-    codes = [trimmed] if trimmed == PRESET_TRIM else [trimmed, PRESET_TRIM]
-    # the model's jitter moves by under 0.2 db of oscillator noise with every harmonic of the kick fit
-    # zeroed, so the kick record here is the phase-noise bench's at half its steps and spacing
-    sensitivities = isf_run(setup, band, vlock, codes, usage, spacing=MODEL_KICK_SPACING,
-                            steps_per_cycle=MODEL_ISF_STEPS_PER_CYCLE)
-    blocks["oscillator"] = {}
-    for code, sensitivity in sensitivities.items():
-        noise = device_noise(setup, band, vlock, code, sensitivity.samples, 1 / sensitivity.period, usage)
-        blocks["oscillator"][code] = (sensitivity, noise)
     return blocks
 
 
@@ -1210,6 +598,7 @@ def model_stage(setup):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(ESTIMATE_NOTE)
+    print(oscillator_noise.source_note(blocks["oscillator_noise"], setup))
     print(f"note: output phase noise by source in both modes is written to {SPECTRA_FILE} in the run folder")
     print(DIVIDER_NOTE)
     print("note: lock time is the logic's sequence to CLOSE from its package's timings, the model's settling "

@@ -6,14 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from fabclk import characterise, measure, spice
+from fabclk import measure, oscillator_noise, spice
+from fabclk.free_run import PRESET_TRIM, TRIM_CODES
+from fabclk.runs import Usage
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSETS = {"": 100e3, "_1mhz": 1e6}
-# the levels take their means from the pushing run and move by under 0.01 db when the kick fit's
-# harmonics change, so the kicks run five cycles apart at 50 steps a cycle, and the pushing run,
-# which reads a difference of two frequencies, at 36
-KICK_RUN = dict(steps_per_cycle=50, spacing=5, after=3e-9, push_steps=36)
 
 
 def trim_gain(trimmed_dbc, fallback_dbc):
@@ -24,27 +22,15 @@ def trim_gain(trimmed_dbc, fallback_dbc):
     return float(fallback_dbc - trimmed_dbc)
 
 
-def bench(setup, usage):
-    corner = setup.corner
-    band = characterise.PRESET_BAND[corner]
-    errors, trimmed, measured = characterise.trim_sweep(setup, band, usage)
-    modes = dict(trimmed=trimmed, fallback=characterise.PRESET_TRIM)
-    figures = dict(trimmed_code=trimmed)
+def figures_of(found):
+    modes = dict(trimmed=found.trimmed, fallback=PRESET_TRIM)
+    figures = dict(trimmed_code=found.trimmed)
     for mode, code in modes.items():
         figures[f"cm_error_{'preset' if mode == 'fallback' else mode}_mv"] = float(
-            np.interp(code, characterise.TRIM_CODES, errors)) * 1e3
-
-    # the oscillator runs at the window centre of the preset band, near 6.4 GHz
-    codes = list(dict.fromkeys(modes.values()))
-    frequencies = {code: float(np.interp(code, characterise.TRIM_CODES, measured)) for code in codes}
-    sensitivities = characterise.isf_run(setup, band, characterise.WINDOW_CENTRE, codes, usage,
-                                         frequencies=frequencies, **KICK_RUN)
-    noise = {code: characterise.device_noise(setup, band, characterise.WINDOW_CENTRE, code, sensitivity.samples,
-                                             1 / sensitivity.period, usage)
-             for code, sensitivity in sensitivities.items()}
+            np.interp(code, TRIM_CODES, found.trim_errors)) * 1e3
     for mode, code in modes.items():
-        sensitivity = sensitivities[code]
-        levels, parts = characterise.oscillator_phase_noise(sensitivity, noise[code], list(OFFSETS.values()))
+        sensitivity = found.sensitivities[code]
+        levels, parts = oscillator_noise.oscillator_phase_noise(sensitivity, found.noise[code], list(OFFSETS.values()))
         for index, suffix in enumerate(OFFSETS):
             figures[f"phase_noise_{mode}{suffix}_dbc"] = float(levels[index])
             for part in ("flicker", "thermal"):
@@ -69,15 +55,17 @@ def main(argv=None):
         setup = loop.signoff_setup()
     else:
         setup = loop.local_setup(args.corner, args.out or ROOT / "build" / "runs" / f"phase_noise_{args.corner}", [])
-    usage = characterise.Usage()
+    usage = Usage()
     try:
-        figures = bench(setup, usage)
-    except (spice.SimulationError, measure.WaveformError, ValueError) as error:
+        found = oscillator_noise.shared(setup, usage)
+        figures = figures_of(found)
+    except (OSError, spice.SimulationError, measure.WaveformError, ValueError) as error:
         print(f"phase_noise bench failed: {error}", file=sys.stderr)
         return 1
     print("note: phase noise at 100 kHz and 1 MHz is an estimate from simulated impulse sensitivities and device "
           ".noise at the cycle's bias points; the sensitivity means come from dc pushing runs (rad/pC)")
     print("note: the common-mode errors are read off the trim balance's five codes, straight between them")
+    print(oscillator_noise.source_note(found, setup))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for line in usage.lines():

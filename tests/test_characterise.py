@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fabclk import characterise, measure, model, phase_noise
+from fabclk import characterise, free_run, measure, model, oscillator_noise, phase_noise
 
 PERIOD = 1 / 6.4e9
 FILTER = dict(r1=12.5e3, c1=24e-12, c2=1.1e-12, r3=9.7e3, c3=0.36e-12)
@@ -18,16 +18,16 @@ def test_balance_code_in_either_direction(sign):
     codes = [0, 8, 16, 24, 31]
     # zero crossing at code 12.3
     errors = sign * (12.3 - np.array(codes, dtype=float)) * 1e-3
-    assert characterise.balance_code(codes, errors) == 12
+    assert free_run.balance_code(codes, errors) == 12
 
 
 def test_balance_code_at_the_end_of_the_range():
-    assert characterise.balance_code([0, 8, 16, 24, 31], [9e-3, 8e-3, 7e-3, 6e-3, 5e-3]) == 31
+    assert free_run.balance_code([0, 8, 16, 24, 31], [9e-3, 8e-3, 7e-3, 6e-3, 5e-3]) == 31
 
 
 def test_balance_code_rejects_garbled_errors():
     with pytest.raises(measure.WaveformError):
-        characterise.balance_code([0, 8, 16], [1e-3, np.nan, -1e-3])
+        free_run.balance_code([0, 8, 16], [1e-3, np.nan, -1e-3])
 
 
 def test_filter_fit_recovers_the_elements():
@@ -77,39 +77,39 @@ def synthetic_record(kicks, shifts, slow=0.6e-9, fast=0.1e-9, cycles=700):
 
 
 def test_kick_responses_recover_the_final_shifts():
-    kicks, _ = characterise.kick_plan(10e-9, PERIOD)
+    kicks, _ = oscillator_noise.kick_plan(10e-9, PERIOD)
     rng = np.random.default_rng(7)
     shifts = rng.uniform(-600e-15, 600e-15, len(kicks))
     edges = synthetic_record(kicks, shifts)
-    found, rms, _ = characterise.kick_responses(edges, kicks, 8.5e-9)
+    found, rms, _ = oscillator_noise.kick_responses(edges, kicks, 8.5e-9)
     assert found == pytest.approx(shifts, abs=10e-15)
     assert rms < 2e-15
 
 
-def test_model_kick_plan_recovers_the_shifts_within_its_record():
-    plans, stop = characterise.isf_plans([18], spacing=characterise.MODEL_KICK_SPACING, periods={18: PERIOD})
+def test_shared_kick_plan_recovers_the_shifts_within_its_record():
+    plans, stop = oscillator_noise.isf_plans([18], spacing=oscillator_noise.KICK_RUN["spacing"], periods={18: PERIOD})
     _, _, kicks = plans[0]
     rng = np.random.default_rng(11)
     shifts = rng.uniform(-600e-15, 600e-15, len(kicks))
     edges = synthetic_record(kicks, shifts, cycles=int(stop / PERIOD) - 8)
-    found, _, _ = characterise.kick_responses(edges, kicks, kicks[0][1] - 1.5e-9)
+    found, _, _ = oscillator_noise.kick_responses(edges, kicks, kicks[0][1] - 1.5e-9)
     assert found == pytest.approx(shifts, abs=10e-15)
-    phases = characterise.kick_phases(edges, kicks, PERIOD)
-    assert characterise.largest_gap(phases[:characterise.KICKS_TANK]) < 2 * np.pi / characterise.KICKS_TANK * 1.1
+    phases = oscillator_noise.kick_phases(edges, kicks, PERIOD)
+    assert oscillator_noise.largest_gap(phases[:oscillator_noise.KICKS_TANK]) < 2 * np.pi / oscillator_noise.KICKS_TANK * 1.1
 
 
 def test_kick_responses_need_a_long_enough_record():
-    kicks, _ = characterise.kick_plan(10e-9, PERIOD)
+    kicks, _ = oscillator_noise.kick_plan(10e-9, PERIOD)
     edges = synthetic_record(kicks, np.zeros(len(kicks)), cycles=80)
     with pytest.raises(measure.WaveformError):
-        characterise.kick_responses(edges, kicks, 8.5e-9)
+        oscillator_noise.kick_responses(edges, kicks, 8.5e-9)
 
 
 def test_kick_plan_steps_through_the_cycle():
-    kicks, end = characterise.kick_plan(0.0, PERIOD)
+    kicks, end = oscillator_noise.kick_plan(0.0, PERIOD)
     tank = [time for node, time in kicks if node == "tankp"]
     tail = [time for node, time in kicks if node == "tail"]
-    assert len(tank) == characterise.KICKS_TANK and len(tail) == characterise.KICKS_TAIL
+    assert len(tank) == oscillator_noise.KICKS_TANK and len(tail) == oscillator_noise.KICKS_TAIL
     assert np.diff(tank) / PERIOD == pytest.approx(np.full(len(tank) - 1, 8 + 1 / len(tank)))
     assert end > tail[-1]
 
@@ -117,12 +117,12 @@ def test_kick_plan_steps_through_the_cycle():
 def test_kick_phases_from_the_crossings():
     edges = 1e-9 + PERIOD * np.arange(50)
     kicks = [("tankp", edges[3] + 0.25 * PERIOD - 2.5e-12), ("tail", edges[10] + 0.75 * PERIOD - 2.5e-12)]
-    assert characterise.kick_phases(edges, kicks, PERIOD) == pytest.approx([np.pi / 2, 3 * np.pi / 2])
+    assert oscillator_noise.kick_phases(edges, kicks, PERIOD) == pytest.approx([np.pi / 2, 3 * np.pi / 2])
 
 
 def test_fourier_series_through_a_sinusoid():
     phases = 2 * np.pi * np.arange(14) / 14 + 0.1
-    series = characterise.FourierSeries(phases, 0.3 - 2 * np.sin(phases) + 0.5 * np.cos(2 * phases), 4)
+    series = oscillator_noise.FourierSeries(phases, 0.3 - 2 * np.sin(phases) + 0.5 * np.cos(2 * phases), 4)
     check = np.linspace(0, 2 * np.pi, 9)
     assert series(check) == pytest.approx(0.3 - 2 * np.sin(check) + 0.5 * np.cos(2 * check), abs=1e-9)
 
@@ -150,9 +150,9 @@ def test_lock_point_fails_without_a_crossing():
 def test_device_totals_leave_out_contributions():
     names = {"onoise_spectrum", "onoise_n.xm1.nsg13_lv_nmos", "onoise_n.xm1.nsg13_lv_nmos_flicker",
              "onoise_n.xm1.nsg13_lv_nmos_idid", "onoise_r1", "onoise_r1_thermal", "frequency"}
-    assert characterise.device_totals(names) == ["n.xm1.nsg13_lv_nmos", "r1"]
+    assert oscillator_noise.device_totals(names) == ["n.xm1.nsg13_lv_nmos", "r1"]
     with pytest.raises(measure.WaveformError):
-        characterise.device_totals({"frequency", "onoise_spectrum"})
+        oscillator_noise.device_totals({"frequency", "onoise_spectrum"})
 
 
 def test_static_offset_from_one_skew():
@@ -204,24 +204,24 @@ def test_step_error_rejects_garbled_runs(errors):
 def ideal_tank(dc=0.0):
     phases = 2 * np.pi * np.arange(16) / 16
     charge = 0.5e-12
-    tank = characterise.FourierSeries(phases, (dc - np.sin(phases)) / charge, 4)
-    tail = characterise.FourierSeries(phases, np.zeros(16), 2)
-    return characterise.Sensitivity(tank=tank, tail=tail, period=1 / 6.4e9, samples={}, fit_rms=0.0,
+    tank = oscillator_noise.FourierSeries(phases, (dc - np.sin(phases)) / charge, 4)
+    tail = oscillator_noise.FourierSeries(phases, np.zeros(16), 2)
+    return oscillator_noise.Sensitivity(tank=tank, tail=tail, period=1 / 6.4e9, samples={}, fit_rms=0.0,
                                     taus=(0.0, 0.0)), charge
 
 
 def device(carrier=(0.0, 0.0, 0.0), flicker=None, baseband=None):
     """DeviceNoise of one device, the same at every bias point; FLICKER and BASEBAND are callables of
     the frequency giving the three columns."""
-    frequency = np.array(characterise.BASEBAND)
-    shape = (characterise.BIAS_POINTS, 3, frequency.size)
+    frequency = np.array(oscillator_noise.BASEBAND)
+    shape = (oscillator_noise.BIAS_POINTS, 3, frequency.size)
 
     def spread(function):
         if function is None:
             return np.zeros(shape)
         return np.broadcast_to(np.array([function(f) for f in frequency]).T[None], shape).copy()
 
-    return characterise.DeviceNoise(frequency, {"m1": np.tile(carrier, (characterise.BIAS_POINTS, 1))},
+    return oscillator_noise.DeviceNoise(frequency, {"m1": np.tile(carrier, (oscillator_noise.BIAS_POINTS, 1))},
                                     {"m1": spread(flicker)}, {"m1": spread(baseband)})
 
 
@@ -230,7 +230,7 @@ def test_phase_noise_of_white_noise_across_the_tank():
     # a current between tankp and tankn: h = (sin(x + pi) - sin(x)) / q, mean square 2 / q^2
     current = 3.7e-23
     noise = device((current, current, 0.0), baseband=lambda f: [current, current, 0.0])
-    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, [1e6])
+    level, parts = oscillator_noise.oscillator_phase_noise(sensitivity, noise, [1e6])
     expected = 10 * np.log10(2 / charge ** 2 * current / (2 * np.pi * 1e6) ** 2 / 2)
     assert level[0] == pytest.approx(expected, abs=1e-6)
     assert parts["flicker"][0] == pytest.approx(0.0, abs=1e-30)
@@ -241,15 +241,15 @@ def test_tank_resistor_noise_gives_leeson_without_excess_noise():
     # P = V0^2 / 2R: both give kT / (R C^2 V0^2 dw^2), at offsets where leeson's floor is negligible
     carrier, capacitance, resistance, amplitude = 6.4e9, 1.2e-12, 300.0, 0.4
     phases = 2 * np.pi * np.arange(16) / 16
-    tank = characterise.FourierSeries(phases, -np.sin(phases) / (capacitance * amplitude), 4)
-    tail = characterise.FourierSeries(phases, np.zeros(16), 2)
-    sensitivity = characterise.Sensitivity(tank=tank, tail=tail, period=1 / carrier, samples={}, fit_rms=0.0,
+    tank = oscillator_noise.FourierSeries(phases, -np.sin(phases) / (capacitance * amplitude), 4)
+    tail = oscillator_noise.FourierSeries(phases, np.zeros(16), 2)
+    sensitivity = oscillator_noise.Sensitivity(tank=tank, tail=tail, period=1 / carrier, samples={}, fit_rms=0.0,
                                            taus=(0.0, 0.0))
     temperature = 300.0
     current = 4 * characterise.BOLTZMANN * temperature / resistance
     noise = device((current, 0.0, 0.0), baseband=lambda f: [current, 0.0, 0.0])
     offsets = np.array([1e4, 1e5, 1e6])
-    level, _ = characterise.oscillator_phase_noise(sensitivity, noise, offsets)
+    level, _ = oscillator_noise.oscillator_phase_noise(sensitivity, noise, offsets)
     quality = 2 * np.pi * carrier * resistance * capacitance
     power = amplitude ** 2 / (2 * resistance)
     assert level == pytest.approx(model.leeson(offsets, carrier, quality, power, temperature=temperature), abs=1e-3)
@@ -262,7 +262,7 @@ def test_phase_noise_of_flicker_through_the_dc_sensitivity(slope):
     # at its own level at each offset, between the measured frequencies too
     noise = device(flicker=lambda f: [1e-15 / f ** slope, 0.0, 0.0])
     offsets = np.array([1e5, 3e5, 2e8])
-    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, offsets)
+    level, parts = oscillator_noise.oscillator_phase_noise(sensitivity, noise, offsets)
     expected = 10 * np.log10((0.2 / charge) ** 2 * 1e-15 / offsets ** slope / (2 * np.pi * offsets) ** 2 / 2)
     assert level == pytest.approx(expected, abs=1e-6)
     assert parts["thermal"] == pytest.approx(0.0, abs=1e-30)
@@ -272,13 +272,13 @@ def test_filtered_bias_noise_reaches_the_phase_through_the_mean_alone():
     sensitivity, charge = ideal_tank(dc=0.2)
     # white at baseband, gone at the carrier: the harmonics of the sensitivity see none of it
     noise = device(baseband=lambda f: [2e-22, 0.0, 0.0])
-    level, parts = characterise.oscillator_phase_noise(sensitivity, noise, [1e6])
+    level, parts = oscillator_noise.oscillator_phase_noise(sensitivity, noise, [1e6])
     assert parts["thermal"][0] == pytest.approx((0.2 / charge) ** 2 * 2e-22 / (2 * np.pi * 1e6) ** 2)
     assert parts["flicker"][0] == pytest.approx(0.0, abs=1e-30)
 
 
 def test_pushing_windows_and_currents():
-    trim_steps, injections, windows, stop = characterise.push_plans([18, 16], settle=9e-9, dwell=9e-9)
+    trim_steps, injections, windows, stop = oscillator_noise.push_plans([18, 16], settle=9e-9, dwell=9e-9)
     assert trim_steps == [(0.0, 18), (45e-9, 16)]
     assert stop == pytest.approx(90e-9)
     assert [(code, node, sign) for code, node, sign, _, _ in windows[:4]] == [
@@ -289,11 +289,11 @@ def test_pushing_windows_and_currents():
         assert points[-1][1] == 0.0
     tail = dict(injections)["tail"]
     level = np.interp(30e-9, *zip(*tail))
-    assert level == pytest.approx(characterise.PUSH_CURRENT)
+    assert level == pytest.approx(oscillator_noise.PUSH_CURRENT)
 
 
 def test_pushing_gives_the_mean_sensitivity():
-    _, _, windows, stop = characterise.push_plans([16])
+    _, _, windows, stop = oscillator_noise.push_plans([16])
     # the tank moves +2 MHz and the tail -5 MHz under +50 ua, each the opposite under -50 ua
     shifts = {("tankp", 1): 2e6, ("tankp", -1): -2e6, ("tail", 1): -5e6, ("tail", -1): 5e6}
     edges = [0.0]
@@ -303,7 +303,7 @@ def test_pushing_gives_the_mean_sensitivity():
             if start - 6e-9 <= edges[-1] < end:
                 frequency += shifts[node, sign]
         edges.append(edges[-1] + 1 / frequency)
-    means = characterise.analyse_pushing(edges, windows)
+    means = oscillator_noise.analyse_pushing(edges, windows)
     assert means[16]["tankp"] == pytest.approx(2 * np.pi * 2e6 / 50e-6, rel=1e-3)
     assert means[16]["tail"] == pytest.approx(-2 * np.pi * 5e6 / 50e-6, rel=1e-3)
 
@@ -324,7 +324,7 @@ def test_trim_gain_sign():
 
 
 def test_code_waveforms_follow_the_code():
-    lines = characterise.code_waveforms("trim", 5, [(0.0, 5), (10e-9, 3)], 1.2)
+    lines = free_run.code_waveforms("trim", 5, [(0.0, 5), (10e-9, 3)], 1.2)
     sources = {line.split()[0]: line for line in lines if line.startswith("vtrim")}
     # 5 = 00101 then 3 = 00011: bit 2 falls, bit 1 rises, bit 0 stays high
     assert "pwl(0.000000e+00 1.2 1.000000e-08 1.2 1.005000e-08 0)" in sources["vtrim2"]
@@ -503,16 +503,16 @@ def test_kicks_step_through_the_run_own_cycle():
     # at fast the oscillator ran 0.7 % slow of 6.4 GHz, and kicks planned on the nominal period
     # drifted 8 ps a kick, so that 14 tank kicks sampled a quarter of the cycle
     frequency = 6.357e9
-    period = characterise.kick_period(frequency, 100)
+    period = oscillator_noise.kick_period(frequency, 100)
     assert period == pytest.approx(1 / frequency * (1 - ((2 * np.pi / 50) ** 2 - (2 * np.pi / 100) ** 2) / 12))
-    kicks, _ = characterise.kick_plan(0.0, period)
+    kicks, _ = oscillator_noise.kick_plan(0.0, period)
     tank = np.array([time for node, time in kicks if node == "tankp"])
-    assert characterise.largest_gap(2 * np.pi * tank / period) == pytest.approx(2 * np.pi / 14)
-    nominal, _ = characterise.kick_plan(0.0, 1 / 6.4e9)
+    assert oscillator_noise.largest_gap(2 * np.pi * tank / period) == pytest.approx(2 * np.pi / 14)
+    nominal, _ = oscillator_noise.kick_plan(0.0, 1 / 6.4e9)
     drifted = np.array([time for node, time in nominal if node == "tankp"])
-    assert characterise.largest_gap(2 * np.pi * drifted / period) > 2 * 2 * np.pi / 14
+    assert oscillator_noise.largest_gap(2 * np.pi * drifted / period) > 2 * 2 * np.pi / 14
 
 
 def test_largest_gap_wraps_around_the_cycle():
-    assert characterise.largest_gap([0.1, 1.0, 6.0]) == pytest.approx(5.0)
-    assert characterise.largest_gap([6.2, 0.3, 3.0]) == pytest.approx(3.2)
+    assert oscillator_noise.largest_gap([0.1, 1.0, 6.0]) == pytest.approx(5.0)
+    assert oscillator_noise.largest_gap([6.2, 0.3, 3.0]) == pytest.approx(3.2)

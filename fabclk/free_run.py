@@ -1,0 +1,139 @@
+from pathlib import Path
+
+import numpy as np
+
+from fabclk import measure
+from fabclk.runs import preamble, run, supply
+
+TARGET = 6.4e9
+WINDOW_CENTRE = 0.575
+PRESET_TRIM = 16
+PRESET_BAND = {"typical": 8, "slow": 7, "fast": 9}
+TRIM_CODES = (0, 8, 16, 24, 31)
+ROOT = Path(__file__).resolve().parent.parent
+VCO_LEVEL = ROOT / "blocks" / "vco.sp"
+
+
+def code_waveforms(name, width, steps, vdd, edge=50e-12):
+    """PWL sources for a code that changes at the given (time, code) steps, each through 100 ohm."""
+    lines = []
+    for bit in reversed(range(width)):
+        points = []
+        level = None
+        for time, code in steps:
+            new = vdd if (int(code) >> bit) & 1 else 0.0
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(time, level), (time + edge, new)]
+            level = new
+        text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+        lines += [f"v{name}{bit} {name}{bit}_src 0 pwl({text})", f"r{name}{bit} {name}{bit}_src {name}{bit}_in 100",
+                  f"xb{name}{bit} {name}{bit} {name}{bit}_in vdd_d 0 sg13g2_buf_1"]
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=(),
+                    injections=()):
+    vdd = setup.vdd
+    period = 1 / TARGET
+    lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
+    lines += [*supply("a", vdd), *supply("d", vdd), "",
+              "* bias block, enabled through a kit buffer",
+              f"ven en_src 0 {vdd}", "ren en_src en_in 100", "xben en en_in vdd_d 0 sg13g2_buf_1",
+              "xbias vdd_a 0 en ib_vco ib_cp ib_cml ib_cmp bias",
+              "xrxcp ib_cp ib_cp vdd_a vdd_a sg13_lv_pmos w=48u l=1u ng=8",
+              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], "",
+              "* codes and vtune", *code_waveforms("band", 4, band_steps, vdd),
+              *code_waveforms("trim", 5, trim_steps, vdd),
+              f"vtn vtn 0 {pwl(vtune_points)}", "rtn vtn vtune 1k", "xctn vtune 0 cap_cmim w=25.8u l=25.8u", "",
+              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
+              "+ tankp tankn tail vcm vhalf settle vco", "",
+              "* tail filter on, as in lock",
+              "vsettle settle_in 0 0", "xbsettle settle settle_in vdd_d 0 sg13g2_buf_1", "",
+              "* divider and converter as the tank's load",
+              "xwlp tankp 0 cparasitic c=5f", "xwln tankn 0 cparasitic c=5f",
+              "xdiv vdd_d 0 tankp tankn divp divn ib_cml div_cml2",
+              "xwdp divp 0 cparasitic c=5f", "xwdn divn 0 cparasitic c=5f",
+              "xconv vdd_d 0 divp divn clk3g2 cml2cmos", "xwclk clk3g2 0 cparasitic c=10f",
+              "xload clk3g2_out clk3g2 vdd_d 0 sg13g2_buf_1", ""]
+    for node in ("tankp", "tail"):
+        times = [time for where, time in kicks if where == node]
+        if times:
+            # 4 ps trapezoids of 5 ma, 20 fc each
+            points = [(0.0, 0.0)]
+            for time in sorted(times):
+                points += [(time, 0.0), (time + 1e-12, 5e-3), (time + 4e-12, 5e-3), (time + 5e-12, 0.0)]
+            lines.append(f"ikick_{node} 0 {node} {pwl(points)}")
+    for node, points in injections:
+        lines.append(f"ipush_{node} 0 {node} {pwl(points)}")
+    lines += [".ic v(tankp)=0.55 v(tankn)=0.45", ".options klu", ".option rshunt=1e12", "",
+              ".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in probes),
+              f"tran 1p {stop:.6e} 0 {period / steps_per_cycle:.6e}",
+              "wrdata oscillator.txt " + " ".join(f"v({probe})" for probe in probes), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_oscillator(setup, name, usage, probes, **kwargs):
+    path = setup.folder / "oscillator.txt"
+    path.unlink(missing_ok=True)
+    run(setup, oscillator_deck(setup, probes=probes, **kwargs), name, usage)
+    target = setup.folder / f"{name}.txt"
+    path.rename(target)
+    return measure.load_columns(target, [probe.replace(".", "_") for probe in probes])
+
+
+def crossings(time, waves):
+    difference = waves["tankp"] - waves["tankn"]
+    edges = measure.rising_edges(time, difference, 0.0)
+    if edges.size < 10:
+        raise measure.WaveformError("the oscillator did not start")
+    return edges
+
+
+def cycle_average(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.WaveformError(f"too few samples between {start:.3e} and {stop:.3e} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+
+def trim_balance(setup, band, usage, settle=8e-9, dwell=6e-9):
+    """Tank common mode less half the tail at several trim codes, and the code that nulls it."""
+    errors, code, _ = trim_sweep(setup, band, usage, settle, dwell)
+    return errors, code
+
+
+def trim_sweep(setup, band, usage, settle=8e-9, dwell=6e-9):
+    """trim_balance's figures, and the frequency at each of its codes over the last nanosecond."""
+    steps = [(settle + (index - 1) * dwell if index else 0.0, code) for index, code in enumerate(TRIM_CODES)]
+    stop = settle + (len(TRIM_CODES) - 1) * dwell
+    time, waves = simulate_oscillator(
+        setup, "trim_balance", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)],
+        trim_steps=steps, vtune_points=[(0.0, WINDOW_CENTRE)], stop=stop,
+        steps_per_cycle=50)
+    errors = []
+    frequencies = []
+    edges = crossings(time, waves)
+    for index in range(len(TRIM_CODES)):
+        end = settle + index * dwell
+        balance = (waves["tankp"] + waves["tankn"]) / 2 - waves["tail"] / 2
+        errors.append(cycle_average(time, balance, end - 1e-9, end))
+        inside = edges[(edges > end - 1e-9) & (edges <= end)]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(errors), balance_code(TRIM_CODES, errors), np.array(frequencies)
+
+
+def balance_code(codes, errors):
+    """Code whose common-mode error is nearest zero, interpolating between measured codes."""
+    codes = np.asarray(codes, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if codes.size < 2 or codes.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise measure.WaveformError("trim errors are missing or garbled")
+    fine = np.arange(codes[0], codes[-1] + 1)
+    return int(fine[np.argmin(np.abs(np.interp(fine, codes, errors)))])
