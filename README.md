@@ -241,14 +241,16 @@ The table predates the pilot runs. With them, `signoff sim` at typical (extracte
 
 ## Phase-noise bench
 
-The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at the bias points gives every device's noise. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
+The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at each bias point (benches/oscillator/bias_points_tb.sp, one ngspice of about 280 MB a point) gives every device's noise. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
+
+These runs (fabclk/oscillator_noise.py) are made once a corner and shared with the model bench, which takes its trimmed code and its oscillator noise from them. Whichever bench reaches them first computes them under a file lock in build/oscillator_noise/, and the other reads the stored result. Each bench prints a note naming the run folder that computed them (design note "Oscillator noise: one run a corner for the model and phase_noise benches").
 
 | Run | Steps a cycle | Length a code | Time points at typical |
 |---|---|---|---|
 | trim balance | 50 | 8 ns, then 6 ns a code (five codes, one run) | 10,274 |
 | charge kicks | 50 | 9 ns settling, 20 kicks 5 cycles apart, 3 ns after | 18,624 |
 | pushing | 36 | 9 ns settling, then +50 and -50 uA at tankp and at the tail node, 9 ns each | 20,813 |
-| device noise | | 8 bias points, 3 held nodes | |
+| device noise | | 8 bias points, one run each, 3 held nodes | |
 
 The time points come from `signoff sim` at typical with the present settings (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").
 

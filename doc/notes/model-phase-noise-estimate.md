@@ -22,7 +22,7 @@ The Hajimiri-Lee arithmetic was not at fault. The kick fit gives the sensitivity
 
 ## Fix
 
-The kick run now plans its kicks on the period of its own run: the phase-noise bench reads the frequency of each code from the trim balance (50 steps a cycle) and corrects it for the frequency warping of trapezoidal integration between 50 and 100 steps a cycle. The model bench runs at its 6.4 GHz lock point. A kick run whose tank or tail kicks leave a gap of more than two steps in the cycle fails.
+The kick run now plans its kicks on the period of its own run: the phase-noise bench reads the frequency of each code from the trim balance (50 steps a cycle) and corrects it for the frequency warping of trapezoidal integration between 50 and 100 steps a cycle. The model bench runs at its 6.4 GHz lock point (it now shares the phase-noise bench's runs at the preset band, design note "Oscillator noise: one run a corner for the model and phase_noise benches"). A kick run whose tank or tail kicks leave a gap of more than two steps in the cycle fails.
 
 The bias-point .noise runs now sweep 1 kHz to 100 MHz at a point a decade. Every device's noise is split into its flicker sub-vectors (PSP's flicker, and 1overf of the resistors and bipolars) and the rest, and each part reaches the phase through the mean of the sensitivity times its own modulation, at the offset itself (log-log between the decades). The white noise at the carrier reaches it through the rest of the mean square. Flicker and thermal parts are kept apart so that the model can plot them.
 
