@@ -71,13 +71,14 @@ set appendwrite
 set carrier_low = $&carrier_low
 set carrier_high = $&carrier_high
 
-* each analysis leaves a spectrum plot and an integrated plot, and every device adds vectors to
-* both, so both are written and destroyed before the next one to keep the process near 300 mb
+* every analysis leaves two plots holding a vector for each device noise source, about 200 mb with
+* the extracted core, so the spectrum is written and every plot destroyed before the next analysis
 foreach node tankp tankn tail
   noise v(held_$node,$node) vnin dec 1 1e3 1e8 1
   setplot previous
   write bias_point.raw
   destroy all
+  * two points at the carrier, so that the integrated plot again comes last
   noise v(held_$node,$node) vnin lin 2 $carrier_low $carrier_high 1
   setplot previous
   write bias_point.raw
