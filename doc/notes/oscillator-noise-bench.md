@@ -54,10 +54,29 @@ Two causes were separated by one more run of the shared kicks, pushing and bias 
 
 The finer kicks and the pushing run at 36 steps a cycle lower jitter_trimmed by 1.3 % and jitter_fallback by 0.1 %. The move from the lock point to the window centre of the preset band lowers jitter_trimmed by 1.0 % and jitter_fallback by 0.9 %. At the lock point the free-running phase noise is -63.07 dBc/Hz trimmed at 100 kHz and -100.88 dBc/Hz at 1 MHz, 0.37 and 0.35 dB above the window centre's, and the tank and tail means are 6 % and 4 % larger. The model's jitter is therefore now estimated 0.4 dB of oscillator noise away from where the loop locks at typical (signoff/pending, model-oscillator-point).
 
+## Figures at fast
+
+In the CI run at 2a3e6d9 the phase_noise bench at fast was killed in its bias-point run, so it printed no figure. Its run now ends, and every bias-point process stays at 275 MB. It gives -61.45 dBc/Hz trimmed (code 19) and -61.30 dBc/Hz at the preset code at 100 kHz, -98.70 and -98.56 dBc/Hz at 1 MHz, and trim_gain_db 0.145. The oscillator runs at 6.34 GHz in band 9 at the window centre.
+
+The model bench at fast locks in band 7 at 0.578 V, two bands from the runs that it now shares.
+
+| Figure | CI run at 2a3e6d9 | This change | Change |
+|---|---|---|---|
+| jitter_trimmed_ps | 0.5205 | 0.5093 | -2.2 % |
+| jitter_fallback_ps | 0.5241 | 0.5121 | -2.3 % |
+| jitter_trimmed_oscillator_thermal_ps | 0.3109 | 0.2941 | -5.4 % |
+| jitter_trimmed_oscillator_flicker_ps | 0.1357 | 0.1304 | -3.9 % |
+| jitter_fallback_oscillator_thermal_ps | 0.3157 | 0.2982 | -5.6 % |
+| jitter_fallback_oscillator_flicker_ps | 0.1381 | 0.1322 | -4.3 % |
+
+The causes are those at typical, the finer kicks and the runs at the preset band's window centre in place of the lock point. They were not separated at fast. Every other figure of the model bench at fast is unchanged.
+
 ## Runs
 
 - `signoff sim signoff/pll.toml model --corner typical -j 1 --out build/sim/model_t`, which computed the oscillator noise (1,427 s of ngspice CPU, against 1,277 s in the CI run, with the per-run times of unchanged decks 5 to 45 % longer beside other runs on the machine)
 - `signoff sim signoff/pll.toml phase_noise --corner typical -j 1 --out build/sim/pn_t`, run after it, which read the stored result (no ngspice run)
+- `signoff sim signoff/pll.toml phase_noise --corner fast -j 1 --out build/sim/pn_f`, run alone, which computed the oscillator noise (705 s of ngspice CPU)
+- `signoff sim signoff/pll.toml model --corner fast -j 1 --out build/sim/model_f`, run after it, which read the stored result (893 s of ngspice CPU, against 1,429 s in the CI run)
 - fabclk.oscillator_noise.isf_run and device_noise at band 7 and 0.6416 V, on the header and netlist of build/sim/model_t, for the table above
 
 Every figure is an estimate from simulated sensitivities and device noise, on the extracted core and bank.
