@@ -13,8 +13,9 @@ TARGET_GHZ = 6.4
 COVER_GHZ = (6.25, 6.55)
 ENDS_V = (0.30, 0.85)
 PRESET_BAND = 8
-PRESET_TRIM = 16
 BANDS = range(16)
+DECK = ROOT / "benches" / "bands" / "oscillator_tb.sp"
+KICK_V = 0.1
 
 # window taps of the lpf divider, 7 and 16 of 24 equal segments from vdd
 TAP_FRACTIONS = (7 / 24, 16 / 24)
@@ -27,6 +28,8 @@ SETTLE_RUN = dict(stop=25e-9, window=3e-9)
 SENSE_RUN = dict(stop=12e-9, window=3e-9)
 BAND_RUN = dict(stop=5e-9, window=1.5e-9)
 GAIN_RUN = dict(stop=10e-9, window=2e-9)
+# a point is read in its last window only if the window before it gives the same frequency within this
+SETTLED_MHZ = 0.5
 
 
 def taps(vdd):
@@ -138,13 +141,94 @@ class Setup:
         self.netlist = netlist
         self.vdd = vdd
         self.cpu_s = 0.0
+        self.time_points = 0
         self.runs = 0
 
-    def run(self, name, points, **options):
-        results = oscillator.run_points(self.folder / name, self.header, self.netlist, points, **options)
+    def count(self, results):
         self.cpu_s += sum(point["cpu_s"] for point in results)
+        self.time_points += sum(point["steps"] for point in results)
         self.runs += 1
         return results
+
+    def run(self, name, points, **options):
+        return self.count(oscillator.run_points(self.folder / name, self.header, self.netlist, points, **options))
+
+    def free_run(self, name, points, initial, stop, window, pilot=False):
+        """free_run() at POINTS; with PILOT the first point is run once more ahead of them and dropped."""
+        runs = points[:1] * pilot + list(points)
+        results = self.count(free_run(self.folder / name, self, runs, initial, stop, window))
+        kept = results[len(runs) - len(points):]
+        for point in kept:
+            if abs(point["drift_mhz"]) > SETTLED_MHZ:
+                raise measure.WaveformError(f"band {point['band']} at {point['vpreset_v']:.3f} V moved "
+                                            f"{point['drift_mhz']:.2f} MHz between its last two windows")
+        return kept
+
+
+def free_run_deck(setup, points, initial, stop, window):
+    """The bench deck with its includes and a control block of one transient a (band, trim, vset) point.
+
+    The kick of each point is centred on the tank common mode of the point before, which the
+    control block carries forward as vcm0 together with tail0 and vhalf0; INITIAL gives them
+    for the first point.
+    """
+    title, *body = DECK.read_text().splitlines()
+    includes = [f".include {setup.header}", f".include {setup.netlist}",
+                f".include {ROOT / 'blocks' / 'vco.sp'}", f".include {spice.STDCELLS}"]
+    step = 1 / oscillator.TARGET_HZ / oscillator.STEPS_PER_CYCLE
+    saved = " ".join(f"v({probe})" for probe in oscillator.PROBES)
+    carried = dict(tail0="tail", vcm0="vcm", vhalf0="vhalf")
+    control = [".control", "set num_threads=1", f"alterparam kick={KICK_V}"]
+    control += [f"alterparam {parameter}={initial[node]:.6f}" for parameter, node in carried.items()]
+    for index, (band, trim, vset) in enumerate(points):
+        control += [
+            f"alterparam band={band}", f"alterparam trim={trim}", f"alterparam vset={vset:.6f}", "reset",
+            f"save {saved}",
+            f"tran {step:.6e} {stop:.6e} {stop - 2 * window:.6e} {step:.6e}",
+            "rusage trantime traniter tranpoints",
+            f"wrdata point{index}.txt {saved}",
+        ]
+        for parameter, node in carried.items():
+            control += [f"meas tran {node}_mean avg v({node}) from={stop - window:.6e} to={stop:.6e}",
+                        f"alterparam {parameter}=$&{node}_mean"]
+        control.append("destroy all")
+    body = [line for line in body if line.strip() != ".end"]
+    return "\n".join([title, *includes, *body, *control, ".endc", ".end"]) + "\n"
+
+
+def read_point(path, stop, window):
+    """Figures of a point over its last WINDOW, and the frequency change from the window before."""
+    time, waves = measure.load_columns(path, oscillator.PROBES)
+    late = time >= stop - window - 1e-15
+    early = ~late
+    result = oscillator.figures(time[late], {probe: values[late] for probe, values in waves.items()})
+    before = oscillator.figures(time[early], {probe: values[early] for probe, values in waves.items()})
+    result["drift_mhz"] = 1e3 * (result["freq_ghz"] - before["freq_ghz"])
+    return result
+
+
+def free_run(folder, setup, points, initial, stop, window):
+    """Free-run the oscillator at each (band, trim, vset) of POINTS, the first from INITIAL.
+
+    Each point is read over its last WINDOW as oscillator.run_points reads it, and drift_mhz
+    gives its frequency change from the window before.
+    """
+    points = [(int(band), int(trim), float(vset)) for band, trim, vset in points]
+    if not points:
+        raise ValueError("no points to run")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("point*.txt"):
+        old.unlink()
+    log = spice.run(free_run_deck(setup, points, initial, stop, window), folder, "bands")
+    costs = oscillator.usage(log, len(points))
+    results = []
+    for index, (band, trim, vset) in enumerate(points):
+        result = dict(band=band, trim=trim, vpreset_v=vset)
+        result.update(read_point(folder / f"point{index}.txt", stop, window))
+        result.update(cpu_s=costs[index][0], steps=costs[index][1])
+        results.append(result)
+    return results
 
 
 def trim_search(setup, band, vtune):
@@ -172,25 +256,24 @@ def measure_bands(setup):
 
     # every code at the ends and at the taps
     voltages = (ENDS_V[0], low_tap, high_tap, ENDS_V[1])
-    points = setup.run("bands", [(band, trim, v) for band in BANDS for v in voltages], initial=initial, **BAND_RUN)
+    # the trim point's common mode is several mv off at the first band's ends, so that point is run twice
+    points = setup.free_run("bands", [(band, trim, v) for band in BANDS for v in voltages], initial, pilot=True,
+                            **BAND_RUN)
+    drift = max(abs(point["drift_mhz"]) for point in points)
     curves = {band: [(p["vtune_v"], p["freq_ghz"]) for p in points if p["band"] == band] for band in BANDS}
     figures = band_figures(curves)
     window = band_figures(curves, low_tap + COMPARATOR_ERROR_V, high_tap - COMPARATOR_ERROR_V)
     band, vtune = lock_point(curves, centre=middle)
 
-    # gain at the taps and mid-window, the 6.4 ghz point, and the cover at the preset trim code
+    # gain at the taps and mid-window, and the 6.4 ghz point
     step = SLOPE_STEP_V
     gain_points = [(band, trim, v + sign * step) for v in (low_tap, middle, high_tap) for sign in (-1, 1)]
-    extra = [(band, trim, vtune)]
-    if trim != PRESET_TRIM:
-        extra += [(BANDS[0], PRESET_TRIM, ENDS_V[0]), (BANDS[-1], PRESET_TRIM, ENDS_V[1])]
-    points = setup.run("gain", gain_points + extra, initial=initial, **GAIN_RUN)
+    nearest = min((point for point in points if point["band"] == band),
+                  key=lambda point: abs(point["vpreset_v"] - gain_points[0][2]))
+    points = setup.free_run("gain", gain_points + [(band, trim, vtune)], oscillator.settled(nearest), **GAIN_RUN)
     gains = [slope(points[index], points[index + 1]) for index in (0, 2, 4)]
     lock = points[6]
-    if trim != PRESET_TRIM:
-        preset_low, preset_high = points[8]["freq_ghz"], points[7]["freq_ghz"]
-    else:
-        preset_low, preset_high = figures["cover_low_ghz"], figures["cover_high_ghz"]
+    drift = max([drift] + [abs(point["drift_mhz"]) for point in points])
 
     return dict(
         cover_low_ghz=figures["cover_low_ghz"],
@@ -211,11 +294,11 @@ def measure_bands(setup):
         freq_6g4_ghz=lock["freq_ghz"],
         swing_6g4_vpp=lock["swing_vpp"],
         tail_6g4_v=lock["tail_v"],
-        cover_low_preset_trim_ghz=preset_low,
-        cover_high_preset_trim_ghz=preset_high,
         window_low_v=low_tap,
         window_high_v=high_tap,
+        drift_max_mhz=drift,
         cpu_s=setup.cpu_s,
+        time_points=setup.time_points,
         ngspice_runs=setup.runs,
     )
 
