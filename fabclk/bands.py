@@ -13,6 +13,7 @@ TARGET_GHZ = 6.4
 COVER_GHZ = (6.25, 6.55)
 ENDS_V = (0.30, 0.85)
 PRESET_BAND = 8
+PRESET_TRIM = 16
 BANDS = range(16)
 DECK = ROOT / "benches" / "bands" / "oscillator_tb.sp"
 KICK_V = 0.1

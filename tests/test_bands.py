@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from fabclk import bands
@@ -98,3 +99,44 @@ def test_gain_spread_fails_on_a_sign_change_or_zero():
 def test_taps_are_ratiometric():
     assert bands.taps(1.2) == pytest.approx((0.35, 0.80))
     assert bands.taps(1.14) == pytest.approx((0.3325, 0.76))
+
+
+def write_points(path, frequencies, window=1.5e-9, steps=50):
+    """A wrdata file of two windows, each holding a sine at its own frequency."""
+    rows = []
+    start = 0.0
+    phase = 0.0
+    for frequency in frequencies:
+        step = 1 / frequency / steps
+        for time in np.arange(start, start + window, step):
+            angle = phase + 2 * np.pi * frequency * (time - start)
+            values = (0.44 + 0.4 * np.sin(angle), 0.44 - 0.4 * np.sin(angle), 0.6, 0.87, 0.441, 0.44)
+            rows.append([value for probe in values for value in (time, probe)])
+        phase += 2 * np.pi * frequency * window
+        start += window
+    np.savetxt(path, rows)
+
+
+def test_read_point_takes_the_last_window_and_the_drift_from_the_one_before(tmp_path):
+    write_points(tmp_path / "point0.txt", (6.400e9, 6.401e9))
+    result = bands.read_point(tmp_path / "point0.txt", stop=3e-9, window=1.5e-9)
+    assert result["freq_ghz"] == pytest.approx(6.401, abs=2e-5)
+    assert result["drift_mhz"] == pytest.approx(1.0, abs=0.05)
+    assert result["tail_v"] == pytest.approx(0.87)
+
+
+def test_the_deck_carries_the_common_mode_from_point_to_point(tmp_path):
+    setup = bands.Setup("typical", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    initial = dict(tail=0.8675, vcm=0.4342, vhalf=0.4334)
+    text = bands.free_run_deck(setup, [(0, 17, 0.3), (15, 17, 0.85)], initial, stop=5e-9, window=1.5e-9)
+    lines = text.splitlines()
+    assert lines[0].startswith("bands bench")
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert "alterparam vcm0=0.434200" in lines
+    assert lines.count("alterparam vcm0=$&vcm_mean") == 2
+    assert lines.count("reset") == 2
+    assert lines.index("alterparam band=15") > lines.index("alterparam vcm0=$&vcm_mean")
+    assert "tran 3.125000e-12 5.000000e-09 2.000000e-09 3.125000e-12" in lines
+    assert lines[-2:] == [".endc", ".end"]
+    assert sum(line.startswith(".ic v(tankp)={vcm0+kick/2}") for line in lines) == 1
