@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fabclk import cosim, model
+from fabclk import cosim, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 6.4e9
@@ -761,4 +761,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.with_cpu_figure(main()))

@@ -1,4 +1,5 @@
 import os
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -28,6 +29,25 @@ CORNER_CONDITIONS = {
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has reaped, ngspice runs included."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def with_cpu_figure(status):
+    """Print the bench's CPU as its last figure when the bench ended well, and pass its status on.
+
+    ngspice's own analysis time follows the wall clock, so the CPU comes from the reaped processes.
+    """
+    if status == 0:
+        print(f"bench_cpu_s = {cpu_seconds():.6g}")
+    return status
 
 
 def header(corner="typical", mismatch=False):
