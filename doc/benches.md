@@ -46,6 +46,10 @@ These figures come from the clean-clone CI run at 35d5db4, before section b's di
 
 The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG TITLE` from the run folder of `signoff sim signoff/pll.toml loop --corner typical` (schematic with a behavioural oscillator and dividers); the tuning curves come from `make tuning CORNER=typical` (scripts/tuning_curves.py, schematic).
 
+## Model bench
+
+The model bench (`python3 -m fabclk.loop --stage model`, bench model in signoff/pll.toml) fits the behavioural model of fabclk/model.py to the blocks on transistors at the corner and compares the model's settling with the loop bench's. It measures the filter's small-signal response, the pump's pulses, the oscillator's gain points and the lock search, and it takes its trimmed code and its oscillator noise from the shared oscillator-noise run of the phase-noise bench below. The jitter rows are estimates from the model's noise sources, with the oscillator's share at the preset band and the window centre (signoff/pending, model-oscillator-point).
+
 ## Pump bench
 
 The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes the pfd, the pump and the filter around a behavioural oscillator and divider. It first runs three copies of the transistor oscillator (bias, core, bank, coil and sense, with the CML divider as load) for 6 ns at the corner's preset band and trim, at vtune 50 mV apart about a point 45 mV below the loop bench's preset, and fits a quadratic through their frequencies. The behavioural oscillator follows that curve, so the loop locks where the transistor oscillator gives 6.4 GHz, with the gain it has there. The oscillator run also gives the tank common mode, at which the filter's varactor load (the oscillator core with its tail off) has its tank held.
@@ -92,6 +96,24 @@ These runs (fabclk/oscillator_noise.py) are made once a corner and shared with t
 | device noise | | 8 bias points, one run each, 3 held nodes | |
 
 The time points come from `signoff sim` at typical with the present settings (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").
+
+## Bands bench
+
+The bands bench (`python3 -m fabclk.bands`, bench bands in signoff/pll.toml, deck benches/bands/oscillator_tb.sp) free-runs the oscillator core, bank, coil and tail filter through the loop filter with its hold switch closed to vpreset. It first finds the trim code at band 8 and mid-window, then runs every band code at four vtune presets (0.30 V, both window taps and 0.85 V), and then seven points in the band that holds 6.4 GHz nearest mid-window, 25 mV either side of each tap and of mid-window.
+
+| Figure | Points read |
+|---|---|
+| cover_low_ghz, cover_high_ghz, overlap_min_pct, span_min_mhz, step_max_mhz | every band at 0.30 and 0.85 V |
+| overlap_window_min_pct | every band at both taps, 10 mV inside them |
+| band_6g4, vtune_6g4_v | every point of every band |
+| kvco_low_tap, kvco_mid, kvco_high_tap, kvco_tap_spread | the 6.4 GHz band's seven points |
+| ripple_2f_mv, vcm_ripple_2f_mv, freq_6g4_ghz, swing_6g4_vpp, tail_6g4_v | the 6.4 GHz point of that band |
+
+Each point is one transient (5 ns in the band run, read over its last 1.5 ns, and 10 ns in the gain run, read over its last 2 ns). Its kick is split evenly about the tank common mode of the point before (vcm0, tail0 and vhalf0 set by alterparam from the previous run's means), so the varactor gates and the bank's bottom plates start near their running state. The first band point is run twice and the first run dropped. A point fails unless the window before its read window gives the same frequency within 0.5 MHz, and the bench prints the largest difference as drift_max_mhz. Stepping vtune within one run was measured and not kept, because the filter's zero takes about 0.5 us to follow a preset step (design note "Bands bench: start state of the free runs").
+
+## Lock sense testbench
+
+The lock sense testbench (benches/blocks/lock_sense_tb.sp, bench lock_sense) drives the lock detector, the pfd and the pump through 50 ohm sources with 100 ps reference and 20 ps feedback edges. An alignment transient reads the first edge on each clock pin, then three cases of three reference cycles each (1 ns lag, 1 ns lead and aligned) read phase_ok 1 ns after the third falling reference edge for rows lock_sense_lag, lock_sense_lead and lock_sense_aligned. The threshold search that gives the logic's lead and lag thresholds is a deck of its own (benches/blocks/lock_sense_threshold_tb.sp) and is not part of sign-off (design note "Lock sense bench time").
 
 ## Lockstep bench
 
