@@ -43,9 +43,6 @@ PINS_VALID = 1e-9
 RESET_BAND = cosim.timings()["BAND_PRESET"]
 RESET_TRIM = cosim.timings()["TRIM_PRESET"]
 
-# vpreset values at which the whole deck's operating point is solved first when the loop's own fails
-SEED_VPRESETS = (0.45, 0.55, 0.50, 0.60, 0.75)
-
 # the reset value of the bias wait ends BIAS this long after the reset, under the bypass
 DEFAULT_CLOSE = cosim.timings()["BIAS_WAIT_CYCLES"] * cosim.CLOCK_PERIOD
 
@@ -60,6 +57,7 @@ class Setup:
         self.includes = includes
         self.hints = []
         self.klu = True
+        self.start_state = False
         self.cpu_seconds = 0.0
         self.analysis_seconds = 0.0
         self.steps = 0
@@ -130,29 +128,14 @@ def bias_hints(setup):
 BUFFERED_CLOCKS = ("clk_div", "fb_tap")
 
 
-def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM, seeds=SEED_VPRESETS):
+def operating_point_hints(setup, vpreset, band=RESET_BAND, trim=RESET_TRIM):
     """Every node of the pll level at the whole deck's operating point, as .nodeset lines.
 
-    The deck's dividers, latches and comparators sit at DC on nodes that only leakage
-    defines, and from the pll level's own nodes alone neither gmin nor source stepping
-    reliably finds that solution. From every node of a solution at another vpreset, KLU
-    converges without stepping, so when the solve from the given hints fails, one is
-    solved at a seed vpreset first and the requested one is reached from it. The logic's
-    pins sit on sources, for the logic at their reset values, where the transient's .ic puts them.
+    From every node of a solution at another vpreset, KLU converges without stepping. The
+    logic's pins sit on sources, for the logic at their reset values, where the transient's .ic
+    puts them. The benches start from the set state instead, which needs no such solution.
     """
-    try:
-        return solve_operating_point(setup, vpreset, band, trim, setup.hints)
-    except (spice.SimulationError, measure.WaveformError) as error:
-        failure = error
-    for seed in seeds:
-        if seed == vpreset:
-            continue
-        try:
-            seeded = solve_operating_point(setup, seed, band, trim, setup.hints)
-        except (spice.SimulationError, measure.WaveformError):
-            continue
-        return solve_operating_point(setup, vpreset, band, trim, setup.hints + seeded)
-    raise failure
+    return solve_operating_point(setup, vpreset, band, trim, setup.hints)
 
 
 def solve_operating_point(setup, vpreset, band, trim, hints):
@@ -391,6 +374,34 @@ def logic_lines(library, vdd, band, trim, release, stop):
     ]
 
 
+TSPC_STAGES = ("xdiv.xstage1", "xdiv.xstage2", "xdiv.xstage3", "xdiv.xstage4", "xtap", "xlogic")
+LOCK_FLOPS = ("xlock.xrefsample", "xlock.xfbsample", "xlock.xretime")
+
+
+def set_state(vdd):
+    """.ic values that put every divider, flop and latch of the pll level in one set state at the operating point.
+
+    At DC the clocks of these stages sit still or at mid-rail, which leaves the dynamic nodes to
+    leakage and the latches balanced, so each is forced here and released at the first time point.
+    cml2cmos's self-biased input is pulled low, so clk3g2_a and div16's clock start high, the first
+    stage holds q low and every later stage and flop sees its clock low.
+    """
+    low = vdd - 0.4
+    levels = {
+        "xcml.master_p": low, "xcml.master_n": vdd, "xcml.outp": vdd, "xcml.outn": low,
+        "xc2c.first": 0.0,
+        "xout.div_m": 0.0,
+        "xpfd.xup.y": vdd, "xpfd.xdn.y": vdd,
+    }
+    for stage in TSPC_STAGES:
+        clock_high = stage == "xdiv.xstage1"
+        levels.update({f"{stage}.q": 0.0, f"{stage}.first": 0.0 if clock_high else vdd, f"{stage}.second": vdd})
+    for flop in LOCK_FLOPS:
+        levels.update({f"{flop}.net5": 0.0, f"{flop}.net2": vdd})
+    levels.update({"xlock.xretime.net6": vdd, "xlock.xretime.net4": 0.0})
+    return [f"v(xpll.{node})={level:.4g}" for node, level in levels.items()]
+
+
 def vector(probe):
     """An ngspice vector for a probe: a node name, or a current such as i(vvdd)."""
     return probe if "(" in probe else f"v({probe})"
@@ -445,6 +456,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
            "* so the pins are set to those values for the operating point",
            ".ic " + " ".join(f"v({pin})={level:.4g}" for pin, level in reset_levels(vdd).items())]
           if logic == "cosim" else []),
+        *([".ic " + " ".join(set_state(vdd))] if setup.start_state else []),
         *nodeset_lines(setup.hints),
         *([".options klu"] if klu else []),
         ".control",
@@ -477,14 +489,14 @@ def usage(text, name):
 def simulate(setup, name, probes, **kwargs):
     """Run one whole deck; return its time axis, the probed waves by name, and its usage.
 
-    A transient operating point that fails with KLU (from hints that are not every node
-    of operating_point_hints) is solved once more without it, since both solvers give
-    the same waveforms.
+    Without the set state, a transient operating point that fails with KLU is solved once
+    more without it, since both solvers give the same waveforms. A run from the set state
+    converges in one try, and a failure there is reported as it stands.
     """
     try:
         text = spice.run(deck(setup, probes=probes, **kwargs), setup.folder, name)
     except spice.SimulationError as error:
-        if not kwargs.get("klu", True) or "Transient op failed" not in str(error):
+        if setup.start_state or not kwargs.get("klu", True) or "Transient op failed" not in str(error):
             raise
         text = spice.run(deck(setup, probes=probes, **dict(kwargs, klu=False)), setup.folder, name)
     path = setup.folder / f"{name}.txt"

@@ -31,18 +31,13 @@ OFFSET = 20e-12
 OFFSET_RUNS = 4
 COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
-HINT_SPAN = 0.02
-# at typical in the trimmed mode the first operating point fails from the bias hints at 0.57 V
-# and at every seed vpreset, each after the default solver's slow transient operating point
-# (about 8 minutes beside other runs), so those seeds are skipped there and the other mode's
-# code, which the slow path reaches after them, is tried at once
-FIRST_SEEDS = {("typical", "trimmed"): ()}
 MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
 # whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
 # the loop's preset
 START = {
+    "typical": dict(vtune=0.499, kvco_mhz_per_v=-164),
     "slow": dict(phase_ps=-10),
     "fast": dict(phase_ps=35),
 }
@@ -92,10 +87,8 @@ def free_run(setup, name, vpreset, steps, ref_delay=1e-9):
     Its first feedback edge after HOLD is the first closed-loop edge of a run released
     half a period before it, since both runs are the same circuit until the release.
     """
-    if setup.hints_vpreset is not None and abs(vpreset - setup.hints_vpreset) > HINT_SPAN:
-        refresh_hints(setup, vpreset)
     stop = HOLD + PERIOD + 0.2e-9
-    time, waves, _ = simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
+    time, waves, _ = deck.simulate(setup, name, FREE_PROBES, vpreset=vpreset, ref_delay=ref_delay,
                                    release=2 * stop, stop=stop, band=setup.band, trim=setup.trim,
                                    steps_per_cycle=steps, title="pll lockstep free run")
     run = Run(setup, time, waves)
@@ -127,58 +120,6 @@ def first_guess(corner, steps, vpreset=None, from_steps=STEPS_PER_CYCLE_OF_PRESE
         gain = preset["kvco_mhz_per_v"] * 1e6
     shift = (warping(steps) - warping(from_steps)) * TARGET
     return vpreset - shift / gain
-
-
-def refresh_hints(setup, vpreset):
-    """The whole deck's operating point at VPRESET, solved from the hints there are, as .nodeset lines.
-
-    Hints solved a few hundred millivolts of vpreset away make KLU's transient operating
-    point fail, and the default solver that simulate then falls back to takes about three
-    times as long. The operating point itself can fail on the bandgap from the bias hints
-    alone, so it starts from the last whole-deck solution, which is kept when it fails.
-    At slow with the feedback buffers it failed at trim code 16 from every seed vpreset
-    while code 23 converged, so the other mode's code is tried as a seed before giving up.
-    """
-    seeds = deck.SEED_VPRESETS
-    if setup.hints == setup.bias_hints:
-        seeds = FIRST_SEEDS.get((getattr(setup, "corner", None), getattr(setup, "mode", None)), seeds)
-    try:
-        found = deck.operating_point_hints(setup, vpreset, setup.band, setup.trim, seeds)
-    except (spice.SimulationError, measure.WaveformError) as error:
-        found = seeded_by_other_code(setup, vpreset, error)
-    if found is None:
-        return
-    setup.hints = list(setup.bias_hints) + found
-    setup.hints_vpreset = vpreset
-
-
-def seeded_by_other_code(setup, vpreset, failure):
-    """The whole deck's operating point at the run's trim code, reached from a solution at the other mode's code."""
-    if setup.other_trim != setup.trim:
-        try:
-            seeded = deck.operating_point_hints(setup, vpreset, setup.band, setup.other_trim)
-            return deck.solve_operating_point(setup, vpreset, setup.band, setup.trim, setup.hints + seeded)
-        except (spice.SimulationError, measure.WaveformError) as error:
-            failure = error
-    print(f"whole-deck operating point at vpreset {vpreset:.4f} V not solved, hints kept: {failure}",
-          file=sys.stderr)
-    return None
-
-
-def simulate(setup, name, probes, **kwargs):
-    """deck.simulate, run once more from the first hints when the refreshed ones fail.
-
-    At typical the hints solved at vpreset 0.463 V left the bandgap without an operating
-    point at 0.5025 V on both solvers, while the hints from the loop's preset converge.
-    """
-    try:
-        return deck.simulate(setup, name, probes, **kwargs)
-    except spice.SimulationError:
-        if setup.hints == setup.first_hints:
-            raise
-    setup.hints = list(setup.first_hints)
-    setup.hints_vpreset = setup.first_vpreset
-    return deck.simulate(setup, name, probes, **kwargs)
 
 
 def start_point(corner, steps=OFFSET_STEPS):
@@ -216,9 +157,9 @@ def reference_delay(free, phase):
 
 def closed_run(setup, name, vpreset, ref_delay, release, cycles, probes, steps=JITTER_STEPS):
     stop = release + cycles * PERIOD
-    time, waves, cost = simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
-                                 stop=stop, band=setup.band, trim=setup.trim, steps_per_cycle=steps,
-                                 title="pll lockstep")
+    time, waves, cost = deck.simulate(setup, name, probes, vpreset=vpreset, ref_delay=ref_delay, release=release,
+                                      stop=stop, band=setup.band, trim=setup.trim, steps_per_cycle=steps,
+                                      title="pll lockstep")
     run = Run(setup, time, waves)
     run.closed = run.reference[run.reference > release]
     if run.closed.size < cycles:
@@ -435,8 +376,6 @@ def trim_mode(setup, mode):
     _, trimmed = characterise.trim_balance(setup, preset["band"], usage)
     setup.band = preset["band"]
     setup.trim = trimmed if mode == "trimmed" else preset["trim"]
-    setup.other_trim = preset["trim"] if mode == "trimmed" else trimmed
-    setup.mode = mode
     return dict(trim_code=setup.trim, trimmed_code=trimmed, preset_trim_code=preset["trim"],
                 fallback_mode=int(mode == "fallback"), serves_both_modes=int(trimmed == preset["trim"]),
                 trim_balance_cpu_s=usage.seconds)
@@ -467,12 +406,8 @@ def main(argv=None):
         setup = deck.transistor_setup(args.corner, args.out or ROOT / "build" / "runs" / f"lockstep_{args.corner}")
     try:
         codes = trim_mode(setup, args.mode)
-        setup.bias_hints = deck.bias_hints(setup)
-        setup.hints = list(setup.bias_hints)
-        setup.hints_vpreset = None
-        refresh_hints(setup, start_point(setup.corner)[0])
-        setup.first_hints = list(setup.hints)
-        setup.first_vpreset = setup.hints_vpreset
+        setup.hints = deck.bias_hints(setup)
+        setup.start_state = True
         guess = args.phase_guess_ps
         if guess is None:
             guess = START.get(setup.corner, {}).get("phase_ps", -5)

@@ -383,15 +383,8 @@ def main(argv=None):
         if behavioural:
             report, release, fit = settle_behavioural(setup, args.step_ps * 1e-12, args.cycles)
         else:
-            if setup.klu:
-                preset = PRESETS[setup.corner]
-                # the plain operating point stalls on the bandgap at some vpreset values; the bias hints
-                # alone then serve, and a run whose transient operating point fails on KLU repeats without it
-                try:
-                    setup.hints += deck.operating_point_hints(setup, preset["vtune"], preset["band"],
-                                                              preset["trim"])
-                except spice.SimulationError as error:
-                    print(f"whole-deck operating point not solved, bias hints kept: {error}", file=sys.stderr)
+            # the set state names nodes of the transistor dividers, so a deck with behavioural blocks goes without
+            setup.start_state = not args.behavioural
             report = settle(setup, args.settle_ns * 1e-9, args.step_ps * 1e-12)
             # settle() releases the loop a quarter period after its 30 ns hold
             release, fit = 30e-9 + REFERENCE_PERIOD / 4, None

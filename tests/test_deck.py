@@ -119,36 +119,6 @@ def test_operating_point_hints_keep_every_node_but_rppd_only_and_device_nodes(tm
     assert not any("xlpf.t2" in hint or "#" in hint for hint in hints)
 
 
-def test_failed_operating_point_is_reached_from_a_seed(tmp_path, monkeypatch):
-    runs = []
-
-    def run(text, folder, name):
-        vpreset = vpreset_of(text)
-        runs.append((vpreset, text.count(".nodeset")))
-        if vpreset != deck.SEED_VPRESETS[0] and text.count(".nodeset") < 50:
-            raise deck.spice.SimulationError("timestep too small")
-        return printed_operating_point(vpreset)
-
-    monkeypatch.setattr(deck.spice, "run", run)
-    setup = fake_setup(tmp_path)
-    setup.hints = ["v(xpll.xbias.diode_a)=0.702"]
-    hints = deck.operating_point_hints(setup, 0.65)
-    assert "v(xpll.vtune)=0.65" in hints
-    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, deck.SEED_VPRESETS[0], 0.65]
-    assert runs[-1][1] > 50
-    assert setup.hints == ["v(xpll.xbias.diode_a)=0.702"]
-
-    # seeds are tried in the order given, each on both solvers, and none when none are given
-    runs.clear()
-    monkeypatch.setattr(deck, "SEED_VPRESETS", (0.55,))
-    deck.operating_point_hints(setup, 0.65, seeds=(0.75, 0.45, 0.55))
-    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65, 0.75, 0.75, 0.45, 0.45, 0.55, 0.65]
-    runs.clear()
-    with pytest.raises(deck.spice.SimulationError):
-        deck.operating_point_hints(setup, 0.65, seeds=())
-    assert [vpreset for vpreset, _ in runs] == [0.65, 0.65]
-
-
 def test_failed_klu_operating_point_is_retried_on_the_default_solver(tmp_path, monkeypatch):
     runs = []
 
@@ -174,3 +144,37 @@ def test_garbled_operating_point_fails(tmp_path, monkeypatch):
 def test_a_later_hint_replaces_an_earlier_one_on_the_same_node():
     lines = deck.nodeset_lines(["v(a)=0.1", "v(b)=0.2", "v(a)=0.3"])
     assert lines == [".nodeset v(a)=0.3", ".nodeset v(b)=0.2"]
+
+
+def test_the_set_state_holds_every_divider_and_flop(tmp_path):
+    setup = fake_setup(tmp_path)
+    settings = dict(vpreset=0.57, ref_delay=1e-9, release=1.0, stop=2e-9, probes=["xpll.fb"], band=8, trim=16)
+    assert ".ic v(xpll.xcml" not in deck.deck(setup, **settings)
+    setup.start_state = True
+    lines = [line for line in deck.deck(setup, **settings).splitlines() if line.startswith(".ic v(xpll.xcml")]
+    assert len(lines) == 1
+    levels = dict(re.findall(r"v\(xpll\.([\w.]+)\)=(\S+)", lines[0]))
+    for stage in deck.TSPC_STAGES:
+        assert float(levels[f"{stage}.q"]) == 0
+    assert float(levels["xcml.outp"]) - float(levels["xcml.outn"]) == pytest.approx(0.4)
+    assert float(levels["xc2c.first"]) == 0 and float(levels["xpfd.xup.y"]) == 1.2
+
+
+def test_a_run_from_the_set_state_is_not_repeated(tmp_path, monkeypatch):
+    runs = []
+
+    def run(text, folder, name):
+        runs.append(text)
+        raise deck.spice.SimulationError("Transient op failed")
+
+    monkeypatch.setattr(deck.spice, "run", run)
+    setup = fake_setup(tmp_path)
+    settings = dict(vpreset=0.57, ref_delay=1e-9, release=1.0, stop=2e-9, band=8, trim=16)
+    with pytest.raises(deck.spice.SimulationError):
+        deck.simulate(setup, "free", ["xpll.fb"], **settings)
+    assert len(runs) == 2 and ".options klu" not in runs[1]
+    runs.clear()
+    setup.start_state = True
+    with pytest.raises(deck.spice.SimulationError):
+        deck.simulate(setup, "free", ["xpll.fb"], **settings)
+    assert len(runs) == 1

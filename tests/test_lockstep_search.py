@@ -126,12 +126,11 @@ def bench_codes(tmp_path, monkeypatch, mode, balanced):
     used = {}
 
     def run(setup, guess):
-        used.update(band=setup.band, trim=setup.trim)
+        used.update(band=setup.band, trim=setup.trim, start_state=setup.start_state)
         return dict(dj_pp_ps=0.3)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setattr(lockstep.characterise, "trim_balance", balanced_at(balanced))
     monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
     monkeypatch.setattr(lockstep, "lockstep", run)
     assert lockstep.main(["--corner", "slow", "--out", str(tmp_path), "--mode", mode]) == 0
     record = json.loads((tmp_path / f"lockstep_{mode}.json").read_text())
@@ -141,13 +140,13 @@ def bench_codes(tmp_path, monkeypatch, mode, balanced):
 def test_trimmed_mode_runs_at_the_balance_code_and_fallback_at_the_preset(tmp_path, monkeypatch, capsys):
     preset = lockstep.PRESETS["slow"]
     used, record = bench_codes(tmp_path, monkeypatch, "trimmed", 19)
-    assert used == dict(band=preset["band"], trim=19)
+    assert used == dict(band=preset["band"], trim=19, start_state=True)
     assert record["mode"] == "trimmed" and record["corner"] == "slow"
     assert record["figures"]["trimmed_code"] == 19 and record["figures"]["serves_both_modes"] == 0
     assert record["figures"]["dj_pp_ps"] == 0.3
 
     used, record = bench_codes(tmp_path, monkeypatch, "fallback", 19)
-    assert used == dict(band=preset["band"], trim=preset["trim"])
+    assert used == dict(band=preset["band"], trim=preset["trim"], start_state=True)
     assert record["figures"]["fallback_mode"] == 1 and record["figures"]["trim_code"] == preset["trim"]
     assert "serves both" not in capsys.readouterr().out
 
@@ -167,7 +166,6 @@ def test_bench_prints_its_figures_whatever_the_start_state(tmp_path, monkeypatch
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setattr(lockstep.characterise, "trim_balance", balanced_at(16))
     monkeypatch.setattr(lockstep.deck, "bias_hints", lambda setup: [])
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", lambda *args: [])
     monkeypatch.setattr(lockstep, "lockstep", lambda setup, guess: dict(dj_pp_ps=0.3, start_slope_error_ppm=55.9))
     assert lockstep.main(["--corner", "typical", "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
@@ -210,27 +208,6 @@ def test_filter_charge_rejects_a_garbled_wave():
     run = filter_run(flat(np.nan), flat(0.5), flat(0.5), flat(0.0))
     with pytest.raises(measure.WaveformError):
         run.filter_charge(5e-9)
-
-
-def test_a_failed_run_is_repeated_once_from_the_first_hints(monkeypatch):
-    from fabclk import spice
-    setup = SimpleNamespace(hints=["v(a)=0.4"], first_hints=["v(a)=0.6"], hints_vpreset=0.46, first_vpreset=0.66)
-    used = []
-
-    def run(setup, name, probes, **kwargs):
-        used.append(list(setup.hints))
-        if len(used) == 1:
-            raise spice.SimulationError("Transient op failed")
-        return "waves"
-    monkeypatch.setattr(lockstep.deck, "simulate", run)
-    assert lockstep.simulate(setup, "free_0", []) == "waves"
-    assert used == [["v(a)=0.4"], ["v(a)=0.6"]]
-    assert setup.hints_vpreset == 0.66
-
-    used.clear()
-    with pytest.raises(spice.SimulationError):
-        lockstep.simulate(setup, "free_1", [])
-    assert len(used) == 1
 
 
 def landed(requested, pull=0.1, drift=0.5e-12, slope_per_ps=2.5, slope_at_zero=140.0):
@@ -325,52 +302,3 @@ def test_slope_per_phase_of_known_runs():
     early = SimpleNamespace(mean_error=-25e-12, slope=90.0)
     assert lockstep.slope_per_phase(late, early) == pytest.approx(2.5e12)
     assert lockstep.slope_per_phase(early, late) == pytest.approx(2.5e12)
-
-
-def hint_setup(trim, other_trim):
-    return SimpleNamespace(band=7, trim=trim, other_trim=other_trim, hints=["v(a)=0.1"], bias_hints=["v(a)=0.1"],
-                           hints_vpreset=None)
-
-
-def test_an_operating_point_that_fails_at_the_run_code_is_seeded_from_the_other_code(monkeypatch):
-    from fabclk import spice
-    solved = []
-
-    def hints(setup, vpreset, band, trim, seeds=lockstep.deck.SEED_VPRESETS):
-        assert seeds == lockstep.deck.SEED_VPRESETS
-        if trim == 16:
-            raise spice.SimulationError("Timestep too small; trouble with xpll.xbias.xqa")
-        return [f"v(b)={trim}"]
-
-    def solve(setup, vpreset, band, trim, seeds):
-        solved.append((trim, list(seeds)))
-        return ["v(b)=16"]
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
-    monkeypatch.setattr(lockstep.deck, "solve_operating_point", solve)
-    setup = hint_setup(16, 23)
-    lockstep.refresh_hints(setup, 0.6)
-    assert solved == [(16, ["v(a)=0.1", "v(b)=23"])]
-    assert setup.hints == ["v(a)=0.1", "v(b)=16"] and setup.hints_vpreset == 0.6
-
-    # with both codes alike there is nothing to seed from, and the hints are kept
-    setup = hint_setup(16, 16)
-    lockstep.refresh_hints(setup, 0.6)
-    assert setup.hints == ["v(a)=0.1"] and setup.hints_vpreset is None
-    assert len(solved) == 1
-
-
-def test_typical_trimmed_skips_the_seeds_only_from_the_bias_hints(monkeypatch):
-    asked = []
-
-    def hints(setup, vpreset, band, trim, seeds=lockstep.deck.SEED_VPRESETS):
-        asked.append((trim, seeds))
-        return ["v(b)=1"]
-    monkeypatch.setattr(lockstep.deck, "operating_point_hints", hints)
-    for corner, mode in (("typical", "trimmed"), ("typical", "fallback"), ("slow", "trimmed")):
-        setup = hint_setup(18, 16)
-        setup.corner, setup.mode = corner, mode
-        lockstep.refresh_hints(setup, 0.57)
-        # from a whole-deck solution the seeds are back
-        lockstep.refresh_hints(setup, 0.54)
-    every = lockstep.deck.SEED_VPRESETS
-    assert asked == [(18, ()), (18, every), (18, every), (18, every), (18, every), (18, every)]
