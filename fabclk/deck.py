@@ -384,15 +384,11 @@ def set_state(vdd):
     At DC the clocks of these stages sit still or at mid-rail, which leaves the dynamic nodes to
     leakage and the latches balanced, so each is forced here and released at the first time point.
     cml2cmos's self-biased input is pulled low, so clk3g2_a and div16's clock start high, the first
-    stage holds q low and every later stage and flop sees its clock low.
+    stage holds q low and every later stage and flop sees its clock low. ngspice ignores an .ic on a
+    node that does not exist, so every name must be an inner net of its instance.
     """
     low = vdd - 0.4
-    levels = {
-        "xcml.master_p": low, "xcml.master_n": vdd, "xcml.outp": vdd, "xcml.outn": low,
-        "xc2c.first": 0.0,
-        "xout.div_m": 0.0,
-        "xpfd.xup.y": vdd, "xpfd.xdn.y": vdd,
-    }
+    levels = {"xcml.master_p": low, "xcml.master_n": vdd, "xc2c.first": 0.0, "xout.div_m": 0.0}
     for stage in TSPC_STAGES:
         clock_high = stage == "xdiv.xstage1"
         levels.update({f"{stage}.q": 0.0, f"{stage}.first": 0.0 if clock_high else vdd, f"{stage}.second": vdd})

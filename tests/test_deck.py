@@ -156,8 +156,20 @@ def test_the_set_state_holds_every_divider_and_flop(tmp_path):
     levels = dict(re.findall(r"v\(xpll\.([\w.]+)\)=(\S+)", lines[0]))
     for stage in deck.TSPC_STAGES:
         assert float(levels[f"{stage}.q"]) == 0
-    assert float(levels["xcml.outp"]) - float(levels["xcml.outn"]) == pytest.approx(0.4)
-    assert float(levels["xc2c.first"]) == 0 and float(levels["xpfd.xup.y"]) == 1.2
+    assert float(levels["xcml.master_n"]) - float(levels["xcml.master_p"]) == pytest.approx(0.4)
+    assert float(levels["xc2c.first"]) == 0
+
+
+def test_every_node_of_the_set_state_is_an_inner_net_of_the_blocks():
+    paths = [deck.ROOT / "blocks" / f"{cell}.sp" for cell in deck.LEAF_CELLS + deck.LEVELS] + [deck.spice.STDCELLS]
+    cells = deck.subcircuits(paths)
+    for hint in deck.set_state(1.2):
+        *instances, net = hint[len("v(xpll."):].split(")")[0].split(".")
+        cell = "pll"
+        for instance in instances:
+            cell = next(model for name, _, model in cells[cell][1] if name == instance)
+        ports, elements = cells[cell]
+        assert net not in ports and any(net in nodes for _, nodes, _ in elements), hint
 
 
 def test_a_run_from_the_set_state_is_not_repeated(tmp_path, monkeypatch):
