@@ -39,6 +39,63 @@ At typical the first operating point was reached from a solution at the other mo
 
 In the trimmed mode at typical the first operating point now skips the seed vpresets when it starts from the bias hints, and goes straight to the other mode's code, with that code's own seeds behind it. The slow path of 2fd0a09 runs the same decks in the same order once its five seeds have failed, so its runs start from the same solution, about 40 minutes sooner beside other runs. In `signoff sim build/patient.toml lockstep --corner typical` (run ls_typ_skip, beside a CI run) the solve at 0.57 V failed as before, the other mode's code (trim code 16) then solved within 7 minutes, and trim code 18 from that solution solved on KLU at once, 14 minutes after the bias hints; the first coarse free run followed in 5 minutes on KLU. Attempt 5 had skipped the other code's seeds as well, which is the likely reason that its step failed. The run then ended with every lockstep row met and the figures of the clean-clone CI run at 854b3aa (deterministic_jitter 0.0581 ps, power_analog 8.017 mW, lockstep_start_phase 0.330 ps, lockstep_start_slope 1.17 ppm, quiet_supply_ripple 0.093 mV), 58 minutes after it started. The same code's run in the clean-clone CI run at 926099a, without the skip, spent 61 minutes on operating points before its first free run and was still in its offset runs 79 minutes in, against the bench's 90-minute time-out. Every later operating point keeps the seeds, and the other corners and the fallback mode keep the old order.
 
+## Attempt 7: a set state in place of the search
+
+### Cause of the failures
+
+The whole deck has no single DC solution that Newton reaches from the bias hints. At DC the coupling capacitors hold both clock inputs of div_cml2 at the same bias, so both latches conduct half their tail current, and cml2cmos sits at its self-biased threshold, so clk3g2_a and div16's clock (clk_div) rest near mid-rail. The TSPC stages, outbuf's divider and the flops of the pfd and lock_sense then keep nodes that only leakage defines or that are bistable. The solver reports the failure on the bandgap's npn (xpll.xbias.xqa) because that device has the steepest characteristic, not because the bias is at fault. The deck of free_coarse_0 at typical (trim code 18, 0.57 V) from the bias hints alone failed its transient operating point on KLU after gmin and source stepping with "trouble with xpll.xbias.xqa", as in the CI runs. The same deck with the dividers and flops set by .ic converged on KLU in 494 iterations and 4 s.
+
+### Path
+
+Every run of the lockstep bench now starts from one set state. The transient operating point is solved with the bias hints as .nodeset and the .ic values below, and no separate operating point, seed vpreset or other-code step is run. The tank keeps its kick (.ic tankp 0.55 V, tankn 0.45 V), and en stays high from the start, because en also powers down the bias block and a start from en low would need the bias start-up and the tail filter's settling, which take far longer than the hold. Every .ic is released at the first time point. A run from the set state is never repeated on the default solver, so a failed operating point stops the bench.
+
+| Nodes (under xpll) | Level |
+|---|---|
+| xcml.master_p, xcml.master_n | vdd - 0.4 V, vdd |
+| xc2c.first | 0 V |
+| xout.div_m | 0 V |
+| xdiv.xstage1 q, first, second | 0 V, 0 V, vdd |
+| xdiv.xstage2 to xstage4, xtap, xlogic: q, first, second | 0 V, vdd, vdd |
+| xlock.xrefsample, xlock.xfbsample: net5, net2 | 0 V, vdd |
+| xlock.xretime: net5, net2, net6, net4 | 0 V, vdd, vdd, 0 V |
+
+cml2cmos's input recovers from 0 V to its threshold through its 20 kohm feedback resistor, so clk3g2_a stays high for about 1.5 ns at typical and 2.5 ns at slow before the dividers count from their set state. The tank reaches full swing within 2 ns. The oscillator still drifts as before (about -115, -64, -39 and -20 ppm over 2.5 ns windows from 15, 20, 25 and 32.5 ns in the typical free run), so the 30 ns hold stays and no time points are added. The slow free runs agree with those of the CI run at 2a3e6d9 within 6 ppm in every such window from 15 to 35 ns. ngspice ignores an .ic on a node that does not exist, so a test checks that every name is an inner net of its instance.
+
+Typical also gets a stored coarse start (0.499 V at -164 MHz/V), taken from the CI runs at 2a3e6d9, where the coarse free runs ended at 0.4955 V (+49.9 ppm, trimmed) and 0.4993 V (+46.8 ppm, fallback). The first coarse free run then lands within the 100 ppm tolerance in both modes.
+
+### Short check
+
+The first state and 3 ns of transient at 50 steps a cycle, two runs at a time (scratch script on the deck of fabclk/deck.py with the header and cells of the clean-clone CI run at 2a3e6d9, extracted core and bank):
+
+| Corner | Mode | Trim code | vpreset (V) | Operating point iterations | Operating point (s) | Time points | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| typical | trimmed | 18 | 0.57 | 494 | 6.4 | 981 | 34 |
+| typical | fallback | 16 | 0.57 | 569 | 6.7 | 990 | 31 |
+| slow | trimmed | 23 | 0.60 | 727 | 7.0 | 1000 | 29 |
+| slow | fallback | 16 | 0.60 | 782 | 7.7 | 986 | 33 |
+| fast | trimmed | 19 | 0.62 | 629 | 6.0 | 1007 | 29 |
+| fast | fallback | 16 | 0.62 | 554 | 5.5 | 1002 | 32 |
+
+Every one converged on KLU in one try. In the whole run below, each transient operating point took 4 to 5 s and 415 to 466 iterations.
+
+### Whole run at typical
+
+`signoff sim signoff/pll.toml lockstep --corner typical -j 1 --out build/sim/lockstep_t` (trimmed mode, schematic with the extracted core and bank, beside runs of other benches) took 46.6 minutes: 2.0 for the trim balance, 4.3 for one coarse free run, 18.5 for three offset runs, 8.2 for the pilot and 13.6 for the lockstep run. The runs took 107,134 time points and 2,630 s of transient analysis, at about 24 ms a point. The clean-clone CI run at 2a3e6d9 took 85 minutes, of which 38 went to its first operating point, and 106,843 time points. The target of 25 minutes is therefore not reached: the transient time points alone take about 43 minutes, and about 60 % of them are the 30 ns hold that each of the six runs repeats.
+
+| Figure | CI run at 2a3e6d9 | build/sim/lockstep_t |
+|---|---|---|
+| lockstep_start_phase (ps) | 0.242 | 0.097 |
+| lockstep_start_slope (ppm) | 0.951 | 0.204 |
+| quiet_supply_ripple (mV) | 0.101 | 0.055 |
+| deterministic_jitter (ps) | 0.0624 | 0.321 |
+| power_analog (mW) | 8.070 | 8.064 |
+| lock_count_sign | 0 | 0 |
+| static phase (ps) | 4.28 | 28.24 |
+| coarse free runs, offset runs | 2, 2 | 1, 3 |
+| pilot vpreset, lockstep vpreset (V) | 0.5184, 0.5181 | 0.5183, 0.5178 |
+
+Every row is met. The zero-charge phase of the offset runs moved from 4.28 to 28.24 ps, and the pilot, at the vpreset of the CI run's pilot within 0.2 mV, held 29.7 ps for three cycles where the CI run's pilot held 6.2 ps. The jitter, start and ripple figures follow the run's own static phase and pilot, so they move with it. A copy of that pilot with xlogic's state flipped, so that clk_logic is high at the release as in the CI runs, held the same 29.7 ps, so the comparators' strobe parity is not the cause. In that copy the up pulse at the pfd's outputs is about 29 ps longer than the dn pulse every cycle, so the loop balances a larger net pump pulse than before. At slow, the offset runs of the same code (build/sim/lockstep_s, stopped in its pilot) read -6.10 and +30.27 fC at +11.6 and -30.1 ps against -5.57 and +30.64 fC at +11.1 and -30.7 ps in the CI run, so the set state leaves the slow corner's static phase where it was. The cause of the move at typical is not found.
+
 ## Present state
 
-The bench runs attempt 6 with a 90-minute time-out. The quick path of attempt 3 remains the faster start if the cause of the pilot's failure at typical is found.
+The bench starts every run from the set state of attempt 7, with a 90-minute time-out. The move of the static phase at typical is kept as an open item.
