@@ -2,7 +2,6 @@
 import argparse
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -415,9 +414,7 @@ def main(argv=None):
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)
         return 1
-    # ngspice's analysis times follow the wall clock, so the bench's cpu comes from its reaped runs
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report["bench_cpu_s"] = used.ru_utime + used.ru_stime
+    report["bench_cpu_s"] = spice.cpu_seconds()
     print(mode_note(setup.corner, args.mode, codes))
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
