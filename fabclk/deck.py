@@ -388,6 +388,8 @@ def set_state(vdd):
     node that does not exist, so every name must be an inner net of its instance.
     """
     low = vdd - 0.4
+    # xout.div_m at 0 V has clk1g6 rise just before each feedback edge, the parity with the larger
+    # static phase at typical, so the bench reports the worse of the two the chip can power up in
     levels = {"xcml.master_p": low, "xcml.master_n": vdd, "xc2c.first": 0.0, "xout.div_m": 0.0}
     for stage in TSPC_STAGES:
         clock_high = stage == "xdiv.xstage1"

@@ -96,6 +96,24 @@ Every one converged on KLU in one try. In the whole run below, each transient op
 
 Every row is met. The zero-charge phase of the offset runs moved from 4.28 to 28.24 ps, and the pilot, at the vpreset of the CI run's pilot within 0.2 mV, held 29.7 ps for three cycles where the CI run's pilot held 6.2 ps. The jitter, start and ripple figures follow the run's own static phase and pilot, so they move with it. A copy of that pilot with xlogic's state flipped, so that clk_logic is high at the release as in the CI runs, held the same 29.7 ps, so the comparators' strobe parity is not the cause. In that copy the up pulse at the pfd's outputs is about 29 ps longer than the dn pulse every cycle, so the loop balances a larger net pump pulse than before. At slow, the offset runs of the same code (build/sim/lockstep_s, stopped in its pilot) read -6.10 and +30.27 fC at +11.6 and -30.1 ps against -5.57 and +30.64 fC at +11.1 and -30.7 ps in the CI run, so the set state leaves the slow corner's static phase where it was. The cause of the move at typical is not found.
 
+### The output divider's parity
+
+The static phase at typical follows the state of outbuf's divider (xout.div_m) against div16's count. Both dividers count clk3g2_a and share no reset, so the parity taken at the release is kept for the whole run. With xout.div_m at 0 V, as in the set state, clk1g6 rises about 58 ps before every feedback edge. With xout.div_m at vdd, clk1g6 falls about 33 ps before it. Flipping stage 1 of div16 (q, first and second) in place of xout.div_m gives the same parity as the flipped xout.div_m and moves the feedback edge by one clk3g2 period and about 10 ps.
+
+The offset runs below were repeated from the set state with one change at a time (trim code 18, vpreset 0.499 V, 50 steps a cycle, three cycles, each placed from its own free run). A scratch script ran them on fabclk/lockstep.py with the header and cells that `signoff sim signoff/pll.toml lockstep --corner typical` wrote to build/sim/hdr, two at a time.
+
+| Folder | Change to the set state | clk1g6 at the feedback edge | Mean phase error (ps) | Net charge (fC) | Zero-charge phase (ps) |
+|---|---|---|---|---|---|
+| build/sim/ls_base | none | high | 33.11, 6.76 | -4.10, +20.55 | 28.7 |
+| build/sim/ls_divm | xout.div_m at vdd | low | 24.72, 4.77 | -23.03, -0.59 | 4.25 |
+| build/sim/ls_stage1 | xdiv.xstage1 with q high | low | 28.16, 7.98 | -27.09, -4.13 | 4.35 |
+
+The unchanged set state agrees with the 28.24 ps of build/sim/lockstep_t within 0.5 ps, and both runs of the other parity land within 0.1 ps of the 4.28 ps of the CI run at 2a3e6d9, which points to the old search having solved its operating point in that parity. The free run's feedback edge also moves by about 9 ps with the parity (32.8124 ns in ls_base, 32.8035 ns in ls_divm), and the free-run frequency changes by less than 0.5 ppm.
+
+The extra charge arrives during the pump pulses. Between 0.4 ns before and 0.7 ns after each reference edge, ls_base at 33.1 ps took 4.5 fC a cycle off the filter and ls_divm at 24.7 ps took 12.8 fC, although the pfd's up pulse was longer than dn by 33.4 ps and 31.6 ps. Between the pulses the two runs differ by about 1 fC. The coupling path from the 1.6 GHz edge into the pump or the filter was not traced.
+
+This is a design sensitivity and not a fault of the bench. Nothing on the chip sets the parity at power-up, so the product locks at a static phase of about 4 ps or about 28 ps at typical, with deterministic_jitter of 0.06 ps (CI run at 2a3e6d9) or 0.32 ps (build/sim/lockstep_t), depending on which state the dividers power up in. The circuit is not changed. The set state keeps xout.div_m at 0 V, which is the parity with the larger static phase and jitter, so the bench reports the worse of the two. Whether slow kept its static phase because the old search took the same parity there or because slow is less sensitive was not checked.
+
 ## Present state
 
-The bench starts every run from the set state of attempt 7, with a 90-minute time-out. The move of the static phase at typical is kept as an open item.
+The bench starts every run from the set state of attempt 7, with a 90-minute time-out. The static phase at typical depends on the output divider's power-up parity, which is kept as an open item of the design.
