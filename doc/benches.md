@@ -138,7 +138,7 @@ The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.
 | quiet_ripple_mv | peak to peak of vdd_quiet minus vss_quiet averaged over each clk1g6 period, last five reference cycles |
 | quiet_ripple_raw_mv | the same without the averaging |
 
-The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). A plain operating point of the whole deck that fails on KLU is tried once more on the default solver with the outputs of the kit buffers ahead of div16 and the tap flop hinted to ground, since div16's clock buffer takes cml2cmos's mid-rail level at DC. When that fails as well, the operating point is reached from a solution at a seed vpreset, each tried on both solvers, and then from a solution at the other mode's trim code. At typical in the trimmed mode every seed fails from the bias hints, about 8 minutes a try beside other runs, so there the first operating point goes straight to the other mode's code (design note "Lockstep bench: the whole deck's operating point at typical", attempt 6).
+The bench runs in the trimmed mode, at the trim code that the oscillator's own trim balance finds at the corner's preset band (18, 23 and 18 at typical, slow and fast), and `make lockstep-fallback CORNER=...` runs it at the preset code 16 for the two-mode comparison (design note "Lockstep bench: trimmed and fallback modes"). Every run starts from one set state, with no operating-point search. The transient operating point is solved on KLU with the bias block's hints as .nodeset and .ic values on the inner nodes of div_cml2, cml2cmos, outbuf's divider, the TSPC stages of div16, the tap and logic-clock flops and the lock detector's flops, all released at the first time point. At DC those stages would sit on balanced latches or nodes that only leakage defines, which is why the plain operating point failed. outbuf's divider starts in the parity in which clk1g6 rises just before each feedback edge, which gives the larger static phase at typical (signoff/pending, divider-parity). A failed operating point stops the bench (design note "Lockstep bench: the whole deck's operating point at typical", attempt 7).
 
 The start state is held to 0.5 ps and 20 ppm by rows lockstep_start_phase and lockstep_start_slope, and the bench prints its other figures whatever the start state. It exits non-zero when a simulation fails, a waveform is missing or garbled, the coarse free runs end more than 100 ppm from 6.4 GHz, or the offset runs find no bracket of zero charge.
 
