@@ -263,6 +263,22 @@ signoff/pending.
        phase_noise_trim_gain (phase_noise bench) at every corner;
        benches/blocks/tail_filter_tb.sp; doc/notes/model-jitter-tail-noise.md,
        attempt 2
+   * - 5.8
+     - CI took 6,983 to 7,442 s on 8 cores against CI's 7,200 s and the plan's
+       2,700 s, and 35,000 to 39,000 s of CPU against 12,000 s. Magic gives
+       every finger its own transistor, the fault lpf_r1_short reran the model
+       bench at every corner, the phase_noise bench repeated the model bench's
+       oscillator decks, and the lockstep bench's first operating point at
+       typical took 58 to 90 minutes through its seed list.
+     - high
+     - Merged extracted netlists (layout/merge_extracted.py, within 3e-5 % of
+       Magic's on the core bench), lpf_r1_short caught by the own row lpf_zero
+       of the lpf deck, one oscillator-noise run a corner shared by the model
+       and phase_noise benches, a set start state for every lockstep run, and
+       band points started from the point before. The clean-clone CI run at
+       6136e13 took 1,663 s of wall time and 11,407 s of sign-off CPU.
+     - the CPU table of the README and doc/notes/ci-time.md, attempt 5, from
+       the clean-clone CI run at 6136e13
    * - 6.1
      - At slow_cold a bypass of one 10 um finger left the tail 0.36 % short of
        its final current when the default bias wait ended, and a wait

@@ -11,47 +11,48 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at 2a3e6d9 (SIGNOFF OPEN on pll, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin, and doc/two_mode.md sets the trimmed and fallback modes side by side. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 6136e13 (SIGNOFF FAIL on pll for two rows not yet on the pending list at that commit, and since added there, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.126 | 6.041 | 6.179 | bands, extracted | met |
-| band_cover_high | at least 6.55 GHz | 6.707 | 6.680 | 6.695 | bands, extracted | met |
-| band_overlap | at least 30 % | 56.1 | 48.5 | 64.2 | bands, extracted | met |
-| band_overlap_window (own) | at least 30 % | 44.3 | 31.0 | 56.1 | bands, extracted | met |
-| kvco_tap_spread (own) | at most 15 % | 6.7 | 13.7 | 11.1 | bands, extracted | met |
-| vtune_ripple_2f (own) | at most 5 mV | 2.24 | 2.34 | 2.44 | bands, extracted | met |
-| bandwidth | 3 to 5 MHz | 3.29 | 3.12 | 3.50 | model on measured blocks, extracted oscillator | met |
+| band_cover_low | at most 6.25 GHz | 6.133 | 6.047 | 6.187 | bands, extracted | met |
+| band_cover_high | at least 6.55 GHz | 6.712 | 6.684 | 6.701 | bands, extracted | met |
+| band_overlap | at least 30 % | 55.2 | 47.3 | 63.2 | bands, extracted | met |
+| band_overlap_window (own) | at least 30 % | 43.5 | 29.6 | 55.3 | bands, extracted | unmet at slow |
+| kvco_tap_spread (own) | at most 15 % | 8.0 | 13.6 | 16.0 | bands, extracted | unmet at fast |
+| vtune_ripple_2f (own) | at most 5 mV | 3.06 | 2.27 | 2.30 | bands, extracted | met |
+| bandwidth | 3 to 5 MHz | 3.28 | 3.12 | 3.50 | model on measured blocks, extracted oscillator | met |
 | phase_margin | at least 55 deg | 60.0 | 58.7 | 60.5 | model on measured blocks, extracted oscillator | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.09 / 3.19 | 3.07 / 3.20 | 3.11 / 3.29 | model on measured blocks, extracted oscillator | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.08 / 3.19 | 3.07 / 3.20 | 3.11 / 3.29 | model on measured blocks, extracted oscillator | met |
 | phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.5 | 60.6 | model on measured blocks, extracted oscillator | met |
-| jitter_trimmed | at most 1.5 ps | 0.562 | 0.637 | 0.520 | model, estimate | met |
-| jitter_fallback | at most 2 ps | 0.556 | 0.638 | 0.524 | model, estimate | met |
+| jitter_trimmed | at most 1.5 ps | 0.550 | 0.632 | 0.509 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.551 | 0.633 | 0.512 | model, estimate | met |
 | reference_spur | at most -45 dBc | -80.8 | -80.2 | -86.2 | pump, extracted oscillator | met |
-| static_phase_error | at most 30 ps, ten samples | 11.7 | 23.0 | 13.0 | pump, extracted oscillator (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 5.5 | 3.1 | 4.0 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
-| lock_typical | at most 30 ps | 1.02 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
-| lock_corners | at most 30 ps | 1.02 | 1.58 | 7.79 | loop, as above | met |
-| lock_drift (own) | at most 2 ps | 0.50 | 0.40 | 1.51 | loop, as above | met |
-| model_agreement | at most 20 % | 13.1 | 13.8 | 24.2 | model against the loop's settling run | unmet at fast |
-| deterministic_jitter | at most 1 ps | 0.062 | 0.254 | 0.166 | lockstep, extracted oscillator | met |
-| power_analog | at most 33 mW | 8.07 | | | lockstep, extracted oscillator | met (judged at typical) |
+| static_phase_error | at most 30 ps, ten samples | 12.0 | 22.7 | 12.7 | pump, extracted oscillator (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 3.3 | 3.6 | 4.6 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
+| lock_typical | at most 30 ps | 0.84 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 0.84 | 1.54 | 7.27 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 0.44 | 0.44 | 1.26 | loop, as above | met |
+| model_agreement | at most 20 % | 14.3 | 13.9 | 24.7 | model against the loop's settling run | unmet at fast |
+| deterministic_jitter | at most 1 ps | 0.321 | 0.287 | 0.308 | lockstep, extracted oscillator | met |
+| power_analog | at most 33 mW | 8.06 | | | lockstep, extracted oscillator | met (judged at typical) |
 | lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.101 | 0.026 | 0.026 | lockstep, extracted oscillator | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.242 | 0.016 | 0.068 | lockstep, extracted oscillator | met |
-| lockstep_start_slope (own) | at most 20 ppm | 0.95 | 0.03 | 0.59 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.055 | 0.026 | 0.063 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.097 | 0.030 | 0.023 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.21 | 0.09 | 0.50 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
 | vtune_window (own) | at least 0.4 V | 0.450 | 0.428 | 0.473 | lpf deck, extracted oscillator as the filter's load | met |
+| lpf_zero (own) | at most 650 kHz | 417 | 339 | 519 | lpf deck, schematic | met |
 | flow_violations | 0 | 0 | | | flow, routed logic | met |
 | flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.101 / +0.114 | | | flow, routed logic | met |
 | power_logic | at most 3 mW | 2.22 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
 | lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.5 / 22.7 | 23.0 / 22.2 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | at least 2 dB | 0.07 | 0.08 | not measured | phase_noise, estimate | not measured (fast run killed for memory), gates nothing |
+| phase_noise_trim_gain (stretch) | at least 2 dB | 0.07 | 0.08 | 0.14 | phase_noise, estimate | missed, gates nothing |
 | core_cover_margin (vco) | at least 0 MHz | 96.4 | 165.2 | 41.8 | core, extracted | met |
 
-jitter_trimmed is met at every corner since the tail mirror's gate sits behind the tail filter, which cuts the bias block's noise that the mirror had copied fifteen times onto the oscillator's tail (design note "Integrated jitter: the bias block's noise on the oscillator tail", attempt 2). The pump is now the largest share at typical and slow. model_agreement misses at fast, where the fast preset band 9 now puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. The phase_noise bench's bias-point run at fast was killed by the out-of-memory killer in this run, so row phase_noise_trim_gain, a stretch row, reads no figure there (datasheet) while the bench's own logs give 0.07 and 0.08 dB at typical and slow.
+The pump is the largest share of jitter_trimmed at every corner. model_agreement misses at fast, where the fast preset band 9 puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at fast miss since the bands bench reads each point settled. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -166,24 +167,25 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at 2a3e6d9 on this 8-core machine printed 6,596 s of wall time and 39,961 s of sign-off CPU: 5,109 s in the pll configuration's spec check and 1,439 s in its faults check, which reruns the model bench at every corner for lpf_r1_short, with the vco configuration on one core beside them. Three lockstep runs of the fallback mode for the two-mode document ran beside it for its first 25 minutes. The lockstep bench at typical set the end of the spec check: its first operating point took 39 minutes, and it ended 85 minutes in, 5 minutes inside its time-out. The earlier runs at b7f9205 and 926099a took 7,442 s and 6,983 s. All ran with the ngspice 45 in /usr/local/bin, one thread a run and up to nine runs at once. The plan allows 200 CPU-minutes and 45 minutes (signoff/pending, budget-ci-time).
+The clean-clone CI run at 6136e13 on this 8-core machine printed 1,663 s of wall time (27.7 minutes) and 11,407 s of sign-off CPU (190 minutes), and the shell's `time` gave 190.8 CPU-minutes for the whole of .ci/run. The pll configuration's spec check took 1,588 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The run before this structure, at 2a3e6d9, took 6,596 s and 39,961 s (doc/notes/ci-time.md).
 
-The table gives each bench's wall time a run in the run at 2a3e6d9, read from the file times of its run folders. A run takes two to three times as long with the machine full as alone, and ngspice's own "analysis time" counts elapsed time, so it grows with the load too.
+The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf) print no CPU figure.
 
-| Bench | Runs | Wall time a run (min) | Notes |
-|---|---|---|---|
-| lockstep | 3 | 54.8 to 85.1 | first operating point, coarse free runs and offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64 (typical the longest) |
-| loop | 3 | 29.9 to 38.7 | one oscillator fit pair, free run, behavioural settling run of 160 cycles and the model comparison |
-| bands | 3 | 33.3 to 35.5 | one trim search and every band code at four vtune points a corner |
-| model | 3 | 24.1 to 26.9 | block measurements, impulse sensitivity at 50 steps a cycle, device noise; rerun by the fault lpf_r1_short |
-| phase_noise | 3 | 9.9 to 10.6 | trim balance, impulse sensitivity and device noise at two codes (fast killed for memory) |
-| lock_sense | 3 | 5.9 to 6.3 | the lock detector's lead, lag and aligned cases |
-| trim | 30 | 2.2 to 3.4 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle |
-| pump | 33 | 0.9 to 3.9 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
-| flow | 1 | 6.6 | the stock flow on the logic |
-| logic | 1 | 0.4 | Verilator bench around the model and the Icarus reset test |
+| Bench | Runs | CPU (min, all runs) | Wall time a run (min) | Notes |
+|---|---|---|---|---|
+| lockstep | 3 | 61.9 | 20.9 to 21.7 | trim balance, one or two coarse free runs and two or three offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
+| loop | 3 | 36.4 | 11.6 to 14.2 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
+| trim | 30 | 36.0 | 0.7 to 2.2 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
+| model | 3 | 15.6 | 5.1 to 5.5 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing, device noise) |
+| bands | 3 | 14.7 | 4.9 to 5.6 | one trim search, every band code at four vtune points, seven gain points a corner |
+| pump | 33 | 11.0 | 0.3 to 0.7 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| phase_noise | 3 | 0.0 | 0.0 | reads the model bench's stored oscillator-noise run |
+| logic | 1 | 0.3 | 0.3 | Verilator bench around the model and the Icarus reset test |
+| flow | 1 | | 4.8 | the stock flow on the logic (its tools' CPU is not printed) |
+| lock_sense | 3 | | 0.35 to 0.45 | the lock detector's lead, lag and aligned cases |
+| lpf | 3 | | 0.1 | the filter's window, hold and zero |
 
-The locked limits file lists the lockstep and loop rows first, so those benches start at once and the samples fill the cores behind them.
+The locked limits file lists the lockstep, loop, model and bands rows first, so those benches start at once and the samples fill the cores behind them. The lockstep bench sets the end of the spec check, and the flow, which starts behind it, adds about 4.5 minutes.
 
 ## Design records
 

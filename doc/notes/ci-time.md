@@ -121,3 +121,31 @@ Every bench but the lockstep bench at typical had ended 70 minutes in, against 8
 | 4 | one core over the machine for the faults check; the lockstep bench's first operating point at typical without the failing seeds | every bench but the lockstep bench at typical done 70 minutes into the spec check (CI run at 926099a); the lockstep bench at typical in 58 minutes with the skip (signoff sim) | kept; not yet run as a whole CI with both |
 
 Four attempts are on record.
+
+## Attempt 5: the structure of the run
+
+The fifth attempt changed what sets the cost instead of cutting time points bench by bench.
+
+| Part | Change | Effect |
+|---|---|---|
+| merged extracted netlists | `make extracted` joins Magic's parallel fingers (266 and 120 transistors become 29 and 12) with every extracted capacitor kept, and every bench simulates the merged netlists | a core time point costs 3.7 to 6.3 times less, with frequency, Kvco and swing within 3e-5 % of Magic's netlist (Extraction's effect on the oscillator, section Merged extracted netlists) |
+| faults on short benches | lpf_r1_short is caught by the own row lpf_zero of the lpf deck in place of phase_margin, and the lock sense deck runs its three cases without the threshold search | the faults check took 38 s against 1,439 s at 2a3e6d9, and the lock sense deck 21 to 27 s a corner against 5.9 to 6.3 minutes |
+| one oscillator-noise run | the trim sweep, kicks, pushing run and bias-point noise run once a corner, shared by the model and phase_noise benches under a file lock, with the bias-point deck at 275 MB a process | the phase_noise bench reads the stored run (under 1 s), and no process grows past 2 GB (design note "Oscillator noise: one run a corner for the model and phase_noise benches") |
+| set start | every lockstep run starts from a set state of the dividers and flops, with no operating-point search | each transient operating point converges in one try, in 4 to 7 s (design note "Lockstep bench: the whole deck's operating point at typical", attempt 7) |
+| band points | each band point starts from a kick centred on the tank common mode of the point before, and is read only when it has settled | 150,376 time points a corner against 155,184, and the start-up error of about 3.6 to 6 MHz is gone (design note "Bands bench: start state of the free runs") |
+| order | the locked limits file starts the lockstep, loop, model and bands benches first | the samples fill the cores behind them |
+
+The clean-clone CI run at 6136e13 printed 1,663 s of wall time and 11,407 s of sign-off CPU, against 6,596 s and 39,961 s at 2a3e6d9. The shell's `time` for the whole of .ci/run gave 190.8 CPU-minutes. The spec check took 1,588 s and the faults check 38 s. The benches' CPU, summed from their bench_cpu_s figures, was as below.
+
+| Bench | Runs | CPU (min, all runs) | Wall time a run (min) | Wall time a run at 2a3e6d9 (min) |
+|---|---|---|---|---|
+| lockstep | 3 | 61.9 | 20.9 to 21.7 | 54.8 to 85.1 |
+| loop | 3 | 36.4 | 11.6 to 14.2 | 29.9 to 38.7 |
+| trim | 30 | 36.0 | 0.7 to 2.2 | 2.2 to 3.4 |
+| model | 3 | 15.6 | 5.1 to 5.5 | 24.1 to 26.9 |
+| bands | 3 | 14.7 | 4.9 to 5.6 | 33.3 to 35.5 |
+| pump | 33 | 11.0 | 0.3 to 0.7 | 0.9 to 3.9 |
+| phase_noise | 3 | 0.0 | 0.0 | 9.9 to 10.6 |
+| lock_sense | 3 | not printed | 0.35 to 0.45 | 5.9 to 6.3 |
+
+The lockstep bench's 20.9 to 21.7 minutes a run now set the end of the spec check, with the flow behind it. The run is within the plan's 45 minutes and 200 CPU-minutes on this 8-core machine, with 9.2 CPU-minutes to spare. On a 2-core machine the same CPU would take at least 95 minutes of wall time, inside CI's 120 minutes. No run on two cores was made.
