@@ -67,6 +67,21 @@ The figures before come from the clean-clone CI run at 2a3e6d9, and those after 
 
 The cover figures rose by the start-up error they had carried, and more at the low end, which is read at 0.85 V. The spans and overlaps fell a little because the old error was larger at the upper vtune end of every band. The gains fell for the same reason. In band 7 at typical the new bench's gain run (run on its own from the band run's points) gives 161.1, 162.9 and 149.8 MHz/V at the lower tap, mid-window and upper tap (164.7, 167.5 and 156.3 before), a spread of 8.03 % against 6.70 %, and the 6.4 GHz point has moved from 0.680 to 0.717 V. Band 8 now crosses 6.4 GHz at 0.476 V, nearer mid-window (0.575 V), so the bench takes its gains and ripple there. The 2f ripple is larger at low vtune. Band 7 at 0.717 V reads 2.19 mV (2.24 mV before at 0.680 V), against 3.06 mV in band 8 at 0.476 V.
 
+## Every corner in CI
+
+The clean-clone CI run at 6136e13 ran the bench at every corner on the merged extracted core and bank. Typical repeats the figures above. The figures before come from the clean-clone CI run at 2a3e6d9.
+
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| cover_low_ghz | 6.041 | 6.047 | 6.179 | 6.187 |
+| cover_high_ghz | 6.680 | 6.684 | 6.695 | 6.701 |
+| overlap_min_pct | 48.48 | 47.30 | 64.16 | 63.24 |
+| overlap_window_min_pct | 31.03 | 29.62 | 56.13 | 55.29 |
+| kvco_tap_spread_pct | 13.74 | 13.56 | 11.11 | 16.01 |
+| ripple_2f_mv | 2.34 | 2.27 | 2.44 | 2.30 |
+
+Two own rows now miss. band_overlap_window reads 29.62 % at slow against 30 %, 1.4 points lower than before, for the reason given at typical. kvco_tap_spread reads 16.01 % at fast against 15 %. There band 8 holds 6.4 GHz at 0.652 V, and the gains are 179.0, 154.3 and 155.7 MHz/V at the lower tap, mid-window and upper tap. The old error grew with vtune and made the mid-window and upper gains read high, which hid part of the lower tap's higher gain. Both rows stand in signoff/pending until the bank or the varactor's bias is changed.
+
 ## Cost
 
 | Corner | Time points before | Time points after | Wall time before (min) | Wall time after (min) |
