@@ -80,7 +80,7 @@ The clean-clone CI run at 6136e13 ran the bench at every corner on the merged ex
 | kvco_tap_spread_pct | 13.74 | 13.56 | 11.11 | 16.01 |
 | ripple_2f_mv | 2.34 | 2.27 | 2.44 | 2.30 |
 
-Two own rows now miss. band_overlap_window reads 29.62 % at slow against 30 %, 1.4 points lower than before, for the reason given at typical. kvco_tap_spread reads 16.01 % at fast against 15 %. There band 8 holds 6.4 GHz at 0.652 V, and the gains are 179.0, 154.3 and 155.7 MHz/V at the lower tap, mid-window and upper tap. The old error grew with vtune and made the mid-window and upper gains read high, which hid part of the lower tap's higher gain. Both rows stand in signoff/pending until the bank or the varactor's bias is changed.
+Two own rows now miss. band_overlap_window reads 29.62 % at slow against 30 %, 1.4 points lower than before, for the reason given at typical. kvco_tap_spread reads 16.01 % at fast against 15 %. There band 8 holds 6.4 GHz at 0.652 V, and the gains are 179.0, 154.3 and 155.7 MHz/V at the lower tap, mid-window and upper tap. The old error grew with vtune, so it added a different amount to each gain. The old run's gains at fast were not kept in the repository, so which tap's gain moved most is not shown. Both rows stand in signoff/pending until the bank or the varactor's bias is changed.
 
 ## Cost
 
