@@ -149,3 +149,18 @@ The clean-clone CI run at 6136e13 printed 1,663 s of wall time and 11,407 s of s
 | lock_sense | 3 | not printed | 0.35 to 0.45 | 5.9 to 6.3 |
 
 The lockstep bench's 20.9 to 21.7 minutes a run now set the end of the spec check, with the flow behind it. The run is within the plan's 45 minutes and 200 CPU-minutes on this 8-core machine, with 9.2 CPU-minutes to spare. On a 2-core machine the same CPU would take at least 95 minutes of wall time, inside CI's 120 minutes. No run on two cores was made.
+
+### Figures that moved
+
+Every row's figure in the run at 6136e13 was compared with the run at 2a3e6d9. The circuits did not change between the two. Each move beyond the merged netlists' tolerance has one of four causes, which side runs separated (`signoff sim` at one corner, in scratch clones of 6136e13, with Magic's netlists named by the extracted keys, or with outbuf's divider set to the other parity).
+
+| Rows | 2a3e6d9 | 6136e13 | Cause |
+|---|---|---|---|
+| band_cover_low, band_cover_high, band_overlap, band_overlap_window, kvco_tap_spread, vtune_ripple_2f | see design note "Bands bench: start state of the free runs" | | the bands bench reads each point settled |
+| jitter_trimmed, jitter_fallback | 0.562, 0.637, 0.520 ps (trimmed) | 0.550, 0.632, 0.509 ps | the shared oscillator-noise run's finer kicks and its point at the window centre (design note "Oscillator noise: one run a corner for the model and phase_noise benches") |
+| deterministic_jitter at typical and fast, quiet_supply_ripple, lockstep_start_phase, lockstep_start_slope | 0.062 and 0.166 ps | 0.321 and 0.308 ps | outbuf's divider parity. With the other parity the merged netlists give 0.087 ps at typical and 0.167 ps at fast, with static phases of 4.2 and -14.0 ps against 28.7 and 29.5 ps |
+| deterministic_jitter at slow | 0.254 ps | 0.287 ps | not separated. At slow the parity moves the static phase by 0.6 ps only, and the other parity gives 0.310 ps. The fallback mode read 0.287 ps at 2a3e6d9 |
+| lock_typical, lock_corners, lock_drift, model_agreement | 1.025, 1.584, 7.791 ps; 13.14 % at typical | 0.839, 1.538, 7.266 ps; 14.27 % | the merged netlists. Magic's netlists give 1.0246 ps and 13.14 % at typical and 7.791 ps at fast, as before. The oscillator fits agree within 0.03 % in gain and 1 uV in the 6.4 GHz vtune, and the settling runs start 0.7 ps (typical) and 2.2 ps (fast) apart in phase, for a cause not traced. The behavioural feedback edge of the pump bench moves by as much with the placement of time steps (signoff/pending, pump-edge-steps) |
+| trim_common_mode, static_phase_error (worst of ten samples) | 5.49, 3.07, 4.03 mV; 11.7, 23.0, 13.0 ps | 3.30, 3.58, 4.59 mV; 12.0, 22.7, 12.7 ps | new mismatch draws. The kit draws each transistor's mismatch once an instance, scaled by its multiplier, so the merged netlists, with fewer instances, give every sample new values from the same distribution. The trim bench's typical samples on Magic's netlists repeat the old figures (sample 1 at 5.49 mV and code 24, against 3.04 mV and code 15 on the merged netlists). The pump bench's samples were not rerun on Magic's netlists |
+
+The phase_noise figures, the bandwidth and margin rows, the spur and power_analog are unchanged within 0.1 %.
