@@ -114,6 +114,21 @@ The extra charge arrives during the pump pulses. Between 0.4 ns before and 0.7 n
 
 This is a design sensitivity and not a fault of the bench. Nothing on the chip sets the parity at power-up, so the product locks at a static phase of about 4 ps or about 28 ps at typical, with deterministic_jitter of 0.06 ps (CI run at 2a3e6d9) or 0.32 ps (build/sim/lockstep_t), depending on which state the dividers power up in. The circuit is not changed. The set state keeps xout.div_m at 0 V, which is the parity with the larger static phase and jitter, so the bench reports the worse of the two. Whether slow kept its static phase because the old search took the same parity there or because slow is less sensitive was not checked.
 
+### Both parities at every corner
+
+The whole bench was then run in the other parity at every corner (`signoff sim signoff/pll.toml lockstep --corner C -j 1` in a scratch clone of 6136e13 with xout.div_m set to vdd, merged extracted core and bank), beside the set state's parity in the clean-clone CI run at 6136e13.
+
+| Corner | Parity | Static phase (ps) | deterministic_jitter (ps) | quiet_supply_ripple (mV) |
+|---|---|---|---|---|
+| typical | set state (clk1g6 rises before the feedback edge) | 28.7 | 0.321 | 0.055 |
+| typical | other | 4.2 | 0.087 | 0.102 |
+| slow | set state | 4.6 | 0.287 | 0.026 |
+| slow | other | 4.0 | 0.310 | 0.117 |
+| fast | set state | 29.5 | 0.308 | 0.063 |
+| fast | other | -14.0 | 0.167 | 0.031 |
+
+At typical and fast the parity moves the static phase by 25 and 43 ps, and the set state's parity gives the larger jitter. At slow it moves the static phase by 0.6 ps only. The runs before attempt 7 took whichever parity their operating point gave. The fast corner's static phase of +33.6 ps in the CI run at 35d5db4 (design note "Lockstep bench: static phase at fast") is consistent with the set state's parity, and the deterministic jitter of 0.166 ps at fast in the run at 2a3e6d9 with the other. The set state stays as it is, so the bench reports the larger figure at typical and fast.
+
 ## Present state
 
 The bench starts every run from the set state of attempt 7, with a 90-minute time-out. The static phase at typical depends on the output divider's power-up parity, which is kept as an open item of the design.
