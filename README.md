@@ -52,7 +52,7 @@ Every figure below was read from the clean-clone run of `bash .ci/run` at 6136e1
 | phase_noise_trim_gain (stretch) | at least 2 dB | 0.07 | 0.08 | 0.14 | phase_noise, estimate | missed, gates nothing |
 | core_cover_margin (vco) | at least 0 MHz | 96.4 | 165.2 | 41.8 | core, extracted | met |
 
-The pump is the largest share of jitter_trimmed at every corner. model_agreement misses at fast, where the fast preset band 9 puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at fast miss since the bands bench reads each point settled. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
+The pump is the largest share of jitter_trimmed at typical and slow, and the oscillator at fast. model_agreement misses at fast, where the fast preset band 9 puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at fast miss since the bands bench reads each point settled. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -146,7 +146,7 @@ The plots come from layout/plot.py (`klayout -zz -r layout/plot.py -rd gds=... -
 
 ### Logic
 
-The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.101 ns of setup and +0.114 ns of hold slack at the worse corner, 2.22 mW at typical with the activity of the logic bench's run in LOCKED, and 34,071 um2 of standard cells at 42 % utilisation (clean-clone CI run at 2a3e6d9, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
+The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.101 ns of setup and +0.114 ns of hold slack at the worse corner, 2.22 mW at typical with the activity of the logic bench's run in LOCKED, and 34,071 um2 of standard cells at 42 % utilisation (clean-clone CI runs at 2a3e6d9 and 6136e13, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
 
 ![Routed logic](doc/plots/pll_logic_layout.png)
 
