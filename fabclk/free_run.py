@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from fabclk import measure
-from fabclk.runs import preamble, run, supply
+from fabclk.runs import run
 
 TARGET = 6.4e9
 WINDOW_CENTRE = 0.575
@@ -12,6 +12,11 @@ PRESET_BAND = {"typical": 8, "slow": 7, "fast": 9}
 TRIM_CODES = (0, 8, 16, 24, 31)
 ROOT = Path(__file__).resolve().parent.parent
 VCO_LEVEL = ROOT / "blocks" / "vco.sp"
+DECK = ROOT / "benches" / "oscillator" / "free_run_tb.sp"
+CODES_PLACE = "* codes and vtune"
+CURRENTS_PLACE = "* kick and pushing currents"
+# in the order of the deck's wrdata line
+PROBES = ("tankp", "tankn", "tail", "vtune")
 
 
 def code_waveforms(name, width, steps, vdd, edge=50e-12):
@@ -37,30 +42,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, probes, kicks=(),
-                    injections=()):
+def stimulus_lines(setup, band_steps, trim_steps, vtune_points, kicks=(), injections=()):
+    """Code and vtune sources, and the current sources of the kicks and pushing, of one run."""
     vdd = setup.vdd
-    period = 1 / TARGET
-    lines = preamble(setup, "oscillator free-running runs", [VCO_LEVEL])
-    lines += [*supply("a", vdd), *supply("d", vdd), "",
-              "* bias block, enabled through a kit buffer",
-              f"ven en_src 0 {vdd}", "ren en_src en_in 100", "xben en en_in vdd_d 0 sg13g2_buf_1",
-              "xbias vdd_a 0 en ib_vco ib_cp ib_cml ib_cmp bias",
-              "xrxcp ib_cp ib_cp vdd_a vdd_a sg13_lv_pmos w=48u l=1u ng=8",
-              *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], "",
-              "* codes and vtune", *code_waveforms("band", 4, band_steps, vdd),
-              *code_waveforms("trim", 5, trim_steps, vdd),
-              f"vtn vtn 0 {pwl(vtune_points)}", "rtn vtn vtune 1k", "xctn vtune 0 cap_cmim w=25.8u l=25.8u", "",
-              "xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en",
-              "+ tankp tankn tail vcm vhalf settle vco", "",
-              "* tail filter on, as in lock",
-              "vsettle settle_in 0 0", "xbsettle settle settle_in vdd_d 0 sg13g2_buf_1", "",
-              "* divider and converter as the tank's load",
-              "xwlp tankp 0 cparasitic c=5f", "xwln tankn 0 cparasitic c=5f",
-              "xdiv vdd_d 0 tankp tankn divp divn ib_cml div_cml2",
-              "xwdp divp 0 cparasitic c=5f", "xwdn divn 0 cparasitic c=5f",
-              "xconv vdd_d 0 divp divn clk3g2 cml2cmos", "xwclk clk3g2 0 cparasitic c=10f",
-              "xload clk3g2_out clk3g2 vdd_d 0 sg13g2_buf_1", ""]
+    codes = [*code_waveforms("band", 4, band_steps, vdd), *code_waveforms("trim", 5, trim_steps, vdd),
+             f"vtn vtn 0 {pwl(vtune_points)}"]
+    currents = []
     for node in ("tankp", "tail"):
         times = [time for where, time in kicks if where == node]
         if times:
@@ -68,23 +55,44 @@ def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per
             points = [(0.0, 0.0)]
             for time in sorted(times):
                 points += [(time, 0.0), (time + 1e-12, 5e-3), (time + 4e-12, 5e-3), (time + 5e-12, 0.0)]
-            lines.append(f"ikick_{node} 0 {node} {pwl(points)}")
+            currents.append(f"ikick_{node} 0 {node} {pwl(points)}")
     for node, points in injections:
-        lines.append(f"ipush_{node} 0 {node} {pwl(points)}")
-    lines += [".ic v(tankp)=0.55 v(tankn)=0.45", ".options klu", ".option rshunt=1e12", "",
-              ".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in probes),
-              f"tran 1p {stop:.6e} 0 {period / steps_per_cycle:.6e}",
-              "wrdata oscillator.txt " + " ".join(f"v({probe})" for probe in probes), "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        currents.append(f"ipush_{node} 0 {node} {pwl(points)}")
+    return {CODES_PLACE: codes, CURRENTS_PLACE: currents}
+
+
+def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, kicks=(), injections=()):
+    """The free-run bench with the corner's header and cells, the run's .param line and its stimulus
+    written in."""
+    lines = DECK.read_text().splitlines()
+    written = stimulus_lines(setup, band_steps, trim_steps, vtune_points, kicks, injections)
+    for place in (CURRENTS_PLACE, CODES_PLACE):
+        if lines.count(place) != 1:
+            raise measure.WaveformError(f"{DECK} must hold the line '{place}' once")
+        end = lines.index(place) + 1
+        while lines[end].startswith("*"):
+            end += 1
+        lines[end:end] = written[place]
+
+    # a later .param takes precedence over the deck's own defaults
+    after = next(index for index, line in enumerate(lines) if line.startswith(".param")) + 1
+    lines.insert(after, f".param stop={stop:.6e} maxstep={1 / TARGET / steps_per_cycle:.6e}")
+    return "\n".join([lines[0], f".include {setup.header_path}", f".include {setup.netlist_path}", *lines[1:]]) + "\n"
 
 
 def simulate_oscillator(setup, name, usage, probes, **kwargs):
+    """Run the free-run bench and return the time axis and the waves at PROBES, some of those the deck
+    writes."""
+    missing = set(probes) - set(PROBES)
+    if missing:
+        raise measure.WaveformError(f"{DECK} does not write {', '.join(sorted(missing))}")
     path = setup.folder / "oscillator.txt"
     path.unlink(missing_ok=True)
-    run(setup, oscillator_deck(setup, probes=probes, **kwargs), name, usage)
+    run(setup, oscillator_deck(setup, **kwargs), name, usage)
     target = setup.folder / f"{name}.txt"
     path.rename(target)
-    return measure.load_columns(target, [probe.replace(".", "_") for probe in probes])
+    time, waves = measure.load_columns(target, list(PROBES))
+    return time, {probe: waves[probe] for probe in probes}
 
 
 def crossings(time, waves):

@@ -459,7 +459,8 @@ def cache_key(setup):
     sources = [Path(__file__).parent / f"{name}.py" for name in ("free_run", "oscillator_noise", "runs", "measure",
                                                                   "spice")]
     texts = [setup.corner, f"{setup.vdd:.6g}", Path(setup.header_path).read_text(), cells,
-             free_run.VCO_LEVEL.read_text(), BIAS_POINT_DECK.read_text(), *(path.read_text() for path in sources)]
+             free_run.VCO_LEVEL.read_text(), free_run.DECK.read_text(),
+             BIAS_POINT_DECK.read_text(), *(path.read_text() for path in sources)]
     for text in texts:
         digest.update(text.encode())
         digest.update(b"\0")

@@ -84,7 +84,7 @@ The table predates the pilot runs. With them, `signoff sim` at typical (extracte
 
 ## Phase-noise bench
 
-The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at each bias point (benches/oscillator/bias_points_tb.sp, one ngspice of about 280 MB a point) gives every device's noise. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
+The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at each bias point (benches/oscillator/bias_points_tb.sp, one ngspice of about 280 MB a point) gives every device's noise. The trim balance, the kicks and the pushing run are transients of one plain deck (benches/oscillator/free_run_tb.sp), into which the script writes the header, the netlist, a `.param` line (stop time and step limit) and the code, vtune, kick and pushing sources of each run. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
 
 These runs (fabclk/oscillator_noise.py) are made once a corner and shared with the model bench, which takes its trimmed code and its oscillator noise from them. Whichever bench reaches them first computes them under a file lock in build/oscillator_noise/, and the other reads the stored result. Each bench prints a note naming the run folder that computed them (design note "Oscillator noise: one run a corner for the model and phase_noise benches").
 
