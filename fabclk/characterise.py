@@ -10,9 +10,10 @@ from fabclk import bands, measure, oscillator, oscillator_noise, spice
 from fabclk.free_run import (PRESET_BAND, PRESET_TRIM, TARGET, WINDOW_CENTRE, crossings, simulate_oscillator,
                              trim_balance)
 from fabclk.oscillator_noise import oscillator_phase_noise
-from fabclk.runs import Usage, echoed, preamble, run, supply
+from fabclk.runs import Usage, echoed, plain_deck, run
 
 REFERENCE_PERIOD = 5e-9
+# the vctrl points of the small-signal deck's sweep, in its order
 PUMP_POINTS = (0.35, 0.45, 0.575, 0.70, 0.80)
 SENSE_OHMS = 1.0
 # a 36 mv band step at the 300 mhz/v gain near the upper tap moves the lock point 0.12 v, so a
@@ -20,79 +21,23 @@ SENSE_OHMS = 1.0
 NEIGHBOUR_DISTANCE = 0.05
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parent.parent
+SMALL_SIGNAL_DECK = ROOT / "benches" / "model" / "small_signal_tb.sp"
+PUMP_PULSE_DECK = ROOT / "benches" / "model" / "pump_pulses_tb.sp"
+CLOCK_PLACE = "* feedback clock"
+VCTRL_PLACE = "* vctrl held at the lock point"
+HINTS_PLACE = "* bias hints"
 
 
 # small-signal blocks
 
-def bias_lines(vdd):
-    return ["* bias currents into copies of their receivers", *supply("b", vdd),
-            "xbias vdd_b 0 vdd_b ib_vco ib_cp ib_cml ib_cmp bias",
-            "vmvco vco_rx ib_vco 0", "xrxvco vco_rx vco_rx vdd_b vdd_b sg13_lv_pmos w=50u l=0.26u ng=5",
-            "vmcml ib_cml cml_rx 0", "xrxcml cml_rx cml_rx 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
-            "xrxcp ib_cp ib_cp vdd_b vdd_b sg13_lv_pmos w=48u l=1u ng=8",
-            *[f"xrxcmp{index} ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u" for index in range(3)], ""]
+def small_signal_deck(setup):
+    return plain_deck(setup, SMALL_SIGNAL_DECK)
 
 
-def small_signal_deck(setup, vlock):
-    vdd = setup.vdd
-    lines = preamble(setup, "bias, pump and filter small-signal runs")
-    lines += bias_lines(vdd)
-
-    # source, sink and both-on pumps, each with its own bias block and supply
-    states = dict(up=("hi", "lo", "lo", "hi"), dn=("lo", "hi", "hi", "lo"), both=("hi", "lo", "hi", "lo"))
-    for name, (up, upb, dn, dnb) in states.items():
-        lines += [f"* pump, {name}", *supply(name, vdd),
-                  f"vhi_{name} hi_{name}_src 0 {vdd}", f"rhi_{name} hi_{name}_src hi_{name} 50",
-                  f"vlo_{name} lo_{name}_src 0 0", f"rlo_{name} lo_{name}_src lo_{name} 50",
-                  f"xbias_{name} vdd_{name} 0 vdd_{name} bvco_{name} bcp_{name} bcml_{name} bcmp_{name} bias",
-                  f"xl_vco_{name} bvco_{name} bvco_{name} vdd_{name} vdd_{name} sg13_lv_pmos w=50u l=0.26u ng=5",
-                  f"xl_cml_{name} bcml_{name} bcml_{name} 0 0 sg13_lv_nmos w=4u l=0.26u ng=2",
-                  f"xl_cmp_{name} bcmp_{name} bcmp_{name} 0 0 sg13_lv_nmos w=6u l=2u",
-                  f"xcp_{name} vdd_{name} 0 {up}_{name} {upb}_{name} {dn}_{name} {dnb}_{name} out_{name} "
-                  f"bcp_{name} hi_{name} cp",
-                  *[f"xw_{pin}_{name} {level}_{name} 0 cparasitic c=5f" for pin, level in
-                    (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb))],
-                  f"vforce_{name} force_{name} 0 {vlock:.4f}"]
-        if name == "both":
-            lines.append(f"rsense_both force_both out_both {SENSE_OHMS} noisy=0")
-        else:
-            lines.append(f"vm_{name} force_{name} out_{name} 0")
-        lines.append("")
-
-    # filter with its loads, pump current injected at vctrl
-    lines += ["* filter", *supply("f", vdd), "vlo_f lo_f_src 0 0", "rlo_f lo_f_src lo_f 50",
-              f"vpre_f pre_f 0 {vlock:.4f}", "iin 0 vctrl dc 0 ac 1",
-              f"vdc_f dc_f 0 {vlock:.4f}", "rdc_f dc_f vctrl 1g",
-              "xlpf vdd_f 0 vctrl vtune pre_f lo_f vlow vhigh lpf",
-              "xw_vctrl vctrl 0 cparasitic c=20f", "xw_vtune vtune 0 cparasitic c=30f",
-              "* the third pole's capacitor is the rf bypass inside the core, so vtune sees the core switched off",
-              "xcore vdd_f 0 tankp tankn tail vtune ib_core 0 0 0 0 0 lo_f ib_core vco_core",
-              f"icmp vdd_f ib_cmp_f 20u",
-              "xchigh vdd_f 0 vctrl vhigh lo_f high_out ib_cmp_f comparator",
-              "xclow vdd_f 0 vctrl vlow lo_f low_out ib_cmp_f comparator",
-              "xw_vlow vlow 0 cparasitic c=5f", "xw_vhigh vhigh 0 cparasitic c=5f",
-              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k", "", ".option rshunt=1e12", ""]
-
-    control = [".control", "set num_threads=1", "set filetype=ascii", "set sqrnoise", "set appendwrite",
-               "op", "print all", "let ib_vco_a = i(vmvco)", "let ib_cml_a = i(vmcml)",
-               "echo ib_vco_a = $&ib_vco_a", "echo ib_cml_a = $&ib_cml_a"]
-    for index, vctrl in enumerate(PUMP_POINTS):
-        control += [f"alter vforce_up dc = {vctrl}", f"alter vforce_dn dc = {vctrl}",
-                    f"alter vforce_both dc = {vctrl}", "op",
-                    f"let up_a = -i(vm_up)", f"let dn_a = i(vm_dn)",
-                    f"echo pump_up_{index} = $&up_a", f"echo pump_dn_{index} = $&dn_a",
-                    "noise v(force_both,out_both) vnin dec 2 1e3 1e8",
-                    "setplot previous", "write pump_noise.raw frequency onoise_spectrum"]
-    control += ["ac dec 20 1e3 1e9", "let zr = real(v(vtune))", "let zi = imag(v(vtune))",
-                "let yr = real(v(vctrl))", "let yi = imag(v(vctrl))",
-                "wrdata filter.txt zr zi yr yi", "rusage all", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
-
-
-def small_signal(setup, vlock, usage):
+def small_signal(setup, usage):
     for stale in ("pump_noise.raw", "filter.txt"):
         (setup.folder / stale).unlink(missing_ok=True)
-    log = run(setup, small_signal_deck(setup, vlock), "small_signal", usage)
+    log = run(setup, small_signal_deck(setup), "small_signal", usage)
     names = ["ib_vco_a", "ib_cml_a"] + [f"pump_{side}_{index}" for index in range(len(PUMP_POINTS))
                                         for side in ("up", "dn")]
     figures = echoed(log, names)
@@ -302,50 +247,11 @@ def lock_point(curves, target=TARGET, centre=WINDOW_CENTRE, window=(0.30, 0.85))
 # pfd and pump
 
 def pump_pulse_deck(setup, vlock, skew, stop, window, hints=()):
-    vdd = setup.vdd
-    period = REFERENCE_PERIOD
-    measure_from = stop - window
-    enable = 1e-9 + 1.5 * period
-    lines = preamble(setup, "pfd and pump at a fixed skew, open loop")
-    lines += [*supply("a", vdd), "xdecap vdd_a 0 cap_cmim w=100u l=100u",
-              "* reference through its source impedance and the reference buffer",
-              f"vref ref_src 0 pulse(0 {vdd} {1e-9 + period:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
-              "rref ref_src ref_in 50", "xref vdd_a 0 ref_in ref refbuf",
-              "* feedback from a tspc stage and the fb buffer, as in the pll level",
-              f"vclk clk_src 0 pulse(0 {vdd} {3.4384e-9 + skew:.6e} 30p 30p 1.22n 2.5n)",
-              "rclk clk_src clk_in 50", "xclkbuf clk clk_in vdd_a 0 sg13g2_buf_4",
-              "xdiv vdd_a 0 clk fb_div fbb tspc_div2", "xfbbuf fb fb_div vdd_a 0 sg13g2_buf_4",
-              "xtap vdd_a 0 fb tap tapb tspc_div2", "xlogic vdd_a 0 ref lclk lclkb tspc_div2",
-              "xpfd vdd_a 0 ref fb up upb dn dnb pfd", "xlock vdd_a 0 ref fb up dn ok lock_sense",
-              "xbias vdd_a 0 vdd_a ib_vco ib_cp ib_cml ib_cmp bias",
-              "xpv ib_vco ib_vco vdd_a vdd_a sg13_lv_pmos w=10u l=0.5u",
-              "xnl ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u", "xnc ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",
-              "* the divider's first edge falls in either half of the clock by corner, so the pump is",
-              "* enabled only after the first pair of edges, to keep the pfd's first long pulse off vctrl",
-              f"ven en_src 0 pwl(0 0 {enable:.4e} 0 {enable + 50e-12:.4e} {vdd})",
-              "ren en_src en_in 100", "xben pump_en en_in vdd_a 0 sg13g2_buf_1",
-              "* pfd up drives the pump's dn, as in the pll level",
-              "xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en cp",
-              f"vctrl vctrl 0 {vlock:.4f}",
-              *[f"xw{net} {net} 0 cparasitic c={cap}" for net, cap in
-                (("ref", "20f"), ("fb", "20f"), ("up", "5f"), ("dn", "5f"), ("upb", "5f"), ("dnb", "5f"))],
-              "* the bandgap's operating point can stall at slow, so the bias alone gives the start",
-              *[f".nodeset {hint}" for hint in hints],
-              ".options klu", "", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 3p",
-              f"meas tran charge integ i(vctrl) from={measure_from:.4e} to={stop:.4e}",
-              *[f"meas tran {net}_avg avg v({net}) from={measure_from:.4e} to={stop:.4e}" for net in ("up", "dn", "vdd_a")]]
-
-    # the dividers load alternate reference edges differently, so every figure covers whole pairs of cycles
-    for index in range(round(window / period)):
-        lines += [f"meas tran tref{index} when v(ref)={vdd / 2} rise={index + 1} td={measure_from - 0.5e-9:.4e}",
-                  f"meas tran tfb{index} when v(fb)={vdd / 2} rise={index + 1} td={measure_from - 1e-9:.4e}"]
-    count = round(window / period)
-    lines += ["let skew_s = (" + " + ".join(f"tfb{index} - tref{index}" for index in range(count)) + f") / {count}",
-              f"let up_width = up_avg / vdd_a_avg * {period:.4e}", f"let dn_width = dn_avg / vdd_a_avg * {period:.4e}",
-              f"let charge_c = charge / {count}",
-              "echo skew_s = $&skew_s", "echo up_width = $&up_width", "echo dn_width = $&dn_width",
-              "echo charge_c = $&charge_c", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    written = {CLOCK_PLACE: [f"vclk clk_src 0 pulse(0 {setup.vdd} {3.4384e-9 + skew:.6e} 30p 30p 1.22n 2.5n)"],
+               VCTRL_PLACE: [f"vctrl vctrl 0 {vlock:.4f}"],
+               HINTS_PLACE: [f".nodeset {hint}" for hint in hints]}
+    cycles = round(window / REFERENCE_PERIOD)
+    return plain_deck(setup, PUMP_PULSE_DECK, written, f".param stop={stop:.4e} cycles={cycles}")
 
 
 def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=10e-9, name="pump_pulses"):
@@ -354,8 +260,9 @@ def pump_pulses(setup, vlock, usage, hints=(), skew=-60e-12, stop=25e-9, window=
     With the pump enabled after the first pair of edges, the per-cycle charge settles within
     two cycles of the enable, so the last two of five cycles are read.
     """
+    # the dividers load alternate reference edges differently, so every figure covers whole pairs of cycles
     count = round(window / REFERENCE_PERIOD)
-    if count % 2 or count > round(stop / REFERENCE_PERIOD) - 3:
+    if count % 2 or count > round(stop / REFERENCE_PERIOD) - 3 or not np.isclose(window / REFERENCE_PERIOD, count):
         raise ValueError("the pump window must be an even number of cycles after the first two")
     log = run(setup, pump_pulse_deck(setup, vlock, skew, stop, window, hints), name, usage)
     return echoed(log, ["skew_s", "up_width", "dn_width", "charge_c"])
@@ -417,7 +324,7 @@ def measure_blocks(setup, usage):
     blocks.update(trim_errors=found.trim_errors, trimmed_code=trimmed, oscillator_noise=found,
                   oscillator={code: (found.sensitivities[code], found.noise[code]) for code in found.codes})
 
-    small = small_signal(setup, WINDOW_CENTRE, usage)
+    small = small_signal(setup, usage)
     blocks.update(ib_vco=small["ib_vco"], ib_cml=small["ib_cml"])
 
     curves, band, ramp_vlock, _ = lock_search(setup, preset_band, trimmed, usage)
@@ -546,7 +453,7 @@ def measure_loop(setup, usage, oscillator=None):
     when the caller has fitted the oscillator itself.
     """
     corner = setup.corner
-    small = small_signal(setup, WINDOW_CENTRE, usage)
+    small = small_signal(setup, usage)
     if oscillator is None:
         _, trimmed = trim_balance(setup, PRESET_BAND[corner], usage)
         _, band, ramp_vlock, _ = lock_search(setup, PRESET_BAND[corner], trimmed, usage)

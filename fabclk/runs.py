@@ -1,6 +1,7 @@
 import re
 import resource
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -58,6 +59,27 @@ def preamble(setup, title, includes=()):
 def supply(name, vdd):
     return [f"vsup_{name} sup_{name} 0 {vdd}", f"rsup_{name} sup_{name} supr_{name} 0.3",
             f"lsup_{name} supr_{name} vdd_{name} 0.5n"]
+
+
+def plain_deck(setup, path, written=None, parameters=None):
+    """The plain deck at PATH with the corner's header and cells included after its title, PARAMETERS as
+    a later .param line over its defaults, and the lines of WRITTEN below each of its marked comments."""
+    lines = Path(path).read_text().splitlines()
+    for place, block in (written or {}).items():
+        if lines.count(place) != 1:
+            raise measure.WaveformError(f"{path} must hold the line '{place}' once")
+        end = lines.index(place) + 1
+        while lines[end].startswith("*"):
+            end += 1
+        lines[end:end] = block
+
+    # a later .param takes precedence over the deck's own defaults
+    if parameters:
+        defaults = [index for index, line in enumerate(lines) if line.startswith(".param")]
+        if not defaults:
+            raise measure.WaveformError(f"{path} has no .param line of defaults")
+        lines.insert(defaults[0] + 1, parameters)
+    return "\n".join([lines[0], f".include {setup.header_path}", f".include {setup.netlist_path}", *lines[1:]]) + "\n"
 
 
 def run(setup, text, name, usage):

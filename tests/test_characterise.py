@@ -389,7 +389,7 @@ def test_pump_default_window_is_accepted(monkeypatch):
     with pytest.raises(measure.WaveformError):
         characterise.pump_pulses(type("Setup", (), dict(vdd=1.2, header_path="h", netlist_path="n"))(), 0.6,
                                  characterise.Usage())
-    assert "from=1.5000e-08 to=2.5000e-08" in decks[0]
+    assert ".param stop=2.5000e-08 cycles=2" in decks[0].splitlines()
 
 
 def static_points(vtunes, gain=-200e6, curve=0.0, at_target=0.55):

@@ -48,7 +48,7 @@ The lock plot is drawn by `python3 -m scripts.plot_lock RUN_DIR PNG TITLE` from 
 
 ## Model bench
 
-The model bench (`python3 -m fabclk.loop --stage model`, bench model in signoff/pll.toml) fits the behavioural model of fabclk/model.py to the blocks on transistors at the corner and compares the model's settling with the loop bench's. It measures the filter's small-signal response, the pump's pulses, the oscillator's gain points and the lock search, and it takes its trimmed code and its oscillator noise from the shared oscillator-noise run of the phase-noise bench below. The jitter rows are estimates from the model's noise sources, with the oscillator's share at the preset band and the window centre (signoff/pending, model-oscillator-point).
+The model bench (`python3 -m fabclk.loop --stage model`, bench model in signoff/pll.toml) fits the behavioural model of fabclk/model.py to the blocks on transistors at the corner and compares the model's settling with the loop bench's. It measures the filter's small-signal response, the pump's pulses, the oscillator's gain points and the lock search, and it takes its trimmed code and its oscillator noise from the shared oscillator-noise run of the phase-noise bench below. The bias currents, the pumps' currents and noise at five vctrl points and the filter's impedances come from one plain deck (benches/model/small_signal_tb.sp), into which the script writes only the header and the netlist. The pump's pulses come from a second one (benches/model/pump_pulses_tb.sp), into which it also writes a `.param` line (stop time and measured cycles), the feedback clock at the run's skew, vctrl held at the lock point and the bias hints. The jitter rows are estimates from the model's noise sources, with the oscillator's share at the preset band and the window centre (signoff/pending, model-oscillator-point).
 
 ## Pump bench
 
