@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from fabclk import measure
-from fabclk.runs import run
+from fabclk.runs import plain_deck, run
 
 TARGET = 6.4e9
 WINDOW_CENTRE = 0.575
@@ -64,20 +64,9 @@ def stimulus_lines(setup, band_steps, trim_steps, vtune_points, kicks=(), inject
 def oscillator_deck(setup, band_steps, trim_steps, vtune_points, stop, steps_per_cycle, kicks=(), injections=()):
     """The free-run bench with the corner's header and cells, the run's .param line and its stimulus
     written in."""
-    lines = DECK.read_text().splitlines()
     written = stimulus_lines(setup, band_steps, trim_steps, vtune_points, kicks, injections)
-    for place in (CURRENTS_PLACE, CODES_PLACE):
-        if lines.count(place) != 1:
-            raise measure.WaveformError(f"{DECK} must hold the line '{place}' once")
-        end = lines.index(place) + 1
-        while lines[end].startswith("*"):
-            end += 1
-        lines[end:end] = written[place]
-
-    # a later .param takes precedence over the deck's own defaults
-    after = next(index for index, line in enumerate(lines) if line.startswith(".param")) + 1
-    lines.insert(after, f".param stop={stop:.6e} maxstep={1 / TARGET / steps_per_cycle:.6e}")
-    return "\n".join([lines[0], f".include {setup.header_path}", f".include {setup.netlist_path}", *lines[1:]]) + "\n"
+    return plain_deck(setup, DECK, written,
+                      f".param stop={stop:.6e} maxstep={1 / TARGET / steps_per_cycle:.6e}")
 
 
 def simulate_oscillator(setup, name, usage, probes, **kwargs):
