@@ -15,21 +15,27 @@ LEAF_CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense
               "lock_sense", "cp", "lpf", "div_cml2", "cml2cmos", "tspc_div2", "outbuf", "decoupling"]
 LEVELS = ["vco", "div16", "pll"]
 
-# package lead of every supply and ground pin
+# the whole deck, into which the script writes what changes from run to run after the places below
+DECK = ROOT / "benches" / "pll" / "pll_tb.sp"
+INCLUDES_PLACE = "* includes"
+SUPPLY_PLACE = "* supply"
+REFERENCE_PLACE = "* reference through its source impedance"
+PRESET_PLACE = "* preset of the filter through 1 kohm"
+LOGIC_PLACE = "* logic"
+START_PLACE = "* start state"
+RUN_PLACE = "* run"
+# fixed lines of the deck that a run may leave out, and the transient's lines that an operating point replaces
+TANK_START = ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45"
+KLU = ".options klu"
+TRANSIENT = ["save $probes", "tran 1p $stop 0 $maxstep", "wrdata waves.txt $probes", "rusage all"]
+
+# package lead of every supply and ground pin, as in the deck
 LEAD_OHMS = 0.3
 LEAD_HENRIES = 0.5e-9
 
-# supply pins of the pll level, then the pins of the fabric and logic loads outside it
-SUPPLIES = ["vdd", "vdd_quiet"]
-GROUNDS = ["vss", "vss_quiet"]
+# supply and ground of the fabric and logic loads outside the pll level
 LOAD_SUPPLY = "vdd_loads"
 LOAD_GROUND = "vss_loads"
-
-PLL_PORTS = ["vdd", "vss", "ref_in", "clk3g2", "clk1g6", "vpreset",
-             "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0",
-             "en", "hold", "pump_en", "bias_settle", "phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m",
-             "clk_logic", "vdd_quiet", "vss_quiet"]
-LOGIC_INPUTS = ["phase_ok", "trim_high", "vtune_high", "vtune_low", "tap100m", "clk_logic"]
 
 # the logic's clock is the reference divided by 2, so its outputs change on the reference's
 # edges; the reference keeps one phase until RETIME, after the band preset has been loaded
@@ -263,18 +269,6 @@ def behavioural_level(folder, parameters):
     return path
 
 
-def supply_lines(vdd):
-    lines = []
-    for net in SUPPLIES + [LOAD_SUPPLY]:
-        lines += [f"v{net} {net}_pin 0 {vdd}",
-                  f"r{net} {net}_pin {net}_lead {LEAD_OHMS}",
-                  f"l{net} {net}_lead {net} {LEAD_HENRIES:g}"]
-    for net in GROUNDS + [LOAD_GROUND]:
-        lines += [f"r{net} 0 {net}_lead {LEAD_OHMS}",
-                  f"l{net} {net}_lead {net} {LEAD_HENRIES:g}"]
-    return lines
-
-
 def code_sources(name, width, code, vdd):
     lines = []
     for bit in reversed(range(width)):
@@ -288,6 +282,7 @@ def held_lines(vdd, band=RESET_BAND, trim=RESET_TRIM):
     """The logic's pins held by sources through 100 ohm as they stand before the release, for the operating point alone.
 
     Each takes its reset value, except bias_settle, which the logic drops when its bias wait ends.
+    The kit-buffer loads of the logic's inputs follow in the deck.
     """
     return [
         *code_sources("band", 4, band, vdd),
@@ -300,8 +295,6 @@ def held_lines(vdd, band=RESET_BAND, trim=RESET_TRIM):
         "rpump pump_src pump_en 100",
         "vsettle settle_src 0 0",
         "rsettle settle_src bias_settle 100",
-        *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
-          for index, net in enumerate(LOGIC_INPUTS)],
     ]
 
 
@@ -351,10 +344,11 @@ def pulse_reference(vdd, ref_delay):
 
 
 def logic_lines(library, vdd, band, trim, release, stop):
-    """The logic through d_cosim, with its inputs loaded by kit buffers.
+    """The logic through d_cosim, with en from a source.
 
     RELEASE is the time of the bias-wait write, after which the hold opens on the
-    second clk_logic edge; a run without a release leaves the write out.
+    second clk_logic edge; a run without a release leaves the write out. The kit-buffer
+    loads of the logic's inputs follow in the deck.
     """
     if release is None and stop >= DEFAULT_CLOSE:
         raise cosim.CosimError(f"a run of {stop:.3e} s without a release would close on the default bias wait")
@@ -369,8 +363,6 @@ def logic_lines(library, vdd, band, trim, release, stop):
         f"ven en_src 0 {vdd}",
         "ren en_src en 100",
         f"xlogicen logic_en_load logic_en {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1",
-        *[f"xlogic{index} logic{index} {net} {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_1"
-          for index, net in enumerate(LOGIC_INPUTS)],
     ]
 
 
@@ -412,60 +404,83 @@ def probe_name(probe):
     return probe.split(".")[-1]
 
 
+def write_in(lines, place, written):
+    """WRITTEN inserted after the line PLACE and the comment lines that follow it."""
+    if lines.count(place) != 1:
+        raise measure.WaveformError(f"{DECK} must hold the line '{place}' once")
+    end = lines.index(place) + 1
+    while end < len(lines) and lines[end].startswith("*"):
+        end += 1
+    lines[end:end] = written
+
+
+def leave_out(lines, fixed):
+    """The deck's lines without the fixed lines FIXED, which must stand in it once and in that order."""
+    if fixed[0] not in lines:
+        raise measure.WaveformError(f"{DECK} must hold the line '{fixed[0]}'")
+    start = lines.index(fixed[0])
+    if lines[start:start + len(fixed)] != fixed or lines.count(fixed[0]) != 1:
+        raise measure.WaveformError(f"{DECK} must hold the lines '{' | '.join(fixed)}' once")
+    return lines[:start] + lines[start + len(fixed):]
+
+
 def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
          steps_per_cycle=50, title="pll whole deck", klu=True, analysis="tran", logic="sources",
          tank_start=True, max_step=None):
+    """The whole deck, benches/pll/pll_tb.sp, with the run's title, includes, supply, reference, preset,
+    logic drive, start state, probes, stop time and step limit written in.
+
+    The preset, the stop time and the step limit are written as text, not through a .param: ngspice
+    writes a .param's value into the line with 16 digits and reads it back from them, which moved 32 of
+    150 presets of six decimals in their last bit against the same value written out (0.307491 V among
+    them), and the step of 64 a cycle, 2.441406e-12 s. The corners' supplies come through unchanged.
+
+    tank_start=False leaves out the deck's .ic on the tank, klu=False its .options klu, and
+    analysis="op" runs op and print all in place of the transient's save, tran, wrdata and rusage.
+    """
     if logic not in ("sources", "cosim", "held"):
         raise ValueError(f"unknown logic drive {logic!r}")
+    if analysis not in ("tran", "op"):
+        raise ValueError(f"unknown analysis {analysis!r}")
     vdd = setup.vdd
     step = max_step or REFERENCE_PERIOD / DIVIDE / steps_per_cycle
-    lines = [
-        title,
-        f".include {setup.header_path}",
-        f".include {setup.netlist_path}",
-        *[f".include {path}" for path in setup.includes],
-        f".include {spice.STDCELLS}",
-        "",
-        "* supplies and grounds through the package",
-        *supply_lines(vdd),
-        "",
-        "* reference through its source impedance",
-        *(reference_lines(vdd, ref_delay, stop) if logic == "cosim" else pulse_reference(vdd, ref_delay)),
-        f"vpreset preset_src 0 {vpreset:.6f}",
-        "rpreset preset_src vpreset 1k",
-        "",
-        "* logic",
-        *(logic_lines(logic_library(setup), vdd, band, trim, release, stop) if logic == "cosim"
-          else source_lines(vdd, band, trim, release) if logic == "sources" else held_lines(vdd, band, trim)),
-        "",
-        "xpll " + " ".join(PLL_PORTS[:15]),
-        "+ " + " ".join(PLL_PORTS[15:]) + " pll",
-        "",
-        "* fabric loads",
-        f"xfabric3 fabric3 clk3g2 {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_8",
-        f"xfabric1 fabric1 clk1g6 {LOAD_SUPPLY} {LOAD_GROUND} sg13g2_buf_8",
-        f"xwire3 clk3g2 {LOAD_GROUND} cparasitic c=50f",
-        f"xwire1 clk1g6 {LOAD_GROUND} cparasitic c=50f",
-        "",
-        *(["* the hold switch sets the filter to vpreset at the operating point, and an .ic on the",
-           "* filter as well made the operating point fail with klu",
-           ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45"] if tank_start else []),
+    lines = DECK.read_text().splitlines()
+    lines[0] = title
+    if logic == "cosim":
+        reference = reference_lines(vdd, ref_delay, stop)
+        drive = logic_lines(logic_library(setup), vdd, band, trim, release, stop)
+    else:
+        reference = pulse_reference(vdd, ref_delay)
+        drive = source_lines(vdd, band, trim, release) if logic == "sources" else held_lines(vdd, band, trim)
+    start = [
         *(["* the bridges stay low at the operating point and take the logic's reset values 0.1 ns in,",
            "* so the pins are set to those values for the operating point",
            ".ic " + " ".join(f"v({pin})={level:.4g}" for pin, level in reset_levels(vdd).items())]
           if logic == "cosim" else []),
         *([".ic " + " ".join(set_state(vdd))] if setup.start_state else []),
         *nodeset_lines(setup.hints),
-        *([".options klu"] if klu else []),
-        ".control",
-        "set num_threads=1",
-        *(["save " + " ".join(vector(probe) for probe in probes),
-           f"tran 1p {stop:.6e} 0 {step:.6e}",
-           "wrdata waves.txt " + " ".join(vector(probe) for probe in probes),
-           "rusage all"] if analysis == "tran" else ["op", "print all"]),
-        ".endc",
-        ".end",
     ]
+    written = {
+        INCLUDES_PLACE: [f".include {setup.header_path}", f".include {setup.netlist_path}",
+                         *[f".include {path}" for path in setup.includes]],
+        SUPPLY_PLACE: [f".param vdd={vdd}"],
+        REFERENCE_PLACE: reference,
+        PRESET_PLACE: [f"vpreset preset_src 0 {vpreset:.6f}"],
+        LOGIC_PLACE: drive,
+        START_PLACE: start,
+        RUN_PLACE: ["set probes = ( " + " ".join(vector(probe) for probe in probes) + " )",
+                    f'set stop = "{stop:.6e}"', f'set maxstep = "{step:.6e}"'] if analysis == "tran" else [],
+    }
+    for place, text in written.items():
+        write_in(lines, place, text)
+    if not tank_start:
+        lines = leave_out(lines, [TANK_START])
+    if not klu:
+        lines = leave_out(lines, [KLU])
+    if analysis == "op":
+        kept = leave_out(lines, TRANSIENT)
+        at = lines.index(TRANSIENT[0])
+        lines = kept[:at] + ["op", "print all"] + kept[at:]
     return "\n".join(lines) + "\n"
 
 

@@ -190,3 +190,102 @@ def test_a_run_from_the_set_state_is_not_repeated(tmp_path, monkeypatch):
     with pytest.raises(deck.spice.SimulationError):
         deck.simulate(setup, "free", ["xpll.fb"], **settings)
     assert len(runs) == 1
+
+
+RUN = dict(vpreset=0.57, ref_delay=1.3e-9, release=20e-9, stop=30e-9, probes=["xpll.ref", "i(vvdd)"], band=8,
+           trim=16)
+
+
+def whole_deck(tmp_path, **options):
+    setup = fake_setup(tmp_path)
+    setup.hints = ["v(xpll.xbias.a)=0.5"]
+    return deck.deck(setup, **dict(RUN, **options)).splitlines()
+
+
+def test_title_comes_first_and_the_includes_are_written_before_the_kit_cells(tmp_path):
+    lines = whole_deck(tmp_path, title="pll lockstep")
+    assert lines[0] == "pll lockstep"
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [".include header.spice", f".include {tmp_path / 'cells.spice'}",
+                        f".include {tmp_path / 'pll.sp'}", ".include sg13g2_stdcell.spice"]
+    assert lines.index(deck.INCLUDES_PLACE) < lines.index(includes[0])
+
+
+def test_the_supply_follows_the_header_and_the_run_values_are_written_as_they_stand(tmp_path):
+    lines = whole_deck(tmp_path, steps_per_cycle=64)
+    assert lines.index(".include header.spice") < lines.index(".param vdd=1.2") < lines.index("vvdd vdd_pin 0 {vdd}")
+    assert "vpreset preset_src 0 0.570000" in lines
+    control = lines[lines.index(".control"):]
+    run = [control.index(line) for line in ['set stop = "30n" maxstep = "3.125p"', 'set stop = "3.000000e-08"',
+                                            f'set maxstep = "{5e-9 / 32 / 64:.6e}"', "tran 1p $stop 0 $maxstep"]]
+    assert run == sorted(run)
+    assert 'set maxstep = "2.500000e-11"' in whole_deck(tmp_path, max_step=25e-12)
+
+
+def test_sources_keep_their_place_in_the_element_order(tmp_path):
+    lines = whole_deck(tmp_path)
+    order = ["vvdd vdd_pin 0 {vdd}", "lvss_loads vss_loads_lead vss_loads 5e-10",
+             next(line for line in lines if line.startswith("vref ref_src 0 pulse(")), "rref ref_src ref_in 50",
+             "vpreset preset_src 0 0.570000", "rpreset preset_src vpreset 1k", "vband3 band3_src 0 1.2",
+             "vhold hold_src 0 pwl(0 1.2 2.000000e-08 1.2 2.005000e-08 0)", "rsettle settle_src bias_settle 100",
+             "xlogic0 logic0 phase_ok vdd_loads vss_loads sg13g2_buf_1",
+             "xlogic5 logic5 clk_logic vdd_loads vss_loads sg13g2_buf_1",
+             next(line for line in lines if line.startswith("xpll ")), "xwire1 clk1g6 vss_loads cparasitic c=50f"]
+    assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
+
+
+def test_the_pll_instance_takes_every_port_of_the_level():
+    text = re.sub(r"\n\+", " ", deck.DECK.read_text())
+    ports = next(line for line in text.splitlines() if line.startswith("xpll ")).split()[1:-1]
+    assert ports == deck.subcircuits([deck.ROOT / "blocks" / "pll.sp"])["pll"][0]
+
+
+def test_the_start_state_and_hints_follow_the_tank_start(tmp_path):
+    setup = fake_setup(tmp_path)
+    setup.hints = ["v(xpll.xbias.a)=0.5"]
+    setup.start_state = True
+    lines = deck.deck(setup, **RUN).splitlines()
+    state = next(line for line in lines if line.startswith(".ic v(xpll.xcml"))
+    assert lines.index(deck.TANK_START) < lines.index(state) < lines.index(".nodeset v(xpll.xbias.a)=0.5") \
+        < lines.index(deck.KLU)
+
+
+def test_a_run_leaves_out_the_tank_start_and_klu_on_request(tmp_path):
+    lines = whole_deck(tmp_path)
+    assert deck.TANK_START in lines and deck.KLU in lines
+    lines = whole_deck(tmp_path, tank_start=False, klu=False)
+    assert deck.TANK_START not in lines and deck.KLU not in lines
+
+
+def test_the_probes_are_saved_and_written_in_order(tmp_path):
+    lines = whole_deck(tmp_path)
+    control = lines[lines.index(".control"):]
+    assert control[control.index("set probes = ( v(xpll.ref) i(vvdd) )") + 3:][:4] == deck.TRANSIENT
+
+
+def test_an_operating_point_runs_op_in_place_of_the_transient(tmp_path):
+    lines = whole_deck(tmp_path, analysis="op", probes=[])
+    control = [line for line in lines[lines.index(".control"):] if not line.startswith("*")]
+    assert control == [".control", "set num_threads=1", 'set stop = "30n" maxstep = "3.125p"', "op", "print all",
+                       ".endc", ".end"]
+
+
+def test_the_logic_drives_its_pins_before_the_loads(tmp_path):
+    setup = fake_setup(tmp_path)
+    setup.library = "pll_logic.so"
+    lines = deck.deck(setup, **dict(RUN, release=None, logic="cosim")).splitlines()
+    assert next(line for line in lines if line.startswith("vref ")).startswith("vref ref_src 0 pwl(")
+    cosim_model = next(index for index, line in enumerate(lines) if "pll_logic.so" in line)
+    assert deck.LOGIC_PLACE in lines[:cosim_model]
+    assert cosim_model < lines.index("xlogicen logic_en_load logic_en vdd_loads vss_loads sg13g2_buf_1") \
+        < lines.index("xlogic0 logic0 phase_ok vdd_loads vss_loads sg13g2_buf_1")
+    assert next(line for line in lines if line.startswith(".ic v(band0)"))
+    assert not any(line.startswith("vhold ") for line in lines)
+
+
+def test_a_deck_without_its_places_fails(tmp_path, monkeypatch):
+    plain = tmp_path / "pll_tb.sp"
+    plain.write_text(deck.DECK.read_text().replace(deck.START_PLACE + "\n", ""))
+    monkeypatch.setattr(deck, "DECK", plain)
+    with pytest.raises(deck.measure.WaveformError, match="start state"):
+        whole_deck(tmp_path)

@@ -78,7 +78,7 @@ def test_deck_without_a_tank_start_and_with_a_step_limit(tmp_path):
     setup = deck.Setup("typical", tmp_path, "header.spice", "cells.spice", 1.2, [])
     default = deck.deck(setup, 0.65, 1e-9, 30e-9, 40e-9, ["xpll.fb"], 8, 16)
     assert ".ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45" in default
-    assert f"tran 1p {40e-9:.6e} 0 {5e-9 / 32 / 50:.6e}" in default
+    assert f'set stop = "{40e-9:.6e}"\nset maxstep = "{5e-9 / 32 / 50:.6e}"' in default
     behavioural = deck.deck(setup, 0.65, 1e-9, 30e-9, 40e-9, ["xpll.fb"], 8, 16, tank_start=False, max_step=25e-12)
     assert "xpll.tankp" not in behavioural
-    assert f"tran 1p {40e-9:.6e} 0 {25e-12:.6e}" in behavioural
+    assert f'set stop = "{40e-9:.6e}"\nset maxstep = "{25e-12:.6e}"' in behavioural

@@ -4,7 +4,7 @@ The rows of the specification are measured by the benches of signoff/pll.toml an
 
 ## Loop bench
 
-The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm. Every transient starts from the bias's own operating point as .nodeset hints, and in the runs below every one converged on KLU, typical included.
+The loop bench (`python3 -m fabclk.loop`, bench loop in signoff/pll.toml) settles the closed loop with the oscillator and the dividers behavioural and every other block as transistors. The specification allows this split because the settling run on the whole transistor deck takes more than 30 minutes a corner (design note "Loop bench: settling run with a behavioural oscillator and dividers"); the lockstep bench holds the ten reference cycles on transistors alone. The loop and lockstep benches run one plain whole deck, benches/pll/pll_tb.sp (supplies and grounds through the package, the pll instance, the logic's and the fabric's loads, the tank's start and the transient), into which fabclk/deck.py writes the header, the netlist, the levels and a `.param vdd` line, and each run's reference, preset, logic drive, start state, probes, stop time and step limit. The run's values go in as text, not as `.param` values, because ngspice reads a `.param` back from 16 digits, which moves about one value in five in its last bit. The pll level of the settling run is written from blocks/pll.sp by fabclk/deck.py, with the oscillator level, div_cml2, cml2cmos, outbuf and div16 replaced by one phase integrator (behavioural/oscillator_feedback.sp). That block integrates f(vtune) / 32 as the phase of fb, drives fb_div through a copy of the last divider flop's output inverter, and loads vtune with the oscillator core switched off (the varactor and its 3.75 pF RF bypass). The bias, refbuf, pfd, lock_sense, cp, lpf, comparators, tap and logic-clock flops, kit buffer cells, estimated wire loads and decoupling are transistors, and every supply and ground pin comes through 0.3 ohm and 0.5 nH. Band and trim sit at the corner's preset codes (band 8 at typical and fast, band 7 at slow, trim 16), driven from sources through 100 ohm. Every transient starts from the bias's own operating point as .nodeset hints, and in the runs below every one converged on KLU, typical included.
 
 The bench runs in four steps at each corner.
 
@@ -117,7 +117,7 @@ The lock sense testbench (benches/blocks/lock_sense_tb.sp, bench lock_sense) dri
 
 ## Lockstep bench
 
-The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck of fabclk/deck.py for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
+The lockstep bench (`python3 -m fabclk.lockstep`, bench lockstep in signoff/pll.toml) runs the whole transistor deck (benches/pll/pll_tb.sp, written in by fabclk/deck.py) for ten reference cycles started in lock. It builds the start state on transistors at the corner in four steps.
 
 1. A free run at 50 steps a cycle (hold closed, pump off, 30 ns) from the loop bench's preset at every corner, repeated at most twice more until the oscillator is within 100 ppm of 6.4 GHz. The feedback edge of a run far from 6.4 GHz drifts by tens of picoseconds each reference cycle.
 2. Offset runs at 50 steps released from that free run, first with the feedback edge 20 ps late and 20 ps early about a stored static phase (-10 ps at slow, +35 ps at fast, -5 ps elsewhere). When the net charges on the filter over the first two closed-loop cycles all have one sign, a further run is placed half an offset beyond the zero of the straight line through the two runs nearest zero charge, up to four offset runs in all. The two runs adjacent in phase whose charges differ in sign give the static phase (the phase of zero net charge), and their first edges give the slope of the reference path's delay against its spacing from the feedback edge. The bench fails when no two runs bracket zero charge.
