@@ -1,14 +1,11 @@
 pll whole deck
 * includes
-* the header ($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST) and the levels of the run (blocks/vco.sp,
-* blocks/div16.sp and blocks/pll.sp, or the behavioural stand-in and its pll level) are written in here
+* the script writes in $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the run's levels here
 .include sg13g2_stdcell.spice
 
 * supply
-* the header sets vdd, and the run's .param vdd line, the setup's supply, is written in here. the
-* corners' 1.2, 1.14 and 1.26 V come through a .param unchanged, but about one value in five moves
-* in its last bit that way, so the run's other values are written as they stand: the preset source
-* below, and the stop time and step limit in the control block
+* only vdd goes through .param. ngspice reads a .param back from 16 digits, which moves about
+* one value in five in its last bit, so the preset, stop time and step limit are written as text
 
 * supplies and grounds through the package
 vvdd vdd_pin 0 {vdd}
@@ -28,18 +25,13 @@ rvss_loads 0 vss_loads_lead 0.3
 lvss_loads vss_loads_lead vss_loads 5e-10
 
 * reference through its source impedance
-* the reference source (vref ref_src, a pulse, or a pwl with the logic) and its 50 ohm rref to ref_in
-* are written in here
 
 * preset of the filter through 1 kohm
-* the preset source, vpreset preset_src 0 VOLTS, is written in here
 rpreset preset_src vpreset 1k
 
 * logic
-* the drive of the logic's pins is written in here: sources through 100 ohm (band, trim, en, hold,
-* pump_en and bias_settle), or the logic through d_cosim with en from a source. the sources come
-* before the loads below, because a source placed later renumbers the nodes and can move the results
-* in the last digits
+* the sources or the d_cosim logic go in ahead of the loads, because a source placed later
+* renumbers the nodes and moves the results in the last digits
 xlogic0 logic0 phase_ok vdd_loads vss_loads sg13g2_buf_1
 xlogic1 logic1 trim_high vdd_loads vss_loads sg13g2_buf_1
 xlogic2 logic2 vtune_high vdd_loads vss_loads sg13g2_buf_1
@@ -57,24 +49,17 @@ xwire3 clk3g2 vss_loads cparasitic c=50f
 xwire1 clk1g6 vss_loads cparasitic c=50f
 
 * the hold switch sets the filter to vpreset at the operating point, and an .ic on the
-* filter as well made the operating point fail with klu. a run without the tank start (the
-* behavioural oscillator has no tank) leaves the next line out
+* filter as well made the operating point fail with klu
 .ic v(xpll.tankp)=0.55 v(xpll.tankn)=0.45
 * start state
-* the .ic of the logic's pins at their reset values (with the logic), the .ic of the set state and
-* the .nodeset hints of the run are written in here
 
-* a run on the default solver leaves the next line out
 .options klu
 
 .control
 set num_threads=1
 set stop = "30n" maxstep = "3.125p"
-* an operating point runs "op" and "print all" in place of the save, tran, wrdata and rusage lines
 * run
-* the run's probes, in the order of the wave columns, its stop time and its step limit are written in
-* here: set probes = ( ... ), set stop = "..." and set maxstep = "...", quoted, so that tran takes them
-* as written
+* stop and maxstep are quoted so that tran takes them as written
 save $probes
 tran 1p $stop 0 $maxstep
 wrdata waves.txt $probes
