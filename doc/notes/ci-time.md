@@ -134,6 +134,7 @@ The fifth attempt changed what sets the cost instead of cutting time points benc
 | set start | every lockstep run starts from a set state of the dividers and flops, with no operating-point search | each transient operating point converges in one try, in 4 to 7 s (design note "Lockstep bench: the whole deck's operating point at typical", attempt 7) |
 | band points | each band point starts from a kick centred on the tank common mode of the point before, and is read only when it has settled | 150,376 time points a corner against 155,184, and the start-up error of about 3.6 to 6 MHz is gone (design note "Bands bench: start state of the free runs") |
 | order | the locked limits file starts the lockstep, loop, model and bands benches first | the samples fill the cores behind them |
+| plain decks | the whole deck of the loop and lockstep benches (benches/pll/pll_tb.sp), the model bench's small-signal and pump-pulse runs (benches/model/) and the oscillator's free runs (benches/oscillator/free_run_tb.sp) are plain ngspice decks into which the scripts write each run's sources, with run values written as text because a `.param` read back from 16 digits moves about one value in five in its last bit | the old and new decks gave bit-identical waves and printed figures at typical in every mode their callers use, and `signoff sim` of the loop and model benches at typical gave the same values.csv as at 86d685b. The lockstep bench on the plain deck was first run in the clean-clone CI run below |
 
 The clean-clone CI run at 6136e13 printed 1,663 s of wall time and 11,407 s of sign-off CPU, against 6,596 s and 39,961 s at 2a3e6d9. The shell's `time` for the whole of .ci/run gave 190.8 CPU-minutes. The spec check took 1,588 s and the faults check 38 s. The benches' CPU, summed from their bench_cpu_s figures, was as below.
 
