@@ -34,11 +34,12 @@ MODES = ("trimmed", "fallback")
 
 # static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
 # whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
-# the loop's preset
+# the loop's preset. the slow and fast points are the last coarse run of the clean-clone ci run at
+# 3b4c75b and the gain of its first two, written in full so that the first run repeats that run
 START = {
     "typical": dict(vtune=0.499, kvco_mhz_per_v=-164),
-    "slow": dict(phase_ps=-10),
-    "fast": dict(phase_ps=35),
+    "slow": dict(phase_ps=-10, vtune=0.5211606380063554, kvco_mhz_per_v=-163.5142253424023),
+    "fast": dict(phase_ps=35, vtune=0.3072394958152887, kvco_mhz_per_v=-161.95589331952158),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune
