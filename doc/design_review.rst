@@ -274,11 +274,14 @@ signoff/pending.
      - Merged extracted netlists (layout/merge_extracted.py, within 3e-5 % of
        Magic's on the core bench), lpf_r1_short caught by the own row lpf_zero
        of the lpf deck, one oscillator-noise run a corner shared by the model
-       and phase_noise benches, a set start state for every lockstep run, and
-       band points started from the point before. The clean-clone CI run at
-       6136e13 took 1,663 s of wall time and 11,407 s of sign-off CPU.
-     - the CPU table of the README and doc/notes/ci-time.md, attempt 5, from
-       the clean-clone CI run at 6136e13
+       and phase_noise benches, a set start state for every lockstep run,
+       band points started from the point before, and the lockstep bench's
+       slow and fast coarse runs started from stored points. The clean-clone
+       CI run at 60f0cf5 took 1,693 s of wall time and 190.0 CPU-minutes.
+       The lockstep, loop and trim benches stay over their own CPU targets
+       (signoff/pending, budget-bench-cpu).
+     - the CPU table of the README and doc/notes/ci-time.md, attempts 5 and
+       6, from the clean-clone CI runs at 6136e13 and 60f0cf5
    * - 6.1
      - At slow_cold a bypass of one 10 um finger left the tail 0.36 % short of
        its final current when the default bias wait ended, and a wait

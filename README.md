@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at 6136e13 (SIGNOFF FAIL on pll for two rows not yet on the pending list at that commit, and since added there, SIGNOFF PASS on vco). signoff simulated the oscillator core and bank extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 60f0cf5 (SIGNOFF OPEN on pll, with every row that failed on the pending list, and SIGNOFF PASS on vco). The runs at 6136e13 and 3b4c75b gave the same figure on every row. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ The plots come from layout/plot.py (`klayout -zz -r layout/plot.py -rd gds=... -
 
 ### Logic
 
-The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.101 ns of setup and +0.114 ns of hold slack at the worse corner, 2.22 mW at typical with the activity of the logic bench's run in LOCKED, and 34,071 um2 of standard cells at 42 % utilisation (clean-clone CI runs at 2a3e6d9 and 6136e13, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
+The logic (rtl/) goes through the kit's stock OpenROAD flow on the ihp-sg13g2 platform by flow/run.sh (`make flow`, bench flow in signoff/pll.toml), timed at the slow and fast corners with a 5 % derate on cells and nets. The routed block has 0 routing violations, +0.101 ns of setup and +0.114 ns of hold slack at the worse corner, 2.22 mW at typical with the activity of the logic bench's run in LOCKED, and 34,071 um2 of standard cells at 42 % utilisation (clean-clone CI runs at 2a3e6d9 and 60f0cf5, flow bench). It is not checked by LVS, because the flow's `make lvs` fails as installed, nor by the kit's DRC deck, and the routing violations are the detailed router's own count. doc/logic.md holds the flow's settings and figures.
 
 ![Routed logic](doc/plots/pll_logic_layout.png)
 
@@ -167,25 +167,25 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at 6136e13 on this 8-core machine printed 1,663 s of wall time (27.7 minutes) and 11,407 s of sign-off CPU (190 minutes), and the shell's `time` gave 190.8 CPU-minutes for the whole of .ci/run. The pll configuration's spec check took 1,588 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The run before this structure, at 2a3e6d9, took 6,596 s and 39,961 s (doc/notes/ci-time.md).
+The clean-clone CI run at 60f0cf5 on this 8-core machine printed 1,693 s of wall time (28.2 minutes) and 11,362 s of sign-off CPU (189 minutes), and the shell's `time` gave 190.0 CPU-minutes for the whole of .ci/run. The pll configuration's spec check took 1,619 s and its faults check 34 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work can take about 7 % more CPU from one run to the next on this machine: the run at 3b4c75b, with the lockstep bench's three extra coarse runs and the same figures on every row, took 30.2 minutes and 204.3 CPU-minutes, where the run at 6136e13 had taken 27.7 and 190.8. The run before this structure, at 2a3e6d9, took 6,596 s and 39,961 s (doc/notes/ci-time.md).
 
 The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf) print no CPU figure.
 
 | Bench | Runs | CPU (min, all runs) | Wall time a run (min) | Notes |
 |---|---|---|---|---|
-| lockstep | 3 | 61.9 | 20.9 to 21.7 | trim balance, one or two coarse free runs and two or three offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
-| loop | 3 | 36.4 | 11.6 to 14.2 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
-| trim | 30 | 36.0 | 0.7 to 2.2 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
-| model | 3 | 15.6 | 5.1 to 5.5 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing, device noise) |
-| bands | 3 | 14.7 | 4.9 to 5.6 | one trim search, every band code at four vtune points, seven gain points a corner |
-| pump | 33 | 11.0 | 0.3 to 0.7 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| lockstep | 3 | 59.2 | 19.2 to 23.9 | trim balance, one coarse free run and two or three offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
+| loop | 3 | 38.4 | 13.1 to 16.0 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
+| trim | 30 | 34.4 | 0.8 to 1.9 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
+| model | 3 | 16.8 | 5.3 to 6.0 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing, device noise) |
+| bands | 3 | 15.2 | 5.0 to 6.5 | one trim search, every band code at four vtune points, seven gain points a corner |
+| pump | 33 | 12.0 | 0.3 to 0.9 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
 | phase_noise | 3 | 0.0 | 0.0 | reads the model bench's stored oscillator-noise run |
-| logic | 1 | 0.3 | 0.3 | Verilator bench around the model and the Icarus reset test |
-| flow | 1 | | 4.8 | the stock flow on the logic (its tools' CPU is not printed) |
-| lock_sense | 3 | | 0.35 to 0.45 | the lock detector's lead, lag and aligned cases |
+| logic | 1 | 0.2 | 0.3 | Verilator bench around the model and the Icarus reset test |
+| flow | 1 | | 4.0 | the stock flow on the logic (its tools' CPU is not printed) |
+| lock_sense | 3 | | 0.32 to 0.37 | the lock detector's lead, lag and aligned cases |
 | lpf | 3 | | 0.1 | the filter's window, hold and zero |
 
-The locked limits file lists the lockstep, loop, model and bands rows first, so those benches start at once and the samples fill the cores behind them. The lockstep bench sets the end of the spec check, and the flow, which starts behind it, adds about 4.5 minutes.
+The locked limits file lists the lockstep, loop, model and bands rows first, so those benches start at once and the samples fill the cores behind them. The lockstep bench sets the end of the spec check, and the flow, which starts behind it, adds about 4 minutes.
 
 ## Design records
 

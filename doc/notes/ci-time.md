@@ -134,7 +134,7 @@ The fifth attempt changed what sets the cost instead of cutting time points benc
 | set start | every lockstep run starts from a set state of the dividers and flops, with no operating-point search | each transient operating point converges in one try, in 4 to 7 s (design note "Lockstep bench: the whole deck's operating point at typical", attempt 7) |
 | band points | each band point starts from a kick centred on the tank common mode of the point before, and is read only when it has settled | 150,376 time points a corner against 155,184, and the start-up error of about 3.6 to 6 MHz is gone (design note "Bands bench: start state of the free runs") |
 | order | the locked limits file starts the lockstep, loop, model and bands benches first | the samples fill the cores behind them |
-| plain decks | the whole deck of the loop and lockstep benches (benches/pll/pll_tb.sp), the model bench's small-signal and pump-pulse runs (benches/model/) and the oscillator's free runs (benches/oscillator/free_run_tb.sp) are plain ngspice decks into which the scripts write each run's sources, with run values written as text because a `.param` read back from 16 digits moves about one value in five in its last bit | the old and new decks gave bit-identical waves and printed figures at typical in every mode their callers use, and `signoff sim` of the loop and model benches at typical gave the same values.csv as at 86d685b. The lockstep bench on the plain deck was first run in the clean-clone CI run below |
+| plain decks | the whole deck of the loop and lockstep benches (benches/pll/pll_tb.sp), the model bench's small-signal and pump-pulse runs (benches/model/) and the oscillator's free runs (benches/oscillator/free_run_tb.sp) are plain ngspice decks into which the scripts write each run's sources, with run values written as text because a `.param` read back from 16 digits moves about one value in five in its last bit | the old and new decks gave bit-identical waves and printed figures at typical in every mode their callers use, and `signoff sim` of the loop and model benches at typical gave the same values.csv as at 86d685b. The lockstep bench first ran on the plain deck in the clean-clone CI run at 3b4c75b, which gave the same figure on every row as the run at 6136e13 (section Attempt 6) |
 
 The clean-clone CI run at 6136e13 printed 1,663 s of wall time and 11,407 s of sign-off CPU, against 6,596 s and 39,961 s at 2a3e6d9. The shell's `time` for the whole of .ci/run gave 190.8 CPU-minutes. The spec check took 1,588 s and the faults check 38 s. The benches' CPU, summed from their bench_cpu_s figures, was as below.
 
@@ -165,3 +165,18 @@ Every row's figure in the run at 6136e13 was compared with the run at 2a3e6d9. T
 | trim_common_mode, static_phase_error (worst of ten samples) | 5.49, 3.07, 4.03 mV; 11.7, 23.0, 13.0 ps | 3.30, 3.58, 4.59 mV; 12.0, 22.7, 12.7 ps | new mismatch draws. The kit draws each transistor's mismatch once an instance, scaled by its multiplier, so the merged netlists, with fewer instances, give every sample new values from the same distribution. The trim bench's typical samples on Magic's netlists repeat the old figures (sample 1 at 5.49 mV and code 24, against 3.04 mV and code 15 on the merged netlists). The pump bench's samples were not rerun on Magic's netlists |
 
 The phase_noise figures, the bandwidth and margin rows, the spur and power_analog are unchanged within 0.1 %.
+
+## Attempt 6: the lockstep bench's coarse runs
+
+The clean-clone CI run at 3b4c75b, after the plain decks, gave the same figure on every row as the run at 6136e13 (values.csv and the datasheet compared), but took 1,814 s of wall time, 12,187 s of sign-off CPU and 204.3 CPU-minutes by `time`, against 1,663 s, 11,407 s and 190.8 CPU-minutes. Every bench but trim took 7 to 15 % more CPU and wall time for the same figures, so this machine gives the same work about 7 % more or less CPU from one run to the next, and 190.8 CPU-minutes left too little margin.
+
+The lockstep bench's coarse free runs were the work that could go without moving a figure. The slow corner started from the loop's preset at 0.60 V, about 2,000 ppm from 6.4 GHz, and needed three runs; the fast corner started at 0.62 V, about 8,000 ppm off, and needed two. Each run costs about 11,400 time points and 140 to 170 s. The slow and fast corners now start from the last coarse point of the run at 3b4c75b, with the gain read from its first two runs, both written in full (fabclk/lockstep.py, START). The first coarse run is then the same deck as that run's last, within the 100 ppm tolerance, and the offset runs, pilot and lockstep run that follow see the same vpreset and gain. The typical corner already started from a stored point and kept its single coarse run. Its static-phase guess of -5 ps, 33 ps from the static phase, still costs a third offset run, which was kept, because moving the guess changes the pair of offset runs and with it the figures.
+
+| Lockstep bench | 3b4c75b | 60f0cf5 |
+|---|---|---|
+| coarse runs at typical, slow and fast | 1, 3, 2 | 1, 1, 1 |
+| time points at slow and fast | 111,855 and 104,393 | 89,043 and 92,584 |
+| CPU, three corners (min) | 68.8 | 59.2 |
+
+The clean-clone CI run at 60f0cf5 gave the same values.csv as the run at 3b4c75b and took 1,693 s of wall time, 11,362 s of sign-off CPU and 190.0 CPU-minutes by `time`, within the plan's 45 minutes and 200 CPU-minutes. With the spread seen between the runs at 6136e13 and 3b4c75b, the same work could take up to about 203 CPU-minutes in another run, so the budget is met with little margin. Against the plan's targets a bench, the lockstep bench (59.2 against 45 CPU-minutes), the loop bench (38.4 against 35) and the trim bench (34.4 against 25) are still over, and the model, pump and bands benches under theirs (signoff/pending, budget-bench-cpu).
+
