@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from fabclk import cosim, measure, spice
+from fabclk.runs import write_in
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 5e-9
@@ -404,16 +405,6 @@ def probe_name(probe):
     return probe.split(".")[-1]
 
 
-def write_in(lines, place, written):
-    """WRITTEN inserted after the line PLACE and the comment lines that follow it."""
-    if lines.count(place) != 1:
-        raise measure.WaveformError(f"{DECK} must hold the line '{place}' once")
-    end = lines.index(place) + 1
-    while end < len(lines) and lines[end].startswith("*"):
-        end += 1
-    lines[end:end] = written
-
-
 def leave_out(lines, fixed):
     """The deck's lines without the fixed lines FIXED, which must stand in it once and in that order."""
     if fixed[0] not in lines:
@@ -472,7 +463,7 @@ def deck(setup, vpreset, ref_delay, release, stop, probes, band, trim,
                     f'set stop = "{stop:.6e}"', f'set maxstep = "{step:.6e}"'] if analysis == "tran" else [],
     }
     for place, text in written.items():
-        write_in(lines, place, text)
+        write_in(lines, place, text, DECK)
     if not tank_start:
         lines = leave_out(lines, [TANK_START])
     if not klu:

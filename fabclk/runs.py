@@ -61,17 +61,22 @@ def supply(name, vdd):
             f"lsup_{name} supr_{name} vdd_{name} 0.5n"]
 
 
+def write_in(lines, place, written, path):
+    """WRITTEN inserted into the lines of the deck at PATH after the line PLACE and the comments that follow it."""
+    if lines.count(place) != 1:
+        raise measure.WaveformError(f"{path} must hold the line '{place}' once")
+    end = lines.index(place) + 1
+    while end < len(lines) and lines[end].startswith("*"):
+        end += 1
+    lines[end:end] = written
+
+
 def plain_deck(setup, path, written=None, parameters=None):
     """The plain deck at PATH with the corner's header and cells included after its title, PARAMETERS as
     a later .param line over its defaults, and the lines of WRITTEN below each of its marked comments."""
     lines = Path(path).read_text().splitlines()
     for place, block in (written or {}).items():
-        if lines.count(place) != 1:
-            raise measure.WaveformError(f"{path} must hold the line '{place}' once")
-        end = lines.index(place) + 1
-        while lines[end].startswith("*"):
-            end += 1
-        lines[end:end] = block
+        write_in(lines, place, block, path)
 
     # a later .param takes precedence over the deck's own defaults
     if parameters:

@@ -1,17 +1,10 @@
 import re
-from types import SimpleNamespace
 
 import pytest
 
 from fabclk import free_run, measure, oscillator_noise
 
-
-def setup_in(folder):
-    header = folder / "header.spice"
-    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
-    cells = folder / "cells.spice"
-    cells.write_text("* cells of bench model\n.subckt bias a b\n.ends bias\n")
-    return SimpleNamespace(corner="typical", folder=folder, header_path=header, netlist_path=cells, vdd=1.2)
+from bench_setup import setup_in
 
 
 def deck(setup, **options):

@@ -1,19 +1,11 @@
 import pickle
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from fabclk import measure, oscillator_noise, runs
 
-
-def setup_in(folder, corner="typical", netlist="* cells of bench model\n.subckt bias a b\n.ends bias\n"):
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
-    cells = folder / "cells.spice"
-    cells.write_text(netlist)
-    return SimpleNamespace(corner=corner, folder=folder, header_path=header, netlist_path=cells, vdd=1.2)
+from bench_setup import setup_in
 
 
 def result_for(setup):
