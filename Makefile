@@ -39,11 +39,13 @@ $(LAYOUT_VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
 	$(LAYOUT_VENV)/bin/pip install -q gdstk==$(GDSTK_VERSION)
 
+DRAWN_CELLS = vco_core cap_bank tail_filter
+
 # the benches simulate the merged netlists, which signoff's extracted keys name, so
 # merged= is set empty to have signoff extract write Magic's own
 extracted: layout
-	signoff extract signoff/vco.toml -D merged= vco_core cap_bank
-	$(PYTHON) layout/merge_extracted.py build/extracted/vco_core.spice build/extracted/cap_bank.spice
+	signoff extract signoff/vco.toml -D merged= $(DRAWN_CELLS)
+	$(PYTHON) layout/merge_extracted.py $(DRAWN_CELLS:%=build/extracted/%.spice)
 
 merged-extraction: extracted
 	$(PYTHON) -m scripts.merged_extraction

@@ -1,14 +1,17 @@
-"""Layout of the oscillator's drawn cells: the core (vco_core) and the switched bank (cap_bank).
+"""Layout of the oscillator's drawn cells: the core (vco_core), the switched bank (cap_bank) and the tail filter.
 
-Writes build/gds/vco_core.gds and build/gds/cap_bank.gds. The devices are the kit's PCells,
+Writes build/gds/vco_core.gds, build/gds/cap_bank.gds and build/gds/tail_filter.gds. The devices are the kit's PCells,
 made through klayout.db and read into gdstk, and the wiring of this block is drawn here.
 Run by `make layout` under $PYTHON_EXE with gdstk (build/venv).
 
 Floorplan, in um: the tank's axis is x = 0, with tankp on the left and tankn on the right.
 The core lies above y = 0 and the bank below it; the two cells abut on y = 0, where the
 tank rails, on TopMetal2, and the vss rail meet edge to edge (TANK_RAIL, VSS_RAIL).
+The tail filter is placed right of the core with its lower left corner at (91.6, 0), 2 um
+from the core's edge, and its tail_gate is wired to the core's at the vco level.
 """
 
+import math
 import os
 import sys
 import tempfile
@@ -71,6 +74,14 @@ def place(cell, device, x, y, rotation=0.0, x_reflection=False):
     polygons = reference.get_polygons()
     cell.add(*polygons)
     return reference.bounding_box()
+
+
+def resistor(kind, w, l):
+    """A resistor PCell standing on its origin, and the y extents of its lower and upper heads' Metal1."""
+    device = pcell(kind, w=f"{w:g}u", l=f"{l:g}u")
+    spans = sorted((p.bounding_box()[0][1], p.bounding_box()[1][1]) for p in device.polygons
+                   if (p.layer, p.datatype) == METAL[1])
+    return device, spans[0], spans[-1]
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -153,6 +164,17 @@ def core_ring(cell, x1, y1, x2, y2, width=0.8):
     box(cell, PSD, x2 - width - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
 
 
+def channel(device):
+    activ = max((p for p in device.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
+    return activ.bounding_box()
+
+
+def mos_width(kind, w, l, ng):
+    """The x extent of a MOS PCell's channel as core_mos draws it."""
+    (ax1, _), (ax2, _) = channel(pcell(kind, w=f"{w:.10g}u", l=f"{l:.10g}u", ng=str(ng)))
+    return ax2 - ax1
+
+
 def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
     """A MOS PCell centred on x with its channel starting at y, combed on Metal1.
 
@@ -160,9 +182,8 @@ def core_mos(cell, kind, w, l, ng, x, y, mirror=False):
     by a bus between that bar and the channel, and the drains by a bus above. Returns
     the x extent of the channel and the y extent of the three strips.
     """
-    device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    activ = max((p for p in device.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
-    (ax1, ay1), (ax2, ay2) = activ.bounding_box()
+    device = pcell(kind, w=f"{w:.10g}u", l=f"{l:.10g}u", ng=str(ng))
+    (ax1, ay1), (ax2, ay2) = channel(device)
     width, finger = ax2 - ax1, ay2 - ay1
     left = snap(x - width / 2)
     place(cell, device, left - ax1, y - ay1)
@@ -202,10 +223,23 @@ STRAP_X = ((-39.5, -38.0), (25.0, 26.5))
 # the bus ends stop at the rails' inner edges to keep the tank's Metal1 short
 LINK_X = 9.1
 
-# section b gate bias: upper and lower rppd lengths, and the diode (w, l, fingers), in um
-BIAS_B_UPPER = 63
-BIAS_B_LOWER = 13.5
+# core device sizes in um, as in blocks/vco_core.sp, with MOS as (w, l, fingers) and resistors as (kind, w, l)
+# tail mirror: the tail is split into rows of equal fingers stacked above the diode
+MIRROR_DIODE = (50, 0.26, 5)
+MIRROR_TAIL = (750, 0.26, 75)
+MIRROR_TAIL_ROWS = 3
+
+# varactor gate resistors, both sections
+GATE_RESISTOR = ("rppd", 0.5, 19)
+
+# section b gate bias: upper leg, lower leg, the diode between them and the cap's side
+BIAS_B_UPPER = ("rppd", 1, 63)
+BIAS_B_LOWER = ("rppd", 1, 13.5)
 BIAS_B_DIODE = (20, 0.26, 4)
+BIAS_B_CAP = 20.0
+
+# side of the tail's cap_cmim to vss, drawn right of the mirror once the schematic has it
+TAIL_CAP = None
 
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
@@ -324,7 +358,10 @@ def draw_core():
     # TopVia2 arrays put each top plate straight onto its 8 um rail, so the tank has no lower metal here
     plate = 17.7
     cap = pcell("cmim", w=f"{plate}u", l=f"{plate}u")
-    bottoms = (ring[3] + 3.0, ring[3] + 3.0 + plate + 3.2)
+    kind, resistor_w, resistor_l = GATE_RESISTOR
+    gate_resistor, _, far = resistor(kind, resistor_w, resistor_l)
+    pitch = snap(max(plate + 3.2, resistor_l + 1.9))
+    bottoms = (ring[3] + 3.0, ring[3] + 3.0 + pitch)
     for y in bottoms:
         for x1, x2 in TANK_RAIL.values():
             place(cell, cap, (x1 + x2) / 2 - plate / 2, y)
@@ -347,16 +384,16 @@ def draw_core():
             box(cell, METAL[1], side * 36.0, gate[0], side * 22.4, gate[1])
             core_vias(cell, 1, 5, min(side * 22.4, side * 23.6), y + 0.3, max(side * 22.4, side * 23.6), y + 1.5)
             box(cell, METAL[5], side * 21.0, y + 0.3, side * 23.6, y + 1.5)
-            resistor = pcell("rppd", w="0.5u", l="19u")
-            place(cell, resistor, side * 35.75 - 0.25, y + 1.2)
-            far = (y + 1.2 + 19.13, y + 1.2 + 19.43)
+            place(cell, gate_resistor, side * 35.75 - resistor_w / 2, y + 1.2)
+            head = (y + 1.2 + far[0], y + 1.2 + far[1])
             if section == "a":
                 strap = STRAP_X[mirror]
-                box(cell, METAL[1], side * 35.75, far[0], strap[mirror], far[1])
-                core_vias(cell, 1, 4, strap[0], far[0] - 0.45, strap[1], far[1] + 0.45)
+                box(cell, METAL[1], side * 35.75, head[0], strap[mirror], head[1])
+                core_vias(cell, 1, 4, strap[0], head[0] - 0.45, strap[1], head[1] + 0.45)
+                strap_top = head[1] + 1.37
             else:
-                core_vias(cell, 1, 4, side * 35.75 - 0.6, far[0] - 0.45, side * 35.75 + 0.6, far[1] + 0.45)
-                vbias_y = (far[0] - 0.45, far[1] + 0.45)
+                core_vias(cell, 1, 4, side * 35.75 - 0.6, head[0] - 0.45, side * 35.75 + 0.6, head[1] + 0.45)
+                vbias_y = (head[0] - 0.45, head[1] + 0.45)
 
             # wells to vtune on Metal3
             core_vias(cell, 1, 3, min(side * 32.0, side * 33.0), drain[1] - 1.0, max(side * 32.0, side * 33.0), drain[1])
@@ -366,7 +403,7 @@ def draw_core():
     for x in STRAP_X:
         box(cell, METAL[1], min(x[0], ring[0]), ring[1], max(x[1], ring[2]), ring[1] + 0.8)
         core_vias(cell, 1, 4, x[0], ring[1], x[1], ring[1] + 1.5)
-        box(cell, METAL[4], x[0], ring[1], x[1], bottoms[0] + 22.0)
+        box(cell, METAL[4], x[0], ring[1], x[1], strap_top)
 
     # vtune and vbias_b across the top of the caps
     vtune_y = (cap_top + 0.6, cap_top + 1.6)
@@ -385,24 +422,35 @@ def draw_core():
     box(cell, METAL[3], -18.0, lead, -16.0, vtune_y[1])
 
     # tail mirror, en switch and the vdd well
-    mirror_x = 38.0
+    # every row starts at the same left edge, and the well tie, en and vdd follow the widest
+    left = 29.85
     y = ring[1] + 0.8 + 1.5
-    diode = core_mos(cell, "pmos", 50, 0.26, 5, 32.5, y)
-    switch = core_mos(cell, "pmos", 2, 0.13, 1, 39.5, y)
-    box(cell, METAL[1], diode["left"], diode["source"][0], 47.0, diode["source"][1])
+    w, l, ng = MIRROR_DIODE
+    diode = core_mos(cell, "pmos", w, l, ng, left + 0.9 + mos_width("pmos", w, l, ng) / 2, y)
+    switch = core_mos(cell, "pmos", 2, 0.13, 1, diode["right"] + 5.25, y)
+    w, l, ng = MIRROR_TAIL
+    if ng % MIRROR_TAIL_ROWS:
+        raise ValueError(f"{ng} tail fingers do not split into {MIRROR_TAIL_ROWS} equal rows")
+    row_w, row_ng = round(w / MIRROR_TAIL_ROWS, 4), ng // MIRROR_TAIL_ROWS
+    row_width = mos_width("pmos", row_w, l, row_ng)
+    well_tie = max(switch["right"], left + row_width) + 0.85
+    if well_tie + 3.0 > 59.5:
+        raise ValueError(f"the mirror's well tie at x = {well_tie:.2f} um runs into the vdd strap; add tail rows")
+    box(cell, METAL[1], diode["left"], diode["source"][0], well_tie, diode["source"][1])
     box(cell, METAL[1], 28.2, diode["gate"][0], diode["right"], diode["gate"][1])
     box(cell, METAL[1], 28.2, diode["drain"][0], diode["right"], diode["drain"][1])
-    box(cell, METAL[1], switch["left"], switch["gate"][0], 50.0, switch["gate"][1])
-    label(cell, "en", 1, 49.8, sum(switch["gate"]) / 2)
+    box(cell, METAL[1], switch["left"], switch["gate"][0], well_tie + 3.0, switch["gate"][1])
+    label(cell, "en", 1, well_tie + 2.8, sum(switch["gate"]) / 2)
     core_vias(cell, 1, 2, switch["left"], switch["drain"][0], switch["right"], switch["drain"][1])
     box(cell, METAL[2], 28.2, switch["drain"][0], switch["right"], switch["drain"][1])
     ties = [diode["gate"], diode["drain"]]
     tails = []
     y = diode["drain"][1] + 0.6 + 1.5
-    # 75 fingers as three rows of 25, so no finger lies more than 9 um from a well tie
-    for row in range(3):
-        part = core_mos(cell, "pmos", 250, 0.26, 25, mirror_x, y)
-        box(cell, METAL[1], part["left"], part["source"][0], 47.0, part["source"][1])
+
+    # the tail in rows, so that no finger lies far from the well tie
+    for row in range(MIRROR_TAIL_ROWS):
+        part = core_mos(cell, "pmos", row_w, l, row_ng, left + row_width / 2, y)
+        box(cell, METAL[1], part["left"], part["source"][0], well_tie, part["source"][1])
         box(cell, METAL[1], 28.2, part["gate"][0], part["right"], part["gate"][1])
         core_vias(cell, 1, 3, 30.0, part["drain"][0], 31.0, part["drain"][1])
         ties.append(part["gate"])
@@ -417,9 +465,9 @@ def draw_core():
     label(cell, "ib_vco", 2, 28.5, ties[0][1])
     label(cell, "tail_gate", 2, 28.5, ties[2][1])
     mirror_top = tails[-1][1]
-    core_tap(cell, 47.0, diode["source"][0], 48.0, mirror_top - 1.2, well=True)
-    box(cell, NWELL, 29.3, diode["gate"][0] - 0.3, 48.4, mirror_top + 0.4)
-    label(cell, "vdd", 1, 47.5, diode["source"][1])
+    core_tap(cell, well_tie, diode["source"][0], well_tie + 1.0, mirror_top - 1.2, well=True)
+    box(cell, NWELL, left - 0.55, diode["gate"][0] - 0.3, well_tie + 1.4, mirror_top + 0.4)
+    label(cell, "vdd", 1, well_tie + 0.5, diode["source"][1])
 
     # tail from the pmos pair's well tie to the mirror
     core_vias(cell, 1, 3, *tail)
@@ -440,25 +488,29 @@ def draw_core():
     box(cell, METAL[1], 60.0, diode["source"][0], 62.0, y)
 
     # vdd to the mirror's well tie under the plates
-    box(cell, METAL[2], 47.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 47.0, diode["source"][0], 48.0, diode["source"][0] + 1.0)
+    box(cell, METAL[2], well_tie, diode["source"][0], 62.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, well_tie, diode["source"][0], well_tie + 1.0, diode["source"][0] + 1.0)
     core_vias(cell, 1, 2, 60.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
 
     # vbias_b from vdd through the upper leg into a pmos diode and the lower leg
     bottom = ring[1] + 8.0
-    upper = pcell("rppd", w="1u", l=f"{BIAS_B_UPPER}u")
-    lower = pcell("rppd", w="1u", l=f"{BIAS_B_LOWER}u")
+    kind, upper_w, upper_l = BIAS_B_UPPER
+    upper, upper_near, upper_far = resistor(kind, upper_w, upper_l)
+    kind, lower_w, lower_l = BIAS_B_LOWER
+    lower, lower_near, lower_far = resistor(kind, lower_w, lower_l)
+    lower_x = 65.0 + upper_w
+    lower_y = bottom + 0.64
     place(cell, upper, 64.0, bottom)
-    place(cell, lower, 66.0, bottom + 0.64)
-    box(cell, METAL[1], 60.0, bottom - 0.43, 65.0, bottom - 0.13)
-    middle = bottom + BIAS_B_UPPER + 0.13
-    diode_x = 70.0
-    diode = core_mos(cell, "pmos", BIAS_B_DIODE[0], BIAS_B_DIODE[1], BIAS_B_DIODE[2], diode_x,
-                     bottom + 0.64 + BIAS_B_LOWER + 3.0)
+    place(cell, lower, lower_x, lower_y)
+    box(cell, METAL[1], 60.0, bottom + upper_near[0], 64.0 + upper_w, bottom + upper_near[1])
+    middle = (bottom + upper_far[0], bottom + upper_far[1])
+    diode_x = lower_x + lower_w + 3.0
+    w, l, ng = BIAS_B_DIODE
+    diode = core_mos(cell, "pmos", w, l, ng, diode_x, lower_y + lower_l + 3.0)
     tie = (diode["left"] - 0.7, diode["left"] - 0.3)
-    joint = bottom + 0.64 + BIAS_B_LOWER + 0.13
-    box(cell, METAL[1], 66.0, joint, tie[1], joint + 0.3)
-    box(cell, METAL[1], tie[0], joint, tie[1], diode["drain"][1])
+    joint = (lower_y + lower_far[0], lower_y + lower_far[1])
+    box(cell, METAL[1], lower_x, joint[0], tie[1], joint[1])
+    box(cell, METAL[1], tie[0], joint[0], tie[1], diode["drain"][1])
     box(cell, METAL[1], tie[0], diode["gate"][0], diode_x, diode["gate"][1])
     box(cell, METAL[1], tie[0], diode["drain"][0], diode["left"], diode["drain"][1])
     well = (diode["right"] + 1.0, diode["right"] + 2.0)
@@ -466,20 +518,32 @@ def draw_core():
     box(cell, METAL[1], diode["right"], diode["source"][0], well[1], diode["source"][1])
     box(cell, NWELL, diode["left"] - 1.0, diode["gate"][0] - 0.3, well[1] + 0.3, diode["drain"][1] + 0.4)
     core_vias(cell, 1, 2, well[0], diode["source"][0], well[1], diode["drain"][1])
-    box(cell, METAL[2], well[0], diode["source"][0], well[1], middle + 0.3)
-    box(cell, METAL[1], 64.0, middle, well[1], middle + 0.3)
-    core_vias(cell, 1, 2, well[0], middle - 0.6, well[1], middle + 0.3)
-    core_vias(cell, 1, 4, 63.8, middle - 0.2, 65.0, middle + 1.0)
-    box(cell, METAL[4], 63.8, middle, 65.0, vbias_y[1])
-    core_vias(cell, 1, 5, 66.0, ring[1] + 1.8, 67.0, bottom + 0.64 - 0.13)
-    box(cell, METAL[5], 58.6, ring[1] + 1.8, 67.0, ring[1] + 2.8)
-    filter_cap = 20.0
-    origin = (69.0, middle + 3.0)
-    place(cell, pcell("cmim", w=f"{filter_cap}u", l=f"{filter_cap}u"), *origin)
-    box(cell, METAL[6], origin[0] + 1.0, origin[1] + 10.0, origin[0] + 5.0, origin[1] + 23.0)
-    core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
-    box(cell, METAL[4], 63.8, origin[1] + 21.5, origin[0] + 5.0, origin[1] + 23.5)
+    box(cell, METAL[2], well[0], diode["source"][0], well[1], middle[1])
+    box(cell, METAL[1], 64.0, middle[0], well[1], middle[1])
+    core_vias(cell, 1, 2, well[0], middle[0] - 0.6, well[1], middle[1])
+    core_vias(cell, 1, 4, 63.8, middle[0] - 0.2, 64.0 + upper_w, middle[0] + 1.0)
+    box(cell, METAL[4], 63.8, middle[0], 64.0 + upper_w, vbias_y[1])
+    core_vias(cell, 1, 5, lower_x, ring[1] + 1.8, lower_x + lower_w, lower_y + lower_near[1])
+    box(cell, METAL[5], 58.6, ring[1] + 1.8, lower_x + lower_w, ring[1] + 2.8)
+    bias_cap = BIAS_B_CAP
+    origin = (lower_x + lower_w + 2.0, middle[0] + 3.0)
+    place(cell, pcell("cmim", w=f"{bias_cap:g}u", l=f"{bias_cap:g}u"), *origin)
+    box(cell, METAL[6], origin[0] + 1.0, origin[1] + bias_cap / 2, origin[0] + 5.0, origin[1] + bias_cap + 3.0)
+    core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + bias_cap + 1.5, origin[0] + 5.0, origin[1] + bias_cap + 3.5)
+    box(cell, METAL[4], 63.8, origin[1] + bias_cap + 1.5, origin[0] + 5.0, origin[1] + bias_cap + 3.5)
     box(cell, METAL[5], 58.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
+    right = origin[0] + bias_cap + 0.6
+
+    # tail cap right of the mirror, its top plate led to the tail on Metal4
+    if TAIL_CAP:
+        origin = (right + 1.4, ring[1] + 1.6)
+        place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
+        lead = (30.0, 31.0)
+        core_vias(cell, 3, 4, 30.0, lead[0], 31.0, lead[1])
+        box(cell, METAL[4], 30.0, lead[0], origin[0] - 2.0, lead[1])
+        core_vias(cell, 4, 6, origin[0] - 4.0, lead[0] - 0.5, origin[0] - 2.0, lead[1] + 0.5)
+        box(cell, METAL[6], origin[0] - 4.0, lead[0] - 0.5, origin[0] + 5.0, lead[1] + 0.5)
+        box(cell, METAL[5], lower_x + lower_w, ring[1] + 1.8, origin[0], ring[1] + 3.3)
 
     # coil pads at the far edge, on the rails
     pad = 20.0
@@ -707,10 +771,134 @@ def draw_bank():
     return cell
 
 
+# tail filter sizes in um, as in blocks/tail_filter.sp
+# the resistor (kind, w, l) is drawn as a meander of equal series segments, and the capacitor as square plates
+# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the schematic's 100 um square is drawn as
+# four plates of 50 um, which lvs merges by area
+FILTER_RESISTOR = ("rppd", 1, 385)
+FILTER_SEGMENTS = 8
+FILTER_CAP = 50.0
+FILTER_CAP_PLATES = 4
+FILTER_SWITCH = (20, 0.13, 4)
+FILTER_DUMMY = (10, 0.13, 2)
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds"
+
+
+def kit_cell(name):
+    """A cell of the kit's standard cell library, without its labels, which would name nets in the cell above."""
+    library = gdstk.read_gds(str(STDCELLS / "sg13g2_stdcell.gds"))
+    found = next(cell for cell in library.cells if cell.name == name)
+    cell = gdstk.Cell(name)
+    cell.add(*found.get_polygons())
+    return cell
+
+
+def draw_tail_filter():
+    """tail_filter: the meander resistor, the capacitor plates, the bypass switch with its dummy, and the inverter."""
+    cell = gdstk.Cell("tail_filter")
+
+    # inverter, its vss rail on the ring and its vdd rail raised to Metal5
+    inverter = (2.5, 2.0)
+    place(cell, kit_cell("sg13g2_inv_1"), *inverter)
+    box(cell, METAL[1], inverter[0], 0.8, inverter[0] + 1.44, inverter[1] - 0.2)
+    box(cell, METAL[1], inverter[0], inverter[1] + 4.0, inverter[0] + 1.44, inverter[1] + 5.5)
+    core_vias(cell, 1, 5, inverter[0] + 0.1, inverter[1] + 4.2, inverter[0] + 1.3, inverter[1] + 5.4)
+    supply = (inverter[1] + 4.2, inverter[1] + 5.4)
+
+    # bypass switch and its dummy in the well on ib_vco
+    y = 4.0
+    tap = (7.0, 8.0)
+    w, l, ng = FILTER_SWITCH
+    switch = core_mos(cell, "pmos", w, l, ng, 9.0 + mos_width("pmos", w, l, ng) / 2, y)
+    w, l, ng = FILTER_DUMMY
+    dummy = core_mos(cell, "pmos", w, l, ng, switch["right"] + 1.66 + mos_width("pmos", w, l, ng) / 2, y)
+    strap = (dummy["right"] + 0.3, dummy["right"] + 0.7)
+    for span in (dummy["source"], dummy["drain"]):
+        box(cell, METAL[1], dummy["left"], span[0], strap[1], span[1])
+    box(cell, METAL[1], strap[0], dummy["source"][0], strap[1], dummy["drain"][1])
+    core_tap(cell, tap[0], switch["source"][0], tap[1], switch["drain"][1], well=True)
+    box(cell, METAL[1], tap[0], switch["drain"][0], switch["left"], switch["drain"][1])
+    box(cell, NWELL, tap[0] - 0.3, switch["gate"][0] - 0.3, strap[1] + 0.4, switch["drain"][1] + 0.4)
+
+    # tail_gate from the switch's source, the dummy and the resistor's far end to the plates on Metal3
+    node = (strap[1] + 0.5, strap[1] + 1.5)
+    box(cell, METAL[1], switch["right"], switch["source"][0], node[1], switch["source"][1])
+    box(cell, METAL[1], node[0], 1.5, node[1], switch["source"][1])
+    core_vias(cell, 1, 3, node[0], 1.5, node[1], 3.45)
+
+    # inverter input from bias_settle to the dummy's gate, and its output to the switch's gate
+    pin_a = (snap(inverter[0] + 0.4675), inverter[1] + 1.685)
+    box(cell, VIA[1], pin_a[0] - 0.095, pin_a[1] - 0.095, pin_a[0] + 0.095, pin_a[1] + 0.095)
+    box(cell, METAL[2], pin_a[0] - 0.145, 1.2, pin_a[0] + 0.145, pin_a[1] + 0.145)
+    box(cell, METAL[2], pin_a[0] - 0.145, 1.2, dummy["left"] + 0.64, 1.5)
+    gate = dummy["gate"]
+    box(cell, METAL[2], dummy["left"] + 0.35, 1.2, dummy["left"] + 0.64, gate[1] + 0.05)
+    box(cell, VIA[1], dummy["left"] + 0.4, gate[0] + 0.105, dummy["left"] + 0.59, gate[0] + 0.295)
+    label(cell, "bias_settle", 2, pin_a[0] + 1.0, 1.35)
+    pin_y = (inverter[0] + 0.97, inverter[1] + 2.695)
+    box(cell, VIA[1], pin_y[0] - 0.095, pin_y[1] - 0.095, pin_y[0] + 0.095, pin_y[1] + 0.095)
+    box(cell, METAL[2], pin_y[0] - 0.115, pin_y[1] - 0.145, switch["left"] + 0.64, pin_y[1] + 0.145)
+    gate = switch["gate"]
+    box(cell, METAL[2], switch["left"] + 0.35, gate[0] - 0.05, switch["left"] + 0.64, pin_y[1] + 0.145)
+    box(cell, VIA[1], switch["left"] + 0.4, gate[0] + 0.105, switch["left"] + 0.59, gate[0] + 0.295)
+
+    # resistor meander above the switch row, from ib_vco at the first segment to tail_gate at the last
+    if FILTER_SEGMENTS % 2:
+        raise ValueError("an odd number of segments ends the resistor at the top, away from the switch")
+    kind, w, l = FILTER_RESISTOR
+    segment, near, far = resistor(kind, w, snap(l / FILTER_SEGMENTS))
+    bottom = switch["drain"][1] + 2.4
+    xs = [tap[0] + 0.5 + i * (w + 1.0) for i in range(FILTER_SEGMENTS)]
+    for i, x in enumerate(xs):
+        place(cell, segment, x, bottom)
+        if i + 1 < FILTER_SEGMENTS:
+            head = far if i % 2 == 0 else near
+            box(cell, METAL[1], x + 0.02, bottom + head[0], xs[i + 1] + w - 0.02, bottom + head[1])
+    box(cell, METAL[1], xs[0], switch["drain"][0], xs[0] + w, bottom + near[1])
+    label(cell, "ib_vco", 1, tap[0] + 0.5, (switch["source"][0] + switch["drain"][1]) / 2)
+    end = xs[-1]
+    box(cell, METAL[1], end, 1.5, end + w, bottom + near[1])
+    core_vias(cell, 1, 3, end, 1.5, end + max(w, 1.0), 3.5)
+    top = bottom + far[1] + 0.6
+
+    # capacitor plates in a grid of columns, top plates on tail_gate, bottom plates on vdd
+    side = FILTER_CAP
+    columns = math.ceil(math.sqrt(FILTER_CAP_PLATES))
+    rows = math.ceil(FILTER_CAP_PLATES / columns)
+    origin = (max(end + max(w, 1.0), node[1]) + 5.0, 2.0)
+    pitch = side + 2.0
+    plate = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    for index in range(FILTER_CAP_PLATES):
+        x = origin[0] + (index % columns) * pitch
+        y = origin[1] + (index // columns) * pitch
+        place(cell, plate, x, y)
+        if index % columns:
+            box(cell, METAL[5], x - 2.0, y - 0.6, x, y + side + 0.6)
+            box(cell, METAL[6], x - 2.5, y + 1.0, x + 0.5, y + side - 1.0)
+        if index >= columns:
+            box(cell, METAL[5], x - 0.6, y - 2.0, x + side + 0.6, y)
+            box(cell, METAL[6], x + 1.0, y - 2.5, x + side - 1.0, y + 0.5)
+    core_vias(cell, 3, 6, origin[0] - 4.0, 1.5, origin[0] - 2.0, 3.5)
+    box(cell, METAL[3], node[0], 1.5, origin[0] - 2.0, 3.5)
+    box(cell, METAL[6], origin[0] - 4.0, 1.5, origin[0] + 5.0, 3.5)
+    box(cell, METAL[5], inverter[0] + 0.1, supply[0], origin[0], supply[1])
+    label(cell, "tail_gate", 3, origin[0] - 3.0, 2.5)
+    label(cell, "vdd", 5, origin[0] - 3.0, sum(supply) / 2)
+
+    # guard ring round the whole cell
+    right = origin[0] + columns * pitch - 2.0 + 0.6 + 1.5
+    top = max(top, origin[1] + rows * pitch - 2.0 + 0.6) + 1.5
+    core_ring(cell, 0.0, 0.0, right, top)
+    label(cell, "vss", 1, 0.4, 0.4)
+    return cell
+
+
 def main():
     out = ROOT / "build" / "gds"
     write(draw_core(), out / "vco_core.gds")
     write(draw_bank(), out / "cap_bank.gds")
+    write(draw_tail_filter(), out / "tail_filter.gds")
 
 
 if __name__ == "__main__":
