@@ -136,3 +136,64 @@ Time points and transient cpu time are ngspice's own figures, summed over the se
 
 The largest deviations are 2.4e-06 % in frequency, 1.1e-05 % in Kvco and 2.9e-05 % in swing.
 Every figure is within its tolerance.
+
+## Tail filter
+
+The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 131.8 by 106.3 um. Its capacitor is four 50 by 50 um cap_cmim plates in a 2 by 2 grid, with the top plates (TopMetal1) on tail_gate and the bottom plates (Metal5) on vdd. The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), so the schematic's single 100 by 100 um capacitor cannot be drawn as one plate. signoff's lvs merges parallel cap_cmim devices by area, and the four plates match it. The 385 um rppd (w = 1 um) is a meander of eight 48.125 um segments left of the plates, which lvs merges in series. Below the meander, the bypass switch (four fingers of 5 um) and its dummy (two fingers) share an n-well tied to ib_vco, the kit's sg13g2_inv_1 stands beside them, and a ptap ring on vss surrounds the cell.
+
+| pin | metal | position in the cell (um) |
+|---|---|---|
+| ib_vco | Metal1 | well tie of the switch, (7.5, 6.5) |
+| tail_gate | Metal3 | strip from (15.5, 1.5) to (25.5, 3.5) |
+| bias_settle | Metal2 | strip along y = 1.35 under the switch row |
+| vdd | Metal5 | strip from the inverter to the plates, y = 6.2 to 7.4 |
+| vss | Metal1 | guard ring |
+
+The filter is placed right of the core with its lower left corner at (91.6, 0) in the core's coordinates, 2 um from the core's right edge. The core's tail_gate pin is at (28.5, 17.35) on Metal2, so the wire to the filter's tail_gate strip is about 92 um long. It is not drawn, and blocks/vco.sp keeps its 10 fF estimate for it, which is about 0.1 fF/um. signoff/pll.toml names the merged netlist of the filter, so every bench of the PLL simulates the extracted filter and this wire estimate.
+
+The figures below come from `signoff run signoff/vco.toml --only drc,lvs,pex` at 7702f7b (extracted layout).
+
+| figure | value |
+|---|---|
+| drc | no violation |
+| lvs | 6 devices and 5 ports match |
+| area | 14,010 um2 |
+| wiring capacitance | 208.8 fF |
+| wiring capacitance on tail_gate | 47.1 fF (24.3 fF to vdd, 18.3 fF to vss, 3.4 fF to ib_vco) |
+
+The extracted filter differs from the schematic in three ways. Each resistor segment has its own two heads, and the kit's model gives each head 35 ohm at w = 1 um, so the extracted resistor is about 0.49 kohm (0.5 %) higher. The four plates have twice the perimeter of one 100 um plate, which adds 16 fF at the model's 40 aF/um. Magic gives the whole shared diffusion of the dummy to one finger (22.9 um2 of area and 125 um of perimeter on tail_gate), as it does for the core's dummy rows, and the merge keeps the mean of the two fingers.
+
+The filter's testbench, benches/blocks/tail_filter_tb.sp, was run at typical on the schematic and with its include pointed at build/extracted/tail_filter.merged.spice (run folder build/runs/filter_check at 7702f7b).
+
+| figure | schematic | extracted |
+|---|---|---|
+| corner with the tail's gate (kHz) | 96.7 | 95.8 |
+| settling within 0.1 mV under the bypass (ns) | 193.8 | 194.4 |
+| step on tail_gate when the bypass opens (mV) | -0.026 | +0.017 |
+| step of the tail current (%) | +0.036 | -0.024 |
+
+The extracted deck's first transient operating point reports a singular matrix at a node between two resistor segments and then converges by gmin stepping, as the schematic's does without the warning.
+
+## Drawn sizes
+
+The sizes drawn by layout/vco.py are constants at the top of its core and tail filter sections, in um, and must equal those of blocks/vco_core.sp and blocks/tail_filter.sp. MOS devices are given as (w, l, fingers) and resistors as (kind, w, l).
+
+| constant | device | value |
+|---|---|---|
+| MIRROR_DIODE | xmd | (50, 0.26, 5) |
+| MIRROR_TAIL | xmt | (750, 0.26, 75) |
+| MIRROR_TAIL_ROWS | rows of xmt, each with an equal share of w and fingers | 3 |
+| GATE_RESISTOR | xrba1, xrba2, xrbb1, xrbb2 | ("rppd", 0.5, 19) |
+| BIAS_B_UPPER | xrdt | ("rppd", 1, 63) |
+| BIAS_B_LOWER | xrdb | ("rppd", 1, 13.5) |
+| BIAS_B_DIODE | xmdb | (20, 0.26, 4) |
+| BIAS_B_CAP | side of xcdb | 20 |
+| TAIL_CAP | side of a cap_cmim from tail to vss, drawn right of the mirror | None (not drawn) |
+| FILTER_RESISTOR | xr | ("rppd", 1, 385) |
+| FILTER_SEGMENTS | series segments of xr, an even number | 8 |
+| FILTER_CAP | side of each plate of xc | 50 |
+| FILTER_CAP_PLATES | plates of xc, in a grid as near square as fits | 4 |
+| FILTER_SWITCH | xsw | (20, 0.13, 4) |
+| FILTER_DUMMY | xdummy | (10, 0.13, 2) |
+
+A plate side of 75 um (8.4 pF) is the most that MIM.g allows, so a capacitor of 40 to 100 pF takes 5 to 12 plates. The schematic should then give the plates as one cap_cmim with m set to their number, or as that many equal instances. The mirror's rows start at a fixed left edge, and layout/vco.py stops with an error when the widest row would reach the vdd strap at x = 60 um, which more rows avoid. The varactor sections move apart when a gate resistor is longer than 19 um. With TAIL_CAP at 51.6 um (4.0 pF) in a scratch copy of 7702f7b, whose vco_core.sp has the capacitor added, the core passes drc and lvs (`signoff run signoff/vco.toml --only drc,lvs`) at 43,246 um2, against 32,229 um2 without it, because the capacitor lies outside the core's present outline.
