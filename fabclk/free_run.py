@@ -15,8 +15,8 @@ VCO_LEVEL = ROOT / "blocks" / "vco.sp"
 DECK = ROOT / "benches" / "oscillator" / "free_run_tb.sp"
 CODES_PLACE = "* codes and vtune"
 CURRENTS_PLACE = "* kick and pushing currents"
-# in the order of the deck's wrdata line
-PROBES = ("tankp", "tankn", "tail", "vtune")
+# in the order of the deck's wrdata line, supply being the current into the oscillator's vdd
+PROBES = ("tankp", "tankn", "tail", "vtune", "supply")
 
 
 def code_waveforms(name, width, steps, vdd, edge=50e-12):

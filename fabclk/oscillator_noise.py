@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from fabclk import free_run, measure
+from fabclk import bands, free_run, measure
 from fabclk.free_run import (PRESET_BAND, PRESET_TRIM, ROOT, TARGET, TRIM_CODES, WINDOW_CENTRE, crossings,
                              simulate_oscillator)
 from fabclk.runs import run
@@ -138,7 +138,8 @@ class Sensitivity:
 def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=KICK_SPACING,
             steps_per_cycle=ISF_STEPS_PER_CYCLE, frequencies=None, push_steps=50):
     """Impulse sensitivities at each trim code: the harmonics from one transient of charge kicks, the
-    means from a run of DC currents, and the bias points of the cycle."""
+    means from a run of DC currents, and the bias points of the cycle. The pushing run also gives the
+    swing and supply current at each code."""
     periods = {code: kick_period((frequencies or {}).get(code, TARGET), steps_per_cycle) for code in codes}
     plans, stop = isf_plans(codes, settle, after, spacing, periods)
     trim_steps = [(begin, code) for code, begin, _ in plans]
@@ -147,10 +148,10 @@ def isf_run(setup, band, vtune, codes, usage, settle=9e-9, after=6e-9, spacing=K
         setup, "isf", usage, ["tankp", "tankn", "tail"], band_steps=[(0.0, band)], trim_steps=trim_steps,
         vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, kicks=all_kicks)
     sensitivities = analyse_isf(time, waves, plans, stop)
-    means = pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=push_steps)
+    means, points = pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=push_steps)
     for code, sensitivity in sensitivities.items():
         sensitivity.use_means(means[code]["tankp"], means[code]["tail"])
-    return sensitivities
+    return sensitivities, points
 
 
 # the kick record cannot tell a long slow recovery from a larger step, and the mean of the sensitivity
@@ -159,19 +160,19 @@ PUSH_CURRENT = 50e-6
 PUSH_NODES = ("tankp", "tail")
 
 
-def push_plans(codes, settle=9e-9, dwell=9e-9, window=3e-9, current=PUSH_CURRENT):
+def push_plans(codes, settle=9e-9, dwell=9e-9, window=3e-9, current=PUSH_CURRENT, nodes=PUSH_NODES):
     """Trim steps, current waveforms and frequency windows of the pushing run.
 
-    After each code settles, a dc current of either sign is held at tankp and then at the tail
-    node, and the frequency is read over the last WINDOW of each dwell."""
+    After each code settles, a dc current of either sign is held at each of NODES in turn (tankp
+    and then the tail node), and the frequency is read over the last WINDOW of each dwell."""
     trim_steps = []
-    levels = {node: [] for node in PUSH_NODES}
+    levels = {node: [] for node in nodes}
     windows = []
     time = 0.0
     for code in codes:
         trim_steps.append((time, code))
         time += settle
-        for node in PUSH_NODES:
+        for node in nodes:
             for sign in (1, -1):
                 levels[node].append((time, sign * current))
                 time += dwell
@@ -204,12 +205,63 @@ def analyse_pushing(edges, windows, current=PUSH_CURRENT):
     return means
 
 
-def pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=50):
-    trim_steps, injections, windows, stop = push_plans(codes)
+def quiet_windows(trim_steps, settle=9e-9, window=3e-9):
+    """(code, start, stop) of the last WINDOW of each code's settling, before any current is pushed."""
+    return [(code, time + settle - window, time + settle) for time, code in trim_steps]
+
+
+def operating_point(time, waves, edges, start, stop):
+    """Swing (V, the fundamental's amplitude of tankp - tankn) and mean supply current (A) over the
+    whole cycles between START and STOP."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise measure.WaveformError(f"{inside.size} cycles between {start:.3e} and {stop:.3e} s")
+    first, last = inside[0], inside[-1]
+    frequency = (inside.size - 1) / (last - first)
+    points = np.concatenate([[first], time[(time > first) & (time < last)], [last]])
+    difference = np.interp(points, time, waves["tankp"] - waves["tankn"])
+    supply = np.interp(points, time, waves["supply"])
+    phase = 2 * np.pi * frequency * (points - first)
+    cosine = np.trapezoid(difference * np.cos(phase), points)
+    sine = np.trapezoid(difference * np.sin(phase), points)
+    span = last - first
+    return float(2 * np.hypot(cosine, sine) / span), float(np.trapezoid(supply, points) / span)
+
+
+def pushing_run(setup, band, vtune, codes, usage, steps_per_cycle=50, nodes=PUSH_NODES, name="pushing", settle=9e-9):
+    """Mean sensitivities at each code (analyse_pushing), and the swing and supply current at each
+    code (operating_point) over the end of its settling."""
+    trim_steps, injections, windows, stop = push_plans(codes, settle=settle, nodes=nodes)
     time, waves = simulate_oscillator(
-        setup, "pushing", usage, ["tankp", "tankn"], band_steps=[(0.0, band)], trim_steps=trim_steps,
+        setup, name, usage, ["tankp", "tankn", "supply"], band_steps=[(0.0, band)], trim_steps=trim_steps,
         vtune_points=[(0.0, vtune)], stop=stop, steps_per_cycle=steps_per_cycle, injections=injections)
-    return analyse_pushing(crossings(time, waves), windows)
+    edges = crossings(time, waves)
+    points = {code: operating_point(time, waves, edges, start, end)
+              for code, start, end in quiet_windows(trim_steps, settle)}
+    return analyse_pushing(edges, windows), points
+
+
+# the tail's pushing still moves 9 ns into each dwell, so a tap run holds its currents off for as long
+# as the window centre's run takes to reach the tail, after the code step and the two tankp dwells.
+# started at 9 ns, the tail read 4 % stronger at the window centre (side run at typical, schematic)
+TAP_SETTLE = 27e-9
+
+
+def tap_pushing(setup, band, code, usage, steps_per_cycle):
+    """Mean tail sensitivity (rad/C) at CODE with vtune at each window tap.
+
+    Each tap has a short run of its own that starts from its operating point. vtune reaches the
+    varactor through 1 kohm into about 5 pF, and a step between the taps would drift the frequency
+    for some 35 ns."""
+    means = {}
+    names = []
+    for vtune, place in zip(bands.taps(setup.vdd), ("lower", "upper")):
+        names.append(f"pushing_{place}_tap")
+        found, _ = pushing_run(setup, band, vtune, [code], usage, steps_per_cycle, nodes=("tail",), name=names[-1],
+                               settle=TAP_SETTLE)
+        means[vtune] = found[code]["tail"]
+    usage.merge(names, "pushing_taps")
+    return means
 
 
 def kick_period(frequency, steps_per_cycle, measured_steps=50):
@@ -430,6 +482,9 @@ class OscillatorNoise:
     noise: dict
     folder: str
     runs: list = field(default_factory=list)
+    swing: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
+    tap_means: dict = field(default_factory=dict)
 
     @property
     def codes(self):
@@ -438,17 +493,22 @@ class OscillatorNoise:
 
 def measure_oscillator(setup, usage):
     """Trim sweep at the preset band and window centre, then kicks, pushing and bias points at the
-    trimmed and preset codes, each kick plan placed on the frequency that the sweep read at its code."""
+    trimmed and preset codes, each kick plan placed on the frequency that the sweep read at its code,
+    and the tail's pushing at the window taps at the trimmed code."""
     band = PRESET_BAND[setup.corner]
     first = len(usage.runs)
     errors, trimmed, measured = free_run.trim_sweep(setup, band, usage)
     codes = list(dict.fromkeys([trimmed, PRESET_TRIM]))
     frequencies = {code: float(np.interp(code, TRIM_CODES, measured)) for code in codes}
-    sensitivities = isf_run(setup, band, WINDOW_CENTRE, codes, usage, frequencies=frequencies, **KICK_RUN)
+    sensitivities, points = isf_run(setup, band, WINDOW_CENTRE, codes, usage, frequencies=frequencies, **KICK_RUN)
+    tap_means = tap_pushing(setup, band, trimmed, usage, KICK_RUN["push_steps"])
     noise = {code: device_noise(setup, band, WINDOW_CENTRE, code, sensitivity.samples, 1 / sensitivity.period, usage)
              for code, sensitivity in sensitivities.items()}
     return OscillatorNoise(setup.corner, band, WINDOW_CENTRE, trimmed, errors, measured, sensitivities, noise,
-                           str(setup.folder), [dict(entry) for entry in usage.runs[first:]])
+                           str(setup.folder), [dict(entry) for entry in usage.runs[first:]],
+                           swing={code: swing for code, (swing, _) in points.items()},
+                           power={code: setup.vdd * current for code, (_, current) in points.items()},
+                           tap_means=tap_means)
 
 
 def cache_key(setup):
@@ -458,7 +518,8 @@ def cache_key(setup):
     cells = "\n".join(line for line in Path(setup.netlist_path).read_text().splitlines() if not line.startswith("*"))
     sources = [Path(__file__).parent / f"{name}.py" for name in ("free_run", "oscillator_noise", "runs", "measure",
                                                                   "spice")]
-    texts = [setup.corner, f"{setup.vdd:.6g}", Path(setup.header_path).read_text(), cells,
+    taps = " ".join(f"{vtune:.6g}" for vtune in bands.taps(setup.vdd))
+    texts = [setup.corner, f"{setup.vdd:.6g}", taps, Path(setup.header_path).read_text(), cells,
              free_run.VCO_LEVEL.read_text(), free_run.DECK.read_text(),
              BIAS_POINT_DECK.read_text(), *(path.read_text() for path in sources)]
     for text in texts:
@@ -497,6 +558,8 @@ def shared(setup, usage):
 
 def source_note(result, setup):
     where = "this run" if Path(result.folder) == Path(setup.folder) else f"the run in {result.folder}"
+    taps = " and ".join(f"{vtune:.3f}" for vtune in sorted(result.tap_means))
+    taps = f", and the tail's pushing at vtune {taps} V, code {result.trimmed}" if taps else ""
     return (f"note: the oscillator noise (trim sweep, kicks, pushing and bias points at band {result.band}, "
-            f"vtune {result.vtune:.3f} V, codes {', '.join(str(code) for code in result.codes)}) was computed by "
-            f"{where}")
+            f"vtune {result.vtune:.3f} V, codes {', '.join(str(code) for code in result.codes)}{taps}) was "
+            f"computed by {where}")

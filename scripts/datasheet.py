@@ -14,7 +14,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fabclk import model
+from fabclk import characterise, model
 from scripts import extraction_effect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +46,23 @@ POWER_ROW = "power_analog"
 FLOW_AREA = "flow.design_area_um2"
 FLOW_PART = "flow"
 LOGIC_COLD_STARTS = (("cold_start_trim", "trimmed"), ("cold_start_fallback", "fallback"))
+
+# rows of the oscillator noise table, each gap given as the pair of figures it takes apart
+OSCILLATOR_NOISE = [
+    ("phase noise at 100 kHz, estimate", "dBc/Hz", "phase_noise_trimmed_dbc"),
+    ("Leeson limit at 100 kHz", "dBc/Hz", "leeson_100khz_dbc"),
+    ("gap at 100 kHz", "dB", ("phase_noise_trimmed_dbc", "leeson_100khz_dbc")),
+    ("phase noise at 1 MHz, estimate", "dBc/Hz", "phase_noise_trimmed_1mhz_dbc"),
+    ("Leeson limit at 1 MHz", "dBc/Hz", "leeson_1mhz_dbc"),
+    ("gap at 1 MHz", "dB", ("phase_noise_trimmed_1mhz_dbc", "leeson_1mhz_dbc")),
+    ("figure of merit at 1 MHz, estimate", "dB", "figure_of_merit_1mhz_db"),
+    ("swing, differential", "V peak", "swing_peak_v"),
+    ("oscillator power", "mW", "oscillator_power_mw"),
+]
+JITTER_LABELS = dict(oscillator_flicker="oscillator flicker", oscillator_thermal="oscillator thermal", pump="pump",
+                     r1="filter R1", r3="filter R3", reference="reference, assumed",
+                     dividers="dividers, assumed budget", buffer="output buffer, assumed budget")
+JITTER_MODES = ("trimmed", "fallback")
 
 AREA_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil"}
 KIT_LEF = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
@@ -513,6 +530,51 @@ def flow_figure(signoff, pending):
     return float(found[0])
 
 
+def corner_figure(signoff, bench, name, corner):
+    """A figure that a bench printed once at CORNER in the pll run."""
+    path = signoff / "pll" / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing, so {bench}.{name} at {corner} can't be read")
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{path}: {name} reads {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {name} is not finite")
+    return value
+
+
+def oscillator_noise_table(signoff, corners):
+    """The trimmed phase-noise estimate beside the tank's Leeson limit and the gap between them, at
+    every corner, from the phase_noise bench's logs."""
+    lines = ["| Figure | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for label, unit, figure in OSCILLATOR_NOISE:
+        cells = []
+        for corner in corners:
+            if isinstance(figure, tuple):
+                estimate, limit = (corner_figure(signoff, "phase_noise", name, corner) for name in figure)
+                cells.append(number(estimate - limit, "+"))
+            else:
+                cells.append(number(corner_figure(signoff, "phase_noise", figure, corner)))
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def jitter_sources_table(signoff, corners):
+    """Each source's share of the model bench's integrated jitter in both modes at every corner."""
+    lines = ["| Source | " + " | ".join(f"{corner} {mode}" for corner in corners for mode in JITTER_MODES) + " |",
+             "|---|" + "---|" * (len(corners) * len(JITTER_MODES))]
+    rows = [(JITTER_LABELS.get(source, source.replace("_", " ")), f"_{source}") for source in characterise.SOURCES]
+    for label, part in rows + [("total, in quadrature", "")]:
+        cells = [number(corner_figure(signoff, "model", f"jitter_{mode}{part}_ps", corner))
+                 for corner in corners for mode in JITTER_MODES]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def logic_lock_table(signoff):
     """Cycles from reset to lock in the logic bench's cold starts."""
     text, path = bench_log(signoff, "logic")
@@ -639,6 +701,8 @@ def render(root, signoff, template):
         "timings": lambda: timings_table(root),
         "registers": lambda: registers_table(root),
         "logic_lock": lambda: logic_lock_table(signoff),
+        "oscillator_noise": lambda: oscillator_noise_table(signoff, corners),
+        "jitter_sources": lambda: jitter_sources_table(signoff, corners),
     }
     lines = []
     for line in Path(template).read_text().splitlines():

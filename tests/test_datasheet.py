@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from fabclk import characterise
 from scripts import datasheet
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
@@ -237,3 +238,86 @@ def test_stretch_row_missing_without_a_reason_fails(tmp_path):
     drop_stretch_figure(case, None)
     with pytest.raises(datasheet.DatasheetError, match="lock_time_trimmed"):
         render(case)
+
+
+NOISE_FIGURES = dict(phase_noise_trimmed_dbc=(-63.4, -66.1, -61.4), leeson_100khz_dbc=(-99.0, -98.6, -99.3),
+                     phase_noise_trimmed_1mhz_dbc=(-101.2, -103.9, -98.7), leeson_1mhz_dbc=(-119.0, -118.6, -119.3),
+                     figure_of_merit_1mhz_db=(174.2, 177.0, 171.5), swing_peak_v=(0.78, 0.76, 0.79),
+                     oscillator_power_mw=(1.97, 1.81, 2.12))
+
+
+def write_logs(case, bench, figures, corners=("typical", "slow", "fast")):
+    for index, corner in enumerate(corners):
+        log = case / "report" / "pll" / "spec" / bench / corner / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("note: an estimate\n" + "".join(f"{name} = {values[index]:.6g}\n"
+                                                        for name, values in figures.items()))
+
+
+def jitter_figures():
+    figures = {}
+    for mode, scale in (("trimmed", 1.0), ("fallback", 1.1)):
+        for number, source in enumerate(characterise.SOURCES):
+            figures[f"jitter_{mode}_{source}_ps"] = tuple(scale * (0.1 + 0.01 * number) * (1 + corner)
+                                                          for corner in range(3))
+        figures[f"jitter_{mode}_ps"] = (0.55 * scale, 0.63 * scale, 0.51 * scale)
+    return figures
+
+
+def test_oscillator_noise_sits_beside_the_leeson_limit_at_every_corner(tmp_path):
+    case = copy_case(tmp_path)
+    write_logs(case, "phase_noise", NOISE_FIGURES)
+    text = "\n".join(datasheet.oscillator_noise_table(case / "report", ["typical", "slow", "fast"]))
+    assert table_row(text, "phase noise at 100 kHz, estimate") == {
+        "Figure": "phase noise at 100 kHz, estimate", "Unit": "dBc/Hz", "typical": "-63.4", "slow": "-66.1",
+        "fast": "-61.4"}
+    gap = table_row(text, "gap at 100 kHz")
+    assert [gap[corner] for corner in ("typical", "slow", "fast")] == ["+35.6", "+32.5", "+37.9"]
+    assert table_row(text, "gap at 1 MHz")["typical"] == "+17.8"
+    assert table_row(text, "figure of merit at 1 MHz, estimate")["fast"] == "171.5"
+    assert table_row(text, "oscillator power")["Unit"] == "mW"
+
+
+def test_oscillator_noise_fails_on_a_missing_figure_or_log(tmp_path):
+    case = copy_case(tmp_path)
+    write_logs(case, "phase_noise", {name: values for name, values in NOISE_FIGURES.items()
+                                     if name != "leeson_1mhz_dbc"})
+    with pytest.raises(datasheet.DatasheetError, match="leeson_1mhz_dbc 0 times"):
+        datasheet.oscillator_noise_table(case / "report", ["typical", "slow", "fast"])
+    write_logs(case, "phase_noise", NOISE_FIGURES, corners=("typical", "slow"))
+    (case / "report" / "pll" / "spec" / "phase_noise" / "fast" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="fast"):
+        datasheet.oscillator_noise_table(case / "report", ["typical", "slow", "fast"])
+
+
+def test_jitter_by_source_covers_every_source_mode_and_corner(tmp_path):
+    case = copy_case(tmp_path)
+    write_logs(case, "model", jitter_figures())
+    lines = datasheet.jitter_sources_table(case / "report", ["typical", "slow", "fast"])
+    text = "\n".join(lines)
+    assert len(lines) == 2 + len(characterise.SOURCES) + 1
+    pump = table_row(text, "pump")
+    assert pump["typical trimmed"] == "0.12" and pump["fast fallback"] == "0.396"
+    assert table_row(text, "total, in quadrature")["slow fallback"] == "0.693"
+    assert all(cells(line)[0] != "" for line in lines[2:])
+
+
+def test_jitter_by_source_fails_on_a_missing_source(tmp_path):
+    case = copy_case(tmp_path)
+    figures = jitter_figures()
+    del figures["jitter_fallback_r3_ps"]
+    write_logs(case, "model", figures)
+    with pytest.raises(datasheet.DatasheetError, match="jitter_fallback_r3_ps"):
+        datasheet.jitter_sources_table(case / "report", ["typical", "slow", "fast"])
+
+
+def test_the_template_sections_render_from_the_logs(tmp_path):
+    case = copy_case(tmp_path)
+    write_logs(case, "phase_noise", NOISE_FIGURES)
+    write_logs(case, "model", jitter_figures())
+    template = case / "template.md"
+    template.write_text(template.read_text() + "\n## Oscillator\n\n<!-- generated: oscillator_noise -->\n"
+                        "\n## Jitter\n\n<!-- generated: jitter_sources -->\n")
+    text = render(case)
+    assert table_row(text, "Leeson limit at 1 MHz")["slow"] == "-118.6"
+    assert table_row(text, "oscillator thermal")["typical trimmed"] == "0.11"

@@ -71,9 +71,17 @@ def test_pushing_currents_are_written_and_kicks_left_out(tmp_path):
 
 def test_the_deck_writes_its_probes_in_order():
     control = free_run.DECK.read_text().split(".control")[1]
-    probes = " ".join(f"v({probe})" for probe in free_run.PROBES)
+    vectors = dict(supply="i(vsense_vco)")
+    probes = " ".join(vectors.get(probe, f"v({probe})") for probe in free_run.PROBES)
     assert f"save {probes}" in control.splitlines()
     assert f"wrdata oscillator.txt {probes}" in control.splitlines()
+
+
+def test_the_supply_probe_carries_the_oscillator_alone():
+    lines = free_run.DECK.read_text().splitlines()
+    assert "vsense_vco vdd_a vdd_vco 0" in lines
+    users = [line.split()[0] for line in lines if "vdd_vco" in line.split()]
+    assert users == ["vsense_vco", "xvco"]
 
 
 def test_a_probe_the_deck_does_not_write_fails(tmp_path):

@@ -3,7 +3,7 @@ import pickle
 import numpy as np
 import pytest
 
-from fabclk import measure, oscillator_noise, runs
+from fabclk import free_run, measure, oscillator_noise, runs
 
 from bench_setup import setup_in
 
@@ -87,3 +87,46 @@ def test_usage_merges_the_bias_point_runs():
     assert usage.seconds == pytest.approx(106.0)
     with pytest.raises(measure.WaveformError):
         usage.merge(["bias_points_18_0"], "bias_points_18")
+
+
+def test_operating_point_takes_the_fundamental_and_the_mean_current():
+    frequency = 6.37e9
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([np.linspace(0, 12e-9, 2800), rng.uniform(0, 12e-9, 900)]))
+    phase = 2 * np.pi * frequency * time + 0.4
+    # a third harmonic and a second-harmonic ripple on the supply that the figures must leave out
+    difference = 0.78 * np.sin(phase) + 0.05 * np.sin(3 * phase)
+    waves = dict(tankp=0.6 + difference / 2, tankn=0.6 - difference / 2,
+                 supply=1.64e-3 + 0.3e-3 * np.cos(2 * phase))
+    edges = free_run.crossings(time, waves)
+    swing, current = oscillator_noise.operating_point(time, waves, edges, 6e-9, 9e-9)
+    assert swing == pytest.approx(0.78, rel=2e-3)
+    assert current == pytest.approx(1.64e-3, rel=1e-3)
+    with pytest.raises(measure.WaveformError):
+        oscillator_noise.operating_point(time, waves, edges, 6e-9, 6.3e-9)
+
+
+def test_quiet_windows_end_where_the_first_current_starts():
+    trim_steps, injections, _, _ = oscillator_noise.push_plans([18, 16])
+    windows = oscillator_noise.quiet_windows(trim_steps)
+    assert [code for code, _, _ in windows] == [18, 16]
+    for (code, start, stop), (begin, _) in zip(windows, trim_steps):
+        assert stop - start == pytest.approx(3e-9)
+        assert stop == pytest.approx(begin + 9e-9)
+        for _, points in injections:
+            assert np.interp(np.linspace(start, stop, 7), *zip(*points)) == pytest.approx(0.0)
+
+
+def test_a_tap_run_pushes_the_tail_alone():
+    trim_steps, injections, windows, stop = oscillator_noise.push_plans([18], nodes=("tail",))
+    assert trim_steps == [(0.0, 18)]
+    assert [node for node, _ in injections] == ["tail"]
+    assert [(node, sign) for _, node, sign, _, _ in windows] == [("tail", 1), ("tail", -1)]
+    assert stop == pytest.approx(27e-9)
+
+
+def test_cache_key_follows_the_taps(tmp_path, monkeypatch):
+    setup = setup_in(tmp_path)
+    before = oscillator_noise.cache_key(setup)
+    monkeypatch.setattr(oscillator_noise.bands, "TAP_FRACTIONS", (8 / 24, 16 / 24))
+    assert oscillator_noise.cache_key(setup) != before

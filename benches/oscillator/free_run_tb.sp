@@ -26,7 +26,9 @@ xrxcmp2 ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=2u
 rtn vtn vtune 1k
 xctn vtune 0 cap_cmim w=25.8u l=25.8u
 
-xvco vdd_a 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en
+* oscillator supply, read through a 0 v source for its power
+vsense_vco vdd_a vdd_vco 0
+xvco vdd_vco 0 vtune ib_vco trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 en
 + tankp tankn tail vcm vhalf settle vco
 
 * tail filter on, as in lock
@@ -54,9 +56,9 @@ xload clk3g2_out clk3g2 vdd_d 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(tail) v(vtune)
+save v(tankp) v(tankn) v(tail) v(vtune) i(vsense_vco)
 run
-wrdata oscillator.txt v(tankp) v(tankn) v(tail) v(vtune)
+wrdata oscillator.txt v(tankp) v(tankn) v(tail) v(vtune) i(vsense_vco)
 rusage all
 .endc
 .end

@@ -125,6 +125,18 @@ The stretch rows below are printed and gate nothing. The oscillator's phase nois
 
 <!-- generated: stretch -->
 
+### Oscillator phase noise
+
+The table sets the phase_noise bench's estimate of the free-running oscillator's phase noise in the trimmed mode, at the preset band and the window centre on the extracted core and bank, beside the Leeson limit of its tank. The limit is the noise of the tank's own loss with F = 1 at the swing measured in the same run, with the coil's 1.0 nH and a tank Q of 9 as the architecture takes it (the coil's 11 with the bank and varactor losses), since no bench measures the tank's Q. Its signal power is V²/2R<sub>p</sub> with R<sub>p</sub> = QωL. The gap is the estimate less the limit. The figure of merit takes the oscillator's DC power, its supply current times vdd in the same run. The swing is the amplitude of the fundamental of tankp - tankn.
+
+<!-- generated: oscillator_noise -->
+
+### Jitter by source
+
+The model bench splits the integrated jitter at 1.6 GHz over 10 kHz to 100 MHz into its sources in both modes, in ps rms. These are estimates, and they add in quadrature to the totals that rows jitter_trimmed and jitter_fallback judge. The reference is assumed at a -150 dBc/Hz floor and -135 dBc/Hz at 10 kHz, and the dividers and the output buffer stand as the architecture's budget lines, because they are not simulated.
+
+<!-- generated: jitter_sources -->
+
 ## Power
 
 The block figures below are schematic figures from single runs of each block testbench at typical, one instance each. The TSPC figure is for one stage at 3.2 GHz. The other TSPC stages, cml2cmos, trim_sense and the kit buffer cells have no testbench figure and are left out of the sum. The whole IP's figure is the analog power from vdd and vdd_quiet over the last five reference cycles of the lockstep run at typical, on the extracted core and bank. The logic's power comes from its OpenROAD flow (row power_logic).
