@@ -66,7 +66,7 @@ JITTER_MODES = ("trimmed", "fallback")
 
 AREA_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil"}
 KIT_LEF = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-DRAWN = ("vco_core", "cap_bank")
+DRAWN = ("vco_core", "cap_bank", "tail_filter")
 
 TIMING_MEANINGS = {
     "BIAS_WAIT_CYCLES": "BIAS, reset value of BIAS_WAIT",
@@ -627,7 +627,7 @@ def area_table(root, signoff, reports, pending):
     left_out = "the coil" + (" and the logic" if logic is None else "")
     lines.append(f"| total, without {left_out} | | | | {total:,.0f} | |")
     lines += ["", f"An estimate is the block's capacitor plate area plus {ratio:.2f} times the area of its other "
-              "devices, which is the ratio of layout area to device area of the drawn vco_core and cap_bank together."]
+              "devices, which is the ratio of layout area to device area of the drawn vco_core, cap_bank and tail_filter together."]
     return lines
 
 
