@@ -436,11 +436,16 @@ def check_status(run, **expected):
 
 
 def check_bias_settle(run):
-    """bias_settle against the state of the same cycle: high in RESET and BIAS, low in every other state."""
+    """bias_settle against the state of the same cycle: high in RESET and BIAS, low in every other state.
+    pump_en must be low while bias_settle is high, because the pump's mirror gates are still settling
+    under their filter bypass until it falls."""
     wrong = [cycle for cycle, outputs, _, _ in run.trace
              if outputs["bias_settle"] != int(outputs["state"] in (STATES.index("RESET"), STATES.index("BIAS")))]
     if wrong:
         run.fail(f"bias_settle does not follow the state in {len(wrong)} cycles, first at cycle {wrong[0]}")
+    pumping = [cycle for cycle, outputs, _, _ in run.trace if outputs["bias_settle"] and outputs["pump_en"]]
+    if pumping:
+        run.fail(f"pump_en is high while bias_settle is high in {len(pumping)} cycles, first at cycle {pumping[0]}")
 
 
 def case_cold_start_trim(run):

@@ -141,3 +141,14 @@ def test_bias_settle_must_follow_the_state():
     run.trace += [(5, outputs(state=3), {}, {}), (6, outputs(state=1, bias_settle=0), {}, {})]
     bench.check_bias_settle(run)
     assert len(failures) == 1 and "2 cycles" in failures[0] and "cycle 5" in failures[0]
+
+
+def test_pump_must_stay_off_while_bias_settles():
+    failures = []
+    run = SimpleNamespace(fail=failures.append, trace=[
+        (1, outputs(en=0, state=0), {}, {}),
+        (2, outputs(state=1, pump_en=1), {}, {}),
+        (3, outputs(state=6, bias_settle=0, hold=0, pump_en=1, locked=1), {}, {}),
+    ])
+    bench.check_bias_settle(run)
+    assert len(failures) == 1 and "pump_en" in failures[0] and "cycle 2" in failures[0]
