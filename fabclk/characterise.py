@@ -16,6 +16,8 @@ REFERENCE_PERIOD = 5e-9
 # the vctrl points of the small-signal deck's sweep, in its order
 PUMP_POINTS = (0.35, 0.45, 0.575, 0.70, 0.80)
 SENSE_OHMS = 1.0
+# least skew between the two pump runs of the static offset
+SEPARATION = 3e-12
 # a 36 mv band step at the 300 mhz/v gain near the upper tap moves the lock point 0.12 v, so a
 # neighbour can only come nearer the window centre once the preset band's point is 0.06 v off
 NEIGHBOUR_DISTANCE = 0.05
@@ -292,11 +294,15 @@ def zero_charge_skew(first, second):
 
 
 def pump_offset(setup, vlock, current, usage, hints=(), skew=-60e-12):
-    """Static offset and charge slope from two pump runs, the second placed at the first run's estimate."""
+    """Static offset and charge slope from two pump runs, the second placed at the first run's estimate,
+    or SEPARATION from the first when the estimate lies nearer, since two runs at one skew give no line."""
     first = pump_pulses(setup, vlock, usage, hints, skew=skew)
     estimate = static_offset(first["skew_s"], first["charge_c"], current)
     moved = (first["skew_s"] + 2.5e-9) % 5e-9 - 2.5e-9
-    second = pump_pulses(setup, vlock, usage, hints, skew=skew + estimate - moved, name="pump_pulses_near")
+    step = estimate - moved
+    if abs(step) < SEPARATION:
+        step = SEPARATION if step >= 0 else -SEPARATION
+    second = pump_pulses(setup, vlock, usage, hints, skew=skew + step, name="pump_pulses_near")
     offset, slope = zero_charge_skew((first["skew_s"], first["charge_c"]), (second["skew_s"], second["charge_c"]))
     overlap = min(second["up_width"], second["dn_width"])
     return dict(offset=offset, slope=slope, overlap=overlap, estimate=estimate)

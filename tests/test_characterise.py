@@ -475,6 +475,21 @@ def test_pump_offset_places_the_second_run_at_the_estimate(monkeypatch):
     assert found["overlap"] == pytest.approx(245e-12)
 
 
+def test_pump_offset_keeps_the_runs_apart_when_the_first_lands_near_zero(monkeypatch):
+    slope, offset, delay = 600e-6, -8.1e-12, 52.4e-12
+    requested = []
+
+    def pulses(setup, vlock, usage, hints=(), skew=-60e-12, name="pump_pulses"):
+        requested.append(skew)
+        measured = skew + delay
+        return dict(skew_s=measured, charge_c=-slope * (measured - offset), up_width=180e-12, dn_width=185e-12)
+    monkeypatch.setattr(characterise, "pump_pulses", pulses)
+    found = characterise.pump_offset(None, 0.57, 601e-6, None)
+    assert abs(requested[1] - requested[0]) == pytest.approx(characterise.SEPARATION)
+    assert found["offset"] == pytest.approx(offset, abs=1e-16)
+    assert found["slope"] == pytest.approx(slope)
+
+
 def test_assumed_lines_carry_their_budget_and_the_file_reads_back(tmp_path):
     sensitivity, _ = ideal_tank(dc=0.05)
     noise = device((1e-23, 1e-23, 0.0), flicker=lambda f: [1e-17 / f, 0.0, 0.0],
