@@ -23,6 +23,8 @@ xben en_a en vdd_quiet vss_quiet sg13g2_buf_1
 xbhold hold_a hold vdd_quiet vss_quiet sg13g2_buf_1
 xbsettle bias_settle_a bias_settle vdd_quiet vss_quiet sg13g2_buf_1
 xbpump pump_en_a pump_en vdd vss sg13g2_buf_1
+* the pump's filter bypass sits on the switching domain, so bias_settle reaches it through a buffer there
+xbsettlepump bias_settle_p bias_settle vdd vss sg13g2_buf_1
 
 * logic outputs
 xbok phase_ok phase_ok_a vdd vss sg13g2_buf_1
@@ -64,7 +66,7 @@ xpfd vdd vss ref fb up upb dn dnb pfd
 xlock vdd vss ref fb up dn phase_ok_a lock_sense
 
 * the varactor gain is negative, so a leading reference must pull vtune down
-xcp vdd vss dn dnb up upb vctrl ib_cp pump_en_a cp
+xcp vdd vss dn dnb up upb vctrl ib_cp pump_en_a bias_settle_p cp
 
 * comparators
 * the window pair watches vctrl, which equals vtune at dc, so its kickback and

@@ -49,7 +49,7 @@ def test_clock_vctrl_and_hints_go_under_their_labels(tmp_path):
     clock = lines.index("vclk clk_src 0 pulse(0 1.2 3.366900e-09 30p 30p 1.22n 2.5n)")
     assert lines.index(characterise.CLOCK_PLACE) < clock == lines.index("rclk clk_src clk_in 50") - 1
     vctrl = lines.index("vctrl vctrl 0 0.6123")
-    assert lines.index("xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en cp") + 1 == lines.index(characterise.VCTRL_PLACE)
+    assert lines.index("xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en pump_settle cp") + 1 == lines.index(characterise.VCTRL_PLACE)
     assert vctrl == lines.index("xwref ref 0 cparasitic c=20f") - 1
     hints = lines.index(".nodeset v(xbias.a)=0.4")
     assert lines[hints:hints + 3] == [".nodeset v(xbias.a)=0.4", ".nodeset v(xbias.b)=0.7", ".options klu"]

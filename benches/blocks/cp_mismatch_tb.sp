@@ -20,8 +20,10 @@ vdn dn_src 0 dc 0
 rdn dn_src dn 50
 vdnb dnb_src 0 dc {vdd}
 rdnb dnb_src dnb 50
+vsettle settle_src 0 dc 0
+rsettle settle_src settle 50
 
-xcp vdd_a 0 up upb dn dnb vctrl ib en cp
+xcp vdd_a 0 up upb dn dnb vctrl ib en settle cp
 vforce vctrl 0 dc 0.6
 .option rshunt=1e12
 .csparam supply_volts={vdd}

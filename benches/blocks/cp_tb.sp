@@ -28,8 +28,8 @@ vhi hi_src 0 dc {vdd}
 rhi hi_src hi 50
 vlo lo_src 0 dc 0
 rlo lo_src lo 50
-xcp_up vdd_d 0 hi lo lo hi vup ib_up en cp
-xcp_dn vdd_d 0 lo hi hi lo vdn ib_dc en cp
+xcp_up vdd_d 0 hi lo lo hi vup ib_up en lo cp
+xcp_dn vdd_d 0 lo hi hi lo vdn ib_dc en lo cp
 vforce vforce 0 dc 0.6
 vamp_up vforce vup dc 0
 vamp_dn vforce vdn dc 0
@@ -39,7 +39,7 @@ vlo_en lo_en_src 0 dc 0
 rlo_en lo_en_src en_lo 50
 ibias_off ibx_off 0 dc 25u
 xrb_off ib_off ibx_off 0 rppd w=1u l=4u
-xcp_off vdd_d 0 hi lo hi lo voff ib_off en_lo cp
+xcp_off vdd_d 0 hi lo hi lo voff ib_off en_lo lo cp
 vamp_off vforce voff dc 0
 
 * pfd-like pulses, both sides high for 150 ps each reference cycle
@@ -62,7 +62,7 @@ xw_dnb dnb 0 cparasitic c=5f
 * the pump is enabled at 18.5 ns, between two reference edges, as when the loop closes
 ven_tr en_tr_src 0 dc 0 pulse(0 {vdd} 18.5n {edge} {edge} 1u 2u)
 ren_tr en_tr_src en_tr 50
-xcp vdd_a 0 up upb dn dnb vctrl_cp ib en_tr cp
+xcp vdd_a 0 up upb dn dnb vctrl_cp ib en_tr lo cp
 vamp vctrl_cp vctrl dc 0
 xw_vctrl vctrl 0 cparasitic c=10f
 vpre vpre 0 dc 0.6

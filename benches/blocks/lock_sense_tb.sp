@@ -35,10 +35,12 @@ xwref ref 0 cparasitic c=20f
 xwfb fb 0 cparasitic c=20f
 
 * pump, wired as in the loop, into a filter held at mid-range
-xcp vdd_aux 0 dn dnb up upb vctrl ib_cp pump_enable cp
+xcp vdd_aux 0 dn dnb up upb vctrl ib_cp pump_enable pump_settle cp
 ibias ib_cp_sink 0 25u
 xrbias ib_cp ib_cp_sink 0 rppd w=1u l=4u
 venable pump_enable 0 {vdd}
+vsettle settle_src 0 0
+rsettle settle_src pump_settle 50
 vctrl vctrl_source 0 0.6
 xrctrl vctrl_source vctrl 0 rppd w=1u l=40u
 xcctrl vctrl 0 cap_cmim w=40u l=40u

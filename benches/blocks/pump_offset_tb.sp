@@ -31,7 +31,8 @@ xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias
 + v(xbias.amp_mirror)=0.69 v(xbias.nbias)=0.38 v(xbias.pbias)=0.63 v(xbias.sink_gate)=0.39
 xpv ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=0.5u
 * pfd up drives the pump's dn, as in the pll level
-xpc vdd 0 dn dnb up upb vctrl ib_cp vdd cp
+xbsettle settle 0 vdd 0 sg13g2_buf_1
+xpc vdd 0 dn dnb up upb vctrl ib_cp vdd settle cp
 xnl ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u
 xnc ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u
 * vctrl held at the typical lock point, so its current is the pump's net charge

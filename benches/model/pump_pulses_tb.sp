@@ -36,7 +36,8 @@ ven en_src 0 pwl(0 0 8.5000e-09 0 8.5500e-09 {vdd})
 ren en_src en_in 100
 xben pump_en en_in vdd_a 0 sg13g2_buf_1
 * pfd up drives the pump's dn, as in the pll level
-xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en cp
+xbsettle pump_settle 0 vdd_a 0 sg13g2_buf_1
+xcp vdd_a 0 dn dnb up upb vctrl ib_cp pump_en pump_settle cp
 * vctrl held at the lock point
 xwref ref 0 cparasitic c=20f
 xwfb fb 0 cparasitic c=20f

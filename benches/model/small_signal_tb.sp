@@ -30,7 +30,7 @@ xbias_up vdd_up 0 vdd_up bvco_up bcp_up bcml_up bcmp_up bias
 xl_vco_up bvco_up bvco_up vdd_up vdd_up sg13_lv_pmos w=50u l=0.26u ng=5
 xl_cml_up bcml_up bcml_up 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 xl_cmp_up bcmp_up bcmp_up 0 0 sg13_lv_nmos w=6u l=2u
-xcp_up vdd_up 0 hi_up lo_up lo_up hi_up out_up bcp_up hi_up cp
+xcp_up vdd_up 0 hi_up lo_up lo_up hi_up out_up bcp_up hi_up lo_up cp
 xw_up_up hi_up 0 cparasitic c=5f
 xw_upb_up lo_up 0 cparasitic c=5f
 xw_dn_up lo_up 0 cparasitic c=5f
@@ -50,7 +50,7 @@ xbias_dn vdd_dn 0 vdd_dn bvco_dn bcp_dn bcml_dn bcmp_dn bias
 xl_vco_dn bvco_dn bvco_dn vdd_dn vdd_dn sg13_lv_pmos w=50u l=0.26u ng=5
 xl_cml_dn bcml_dn bcml_dn 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 xl_cmp_dn bcmp_dn bcmp_dn 0 0 sg13_lv_nmos w=6u l=2u
-xcp_dn vdd_dn 0 lo_dn hi_dn hi_dn lo_dn out_dn bcp_dn hi_dn cp
+xcp_dn vdd_dn 0 lo_dn hi_dn hi_dn lo_dn out_dn bcp_dn hi_dn lo_dn cp
 xw_up_dn lo_dn 0 cparasitic c=5f
 xw_upb_dn hi_dn 0 cparasitic c=5f
 xw_dn_dn hi_dn 0 cparasitic c=5f
@@ -70,7 +70,7 @@ xbias_both vdd_both 0 vdd_both bvco_both bcp_both bcml_both bcmp_both bias
 xl_vco_both bvco_both bvco_both vdd_both vdd_both sg13_lv_pmos w=50u l=0.26u ng=5
 xl_cml_both bcml_both bcml_both 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 xl_cmp_both bcmp_both bcmp_both 0 0 sg13_lv_nmos w=6u l=2u
-xcp_both vdd_both 0 hi_both lo_both hi_both lo_both out_both bcp_both hi_both cp
+xcp_both vdd_both 0 hi_both lo_both hi_both lo_both out_both bcp_both hi_both lo_both cp
 xw_up_both hi_both 0 cparasitic c=5f
 xw_upb_both lo_both 0 cparasitic c=5f
 xw_dn_both hi_both 0 cparasitic c=5f
