@@ -94,7 +94,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp, lock_sense_threshold_tb.sp |
-| cp | cascoded current-steering pump, 600 uA from 24:1 mirrors of the bias's 25 uA, dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.0 % at 0.3 V and -1.0 % at 0.85 V at slow), random 3 sigma 2.05 % over 0.3-0.85 V (1.59 % slow, 2.52 % fast, 30 fixed seeds); open-loop zero-charge skew with the pfd -4.6 ps; 1.02 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp |
+| cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.08 % at 0.6 V (+2.05 % at 0.3 V and -0.96 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz; within 0.1 % of its current 480 ns after en (503 ns at slow, 505 ns and 0.14 % at fast_hot); 1.23 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
 | lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
@@ -116,7 +116,7 @@ The pll level draws on two supply domains, each with its own supply and ground p
 | vpreset | input | quiet | voltage that the hold switch puts on the filter |
 | band3-band0, trim4-trim0, en, hold | input | quiet, through kit buffers | bank and trim codes, enable, filter hold |
 | pump_en | input | switching, through a kit buffer | pump enable |
-| bias_settle | input | quiet, through a kit buffer | shorts the tail filter's resistor while the bias settles |
+| bias_settle | input | quiet and switching, through a kit buffer on each | shorts the resistors of the tail filter and the pump's gate filter while the bias settles |
 | phase_ok, trim_high, vtune_high, vtune_low, tap100m, clk_logic | output | switching, through kit buffers | to the logic |
 | vdd_quiet, vss_quiet | supply | quiet | supply and ground of the oscillator and the clock path |
 

@@ -55,7 +55,7 @@ The ports are listed in the order of the `pll` subcircuit.
 | en | input | quiet, through a kit buffer | bias and oscillator enable |
 | hold | input | quiet, through a kit buffer | holds the filter at vpreset while high |
 | pump_en | input | switching, through a kit buffer | charge-pump enable |
-| bias_settle | input | quiet, through a kit buffer | shorts the tail filter's resistor while high, so the tail settles within the bias wait |
+| bias_settle | input | quiet and switching, through a kit buffer on each | shorts the resistors of the tail filter and the pump's gate filter while high, so the tail and the pump settle within the bias wait |
 | phase_ok | output | switching, through a kit buffer | lock_sense result, to the logic |
 | trim_high | output | switching, through a kit buffer | trim comparator, high while the tank common mode is above half the tail voltage |
 | vtune_high | output | switching, through a kit buffer | window comparator, high while vctrl is above the 0.80 V tap |

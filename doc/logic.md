@@ -36,7 +36,7 @@ The logic in rtl/ is synthesisable SystemVerilog, one module a file, clocked at 
 | en | out | 1 | bias and oscillator enable |
 | hold | out | 1 | holds vtune at vpreset through the filter's hold switch |
 | pump_en | out | 1 | charge-pump enable |
-| bias_settle | out | 1 | closes the switch across the 100 kohm resistor of the oscillator's tail-mirror gate filter, high in RESET and BIAS |
+| bias_settle | out | 1 | closes the switches across the resistors of the oscillator's tail-mirror gate filter and the pump's mirror gate filter, high in RESET and BIAS |
 | locked | out | 1 | high in LOCKED |
 
 Every output is a flop. The comparators are strobed by clk_logic (they evaluate while it is high and hold between strobes) and phase_ok changes on the falling reference edge, half a logic cycle away from the rising edge of clk_logic. These four inputs are therefore synchronous to clk_logic and enter the logic without synchronisers. A comparator result read on a rising edge comes from the strobe one cycle earlier. tap100m is the only foreign clock. Writes in the first two cycles after rst_n rises are lost, because the register block is still held by the reset synchroniser.
@@ -57,7 +57,7 @@ A write of the restart bit returns the sequencer to BIAS from any state, with ho
 
 The bias wait is compared with the BIAS_WAIT register on every cycle, so a shorter wait written during BIAS ends the state on the next edge. Under the calibration bypass the sequencer goes from BIAS straight to CLOSE with the preset codes, for parts calibrated once in production. A loss of lock under the bypass loads the preset band again.
 
-The gate of the oscillator's tail mirror is filtered by an RC low-pass (100 kohm, 15 pF, 1.5 µs) against the bias block's noise. bias_settle closes a switch across its resistor while the bias settles, so that the start-up stays fast. It falls on the edge that leaves BIAS, into TRIM or, under the calibration bypass, into CLOSE. A loss of lock returns to BAND and leaves bias_settle low.
+The gate of the oscillator's tail mirror is filtered by an RC low-pass (100 kohm, 15 pF, 1.5 µs) against the bias block's noise. bias_settle closes a switch across its resistor while the bias settles, so that the start-up stays fast, and does the same for the 30 kohm filter on the pump's mirror gates. It falls on the edge that leaves BIAS, into TRIM or, under the calibration bypass, into CLOSE. A loss of lock returns to BAND and leaves bias_settle low.
 
 CLOSE enables the pump and releases the hold on the same edge. This is safe only because the pump keeps its mirrors running while pump_en is low and steers both currents into its dummy branch. An earlier pump that cut its mirrors put a wrong-way step on vtune at that edge (doc/notes/loop-pump-enable-transient.md). The pump must not be enabled while the hold is closed, because the PFD then drives its average current through the hold switch and moves vtune away from vpreset.
 
@@ -209,7 +209,7 @@ The logic bench (`python3 -m fabclk.logic_bench`, bench logic in signoff/pll.tom
 | reset_mid_search | reset in BAND: outputs at their reset values at once, registers at their defaults, lock afterwards |
 | calibration_bypass | CLOSE within a cycle of the bias-wait write with the preset codes, no search, lock |
 
-Every case also checks bias_settle against the state in every cycle (high in RESET and BIAS, low in the other states). It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
+Every case also checks bias_settle against the state in every cycle (high in RESET and BIAS, low in the other states), and that pump_en is never high while bias_settle is, because the pump's mirrors only reach their current at the end of the bias wait. It prints one line a case and the figure failures, the count of failed checks. A failed case stays in the bench. The reset test (tests/logic/reset_test.sv, `make reset-test`) runs in Icarus, drives every input to a known value, asserts the reset before the first clock edge, reads back all 16 addresses after the release, and prints reset_unknowns, the count of outputs and read-backs that were X or Z at any point. The logic bench runs it too and prints the same figure. `make rtl-lint` runs `verilator --lint-only -Wall` and `make rtl-read` reads the RTL with Yosys's read_slang.
 
 The fault tests/faults/logic_vtune_counts_as_miss.patch makes LOCKED count vtune outside the window as a phase miss, and case vtune_drift_keeps_lock must then fail.
 
