@@ -1,19 +1,22 @@
 .subckt tail_filter vdd vss ib_vco tail_gate bias_settle
 * low-pass between the mirror diode and the tail's gate
-* corner near 100 khz (79 to 119 khz over the corners, with the tail's gate), well under the
-* loop's 3.3 mhz, so the bias block's noise, mirrored fifteen times onto the tail, is cut where
-* the loop no longer suppresses the oscillator; 100 kohm adds 41 nv/rthz of its own below the corner
-xr ib_vco tail_gate vss rppd w=1u l=385u
-xc tail_gate vdd cap_cmim w=100u l=100u
+* 1 mohm of rhigh with 25 pf here and about 15 pf of the tail's gate, a corner near 4 khz
+* its own noise at the gate is sqrt(4kt/r)/(2 pi f c), 0.5 nv/rthz at 1 mhz and 5 nv/rthz at 100 khz
+* the tail's gate current (1 to 4 na) flows through it and holds the gate 0.5 to 4.4 mv above the
+* diode once the bypass opens, which costs 1 to 5 % of the tail current; a larger resistor costs more
+xr ib_vco tail_gate vss rhigh w=0.5u l=338u
+xc tail_gate vdd cap_cmim w=130u l=130u
 
 * bypass while the bias settles
-* the 1.5 us time constant would outlast the logic's bias wait, so bias_settle shorts the resistor
-* until that wait ends (the gate settles within 0.1 mv in 280 ns at slow_cold); the gate sits near
-* 0.6 to 0.8 v, where an nmos does not turn on, and the well on ib_vco takes the pmos's body effect away
+* the 43 us time constant would outlast the logic's bias wait, so bias_settle shorts the resistor
+* until that wait ends; the gate sits near 0.6 to 0.8 v, where an nmos does not turn on, and the
+* well on ib_vco takes the pmos's body effect away
+* the 100 ua bias slews the 40 pf down from vdd in about 250 ns, so the switch is sixteen fingers
+* and leaves the diode's own 1/gm to set the rest (within 0.1 mv in 412 ns at slow)
 xinv settle_n bias_settle vdd vss sg13g2_inv_1
-xsw ib_vco settle_n tail_gate ib_vco sg13_lv_pmos w=20u l=0.13u ng=4
-* a half-width dummy on the opposite phase takes back the switch's charge when it opens, which
-* alone moves the gate by 0.4 mv and the tail by 0.5 %, decaying over the trim search; fingers of
-* 5 um, because a single 20 um finger conducts a tenth as well at slow_cold in the kit's model
-xdummy tail_gate bias_settle tail_gate ib_vco sg13_lv_pmos w=10u l=0.13u ng=2
+xsw ib_vco settle_n tail_gate ib_vco sg13_lv_pmos w=80u l=0.13u ng=16
+* fingers of 5 um, because a single wide finger conducts a tenth as well at slow_cold in the kit's model
+* a dummy on the opposite phase takes back the switch's charge when it opens; nine fingers leave the
+* least step over the corners and crossings (0.2 mv at fast_hot and slow_cold, with opposite signs)
+xdummy tail_gate bias_settle tail_gate ib_vco sg13_lv_pmos w=45u l=0.13u ng=9
 .ends tail_filter

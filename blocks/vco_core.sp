@@ -1,10 +1,16 @@
 .subckt vco_core vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en tail_gate
 * tail mirror
-* 2 ua/um at 100 ua, one fifteenth of the tail
-xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=50u l=0.26u ng=5
-* 15:1 for 1.5 ma, 2 ua/um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
+* one fifteenth of the tail, at the tail's length so that the ratio holds
+xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=150u l=0.78u ng=15
+* 15:1 for 1.5 ma, w/l as at 0.26 um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
+* l 0.78 um cuts the tail's flicker by 9.5 db against 0.26 um, and its 14 pf of gate is part of the
+* tail filter's capacitance; 225 fingers of 10 um, nine rows of 25
 * its gate comes back from the tail filter outside the core
-xmt tail tail_gate vdd vdd sg13_lv_pmos w=750u l=0.26u ng=75
+xmt tail tail_gate vdd vdd sg13_lv_pmos w=2250u l=0.78u ng=225
+
+* tail capacitor
+* returns the pairs' 2f current at the tail, 4 ohm at 12.8 ghz
+xct tail vdd cap_cmim w=45u l=45u
 * en low pulls the mirror gate to vdd
 xmen ib_vco en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
