@@ -7,7 +7,7 @@ Run by `make layout` under $PYTHON_EXE with gdstk (build/venv).
 Floorplan, in um: the tank's axis is x = 0, with tankp on the left and tankn on the right.
 The core lies above y = 0 and the bank below it; the two cells abut on y = 0, where the
 tank rails, on TopMetal2, and the vss rail meet edge to edge (TANK_RAIL, VSS_RAIL).
-The tail filter is placed right of the core with its lower left corner at (91.6, 0), 2 um
+The tail filter is placed right of the core with its lower left corner at (105.8, 0), 2 um
 from the core's edge, and its tail_gate is wired to the core's at the vco level.
 """
 
@@ -225,9 +225,12 @@ LINK_X = 9.1
 
 # core device sizes in um, as in blocks/vco_core.sp, with MOS as (w, l, fingers) and resistors as (kind, w, l)
 # tail mirror: the tail is split into rows of equal fingers stacked above the diode
-MIRROR_DIODE = (50, 0.26, 5)
-MIRROR_TAIL = (750, 0.26, 75)
-MIRROR_TAIL_ROWS = 3
+MIRROR_DIODE = (150, 0.78, 15)
+MIRROR_TAIL = (2250, 0.78, 225)
+MIRROR_TAIL_ROWS = 9
+
+# farthest a mirror finger may lie from a well tie, as the three-row mirror at 0.26 um was drawn
+MIRROR_TIE_REACH = 17.15
 
 # varactor gate resistors, both sections
 GATE_RESISTOR = ("rppd", 0.5, 19)
@@ -238,8 +241,8 @@ BIAS_B_LOWER = ("rppd", 1, 13.5)
 BIAS_B_DIODE = (20, 0.26, 4)
 BIAS_B_CAP = 20.0
 
-# side of the tail's cap_cmim to vss, drawn right of the mirror once the schematic has it
-TAIL_CAP = None
+# side of the tail's cap_cmim to vdd, drawn over the mirror above the decoupling
+TAIL_CAP = 45.0
 
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
@@ -408,7 +411,6 @@ def draw_core():
     # vtune and vbias_b across the top of the caps
     vtune_y = (cap_top + 0.6, cap_top + 1.6)
     box(cell, METAL[3], -33.0, vtune_y[0], 33.0, vtune_y[1])
-    box(cell, METAL[4], -36.35, vbias_y[0], 64.0, vbias_y[1])
     label(cell, "vtune", 3, 0.0, sum(vtune_y) / 2)
 
     # rf bypass on vtune, left of the ring over the vss strap
@@ -422,8 +424,8 @@ def draw_core():
     box(cell, METAL[3], -18.0, lead, -16.0, vtune_y[1])
 
     # tail mirror, en switch and the vdd well
-    # every row starts at the same left edge, and the well tie, en and vdd follow the widest
-    left = 29.85
+    # every row starts at the same left edge between two well ties, and en and vdd follow the right one
+    left = 31.05
     y = ring[1] + 0.8 + 1.5
     w, l, ng = MIRROR_DIODE
     diode = core_mos(cell, "pmos", w, l, ng, left + 0.9 + mos_width("pmos", w, l, ng) / 2, y)
@@ -434,9 +436,11 @@ def draw_core():
     row_w, row_ng = round(w / MIRROR_TAIL_ROWS, 4), ng // MIRROR_TAIL_ROWS
     row_width = mos_width("pmos", row_w, l, row_ng)
     well_tie = max(switch["right"], left + row_width) + 0.85
-    if well_tie + 3.0 > 59.5:
-        raise ValueError(f"the mirror's well tie at x = {well_tie:.2f} um runs into the vdd strap; add tail rows")
-    box(cell, METAL[1], diode["left"], diode["source"][0], well_tie, diode["source"][1])
+    left_tie = (left - 1.85, left - 0.85)
+    if (well_tie - left_tie[1]) / 2 > MIRROR_TIE_REACH:
+        raise ValueError(f"mirror rows of {row_width:.2f} um leave fingers over {MIRROR_TIE_REACH} um from a well tie")
+    east = snap(well_tie + 13.0)
+    box(cell, METAL[1], left_tie[0], diode["source"][0], well_tie, diode["source"][1])
     box(cell, METAL[1], 28.2, diode["gate"][0], diode["right"], diode["gate"][1])
     box(cell, METAL[1], 28.2, diode["drain"][0], diode["right"], diode["drain"][1])
     box(cell, METAL[1], switch["left"], switch["gate"][0], well_tie + 3.0, switch["gate"][1])
@@ -447,17 +451,21 @@ def draw_core():
     tails = []
     y = diode["drain"][1] + 0.6 + 1.5
 
-    # the tail in rows, so that no finger lies far from the well tie
+    # the tail in rows, so that no finger lies far from the well ties
     for row in range(MIRROR_TAIL_ROWS):
         part = core_mos(cell, "pmos", row_w, l, row_ng, left + row_width / 2, y)
-        box(cell, METAL[1], part["left"], part["source"][0], well_tie, part["source"][1])
+        box(cell, METAL[1], left_tie[0], part["source"][0], well_tie, part["source"][1])
         box(cell, METAL[1], 28.2, part["gate"][0], part["right"], part["gate"][1])
-        core_vias(cell, 1, 3, 30.0, part["drain"][0], 31.0, part["drain"][1])
+        core_vias(cell, 1, 3, left, part["drain"][0], left + 3.0, part["drain"][1])
         ties.append(part["gate"])
         tails.append(part["drain"])
         y = part["drain"][1] + 0.6 + 1.5
     for span in ties:
         core_vias(cell, 1, 2, 28.2, span[0], 28.8, span[1])
+
+    # left well ties row by row, between the gate bar and the drain bus
+    for gate, drain in zip([ties[0]] + ties[2:], [diode["drain"]] + tails):
+        core_tap(cell, left_tie[0], gate[1] + 0.25, left_tie[1], drain[0] - 0.55, well=True)
 
     # the diode's gate and the tail's gate are separate nets, joined by the tail filter outside the cell
     box(cell, METAL[2], 28.2, ties[0][0], 28.8, ties[1][1])
@@ -466,13 +474,13 @@ def draw_core():
     label(cell, "tail_gate", 2, 28.5, ties[2][1])
     mirror_top = tails[-1][1]
     core_tap(cell, well_tie, diode["source"][0], well_tie + 1.0, mirror_top - 1.2, well=True)
-    box(cell, NWELL, left - 0.55, diode["gate"][0] - 0.3, well_tie + 1.4, mirror_top + 0.4)
+    box(cell, NWELL, left_tie[0] - 0.4, diode["gate"][0] - 0.3, well_tie + 1.4, mirror_top + 0.4)
     label(cell, "vdd", 1, well_tie + 0.5, diode["source"][1])
 
-    # tail from the pmos pair's well tie to the mirror
+    # tail from the pmos pair's well tie to the mirror, 3 um of Metal3 for its 1.5 mA
     core_vias(cell, 1, 3, *tail)
-    box(cell, METAL[3], tail[0], tail[1], 31.0, tail[1] + 1.0)
-    box(cell, METAL[3], 30.0, tails[0][0], 31.0, tail[1] + 1.0)
+    box(cell, METAL[3], tail[0], tail[1], left + 3.0, tail[1] + 3.0)
+    box(cell, METAL[3], left, tails[0][0], left + 3.0, tails[-1][1])
 
     # decoupling stacked over the mirror, bottom plates on the right vss strap
     decap = 30.0
@@ -482,15 +490,23 @@ def draw_core():
         place(cell, pcell("cmim", w=f"{decap}u", l=f"{decap}u"), x, y)
         core_vias(cell, 4, 5, 25.0, y + 2.0, 26.5, y + 3.5)
         box(cell, METAL[5], 26.5, y + 2.0, x, y + 3.5)
-        box(cell, METAL[6], x + decap - 4.0, y + 4.0, 63.0, y + 6.0)
-        core_vias(cell, 1, 6, 60.0, y + 4.0, 62.0, y + 6.0)
+        box(cell, METAL[6], x + decap - 4.0, y + 4.0, east + 3.0, y + 6.0)
+        core_vias(cell, 1, 6, east, y + 4.0, east + 2.0, y + 6.0)
         y += decap + 1.8
-    box(cell, METAL[1], 60.0, diode["source"][0], 62.0, y)
+
+    # tail cap above the decoupling, clear of the varactor column
+    # its top plate takes the tail straight from the Metal3 wire, and its bottom plate lies on the vdd strap
+    origin = (37.6, y)
+    place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
+    core_vias(cell, 3, 6, 21.6, tail[1], 24.6, origin[1] + 6.0)
+    box(cell, METAL[6], 21.6, origin[1] + 1.0, origin[0] + 5.0, origin[1] + 6.0)
+    core_vias(cell, 1, 5, east, origin[1] + 2.0, east + 2.0, origin[1] + 8.0)
+    box(cell, METAL[1], east, diode["source"][0], east + 2.0, origin[1] + 8.0)
 
     # vdd to the mirror's well tie under the plates
-    box(cell, METAL[2], well_tie, diode["source"][0], 62.0, diode["source"][0] + 1.0)
+    box(cell, METAL[2], well_tie, diode["source"][0], east + 2.0, diode["source"][0] + 1.0)
     core_vias(cell, 1, 2, well_tie, diode["source"][0], well_tie + 1.0, diode["source"][0] + 1.0)
-    core_vias(cell, 1, 2, 60.0, diode["source"][0], 62.0, diode["source"][0] + 1.0)
+    core_vias(cell, 1, 2, east, diode["source"][0], east + 2.0, diode["source"][0] + 1.0)
 
     # vbias_b from vdd through the upper leg into a pmos diode and the lower leg
     bottom = ring[1] + 8.0
@@ -498,11 +514,11 @@ def draw_core():
     upper, upper_near, upper_far = resistor(kind, upper_w, upper_l)
     kind, lower_w, lower_l = BIAS_B_LOWER
     lower, lower_near, lower_far = resistor(kind, lower_w, lower_l)
-    lower_x = 65.0 + upper_w
+    lower_x = east + 5.0 + upper_w
     lower_y = bottom + 0.64
-    place(cell, upper, 64.0, bottom)
+    place(cell, upper, east + 4.0, bottom)
     place(cell, lower, lower_x, lower_y)
-    box(cell, METAL[1], 60.0, bottom + upper_near[0], 64.0 + upper_w, bottom + upper_near[1])
+    box(cell, METAL[1], east, bottom + upper_near[0], east + 4.0 + upper_w, bottom + upper_near[1])
     middle = (bottom + upper_far[0], bottom + upper_far[1])
     diode_x = lower_x + lower_w + 3.0
     w, l, ng = BIAS_B_DIODE
@@ -519,10 +535,11 @@ def draw_core():
     box(cell, NWELL, diode["left"] - 1.0, diode["gate"][0] - 0.3, well[1] + 0.3, diode["drain"][1] + 0.4)
     core_vias(cell, 1, 2, well[0], diode["source"][0], well[1], diode["drain"][1])
     box(cell, METAL[2], well[0], diode["source"][0], well[1], middle[1])
-    box(cell, METAL[1], 64.0, middle[0], well[1], middle[1])
+    box(cell, METAL[1], east + 4.0, middle[0], well[1], middle[1])
     core_vias(cell, 1, 2, well[0], middle[0] - 0.6, well[1], middle[1])
-    core_vias(cell, 1, 4, 63.8, middle[0] - 0.2, 64.0 + upper_w, middle[0] + 1.0)
-    box(cell, METAL[4], 63.8, middle[0], 64.0 + upper_w, vbias_y[1])
+    core_vias(cell, 1, 4, east + 3.8, middle[0] - 0.2, east + 4.0 + upper_w, middle[0] + 1.0)
+    box(cell, METAL[4], east + 3.8, middle[0], east + 4.0 + upper_w, vbias_y[1])
+    box(cell, METAL[4], -36.35, vbias_y[0], east + 4.0, vbias_y[1])
     core_vias(cell, 1, 5, lower_x, ring[1] + 1.8, lower_x + lower_w, lower_y + lower_near[1])
     box(cell, METAL[5], 58.6, ring[1] + 1.8, lower_x + lower_w, ring[1] + 2.8)
     bias_cap = BIAS_B_CAP
@@ -530,20 +547,8 @@ def draw_core():
     place(cell, pcell("cmim", w=f"{bias_cap:g}u", l=f"{bias_cap:g}u"), *origin)
     box(cell, METAL[6], origin[0] + 1.0, origin[1] + bias_cap / 2, origin[0] + 5.0, origin[1] + bias_cap + 3.0)
     core_vias(cell, 4, 6, origin[0] + 1.0, origin[1] + bias_cap + 1.5, origin[0] + 5.0, origin[1] + bias_cap + 3.5)
-    box(cell, METAL[4], 63.8, origin[1] + bias_cap + 1.5, origin[0] + 5.0, origin[1] + bias_cap + 3.5)
+    box(cell, METAL[4], east + 3.8, origin[1] + bias_cap + 1.5, origin[0] + 5.0, origin[1] + bias_cap + 3.5)
     box(cell, METAL[5], 58.6, origin[1] + 2.0, origin[0], origin[1] + 3.5)
-    right = origin[0] + bias_cap + 0.6
-
-    # tail cap right of the mirror, its top plate led to the tail on Metal4
-    if TAIL_CAP:
-        origin = (right + 1.4, ring[1] + 1.6)
-        place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
-        lead = (30.0, 31.0)
-        core_vias(cell, 3, 4, 30.0, lead[0], 31.0, lead[1])
-        box(cell, METAL[4], 30.0, lead[0], origin[0] - 2.0, lead[1])
-        core_vias(cell, 4, 6, origin[0] - 4.0, lead[0] - 0.5, origin[0] - 2.0, lead[1] + 0.5)
-        box(cell, METAL[6], origin[0] - 4.0, lead[0] - 0.5, origin[0] + 5.0, lead[1] + 0.5)
-        box(cell, METAL[5], lower_x + lower_w, ring[1] + 1.8, origin[0], ring[1] + 3.3)
 
     # coil pads at the far edge, on the rails
     pad = 20.0
@@ -773,14 +778,14 @@ def draw_bank():
 
 # tail filter sizes in um, as in blocks/tail_filter.sp
 # the resistor (kind, w, l) is drawn as a meander of equal series segments, and the capacitor as square plates
-# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the schematic's 100 um square is drawn as
-# four plates of 50 um, which lvs merges by area
-FILTER_RESISTOR = ("rppd", 1, 385)
-FILTER_SEGMENTS = 8
-FILTER_CAP = 50.0
+# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the schematic's 130 um square is drawn as
+# four plates of 65 um, exactly its area, which lvs merges
+FILTER_RESISTOR = ("rhigh", 0.5, 338)
+FILTER_SEGMENTS = 4
+FILTER_CAP = 65.0
 FILTER_CAP_PLATES = 4
-FILTER_SWITCH = (20, 0.13, 4)
-FILTER_DUMMY = (10, 0.13, 2)
+FILTER_SWITCH = (80, 0.13, 16)
+FILTER_DUMMY = (45, 0.13, 9)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds"
 
@@ -849,7 +854,9 @@ def draw_tail_filter():
     kind, w, l = FILTER_RESISTOR
     segment, near, far = resistor(kind, w, snap(l / FILTER_SEGMENTS))
     bottom = switch["drain"][1] + 2.4
-    xs = [tap[0] + 0.5 + i * (w + 1.0) for i in range(FILTER_SEGMENTS)]
+    # the segments spread so that the last one comes down right of the tail_gate node, clear of the switch row
+    pitch = max(w + 1.0, snap((node[1] + 1.0 - tap[0] - 0.5) / (FILTER_SEGMENTS - 1)))
+    xs = [tap[0] + 0.5 + i * pitch for i in range(FILTER_SEGMENTS)]
     for i, x in enumerate(xs):
         place(cell, segment, x, bottom)
         if i + 1 < FILTER_SEGMENTS:
