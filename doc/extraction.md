@@ -139,61 +139,62 @@ Every figure is within its tolerance.
 
 ## Tail filter
 
-The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 131.8 by 106.3 um. Its capacitor is four 50 by 50 um cap_cmim plates in a 2 by 2 grid, with the top plates (TopMetal1) on tail_gate and the bottom plates (Metal5) on vdd. The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), so the schematic's single 100 by 100 um capacitor cannot be drawn as one plate. signoff's lvs merges parallel cap_cmim devices by area, and the four plates match it. The 385 um rppd (w = 1 um) is a meander of eight 48.125 um segments left of the plates, which lvs merges in series. Below the meander, the bypass switch (four fingers of 5 um) and its dummy (two fingers) share an n-well tied to ib_vco, the kit's sg13g2_inv_1 stands beside them, and a ptap ring on vss surrounds the cell.
+The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 167.5 by 136.3 um. Its capacitor is four 65 by 65 um cap_cmim plates in a 2 by 2 grid, with the top plates (TopMetal1) on tail_gate and the bottom plates (Metal5) on vdd. The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), so the schematic's single 130 by 130 um capacitor cannot be drawn as one plate. signoff's lvs merges parallel cap_cmim devices by area, and the four plates hold exactly the schematic's 16,900 um2. The 338 um rhigh (w = 0.5 um) is a meander of four 84.5 um segments left of the plates, which lvs merges in series. The segments are spread 6.57 um apart, so that the last one comes down to the tail_gate strip right of the switch row. In that row, the bypass switch (sixteen fingers of 5 um) and its dummy (nine fingers) share an n-well tied to ib_vco, and the kit's sg13g2_inv_1 stands beside them. A ptap ring on vss surrounds the cell.
 
 | pin | metal | position in the cell (um) |
 |---|---|---|
 | ib_vco | Metal1 | well tie of the switch, (7.5, 6.5) |
-| tail_gate | Metal3 | strip from (15.5, 1.5) to (25.5, 3.5) |
+| tail_gate | Metal3 | strip from (25.2, 1.5) to (31.2, 3.5) |
 | bias_settle | Metal2 | strip along y = 1.35 under the switch row |
 | vdd | Metal5 | strip from the inverter to the plates, y = 6.2 to 7.4 |
 | vss | Metal1 | guard ring |
 
-The filter is placed right of the core with its lower left corner at (91.6, 0) in the core's coordinates, 2 um from the core's right edge. The core's tail_gate pin is at (28.5, 17.35) on Metal2, so the wire to the filter's tail_gate strip is about 92 um long. It is not drawn, and blocks/vco.sp keeps its 10 fF estimate for it, which is about 0.1 fF/um. signoff/pll.toml names the merged netlist of the filter, so every bench of the PLL simulates the extracted filter and this wire estimate.
+The filter is placed right of the core with its lower left corner at (105.8, 0) in the core's coordinates, 2 um from the core's right edge. The core's tail_gate pin is at (28.5, 17.35) on Metal2, so the wire to the filter's tail_gate strip is about 117 um long. It is not drawn, and blocks/vco.sp keeps its 10 fF estimate for it, which is about 0.09 fF/um at this length. signoff/pll.toml names the merged netlist of the filter, so every bench of the PLL simulates the extracted filter and this wire estimate.
 
-The figures below come from `signoff run signoff/vco.toml --only drc,lvs,pex` at 7702f7b (extracted layout).
+The figures below come from `signoff run signoff/vco.toml --only drc,lvs,pex -j 1` at fa5bfae (extracted layout).
 
 | figure | value |
 |---|---|
 | drc | no violation |
 | lvs | 6 devices and 5 ports match |
-| area | 14,010 um2 |
-| wiring capacitance | 208.8 fF |
-| wiring capacitance on tail_gate | 47.1 fF (24.3 fF to vdd, 18.3 fF to vss, 3.4 fF to ib_vco) |
+| area | 22,832 um2 |
+| wiring capacitance | 269.9 fF |
+| wiring capacitance on tail_gate | 68.2 fF (31.7 fF to vdd, 22.1 fF to vss, 10.5 fF to ib_vco) |
 
-The extracted filter differs from the schematic in three ways. Each resistor segment has its own two heads, and the kit's model gives each head 35 ohm at w = 1 um, so the extracted resistor is about 0.49 kohm (0.5 %) higher. The four plates have twice the perimeter of one 100 um plate, which adds 16 fF at the model's 40 aF/um. Magic gives the whole shared diffusion of the dummy to one finger (22.9 um2 of area and 125 um of perimeter on tail_gate), as it does for the core's dummy rows, and the merge keeps the mean of the two fingers.
+The extracted filter differs from the schematic in four ways. Each resistor segment has its own two heads, and in the kit's typical model the four segments come to 1.0958 Mohm against 1.0948 Mohm for one 338 um resistor, 0.09 % higher (build/runs/rhigh_check). The four plates have twice the perimeter of one 130 um plate, which adds about 21 fF at the model's 40 aF/um. Magic gives the whole shared diffusion of the dummy to one finger (34.1 um2 of area and 296 um of perimeter on tail_gate), as it does for the core's dummy rows, and the merge keeps the mean of the nine fingers. The body of each rhigh segment comes out as a floating node with about 11 fF to vss, which signoff ties to ground through 1e15 ohm, so the resistor's own capacitance to the substrate is missing from the extracted filter.
 
-The filter's testbench, benches/blocks/tail_filter_tb.sp, was run at typical on the schematic and with its include pointed at build/extracted/tail_filter.merged.spice (run folder build/runs/filter_check at 7702f7b).
+The filter's testbench, benches/blocks/tail_filter_tb.sp, was run at typical on the schematic and with its include pointed at build/extracted/tail_filter.merged.spice (run folder build/runs/filter_check at fa5bfae).
 
 | figure | schematic | extracted |
 |---|---|---|
-| corner with the tail's gate (kHz) | 96.7 | 95.8 |
-| settling within 0.1 mV under the bypass (ns) | 193.8 | 194.4 |
-| step on tail_gate when the bypass opens (mV) | -0.026 | +0.017 |
-| step of the tail current (%) | +0.036 | -0.024 |
-
-The extracted deck's first transient operating point reports a singular matrix at a node between two resistor segments and then converges by gmin stepping, as the schematic's does without the warning.
+| corner with the tail's gate (kHz) | 3.72 | 3.71 |
+| settling within 0.1 mV under the bypass (ns) | 341.7 | 342.1 |
+| step on tail_gate when the bypass opens (mV) | -0.049 | -0.039 |
+| step of the tail current (%) | +0.070 | +0.055 |
 
 ## Drawn sizes
 
-The sizes drawn by layout/vco.py are constants at the top of its core and tail filter sections, in um, and must equal those of blocks/vco_core.sp and blocks/tail_filter.sp. MOS devices are given as (w, l, fingers) and resistors as (kind, w, l).
+The sizes drawn by layout/vco.py are constants at the top of its core and tail filter sections, in um, and must equal those of blocks/vco_core.sp and blocks/tail_filter.sp. MOS devices are given as (w, l, fingers) and resistors as (kind, w, l). The table holds the sizes of i14-osc at 819c223.
 
 | constant | device | value |
 |---|---|---|
-| MIRROR_DIODE | xmd | (50, 0.26, 5) |
-| MIRROR_TAIL | xmt | (750, 0.26, 75) |
-| MIRROR_TAIL_ROWS | rows of xmt, each with an equal share of w and fingers | 3 |
+| MIRROR_DIODE | xmd | (150, 0.78, 15) |
+| MIRROR_TAIL | xmt | (2250, 0.78, 225) |
+| MIRROR_TAIL_ROWS | rows of xmt, each with an equal share of w and fingers | 9 |
+| MIRROR_TIE_REACH | farthest distance from a mirror finger to a well tie | 17.15 |
 | GATE_RESISTOR | xrba1, xrba2, xrbb1, xrbb2 | ("rppd", 0.5, 19) |
 | BIAS_B_UPPER | xrdt | ("rppd", 1, 63) |
 | BIAS_B_LOWER | xrdb | ("rppd", 1, 13.5) |
 | BIAS_B_DIODE | xmdb | (20, 0.26, 4) |
 | BIAS_B_CAP | side of xcdb | 20 |
-| TAIL_CAP | side of a cap_cmim from tail to vss, drawn right of the mirror | None (not drawn) |
-| FILTER_RESISTOR | xr | ("rppd", 1, 385) |
-| FILTER_SEGMENTS | series segments of xr, an even number | 8 |
-| FILTER_CAP | side of each plate of xc | 50 |
+| TAIL_CAP | side of xct (tail to vdd) | 45 |
+| FILTER_RESISTOR | xr | ("rhigh", 0.5, 338) |
+| FILTER_SEGMENTS | series segments of xr, an even number | 4 |
+| FILTER_CAP | side of each plate of xc | 65 |
 | FILTER_CAP_PLATES | plates of xc, in a grid as near square as fits | 4 |
-| FILTER_SWITCH | xsw | (20, 0.13, 4) |
-| FILTER_DUMMY | xdummy | (10, 0.13, 2) |
+| FILTER_SWITCH | xsw | (80, 0.13, 16) |
+| FILTER_DUMMY | xdummy | (45, 0.13, 9) |
 
-A plate side of 75 um (8.4 pF) is the most that MIM.g allows, so a capacitor of 40 to 100 pF takes 5 to 12 plates. The schematic should then give the plates as one cap_cmim with m set to their number, or as that many equal instances. The mirror's rows start at a fixed left edge, and layout/vco.py stops with an error when the widest row would reach the vdd strap at x = 60 um, which more rows avoid. The varactor sections move apart when a gate resistor is longer than 19 um. With TAIL_CAP at 51.6 um (4.0 pF) in a scratch copy of 7702f7b, whose vco_core.sp has the capacitor added, the core passes drc and lvs (`signoff run signoff/vco.toml --only drc,lvs`) at 43,246 um2, against 32,229 um2 without it, because the capacitor lies outside the core's present outline.
+A plate side of 75 um (8.4 pF) is the most that MIM.g allows, so a larger capacitor is drawn as equal plates whose total area equals the schematic's.
+
+The mirror's rows start at a fixed left edge, and every row has a well tie on each side. The ties on the left are short pieces between each row's gate bar and drain bus, because the gate bars cross that side on Metal1. layout/vco.py stops with an error when a finger would lie farther than MIRROR_TIE_REACH from a tie, which is the reach of the three-row mirror at 0.26 um with its single tie on the right. The vdd strap, the section b bias and the core's right edge follow the mirror's right tie. The tail runs on 3 um of Metal3 from the PMOS pair's well tie to a column over the left ends of the mirror's drain buses. The tail capacitor lies over the mirror above the decoupling, clear of the varactor column. Its top plate takes the tail from a via stack on that wire, and its bottom plate lies over the vdd strap with a via stack under it. The varactor sections move apart when a gate resistor is longer than 19 um.
