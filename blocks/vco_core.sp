@@ -1,16 +1,19 @@
 .subckt vco_core vdd vss tankp tankn tail vtune ib_vco trim4 trim3 trim2 trim1 trim0 en tail_gate
 * tail mirror
-* one fifteenth of the tail, at the tail's length so that the ratio holds
-xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=150u l=0.78u ng=15
-* 15:1 for 1.5 ma, w/l as at 0.26 um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
-* l 0.78 um cuts the tail's flicker by 9.5 db against 0.26 um, and its 14 pf of gate is part of the
-* tail filter's capacitance; 225 fingers of 10 um, nine rows of 25
+* at the tail's length so that the ratio holds
+* 15.4:1 gives back the swing at fast, where the short tail drew more current at its larger drain
+* voltage and the filter's drop now takes about 2 %; the swing sets the gain at the lower tap there
+xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=97.5u l=0.52u ng=10
+* 1.5 ma; w/l as at 0.26 um keeps vdsat near 0.1 v for 150 mv headroom at 1.14 v
+* l 0.52 um cuts the tail's flicker by 6 db against 0.26 um, and its 6 pf of gate is part of the
+* tail filter's capacitance; 150 fingers of 10 um, six rows of 25
+* at 0.78 um the tail node settled too slowly for the bands bench's 5 ns points, and it draws more
+* gate current through the filter
 * its gate comes back from the tail filter outside the core
-xmt tail tail_gate vdd vdd sg13_lv_pmos w=2250u l=0.78u ng=225
+xmt tail tail_gate vdd vdd sg13_lv_pmos w=1500u l=0.52u ng=150
+* no capacitor on the tail: 1 to 3 pf there moved the bands bench's points by 0.8 to 1.4 mhz in
+* their last 5 ns at slow, for 0.2 db of phase noise at 1 mhz
 
-* tail capacitor
-* returns the pairs' 2f current at the tail, 4 ohm at 12.8 ghz
-xct tail vdd cap_cmim w=45u l=45u
 * en low pulls the mirror gate to vdd
 xmen ib_vco en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -48,16 +51,20 @@ xsw0 s0 trim0 vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 * two sections with staggered gate bias keep kvco within 6.8 % of its mid-window value between the taps
 * at typical, 13.7 % at slow and 10.9 % at fast on the extracted core and bank; a single section peaks
 * at vtune = vgate + 0.38 v and falls by 30 % at 0.23 v from its peak
-* gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through 10 kohm
+* gates ac-coupled through 540 ff, 3.5 times the largest gate capacitance, and biased through rppd
 * section a inverts from vtune about 0.38 v with its gates at vss and carries the low end of the window
+* its gates move the frequency by about 100 mhz/v each at mid-window, so a resistor's 4ktr reaches
+* the phase unfiltered below 50 mhz; 4 kohm puts the pair near -122 dbc/hz at 1 mhz and loads each
+* tank side with about 7 kohm
 xcca1 tankp gate_a1 cap_cmim w=17.7u l=17.7u
 xcca2 tankn gate_a2 cap_cmim w=17.7u l=17.7u
-xrba1 gate_a1 vss vss rppd w=0.5u l=19u
-xrba2 gate_a2 vss vss rppd w=0.5u l=19u
+xrba1 gate_a1 vss vss rppd w=0.5u l=7.6u
+xrba2 gate_a2 vss vss rppd w=0.5u l=7.6u
 xva1 vtune gate_a1 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 xva2 vtune gate_a2 vtune vtune sg13_lv_pmos w=35u l=0.26u ng=8
 
 * section b, gates on vbias_b (section b gate bias below), carries the top of the window
+* its gates move the frequency by 12 to 27 mhz/v each at mid-window, so 10 kohm stays
 xccb1 tankp gate_b1 cap_cmim w=17.7u l=17.7u
 xccb2 tankn gate_b2 cap_cmim w=17.7u l=17.7u
 xrbb1 vbias_b gate_b1 vss rppd w=0.5u l=19u

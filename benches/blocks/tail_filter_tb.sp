@@ -8,9 +8,9 @@ rsup vsup vsup1 0.3
 lsup vsup1 vdd 0.5n
 
 * the core's mirror: diode, en pull-up and the tail device into a load near the tail's 0.9 v
-xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=150u l=0.78u ng=15
+xmd ib_vco ib_vco vdd vdd sg13_lv_pmos w=97.5u l=0.52u ng=10
 xmen ib_vco en vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmt tail tail_gate vdd vdd sg13_lv_pmos w=2250u l=0.78u ng=225
+xmt tail tail_gate vdd vdd sg13_lv_pmos w=1500u l=0.52u ng=150
 vtail tail 0 dc 0.9
 xwg tail_gate 0 cparasitic c=10f
 
