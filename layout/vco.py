@@ -7,7 +7,7 @@ Run by `make layout` under $PYTHON_EXE with gdstk (build/venv).
 Floorplan, in um: the tank's axis is x = 0, with tankp on the left and tankn on the right.
 The core lies above y = 0 and the bank below it; the two cells abut on y = 0, where the
 tank rails, on TopMetal2, and the vss rail meet edge to edge (TANK_RAIL, VSS_RAIL).
-The tail filter is placed right of the core with its lower left corner at (105.8, 0), 2 um
+The tail filter is placed right of the core with its lower left corner at (99.3, 0), 2 um
 from the core's edge, and its tail_gate is wired to the core's at the vco level.
 """
 
@@ -225,15 +225,16 @@ LINK_X = 9.1
 
 # core device sizes in um, as in blocks/vco_core.sp, with MOS as (w, l, fingers) and resistors as (kind, w, l)
 # tail mirror: the tail is split into rows of equal fingers stacked above the diode
-MIRROR_DIODE = (150, 0.78, 15)
-MIRROR_TAIL = (2250, 0.78, 225)
-MIRROR_TAIL_ROWS = 9
+MIRROR_DIODE = (97.5, 0.52, 10)
+MIRROR_TAIL = (1500, 0.52, 150)
+MIRROR_TAIL_ROWS = 6
 
 # farthest a mirror finger may lie from a well tie, as the three-row mirror at 0.26 um was drawn
 MIRROR_TIE_REACH = 17.15
 
-# varactor gate resistors, both sections
-GATE_RESISTOR = ("rppd", 0.5, 19)
+# varactor gate resistors, section a to vss and section b from vbias_b
+GATE_RESISTOR_A = ("rppd", 0.5, 7.6)
+GATE_RESISTOR_B = ("rppd", 0.5, 19)
 
 # section b gate bias: upper leg, lower leg, the diode between them and the cap's side
 BIAS_B_UPPER = ("rppd", 1, 63)
@@ -241,8 +242,8 @@ BIAS_B_LOWER = ("rppd", 1, 13.5)
 BIAS_B_DIODE = (20, 0.26, 4)
 BIAS_B_CAP = 20.0
 
-# side of the tail's cap_cmim to vdd, drawn over the mirror above the decoupling
-TAIL_CAP = 45.0
+# side of the tail's cap_cmim to vdd, drawn over the mirror above the decoupling, or None for no cap
+TAIL_CAP = None
 
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
@@ -361,9 +362,8 @@ def draw_core():
     # TopVia2 arrays put each top plate straight onto its 8 um rail, so the tank has no lower metal here
     plate = 17.7
     cap = pcell("cmim", w=f"{plate}u", l=f"{plate}u")
-    kind, resistor_w, resistor_l = GATE_RESISTOR
-    gate_resistor, _, far = resistor(kind, resistor_w, resistor_l)
-    pitch = snap(max(plate + 3.2, resistor_l + 1.9))
+    # section a's resistor rises towards section b, so it alone sets the pitch
+    pitch = snap(max(plate + 3.2, GATE_RESISTOR_A[2] + 1.9))
     bottoms = (ring[3] + 3.0, ring[3] + 3.0 + pitch)
     for y in bottoms:
         for x1, x2 in TANK_RAIL.values():
@@ -387,6 +387,8 @@ def draw_core():
             box(cell, METAL[1], side * 36.0, gate[0], side * 22.4, gate[1])
             core_vias(cell, 1, 5, min(side * 22.4, side * 23.6), y + 0.3, max(side * 22.4, side * 23.6), y + 1.5)
             box(cell, METAL[5], side * 21.0, y + 0.3, side * 23.6, y + 1.5)
+            kind, resistor_w, resistor_l = GATE_RESISTOR_A if section == "a" else GATE_RESISTOR_B
+            gate_resistor, _, far = resistor(kind, resistor_w, resistor_l)
             place(cell, gate_resistor, side * 35.75 - resistor_w / 2, y + 1.2)
             head = (y + 1.2 + far[0], y + 1.2 + far[1])
             if section == "a":
@@ -478,9 +480,10 @@ def draw_core():
     label(cell, "vdd", 1, well_tie + 0.5, diode["source"][1])
 
     # tail from the pmos pair's well tie to the mirror, 3 um of Metal3 for its 1.5 mA
+    # the column rises past the top row when the mirror is lower than the pair, or the rows float
     core_vias(cell, 1, 3, *tail)
     box(cell, METAL[3], tail[0], tail[1], left + 3.0, tail[1] + 3.0)
-    box(cell, METAL[3], left, tails[0][0], left + 3.0, tails[-1][1])
+    box(cell, METAL[3], left, tails[0][0], left + 3.0, max(tails[-1][1], tail[1] + 3.0))
 
     # decoupling stacked over the mirror, bottom plates on the right vss strap
     decap = 30.0
@@ -494,14 +497,19 @@ def draw_core():
         core_vias(cell, 1, 6, east, y + 4.0, east + 2.0, y + 6.0)
         y += decap + 1.8
 
+    # vdd strap up to the last decoupling plate's stack
+    vdd_top = y - 1.8 - decap + 6.0
+
     # tail cap above the decoupling, clear of the varactor column
     # its top plate takes the tail straight from the Metal3 wire, and its bottom plate lies on the vdd strap
-    origin = (37.6, y)
-    place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
-    core_vias(cell, 3, 6, 21.6, tail[1], 24.6, origin[1] + 6.0)
-    box(cell, METAL[6], 21.6, origin[1] + 1.0, origin[0] + 5.0, origin[1] + 6.0)
-    core_vias(cell, 1, 5, east, origin[1] + 2.0, east + 2.0, origin[1] + 8.0)
-    box(cell, METAL[1], east, diode["source"][0], east + 2.0, origin[1] + 8.0)
+    if TAIL_CAP is not None:
+        origin = (37.6, y)
+        place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
+        core_vias(cell, 3, 6, 21.6, tail[1], 24.6, origin[1] + 6.0)
+        box(cell, METAL[6], 21.6, origin[1] + 1.0, origin[0] + 5.0, origin[1] + 6.0)
+        core_vias(cell, 1, 5, east, origin[1] + 2.0, east + 2.0, origin[1] + 8.0)
+        vdd_top = origin[1] + 8.0
+    box(cell, METAL[1], east, diode["source"][0], east + 2.0, vdd_top)
 
     # vdd to the mirror's well tie under the plates
     box(cell, METAL[2], well_tie, diode["source"][0], east + 2.0, diode["source"][0] + 1.0)
@@ -778,11 +786,11 @@ def draw_bank():
 
 # tail filter sizes in um, as in blocks/tail_filter.sp
 # the resistor (kind, w, l) is drawn as a meander of equal series segments, and the capacitor as square plates
-# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the schematic's 130 um square is drawn as
-# four plates of 65 um, exactly its area, which lvs merges
+# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the schematic's 150 um square is drawn as
+# four plates of 75 um, exactly its area, which lvs merges
 FILTER_RESISTOR = ("rhigh", 0.5, 338)
 FILTER_SEGMENTS = 4
-FILTER_CAP = 65.0
+FILTER_CAP = 75.0
 FILTER_CAP_PLATES = 4
 FILTER_SWITCH = (80, 0.13, 16)
 FILTER_DUMMY = (45, 0.13, 9)
