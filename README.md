@@ -128,19 +128,19 @@ Block figures come from single runs of each testbench at typical with `python3 -
 
 The oscillator core (vco_core), the switched bank (cap_bank) and the tail filter (tail_filter) are drawn by layout/vco.py, which `make layout` runs on the Python that holds KLayout's module, with gdstk 1.0.2 in build/venv. The devices are the kit's PCells, made through klayout.db and placed flat with gdstk, and the script draws the wiring of these three cells alone. It writes build/gds/vco_core.gds, build/gds/cap_bank.gds and build/gds/tail_filter.gds, which are never committed. The coil stays a pi model outside the drawn cells and lands on two 20 x 20 um TopMetal2 pads at the core's far edge.
 
-The tank's axis is the cells' axis of symmetry, with tankp on the left and tankn on the right. The core lies above the bank and the two abut on the line where their TopMetal2 tank rails (8 um wide) meet, so no wire joins them at the vco level. In the core, the NMOS and PMOS pairs are split into halves placed A B B A between dummy rows, the trim segments alternate their row order from bit to bit, and every row joins its rail through a short stack just inside the rail. The coupling capacitors of the varactors sit under the rails, the varactor sections are mirrored about the axis, and the tail mirror (nine rows of 25 fingers with a well tie on each side), the decoupling, the tail capacitor and the RF bypass lie outside the tank's ptap ring. In the bank, the bits are stacked from the rails' ends, largest first, with each bit's units under the rails and its series switch on the axis between them, drawn as two mirrored halves, with the pull-downs and rhigh resistors beside it. The band lines come in on Metal4 from the far edge.
+The tank's axis is the cells' axis of symmetry, with tankp on the left and tankn on the right. The core lies above the bank and the two abut on the line where their TopMetal2 tank rails (8 um wide) meet, so no wire joins them at the vco level. In the core, the NMOS and PMOS pairs are split into halves placed A B B A between dummy rows, the trim segments alternate their row order from bit to bit, and every row joins its rail through a short stack just inside the rail. The coupling capacitors of the varactors sit under the rails, the varactor sections are mirrored about the axis, and the tail mirror (six rows of 25 fingers with a well tie on each side), the decoupling and the RF bypass lie outside the tank's ptap ring. The tail has no capacitor, so none is drawn. In the bank, the bits are stacked from the rails' ends, largest first, with each bit's units under the rails and its series switch on the axis between them, drawn as two mirrored halves, with the pull-downs and rhigh resistors beside it. The band lines come in on Metal4 from the far edge.
 
-The tail filter is a cell of its own, placed right of the core's mirror corner. Its capacitor is four 65 um MIM plates, because the kit's deck allows at most 5625 um2 in one MIM device, its rhigh is a meander of four segments, and the bypass switch, its dummy and the kit's inverter lie below the meander. The wire of about 117 um from the filter to the core's tail_gate is left to the vco level, where blocks/vco.sp estimates it at 10 fF. The drawn sizes are constants of layout/vco.py, listed in doc/extraction.md (section Drawn sizes).
+The tail filter is a cell of its own, placed right of the core's mirror corner. Its 150 um capacitor is four 75 um MIM plates, because the kit's deck allows at most 5625 um2 in one MIM device, its rhigh is a meander of four segments, and the bypass switch, its dummy and the kit's inverter lie below the meander. The wire of about 111 um from the filter to the core's tail_gate is left to the vco level, where blocks/vco.sp estimates it at 10 fF. The drawn sizes are constants of layout/vco.py, listed in doc/extraction.md (section Drawn sizes).
 
 | Cell | Area (um2) | Wiring capacitance (fF) | Added to tankp / tankn (fF) | Checks (signoff/vco.toml) |
 |---|---|---|---|---|
-| vco_core | 35,147 | 1,070 | 114.6 / 114.6 | drc (kit's KLayout deck), lvs (Magic and netgen, 43 devices and 14 ports), pex (capacitance only): pass |
+| vco_core | 33,811 | 779 | 114.6 / 114.5 | drc (kit's KLayout deck), lvs (Magic and netgen, 42 devices and 14 ports), pex (capacitance only): pass |
 | cap_bank | 2,376 | 233 | 11.9 / 12.8 | drc, lvs (29 devices and 7 ports), pex: pass |
-| tail_filter | 22,832 | 270 | | drc, lvs (6 devices and 5 ports), pex: pass |
+| tail_filter | 29,308 | 321 | | drc, lvs (6 devices and 5 ports), pex: pass |
 
-The areas and wiring capacitances are signoff's figures (CELL.area_um2 and CELL.wiring_fF) from `signoff run signoff/vco.toml --only drc,lvs,pex -j 1` at fa5bfae, with the sizes of i14-osc at 819c223. The capacitance added to the tank nodes sums every extracted capacitor on the net in Magic's netlists in build/extracted (`make extracted`). The layout fault, bank_switch_half_strapped_as_p (tests/faults/), gives the n half of every series switch the p half's strap pattern, which shorts each bit's plates, and lvs of cap_bank catches it.
+The areas and wiring capacitances are signoff's figures (CELL.area_um2 and CELL.wiring_fF) from `signoff run signoff/vco.toml --only drc,lvs,pex -j 1` at 91a1359, with the final sizes of i14-osc at 953d468. The capacitance added to the tank nodes sums every extracted capacitor on the net in Magic's netlists in build/extracted (`make extracted`). The layout fault, bank_switch_half_strapped_as_p (tests/faults/), gives the n half of every series switch the p half's strap pattern, which shorts each bit's plates, and lvs of cap_bank catches it.
 
-Magic writes every finger as its own transistor, 426 in vco_core, 120 in cap_bank and 27 in tail_filter. `make extracted`, which `make build` runs after the layout, has `signoff extract` write Magic's netlists to build/extracted and then joins their parallel fingers with layout/merge_extracted.py into CELL.merged.spice (29, 12 and 4 transistors), keeping every extracted capacitor. The extracted keys of signoff/vco.toml and signoff/pll.toml name the merged netlists, so lvs and pex check them and every bench simulates them. A merged transistor keeps the single finger's w and ng and takes the finger count as m, because the kit's model divides the outer fringe capacitance by ng. On the core bench the merged netlists agree with Magic's to within 3e-5 % in frequency, Kvco and swing at every corner, and a time point costs 3.7 to 6.3 times less (Extraction's effect on the oscillator, section Merged extracted netlists).
+Magic writes every finger as its own transistor, 346 in vco_core, 120 in cap_bank and 27 in tail_filter. `make extracted`, which `make build` runs after the layout, has `signoff extract` write Magic's netlists to build/extracted and then joins their parallel fingers with layout/merge_extracted.py into CELL.merged.spice (29, 12 and 4 transistors), keeping every extracted capacitor. The extracted keys of signoff/vco.toml and signoff/pll.toml name the merged netlists, so lvs and pex check them and every bench simulates them. A merged transistor keeps the single finger's w and ng and takes the finger count as m, because the kit's model divides the outer fringe capacitance by ng. On the core bench the merged netlists agree with Magic's to within 3e-5 % in frequency, Kvco and swing at every corner, and a time point costs 3.7 to 6.3 times less (Extraction's effect on the oscillator, section Merged extracted netlists).
 
 ![vco_core](doc/plots/vco_core_layout.png)
 ![cap_bank](doc/plots/cap_bank_layout.png)

@@ -139,7 +139,7 @@ Every figure is within its tolerance.
 
 ## Tail filter
 
-The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 167.5 by 136.3 um. Its capacitor is four 65 by 65 um cap_cmim plates in a 2 by 2 grid, with the top plates (TopMetal1) on tail_gate and the bottom plates (Metal5) on vdd. The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), so the schematic's single 130 by 130 um capacitor cannot be drawn as one plate. signoff's lvs merges parallel cap_cmim devices by area, and the four plates hold exactly the schematic's 16,900 um2. The 338 um rhigh (w = 0.5 um) is a meander of four 84.5 um segments left of the plates, which lvs merges in series. The segments are spread 6.57 um apart, so that the last one comes down to the tail_gate strip right of the switch row. In that row, the bypass switch (sixteen fingers of 5 um) and its dummy (nine fingers) share an n-well tied to ib_vco, and the kit's sg13g2_inv_1 stands beside them. A ptap ring on vss surrounds the cell.
+The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 187.5 by 156.3 um. Its capacitor is four 75 by 75 um cap_cmim plates in a 2 by 2 grid, with the top plates (TopMetal1) on tail_gate and the bottom plates (Metal5) on vdd. The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), so the schematic's single 150 by 150 um capacitor cannot be drawn as one plate, and each plate is at that limit. signoff's lvs merges parallel cap_cmim devices by area, and the four plates hold exactly the schematic's 22,500 um2. The 338 um rhigh (w = 0.5 um) is a meander of four 84.5 um segments left of the plates, which lvs merges in series. The segments are spread 6.57 um apart, so that the last one comes down to the tail_gate strip right of the switch row. In that row, the bypass switch (sixteen fingers of 5 um) and its dummy (nine fingers) share an n-well tied to ib_vco, and the kit's sg13g2_inv_1 stands beside them. A ptap ring on vss surrounds the cell.
 
 | pin | metal | position in the cell (um) |
 |---|---|---|
@@ -149,52 +149,57 @@ The tail filter (tail_filter) is drawn by layout/vco.py as a cell of its own, 16
 | vdd | Metal5 | strip from the inverter to the plates, y = 6.2 to 7.4 |
 | vss | Metal1 | guard ring |
 
-The filter is placed right of the core with its lower left corner at (105.8, 0) in the core's coordinates, 2 um from the core's right edge. The core's tail_gate pin is at (28.5, 17.35) on Metal2, so the wire to the filter's tail_gate strip is about 117 um long. It is not drawn, and blocks/vco.sp keeps its 10 fF estimate for it, which is about 0.09 fF/um at this length. signoff/pll.toml names the merged netlist of the filter, so every bench of the PLL simulates the extracted filter and this wire estimate.
+The filter is placed right of the core with its lower left corner at (99.3, 0) in the core's coordinates, 2 um from the core's right edge. The core's tail_gate pin is at (28.5, 17.1) on Metal2, so the wire to the filter's tail_gate strip is about 111 um long. It is not drawn, and blocks/vco.sp keeps its 10 fF estimate for it, which is about 0.09 fF/um at this length. signoff/pll.toml names the merged netlist of the filter, so every bench of the PLL simulates the extracted filter and this wire estimate.
 
-The figures below come from `signoff run signoff/vco.toml --only drc,lvs,pex -j 1` at fa5bfae (extracted layout).
+The figures below come from `signoff run signoff/vco.toml --only drc,lvs,pex -j 1` at 91a1359, which draws the sizes of 953d468 (extracted layout).
 
 | figure | value |
 |---|---|
 | drc | no violation |
 | lvs | 6 devices and 5 ports match |
-| area | 22,832 um2 |
-| wiring capacitance | 269.9 fF |
-| wiring capacitance on tail_gate | 68.2 fF (31.7 fF to vdd, 22.1 fF to vss, 10.5 fF to ib_vco) |
+| area | 29,308 um2 |
+| wiring capacitance | 321.3 fF |
+| wiring capacitance on tail_gate | 76.1 fF (36.8 fF to vdd, 25.0 fF to vss, 10.5 fF to ib_vco) |
 
-The extracted filter differs from the schematic in four ways. Each resistor segment has its own two heads, and in the kit's typical model the four segments come to 1.0958 Mohm against 1.0948 Mohm for one 338 um resistor, 0.09 % higher (build/runs/rhigh_check). The four plates have twice the perimeter of one 130 um plate, which adds about 21 fF at the model's 40 aF/um. Magic gives the whole shared diffusion of the dummy to one finger (34.1 um2 of area and 296 um of perimeter on tail_gate), as it does for the core's dummy rows, and the merge keeps the mean of the nine fingers. The body of each rhigh segment comes out as a floating node with about 11 fF to vss, which signoff ties to ground through 1e15 ohm, so the resistor's own capacitance to the substrate is missing from the extracted filter.
+The extracted filter differs from the schematic in four ways. Each resistor segment has its own two heads, and in the kit's typical model the four segments come to 1.0958 Mohm against 1.0948 Mohm for one 338 um resistor, 0.09 % higher (build/runs/rhigh_check at fa5bfae, where the resistor was drawn as now). The four plates have twice the perimeter of one 150 um plate, which adds about 24 fF at the model's 40 aF/um. Magic gives the whole shared diffusion of the dummy to one finger (34.1 um2 of area and 296 um of perimeter on tail_gate), as it does for the core's dummy rows, and the merge keeps the mean of the nine fingers. The body of each rhigh segment comes out as a floating node with about 11 fF to vss, which signoff ties to ground through 1e15 ohm, so the resistor's own capacitance to the substrate is missing from the extracted filter.
 
-The filter's testbench, benches/blocks/tail_filter_tb.sp, was run at typical on the schematic and with its include pointed at build/extracted/tail_filter.merged.spice (run folder build/runs/filter_check at fa5bfae).
+The filter's testbench, benches/blocks/tail_filter_tb.sp, with the mirror of 953d468 (97.5/0.52 um diode, 1500/0.52 um tail), was run at typical on the schematic and with its include pointed at build/extracted/tail_filter.merged.spice (run folder build/runs/filter_check at 91a1359).
 
 | figure | schematic | extracted |
 |---|---|---|
-| corner with the tail's gate (kHz) | 3.72 | 3.71 |
-| settling within 0.1 mV under the bypass (ns) | 341.7 | 342.1 |
-| step on tail_gate when the bypass opens (mV) | -0.049 | -0.039 |
-| step of the tail current (%) | +0.070 | +0.055 |
+| corner with the tail's gate (kHz) | 3.63 | 3.61 |
+| settling within 0.1 mV under the bypass (ns) | 375.5 | 376.0 |
+| step on tail_gate when the bypass opens (mV) | -0.008 | -0.019 |
+| step of the tail current (%) | +0.012 | +0.026 |
 
 ## Drawn sizes
 
-The sizes drawn by layout/vco.py are constants at the top of its core and tail filter sections, in um, and must equal those of blocks/vco_core.sp and blocks/tail_filter.sp. MOS devices are given as (w, l, fingers) and resistors as (kind, w, l). The table holds the sizes of i14-osc at 819c223.
+The sizes drawn by layout/vco.py are constants at the top of its core and tail filter sections, in um, and must equal those of blocks/vco_core.sp and blocks/tail_filter.sp. MOS devices are given as (w, l, fingers) and resistors as (kind, w, l). The table holds the final sizes of i14-osc at 953d468.
 
 | constant | device | value |
 |---|---|---|
-| MIRROR_DIODE | xmd | (150, 0.78, 15) |
-| MIRROR_TAIL | xmt | (2250, 0.78, 225) |
-| MIRROR_TAIL_ROWS | rows of xmt, each with an equal share of w and fingers | 9 |
+| MIRROR_DIODE | xmd | (97.5, 0.52, 10) |
+| MIRROR_TAIL | xmt | (1500, 0.52, 150) |
+| MIRROR_TAIL_ROWS | rows of xmt, each with an equal share of w and fingers | 6 |
 | MIRROR_TIE_REACH | farthest distance from a mirror finger to a well tie | 17.15 |
-| GATE_RESISTOR | xrba1, xrba2, xrbb1, xrbb2 | ("rppd", 0.5, 19) |
+| GATE_RESISTOR_A | xrba1, xrba2 (gate to vss) | ("rppd", 0.5, 7.6) |
+| GATE_RESISTOR_B | xrbb1, xrbb2 (vbias_b to gate) | ("rppd", 0.5, 19) |
 | BIAS_B_UPPER | xrdt | ("rppd", 1, 63) |
 | BIAS_B_LOWER | xrdb | ("rppd", 1, 13.5) |
 | BIAS_B_DIODE | xmdb | (20, 0.26, 4) |
 | BIAS_B_CAP | side of xcdb | 20 |
-| TAIL_CAP | side of xct (tail to vdd) | 45 |
+| TAIL_CAP | side of a tail capacitor to vdd, None when the schematic has none | None |
 | FILTER_RESISTOR | xr | ("rhigh", 0.5, 338) |
 | FILTER_SEGMENTS | series segments of xr, an even number | 4 |
-| FILTER_CAP | side of each plate of xc | 65 |
+| FILTER_CAP | side of each plate of xc | 75 |
 | FILTER_CAP_PLATES | plates of xc, in a grid as near square as fits | 4 |
 | FILTER_SWITCH | xsw | (80, 0.13, 16) |
 | FILTER_DUMMY | xdummy | (45, 0.13, 9) |
 
 A plate side of 75 um (8.4 pF) is the most that MIM.g allows, so a larger capacitor is drawn as equal plates whose total area equals the schematic's.
 
-The mirror's rows start at a fixed left edge, and every row has a well tie on each side. The ties on the left are short pieces between each row's gate bar and drain bus, because the gate bars cross that side on Metal1. layout/vco.py stops with an error when a finger would lie farther than MIRROR_TIE_REACH from a tie, which is the reach of the three-row mirror at 0.26 um with its single tie on the right. The vdd strap, the section b bias and the core's right edge follow the mirror's right tie. The tail runs on 3 um of Metal3 from the PMOS pair's well tie to a column over the left ends of the mirror's drain buses. The tail capacitor lies over the mirror above the decoupling, clear of the varactor column. Its top plate takes the tail from a via stack on that wire, and its bottom plate lies over the vdd strap with a via stack under it. The varactor sections move apart when a gate resistor is longer than 19 um.
+The mirror's rows start at a fixed left edge, and every row has a well tie on each side. The ties on the left are short pieces between each row's gate bar and drain bus, because the gate bars cross that side on Metal1. layout/vco.py stops with an error when a finger would lie farther than MIRROR_TIE_REACH from a tie, which is the reach of the three-row mirror at 0.26 um with its single tie on the right. The rows at 0.52 um are 22.8 um wide, so no finger lies more than 12.25 um from a tie. The vdd strap, the section b bias and the core's right edge follow the mirror's right tie. The tail runs on 3 um of Metal3 from the PMOS pair's well tie to a column over the left ends of the mirror's drain buses, and the column is carried up to that wire when the mirror's top row lies below it (design note "vco_core: tail column short of the tail wire after the mirror shrank").
+
+With TAIL_CAP set to None nothing is drawn for a tail capacitor, and the vdd strap ends at the last decoupling plate. With a side, the capacitor is drawn over the mirror above the decoupling, clear of the varactor column, with its top plate on a via stack from the tail wire and its bottom plate over the vdd strap. The cap lay inside the core's outline, which the pads and the section b bias set, so its removal leaves the outline as it was. The core is 6.5 um narrower than at fa5bfae because the mirror is.
+
+Each section's gate resistors are drawn at their own length from the varactor's gate bar. Section a's far heads reach the vss straps on Metal1, and section b's reach vbias_b on Metal4 through a stack. The sections move apart when section a's resistor is longer than 19 um, because it runs up towards section b.
