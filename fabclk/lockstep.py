@@ -32,14 +32,14 @@ COARSE_RUNS = 3
 COARSE_TOLERANCE_PPM = 100
 MODES = ("trimmed", "fallback")
 
-# static phase guesses from the clean-clone ci run on the schematic; a corner may also hold a
-# whole-deck point near 6.4 ghz at 50 steps a cycle (vtune, kvco_mhz_per_v), else it starts from
-# the loop's preset. the slow and fast points are the last coarse run of the clean-clone ci run at
-# 3b4c75b and the gain of its first two, written in full so that the first run repeats that run
+# static phase guesses from the clean-clone ci runs, and each corner's whole-deck point near 6.4 ghz at 50
+# steps a cycle (vtune, kvco_mhz_per_v), else the loop's preset; the points are the last coarse run of the
+# clean-clone ci run at 48bd03a and the gain of its first two, written as that run's deck took them, so that
+# the first run repeats it; typical's guess is that run's static phase, 27.3 ps
 START = {
-    "typical": dict(vtune=0.499, kvco_mhz_per_v=-164),
-    "slow": dict(phase_ps=-10, vtune=0.5211606380063554, kvco_mhz_per_v=-163.5142253424023),
-    "fast": dict(phase_ps=35, vtune=0.3072394958152887, kvco_mhz_per_v=-161.95589331952158),
+    "typical": dict(phase_ps=27, vtune=0.465956, kvco_mhz_per_v=-167.75462534799647),
+    "slow": dict(phase_ps=-10, vtune=0.482030, kvco_mhz_per_v=-166.0181661159501),
+    "fast": dict(phase_ps=35, vtune=0.312479, kvco_mhz_per_v=-154.34314245716118),
 }
 
 # nominal filter capacitances, to weigh the charge that a pump pulse leaves on each node; vtune

@@ -19,9 +19,9 @@ STEPS_PER_CYCLE = 50
 FIT_SPAN = 0.04
 FIT_STOP = 24e-9
 FIT_ROUNDS = 2
-# 6.4 ghz points of the oscillator with its dividers at the preset codes, from this bench's own fits
-# (typical at 854b3aa, slow and fast at 35d5db4); a centre within the span saves the second pair
-FIT_CENTRE = {"typical": 0.537545, "slow": 0.574, "fast": 0.358}
+# 6.4 ghz points of the oscillator with its dividers at the preset codes, the centres of this bench's
+# second fit round in the clean-clone ci run at 48bd03a; a centre within the span saves the second pair
+FIT_CENTRE = {"typical": 0.471003, "slow": 0.505816, "fast": 0.304712}
 
 # behavioural settling run, by count of reference cycles
 HOLD_CYCLES = 3

@@ -85,10 +85,10 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | Block | Circuit | Figures at typical (schematic unless marked) | Testbench |
 |---|---|---|---|
 | bias | beta multiplier with start-up; Banba bandgap (npn13G2, 1:8) whose current, set by rppd 1 um wide like R1, feeds the pump and the oscillator tail | ib_vco 99.8 uA, ib_cp 25.0 uA, ib_cml 100 uA, ib_cmp 30.2 uA; Icp times R 2.500 V, within -0.5 % and +0.6 % at slow and fast and -1.8 % to +1.4 % at the crossings; 0.24 mW | benches/blocks/bias_tb.sp |
-| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15:1 PMOS mirror tail, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss and at about half the supply from an rppd leg with a PMOS diode that follows the threshold), 3.75 pF RF bypass on vtune | extracted: band 8 reaches 6.4 GHz at vtune 0.45 V (model bench); Kvco -168 MHz/V at mid-window, within 6.8 % of it at the taps (13.7 % at slow, 10.9 % at fast, bands bench at 854b3aa); 2f ripple on vtune 2.3 mV peak to peak; start-up gain 2.0 at slow (doc/extraction.md). Schematic: 1.56 Vpp differential swing, tail 0.87 V; 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
+| vco_core | complementary cross-coupled pairs (PMOS 112/0.13 um, NMOS 26/0.26 um plus five binary trim segments), 15.4:1 PMOS mirror tail at 0.52 um for its flicker, its gate behind the tail filter, inversion-mode PMOS varactor in two AC-coupled sections (35 and 31 um a side, gates at vss through 4 kohm and at about half the supply from an rppd leg with a PMOS diode that follows the threshold), 3.75 pF RF bypass on vtune | extracted: band 8 reaches 6.4 GHz at vtune 0.45 V (model bench); Kvco -168 MHz/V at mid-window, within 6.8 % of it at the taps (13.7 % at slow, 10.9 % at fast, bands bench at 854b3aa); 2f ripple on vtune 2.3 mV peak to peak; start-up gain 2.0 at slow (doc/extraction.md). Schematic: 1.56 Vpp differential swing, tail 0.87 V; 1.9 mW | benches/blocks/vco_tb.sp, vco_startup_tb.sp, fabclk/bands.py |
 | cap_bank | 4-bit binary cap_cmim bank, 29 fF a side per unit, series NMOS switch with pull-downs, 40 kohm rhigh from every bottom plate to vss, 38 fF fixed | extracted: coverage 6.13-6.71 GHz, steps up to 40 MHz (46 MHz at slow), overlap at least 49 % over 0.3-0.85 V and 32 % inside the window at every corner (bands bench). Schematic, before the fixed capacitor was cut: Q with every bit on 102 (68 at slow), with every bit off 384 (345 at fast) | benches/blocks/vco_bank_tb.sp, fabclk/bands.py |
 | coil | differential pi model, 1.0 nH, Q 11 at 6.4 GHz, 30 fF to substrate a side | | |
-| tail_filter | 100 kohm rppd from the tail mirror's diode to the tail's gate, 15 pF cap_cmim to vdd, and a PMOS bypass (20/0.13 um, well on the diode's gate) with a half-width dummy, driven through a kit inverter by bias_settle; a cell beside the core, not drawn yet | corner 97 kHz with the tail's gate (79 kHz at slow, 119 kHz at fast); under the bypass the gate settles within 0.1 mV in 194 ns from en (273 ns at slow_cold), and the bypass opening moves the tail by at most 0.08 % (fast_hot) | benches/blocks/tail_filter_tb.sp |
+| tail_filter | 1 Mohm rhigh from the tail mirror's diode to the tail's gate, 34 pF cap_cmim to vdd (four 75 um plates), and a PMOS bypass (80/0.13 um in 5 um fingers, well on the diode's gate) with a dummy of nine fingers, driven through a kit inverter by bias_settle; a cell beside the core | corner 3.6 kHz with the tail's gate; 0.5 nV/rtHz of its own at the gate at 1 MHz and 5 nV/rtHz at 100 kHz; under the bypass the gate settles within 0.1 mV in 376 ns from en (450 ns at slow), and the bypass opening moves the tail by at most 0.32 %; the tail's gate current then holds the gate 0.3 to 2.6 mV above the diode (schematic, 953d468; extracted at typical within 0.5 ns and 0.02 kHz, 91a1359) | benches/blocks/tail_filter_tb.sp |
 | trim_sense | 26 kohm rppd legs 1.8 um wide and 20 fF on vcm; 26 kohm divider 1.4 um wide from the tail, offset by half a trim step | time constant 1.8 ns under the trim comparator's inputs (2.1 ns at slow), ripple on vcm 0.12 mV peak to peak (note "Trim search: slow sense filter under the comparator's load"); step 0.9 mV near the preset code, at most 2.2 mV | benches/blocks/vco_tb.sp, scripts/trim_spread.py |
 | comparator | rail-to-rail preamplifier (NMOS and PMOS pairs, folded) into a StrongARM latch and a NOR hold latch | resolves 2 mV at common modes 0.35, 0.5 and 0.8 V at every corner; offset 3 sigma about 6.5 mV at 0.5 V and 8.6 mV at 0.8 V (10 mismatch seeds); 52 uW | benches/blocks/comparator_tb.sp |
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
