@@ -7,7 +7,7 @@ A second reading of the architecture added four cases about lock detection, the
 vtune window and the register block. A review of the loop on transistors and of the first layout
 added repairs 3.1 to 3.9, each found in the landed netlists, layouts and waveforms. A review of
 the extracted loop gave findings 5.1 to 5.9, of which the table holds those acted on so far, and a
-review of the tail filter that answers 5.1 in part gave 6.1 to 6.3. This table keeps every finding
+review of the first tail filter, which answered 5.1 in part, gave 6.1 to 6.3. This table keeps every finding
 with the test or run that covers it. A run that is not built yet is named here and listed in
 signoff/pending.
 
@@ -251,18 +251,65 @@ signoff/pending.
        126 MHz/mA. Row jitter_trimmed reads 1.76, 1.48 and 1.90 ps at typical,
        slow and fast against 1.5 ps.
      - high
-     - In part. The tail's gate is behind 100 kohm and 15 pF (cell tail_filter),
-       bypassed while bias_settle is high in RESET and BIAS. The model bench
-       reads 0.56, 0.64 and 0.52 ps at typical, slow and fast, and the
-       phase_noise bench -101.2 dBc/Hz at 1 MHz at typical (clean-clone CI run
-       at 2a3e6d9). The
-       filter's own resistor still sets the phase noise near 100 kHz, and the
-       tail capacitor, a longer tail device and the bias resistors' noise are
-       not done.
-     - rows jitter_trimmed and jitter_fallback (model bench) and
-       phase_noise_trim_gain (phase_noise bench) at every corner;
-       benches/blocks/tail_filter_tb.sp; doc/notes/model-jitter-tail-noise.md,
-       attempt 2
+     - In part. The tail's gate is behind 1 Mohm of rhigh and 34 pF, with the
+       tail's own 6 pF a corner near 3.6 kHz and 0.5 nV/rtHz of the filter's
+       own at 1 MHz, shorted while bias_settle is high (cell tail_filter, drawn
+       beside the core). The tail is 1500/0.52 um for 6 dB less flicker than at
+       0.26 um, and section a's gate resistors are 4 kohm. A tail capacitor of 1
+       to 10 pF took only 0.2 to 0.4 dB and slowed the tail node's settling
+       after a band step beyond the band search's windows at slow, so none is
+       fitted. jitter_trimmed reads 0.317, 0.331 and 0.308 ps at typical, slow
+       and fast, and the phase_noise bench -79.5, -82.0 and -76.8 dBc/Hz at
+       100 kHz and -109.8, -110.2 and -109.1 dBc/Hz at 1 MHz, a figure of merit
+       of 181.3 to 184.0 dB (clean-clone CI run at b0786e0). The filter's
+       resistor and the tail device still reach the phase through the pairs'
+       pushing, so rows phase_noise_100khz and phase_noise_1mhz stay on the
+       pending list with their attempts.
+     - rows phase_noise_100khz and phase_noise_1mhz, jitter_trimmed and
+       jitter_fallback at every corner; benches/blocks/tail_filter_tb.sp; the
+       datasheet's table of the estimate beside the tank's Leeson limit; design
+       note "Oscillator: frequency pushing by the tail current and the noise it
+       carries"
+   * - 5.2
+     - The pump's in-band noise is about -105 dBc/Hz at 6.4 GHz, about 0.4 ps
+       alone and 16 dB above its output devices' own thermal noise, because the
+       bias block's noise and the references' own reach the output through the
+       24:1 mirrors.
+     - medium
+     - While up and dn are both on in lock, the noise at ib_cp reaches both
+       outputs alike and cancels, and the sink reference's own noise did not,
+       so the sink reference runs eight units at 200 uA into a 3:1 mirror. The
+       source mirror and the sink reference share a gate behind 30 kohm of
+       rhigh, a corner near 500 kHz, since the gates' tunnelling current rules
+       out a larger resistor, shorted while bias_settle is high. A kick starts
+       the cascode bias, which also balanced with no current. The pump's noise
+       at 1 MHz fell from 99.5 to 35.7 pA/rtHz on the small-signal deck
+       (schematic), and its share of jitter_trimmed reads 0.125, 0.156 and
+       0.099 ps at typical, slow and fast (clean-clone CI run at b0786e0).
+     - rows cp_settle_source and cp_settle_sink; the model bench's jitter by
+       source in the datasheet; the logic bench's check that pump_en stays low
+       while bias_settle is high; design note "Pump: noise of the mirror
+       references, the gate filter and the start-up"
+   * - 5.3
+     - The symmetry trim nulls the DC of the impulse sensitivity for noise at
+       the tank, while the close-in noise comes through the pushing, whose null
+       lies elsewhere, so the stretch row phase_noise_trim_gain reads 0.04 to
+       0.06 dB.
+     - medium
+     - The phase_noise bench prints the pushing at the trimmed and preset codes
+       and at both window taps. Free runs showed that the pushing follows the
+       swing through the pairs' capacitance. It stays within 1 % with fixed
+       capacitors in place of the varactors and moves by under 4 % with section
+       b's bias 150 mV either side of its knee, so the varactor's bias was left
+       where it is. With the bias block's noise cut from the tail, the trim's
+       gain reads 0.12, 0.27 and 0.12 dB at typical, slow and fast (clean-clone
+       CI run at b0786e0), since the filter's and the tail's noise reach the
+       phase through a pushing that the trim hardly changes (-119.9 and
+       -121.9 MHz/mA at the trimmed and preset codes at typical).
+     - figures pushing_trimmed_mhz_per_ma, pushing_preset_mhz_per_ma,
+       pushing_lower_tap_mhz_per_ma and pushing_upper_tap_mhz_per_ma of the
+       phase_noise bench; stretch row phase_noise_trim_gain; the same design
+       note
    * - 5.8
      - CI took 6,983 to 7,442 s on 8 cores against CI's 7,200 s and the plan's
        2,700 s, and 35,000 to 39,000 s of CPU against 12,000 s. Magic gives
@@ -301,8 +348,11 @@ signoff/pending.
        does better (1.0 against 3.0 mA/V at 100 MHz).
      - low
      - None yet. The supply noise at these offsets comes from the switch die,
-       which the IP does not set, so the figure is given in the datasheet.
-     - not measured by a bench; the figures come from an ac run of the review
+       which the IP does not set. The figures were for the first filter, and
+       the filter's 34 pF with the tail's 6 pF has not been measured against
+       the supply; the datasheet says so.
+     - not measured by a bench; the first filter's figures came from an ac run
+       of the review
    * - 6.3
      - Every bench that holds the oscillator drives bias_settle low from its
        operating point, so none ran en to tail current through the filter, and

@@ -11,48 +11,51 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at 60f0cf5 (SIGNOFF OPEN on pll, with every row that failed on the pending list, and SIGNOFF PASS on vco). The runs at 6136e13 and 3b4c75b gave the same figure on every row. signoff simulated the oscillator core and bank extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block, the tail filter included, as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at b0786e0 (SIGNOFF OPEN on pll, with every row that failed on the pending list, and SIGNOFF PASS on vco). signoff simulated the oscillator core, bank and tail filter extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 6.25 GHz | 6.133 | 6.047 | 6.187 | bands, extracted | met |
-| band_cover_high | at least 6.55 GHz | 6.712 | 6.684 | 6.701 | bands, extracted | met |
-| band_overlap | at least 30 % | 55.2 | 47.3 | 63.2 | bands, extracted | met |
-| band_overlap_window (own) | at least 30 % | 43.5 | 29.6 | 55.3 | bands, extracted | unmet at slow |
-| kvco_tap_spread (own) | at most 15 % | 8.0 | 13.6 | 16.0 | bands, extracted | unmet at fast |
-| vtune_ripple_2f (own) | at most 5 mV | 3.06 | 2.27 | 2.30 | bands, extracted | met |
-| bandwidth | 3 to 5 MHz | 3.28 | 3.12 | 3.50 | model on measured blocks, extracted oscillator | met |
-| phase_margin | at least 55 deg | 60.0 | 58.7 | 60.5 | model on measured blocks, extracted oscillator | met |
-| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.08 / 3.19 | 3.07 / 3.20 | 3.11 / 3.29 | model on measured blocks, extracted oscillator | met |
-| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.5 | 60.6 | model on measured blocks, extracted oscillator | met |
-| jitter_trimmed | at most 1.5 ps | 0.550 | 0.632 | 0.509 | model, estimate | met |
-| jitter_fallback | at most 2 ps | 0.551 | 0.633 | 0.512 | model, estimate | met |
-| reference_spur | at most -45 dBc | -80.8 | -80.2 | -86.2 | pump, extracted oscillator | met |
-| static_phase_error | at most 30 ps, ten samples | 12.0 | 22.7 | 12.7 | pump, extracted oscillator (worst sample) | met |
-| trim_common_mode | at most 20 mV, ten samples | 3.3 | 3.6 | 4.6 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
-| lock_typical | at most 30 ps | 0.84 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
-| lock_corners | at most 30 ps | 0.84 | 1.54 | 7.27 | loop, as above | met |
-| lock_drift (own) | at most 2 ps | 0.44 | 0.44 | 1.26 | loop, as above | met |
-| model_agreement | at most 20 % | 14.3 | 13.9 | 24.7 | model against the loop's settling run | unmet at fast |
-| deterministic_jitter | at most 1 ps | 0.321 | 0.287 | 0.308 | lockstep, extracted oscillator | met |
-| power_analog | at most 33 mW | 8.06 | | | lockstep, extracted oscillator | met (judged at typical) |
+| band_cover_low | at most 6.25 GHz | 6.126 | 6.039 | 6.185 | bands, extracted | met |
+| band_cover_high | at least 6.55 GHz | 6.707 | 6.677 | 6.702 | bands, extracted | met |
+| band_overlap | at least 30 % | 55.4 | 47.3 | 63.4 | bands, extracted | met |
+| band_overlap_window (own) | at least 30 % | 43.7 | 29.7 | 55.3 | bands, extracted | unmet at slow |
+| kvco_tap_spread (own) | at most 15 % | 8.8 | 15.2 | 16.3 | bands, extracted | unmet at slow and fast |
+| vtune_ripple_2f (own) | at most 5 mV | 2.20 | 2.39 | 2.23 | bands, extracted | met |
+| bandwidth | 3 to 5 MHz | 3.49 | 3.34 | 3.68 | model on measured blocks, extracted oscillator | met |
+| phase_margin | at least 55 deg | 59.6 | 58.0 | 60.2 | model on measured blocks, extracted oscillator | met |
+| bandwidth_at_taps_min / max (own) | 3 to 5 MHz | 3.13 / 3.19 | 3.00 / 3.24 | 3.15 / 3.37 | model on measured blocks, extracted oscillator | met |
+| phase_margin_at_taps (own) | at least 55 deg | 60.1 | 58.3 | 60.5 | model on measured blocks, extracted oscillator | met |
+| jitter_trimmed | at most 1.5 ps | 0.317 | 0.331 | 0.308 | model, estimate | met |
+| jitter_fallback | at most 2 ps | 0.317 | 0.332 | 0.308 | model, estimate | met |
+| phase_noise_100khz (own) | at most -90 dBc/Hz | -79.5 | -82.0 | -76.8 | phase_noise, extracted oscillator, estimate | unmet |
+| phase_noise_1mhz (own) | at most -113 dBc/Hz | -109.8 | -110.2 | -109.1 | phase_noise, extracted oscillator, estimate | unmet |
+| reference_spur | at most -45 dBc | -80.9 | -79.9 | -85.1 | pump, extracted oscillator | met |
+| static_phase_error | at most 30 ps, ten samples | 4.97 | 13.4 | 7.92 | pump, extracted oscillator (worst sample) | met |
+| trim_common_mode | at most 20 mV, ten samples | 4.9 | 4.7 | 3.9 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
+| lock_typical | at most 30 ps | 0.93 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 0.93 | 0.71 | 5.61 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 0.58 | 0.40 | 1.18 | loop, as above | met |
+| model_agreement | at most 20 % | 13.2 | 15.1 | 24.5 | model against the loop's settling run | unmet at fast |
+| deterministic_jitter | at most 1 ps | 0.334 | 0.265 | 0.289 | lockstep, extracted oscillator | met |
+| power_analog | at most 33 mW | 8.34 | | | lockstep, extracted oscillator | met (judged at typical) |
 | lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.055 | 0.026 | 0.063 | lockstep, extracted oscillator | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.097 | 0.030 | 0.023 | lockstep, extracted oscillator | met |
-| lockstep_start_slope (own) | at most 20 ppm | 0.21 | 0.09 | 0.50 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.052 | 0.030 | 0.065 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.101 | 0.030 | 0.287 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.28 | 0.20 | 0.90 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
-| vtune_window (own) | at least 0.4 V | 0.450 | 0.428 | 0.473 | lpf deck, extracted oscillator as the filter's load | met |
+| vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, extracted oscillator as the filter's load | met |
 | lpf_zero (own) | at most 650 kHz | 417 | 339 | 519 | lpf deck, schematic | met |
+| cp_settle_source / cp_settle_sink (own) | at most 0.1 % | 0.053 / 0.060 | 0.009 / 0.081 | 0.002 / 0.002 | cp_settle deck, schematic | met |
 | flow_violations | 0 | 0 | | | flow, routed logic | met |
 | flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.101 / +0.114 | | | flow, routed logic | met |
 | power_logic | at most 3 mW | 2.22 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
-| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.5 / 22.7 | 23.0 / 22.2 | model | missed, gates nothing |
-| phase_noise_trim_gain (stretch) | at least 2 dB | 0.07 | 0.08 | 0.14 | phase_noise, estimate | missed, gates nothing |
-| core_cover_margin (vco) | at least 0 MHz | 96.4 | 165.2 | 41.8 | core, extracted | met |
+| lock_time_trimmed / fallback (stretch) | at most 8 us | 23.2 / 22.4 | 23.4 / 22.6 | 23.0 / 22.2 | model | missed, gates nothing |
+| phase_noise_trim_gain (stretch) | at least 2 dB | 0.12 | 0.27 | 0.12 | phase_noise, estimate | missed, gates nothing |
+| core_cover_margin (vco) | at least 0 MHz | 105.1 | 158.7 | 47.3 | core, extracted | met |
 
-The pump is the largest share of jitter_trimmed at typical and slow, and the oscillator at fast. model_agreement misses at fast, where the fast preset band 9 puts the lock point at 0.295 V, below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at fast miss since the bands bench reads each point settled. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
+Of the measured parts of jitter_trimmed, the pump is the largest at typical and slow (0.125 and 0.156 ps) and the oscillator at fast (0.113 ps), below the budget lines of the dividers and the output buffer (0.2 and 0.15 ps), which are not measured. The oscillator's own phase noise misses its rows by 8 to 13 dB at 100 kHz and 3 to 4 dB at 1 MHz: the tail filter's resistor and the tail device reach the phase through the pairs' pushing (signoff/pending, phase_noise_100khz and phase_noise_1mhz). model_agreement misses at fast, where the fast preset band 9 puts the lock point below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at slow and fast miss since the bands bench reads each point settled, and the resized tail took kvco_tap_spread at slow from 13.6 to 15.2 %. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
 
@@ -170,25 +173,26 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at 60f0cf5 on this 8-core machine printed 1,693 s of wall time (28.2 minutes) and 11,362 s of sign-off CPU (189 minutes), and the shell's `time` gave 190.0 CPU-minutes for the whole of .ci/run. The pll configuration's spec check took 1,619 s and its faults check 34 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work can take about 7 % more CPU from one run to the next on this machine: the run at 3b4c75b, with the lockstep bench's three extra coarse runs and the same figures on every row, took 30.2 minutes and 204.3 CPU-minutes, where the run at 6136e13 had taken 27.7 and 190.8. The run before this structure, at 2a3e6d9, took 6,596 s and 39,961 s (doc/notes/ci-time.md).
+The clean-clone CI run at b0786e0 on this 8-core machine printed 1,637 s of wall time (27.3 minutes) and 11,013 s of sign-off CPU (184 minutes), and the shell's `time` gave 184.3 CPU-minutes for the whole of .ci/run (182.6 user and 1.7 system). The pll configuration's spec check took 1,555 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work has taken up to 7 % more CPU from one run to the next on this machine, and the run at 48bd03a, before the lockstep and loop benches' start points followed the resized oscillator, took 206.4 CPU-minutes (doc/notes/ci-time.md, attempt 7).
 
-The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf) print no CPU figure.
+The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf, cp_settle) print no CPU figure.
 
 | Bench | Runs | CPU (min, all runs) | Wall time a run (min) | Notes |
 |---|---|---|---|---|
-| lockstep | 3 | 59.2 | 19.2 to 23.9 | trim balance, one coarse free run and two or three offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
-| loop | 3 | 38.4 | 13.1 to 16.0 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
-| trim | 30 | 34.4 | 0.8 to 1.9 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
-| model | 3 | 16.8 | 5.3 to 6.0 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing, device noise) |
-| bands | 3 | 15.2 | 5.0 to 6.5 | one trim search, every band code at four vtune points, seven gain points a corner |
-| pump | 33 | 12.0 | 0.3 to 0.9 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| lockstep | 3 | 56.9 | 18.4 to 20.9 | trim balance, one coarse free run and two offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
+| loop | 3 | 37.8 | 12.2 to 14.4 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
+| trim | 30 | 27.5 | 0.8 to 1.0 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
+| model | 3 | 18.4 | 5.8 to 6.6 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing at the centre and the taps, device noise) |
+| bands | 3 | 15.0 | 5.2 to 5.4 | one trim search, every band code at four vtune points, seven gain points a corner |
+| pump | 33 | 13.2 | 0.3 to 0.8 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
 | phase_noise | 3 | 0.0 | 0.0 | reads the model bench's stored oscillator-noise run |
-| logic | 1 | 0.2 | 0.3 | Verilator bench around the model and the Icarus reset test |
-| flow | 1 | | 4.0 | the stock flow on the logic (its tools' CPU is not printed) |
+| logic | 1 | 0.3 | 0.3 | Verilator bench around the model and the Icarus reset test |
+| flow | 1 | | 4.7 | the stock flow on the logic (its tools' CPU is not printed) |
 | lock_sense | 3 | | 0.32 to 0.37 | the lock detector's lead, lag and aligned cases |
 | lpf | 3 | | 0.1 | the filter's window, hold and zero |
+| cp_settle | 3 | | 0.1 | the pump's mirrors from en to the end of the bias wait |
 
-The locked limits file lists the lockstep, loop, model and bands rows first, so those benches start at once and the samples fill the cores behind them. The lockstep bench sets the end of the spec check, and the flow, which starts behind it, adds about 4 minutes.
+The locked limits file lists the lockstep, loop, model and bands rows first, so those benches start at once and the samples fill the cores behind them. The lockstep bench sets the end of the spec check, and the flow, which starts behind it, adds about 5 minutes.
 
 ## Design records
 

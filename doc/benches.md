@@ -84,7 +84,7 @@ The table predates the pilot runs. With them, `signoff sim` at typical (extracte
 
 ## Phase-noise bench
 
-The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at each bias point (benches/oscillator/bias_points_tb.sp, one ngspice of about 280 MB a point) gives every device's noise. The trim balance, the kicks and the pushing run are transients of one plain deck (benches/oscillator/free_run_tb.sp), into which the script writes the header, the netlist, a `.param` line (stop time and step limit) and the code, vtune, kick and pushing sources of each run. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short.
+The phase-noise bench (`python3 -m fabclk.phase_noise`, bench phase_noise in signoff/pll.toml) estimates the free-running oscillator's phase noise at the trimmed and the preset code, at the preset band and the window centre. A trim balance reads the tank common-mode error and the frequency at five codes. A transient of charge kicks at each code gives the harmonics of the impulse sensitivity and the cycle's bias points, a pushing run gives its means, and a .noise run at each bias point (benches/oscillator/bias_points_tb.sp, one ngspice of about 280 MB a point) gives every device's noise. The trim balance, the kicks and the pushing run are transients of one plain deck (benches/oscillator/free_run_tb.sp), into which the script writes the header, the netlist, a `.param` line (stop time and step limit) and the code, vtune, kick and pushing sources of each run. The means set the level, and the harmonics move it by less than 0.01 dB, so the kick run is kept short. Two further runs at the window's taps give the tail's pushing there, and a 0 V source in the oscillator's supply (vsense_vco) gives the oscillator's power for its figure of merit. The bench prints the pushing in MHz/mA at the trimmed and preset codes and at the taps, the swing, the power, the figure of merit at 1 MHz and the tank's Leeson limit at 100 kHz and 1 MHz at the same swing, with Q taken as 9, since no bench measures the tank's Q in place.
 
 These runs (fabclk/oscillator_noise.py) are made once a corner and shared with the model bench, which takes its trimmed code and its oscillator noise from them. Whichever bench reaches them first computes them under a file lock in build/oscillator_noise/, and the other reads the stored result. Each bench prints a note naming the run folder that computed them (design note "Oscillator noise: one run a corner for the model and phase_noise benches").
 
@@ -93,6 +93,7 @@ These runs (fabclk/oscillator_noise.py) are made once a corner and shared with t
 | trim balance | 50 | 8 ns, then 6 ns a code (five codes, one run) | 10,274 |
 | charge kicks | 50 | 9 ns settling, 20 kicks 5 cycles apart, 3 ns after | 18,624 |
 | pushing | 36 | 9 ns settling, then +50 and -50 uA at tankp and at the tail node, 9 ns each | 20,813 |
+| pushing at the taps | 36 | one run a window tap at the trimmed code: 27 ns settling, then +50 and -50 uA at the tail node, 9 ns each | about 20,800 for the two |
 | device noise | | 8 bias points, one run each, 3 held nodes | |
 
 The time points come from `signoff sim` at typical with the present settings (extracted core and bank), which printed -62.53 dBc/Hz trimmed and -62.47 dBc/Hz at the preset code at 100 kHz, both 0.06 dB below the run at 854b3aa with the kicks 8 cycles apart at 100 steps a cycle and the pushing run at 50. The kick fit's own means (isf_tank_kick_mean and isf_tail_kick_mean) are not used and depend strongly on the record, because the kick spacing is shorter than the slow recovery (design note "Model: the slow recovery of the kick fit sets the flicker estimate").

@@ -180,3 +180,20 @@ The lockstep bench's coarse free runs were the work that could go without moving
 
 The clean-clone CI run at 60f0cf5 gave the same values.csv as the run at 3b4c75b and took 1,693 s of wall time, 11,362 s of sign-off CPU and 190.0 CPU-minutes by `time`, within the plan's 45 minutes and 200 CPU-minutes. With the spread seen between the runs at 6136e13 and 3b4c75b, the same work could take up to about 203 CPU-minutes in another run, so the budget is met with little margin. Against the plan's targets a bench, the lockstep bench (59.2 against 45 CPU-minutes), the loop bench (38.4 against 35) and the trim bench (34.4 against 25) are still over, and the model, pump and bands benches under theirs (signoff/pending, budget-bench-cpu).
 
+
+## Attempt 7: start points after the oscillator's noise changes
+
+The clean-clone CI run at 48bd03a, with the resized tail, the tail filter, the pump's gate filter and the phase_noise bench's tap runs, was green but took 1,783 s of wall time, 12,337 s of sign-off CPU and 206.4 CPU-minutes by `time` (204.6 user and 1.8 system), over the plan's 200. The stored start points no longer matched the oscillator, so the lockstep bench ran a second coarse free run at every corner (about 160 s each) and a third offset run at typical (181 s), where the static phase had moved to 27.3 ps against the default guess of -5 ps, and the loop bench's oscillator fit ran its second round at every corner (about 105 s each). The model bench's new tap runs added about 160 s.
+
+| Bench, sign-off CPU (s) | 0417558 | 48bd03a |
+|---|---|---|
+| lockstep | 3,491 | 4,199 |
+| loop | 2,257 | 2,693 |
+| model (with the shared oscillator noise) | 1,028 | 1,186 |
+| trim | 2,194 | 1,589 |
+| bands | 879 | 975 |
+| pump | 726 | 803 |
+
+The lockstep bench now starts every corner from the last coarse run of the run at 48bd03a, written as that run's deck took it, with the gain of its first two runs and typical's static phase as the first guess, and the loop bench's fit starts from the centres of that run's second round. Both first runs then repeat runs of the run at 48bd03a.
+
+The clean-clone CI run at b0786e0 took 1,637 s of wall time, 11,013 s of sign-off CPU and 184.3 CPU-minutes by `time` (182.6 user and 1.7 system). Each lockstep corner ran one coarse free run and two offset runs, and the loop bench one fit round. The lockstep bench took 56.9 CPU-minutes, the loop bench 37.8, the trim bench 27.5, the model bench with the shared oscillator noise 18.4, the bands bench 15.0 and the pump bench 13.2. The figures of the run at 48bd03a were not kept beside this run's, so whether the start points moved a row's last digits was not compared.
