@@ -173,7 +173,7 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at b0786e0 on this 8-core machine printed 1,637 s of wall time (27.3 minutes) and 11,013 s of sign-off CPU (184 minutes), and the shell's `time` gave 184.3 CPU-minutes for the whole of .ci/run (182.6 user and 1.7 system). The pll configuration's spec check took 1,555 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work has taken up to 7 % more CPU from one run to the next on this machine, and the run at 48bd03a, before the lockstep and loop benches' start points followed the resized oscillator, took 206.4 CPU-minutes (doc/notes/ci-time.md, attempt 7).
+The clean-clone CI run at b0786e0 on this 8-core machine printed 1,637 s of wall time (27.3 minutes) and 11,013 s of sign-off CPU (184 minutes), and the shell's `time` gave 184.3 CPU-minutes for the whole of .ci/run (182.6 user and 1.7 system). The pll configuration's spec check took 1,555 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work has taken up to 7 % more CPU from one run to the next on this machine, and the run at 48bd03a, before the lockstep and loop benches' start points followed the resized oscillator, took 206.4 CPU-minutes (doc/notes/ci-time.md, attempt 7). The clean-clone run at 309c94e, which changed only documents after b0786e0, gave the same values.csv in 1,692 s of wall time and 195.0 CPU-minutes (193.2 user and 1.8 system), so the margin to 200 CPU-minutes is thin.
 
 The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf, cp_settle) print no CPU figure.
 

@@ -197,3 +197,5 @@ The clean-clone CI run at 48bd03a, with the resized tail, the tail filter, the p
 The lockstep bench now starts every corner from the last coarse run of the run at 48bd03a, written as that run's deck took it, with the gain of its first two runs and typical's static phase as the first guess, and the loop bench's fit starts from the centres of that run's second round. Both first runs then repeat runs of the run at 48bd03a.
 
 The clean-clone CI run at b0786e0 took 1,637 s of wall time, 11,013 s of sign-off CPU and 184.3 CPU-minutes by `time` (182.6 user and 1.7 system). Each lockstep corner ran one coarse free run and two offset runs, and the loop bench one fit round. The lockstep bench took 56.9 CPU-minutes, the loop bench 37.8, the trim bench 27.5, the model bench with the shared oscillator noise 18.4, the bands bench 15.0 and the pump bench 13.2. The figures of the run at 48bd03a were not kept beside this run's, so whether the start points moved a row's last digits was not compared.
+
+The clean-clone CI run at 309c94e, after only documents had changed, gave the same values.csv as the run at b0786e0 but took 1,692 s of wall time, 11,663 s of sign-off CPU and 195.0 CPU-minutes by `time` (193.2 user and 1.8 system), 6 % more for the same work, so the total stays close to the plan's 200 CPU-minutes.
