@@ -365,6 +365,12 @@ SOURCES = ("oscillator_flicker", "oscillator_thermal", "pump", "r1", "r3", "refe
 ASSUMED = dict(dividers=DIVIDER_ALLOWANCE, buffer=BUFFER_ALLOWANCE)
 
 
+def pump_source(frequency, noise_frequency, noise, duty):
+    """The pump's noise current PSD (A^2/Hz) at FREQUENCY, straight between the deck's points on log axes,
+    weighted by DUTY, the share of the reference period in which up and dn both conduct."""
+    return np.exp(np.interp(np.log(frequency), np.log(noise_frequency), np.log(noise))) * duty
+
+
 def output_spectra(blocks, loop, code, frequency=SPECTRUM):
     """Each source's one-sided phase PSD at the oscillator (rad^2/Hz at 6.4 GHz), an estimate from
     simulated sensitivities and device noise. The dividers and the output buffer are not simulated:
@@ -372,12 +378,12 @@ def output_spectra(blocks, loop, code, frequency=SPECTRUM):
     from fabclk import model
     temperature = spice.CORNER_CONDITIONS[blocks["corner"]][1] + 273.15
     duty = blocks["overlap"] * loop.fref
-    pump = np.exp(np.interp(np.log(frequency), np.log(blocks["pump_noise_frequency"]), np.log(blocks["pump_noise"])))
+    pump = pump_source(frequency, blocks["pump_noise_frequency"], blocks["pump_noise"], duty)
     sensitivity, noise = blocks["oscillator"][code]
     _, oscillator = oscillator_phase_noise(sensitivity, noise, frequency)
     flat = np.ones(frequency.size)
     sources = dict(oscillator_flicker=oscillator["flicker"], oscillator_thermal=oscillator["thermal"],
-                   pump=pump * duty, r1=4 * BOLTZMANN * temperature * loop.r1 * flat,
+                   pump=pump, r1=4 * BOLTZMANN * temperature * loop.r1 * flat,
                    r3=4 * BOLTZMANN * temperature * loop.r3 * flat,
                    reference=model.psd_from_dbc(model.reference_noise(frequency)), dividers=flat)
     spectra = model.output_noise(loop, frequency, sources, through=dict(

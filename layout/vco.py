@@ -242,9 +242,6 @@ BIAS_B_LOWER = ("rppd", 1, 13.5)
 BIAS_B_DIODE = (20, 0.26, 4)
 BIAS_B_CAP = 20.0
 
-# side of the tail's cap_cmim to vdd, drawn over the mirror above the decoupling, or None for no cap
-TAIL_CAP = None
-
 
 def core_pair(cell, kind, w, l, ng, y, source, links, centroid=True, flip=False):
     """A cross-coupled pair as mirrored rows, each row joined to both tank rails.
@@ -500,15 +497,6 @@ def draw_core():
     # vdd strap up to the last decoupling plate's stack
     vdd_top = y - 1.8 - decap + 6.0
 
-    # tail cap above the decoupling, clear of the varactor column
-    # its top plate takes the tail straight from the Metal3 wire, and its bottom plate lies on the vdd strap
-    if TAIL_CAP is not None:
-        origin = (37.6, y)
-        place(cell, pcell("cmim", w=f"{TAIL_CAP:g}u", l=f"{TAIL_CAP:g}u"), *origin)
-        core_vias(cell, 3, 6, 21.6, tail[1], 24.6, origin[1] + 6.0)
-        box(cell, METAL[6], 21.6, origin[1] + 1.0, origin[0] + 5.0, origin[1] + 6.0)
-        core_vias(cell, 1, 5, east, origin[1] + 2.0, east + 2.0, origin[1] + 8.0)
-        vdd_top = origin[1] + 8.0
     box(cell, METAL[1], east, diode["source"][0], east + 2.0, vdd_top)
 
     # vdd to the mirror's well tie under the plates

@@ -27,8 +27,8 @@ def pump_figures(corner, folder):
     found, pulses = characterise.measure_loop(setup, usage, oscillator=dict(
         kvco=abs(preset["kvco_mhz_per_v"]) * 1e6, vlock=vlock))
     spectrum = characterise.SPECTRUM
-    pump = np.exp(np.interp(np.log(spectrum), np.log(frequency), np.log(noise)))
-    phase = model.output_noise(found, spectrum, dict(pump=pump * pulses["overlap"] * found.fref))["pump"]
+    pump = characterise.pump_source(spectrum, frequency, noise, pulses["overlap"] * found.fref)
+    phase = model.output_noise(found, spectrum, dict(pump=pump))["pump"]
     figures = dict(overlap_ps=pulses["overlap"] * 1e12, bandwidth_mhz=found.bandwidth() / 1e6,
                    pump_jitter_ps=model.rms_jitter(spectrum, phase, TARGET) * 1e12)
     for spot in SPOTS:

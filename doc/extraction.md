@@ -188,7 +188,6 @@ The sizes drawn by layout/vco.py are constants at the top of its core and tail f
 | BIAS_B_LOWER | xrdb | ("rppd", 1, 13.5) |
 | BIAS_B_DIODE | xmdb | (20, 0.26, 4) |
 | BIAS_B_CAP | side of xcdb | 20 |
-| TAIL_CAP | side of a tail capacitor to vdd, None when the schematic has none | None |
 | FILTER_RESISTOR | xr | ("rhigh", 0.5, 338) |
 | FILTER_SEGMENTS | series segments of xr, an even number | 4 |
 | FILTER_CAP | side of each plate of xc | 75 |
@@ -200,6 +199,6 @@ A plate side of 75 um (8.4 pF) is the most that MIM.g allows, so a larger capaci
 
 The mirror's rows start at a fixed left edge, and every row has a well tie on each side. The ties on the left are short pieces between each row's gate bar and drain bus, because the gate bars cross that side on Metal1. layout/vco.py stops with an error when a finger would lie farther than MIRROR_TIE_REACH from a tie, which is the reach of the three-row mirror at 0.26 um with its single tie on the right. The rows at 0.52 um are 22.8 um wide, so no finger lies more than 12.25 um from a tie. The vdd strap, the section b bias and the core's right edge follow the mirror's right tie. The tail runs on 3 um of Metal3 from the PMOS pair's well tie to a column over the left ends of the mirror's drain buses, and the column is carried up to that wire when the mirror's top row lies below it (design note "vco_core: tail column short of the tail wire after the mirror shrank").
 
-With TAIL_CAP set to None nothing is drawn for a tail capacitor, and the vdd strap ends at the last decoupling plate. With a side, the capacitor is drawn over the mirror above the decoupling, clear of the varactor column, with its top plate on a via stack from the tail wire and its bottom plate over the vdd strap. The cap lay inside the core's outline, which the pads and the section b bias set, so its removal leaves the outline as it was. The core is 6.5 um narrower than at fa5bfae because the mirror is.
+The core has no tail capacitor, and the vdd strap ends at the last decoupling plate. The 45 um capacitor drawn at fa5bfae lay inside the core's outline, which the pads and the section b bias set, so its removal left the outline as it was. The core is 6.5 um narrower than at fa5bfae because the mirror is.
 
 Each section's gate resistors are drawn at their own length from the varactor's gate bar. Section a's far heads reach the vss straps on Metal1, and section b's reach vbias_b on Metal4 through a stack. The sections move apart when section a's resistor is longer than 19 um, because it runs up towards section b.
