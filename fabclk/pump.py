@@ -1,4 +1,4 @@
-"""Pump bench: python3 -m fabclk.pump [--corner C] [--out DIR] [--open-loop]."""
+"""Pump bench: python3 -m fabclk.pump [--corner C] [--out DIR] [--open-loop | --taps]."""
 import argparse
 import os
 import re
@@ -7,13 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from fabclk import loop, measure, spice
+from fabclk import characterise, loop, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 5e-9
 DIVIDE = 32
 TARGET = DIVIDE / REFERENCE_PERIOD
-CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", "cp", "lpf", "div_cml2"]
+CELLS = ["bias", "vco_core", "tail_filter", "cap_bank", "coil", "trim_sense", "refbuf", "pfd", "lock_sense", "cp", "lpf",
+         "div_cml2"]
 
 # the oscillator alone locks about 45 mV below the whole deck's preset, which carries more tank load
 OSCILLATOR_OFFSET = -0.045
@@ -33,6 +34,18 @@ OPEN_LOOP_TIME = 125e-9
 OPEN_LOOP_WINDOW = (65e-9, 125e-9)
 SKEW_STEP = 3e-12
 OPEN_LOOP_LEAD = -64e-12
+# the filter's window taps, 7 and 16 of its 24 equal segments of the supply
+WINDOW_TAPS = {"low": 7 / 24, "high": 16 / 24}
+# reference cycles at each of the two skews, of which the last two are read; the first cycle
+# after the operating point carries about 2 fC more than its settled charge, the second up to
+# 0.5 fC, and the first after the change of skew up to 1 fC
+TAP_CYCLES = (4, 3)
+TAP_SEPARATION = 20e-12
+# reference placement that puts the skews read about the zero-charge skew
+TAP_LEAD = {"typical": -107e-12, "slow": -135e-12, "fast": -87e-12}
+# a loose step limit with a tight truncation-error bound puts the points on the pump's edges
+TAP_STEP = 200e-12
+TAP_TRTOL = 1
 
 
 class Setup:
@@ -243,7 +256,7 @@ def pump_lines(setup, vctrl_net):
         "xbias vdd 0 vdd ib_vco ib_cp ib_cml ib_cmp bias",
         *bias_hints("xbias"),
         "xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.26u",
-        "xcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",
+        "xcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=6u l=2u",   # the three comparators' bias diodes
         "",
         "* reference through its source impedance",
         f"vref ref_src 0 pulse(0 {setup.vdd} {{tref}} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} {REFERENCE_PERIOD:.4e})",
@@ -255,12 +268,16 @@ def pump_lines(setup, vctrl_net):
         "xbsettle settle 0 vdd 0 sg13g2_buf_1",
         f"xcp vdd 0 dn dnb up upb {vctrl_net} ib_cp vdd settle cp",
         "",
-        "* loads of the lock detector and the logic clock divider",
+        "* lock detector's input stages, logic clock and tap as at the pll level",
+        "* the detector's flops sit behind its delay lines and would double the deck's cost",
+        "xrefdelay vdd 0 ref ref_late lock_sense_delay",
+        "xfbdelay vdd 0 fb fb_late lock_sense_delay",
         "xquiet quiet up dn vdd 0 sg13g2_nor2_1",
-        "xrefload ref_late ref vdd 0 sg13g2_inv_1",
-        "xfbload fb_late fb vdd 0 sg13g2_inv_1",
-        "xlogic vdd 0 ref clk_logic clk_logicb tspc_div2",
-        "xtap vdd 0 fb tap tapb tspc_div2",
+        "xreffall ref_fall ref vdd 0 sg13g2_inv_1",
+        "xrefbuf ref_logic ref vdd 0 sg13g2_buf_1",
+        "xlogic vdd 0 ref_logic clk_logic clk_logicb tspc_div2",
+        "xfbtap fb_tap fb_in vdd 0 sg13g2_buf_1",
+        "xtap vdd 0 fb_tap tap tapb tspc_div2",
         "",
         "* wire loads",
         "xwref ref 0 cparasitic c=20f",
@@ -269,6 +286,7 @@ def pump_lines(setup, vctrl_net):
         "xwdn dn 0 cparasitic c=5f",
         "xwupb upb 0 cparasitic c=5f",
         "xwdnb dnb 0 cparasitic c=5f",
+        "xwlogic clk_logic 0 cparasitic c=30f",
     ]
 
 
@@ -439,6 +457,111 @@ def open_loop(setup, osc):
                 skew_low_ps=skews.min() * 1e12, skew_high_ps=skews.max() * 1e12)
 
 
+def window_taps(vdd):
+    """vctrl at each of the filter's window taps, which divide the supply."""
+    return {name: share * vdd for name, share in WINDOW_TAPS.items()}
+
+
+def tap_feedback(skews, vdd, edge=30e-12):
+    """PWL points of a feedback clock whose Kth rising edge lies SKEWS[K] after the Kth reference period."""
+    points = [(0.0, 0.0)]
+    for index, skew in enumerate(skews):
+        rise = (index + 1) * REFERENCE_PERIOD + skew
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points[1:], points[2:])):
+        raise ValueError("the feedback edges overlap")
+    return points
+
+
+def tap_balance(setup, lead=None):
+    """Zero-charge skew of pfd and pump with vctrl held at each window tap, in one deck.
+
+    The loop may settle anywhere inside the window, so the pump's balance is read at both
+    taps. Each tap has its own operating point and transient, on the same circuit and so
+    the same mismatch. The feedback edge sits at one skew for TAP_CYCLES[0] cycles and
+    TAP_SEPARATION later for TAP_CYCLES[1] more, and the zero lies on the line through the net
+    charge of the last two cycles at each skew. The logic clock's flop loads alternate
+    reference edges differently, so every figure covers a pair of cycles.
+    """
+    taps = window_taps(setup.vdd)
+    lead = TAP_LEAD[setup.corner] if lead is None else lead
+    first, second = TAP_CYCLES
+    skews = [0.0] * first + [TAP_SEPARATION] * second
+    stop = (len(skews) + 1) * REFERENCE_PERIOD
+    feedback = " ".join(f"{time:.6e} {value:.4g}" for time, value in tap_feedback(skews, setup.vdd))
+    lines = common_lines(setup, "pump bench, balance at the window taps")
+    lines += pump_lines(setup, "vctrl")
+    lines += [
+        "",
+        "* vctrl held at a tap, so its current is the pump's net charge",
+        f"vctrl vctrl 0 {taps['low']:.6f}",
+        "xwctrl vctrl 0 cparasitic c=20f",
+        "",
+        "* feedback from a kit buffer as at the pll level",
+        f"vfb fb_src 0 pwl({feedback})",
+        "rfb fb_src fb_in 50",
+        "xfbbuf fb fb_in vdd 0 sg13g2_buf_4",
+        "",
+        # the pfd's flops are dynamic, so the operating point would leave them mid-rail
+        f".ic v(xpfd.yup)={setup.vdd} v(xpfd.ydn)={setup.vdd}",
+        f".param tref={REFERENCE_PERIOD + lead:.4e}",
+        f".options klu trtol={TAP_TRTOL}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, vctrl in taps.items():
+        lines += [f"alter vctrl = {vctrl:.6f}", f"tran 1p {stop:.4e} 0 {TAP_STEP:.3e}",
+                  f"wrdata tap_{name}.txt v(ref) v(fb) i(vctrl)"]
+    lines += ["rusage all", ".endc", ".end"]
+    text = run_deck(setup, lines, "taps")
+    usage(setup, text, "taps")
+    found = {}
+    for name, vctrl in taps.items():
+        time, waves = measure.load_columns(setup.folder / f"tap_{name}.txt", ["ref", "fb", "current"])
+        reference = measure.rising_edges(time, waves["ref"], setup.vdd / 2)
+        feedback_edges = measure.rising_edges(time, waves["fb"], setup.vdd / 2)
+        points = [pair_charge(time, waves["current"], reference, feedback_edges, index)
+                  for index in (first - 2, first + second - 2)]
+        zero, current = characterise.zero_charge_skew(*points)
+        found[name] = dict(vctrl=vctrl, zero=zero, current=current, skews=np.array([point[0] for point in points]))
+    return found
+
+
+def pair_charge(time, current, reference, feedback, index, period=REFERENCE_PERIOD):
+    """Mean skew and mean net charge into vctrl of reference cycles INDEX and INDEX + 1.
+
+    A cycle runs from half a period before its reference edge to half a period after it.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.WaveformError("the pump current is missing or garbled")
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < index + 2 or reference[index] - period / 2 < time[0] or reference[index + 1] + period / 2 > time[-1]:
+        raise measure.WaveformError(f"reference cycles {index} and {index + 1} are not both inside the run")
+    edges = reference[index:index + 2]
+    skews = measure.phase_errors(edges, feedback, period)
+    return float(np.mean(skews)), float(np.mean(cycle_charges(time, current, edges, period)))
+
+
+def cycle_charges(time, current, edges, period):
+    """Charge of CURRENT over each cycle from half a period before an edge to half a period after it."""
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return np.diff(np.interp(np.append(edges - period / 2, edges[-1] + period / 2), time, cumulative))
+
+
+def tap_report(found):
+    """Figures of tap_balance: each tap's zero-charge skew and charge slope, and the larger magnitude."""
+    report = {}
+    for name, tap in found.items():
+        report[f"tap_{name}_vctrl_v"] = tap["vctrl"]
+        report[f"tap_{name}_offset_ps"] = tap["zero"] * 1e12
+        report[f"tap_{name}_pump_current_ua"] = tap["current"] * 1e6
+    report["static_phase_error_taps_ps"] = max(abs(tap["zero"]) for tap in found.values()) * 1e12
+    return report
+
+
 def charge_fit(time, current, reference, feedback, window, period=REFERENCE_PERIOD):
     """Zero-charge skew and pump current from the net charge of each reference cycle.
 
@@ -458,8 +581,7 @@ def charge_fit(time, current, reference, feedback, window, period=REFERENCE_PERI
     if edges.size < 4:
         raise measure.WaveformError(f"{edges.size} whole reference cycles in the window, fewer than four")
     skews = measure.phase_errors(edges, feedback, period)
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    charges = np.diff(np.interp(np.append(edges - period / 2, edges[-1] + period / 2), time, cumulative))
+    charges = cycle_charges(time, current, edges, period)
     if np.ptp(skews) < 1e-12:
         raise measure.WaveformError("the skew did not move across the window")
     slope, offset = np.polyfit(skews, charges, 1)
@@ -489,6 +611,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical", choices=list(spice.CORNER_LIBS))
     parser.add_argument("--out")
     parser.add_argument("--open-loop", action="store_true", help="the open-loop zero-charge skew in place of the closed loop")
+    parser.add_argument("--taps", action="store_true", help="the balance at the window taps alone")
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ and not args.out:
         setup = signoff_setup()
@@ -497,15 +620,19 @@ def main(argv=None):
     # signoff sets a seed for every run, so a mismatch sample is told by the models in its header
     sample = "mismatch" in Path(setup.header_path).read_text().lower()
     try:
-        if sample:
+        if args.taps:
+            report = tap_report(tap_balance(setup))
+        elif sample:
             result = closed_loop(setup, preset_oscillator(setup.corner))
             report = {key: result[key] for key in ("static_phase_error_ps", "offset_ps", "offset_drift_ps",
                                                    "pilot_offset_ps")}
+            report.update(tap_report(tap_balance(setup)))
         else:
             osc = oscillator(setup)
             report = dict(lock_vtune_v=osc["lock"], kvco_mhz_per_v=osc["gain"] / 1e6,
                           tank_common_v=osc["tank_common"], oscillator_rounds=osc["oscillator_rounds"])
             report.update(open_loop(setup, osc) if args.open_loop else closed_loop(setup, osc))
+            report.update(tap_report(tap_balance(setup)))
         report.update(cpu_s=setup.cpu_seconds, steps=setup.steps)
     except (spice.SimulationError, measure.WaveformError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fabclk import measure, pump
+from fabclk import characterise, measure, pump
 
 PERIOD = pump.REFERENCE_PERIOD
 
@@ -169,3 +169,78 @@ def test_settled_offset_fails_short_or_garbled():
         pump.settled_offset(time, vctrl, zero, reference, feedback)
     with pytest.raises(measure.WaveformError):
         pump.settled_offset(time, vctrl[:-1], zero, reference, feedback)
+
+
+def test_window_taps_follow_the_supply():
+    taps = pump.window_taps(1.2)
+    assert taps["low"] == pytest.approx(0.35)
+    assert taps["high"] == pytest.approx(0.80)
+    assert pump.window_taps(1.14)["high"] == pytest.approx(0.76)
+
+
+def test_tap_feedback_places_each_edge_at_its_skew():
+    points = pump.tap_feedback([0.0, 20e-12], 1.2)
+    rises = [time for (time, value), (_, before) in zip(points[1:], points[:-1]) if value == 1.2 and before == 0.0]
+    assert rises == pytest.approx([PERIOD + 30e-12, 2 * PERIOD + 50e-12], abs=1e-16)
+    with pytest.raises(ValueError):
+        pump.tap_feedback([0.0, -PERIOD], 1.2)
+
+
+def two_skew_current(zero, current, skews, alternate=0.0):
+    """Net charge -current * (skew - zero) a cycle, plus ALTERNATE on even cycles, as 100 ps pulses."""
+    reference = 10e-9 + PERIOD * np.arange(len(skews))
+    time = np.linspace(5e-9, reference[-1] + PERIOD, len(skews) * 2000)
+    flow = np.zeros_like(time)
+    for index, (edge, skew) in enumerate(zip(reference, skews)):
+        inside = (time >= edge + 0.2e-9) & (time < edge + 0.3e-9)
+        charge = -current * (skew - zero) + (alternate if index % 2 == 0 else -alternate)
+        flow[inside] = charge / 100e-12
+    return time, flow, reference, reference + np.asarray(skews)
+
+
+def test_pair_charge_reads_a_known_pair():
+    skews = [-15e-12] * 4 + [5e-12] * 4
+    time, flow, reference, feedback = two_skew_current(-9e-12, 600e-6, skews, alternate=1e-15)
+    skew, charge = pump.pair_charge(time, flow, reference, feedback, 2)
+    assert skew == pytest.approx(-15e-12, abs=1e-16)
+    assert charge == pytest.approx(600e-6 * 6e-12, rel=1e-2)
+    skew, charge = pump.pair_charge(time, flow, reference, feedback, 6)
+    assert skew == pytest.approx(5e-12, abs=1e-16)
+    assert charge == pytest.approx(-600e-6 * 14e-12, rel=1e-2)
+
+
+def test_two_pairs_give_the_zero_and_the_slope_of_either_sign():
+    skews = [-15e-12] * 4 + [5e-12] * 4
+    for zero in (-9e-12, 7e-12):
+        time, flow, reference, feedback = two_skew_current(zero, 600e-6, skews, alternate=1e-15)
+        points = [pump.pair_charge(time, flow, reference, feedback, index) for index in (2, 6)]
+        found, current = characterise.zero_charge_skew(*points)
+        assert found == pytest.approx(zero, abs=0.1e-12)
+        assert current == pytest.approx(600e-6, rel=1e-2)
+
+
+def test_pair_charge_fails_outside_the_run_or_on_garbled_input():
+    skews = [-15e-12] * 4 + [5e-12] * 4
+    time, flow, reference, feedback = two_skew_current(0.0, 600e-6, skews)
+    with pytest.raises(measure.WaveformError):
+        pump.pair_charge(time, flow, reference, feedback, 7)
+    broken = flow.copy()
+    broken[300] = np.nan
+    with pytest.raises(measure.WaveformError):
+        pump.pair_charge(time, broken, reference, feedback, 2)
+    with pytest.raises(measure.WaveformError):
+        pump.pair_charge(time, flow[:-1], reference, feedback, 2)
+    with pytest.raises(measure.WaveformError):
+        pump.pair_charge(time, flow, reference, [], 2)
+
+
+def test_tap_report_takes_the_larger_magnitude_in_either_order():
+    low = dict(vctrl=0.33, zero=9e-12, current=660e-6)
+    high = dict(vctrl=0.76, zero=-17e-12, current=620e-6)
+    for found in ({"low": low, "high": high}, {"high": high, "low": low}):
+        report = pump.tap_report(found)
+        assert report["static_phase_error_taps_ps"] == pytest.approx(17.0)
+        assert report["tap_high_offset_ps"] == pytest.approx(-17.0)
+        assert report["tap_low_pump_current_ua"] == pytest.approx(660.0)
+    report = pump.tap_report({"low": dict(low, zero=-21e-12), "high": dict(high, zero=3e-12)})
+    assert report["static_phase_error_taps_ps"] == pytest.approx(21.0)
