@@ -95,24 +95,67 @@ xmp_ncasc ncas pcas ncas_top vdd sg13_lv_pmos w=24u l=0.5u ng=4
 xmn_ncasb ncas ncas ncas_mid vss sg13_lv_nmos w=10u l=0.5u ng=2
 xmn_ncasa ncas_mid ncas vss vss sg13_lv_nmos w=1.2u l=1u                $ triode, sets the sink mirror vds
 
-* dummy buffer, complementary input pairs summed into one output
-xmn_tail ntail nbuf vss vss sg13_lv_nmos w=5u l=1u                      $ 10 ua
-xmn_inp  na vctrl ntail vss sg13_lv_nmos w=10u l=0.5u                   $ weak inversion, works down to 0.35 v
-xmn_inn  nb dummy ntail vss sg13_lv_nmos w=10u l=0.5u
-xmp_tail ptail ib_cp vdd vdd sg13_lv_pmos w=20u l=1u ng=4               $ 10 ua
-xmp_inp  nc vctrl ptail vdd sg13_lv_pmos w=20u l=0.5u ng=2              $ covers vctrl below 0.45 v
-xmp_inn  nd dummy ptail vdd sg13_lv_pmos w=20u l=0.5u ng=2
+* dummy buffer
+* two stages, because the dummy takes the 1 to 2 % difference of source and sink current, and one stage
+* would need over 10 ma/v to hold that within 1 mv. complementary pairs fold into cascoded
+* branches, and a floating source with class-ab control drives the output pair.
 
-xmp_na  na na vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmp_nb  nb nb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmp_nbc nc nb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmn_nc  nc nc vss vss sg13_lv_nmos w=4u l=1u
-xmn_nd  nd nd vss vss sg13_lv_nmos w=4u l=1u
-xmn_nda na nd vss vss sg13_lv_nmos w=4u l=1u
+* buffer bias
+* mirrored straight off ib_cp by 0.3 um devices, with nothing on nbuf. gate area on either node delays the
+* mirrors' start-up, and at slow the settle rows pass by about 1 ns
+xmp_local nbuf_local ib_cp vdd vdd sg13_lv_pmos w=3.6u l=0.3u
+xmn_local nbuf_local nbuf_local vss vss sg13_lv_nmos w=2u l=0.5u
 
-xmp_out dummy na vdd vdd sg13_lv_pmos w=48u l=1u ng=12                $ 6:1, 70 ua each way to absorb the larger mismatch current
-xmn_out dummy nc vss vss sg13_lv_nmos w=24u l=1u ng=6
-xcdum dummy vss cap_cmim w=45u l=45u                                     $ 3 pf, also the buffer's compensation
+* input pairs
+xmn_tail ntail nbuf_local vss vss sg13_lv_nmos w=8u l=0.5u ng=2          $ 20 ua
+xmn_inp  fold_top_b vctrl ntail vss sg13_lv_nmos w=40u l=2u ng=4         $ l 2u for matching
+xmn_inn  fold_top_a dummy ntail vss sg13_lv_nmos w=40u l=2u ng=4
+xmp_tail ptail ib_cp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4              $ 17 ua
+xmp_inp  fold_bottom_b vctrl ptail vdd sg13_lv_pmos w=40u l=2u ng=4
+xmp_inn  fold_bottom_a dummy ptail vdd sg13_lv_pmos w=40u l=2u ng=4
+
+* folded cascode
+xmp_folda fold_top_a sum_top vdd vdd sg13_lv_pmos w=24u l=1.5u ng=4
+xmp_foldb fold_top_b sum_top vdd vdd sg13_lv_pmos w=24u l=1.5u ng=4
+xmp_casa  sum_top pcas_buf fold_top_a vdd sg13_lv_pmos w=24u l=0.3u ng=4
+xmp_casb  gate_p pcas_buf fold_top_b vdd sg13_lv_pmos w=24u l=0.3u ng=4
+xmp_foldref fold_bias ib_cp vdd vdd sg13_lv_pmos w=6.6u l=0.3u
+xmn_foldref fold_bias fold_bias vss vss sg13_lv_nmos w=20u l=3u ng=4
+xmn_folda fold_bottom_a fold_bias vss vss sg13_lv_nmos w=40u l=3u ng=8   $ 16 ua, l 3u for matching
+xmn_foldb fold_bottom_b fold_bias vss vss sg13_lv_nmos w=40u l=3u ng=8
+xmn_casa  sum_bottom ncas_buf fold_bottom_a vss sg13_lv_nmos w=10u l=0.3u ng=2
+xmn_casb  gate_n ncas_buf fold_bottom_b vss sg13_lv_nmos w=10u l=0.3u ng=2
+
+* cascode gates
+* the top cascodes have their own gate bias, so the buffer's swings stay off pcas
+xmp_pcbufa pcas_buf_mid pcas_buf vdd vdd sg13_lv_pmos w=1u l=0.75u       $ triode, sets the top sources' vsd
+xmp_pcbufb pcas_buf pcas_buf pcas_buf_mid vdd sg13_lv_pmos w=5u l=0.5u
+xmn_pcbuf  pcas_buf nbuf_local vss vss sg13_lv_nmos w=2u l=0.5u
+xmp_ncbuf  ncas_buf ib_cp vdd vdd sg13_lv_pmos w=3.6u l=0.3u
+xmn_ncbufb ncas_buf ncas_buf ncas_buf_mid vss sg13_lv_nmos w=4u l=0.5u
+xmn_ncbufa ncas_buf_mid ncas_buf vss vss sg13_lv_nmos w=1u l=2u          $ triode, sets the bottom sources' vds
+
+* floating source and class-ab control
+xmp_float sum_top ab_p sum_bottom vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmn_float sum_top ab_n sum_bottom vss sg13_lv_nmos w=4u l=0.5u
+xmp_ab gate_p ab_p gate_n vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmn_ab gate_p ab_n gate_n vss sg13_lv_nmos w=4u l=0.5u
+xmp_abn  ab_n ib_cp vdd vdd sg13_lv_pmos w=7.2u l=0.3u
+xmn_abna ab_n ab_n ab_n_mid vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmn_abnb ab_n_mid ab_n_mid vss vss sg13_lv_nmos w=1u l=0.3u              $ a quarter of xmn_out
+xmn_abp  ab_p nbuf_local vss vss sg13_lv_nmos w=4u l=0.5u
+xmp_abpa ab_p ab_p ab_p_mid vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xmp_abpb ab_p_mid ab_p_mid vdd vdd sg13_lv_pmos w=6u l=0.5u              $ a quarter of xmp_out
+
+* output
+* the compensation caps go to the cascode sources, not to the output gates, so a step on the dummy reaches
+* the output pair at once. with caps on the gates the dummy rose 0.25 v while the source started ahead of
+* the sink, and the swing on psrc held pcas back by some 20 ns, past the end of the bias wait at slow
+xmp_out dummy gate_p vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4              $ 45 ua quiescent
+xmn_out dummy gate_n vss vss sg13_lv_nmos w=4u l=0.3u
+xccomp_top    dummy fold_top_b cap_cmim w=37u l=37u
+xccomp_bottom dummy fold_bottom_b cap_cmim w=37u l=37u
+xcdum dummy vss cap_cmim w=64u l=64u                                     $ 6 pf, slows the dummy's rise at start-up
 
 * decoupling
 * the 10 ohm rppd in series damps the ring of this 3.7 pf with the 0.5 nh supply lead

@@ -356,10 +356,10 @@ def closed_deck(setup, osc, cycles, tref, name):
         # the first feedback edge leaves the divider a quarter period in, and the reference
         # edge is placed to meet it at the pfd pins
         f".ic v(phase)=-0.25 v(vctrl)={lock:.6f} v(xlpf.zero)={lock:.6f} v(vtune)={lock:.6f}",
-        # the pfd's flop outputs are dynamic and the pump's dummy has no dc path to vctrl, so
-        # the operating point leaves them mid-rail and near ground; the dummy then slews back
-        # for about 60 ns and kicks vtune by 100 mV, so both start as they sit in lock
-        f".ic v(xcp.dummy)={lock:.6f} v(xpfd.yup)={setup.vdd} v(xpfd.ydn)={setup.vdd}",
+        # the pfd's flop outputs are dynamic, so the operating point would leave them mid-rail;
+        # the dummy is left to the operating point, because an .ic on it saturates the buffer's
+        # output stage, whose recovery kicks vtune
+        f".ic v(xpfd.yup)={setup.vdd} v(xpfd.ydn)={setup.vdd}",
         f".param tref={tref:.4e}",
         ".options klu",
         ".control",
