@@ -7,7 +7,8 @@ A second reading of the architecture added four cases about lock detection, the
 vtune window and the register block. A review of the loop on transistors and of the first layout
 added repairs 3.1 to 3.9, each found in the landed netlists, layouts and waveforms. A review of
 the extracted loop gave findings 5.1 to 5.9, of which the table holds those acted on so far, and a
-review of the first tail filter, which answered 5.1 in part, gave 6.1 to 6.3. This table keeps every finding
+review of the first tail filter, which answered 5.1 in part, gave 6.1 to 6.3, and a case at the
+vtune window's taps gave 7.1. This table keeps every finding
 with the test or run that covers it. A run that is not built yet is named here and listed in
 signoff/pending.
 
@@ -362,3 +363,9 @@ signoff/pending.
      - benches/blocks/tail_filter_tb.sp runs en, the bypass and its opening on
        gear integration with a 1 ns step limit.
      - benches/blocks/tail_filter_tb.sp
+   * - 7.1
+     - At slow, vctrl at the window's upper tap gave -16.8 ps of static phase
+       and -21.2 ps over ten samples. The pump bench read one vtune.
+     - medium
+     - Two-stage folded-cascode dummy buffer.
+     - row static_phase_error_taps

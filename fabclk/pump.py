@@ -495,7 +495,7 @@ def tap_balance(setup, lead=None):
     lines += [
         "",
         "* vctrl held at a tap, so its current is the pump's net charge",
-        f"vctrl vctrl 0 {taps['low']:.6f}",
+        f"vctrl vctrl 0 {min(taps.values()):.6f}",
         "xwctrl vctrl 0 cparasitic c=20f",
         "",
         "* feedback from a kit buffer as at the pll level",

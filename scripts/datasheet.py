@@ -35,7 +35,7 @@ BLOCK_POWER = [
     ("refbuf", 0.026, 1, "benches/blocks/refbuf_tb.sp"),
     ("pfd", 0.087, 1, "benches/blocks/pfd_tb.sp"),
     ("lock_sense", 0.081, 1, "benches/blocks/lock_sense_tb.sp"),
-    ("cp", 1.23, 1, "benches/blocks/cp_tb.sp"),
+    ("cp", 1.28, 1, "benches/blocks/cp_tb.sp"),
     ("div_cml2", 1.75, 1, "benches/blocks/div_cml2_tb.sp"),
     ("tspc_div2", 0.17, 1, "benches/blocks/tspc_tb.sp"),
     ("outbuf", 1.36, 1, "benches/blocks/outbuf_tb.sp"),

@@ -57,7 +57,7 @@ Every figure below was read from the clean-clone run of `bash .ci/run` at b0786e
 
 Of the measured parts of jitter_trimmed, the pump is the largest at typical and slow (0.125 and 0.156 ps) and the oscillator at fast (0.113 ps), below the budget lines of the dividers and the output buffer (0.2 and 0.15 ps), which are not measured. The oscillator's own phase noise misses its rows by 8 to 13 dB at 100 kHz and 3 to 4 dB at 1 MHz: the tail filter's resistor and the tail device reach the phase through the pairs' pushing (signoff/pending, phase_noise_100khz and phase_noise_1mhz). model_agreement misses at fast, where the fast preset band 9 puts the lock point below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at slow and fast miss since the bands bench reads each point settled, and the resized tail took kvco_tap_spread at slow from 13.6 to 15.2 %. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
 
-The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, and the rows at the taps hold bandwidth and margin wherever in the window the loop locks.
+The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, the rows at the taps hold bandwidth and margin wherever in the window the loop locks, and static_phase_error_taps holds the pump's balance with vctrl at either tap.
 
 ## Running it
 
@@ -97,7 +97,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp, lock_sense_threshold_tb.sp |
-| cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a complementary unity-gain buffer with a 3 pF load, mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.08 % at 0.6 V (+2.05 % at 0.3 V and -0.96 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz; within 0.1 % of its current 480 ns after en (503 ns at slow, 505 ns and 0.14 % at fast_hot); 1.23 mW | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
+| cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a two-stage unity-gain buffer (complementary pairs into a folded cascode, class-AB output, 6 pF load), mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.04 % at 0.3 V and -0.98 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); dummy within 0.35 mV of vctrl over 0.3-0.85 V at every corner, buffer offset 0.6-0.8 mV sigma; static phase with vctrl at the window taps -4.1 and -3.7 ps (+1.8 and -6.2 ps at slow, -4.7 and +1.4 ps at fast, pump bench's tap deck); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz, as before the buffer change; source and sink within 0.049 and 0.056 % of their settled currents when the bias wait ends (0.008 and 0.079 % at slow, 0.115 and 0.119 % at fast_hot); 1.28 mW (design note "Pump: static phase at the window taps") | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
 | lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |

@@ -54,9 +54,11 @@ The model bench (`python3 -m fabclk.loop --stage model`, bench model in signoff/
 
 The pump bench (`python3 -m fabclk.pump`, bench pump in signoff/pll.toml) closes the pfd, the pump and the filter around a behavioural oscillator and divider. It first runs three copies of the transistor oscillator (bias, core, bank, coil and sense, with the CML divider as load) for 6 ns at the corner's preset band and trim, at vtune 50 mV apart about a point 45 mV below the loop bench's preset, and fits a quadratic through their frequencies. The behavioural oscillator follows that curve, so the loop locks where the transistor oscillator gives 6.4 GHz, with the gain it has there. The oscillator run also gives the tank common mode, at which the filter's varactor load (the oscillator core with its tail off) has its tank held.
 
-The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. The lock detector's NOR loads up and dn, and a TSPC stage and an inverter load ref and fb. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop around a straight-line oscillator at the corner's preset, since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing.
+The reference reaches the pfd through refbuf, and the behavioural divider's output through the kit buffer that drives fb at the pll level. As at the pll level, the logic clock's flop takes ref through a kit buffer and the tap flop takes the divider's output through another. The lock detector's input stages load the pfd's pins (its two delay lines on ref and fb, its NOR on up and dn, and its falling-edge inverter on ref), but not its flops, which sit behind the delay lines and would double the deck's cost. A mismatch sample (mismatch models in $SIGNOFF_HEADER) skips the oscillator run and closes the loop around a straight-line oscillator that gives 6.4 GHz 45 mV below the corner's preset vtune (0.525, 0.555 and 0.575 V at typical, slow and fast), since the static offset does not depend on the oscillator's gain. `--open-loop` replaces the closed loop by the open-loop zero-charge skew, with vctrl held at the lock point by a voltage source and the feedback edge moving 3 ps a cycle, which is quicker while designing, and `--taps` runs the tap deck below alone.
 
-In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles has its reference moved by the second estimate's (pilot_offset_ps) distance from the pilot's first error, and its last 20 cycles give the offset and the spur. Its first error lands within about 2.5 ps of the estimate, not exactly on it, because the behavioural feedback edge moves by up to 1.5 ps with the placement of the time steps. The pump's dummy node and the pfd's dynamic flop nodes start as they sit in lock. Left to the operating point, they start near ground and mid-rail, and the dummy's recovery kicks vtune by about 100 mV, from which the 100-cycle sample runs of the previous method had not settled (seed 1 read +1.3 ps against -4.0 ps settled).
+In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower closed-loop pole has a time constant of about 280 ns, or 56 reference cycles, so a run must start close to its own settled offset. Each run, nominal or sample, therefore closes the loop three times at 50 ps a step at most. Two pilot runs of 8 cycles estimate the settled offset from the last four cycles, as the phase error less its distance from the offset, which is the mean drop across R1 times the period over the pump current times R1 (2.7 V). The first pilot starts from the corner's nominal reference placement and the second from the first one's estimate, because an estimate from a start far off lies short of the offset. The measured run of 24 cycles has its reference moved by the second estimate's (pilot_offset_ps) distance from the pilot's first error, and its last 20 cycles give the offset and the spur. Its first error lands within about 2.5 ps of the estimate, not exactly on it, because the behavioural feedback edge moves by up to 1.5 ps with the placement of the time steps. The pfd's dynamic flop nodes start as they sit in lock, since the operating point leaves them mid-rail. The pump's dummy node is left to the operating point, because an .ic on it saturates the dummy buffer's output stage, and the stage's recovery kicks vtune and misleads the pilots (design note "Pump: static phase at the window taps").
+
+Every run, nominal or sample, then reads the pump's balance at the two taps of the vtune window, where the loop may also settle. A deck of its own holds vctrl by a voltage source at 7/24 and 16/24 of the supply in turn, each from its own operating point on the same circuit, so on the same mismatch. The feedback edge comes from a PWL source through 50 ohm and the kit buffer, four reference cycles at one skew and three more 20 ps later, and the net charge into vctrl over the last two cycles at each skew gives two points, whose line crosses zero charge at the static phase. The reference is placed so that the two skews lie about -15 and +5 ps. The run allows 200 ps a step with trtol = 1, which agrees with a 10 ps step limit within 0.7 ps and takes about a third of its time points.
 
 | Figure | Meaning |
 |---|---|
@@ -66,6 +68,9 @@ In the linear model of the loop (600 uA, 4.5 kohm, 84 pF, 160 MHz/V) the slower 
 | pilot_offset_ps | the second pilot's estimate of the settled offset, at which the measured run starts |
 | kvco_mhz_per_v, lock_vtune_v, tank_common_v | the oscillator's gain and lock point from the transistor run, and its tank common mode |
 | zero_charge_skew_ps | with `--open-loop`, the skew at which the pump's net charge a cycle is zero |
+| tap_low_offset_ps, tap_high_offset_ps | zero-charge skew (feedback minus reference) with vctrl at the lower and upper window tap |
+| tap_low_pump_current_ua, tap_high_pump_current_ua | the slope of that line, net charge a second of skew |
+| static_phase_error_taps_ps | the larger magnitude of the two, row static_phase_error_taps |
 
 | Pump bench figure | typical | slow | fast |
 |---|---|---|---|

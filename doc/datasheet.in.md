@@ -119,6 +119,8 @@ The source says what made each figure:
 
 <!-- generated: rows -->
 
+The two static-phase rows read the pfd and the pump at different vtune. static_phase_error closes the loop around a straight-line oscillator that gives 6.4 GHz at vtune 0.525, 0.555 and 0.575 V at typical, slow and fast, and its nominal run at the fitted lock point of the transistor oscillator. static_phase_error_taps holds vctrl at each tap of the vtune window (7/24 and 16/24 of the supply) and gives the larger magnitude of the two, because the loop may settle anywhere inside the window.
+
 The lock rows come from two runs that stand in for one long settling run. The loop bench settles from a 100 ps phase error with the behavioural oscillator and dividers, and the lockstep bench runs ten reference cycles of the whole transistor deck started in lock. The lockstep bench gives the deterministic jitter, the power and the count and sign checks.
 
 The stretch rows below are printed and gate nothing. The oscillator's phase noise at 100 kHz is still set by the noise on the tail's gate, where the tail filter's corner lies and its own 100 kohm takes the place of the bias block's noise, and not by the tank. That noise does not depend on the trim, so the trim's gain on the phase noise stays near 0.1 dB (design note "Integrated jitter: the bias block's noise on the oscillator tail").
