@@ -26,6 +26,8 @@ MARKER = re.compile(r"^<!-- generated: (\w+) -->$")
 OWN_SOURCE = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 ESTIMATES = {"phase_noise", "model.jitter_trimmed_ps", "model.jitter_fallback_ps"}
 FITTED = {"loop", "pump"}
+# figures of a bench's deck that runs no drawn cell and no oscillator
+SCHEMATIC_FIGURES = {"pump.static_phase_error_taps_ps"}
 
 # block testbench figures at typical (schematic), one instance each, with the count in pll
 BLOCK_POWER = [
@@ -291,6 +293,8 @@ def source(config, row, root):
     """model, RTL or routed logic for benches without transistors, else extracted where the
     bench simulates a drawn cell and schematic where it does not."""
     bench = row.bench
+    if row.figure in SCHEMATIC_FIGURES:
+        return "schematic"
     if bench in OWN_SOURCE:
         kind = OWN_SOURCE[bench]
     else:

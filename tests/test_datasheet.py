@@ -1,6 +1,7 @@
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -85,6 +86,11 @@ def test_sources_follow_the_bench_and_its_cells():
     assert table_row(text, "pfd_overlap (own)")["Source"] == "schematic"
     assert table_row(text, "static_phase_error")["Source"] == "extracted, behavioural oscillator"
     assert table_row(text, "lock_time_trimmed")["Source"] == "model"
+
+
+def test_the_tap_deck_figure_is_schematic():
+    taps = SimpleNamespace(bench="pump", figure="pump.static_phase_error_taps_ps")
+    assert datasheet.source(None, taps, None) == "schematic"
 
 
 def test_missing_figure_fails(tmp_path):

@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at b0786e0 (SIGNOFF OPEN on pll, with every row that failed on the pending list, and SIGNOFF PASS on vco). signoff simulated the oscillator core, bank and tail filter extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 3d18977 (SIGNOFF FAIL on pll only because the pending list still held model_agreement, which that run met at every corner, and SIGNOFF PASS on vco). signoff simulated the oscillator core, bank and tail filter extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -29,25 +29,26 @@ Every figure below was read from the clean-clone run of `bash .ci/run` at b0786e
 | jitter_fallback | at most 2 ps | 0.317 | 0.332 | 0.308 | model, estimate | met |
 | phase_noise_100khz (own) | at most -90 dBc/Hz | -79.5 | -82.0 | -76.8 | phase_noise, extracted oscillator, estimate | unmet |
 | phase_noise_1mhz (own) | at most -113 dBc/Hz | -109.8 | -110.2 | -109.1 | phase_noise, extracted oscillator, estimate | unmet |
-| reference_spur | at most -45 dBc | -80.9 | -79.9 | -85.1 | pump, extracted oscillator | met |
-| static_phase_error | at most 30 ps, ten samples | 4.97 | 13.4 | 7.92 | pump, extracted oscillator (worst sample) | met |
+| reference_spur | at most -45 dBc | -82.7 | -82.5 | -85.3 | pump, extracted oscillator | met |
+| static_phase_error | at most 30 ps, ten samples | 7.43 | 13.1 | 7.31 | pump, closed loop at vtune 0.525, 0.555 and 0.575 V, extracted oscillator (worst sample) | met |
+| static_phase_error_taps (own) | at most 30 ps, ten samples | 9.82 | 14.2 | 9.66 | pump's tap deck, vctrl at either window tap, schematic (worst sample and tap) | met |
 | trim_common_mode | at most 20 mV, ten samples | 4.9 | 4.7 | 3.9 | trim (logic through d_cosim), extracted oscillator (worst sample) | met |
-| lock_typical | at most 30 ps | 0.93 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
-| lock_corners | at most 30 ps | 0.93 | 0.71 | 5.61 | loop, as above | met |
-| lock_drift (own) | at most 2 ps | 0.58 | 0.40 | 1.18 | loop, as above | met |
-| model_agreement | at most 20 % | 13.2 | 15.1 | 24.5 | model against the loop's settling run | unmet at fast |
-| deterministic_jitter | at most 1 ps | 0.334 | 0.265 | 0.289 | lockstep, extracted oscillator | met |
-| power_analog | at most 33 mW | 8.34 | | | lockstep, extracted oscillator | met (judged at typical) |
+| lock_typical | at most 30 ps | 9.58 | | | loop, behavioural oscillator and dividers fitted to the extracted oscillator | met |
+| lock_corners | at most 30 ps | 9.58 | 1.68 | 6.11 | loop, as above | met |
+| lock_drift (own) | at most 2 ps | 1.28 | 0.39 | 1.39 | loop, as above | met |
+| model_agreement | at most 20 % | 10.1 | 12.2 | 16.4 | model against the loop's settling run | met |
+| deterministic_jitter | at most 1 ps | 0.062 | 0.191 | 0.369 | lockstep, extracted oscillator | met |
+| power_analog | at most 33 mW | 8.39 | | | lockstep, extracted oscillator | met (judged at typical) |
 | lock_count_sign | 0 failures | 0 | 0 | 0 | lockstep, extracted oscillator | met |
-| quiet_supply_ripple (own) | at most 0.464 mV | 0.052 | 0.030 | 0.065 | lockstep, extracted oscillator | met |
-| lockstep_start_phase (own) | at most 0.5 ps | 0.101 | 0.030 | 0.287 | lockstep, extracted oscillator | met |
-| lockstep_start_slope (own) | at most 20 ppm | 0.28 | 0.20 | 0.90 | lockstep, extracted oscillator | met |
+| quiet_supply_ripple (own) | at most 0.464 mV | 0.017 | 0.042 | 0.096 | lockstep, extracted oscillator | met |
+| lockstep_start_phase (own) | at most 0.5 ps | 0.008 | 0.006 | 0.026 | lockstep, extracted oscillator | met |
+| lockstep_start_slope (own) | at most 20 ppm | 0.07 | 0.02 | 0.55 | lockstep, extracted oscillator | met |
 | logic_bench | 0 failures | 0 | | | logic (Verilator around the model) | met |
 | logic_reset | 0 unknowns | 0 | | | logic (Icarus) | met |
 | lock_sense_lag, lock_sense_lead, lock_sense_aligned (own) | 0, 0, 1 | met | met | met | lock_sense deck, schematic | met |
 | vtune_window (own) | at least 0.4 V | 0.450 | 0.427 | 0.472 | lpf deck, extracted oscillator as the filter's load | met |
 | lpf_zero (own) | at most 650 kHz | 417 | 339 | 519 | lpf deck, schematic | met |
-| cp_settle_source / cp_settle_sink (own) | at most 0.1 % | 0.053 / 0.060 | 0.009 / 0.081 | 0.002 / 0.002 | cp_settle deck, schematic | met |
+| cp_settle_source / cp_settle_sink (own) | at most 0.1 % | 0.049 / 0.056 | 0.008 / 0.079 | 0.001 / 0.001 | cp_settle deck, schematic | met |
 | flow_violations | 0 | 0 | | | flow, routed logic | met |
 | flow_setup_slack / flow_hold_slack | at least 0 ns, worse of slow and fast | +0.101 / +0.114 | | | flow, routed logic | met |
 | power_logic | at most 3 mW | 2.22 | | | flow, typical Liberty with the logic bench's activity in LOCKED | met |
@@ -55,7 +56,7 @@ Every figure below was read from the clean-clone run of `bash .ci/run` at b0786e
 | phase_noise_trim_gain (stretch) | at least 2 dB | 0.12 | 0.27 | 0.12 | phase_noise, estimate | missed, gates nothing |
 | core_cover_margin (vco) | at least 0 MHz | 105.1 | 158.7 | 47.3 | core, extracted | met |
 
-Of the measured parts of jitter_trimmed, the pump is the largest at typical and slow (0.125 and 0.156 ps) and the oscillator at fast (0.113 ps), below the budget lines of the dividers and the output buffer (0.2 and 0.15 ps), which are not measured. The oscillator's own phase noise misses its rows by 8 to 13 dB at 100 kHz and 3 to 4 dB at 1 MHz: the tail filter's resistor and the tail device reach the phase through the pairs' pushing (signoff/pending, phase_noise_100khz and phase_noise_1mhz). model_agreement misses at fast, where the fast preset band 9 puts the lock point below the window's lower tap, and the settling run responds as if the pump current were about 0.8 of its dc value. It stands in signoff/pending with three recorded attempts. band_overlap_window at slow and kvco_tap_spread at slow and fast miss since the bands bench reads each point settled, and the resized tail took kvco_tap_spread at slow from 13.6 to 15.2 %. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
+Of the measured parts of jitter_trimmed, the pump is the largest at typical and slow (0.125 and 0.156 ps) and the oscillator at fast (0.113 ps), below the budget lines of the dividers and the output buffer (0.2 and 0.15 ps), which are not measured. The oscillator's own phase noise misses its rows by 8 to 13 dB at 100 kHz and 3 to 4 dB at 1 MHz: the tail filter's resistor and the tail device reach the phase through the pairs' pushing (signoff/pending, phase_noise_100khz and phase_noise_1mhz). model_agreement is met at every corner since the pump's dummy buffer was rebuilt (16.4 % at fast, against 24.5 % at b0786e0), by a cause not traced, while lock_typical rose from 0.93 to 9.58 ps, because the settling run at typical still drifts from -11 to -7 ps over its last 60 cycles (signoff/pending, loop-typical-tail). band_overlap_window at slow and kvco_tap_spread at slow and fast miss since the bands bench reads each point settled, and the resized tail took kvco_tap_spread at slow from 13.6 to 15.2 %. Before, each point was read a few nanoseconds after a kick that left the oscillator several MHz low, most at the top of each band, and that error had hidden both misses (design note "Bands bench: start state of the free runs"). deterministic_jitter depends on the parity in which outbuf's divider and div16 power up, and the lockstep bench starts in the worse one (signoff/pending, divider-parity). doc/notes/ci-time.md lists every figure that moved against the run at 2a3e6d9, with its cause.
 
 The own rows hold the design-review cases: lock_drift holds the settling run to a settled error, the three lock_sense rows keep the lock detector's lead and lag cases, vtune_window keeps the window wider than a band step, the rows at the taps hold bandwidth and margin wherever in the window the loop locks, and static_phase_error_taps holds the pump's balance with vctrl at either tap.
 
@@ -173,22 +174,22 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at b0786e0 on this 8-core machine printed 1,637 s of wall time (27.3 minutes) and 11,013 s of sign-off CPU (184 minutes), and the shell's `time` gave 184.3 CPU-minutes for the whole of .ci/run (182.6 user and 1.7 system). The pll configuration's spec check took 1,555 s and its faults check 38 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes. The same work has taken up to 7 % more CPU from one run to the next on this machine, and the run at 48bd03a, before the lockstep and loop benches' start points followed the resized oscillator, took 206.4 CPU-minutes (doc/notes/ci-time.md, attempt 7). The clean-clone run at 309c94e, which changed only documents after b0786e0, gave the same values.csv in 1,692 s of wall time and 195.0 CPU-minutes (193.2 user and 1.8 system), so the margin to 200 CPU-minutes is thin.
+The clean-clone CI run at 3d18977 on this 8-core machine printed 2,246 s of wall time (37.4 minutes) and 15,631 s of sign-off CPU (261 minutes), and the shell's `time` gave 261.5 CPU-minutes for the whole of .ci/run (259.3 user and 2.3 system). The pll configuration's spec check took 2,124 s and its faults check 64 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes, so the CPU target is missed (signoff/pending, budget-bench-cpu). This machine runs the same work about 1.4 times slower than the one of the earlier runs: the bands bench, whose circuit and deck did not change, took 21.1 CPU-minutes against 15.0 in the run at b0786e0, which took 184.3 CPU-minutes in all. The pump bench's tap deck adds about 10 CPU-minutes in this run.
 
 The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf, cp_settle) print no CPU figure.
 
 | Bench | Runs | CPU (min, all runs) | Wall time a run (min) | Notes |
 |---|---|---|---|---|
-| lockstep | 3 | 56.9 | 18.4 to 20.9 | trim balance, one coarse free run and two offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
-| loop | 3 | 37.8 | 12.2 to 14.4 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
-| trim | 30 | 27.5 | 0.8 to 1.0 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
-| model | 3 | 18.4 | 5.8 to 6.6 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing at the centre and the taps, device noise) |
-| bands | 3 | 15.0 | 5.2 to 5.4 | one trim search, every band code at four vtune points, seven gain points a corner |
-| pump | 33 | 13.2 | 0.3 to 0.8 | two pilots and a measured run of 24 cycles, nominal and mismatch samples alike |
+| lockstep | 3 | 80.8 | 26.0 to 30.5 | trim balance, one coarse free run and two offset runs at 50 steps a cycle, a pilot and the closed-loop run at 64, each from the set state |
+| loop | 3 | 53.0 | 16.7 to 19.2 | one oscillator fit pair, free run, behavioural settling run of 160 cycles |
+| trim | 30 | 31.7 | 1.0 to 1.2 | ten mismatch samples a corner, the logic through d_cosim, 12 steps a tank cycle (fast samples the longest) |
+| pump | 33 | 29.1 | 0.8 to 1.4 | two pilots and a measured run of 24 cycles, and the tap deck, nominal and mismatch samples alike |
+| model | 3 | 26.4 | 7.7 to 9.5 | block measurements, and the shared oscillator-noise run (trim sweep, kicks, pushing at the centre and the taps, device noise) |
+| bands | 3 | 21.1 | 7.4 to 7.5 | one trim search, every band code at four vtune points, seven gain points a corner |
 | phase_noise | 3 | 0.0 | 0.0 | reads the model bench's stored oscillator-noise run |
-| logic | 1 | 0.3 | 0.3 | Verilator bench around the model and the Icarus reset test |
-| flow | 1 | | 4.7 | the stock flow on the logic (its tools' CPU is not printed) |
-| lock_sense | 3 | | 0.32 to 0.37 | the lock detector's lead, lag and aligned cases |
+| logic | 1 | 0.4 | 0.4 | Verilator bench around the model and the Icarus reset test |
+| flow | 1 | | 4.9 | the stock flow on the logic (its tools' CPU is not printed) |
+| lock_sense | 3 | | 0.43 to 0.76 | the lock detector's lead, lag and aligned cases |
 | lpf | 3 | | 0.1 | the filter's window, hold and zero |
 | cp_settle | 3 | | 0.1 | the pump's mirrors from en to the end of the bias wait |
 
