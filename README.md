@@ -101,7 +101,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a two-stage unity-gain buffer (complementary pairs into a folded cascode, class-AB output, 6 pF load), mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.04 % at 0.3 V and -0.98 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); dummy within 0.35 mV of vctrl over 0.3-0.85 V at every corner, buffer offset 0.6-0.8 mV sigma; static phase with vctrl at the window taps -4.1 and -3.7 ps (+1.8 and -6.2 ps at slow, -4.7 and +1.4 ps at fast, pump bench's tap deck); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz, as before the buffer change; source and sink within 0.049 and 0.056 % of their settled currents when the bias wait ends (0.008 and 0.079 % at slow, 0.115 and 0.119 % at fast_hot); 1.28 mW (design note "Pump: static phase at the window taps") | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
 | lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
-| cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
+| cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md); at slow process, 1.14 V and -40 C the converter gives no output, so the PLL does not lock there (doc/crossings.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |
 | tspc_div2 | 9-transistor TSPC flip-flop with output buffers | divides to 6.5 GHz (4.5 GHz at slow, and at fast to 8 GHz, the top of the sweep); 0.17 mW at 3.2 GHz | benches/blocks/tspc_tb.sp, div16_tb.sp |
 | outbuf | 3.2 GHz driver, clocked-inverter master-slave divide-by-2, drivers into sg13g2_buf_8 and 50 fF | rise and fall 26/23 ps (3.2 GHz) and 28/28 ps (1.6 GHz), 38/36 and 46/42 ps at slow; clk1g6 duty 51.5 % (47.2 % at slow, 51.2 % at fast); 1.36 mW | benches/blocks/outbuf_tb.sp |
 | decoupling | 15 pF cap_cmim behind a 10 ohm rppd | two on each supply domain of the pll level damp its resonance with the leads | benches/blocks/clock_path_tb.sp |

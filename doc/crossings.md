@@ -25,7 +25,7 @@ The first run used the segments sized at the three corners (main pair 26 um, seg
 
 The slow sign-off corner also misses the rule, by 0.33 mV at code 31. At fast_hot the untrimmed error is +20.7 mV and code 31 brings it only to +4.4 mV, so the range falls 12.4 mV short. The tail node sits at 0.78 V there, against 0.87 V at typical. Widening the segments further cannot fix this while code 16 stays balanced at typical. Binary width segments add their range in proportion to the logarithm of the width, so codes 17 to 31 give less range than codes 0 to 15, and slow and fast_hot need the larger range above code 16. The fix needs the balanced code moved below 16 (with the logic's preset code) or segments that switch width out of the pair. Until then fast_hot and slow are open items.
 
-With code 31 at +4.4 mV and an 8 mV offset, the trimmed error at fast_hot would still lie within about 12 mV, plus 3 mV of ripple, which is inside the ±20 mV row. That is not the rule above, and it leaves no room for mismatch.
+Row trim_common_mode is therefore missed at fast_hot. The search there ends on code 31 with the error still positive, so it sets trim_fail and keeps the preset code (logic document, Trim search), and the tank common mode stays at its untrimmed error of +20.73 mV, outside the ±20 mV row. A trim search on transistors at fast process, 1.26 V and 125 C ends the same way: code 16 is kept, at 22.1 mV nominal and 21.0 to 22.9 mV over ten mismatch samples (`signoff sim signoff/pll.toml trim --corner fast --at temp=125` at 3d18977, extracted core, bank and tail filter).
 
 The frequency at band 8 and mid-window is 6.67 GHz at slow_cold and 6.17 GHz at fast_hot. The bands bench was not run at the crossings, so coverage and gain there are not measured yet.
 
@@ -59,7 +59,7 @@ The frequency at band 8 and mid-window is 6.67 GHz at slow_cold and 6.17 GHz at 
 | lock_sense_tb | fast_hot | phase_ok_aligned | 1 | met |
 | lpf_tb | slow_cold | run | failed | |
 | lpf_tb | fast_hot | window_v | 0.4275 | met |
-| div_cml2_tb | slow_cold | run | failed | |
+| div_cml2_tb | slow_cold | converter output | no clock | missed |
 | div_cml2_tb | fast_hot | fmax_chain_ghz | 9.5 | met |
 | div_cml2_tb | fast_hot | conv_duty_pct | 52.48 | met |
 | tspc_tb | slow_cold | fmax_ghz | 4.5 | met |
@@ -72,7 +72,9 @@ The frequency at band 8 and mid-window is 6.67 GHz at slow_cold and 6.17 GHz at 
 | outbuf_tb | fast_hot | clk1g6_duty_pct | 50.99 | met |
 | refbuf_tb | slow_cold | run | failed | |
 
-Five runs failed at slow_cold. pfd_tb, lock_sense_tb, div_cml2_tb and refbuf_tb stopped at their transient operating point ("timestep too small" at the supply lead's inner node), and lpf_tb ran but its hold-settling measurement found no crossing of the 1 mV band inside the run. None of these were repeated with a changed deck, so those blocks have no crossing figures at slow_cold. Two figures missed their budget at slow_cold: the pump's equivalent offset (-5.95 ps against 5 ps) and the 3.2 GHz duty of the output buffer (56.0 % against 45-55 %). The open items are listed in signoff/pending under crossings.
+The clock path gives no clock at slow_cold, so the PLL does not lock at slow process, 1.14 V and -40 C. With the oscillator level on its own bias at 6.10 to 6.76 GHz (band 0 at 0.3 V, bands 8 and 15 at 0.6 V, band 15 at 0.85 V), and with cml2cmos, outbuf into an sg13g2_buf_8 and 50 fF on each output, and div16 through the level's sg13g2_buf_2 as loads, div_cml2 still divides (0.30 V peak to peak differential about a 1.02 V common mode). The converter's inverter stages no longer swing at 3.2 GHz, and clk3g2_a stays between -0.02 and 0.28 V. clk3g2, clk1g6, fb and tap100m stay still, so the band search reads no count and the loop cannot lock. This holds with resistors, capacitors and bipolars at wcs and again at bcs. The same chain converts at 1.26 V and -40 C on slow process, and at 1.14 V and -40 C on typical process. The bias block has not settled by the end of the default bias wait at this crossing either. These figures come from schematic runs of that chain outside make crossings, whose own div_cml2_tb run stopped at its transient operating point there.
+
+Four more runs failed at slow_cold. pfd_tb, lock_sense_tb and refbuf_tb stopped at their transient operating point ("timestep too small" at the supply lead's inner node), and lpf_tb ran but its hold-settling measurement found no crossing of the 1 mV band inside the run. None of these were repeated with a changed deck, so those blocks have no crossing figures at slow_cold. Two figures missed their budget at slow_cold: the pump's equivalent offset (-5.95 ps against 5 ps) and the 3.2 GHz duty of the output buffer (56.0 % against 45-55 %). The open items are listed in signoff/pending under crossings.
 
 ## CPU
 

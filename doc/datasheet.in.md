@@ -90,7 +90,7 @@ Every logic output is a flop. The comparators are strobed by clk_logic and phase
 | Parameter | Condition |
 |---|---|
 | supply, vdd and vdd_quiet | 1.2 V +-5 % (1.14 to 1.26 V) |
-| temperature | -40 to 125 C |
+| temperature | -40 to 125 C, except slow process at 1.14 V and -40 C, where the PLL does not lock (open item crossings) |
 | reference at ref_in | 200 MHz, rail-to-rail square with 100 ps edges through 50 ohm, or a sine of 0.6 V peak about 0.6 V through 50 ohm |
 | load on clk3g2 and on clk1g6 | the input of one sg13g2_buf_8 and 50 fF of wire each |
 | supply and ground leads | verified with 0.3 ohm and 0.5 nH on every supply and ground pin |
@@ -167,7 +167,7 @@ After rst_n is released the logic steps through its states on clk_logic.
 
 In clk_logic cycles of 10 ns, the sequence from the release of rst_n takes 3 cycles for the reset synchroniser and RESET, BIAS_WAIT_CYCLES for BIAS, 2 + TRIM_BITS × TRIM_SETTLE_CYCLES for TRIM in trim mode (2 in fallback), 2 + BAND_COARSE_DECISIONS × (BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES + 1) + 2 × (BAND_SETTLE_CYCLES + BAND_FINE_WINDOW_CYCLES + 1) for BAND when the coarse search ends on the right code, and CLOSE_CYCLES for CLOSE. LOCKWAIT then lasts the loop's settling and at least LOCK_CYCLES + 1 cycles more. The trim search takes TRIM_SETTLE_CYCLES more when it reads low down to code 0, and the band search one more fine window for each code by which the coarse search ends off.
 
-BIAS_WAIT must cover the bias block's start-up and the settling of both gate filters under their bypass. With the bias current applied at once, the tail's gate settles within 0.1 mV in 376 ns from en at typical, 450 ns at slow and 305 ns at fast (379 ns at slow and -40 C, 401 ns at fast and 125 C; benches/blocks/tail_filter_tb.sp, schematic, commit 953d468), so the default of 50 cycles leaves 50 ns of margin at slow, and shorter waits are not verified. At the end of the default wait the pump's source and sink currents lie within 0.049 and 0.056 % of their settled values at typical, 0.008 and 0.079 % at slow and 0.001 % at fast (benches/blocks/cp_settle_tb.sp, rows cp_settle_source and cp_settle_sink); at fast and 125 C they lie 0.115 and 0.119 % off, outside the rows' 0.1 %, a crossing that the rows do not cover. Once the bypass opens, the tail's gate current through the filter's 1 Mohm moves the tail current by 0.4 to 3 % over the filter's 40 us time constant, while the trim and band searches run. The tail current's sensitivity to vdd_quiet has not been measured with this filter.
+BIAS_WAIT must cover the bias block's start-up and the settling of both gate filters under their bypass. With the bias current applied at once, the tail's gate settles within 0.1 mV in 376 ns from en at typical, 450 ns at slow and 305 ns at fast (379 ns at slow and -40 C, 401 ns at fast and 125 C; benches/blocks/tail_filter_tb.sp, schematic, commit 953d468), so the default of 50 cycles leaves 50 ns of margin at slow, and shorter waits are not verified. At slow process, 1.14 V and -40 C the default wait does not cover the bias block's start-up. At the end of the default wait the pump's source and sink currents lie within 0.049 and 0.056 % of their settled values at typical, 0.008 and 0.079 % at slow and 0.001 % at fast (benches/blocks/cp_settle_tb.sp, rows cp_settle_source and cp_settle_sink); at fast and 125 C they lie 0.115 and 0.119 % off, outside the rows' 0.1 %, a crossing that the rows do not cover. Once the bypass opens, the tail's gate current through the filter's 1 Mohm moves the tail current by 0.4 to 3 % over the filter's 40 us time constant, while the trim and band searches run. The tail current's sensitivity to vdd_quiet has not been measured with this filter.
 
 The logic package holds the default timings, in clk_logic cycles unless named otherwise.
 
