@@ -11,7 +11,7 @@ This IP is the fabric clock of a network-switch die. It is an integer-N charge-p
 
 ## Results
 
-Every figure below was read from the clean-clone run of `bash .ci/run` at 3d18977 (SIGNOFF FAIL on pll only because the pending list still held model_agreement, which that run met at every corner, and SIGNOFF PASS on vco). signoff simulated the oscillator core, bank and tail filter extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the same run, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
+Every figure below was read from the clean-clone run of `bash .ci/run` at 3d18977, which failed pll only because the pending list still held model_agreement, met in that run at every corner. The clean-clone run at 8356a09, with that row removed and otherwise only documents changed, gave the same values.csv, SIGNOFF OPEN on pll with every row that failed on the pending list, and SIGNOFF PASS on vco. signoff simulated the oscillator core, bank and tail filter extracted from their layout (capacitance only, parallel fingers merged, section Layout) and every other block as its schematic. Jitter and phase-noise figures are estimates from simulated sensitivities and device noise. The loop rows come from the settling run with a behavioural oscillator and dividers fitted to the extracted oscillator at the corner, and the lockstep rows from ten reference cycles on transistors alone in the trimmed mode (doc/benches.md). doc/datasheet.md, generated from the run at 8356a09, gives every row with its margin. Rows not met stand in signoff/pending with their reason.
 
 | Row | Limit | typical | slow | fast | Bench, source | Status |
 |---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The extracted oscillator's gain at the taps is 23 to 26 % below the schematic's 
 
 ## CPU time
 
-The clean-clone CI run at 3d18977 on this 8-core machine printed 2,246 s of wall time (37.4 minutes) and 15,631 s of sign-off CPU (261 minutes), and the shell's `time` gave 261.5 CPU-minutes for the whole of .ci/run (259.3 user and 2.3 system). The pll configuration's spec check took 2,124 s and its faults check 64 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes, so the CPU target is missed (signoff/pending, budget-bench-cpu). This machine runs the same work about 1.4 times slower than the one of the earlier runs: the bands bench, whose circuit and deck did not change, took 21.1 CPU-minutes against 15.0 in the run at b0786e0, which took 184.3 CPU-minutes in all. The pump bench's tap deck adds about 10 CPU-minutes in this run.
+The clean-clone CI run at 3d18977 on this 8-core machine printed 2,246 s of wall time (37.4 minutes) and 15,631 s of sign-off CPU (261 minutes), and the shell's `time` gave 261.5 CPU-minutes for the whole of .ci/run (259.3 user and 2.3 system). The pll configuration's spec check took 2,124 s and its faults check 64 s, with the vco configuration on one core beside them. Every ngspice ran on one thread. The plan allows 45 minutes and 200 CPU-minutes, so the CPU target is missed (signoff/pending, budget-bench-cpu). This machine runs the same work about 1.4 times slower than the one of the earlier runs: the bands bench, whose circuit and deck did not change, took 21.1 CPU-minutes against 15.0 in the run at b0786e0, which took 184.3 CPU-minutes in all. The pump bench's tap deck adds about 10 CPU-minutes in this run. The clean-clone run at 8356a09, which changed only documents and the pending list, took 2,174 s of wall time and 253.5 CPU-minutes (251.4 user and 2.0 system).
 
 The table gives each bench's CPU, summed over its runs from the bench_cpu_s figure that each command prints (its own process and its reaped ngspice runs), and its wall time a run, read from the file times of its run folders. The decks that signoff runs itself (lock_sense, lpf, cp_settle) print no CPU figure.
 

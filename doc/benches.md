@@ -85,6 +85,19 @@ Every run, nominal or sample, then reads the pump's balance at the two taps of t
 
 These figures come from the clean-clone CI run at 35d5db4, before section b's diode bias, the feedback buffers and the trimmed lockstep mode (extracted core and bank, 600 uA pump, R1 4.5 kohm, C1 84 pF). At fast the preset band 9 locks at 0.295 V, below the window's lower tap (signoff/pending, preset-fast). When the three oscillator points do not reach 6.4 GHz, they move along the line through them and run again, at most three rounds; every corner needed one round in that run.
 
+The tap deck and the closed loop read as follows in the clean-clone CI run at 3d18977, with the two-stage dummy buffer (schematic pfd and pump; the nominal closed loop around the fit to the extracted oscillator).
+
+| Pump bench figure, 3d18977 | typical | slow | fast |
+|---|---|---|---|
+| lock_vtune_v | 0.459 | 0.493 | 0.297 |
+| offset_ps, nominal | -1.9 | -4.4 | -2.4 |
+| offset_ps over ten mismatch samples | -7.4 to +7.2 | -13.1 to +4.8 | -5.6 to +7.3 |
+| spur_dbc | -82.7 | -82.5 | -85.3 |
+| tap_low_offset_ps and tap_high_offset_ps, nominal | -4.1 and -3.7 | +1.8 and -6.2 | -4.7 and +1.4 |
+| tap_low_offset_ps over ten samples | -9.6 to +2.7 | -6.5 to +7.1 | -9.7 to +2.1 |
+| tap_high_offset_ps over ten samples | -9.8 to +2.8 | -14.2 to -0.6 | -4.0 to +7.0 |
+| charge slope at the taps, nominal (uA) | 829 and 888 | 732 and 704 | 962 and 1024 |
+
 The table predates the pilot runs. With them, `signoff sim` at typical (extracted core and bank, ten samples) gave a nominal offset of +1.7 ps, offsets of -11.7 to +6.8 ps over the ten samples and a spur of -80.8 dBc. The nominal run took 7,759 time steps (1,930 of them in the oscillator run) and each sample 5,649 to 5,723, against 24,913 and about 14,200 with the single runs of 160 and 100 cycles.
 
 ## Phase-noise bench
