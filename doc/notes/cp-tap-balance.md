@@ -1,6 +1,6 @@
 # Pump: static phase at the window taps
 
-The loop may settle anywhere inside the vtune window, because LOCKWAIT accepts any vtune between the taps and the band search keeps the nearer of two codes that straddle the target. The pump bench judged its mismatch samples at one vtune a corner (the preset less 45 mV), where the pump balanced well. Held at the window's taps, the same pump drifted apart. At slow the static phase ran from +10.0 ps at the lower tap (0.3325 V) to -16.8 ps at the upper tap (0.760 V), and the ten samples read -12.5 to -21.2 ps at the upper tap (mean -17.1 ps, standard deviation 3.5 ps). The pump's charge slope fell from 656 to 619 uA between the taps.
+The loop may settle anywhere inside the vtune window, because LOCKWAIT accepts any vtune between the taps and the band search keeps the nearer of two codes that straddle the target. The pump bench judged its mismatch samples at one vtune a corner (the preset less 45 mV), where the pump balanced well. Held at the window's taps, the same pump drifted apart. At slow the static phase ran from +10.0 ps at the lower tap (0.3325 V) to -16.8 ps at the upper tap (0.760 V), and the ten samples read -12.5 to -21.2 ps at the upper tap (mean -17.1 ps, standard deviation 3.5 ps). Those ten samples stay inside the 30 ps row, so the row showed the fault by its nominal figure and its mean, not by a failing sample. The pump's charge slope fell from 656 to 619 uA between the taps.
 
 ## Cause
 
