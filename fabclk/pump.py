@@ -524,7 +524,7 @@ def tap_balance(setup, lead=None):
         points = [pair_charge(time, waves["current"], reference, feedback_edges, index)
                   for index in (first - 2, first + second - 2)]
         zero, current = characterise.zero_charge_skew(*points)
-        found[name] = dict(vctrl=vctrl, zero=zero, current=current, skews=np.array([point[0] for point in points]))
+        found[name] = dict(vctrl=vctrl, zero=zero, current=current)
     return found
 
 

@@ -98,7 +98,7 @@ Other make targets run one thing while designing: `make loop CORNER=typical` (th
 | refbuf | four tapered inverters | 42 ps edges (20-80 %) from a square or sine input into the pfd, lock sense, wire and the logic clock's kit buffer (59 ps at slow); consecutive edges within 0.1 ps; 26 uW | benches/blocks/refbuf_tb.sp |
 | pfd | two transistor-level fast-reset flip-flops, NAND and reset delay, aligned complementary outputs | UP and DN overlap 183 ps (253 ps slow, 131 ps fast); dead-zone gain 1.02-1.04 over -200 to +200 ps, 1.10 within 25 ps of zero; 87 uW | benches/blocks/pfd_tb.sp |
 | lock_sense | samples UP or DN after the reference edge and again after the feedback edge, each through a delay line; phase_ok only when both samples are low | phase_ok low for a feedback edge 1 ns late and 1 ns early and high when aligned, at every corner; thresholds +103 and -135 ps; 81 uW | benches/blocks/lock_sense_tb.sp, lock_sense_threshold_tb.sp |
-| cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a two-stage unity-gain buffer (complementary pairs into a folded cascode, class-AB output, 6 pF load), mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.04 % at 0.3 V and -0.98 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); dummy within 0.35 mV of vctrl over 0.3-0.85 V at every corner, buffer offset 0.6-0.8 mV sigma; static phase with vctrl at the window taps -4.1 and -3.7 ps (+1.8 and -6.2 ps at slow, -4.7 and +1.4 ps at fast, pump bench's tap deck); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz, as before the buffer change; source and sink within 0.049 and 0.056 % of their settled currents when the bias wait ends (0.008 and 0.079 % at slow, 0.115 and 0.119 % at fast_hot); 1.28 mW (design note "Pump: static phase at the window taps") | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
+| cp | cascoded current-steering pump, 600 uA from a 24:1 source mirror of the bias's 25 uA and a 3:1 sink mirror of a 200 uA copy; the source mirror and the sink reference take their gates behind 30 kohm of rhigh, which a PMOS shorts while bias_settle is high, and a kick that starts the cascode bias; dummy branch held at vctrl by a two-stage unity-gain buffer (complementary pairs into a folded cascode, class-AB output, 6 pF load), mirror-image switch drivers with 10 um of gate on every input; en low steers both currents to the dummy | UP and DN mismatch +0.05 % at 0.6 V (+2.04 % at 0.3 V and -0.98 % at 0.85 V at slow), random 3 sigma 1.09 % over 0.3-0.85 V (0.99 % slow, 1.21 % fast, 30 fixed seeds); dummy within 0.35 mV of vctrl over 0.3-0.85 V at every corner, buffer offset 0.6-0.8 mV sigma; static phase with vctrl at the window taps -4.1 and -3.7 ps (+1.8 and -6.2 ps at slow, -4.7 and +1.4 ps at fast; pump bench's tap deck, schematic pfd and pump, clean-clone CI run at 3d18977); both-on noise 36 pA/rtHz at 1 MHz and 139 pA/rtHz at 10 kHz, as before the buffer change; source and sink within 0.049 and 0.056 % of their settled currents when the bias wait ends (0.008 and 0.079 % at slow, 0.115 and 0.119 % at fast_hot); 1.28 mW (design note "Pump: static phase at the window taps") | benches/blocks/cp_tb.sp, cp_mismatch_tb.sp, pump_offset_tb.sp, cp_settle_tb.sp, benches/model/small_signal_tb.sp |
 | lpf | R1 4.5 kohm rppd, C1 84 pF and C2 1 pF cap_cmim, R3 0.92 kohm rppd into the oscillator's RF bypass for the third pole, transmission-gate hold switch, rppd window taps | zero 417 kHz, second pole 7.5 MHz, third pole 42 MHz with the switched-off core as load; taps 0.350 and 0.800 V; hold settles to 1 mV in 2.4 us from 0.3 V | benches/blocks/lpf_tb.sp |
 | div_cml2 | CML divide-by-2, AC-coupled clock pairs, rppd loads | divides 5.5-11 GHz (to 9 GHz at slow); 12.3 fF on each tank side; 1.75 mW | benches/blocks/div_cml2_tb.sp |
 | cml2cmos | NMOS pair with PMOS mirror load, AC-coupled self-biased inverter | duty 52.1 %; its output toggles to 10 GHz of tank (7.5 GHz at slow), and the chain delivers both fabric clocks to 8.5 GHz at typical, but at slow with the testbench's ideal 100 uA not even at 6.4 GHz, although it works in the whole deck at slow (doc/notes/div-outbuf-slow-chain.md); at slow process, 1.14 V and -40 C the converter gives no output, so the PLL does not lock there (doc/crossings.md) | benches/blocks/div_cml2_tb.sp, clock_path_tb.sp |

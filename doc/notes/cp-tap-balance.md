@@ -52,4 +52,4 @@ The closed-loop deck held the dummy at the lock point by an .ic, because the old
 | the final circuit with the old 3 pF dummy | sink settling 0.114 % at slow | outside the row |
 | a lower source-mirror Vsd or a wider source cascode, with an ideal follower | upper tap -5.5 to -6.6 ps at slow against -6.0 ps | no gain, so the headroom at the upper tap is not the rest of the offset |
 
-The figures are schematic pump and pfd with the extracted oscillator cells, from `signoff sim signoff/pll.toml pump --samples 10` at 6cc25b2 (slow, before) and on the change at 9bbfc8a (every corner, after), from the tap deck alone with signoff's seeds for the typical and fast figures before, from `python3 -m fabclk.run` on cp_tb.sp and cp_settle_tb.sp, and from runs of the pump alone for the buffer's offset and loop margins.
+The figures are schematic pump and pfd with the extracted oscillator cells, from `signoff sim signoff/pll.toml pump --samples 10` at 6cc25b2 (slow, before) and on the change at 9bbfc8a (every corner, after), from the tap deck alone with signoff's seeds for the typical and fast figures before, from `python3 -m fabclk.run` on cp_tb.sp and cp_settle_tb.sp, and from runs of the pump alone for the buffer's offset and loop margins. The dummy error in the tap deck and the ideal-follower figures come from the tap deck at slow, nominal, run outside signoff on the pump of 6cc25b2 and on a copy of it whose buffer output was an ideal follower, which is not in the repository.
